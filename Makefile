@@ -1,0 +1,40 @@
+# Lamtic MDLL. `make loop` runs the main job (the tt loop run and its plot);
+# `make test` runs the tests (.ci/run calls it). Both need ngspice 45, signoff
+# and the ASAP7 kit under $PDK_ROOT, which the `chip` machine has.
+PY      ?= python3
+CORNER  ?= tt
+TEMP    ?=
+SIGNOFF ?= signoff
+CFG      = signoff/mdll.toml
+temp_arg = $(if $(TEMP),--temp $(TEMP))
+
+.PHONY: setup loop line review test signoff lock clean
+
+setup:
+	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib
+
+# main job: the whole transistor loop at tt from reset, with its lock-transient plot
+loop: setup
+	$(PY) benches/loop.py --corner $(CORNER) $(temp_arg) --out build/loop_$(CORNER)
+	mkdir -p docs/plots && cp build/loop_$(CORNER)/loop_$(CORNER)_*.png docs/plots/
+
+# tuning curves at one corner and temperature (e.g. make line CORNER=ss TEMP=125)
+line: setup
+	$(PY) benches/line.py --corner $(CORNER) $(temp_arg) --out build/line_$(CORNER)$(TEMP)
+	mkdir -p docs/plots && cp build/line_$(CORNER)$(TEMP)/line_*.png docs/plots/
+
+# the review's short decks at tt (DR-1, DR-2, DR-3, DR-6), without sign-off
+review: setup
+	$(PY) tests/run.py --review-only
+
+lock:
+	$(SIGNOFF) lock
+
+signoff: setup
+	$(SIGNOFF) run $(CFG)
+
+test: setup
+	$(PY) tests/run.py
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,43 @@
+* mdll_core: the whole analog MDLL below the logic. Inputs from the logic:
+* line code a[4:0] (bank A) and b[4:0] (bank B), pd_en, pre1 pre0, hold.
+* Outputs to the logic: vc_lo, vc_hi, early, lock_err, tc. Clock out: ck_out
+* (20 fF load outside). vc is a port for the benches' probes.
+.subckt mdll_core ref a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 pd_en pre0 pre1 hold
++ ck_out vc vc_lo vc_hi early lock_err tc vdd vss
+Xring ref sel selb a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 vbp vbn x fb
++ qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b vdd vss mdll_ring
+Xdiv fb x ref hold sel selb tc vdd vss mdll_div16
+Xpfd ref fb sel pd_en up upb dn dnb vdd vss mdll_pfd
+Xcp up upb dn dnb vc ib vdd vss mdll_cp
+Xv2i vc vbp vbn ib vdd vss mdll_v2i
+Xref pre0 pre1 vc vl vm vh vdd vss mdll_vref
+Xclo vl vc vc_lo vdd vss mdll_cmp $ vc_lo: vc below the window's low edge
+Xchi vc vh vc_hi vdd vss mdll_cmp $ vc_hi: vc above the window's high edge
+Xld ref up dn tc vbp vbn qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b early lock_err vdd vss mdll_lockdet
+Xob fb ck_out vdd vss mdll_outbuf
+Cf vc vss {1.5p*cspread} $ loop filter C_f: with R = 800 ohm and icp = i/16 it puts the loop near 6 MHz at tt
+Cw1 sel 0 {cwire}
+Cw2 selb 0 {cwire}
+Cw3 vbp 0 {cwire}
+Cw4 vbn 0 {cwire}
+Cw5 x 0 {cwire}
+Cw6 fb 0 {cwire}
+Cw7 up 0 {cwire}
+Cw8 upb 0 {cwire}
+Cw9 dn 0 {cwire}
+Cw10 dnb 0 {cwire}
+Cw11 ib 0 {cwire}
+Cw12 vl 0 {cwire}
+Cw13 vm 0 {cwire}
+Cw14 vh 0 {cwire}
+Cw15 qa0 0 {cwire}
+Cw16 qa1 0 {cwire}
+Cw17 qa2 0 {cwire}
+Cw18 qa3 0 {cwire}
+Cw19 qa4 0 {cwire}
+Cw20 qa0b 0 {cwire}
+Cw21 qa1b 0 {cwire}
+Cw22 qa2b 0 {cwire}
+Cw23 qa3b 0 {cwire}
+Cw24 qa4b 0 {cwire}
+.ends mdll_core
