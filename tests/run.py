@@ -76,6 +76,7 @@ def main():
     if misses:
         print("listed misses (on signoff/pending, not failing this run): " + ", ".join(misses))
     summary = f"{passed} passed, {failed} failed"
+    (ROOT / "build").mkdir(exist_ok=True)
     (ROOT / "build" / "test-summary.txt").write_text(summary + "\n")
     print(summary)
     return 1 if failed else 0
