@@ -36,7 +36,33 @@ One block a file in `spice/`: `mdll_injmux`, `mdll_csinv`, `mdll_capbank`,
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of commit cdb1e3a (clean clone, `.ci/run`, 2026-12-20),
+taken from each bench's output in `build/signoff/mdll/spec/`; the review decks'
+from `build/review/`. Every row of the specification that is not met, or not built
+yet, stands on `signoff/pending` with its reason; `signoff run` ends SIGNOFF OPEN,
+not PASS.
+
+| Row / figure | Limit | Measured | Status |
+|---|---|---|---|
+| lock_typical: `loop.locked`, tt | >= 1 | 1 (code 40 by the bench's own search; error over the last 64 cycles -12.9 ps mean, 13.4 ps worst, against T_out/4 = 62.5 ps; lock_err never high) | met |
+| lock: `loop.locked`, every corner | >= 1 | tt 1, ss 1 (code 7), ff: bench stops in its first trial (ngspice time step) | pending |
+| power: `loop.power_mw`, tt | <= 12 mW | 0.534 mW (core, 20 fF clock load, logic not built) | met |
+| spur: `loop.spur_dbc` | <= -32 dBc | tt -20.3, ss -17.4, ff no value | pending (missed) |
+| range_low: `line.f_min_ghz` | <= 3.2 GHz | nominal only: worst 3.09 GHz (ff 125 C); mismatch not run | pending |
+| range_high: `line.f_max_ghz` | >= 4.8 GHz | nominal only: worst 4.99 GHz (ss 125 C); mismatch not run | pending |
+| code_overlap / carry_overlap | >= 0.25 steps | nominal only: 76 / 100 steps (ss 125 C); mismatch not run | pending |
+| largest code step (review DR-4) | <= 0.8 % of T_out under mismatch | nominal only: 0.74 % (ss -40 C), carry 0.57 % | open (mismatch) |
+| duty, model_match, bandwidth, ramp, relock, no_fit, logic, jitter, flow | see the specification | benches not built yet | pending |
+
+Ring at tt (line bench, window edges from the comparators: 0.287 to 0.553 V at
+125 C): f = 3.92 to 5.33 GHz at mid-window over k = 62..0 (bank span 1.36x),
+window span 1.73x at k = 31, gain 8.2 GHz/V at k = 31. Review decks at tt: DR-1
+met (launch 13.1 ps after ref, `early` right for k = 0 and 62), DR-2 missed (see
+`docs/notes/14-dr2-injection.md`), DR-3 met (trips at 0.97 to 1.01 of T_out/4 at
+k = 0, 31, 62), DR-6 met (ring 0.68 GHz and pump 140 uA at vc = 0).
+
+Plots: `docs/plots/loop_tt_25.png` (lock transient at tt), `docs/plots/loop_ss_125.png`
+(ss), `docs/plots/line_tt_-40.png` (tuning curves at tt, -40 C).
 
 ## Commands
 
