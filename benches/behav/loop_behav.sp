@@ -110,7 +110,7 @@ let emax = 0
 while k lt nref
   let tr = 400n - (nref - k)*4n - 0.5n
   meas tran tref when v(ref)=$&thr rise=1 td=$&tr
-  let tw = tref - 0.12n
+  let tw = tref - 0.125n
   meas tran tfb when v(fb)=$&thr rise=1 td=$&tw
   let e = abs(tfb - tref)
   if e gt emax

@@ -38,7 +38,8 @@ One block a file in `spice/`: `mdll_injmux`, `mdll_csinv`, `mdll_capbank`,
 
 Figures from the CI run of commit cdb1e3a (clean clone, `.ci/run`, 2026-12-20),
 taken from each bench's output in `build/signoff/mdll/spec/`; the review decks'
-from `build/review/`. Every row of the specification that is not met, or not built
+from `build/review/`. The CI run of commit 8b95336 (clean clone, 41 minutes on 8
+cores, `5 passed, 0 failed`) printed the same figures. Every row of the specification that is not met, or not built
 yet, stands on `signoff/pending` with its reason; `signoff run` ends SIGNOFF OPEN,
 not PASS.
 

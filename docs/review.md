@@ -15,6 +15,6 @@ it; each open item also stands on `signoff/pending`. Figures name their run.
 | DR-6 dead control voltage, fallback-only drift | at vc = 0 the ring runs and the pump current is not zero; relock cases (a), (b), (e) in the model | `benches/dr6.sp` (converter, ring, pump, tt), in `make test`; model cases not built | converter deck met at tt (ring 0.68 GHz, pump up current 140 uA at vc = 0: the pump's trim amplifier rails there); model cases open |
 | DR-7 duty under mismatch | duty bench at calibration's code and vc, with gm/I of the starving devices | not built (duty bench, later issue) | open |
 | DR-8 bandwidth derivation | model prints g, T_fix/T and bandwidth per code and lock point | not built (model, later issue); T_fix/T at tt measured in this issue's closing note | open |
-| DR-9 CI time | each bench's measured minutes in the closing note | closing notes | measured in the closing note of the first issue: line bench about 25 to 36 minutes a corner-temperature on one loaded core, loop bench about 40 minutes a corner; a whole `.ci/run` 41 minutes on 8 cores (commit cdb1e3a) |
+| DR-9 CI time | each bench's measured minutes in the closing note | closing notes | measured (CI runs of commits cdb1e3a and 8b95336, all benches at once on 8 cores): line bench about 36 minutes a corner-temperature (189 points), loop bench about 41 minutes a corner, DR-2 deck about 35 minutes, a whole `.ci/run` 41 minutes. The architecture's 25 minutes a loop corner is not met; the line bench with 20 mismatch seeds would not fit 60 minutes: open, for the specification's owner |
 | R2-1 end codes close from vm outside capture | at k = 0 (or 62) too slow (fast) at vm, close from vh (vl); no restart on lock_err during a bounded acquisition | rule in `rtl/README.md`; the logic is not built | open: logic (later issue) |
 | R2-2 tc sampled as it toggles | the logic samples tc for the ring-stopped check on the falling edge of ref | rule in `rtl/README.md`; the loop bench prints `tc_lag_ps`, where tc toggles against ref's rise in lock | open: logic (later issue) |
