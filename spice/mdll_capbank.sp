@@ -15,7 +15,7 @@ Ncp vdd m vdd vdd pmos_rvt l=20n nfin=2 $ unit cap, PMOS: large when m is low; t
 Cw1 m 0 {cwire}
 .ends mdll_capunit
 * fixed load: sets the ring's centre frequency with the code at mid range
-Ncfn vss n vss vss nmos_rvt l=20n nfin=195 $ fixed NMOS gate cap, about 8 fF: balances the range margins of the slow-hot and fast-hot corners
+Ncfn vss n vss vss nmos_rvt l=20n nfin=195 $ fixed NMOS gate cap, about 8 fF (17 fF with the PMOS one): balances the range margins of the slow-hot and fast-hot corners
 Ncfp vdd n vdd vdd pmos_rvt l=20n nfin=195 $ fixed PMOS gate cap, paired with the NMOS one for a flat C(V)
 Xu0 n d0 d0b vdd vss mdll_capunit $ bit 0: 1 unit
 Xu1a n d1 d1b vdd vss mdll_capunit $ bit 1: 2 units

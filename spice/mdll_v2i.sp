@@ -5,7 +5,7 @@
 * cells' starving devices (vbp, vbn) at 1:1.5 and into the pump's bias (ib) at 1:8.
 .subckt mdll_v2i vc vbp vbn ib vdd vss
 Nin vbp vc sr vss nmos_slvt l=40n nfin=32 $ input: slvt and wide, so v0 (about 0.27 V) is low and moves little with current
-Rdeg sr vss {800*rspread} $ R sets the gain: 100..210 uA over the window, and icp/C_f for the loop bandwidth
+Rdeg sr vss {800*rspread} $ R sets the gain: about 80..220 uA over the window (cells get 1.5x), and icp/C_f for the loop bandwidth
 Rfl vbp vss {22k*rspread} $ i_floor: about 15 uA at tt whatever vc is
 Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=32 $ diode, same type as the cells' starving PMOS (48 fins: 1:1.5); lvt leaves the input device 0.1 V of drain headroom
 Npn vbn vbp vdd vdd pmos_lvt l=40n nfin=32 $ 1:1 leg that feeds the NMOS diode
