@@ -43,6 +43,11 @@ def measure(c, out):
     vmid = 0.5 * (vlo + vhi)
     ring_dir = spice.prepare(out / "ring", c, {"vlo": vlo, "vmid": vmid, "vhi": vhi})
     fig = spice.figures(spice.run((HERE / "line_ring.sp").read_text(), ring_dir, "line_ring"))
+    over = fig.get("segments_overrun")
+    if not over:
+        raise spice.SpiceError("ring deck printed no segments_overrun")
+    if over[0] > 0:
+        raise spice.SpiceError(f"{over[0]:g} frequency measurements ran past their vc level")
     f = {}
     for edge in ("lo", "mid", "hi"):
         f[edge] = []

@@ -5,11 +5,13 @@
 .include cells.spice
 * vlo, vmid, vhi come from the bench script (header.spice)
 Vdd vdd 0 {vdd}
-* vc steps through the three edges, 4.4 ns each: 0.8 ns to settle (the converter takes
-* well under 0.5 ns), then six periods measured, enough down to 1.9 GHz.
+* vc steps through the three edges, 5.6 ns each: 0.8 ns to settle (the converter takes
+* well under 0.5 ns), then six periods measured, which fit in the level down to
+* 1.46 GHz; a measurement that runs past its level is counted (segments_overrun)
+* and the bench script then fails rather than print a mixed figure.
 * The stop time and the source's corners are kept off the 4 ps grid: a run with
 * a breakpoint exactly on it can abort there ("timestep too small", docs/notes)
-Vvc vc 0 pwl(0 {vlo} 4.4013n {vlo} 4.4113n {vmid} 8.8013n {vmid} 8.8113n {vhi})
+Vvc vc 0 pwl(0 {vlo} 5.6013n {vlo} 5.6113n {vmid} 11.2013n {vmid} 11.2113n {vhi})
 Vref ref 0 0
 Vsel sel 0 0
 Vselb selb 0 {vdd}
@@ -85,6 +87,7 @@ option method=trap rshunt=1e10
 * the code reaches the banks through the bit sources; `alter` changes them
 * between runs without re-reading the netlist
 let vsup = @vdd[dc]
+let overrun = 0
 let k = 0
 while k le 62
   let a = ceil(k/2)
@@ -119,22 +122,29 @@ while k le 62
   alter @va4b[dc] = (1-abit)*vsup
   alter @vb4[dc] = bbit*vsup
   alter @vb4b[dc] = (1-bbit)*vsup
-  tran 4p 13.1937n uic
+  tran 4p 16.7937n uic
   let thr = vsup/2
   meas tran t1 when v(fb)=$&thr rise=1 td=0.8n
   meas tran t2 when v(fb)=$&thr rise=7 td=0.8n
-  meas tran t3 when v(fb)=$&thr rise=1 td=5.2n
-  meas tran t4 when v(fb)=$&thr rise=7 td=5.2n
-  meas tran t5 when v(fb)=$&thr rise=1 td=9.6n
-  meas tran t6 when v(fb)=$&thr rise=7 td=9.6n
+  meas tran t3 when v(fb)=$&thr rise=1 td=6.4n
+  meas tran t4 when v(fb)=$&thr rise=7 td=6.4n
+  meas tran t5 when v(fb)=$&thr rise=1 td=12.0n
+  meas tran t6 when v(fb)=$&thr rise=7 td=12.0n
   let flo = 6/(t2-t1)/1e9
   let fmid = 6/(t4-t3)/1e9
   let fhi = 6/(t6-t5)/1e9
   echo "f_lo_$&k = $&flo"
   echo "f_mid_$&k = $&fmid"
   echo "f_hi_$&k = $&fhi"
+  if t2 gt 5.6013n
+    let overrun = overrun + 1
+  end
+  if t4 gt 11.2013n
+    let overrun = overrun + 1
+  end
   destroy all
   let k = k + 1
 end
+echo "segments_overrun = $&overrun"
 .endc
 .end
