@@ -3,7 +3,7 @@
 * both NMOS stacks and are sized alike, so that ref->x and fb->x falling
 * delays, the edge that the loop compares, match (spur budget 1.0 ps).
 .subckt mdll_injmux fb ref sel selb x vdd vss
-Nnf x fb nf vss nmos_rvt l=20n nfin=8 $ fb pull-down, output side: drives cell 1 (about 2 fF) in a few ps
+Nnf x fb nf vss nmos_rvt l=20n nfin=8 $ fb pull-down, output side: drives cell 1 (24+24 fins, about 2.6 fF) in a few ps
 Nnfs nf selb vss vss nmos_rvt l=20n nfin=8 $ fb branch enable (sel low)
 Nnr x ref nr vss nmos_rvt l=20n nfin=8 $ ref pull-down, same size and position as the fb one
 Nnrs nr sel vss vss nmos_rvt l=20n nfin=8 $ ref branch enable (sel high)
