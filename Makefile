@@ -16,12 +16,12 @@ setup:
 # main job: the whole transistor loop at tt from reset, with its lock-transient plot
 loop: setup
 	$(PY) benches/loop.py --corner $(CORNER) $(temp_arg) --out build/loop_$(CORNER)
-	mkdir -p docs/plots && cp build/loop_$(CORNER)/loop_$(CORNER)_*.png docs/plots/
+	mkdir -p doc/plots && cp build/loop_$(CORNER)/loop_$(CORNER)_*.png doc/plots/
 
 # tuning curves at one corner and temperature (e.g. make line CORNER=ss TEMP=125)
 line: setup
 	$(PY) benches/line.py --corner $(CORNER) $(temp_arg) --out build/line_$(CORNER)$(TEMP)
-	mkdir -p docs/plots && cp build/line_$(CORNER)$(TEMP)/line_*.png docs/plots/
+	mkdir -p doc/plots && cp build/line_$(CORNER)$(TEMP)/line_*.png doc/plots/
 
 # the review's short decks at tt (DR-1, DR-2, DR-3, DR-6), without sign-off
 review: setup

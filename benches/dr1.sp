@@ -11,11 +11,11 @@
 .include levels.spice
 Vdd vdd 0 {vdd}
 * ref rises through vdd/2 at 2, 6, 10 ns; hold released at 4.5 ns
-* (source corners 1.3 ps off the step grid, docs/notes)
+* (source corners 1.3 ps off the step grid, doc/notes)
 Vref ref 0 pulse(0 {vdd} 1.9913n 20p 20p 1.98n 4n)
 * the logic's outputs are ideal sources behind 1 kohm, as a gate's output is;
 * straight onto the gates they made ngspice lose its step at some
-* breakpoints (docs/notes)
+* breakpoints (doc/notes)
 Vhold hold_drv 0 pwl(0 {vdd} 4.5013n {vdd} 4.5213n 0)
 Rhold hold_drv hold 1k
 * preset vm (pre1 pre0 = 01) throughout the trial

@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 * 1.46 GHz; a measurement that runs past its level is counted (segments_overrun)
 * and the bench script then fails rather than print a mixed figure.
 * The stop time and the source's corners are kept off the 4 ps grid: a run with
-* a breakpoint exactly on it can abort there ("timestep too small", docs/notes)
+* a breakpoint exactly on it can abort there ("timestep too small", doc/notes)
 Vvc vc 0 pwl(0 {vlo} 5.6013n {vlo} 5.6113n {vmid} 11.2013n {vmid} 11.2113n {vhi})
 Vref ref 0 0
 Vsel sel 0 0
@@ -38,7 +38,7 @@ Cload ck_out 0 20f
 .param b0=b-2*floor(b/2) b1=floor(b/2)-2*floor(b/4) b2=floor(b/4)-2*floor(b/8) b3=floor(b/8)-2*floor(b/16) b4=floor(b/16)
 * the code bits are ideal sources behind 1 kohm, as a gate's output is;
 * straight onto the gates they made ngspice lose its step at some
-* breakpoints (docs/notes)
+* breakpoints (doc/notes)
 Va0 a0_drv 0 {a0*vdd}
 Ra0 a0_drv a0 1k
 Va1 a1_drv 0 {a1*vdd}

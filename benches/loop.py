@@ -31,7 +31,7 @@ HERE = Path(__file__).resolve().parent
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 N_DIV = 16
-OFF = 1.3e-12                  # keeps source corners off the step grid (docs/notes)
+OFF = 1.3e-12                  # keeps source corners off the step grid (doc/notes)
 T_LAUNCH = 2e-9 + T_REF + OFF  # first ref rise after the release of hold
 T_REL = 2e-9 + 0.625 * T_REF + OFF   # release of hold: in the low phase before the launch
 STEP = "5p"            # 50 steps a cycle at 4 GHz
@@ -40,7 +40,7 @@ SAVE = "v(ref) v(xcore.fb) v(ck_out) v(vc) v(lock_err) v(early) v(tc) v(xcore.se
 
 def run_deck(c, out, name, params, tstop, save=SAVE):
     text = (HERE / "loop.sp").read_text()
-    # the stop time is kept off the step grid (a run ending on it can abort, docs/notes)
+    # the stop time is kept off the step grid (a run ending on it can abort, doc/notes)
     control = (f".control\noption method=trap klu rshunt=1e10 trtol=10\ntran {STEP} {tstop * 1e9 + 0.0013:.4f}n uic\n"
                f"write {name}.raw {save}\n.endc\n.end\n")
     run_dir = spice.prepare(out / name, c, dict(params, tref=T_REF))

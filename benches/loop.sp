@@ -18,11 +18,11 @@
 Vdd vdd 0 {vdd}
 * reference: 50 % duty, 20 ps edges, rising through vdd/2 at 2 ns + n*tref (+1.3 ps:
 * every source corner is kept off the step grid, where a breakpoint can abort the
-* run, docs/notes; the script offsets its times likewise)
+* run, doc/notes; the script offsets its times likewise)
 Vref ref 0 pulse(0 {vdd} {2n-10p+1.3p} 20p 20p {tref/2-20p} {tref})
 * the logic's outputs are ideal sources behind 1 kohm, as a gate's output is;
 * straight onto the gates they made ngspice lose its step at some
-* breakpoints (docs/notes)
+* breakpoints (doc/notes)
 Vhold hold_drv 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel+20p} 0)
 Rhold hold_drv hold 1k
 Vpre0 pre0_drv 0 pwl(0 {h0*vdd} {t_rel} {h0*vdd} {t_rel+20p} {r0*vdd})

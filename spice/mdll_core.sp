@@ -15,7 +15,7 @@ Xclo vl vc vc_lo vdd vss mdll_cmp $ vc_lo: vc below the window's low edge
 Xchi vc vh vc_hi vdd vss mdll_cmp $ vc_hi: vc above the window's high edge
 Xld ref up dn tc vbp vbn qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b early lock_err vdd vss mdll_lockdet
 Xob fb ck_out vdd vss mdll_outbuf
-Cf vc vss {1.5p*cspread} $ loop filter C_f: with R = 800 ohm and icp = i/16 the plan put the loop near 6 MHz at tt; measured 2.4 MHz (docs/review.md, DR-8): more gain is a later issue
+Cf vc vss {1.5p*cspread} $ loop filter C_f: with R = 800 ohm and icp = i/16 the plan put the loop near 6 MHz at tt; measured 2.4 MHz (doc/review.md, DR-8): more gain is a later issue
 Cw1 sel 0 {cwire}
 Cw2 selb 0 {cwire}
 Cw3 vbp 0 {cwire}

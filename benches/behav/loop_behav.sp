@@ -1,5 +1,5 @@
 * Behavioural MDLL loop: the first closing of the loop, kept as the reference
-* that the transistor deck was built against (see docs/notes). The ring, the
+* that the transistor deck was built against (see doc/notes). The ring, the
 * converter and the ladder are the transistor blocks; the divider with its
 * select, the detector, the pump and the early sampler are XSPICE gates and a
 * B-source here, each to be swapped for its transistor block in turn.
@@ -14,7 +14,7 @@
 Vdd vdd 0 {vdd}
 * reference 250 MHz, rising at 4 ns + n*4 ns, edges about 20 ps: a smooth source,
 * with no breakpoints, because an XSPICE event landing on a pulse source's
-* breakpoint aborted the run ("timestep too small", see docs/notes); gate delays
+* breakpoint aborted the run ("timestep too small", see doc/notes); gate delays
 * are kept off round values for the same reason
 Bref ref 0 V = {vdd}*0.5*(1 + tanh(60*sin(2*pi*250e6*(time - 4n))))
 * logic stand-in: hold and preset to vm until 6 ns (ref low), pd_en from 5 ns after the launch

@@ -5,7 +5,7 @@
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
-* source corners kept off the 4 ps grid (docs/notes)
+* source corners kept off the 4 ps grid (doc/notes)
 Vvc vc 0 pwl(0 0.30 4.4013n 0.30 4.4113n 0.35 8.8013n 0.35 8.8113n 0.40 13.2013n 0.40 13.2113n 0.45 17.6013n 0.45 17.6113n 0.50 22.0013n 0.50 22.0113n 0.546)
 Vref ref 0 0
 * rspread read back through a source, for the converter's current
@@ -28,7 +28,7 @@ Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd 0 mdll_capbank
 .param b0=b-2*floor(b/2) b1=floor(b/2)-2*floor(b/4) b2=floor(b/4)-2*floor(b/8) b3=floor(b/8)-2*floor(b/16) b4=floor(b/16)
 * the code bits are ideal sources behind 1 kohm, as a gate's output is;
 * straight onto the gates they made ngspice lose its step at some
-* breakpoints (docs/notes)
+* breakpoints (doc/notes)
 Va0 a0_drv 0 {a0*vdd}
 Ra0 a0_drv a0 1k
 Va1 a1_drv 0 {a1*vdd}

@@ -59,16 +59,16 @@ Ring at tt (line bench, window edges from the comparators: 0.287 to 0.553 V at
 125 C): f = 3.92 to 5.33 GHz at mid-window over k = 62..0 (bank span 1.36x),
 window span 1.73x at k = 31, gain 8.2 GHz/V at k = 31. Review decks at tt: DR-1
 met (launch 13.1 ps after ref, `early` right for k = 0 and 62), DR-2 missed (see
-`docs/notes/14-dr2-injection.md`), DR-3 met (trips at 0.97 to 1.01 of T_out/4 at
+`doc/notes/14-dr2-injection.md`), DR-3 met (trips at 0.97 to 1.01 of T_out/4 at
 k = 0, 31, 62), DR-6 met (ring 0.68 GHz and pump 140 uA at vc = 0).
 
-Plots: `docs/plots/loop_tt_25.png` (lock transient at tt), `docs/plots/loop_ss_125.png`
-(ss), `docs/plots/line_tt_-40.png` (tuning curves at tt, -40 C).
+Plots: `doc/plots/loop_tt_25.png` (lock transient at tt), `doc/plots/loop_ss_125.png`
+(ss), `doc/plots/line_tt_-40.png` (tuning curves at tt, -40 C).
 
 ## Commands
 
 ```
-make loop     # main job: the whole transistor loop at tt from reset, lock plot in docs/plots/
+make loop     # main job: the whole transistor loop at tt from reset, lock plot in doc/plots/
 make test     # the tests: `signoff run signoff/mdll.toml` and the review decks; .ci/run calls it
 ```
 
@@ -86,6 +86,6 @@ decks alone), `make signoff`.
 `spice/` blocks · `benches/` ngspice decks and the bench scripts (`line.py`,
 `loop.py`; `behav/` the behavioural loop that the transistor deck was built
 against; `unit/` block decks) · `scripts/spice.py` the deck runner ·
-`signoff/` configuration, locked limits, `pending` · `docs/` review table,
-design notes (`docs/notes/`), plots · `rtl/` the logic's rules (not built yet) ·
+`signoff/` configuration, locked limits, `pending` · `doc/` review table,
+design notes (`doc/notes/`), plots · `rtl/` the logic's rules (not built yet) ·
 `tests/` the test runner.

@@ -6,7 +6,7 @@ it exists, the loop bench's own binary search stands in for the calibration, and
 the rows that need the logic stand on `signoff/pending`.
 
 Rules that the logic must keep, found since the architecture was written (the
-second review of the plan; see `docs/review.md`):
+second review of the plan; see `doc/review.md`):
 
 - **R2-1, acquisition at the end codes.** When the search ends at k = 0 and the
   ring at vm is slower than the reference's target (or at k = 62 and faster), the

@@ -8,7 +8,7 @@ it; each open item also stands on `signoff/pending`. Figures name their run.
 | Finding | What it guards | Covered by | Status |
 |---|---|---|---|
 | DR-1 launch on the wrong reference edge | one calibration trial from `hold` launches on ref's rise; `early` right for a fast and a slow code | `benches/dr1.sp` (two whole cores, k = 0 and 62, tt), in `make test` | met at tt (CI run of commit cdb1e3a: x falls 13.1 ps after ref for both codes; `early` 1 at k = 0, 0 at k = 62); other corners open |
-| DR-2 select cannot cover a code step's error | ref shifted +-0.4 T_out at 3.2 and 4.8 GHz: no missed injection, injected cycle within 1 ps | `benches/dr2.sp` (ring, mux, divider, tt), in `make test` | missed at tt, listed on `signoff/pending` (no missed injection; injected cycle off by 11.1 ps at 3.2 GHz and 2.7 ps at 4.8 GHz with ref late; with ref early the ring stalls a reference period; docs/notes/14-dr2-injection.md); other corners open |
+| DR-2 select cannot cover a code step's error | ref shifted +-0.4 T_out at 3.2 and 4.8 GHz: no missed injection, injected cycle within 1 ps | `benches/dr2.sp` (ring, mux, divider, tt), in `make test` | missed at tt, listed on `signoff/pending` (no missed injection; injected cycle off by 11.1 ps at 3.2 GHz and 2.7 ps at 4.8 GHz with ref late; with ref early the ring stalls a reference period; doc/notes/14-dr2-injection.md); other corners open |
 | DR-3 lock detector blind to a fast ring, threshold moving with code | trip at \|e\| = T/4 +-15 % on both sides at k = 0, 31, 62 | `benches/dr3.sp` (lock detector, replica cells and bank, tt), in `make test` | met at tt (trips at 0.967 to 1.011 of T_out/4, both sides, k = 0, 31, 62, driven by the detector); other corners open |
 | DR-4 code step at the major carry | every step, carry included, <= 0.8 % of T_out under mismatch; one forced step while locked | line bench prints `step_max_pct`, `step_carry_pct` (nominal only); forced-step loop run not built | open: nominal steps at most 0.74 % (ss -40 C), carry 0.57 %, all six corner-temperatures; mismatch and the forced-step loop run not built |
 | DR-5 calibration only at mid-window; no-fit vs range | window check after the search; no-fit references raise `cal_fail` | window check in the loop bench's stand-in search (`cal_window_ok`); model cases not built | open: model and logic (later issue) |
