@@ -13,10 +13,10 @@ Vp1 pre1 0 0
 * (uic), which did not converge at -40 C; ladder and comparators settle in the
 * first 200 ns, where vc is held below the window, and nothing is measured then
 Vvc vc 0 pwl(0 {0.36*vdd} 0.2u {0.36*vdd} 3.6u {0.84*vdd} 7u {0.36*vdd})
-Xr pre0 pre1 vcr vl vm vh vdd 0 mdll_vref
+Xr pre0 pre1 vcr vlc vl vm vh vhc vdd 0 mdll_vref
 Rvcr vcr 0 1e9
-Xlo vl vc vc_lo vdd 0 mdll_cmp
-Xhi vc vh vc_hi vdd 0 mdll_cmp
+Xlo vlc vc vc_lo vdd 0 mdll_cmp
+Xhi vc vhc vc_hi vdd 0 mdll_cmp
 .control
 option method=trap rshunt=1e10
 tran 20p 7.0013u uic

@@ -10,9 +10,9 @@ Xdiv fb x ref hold sel selb tc vdd vss mdll_div16
 Xpfd ref fb sel pd_en up upb dn dnb vdd vss mdll_pfd
 Xcp up upb dn dnb vc ib vdd vss mdll_cp
 Xv2i vc vbp vbn ib vdd vss mdll_v2i
-Xref pre0 pre1 vc vl vm vh vdd vss mdll_vref
-Xclo vl vc vc_lo vdd vss mdll_cmp $ vc_lo: vc below the window's low edge
-Xchi vc vh vc_hi vdd vss mdll_cmp $ vc_hi: vc above the window's high edge
+Xref pre0 pre1 vc vlc vl vm vh vhc vdd vss mdll_vref
+Xclo vlc vc vc_lo vdd vss mdll_cmp $ vc_lo: vc below its own tap, under the preset vl
+Xchi vc vhc vc_hi vdd vss mdll_cmp $ vc_hi: vc above its own tap, over the preset vh
 Xld ref up dn tc vbp vbn qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b early lock_err vdd vss mdll_lockdet
 Xob fb ck_out vdd vss mdll_outbuf
 Cf vc vss {1.5p*cspread} $ loop filter C_f: with R = 800 ohm and icp = i/16 the plan put the loop near 6 MHz at tt; measured 2.4 MHz (doc/review.md, DR-8): more gain is a later issue
@@ -30,6 +30,8 @@ Cw11 ib 0 {cwire}
 Cw12 vl 0 {cwire}
 Cw13 vm 0 {cwire}
 Cw14 vh 0 {cwire}
+Cw25 vlc 0 {cwire}
+Cw26 vhc 0 {cwire}
 Cw15 qa0 0 {cwire}
 Cw16 qa1 0 {cwire}
 Cw17 qa2 0 {cwire}

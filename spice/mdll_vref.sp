@@ -1,11 +1,11 @@
-* mdll_vref: window references vl < vm < vh from an ideal resistor ladder on
-* the supply, and the preset switches that tie vc to one of them.
-* pre1 pre0: 00 none, 01 vm (reset), 10 vl, 11 vh.
-.subckt mdll_vref pre0 pre1 vc vl vm vh vdd vss
-R1 vdd vh {1760*rspread} $ ladder 8 kohm in all: about 90 uA, and a 2 kohm source so C_f presets in a few ns
-R2 vh vm {1440*rspread} $ vh = 0.78 vdd: window top, 0.15 V below the rail for the pump's source
-R3 vm vl {1440*rspread} $ vm = 0.60 vdd: mid-window, where calibration presets vc
-R4 vl vss {3360*rspread} $ vl = 0.42 vdd: window bottom, about 3x less converter current than the top
+* mdll_vref: window ladder and presets
+.subckt mdll_vref pre0 pre1 vc vlc vl vm vh vhc vdd vss
+R1 vdd vhc {1760*rspread} $ ladder 8 kohm in all: about 90 uA, and a 2 kohm source so C_f presets in a few ns
+R2 vhc vh {400*rspread} $ vhc = 0.78 vdd: cmp_hi's tap, 0.05 vdd (33 mV at 0.665 V) above vh for 3 sigma of offset plus hysteresis
+R3 vh vm {1040*rspread} $ vh = 0.73 vdd: window top preset
+R4 vm vl {1040*rspread} $ vm = 0.60 vdd: mid-window, where calibration presets vc
+R5 vl vlc {400*rspread} $ vl = 0.47 vdd: window bottom preset
+R6 vlc vss {3360*rspread} $ vlc = 0.42 vdd: cmp_lo's tap, 0.05 vdd below vl
 * decode: sm = !pre1 & pre0, sl = pre1 & !pre0, sh = pre1 & pre0 (and their complements)
 Ni0p p0b pre0 vdd vdd pmos_rvt l=20n nfin=1 $ input inverters, minimum size
 Ni0n p0b pre0 vss vss nmos_rvt l=20n nfin=1
@@ -45,6 +45,8 @@ Cw3 vc 0 {cwire}
 Cw4 vl 0 {cwire}
 Cw5 vm 0 {cwire}
 Cw6 vh 0 {cwire}
+Cw18 vlc 0 {cwire}
+Cw19 vhc 0 {cwire}
 Cw7 p0b 0 {cwire}
 Cw8 p1b 0 {cwire}
 Cw9 smb 0 {cwire}

@@ -36,7 +36,7 @@ Vb4 cb4 0 {b4*vdd}
 Xring ref sel selb ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 vbp vbn x fb
 + qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b vdd 0 mdll_ring
 Xv2i vc vbp vbn ib vdd 0 mdll_v2i
-Xref pre0 pre1 vc vl vm vh vdd 0 mdll_vref
+Xref pre0 pre1 vc vlc vl vm vh vhc vdd 0 mdll_vref
 Cf vc 0 {1.5p*cspread}
 .ic v(vc)={0.60*vdd}
 * ---- shared XSPICE parts
