@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CFG      = signoff/mdll.toml
 temp_arg = $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: setup loop line review test signoff lock clean
+.PHONY: setup loop line logic model review test signoff lock clean
 
 setup:
 	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib
@@ -22,6 +22,10 @@ loop: setup
 line: setup
 	$(PY) benches/line.py --corner $(CORNER) $(temp_arg) --out build/line_$(CORNER)$(TEMP)
 	mkdir -p doc/plots && cp build/line_$(CORNER)$(TEMP)/line_*.png doc/plots/
+
+# the logic's testbench around the model (Icarus)
+logic:
+	$(PY) tb/run.py --out build/logic
 
 # the review's short decks at tt (DR-1, DR-2, DR-3, DR-6), without sign-off
 review: setup
