@@ -1,0 +1,198 @@
+"""Model fit: known answers, signs, worst picks and bad inputs."""
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import modelfit  # noqa: E402
+from modelfit import FitError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+class LineFit(unittest.TestCase):
+    def test_known_line(self):
+        print("line fit: T = 60 ps + 9e-15 / i recovered")
+        i = np.array([80e-6, 120e-6, 160e-6, 210e-6])
+        tfix, k, resid = modelfit.fit_line(60e-12 + 9e-15 / i, i)
+        self.assertAlmostEqual(tfix / 60e-12, 1.0, places=6)
+        self.assertAlmostEqual(k / 9e-15, 1.0, places=6)
+        self.assertLess(resid, 1e-9)
+
+    def test_period_rising_with_current_fails(self):
+        i = np.array([80e-6, 120e-6, 160e-6])
+        with self.assertRaises(FitError):
+            modelfit.fit_line(60e-12 - 9e-15 / i, i)
+
+    def test_too_few_points_fail(self):
+        with self.assertRaises(FitError):
+            modelfit.fit_line([200e-12, 180e-12], [1e-4, 2e-4])
+
+
+class Decay(unittest.TestCase):
+    def errors(self, g, step=5.0, offset=-1.3, n=200):
+        return offset - step * (1 - g) ** np.arange(n)
+
+    def test_known_g(self):
+        print("decay: g = 0.06 at 250 MHz recovered, bandwidth to 0.1 %")
+        tau, g = modelfit.decay(self.errors(0.06), 4e-9, 5.0)
+        self.assertAlmostEqual(g, 0.06, places=4)
+        bw = 1 / (2 * np.pi * tau)
+        self.assertAlmostEqual(bw / (-np.log(0.94) * 250e6 / (2 * np.pi)), 1.0, places=3)
+
+    def test_slow_decay_with_settled_error_ahead(self):
+        print("decay: g = 0.004 over 200 cycles recovered from the error ahead of the step")
+        tau, g = modelfit.decay(self.errors(0.004), 4e-9, 5.0, before=-1.3)
+        self.assertAlmostEqual(g, 0.004, places=6)
+        with self.assertRaises(FitError):
+            modelfit.decay(self.errors(0.004), 4e-9, 5.0, before=-11.3)
+
+    def test_unequal_gains_order(self):
+        slow = modelfit.decay(self.errors(0.03), 4e-9, 5.0)[1]
+        fast = modelfit.decay(self.errors(0.12), 4e-9, 5.0)[1]
+        self.assertLess(abs(slow - 0.03), 1e-4)
+        self.assertLess(abs(fast - 0.12), 1e-4)
+
+    def test_swapped_sign_fails(self):
+        with self.assertRaises(FitError):
+            modelfit.decay(-np.asarray(self.errors(0.06)), 4e-9, 5.0)
+
+    def test_twice_the_step_fails(self):
+        with self.assertRaises(FitError):
+            modelfit.decay(self.errors(0.06, step=10.0), 4e-9, 5.0)
+
+    def test_growing_error_fails(self):
+        with self.assertRaises(FitError):
+            modelfit.decay(self.errors(-0.02), 4e-9, 5.0)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(FitError):
+            modelfit.decay(self.errors(0.06, n=10), 4e-9, 5.0)
+
+
+class Logs(unittest.TestCase):
+    def test_taps_and_converter(self):
+        print("taps log: ladder and converter table read back")
+        taps, vc, cur, bias, i_r = modelfit.parse_taps((CASES / "modelfit_taps.log").read_text())
+        self.assertAlmostEqual(taps["vm"], 0.42)
+        self.assertEqual(len(vc), modelfit.CONV_POINTS)
+        self.assertAlmostEqual(np.interp(0.5, vc, cur), 320e-6, delta=1e-9)
+
+    def test_garbled_log_fails(self):
+        with self.assertRaises(FitError):
+            modelfit.parse_taps((CASES / "modelfit_taps_garbled.log").read_text())
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(FitError):
+            modelfit.parse_taps("")
+        with self.assertRaises(FitError):
+            modelfit.parse_ring("", [0.3, 0.4, 0.5], np.array([0, 1.0]), np.array([1e-5, 2e-4]))
+
+    def test_wrong_temperature_fails(self):
+        text = (CASES / "modelfit_taps.log").read_text()
+        modelfit.check_temp(text, -40.0, "taps")
+        with self.assertRaises(FitError):
+            modelfit.check_temp(text, 125.0, "taps")
+        with self.assertRaises(FitError):
+            modelfit.check_temp("no analysis here", -40.0, "taps")
+
+    def test_pump_currents(self):
+        print("pump log: up 12 uA, down 10 uA from the charge slopes")
+        e = modelfit.PUMP_ERR_PS * 1e-12
+        q0 = 12e-6 * 35e-12 - 10e-6 * 36e-12
+        line = f"pump_0.42000 = {q0 - 10e-6 * e:.6e} {q0:.6e} {q0 + 12e-6 * e:.6e} 35e-12 35e-12 40e-12"
+        up, dn, wup, wdn = modelfit.parse_pump(line, [0.42])
+        self.assertAlmostEqual(up[0] / 12e-6, 1.0, places=6)
+        self.assertAlmostEqual(dn[0] / 10e-6, 1.0, places=6)
+        self.assertAlmostEqual(wdn[0] / 36e-12, 1.0, places=6)
+        with self.assertRaises(FitError):
+            modelfit.parse_pump(line, [0.42, 0.50])
+
+
+class LockDetector(unittest.TestCase):
+    def trials(self, first_high):
+        return " ".join("0.7" if j >= first_high else "0.001" for j in range(len(modelfit.TAU_FRACTIONS)))
+
+    def test_known_trip(self):
+        print("lock detector: trip between 0.22 and 0.25 T reads tau = 0.94 T/4")
+        self.assertAlmostEqual(modelfit.parse_tau(f"tau_trials = {self.trials(4)}", 0.7), 4 * 0.235)
+        self.assertAlmostEqual(modelfit.parse_tau(f"tau_trials = {self.trials(8)}", 0.7), 4 * 0.355)
+
+    def test_no_trip_or_garbled_fails(self):
+        for text in ("", f"tau_trials = {self.trials(0)}", f"tau_trials = {self.trials(99)}",
+                     "tau_trials = 0.001 0.7 0.001", "tau_trials = 0.001 x 0.7"):
+            with self.assertRaises(FitError):
+                modelfit.parse_tau(text, 0.7)
+
+
+class Worst(unittest.TestCase):
+    def result(self, up_cold, up_hot):
+        temps = {}
+        for t, up in ((-40.0, up_cold), (125.0, up_hot)):
+            vc = np.linspace(0, 0.7, 36)
+            temps[t] = {"taps": {"vl": 0.3, "vm": 0.4, "vh": 0.5}, "conv_vc": vc,
+                        "conv_ir": 1e-5 + np.maximum(vc - 0.2, 0) / 1000.0 * (0.5 if t > 0 else 1.0),
+                        "pump_vc": np.array([0.0, 0.3, 0.4, 0.5]),
+                        "pump": (np.array([up] * 4), np.array([10e-6] * 4), None, None)}
+        return {"r": 1000.0, "temps": temps}
+
+    def test_worst_in_both_orders(self):
+        print("worst picks: mismatch and slope take the worse temperature end in either order")
+        for a, b in ((11e-6, 10.5e-6), (10.5e-6, 11e-6)):
+            figs = modelfit.slope_figures(self.result(a, b))
+            self.assertAlmostEqual(figs["pump_mismatch_pct"], 100 * 1e-6 / 10.5e-6, places=6)
+            self.assertAlmostEqual(figs["conv_gr_min"], 0.5, places=6)
+            self.assertAlmostEqual(figs["conv_gr_max"], 1.0, places=6)
+
+
+class Line(unittest.TestCase):
+    def test_carry_steps_at_bound(self):
+        print("code line: both major carries at 0.8 % of the period")
+        ring = {0: (50e-12, 5e-15, 0), 31: (60e-12, 8e-15, 0), 62: (70e-12, 11e-15, 0)}
+        t = [sum(modelfit.code_line(ring, k) * np.array([1.0, 1 / 1e-4])) for k in range(63)]
+        self.assertAlmostEqual(t[31] / t[30], 1.008, places=9)
+        self.assertAlmostEqual(t[32] / t[31], 1.008, places=9)
+        self.assertTrue(all(b > a for a, b in zip(t, t[1:])))
+        self.assertAlmostEqual(t[0], 50e-12 + 5e-15 / 1e-4)
+
+
+class Traces(unittest.TestCase):
+    def test_relock_time(self):
+        print("relock: 1.99 us from the event to lock that holds")
+        rows, marks = modelfit.read_trace(CASES / "modelfit_relock.trace")
+        t = modelfit.relock_time(rows, marks["event"])
+        self.assertAlmostEqual(t, 1.99e-6, delta=1e-12)
+        self.assertIsNone(modelfit.relock_time(rows[:400], marks["event"]))
+
+    def test_cut_trace_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = Path(d) / "cut.trace"
+            p.write_text("\n".join((CASES / "modelfit_relock.trace").read_text().splitlines()[:50]) + "\n")
+            with self.assertRaises(FitError):
+                modelfit.read_trace(p)
+
+    def test_garbled_params_fail(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = Path(d) / "p.txt"
+            p.write_text("# test\nvdd 0.7\ncf 1.5e-12 extra\n")
+            with self.assertRaises(FitError):
+                modelfit.Params(p)
+            with self.assertRaises(FileNotFoundError):
+                modelfit.Params(Path(d) / "none.txt")
+
+
+class Netlist(unittest.TestCase):
+    def test_filter_and_resistor_from_netlist(self):
+        print("netlist: C_f and R read at the corner's spreads")
+        cells = modelfit.subckts(".subckt mdll_v2i vc vbp vbn ib vdd vss\nNin vbp vc sr vss nmos_slvt l=40n nfin=32\n"
+                                 "Rdeg sr vss {800*rspread}\nRfl vbp vss {22k*rspread}\n.ends mdll_v2i\n")
+        self.assertEqual(modelfit.converter_resistor(cells, {"rspread": 1.2}), (960.0, "rdeg"))
+        self.assertAlmostEqual(modelfit.eval_value("{1.5p*cspread}", {"cspread": 0.8}), 1.2e-12)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,154 @@
+# Lamtic real-number model
+
+The model in `model/mdll_model.sv` stands in for every analog block of the MDLL when you
+run the logic (`rtl/mdll_ctrl.sv`) through cold start, calibration, long ramps and relock.
+It is stepped once per reference cycle, on the rising edge of `ref`, and each line of its
+cycle is one equation of the architecture's loop. Its numbers come from a parameter file
+that `scripts/modelfit.py` writes after simulating the transistor blocks in ngspice at one
+corner and supply, at both temperature ends (-40 and 125 C). Between the two ends every
+parameter is linear in the junction temperature `temp_c`.
+
+## Equations
+
+The ring's period at line code k (k = a + b) and control voltage vc is
+
+    T(k, vc, temp) = T_fix(k) + C(k) V / i(vc)
+
+where i(vc) is the converter's output current (the current of its diode on `vbp`, which the
+cells mirror) and V is the supply, taken from a table that runs from vc = 0 to the supply so that the floor
+current below the window is kept (review DR-6). The parameter file holds the product
+C(k) V as `k_line`, in A s.
+
+Each cycle starts at a reference edge (the injected edge) and the ring's 16th edge falls at
+16 T after it. At the next reference edge the timing error is
+
+    e = 16 T - T_ref
+
+positive when the ring is late. A late ring beyond half an output period is not replaced:
+its next cycle starts from its own 16th edge, and the detector's up pulse is cut at half an
+output period. The detector and pump move vc by
+
+    dvc = (icp_up t_up - icp_dn t_dn) / C_f,  t_up = max(e, 0) + t_rst_up,  t_dn = max(-e, 0) + t_rst_dn
+
+with icp_up, icp_dn, t_rst_up and t_rst_dn tables over vc. Because the pump is mirrored from
+the converter, these currents carry the converter's shape (icp = alpha i(vc)). The dn reset
+time absorbs the charge that the pump delivers at e = 0, so the static offset of the
+detector and pump is kept. Where the pump leaks upward over a whole cycle (at vc = 0, where
+its down current is under 1 uA) this makes t_rst_dn negative, which is expected.
+
+The other blocks:
+
+| Block | Model |
+|---|---|
+| presets | vc is set to `vm`, `vl` or `vh` at each reference edge while `preset` is not 00 |
+| comparators | `vc_lo` rises below the low trip and falls above it plus the hysteresis; `vc_hi` the same at the high trip; each trip moves by its offset knob |
+| lock detector | `lock_err` is high when pd_en is high and \|e\| > tau, tau = tau_ratio T / 4 (the replica follows code and bias, so tau follows T) |
+| early | the sign of e at the reference edge (1: the 16th edge came first) |
+| tc | toggles at the 16th edge (or at the reference edge injected in its place) plus `t_tc` and the `tc_lag_ps` knob |
+| hold | the ring stands still; the next reference edge with `hold` low launches it |
+
+The line is fitted at k = 0, 31 and 62. Between them T_fix and C are linear in k, except at
+the two major carries (k 30 to 31 and 31 to 32): there each step is set to 0.8 % of the
+period, the code-step row's bound, so that the model needs no mismatch runs and errs on the
+pessimistic side.
+
+## Ports and knobs
+
+The ports are those of the logic's interface (`ref`, `a`, `b`, `pd_en`, `hold`, `preset` in;
+`vc_lo`, `vc_hi`, `early`, `lock_err`, `tc` out). Because Icarus handles real ports poorly,
+everything real is a variable or a task of the instance that you reach hierarchically:
+
+| Name | Kind | Meaning |
+|---|---|---|
+| `temp_c` | knob | junction temperature, C; you can change it at any time |
+| `tc_lag_ps` | knob | extra lag of `tc` after its nominal toggle |
+| `cmp_offset_lo_v`, `cmp_offset_hi_v` | knob | comparator offsets, V |
+| `force_vc(volts, ns)` | task | holds vc at a value for a time, then releases it |
+| `set_vc(volts)` | task | sets vc once |
+| `vc` | probe | control voltage, V |
+| `err_ps` | probe | timing error of this cycle, ps, positive when the ring is late |
+| `t_out_ps`, `tau_ps` | probe | ring period and lock-detector threshold of the running cycle |
+| `code`, `cycles`, `slips` | probe | code on the banks, reference cycles, cycles not replaced |
+| `vdd` | probe | supply of the fitted corner |
+
+## Parameter file
+
+The model reads its parameters at time 0 from the file named by `+params=FILE`, or from
+`model/params_tt.txt` without it. Each line is `name value`, and lines that begin with `#`
+are comments. Names ending in `_cold` or `_hot` belong to one temperature end, and a name
+with `.j` is entry j of a table. A missing file, a garbled line or a missing scalar stops
+the simulation.
+
+| Name | Fitted from |
+|---|---|
+| `vdd`, `cf` | the corner's supply; C_f from the core netlist's `Cf` line at the corner's `cspread` |
+| `r_conv` | the converter's resistor from its inner node to `vss`, at `rspread` |
+| `vl`, `vm`, `vh` | operating point of `mdll_vref` |
+| `cmp_lo_trip`, `cmp_lo_hyst`, `cmp_hi_trip`, `cmp_hi_hyst` | `mdll_vref` and two `mdll_cmp`, vc ramped slowly through each trip and back |
+| `conv_vc`, `conv_i` | DC sweep of `mdll_v2i` (pump attached) from 0 to the supply, current of a copy of the diode whose drain follows `vbp`; the sweep also gives `vbp` and `vbn` for the ring's decks |
+| `pump_vc`, `icp_up`, `icp_dn`, `t_rst_up`, `t_rst_dn` | `mdll_pfd`, `mdll_cp` and `mdll_v2i` with vc held at 0, `vl`, `vm`, `vh` (one deck a level; a level without an operating point is moved 5 mV into the window and kept so in the table): charge into vc over one reference cycle at e = -30, 0 and +30 ps; the slopes give the currents, the up pulse at e = 0 the reset time |
+| `t_fix`, `k_line` | open-loop ring (mux, two cells, two banks, divider, detector and output buffer as loads) at k = 0, 31, 62, its `vbp` and `vbn` held at the converter's DC outputs at `vl`, `vm`, `vh` from the sweep (the regulated converter settles more slowly than a level lasts), three periods a level, the level's length set by a first short run at k = 62 and `vl` (the slowest point), and the deck run again with longer levels if a period still overruns its level; least squares of T against 1/i |
+| `tau_ratio` | `mdll_lockdet` with its replica on code 31 and `vbp`, `vbn` at the converter's DC outputs at `vm`: after two clearing pairs, up first and dn \|e\| later, \|e\| stepped from 0.13 to 0.64 of the ring's period there in steps of 0.03, each trial after a clearing pair; tau is taken halfway between the last pair that left `lock_err` low and the first that raised it, over T/4 |
+| `t_tc` | 0: the divider's lag after the 16th edge is left to the `tc_lag_ps` knob |
+
+`model/params_tt.txt` is the file of tt at 0.70 V, which the logic's testbench uses by
+default. Its first line names the command that made it.
+
+## Model bench
+
+You run the model bench at one corner with
+
+    signoff sim signoff/mdll.toml model --corner tt
+
+or, outside sign-off, `python3 benches/model.py --corner tt [--vdd 0.665] [--out DIR]`. It
+fits the blocks (two ngspice processes, one a temperature end), writes `params.txt` to its
+run folder, compiles the model with the harnesses in `tb/modelbench/` and the logic, and
+prints the figures below. One corner-supply point takes about 3 minutes on two cores at tt.
+The bench exits non-zero when a simulation, a compile or a fit fails (a deck that stops, a
+measurement out of its range, a log without its figures), after printing only what it has
+measured by then.
+
+| Figure | Meaning |
+|---|---|
+| `bw_min_mhz`, `bw_max_mhz` | loop bandwidth, 1/(2 pi tau) of the error's decay after a +5 ps reference period step, at every code with the lock point at `vl`, `vm` and `vh`, both temperature ends, lock points clipped to references of 200 to 300 MHz |
+| `g_min`, `g_max`, `tfix_over_t_min`, `tfix_over_t_max` | the loop gain per cycle and T_fix/T over the same lock points |
+| `ramp_unlocks`, `ramp_code_steps`, `ramp_err_max_ps` | tracking on, 250 MHz, -40 to 125 C in 200 us |
+| `relock_a_us` ... `relock_e_us`, `relock_us` | fallback mode: vc forced to ground and to the supply for 50 ns, 250 to 200 and to 300 MHz, a 165 C step (both directions), worst of both temperature ends |
+| `nofit_flagged` | 1 if references 10 % outside the line's reach raise `cal_fail` with `locked` low, at both ends |
+| `coldstart_locked` | of the four cold starts (200 and 300 MHz, both ends), those that calibrate, acquire and lock without a restart (review DR-5, R2-1) |
+| `conv_di_dvc_r_min`, `conv_di_dvc_r_max` | the slope of the current in the converter's resistor R over vc, times R, least and largest over the window (review FC-3) |
+| `pump_mismatch_pct` | worst up/down mismatch of the pump over the window (review FC-4) |
+
+The fit's own figures follow the table above at each temperature end (`_cold`, `_hot`):
+T_fix at the fit codes (`tfix_ps_k0` and so on), the converter's floor current at vc = 0
+(`conv_i0_ua`, the current of the diode that the cells mirror) and the worst residual of the line fit (`line_fit_resid_pct`).
+
+The whole table of lock points (k, edge, temperature, reference, vc, g, T_fix/T, bandwidth)
+is written to `bandwidth_table.csv`, and each logic run leaves its trace (`*.trace`) in the
+run folder. The bandwidth runs use the model alone with `pd_en` high, because the logic
+plays no part in a locked loop's small-signal response.
+
+The ramp starts in the logic's code-override mode, at the code whose lock point at -40 C
+and 250 MHz lies nearest to a tenth of the tracking window (the comparators' trip points)
+from the edge that this code's own drift moves vc toward, and it begins once the logic
+reports lock. When no code locks that close to the edge, the start is the nearest one, and
+the log names it. A relock time runs from the event to the first cycle after which
+`locked` is high and \|e\| is below a quarter of the output period to the end of the run (at
+least 64 cycles), so an event through which lock holds reads 0. A run that never gets there
+prints the time to its end and says so in the log.
+
+## Step responses for the loop bench
+
+`scripts/modelfit.py` offers the model's side of the model_match row. From the loop bench
+you call
+
+    import modelfit
+    r = modelfit.model_response(params, code, f_ref, temp, run_dir)
+
+with `params` a parameter file fitted at the loop's corner (or a fit result made by
+`modelfit.fit(corner, run_dir)` and written with `modelfit.write_params`), `code` the line
+code, `f_ref` the reference in Hz, `temp` in C. The model starts in lock at that code and
+reference, then takes a +10 ps reference period step and, in a second run, a +T_out/8 phase
+step of one reference edge. It returns a dict with `tau_s` (the error's decay time constant
+after the period step), `dvc_v` (the settled change of vc after it), `vc_excursion_v` (the
+largest change of vc after the phase step) and `g`.
