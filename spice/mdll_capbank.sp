@@ -1,62 +1,53 @@
-* mdll_capbank: fixed load plus 5-bit binary switched capacitor bank on one
-* cell output n. Bit i is 2^i identical unit cells in parallel, each with its
-* own node and so its own wire load: the weights stay binary whatever cwire is
-* (a unit is about 0.17 fF of gate plus 0.15 fF of wire, so scaling one cell
-* per bit would make bits 0..3 outweigh bit 4 and reverse the major carry).
-* A unit is a complementary NMOS/PMOS gate capacitor (flat over the swing, so
-* rising and falling edges see the same load) behind a transmission gate that
-* is on when its bit is 1.
-.subckt mdll_capbank n d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdd vss
-.subckt mdll_capunit n d db vdd vss
-Nsn n d m vss nmos_rvt l=20n nfin=1 $ TG switch, 1+1 fins: R_on*C_unit about 1 ps at mid-swing
-Nsp n db m vdd pmos_rvt l=20n nfin=1 $ TG switch, PMOS half, keeps R_on low near vdd
-Ncn vss m vss vss nmos_rvt l=20n nfin=2 $ unit cap, NMOS: large when m is high
-Ncp vdd m vdd vdd pmos_rvt l=20n nfin=2 $ unit cap, PMOS: large when m is low; the pair is flat
-Cw1 m 0 {cwire}
-.ends mdll_capunit
-* fixed load: sets the ring's centre frequency with the code at mid range
-Ncfn vss n vss vss nmos_rvt l=20n nfin=195 $ fixed NMOS gate cap, about 8 fF (17 fF with the PMOS one): balances the range margins of the slow-hot and fast-hot corners
-Ncfp vdd n vdd vdd pmos_rvt l=20n nfin=195 $ fixed PMOS gate cap, paired with the NMOS one for a flat C(V)
-Xu0 n d0 d0b vdd vss mdll_capunit $ bit 0: 1 unit
-Xu1a n d1 d1b vdd vss mdll_capunit $ bit 1: 2 units
-Xu1b n d1 d1b vdd vss mdll_capunit
-Xu2a n d2 d2b vdd vss mdll_capunit $ bit 2: 4 units
-Xu2b n d2 d2b vdd vss mdll_capunit
-Xu2c n d2 d2b vdd vss mdll_capunit
-Xu2d n d2 d2b vdd vss mdll_capunit
-Xu3a n d3 d3b vdd vss mdll_capunit $ bit 3: 8 units
-Xu3b n d3 d3b vdd vss mdll_capunit
-Xu3c n d3 d3b vdd vss mdll_capunit
-Xu3d n d3 d3b vdd vss mdll_capunit
-Xu3e n d3 d3b vdd vss mdll_capunit
-Xu3f n d3 d3b vdd vss mdll_capunit
-Xu3g n d3 d3b vdd vss mdll_capunit
-Xu3h n d3 d3b vdd vss mdll_capunit
-Xu4a n d4 d4b vdd vss mdll_capunit $ bit 4: 16 units
-Xu4b n d4 d4b vdd vss mdll_capunit
-Xu4c n d4 d4b vdd vss mdll_capunit
-Xu4d n d4 d4b vdd vss mdll_capunit
-Xu4e n d4 d4b vdd vss mdll_capunit
-Xu4f n d4 d4b vdd vss mdll_capunit
-Xu4g n d4 d4b vdd vss mdll_capunit
-Xu4h n d4 d4b vdd vss mdll_capunit
-Xu4i n d4 d4b vdd vss mdll_capunit
-Xu4j n d4 d4b vdd vss mdll_capunit
-Xu4k n d4 d4b vdd vss mdll_capunit
-Xu4l n d4 d4b vdd vss mdll_capunit
-Xu4m n d4 d4b vdd vss mdll_capunit
-Xu4n n d4 d4b vdd vss mdll_capunit
-Xu4o n d4 d4b vdd vss mdll_capunit
-Xu4p n d4 d4b vdd vss mdll_capunit
-Cw0 n 0 {cwire}
-Cw1 d0 0 {cwire}
-Cw2 d1 0 {cwire}
-Cw3 d2 0 {cwire}
-Cw4 d3 0 {cwire}
-Cw5 d4 0 {cwire}
-Cw6 d0b 0 {cwire}
-Cw7 d1b 0 {cwire}
-Cw8 d2b 0 {cwire}
-Cw9 d3b 0 {cwire}
-Cw10 d4b 0 {cwire}
+* mdll_capbank: fixed load and 5-bit switched capacitor bank
+.subckt mdll_capbank n d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdd vss cap=1 sw=1
+* fixed load
+Ncfn vss n vss vss nmos_rvt l=20n nfin=276 asej=2.012e-13 adej=2.012e-13 psej=14.96u pdej=14.96u $ sets the centre: equal range margins at ss and ff, 125 C
+Ncfp vdd n vdd vdd pmos_rvt l=20n nfin=276 asej=2.012e-13 adej=2.012e-13 psej=14.96u pdej=14.96u $ paired with the NMOS for a flat C(V)
+
+* bit 0, one unit
+Ns0n n d0 m0 vss nmos_rvt l=20n nfin={sw} asej={sw*729e-18} adej={sw*729e-18} psej={(sw+1)*54n} pdej={(sw+1)*54n} $ switch: sw fins a unit
+Ns0p n d0b m0 vdd pmos_rvt l=20n nfin={sw} asej={sw*729e-18} adej={sw*729e-18} psej={(sw+1)*54n} pdej={(sw+1)*54n}
+Nc0n vss m0 vss vss nmos_rvt l=20n nfin={cap} asej={cap*729e-18} adej={cap*729e-18} psej={(cap+1)*54n} pdej={(cap+1)*54n} $ unit: NMOS and PMOS gate caps of cap fins, flat over the swing
+Nc0p vdd m0 vdd vdd pmos_rvt l=20n nfin={cap} asej={cap*729e-18} adej={cap*729e-18} psej={(cap+1)*54n} pdej={(cap+1)*54n}
+Cw0 m0 0 {cwire}
+
+* bit 1, two units
+Ns1n n d1 m1 vss nmos_rvt l=20n nfin={2*sw} asej={2*sw*729e-18} adej={2*sw*729e-18} psej={(2*sw+1)*54n} pdej={(2*sw+1)*54n}
+Ns1p n d1b m1 vdd pmos_rvt l=20n nfin={2*sw} asej={2*sw*729e-18} adej={2*sw*729e-18} psej={(2*sw+1)*54n} pdej={(2*sw+1)*54n}
+Nc1n vss m1 vss vss nmos_rvt l=20n nfin={2*cap} asej={2*cap*729e-18} adej={2*cap*729e-18} psej={(2*cap+1)*54n} pdej={(2*cap+1)*54n}
+Nc1p vdd m1 vdd vdd pmos_rvt l=20n nfin={2*cap} asej={2*cap*729e-18} adej={2*cap*729e-18} psej={(2*cap+1)*54n} pdej={(2*cap+1)*54n}
+Cw1 m1 0 {2*cwire}
+
+* bit 2, four units
+Ns2n n d2 m2 vss nmos_rvt l=20n nfin={4*sw} asej={4*sw*729e-18} adej={4*sw*729e-18} psej={(4*sw+1)*54n} pdej={(4*sw+1)*54n}
+Ns2p n d2b m2 vdd pmos_rvt l=20n nfin={4*sw} asej={4*sw*729e-18} adej={4*sw*729e-18} psej={(4*sw+1)*54n} pdej={(4*sw+1)*54n}
+Nc2n vss m2 vss vss nmos_rvt l=20n nfin={4*cap} asej={4*cap*729e-18} adej={4*cap*729e-18} psej={(4*cap+1)*54n} pdej={(4*cap+1)*54n}
+Nc2p vdd m2 vdd vdd pmos_rvt l=20n nfin={4*cap} asej={4*cap*729e-18} adej={4*cap*729e-18} psej={(4*cap+1)*54n} pdej={(4*cap+1)*54n}
+Cw2 m2 0 {4*cwire}
+
+* bit 3, eight units
+Ns3n n d3 m3 vss nmos_rvt l=20n nfin={8*sw} asej={8*sw*729e-18} adej={8*sw*729e-18} psej={(8*sw+1)*54n} pdej={(8*sw+1)*54n}
+Ns3p n d3b m3 vdd pmos_rvt l=20n nfin={8*sw} asej={8*sw*729e-18} adej={8*sw*729e-18} psej={(8*sw+1)*54n} pdej={(8*sw+1)*54n}
+Nc3n vss m3 vss vss nmos_rvt l=20n nfin={8*cap} asej={8*cap*729e-18} adej={8*cap*729e-18} psej={(8*cap+1)*54n} pdej={(8*cap+1)*54n}
+Nc3p vdd m3 vdd vdd pmos_rvt l=20n nfin={8*cap} asej={8*cap*729e-18} adej={8*cap*729e-18} psej={(8*cap+1)*54n} pdej={(8*cap+1)*54n}
+Cw3 m3 0 {8*cwire}
+
+* bit 4, sixteen units
+Ns4n n d4 m4 vss nmos_rvt l=20n nfin={16*sw} asej={16*sw*729e-18} adej={16*sw*729e-18} psej={(16*sw+1)*54n} pdej={(16*sw+1)*54n}
+Ns4p n d4b m4 vdd pmos_rvt l=20n nfin={16*sw} asej={16*sw*729e-18} adej={16*sw*729e-18} psej={(16*sw+1)*54n} pdej={(16*sw+1)*54n}
+Nc4n vss m4 vss vss nmos_rvt l=20n nfin={16*cap} asej={16*cap*729e-18} adej={16*cap*729e-18} psej={(16*cap+1)*54n} pdej={(16*cap+1)*54n}
+Nc4p vdd m4 vdd vdd pmos_rvt l=20n nfin={16*cap} asej={16*cap*729e-18} adej={16*cap*729e-18} psej={(16*cap+1)*54n} pdej={(16*cap+1)*54n}
+Cw4 m4 0 {16*cwire}
+
+Cwn n 0 {cwire}
+Cwd0 d0 0 {cwire}
+Cwd1 d1 0 {cwire}
+Cwd2 d2 0 {cwire}
+Cwd3 d3 0 {cwire}
+Cwd4 d4 0 {cwire}
+Cwb0 d0b 0 {cwire}
+Cwb1 d1b 0 {cwire}
+Cwb2 d2b 0 {cwire}
+Cwb3 d3b 0 {cwire}
+Cwb4 d4b 0 {cwire}
 .ends mdll_capbank

@@ -1,7 +1,4 @@
-* mdll_core: the whole analog MDLL below the logic. Inputs from the logic:
-* line code a[4:0] (bank A) and b[4:0] (bank B), pd_en, pre1 pre0, hold.
-* Outputs to the logic: vc_lo, vc_hi, early, lock_err, tc. Clock out: ck_out
-* (20 fF load outside). vc is a port for the benches' probes.
+* mdll_core: the analog MDLL below the logic
 .subckt mdll_core ref a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 pd_en pre0 pre1 hold
 + ck_out vc vc_lo vc_hi early lock_err tc vdd vss
 Xring ref sel selb a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 vbp vbn x fb
@@ -15,7 +12,7 @@ Xclo vlc vc vc_lo vdd vss mdll_cmp $ vc_lo: vc below its own tap, under the pres
 Xchi vc vhc vc_hi vdd vss mdll_cmp $ vc_hi: vc above its own tap, over the preset vh
 Xld ref up dn tc vbp vbn qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b early lock_err vdd vss mdll_lockdet
 Xob fb ck_out vdd vss mdll_outbuf
-Cf vc vss {1.5p*cspread} $ loop filter C_f: with R = 800 ohm and icp = i/16 the plan put the loop near 6 MHz at tt; measured 2.4 MHz (doc/review.md, DR-8): more gain is a later issue
+Cf vc vss {1.65p*cspread} $ loop filter C_f: with icp = i/11.7 it centres the loop bandwidth between 3 and 12 MHz over corners, references and lock points
 Cw1 sel 0 {cwire}
 Cw2 selb 0 {cwire}
 Cw3 vbp 0 {cwire}

@@ -1,57 +1,56 @@
-* mdll_cp: single-ended charge pump into vc (C_f sits at the top level).
-* icp = (current into ib)/2 = i_v2i/16 for both directions.
-* Current steering: each source runs all the time and is steered either to
-* vc or to a dump node r; r is held at vc by a small amplifier, so a source's
-* drain never moves when it is switched (no charge sharing, no slow current
-* start) and an off vc switch sees only the dump switch's drop across it
-* (leakage onto vc: pA at tt, 0.2 nA at ss 125 C in the window).
-* All four switches are PMOS: the two vc switches then turn at gate levels
-* that move with vc alike, which an NMOS/PMOS pair would not (their
-* thresholds move apart as vc leaves mid-supply).
-* The same amplifier matches up to down: in the idle state both sources dump
-* into r, and it trims the up current until r sits at vc, i.e. until the up
-* source equals the down source with both drains at vc. This works at any vc
-* where the PMOS still conducts (0.15 V of headroom at the top of the window
-* leaves no room for a PMOS cascode); a fixed half of the up current comes
-* from a plain NMOS->PMOS mirror, so the up source can never vanish when vc is
-* below the amplifier's input range (vc near 0 after a fault): the loop can
-* always pull vc up. The down source needs no cascode either: the trim makes
-* up follow down at every vc, and what is left is a few % of slope of icp
-* with vc, which the loop tolerates.
+* mdll_cp: cascoded single-ended charge pump
 .subckt mdll_cp up upb dn dnb vc ib vdd vss
-* bias: ib sinks the converter's i/8
-Nbd ib ib vss vss nmos_lvt l=40n nfin=4 $ ib diode; 4 units, 2x Lmin for matching and output resistance
-* down source: icp = ib/2
-Ndcs nd ib vss vss nmos_lvt l=40n nfin=2 $ 2 of the diode's 4 units: icp = ib/2
-Ndsv nd dnb vc vdd pmos_slvt l=20n nfin=4 $ steer to vc while dn (dnb low); PMOS like the up switch, so both vc switches turn at gate levels that track vc alike; slvt: at vc = 0.32 V an lvt switch turns on only in the tail of the gate edge, 4 ps of offset
-Ndsd nd dn r vdd pmos_lvt l=20n nfin=4 $ steer to the dump node otherwise; 4 fins: a small drop, which is what the off vc switch sees across it, and nd keeps 0.1 V at vc = 0.32 V (ff)
-* up source: fixed half from a passive NMOS->PMOS mirror, trimmed half from the amplifier
-Nmn pm ib vss vss nmos_lvt l=40n nfin=1 $ 1 unit: ib/4 into the PMOS diode
-Nmp pm pm vdd vdd pmos_lvt l=40n nfin=16 $ PMOS diode; 16 fins keep it in weak inversion, so the source saturates with about 0.1 V (ss, vc = 0.55 V)
-Nucs pu pm vdd vdd pmos_lvt l=40n nfin=16 $ fixed half of the up current, ib/4
-Nuct pu pb vdd vdd pmos_lvt l=40n nfin=16 $ trimmed half, gate from the amplifier; 16 fins reach the current within the amplifier's output range at ss, vc = 0.55 V
-Nusv vc upb pu vdd pmos_slvt l=20n nfin=4 $ steer to vc while up (upb low); same device and drive as the down switch
-Nusd r up pu vdd pmos_lvt l=20n nfin=4 $ steer to the dump node otherwise
-* amplifier: r (non-inverting) against vc; pb rises when r rises, so more up current pulls r down
-Nat at ib vss vss nmos_lvt l=40n nfin=1 $ tail ib/4: scales with icp, off when ib is off
-Nar da r at vss nmos_slvt l=40n nfin=4 $ input pair: slvt so that the tail keeps 0.1 V at vc = 0.32 V
-Nav pb vc at vss nmos_slvt l=40n nfin=4 $ the only gate on vc (gate current under 1 pA); 4 fins, 2x Lmin: offset sigma about 14 mV, which only adds to the off switches' drain voltage
-Nald da da vdd vdd pmos_lvt l=40n nfin=4 $ mirror load
-Nalo pb da vdd vdd pmos_lvt l=40n nfin=4 $ mirror load, output side
-Nlk r vss vss vss nmos_slvt l=20n nfin=8 $ leaker, off-state current only (nA): with ib = 0 it holds r, pu and nd low, so the off vc switches are reverse-biased and vc can only drift down, towards the converter's floor; in use the amplifier adds the same nA to the up source (under 1 % of icp)
-Cc pb r {100f*cspread} $ Miller capacitor: the pb pole dominates the r loop, which settles within a reference period
-Cr r vss {60f*cspread} $ holds r while only one source is steered to vc: about 0.25 mV a ps at 15 uA
+* bias: ib into a source and its slvt cascode, both gates on ib, so the source keeps about 0.09 V of drain voltage
+Nbc ib ib nbx vss nmos_slvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06 $ cascode: slvt, its lower gate voltage is the source's drain room
+Nbd nbx ib vss vss nmos_lvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06 $ bias source, 2x Lmin
+* down source
+Ndcs ndx ib vss vss nmos_lvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06 $ 1:1 with the bias source: icp = ib
+Ndcc nd ib ndx vss nmos_slvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06
+* up source: ib copied into a PMOS bias pair, then mirrored 1:1
+Nmns nmx ib vss vss nmos_lvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06
+Nmnc pa ib nmx vss nmos_slvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06
+Nmpc pa pa pmx vdd pmos_slvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06
+Nmps pmx pa vdd vdd pmos_lvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06
+Nucs pux pa vdd vdd pmos_lvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06
+Nucc pu pa pux vdd pmos_slvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06
+* steering: each source runs all the time, into vc or into the dump node r, through transmission gates
+* alike in both halves, so each switch conducts at both ends of the window and the halves' edges inject alike
+Nuvp vc upb pu vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ up into vc while up; lvt for low leakage onto vc
+Nuvn vc up pu vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nudp r up pu vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ up into r otherwise
+Nudn r upb pu vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ndvp vc dnb nd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ down from vc while dn
+Ndvn vc dn nd vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nddp r dn nd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ down from r otherwise
+Nddn r dnb nd vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+* follower: r tracks vc, so a source's drain does not jump when it is steered
+Nat at ib vss vss nmos_lvt l=40n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-07 pdej=7.02e-07 $ tail ib/2
+Nar da r at vss nmos_slvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ input pair: slvt keeps the tail in saturation at the window's bottom
+Nav rb vc at vss nmos_slvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ the follower's only gate on vc
+Nald da da vdd vdd pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nalo rb da vdd vdd pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nro r rb vdd vdd pmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=9.18e-07 pdej=9.18e-07 $ output stage: sources into r; slvt and wide so rb stays above the tail at the window's top
+Nrs r ib vss vss nmos_lvt l=40n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06 $ output sink 2 ib: absorbs the up source when the down source is steered to vc
+Nrk rb vdd vdd vdd pmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ keeper, off-state current only: with ib off it holds rb high, so the output stage cannot pull r to vdd
+Cc rb r {50f*cspread} $ compensation
+Cr r vss {60f*cspread} $ holds r while one source is steered to vc
+Nlk r vss vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=9.18e-07 pdej=9.18e-07 $ leaker, off-state current only: with ib off it holds r below vc against the output stage's own leakage, so an idle switch can only pull vc down
 Cw1 up 0 {cwire}
 Cw2 upb 0 {cwire}
 Cw3 dn 0 {cwire}
 Cw4 dnb 0 {cwire}
 Cw5 vc 0 {cwire}
 Cw6 ib 0 {cwire}
-Cw7 nd 0 {cwire}
-Cw8 r 0 {cwire}
-Cw9 pm 0 {cwire}
-Cw10 pu 0 {cwire}
-Cw11 pb 0 {cwire}
-Cw12 at 0 {cwire}
-Cw13 da 0 {cwire}
+Cw7 nbx 0 {cwire}
+Cw8 ndx 0 {cwire}
+Cw9 nd 0 {cwire}
+Cw10 nmx 0 {cwire}
+Cw11 pa 0 {cwire}
+Cw12 pmx 0 {cwire}
+Cw13 pux 0 {cwire}
+Cw14 pu 0 {cwire}
+Cw15 r 0 {cwire}
+Cw16 at 0 {cwire}
+Cw17 da 0 {cwire}
+Cw18 rb 0 {cwire}
 .ends mdll_cp

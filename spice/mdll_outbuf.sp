@@ -1,21 +1,13 @@
-* mdll_outbuf: output buffer, fb to ck_out (20 fF), non-inverting.
-* Four inverters tapered by about 2.8 (4, 12, 32, 80 fins a side): the first
-* stage loads the ring's fb node with 4+4 fins only (about 0.35 fF), the last
-* drives 20 fF with edges of about 10 ps at tt. Every stage has equal NMOS and
-* PMOS fins except the first, whose PMOS is one fin larger: the first stage
-* sees the ring's slow edges (20-80 % in 30-50 ps), so its switching
-* threshold sets the duty cycle; 4 N : 5 P puts it at vdd/2 (rvt PMOS gives
-* about 0.9x the NMOS current a fin). Later stages see fast edges, where a
-* small threshold error costs little duty. Switching devices >= 4 fins (DR-7).
+* mdll_outbuf: output buffer, fb to ck_out
 .subckt mdll_outbuf in out vdd vss
-Np1 s1 in vdd vdd pmos_rvt l=20n nfin=5 $ first stage: light load on fb; 5 P : 4 N for a threshold at vdd/2 under slow edges
-Nn1 s1 in vss vss nmos_rvt l=20n nfin=4 $ 4 fins: least switching device size (DR-7, duty mismatch)
-Np2 s2 s1 vdd vdd pmos_rvt l=20n nfin=12 $ taper about 3
-Nn2 s2 s1 vss vss nmos_rvt l=20n nfin=12
-Np3 s3 s2 vdd vdd pmos_rvt l=20n nfin=32 $ taper about 2.7
-Nn3 s3 s2 vss vss nmos_rvt l=20n nfin=32
-Np4 out s3 vdd vdd pmos_rvt l=20n nfin=80 $ output: 80 fins against 20 fF (about 230 fin pairs of gate), fanout about 3
-Nn4 out s3 vss vss nmos_rvt l=20n nfin=80
+Np1 s1 in vdd vdd pmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=0.324u pdej=0.324u $ first stage: light load on fb; 5 P : 4 N for a threshold at vdd/2 under slow edges
+Nn1 s1 in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ 4 fins: least switching device size (DR-7, duty mismatch)
+Np2 s2 s1 vdd vdd pmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u $ taper about 3
+Nn2 s2 s1 vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u
+Np3 s3 s2 vdd vdd pmos_rvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.782u pdej=1.782u $ taper about 2.7
+Nn3 s3 s2 vss vss nmos_rvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.782u pdej=1.782u
+Np4 out s3 vdd vdd pmos_rvt l=20n nfin=80 asej=5.832e-14 adej=5.832e-14 psej=4.374u pdej=4.374u $ output: 80 fins against 20 fF (about 230 fin pairs of gate), fanout about 3
+Nn4 out s3 vss vss nmos_rvt l=20n nfin=80 asej=5.832e-14 adej=5.832e-14 psej=4.374u pdej=4.374u
 Cw1 in 0 {cwire}
 Cw2 out 0 {cwire}
 Cw3 s1 0 {cwire}

@@ -1,15 +1,11 @@
-* mdll_ring: the three-stage ring. The injection mux closes it through two
-* current-starved cells, each loaded by its capacitor bank; ten latches pass
-* the line code to the banks only while sel is high (inside the injected
-* cycle). Line code k: bank A = ceil(k/2) on cell 1, bank B = floor(k/2) on
-* cell 2. qa*/qa*b are the latched bank A bits, for the lock detector's replica.
+* mdll_ring: three-stage ring with banks and code latches
 .subckt mdll_ring ref sel selb a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 vbp vbn x fb
 + qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b vdd vss
 Xmux fb ref sel selb x vdd vss mdll_injmux
 Xc1 x y vbp vbn vdd vss mdll_csinv
 Xc2 y fb vbp vbn vdd vss mdll_csinv
 Xba y qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b vdd vss mdll_capbank
-Xbb fb qb0 qb1 qb2 qb3 qb4 qb0b qb1b qb2b qb3b qb4b vdd vss mdll_capbank
+Xbb fb qb0 qb1 qb2 qb3 qb4 qb0b qb1b qb2b qb3b qb4b vdd vss mdll_capbank cap=2
 Xla0 a0 qa0 qa0b sel vdd vss mdll_latch
 Xla1 a1 qa1 qa1b sel vdd vss mdll_latch
 Xla2 a2 qa2 qa2b sel vdd vss mdll_latch

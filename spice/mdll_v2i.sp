@@ -1,19 +1,33 @@
-* mdll_v2i: linear voltage-to-current converter, i = (vc - v0)/R + i_floor.
-* A source-degenerated input device sets i by R (v0 is its gate-source
-* drop); a resistor from vbp to ground adds i_floor, which keeps the ring
-* and the pump alive at vc = 0 (DR-6). The current is mirrored 1:1 to the
-* cells' starving devices (vbp, vbn) at 1:1.5 and into the pump's bias (ib) at 1:8.
+* mdll_v2i: regulated voltage-to-current converter
 .subckt mdll_v2i vc vbp vbn ib vdd vss
-Nin vbp vc sr vss nmos_slvt l=40n nfin=32 $ input: slvt and wide, so v0 (about 0.27 V) is low and moves little with current
-Rdeg sr vss {800*rspread} $ R sets the gain: about 80..220 uA over the window (cells get 1.5x), and icp/C_f for the loop bandwidth
-Rfl vbp vss {22k*rspread} $ i_floor: about 15 uA at tt whatever vc is
-Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=32 $ diode, same type as the cells' starving PMOS (48 fins: 1:1.5); lvt leaves the input device 0.1 V of drain headroom
-Npn vbn vbp vdd vdd pmos_lvt l=40n nfin=32 $ 1:1 leg that feeds the NMOS diode
-Nnd vbn vbn vss vss nmos_lvt l=40n nfin=32 $ diode, same type as the cells' starving NMOS (48 fins: 1:1.5)
-Npib ib vbp vdd vdd pmos_lvt l=40n nfin=4 $ 1:8 leg into the pump's bias diode: ib = i/8
+* amplifier: holds s at vc
+Nta tail nt vss vss nmos_lvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ tail: the nt diode's current, i/24
+Nia da vc tail vss nmos_slvt l=40n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=9.18e-07 pdej=9.18e-07 $ input pair: slvt so the tail keeps room at the window's bottom
+Nib o1 s tail vss nmos_slvt l=40n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=9.18e-07 pdej=9.18e-07
+Nla da da vdd vdd pmos_lvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ mirror load
+Nlo o1 da vdd vdd pmos_lvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+Cc o1 vss {150f*cspread} $ dominant pole of the regulation loop
+Ncs vbp o1 vss vss nmos_lvt l=40n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=9.18e-07 pdej=9.18e-07 $ second stage into the bias diode: vbp stays low-impedance for the ring's kicks
+* bias diode and pass device
+Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ diode, 1/6 of a cell's current i
+Nps s vbp vdd vdd pmos_lvt l=80n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.238e-06 pdej=5.238e-06 $ pass device: carries i into the resistors; 2x Lmin of the cells' starving PMOS, so its drain voltage (vdd - vc, at least 0.23 V) moves its current less
+Rs s vss {1375*rspread} $ slope: di/dvc = 1/Rs + 1/Rup
+Rup vdd s {9.8k*rspread} $ offset v0 = 0.123 vdd: sets the window's current ratio
+Rfl vbp vss {33k*rspread} $ floor: the diode keeps about 12 uA when the amplifier is off, so a cell still gets 60 to 90 uA at vc = 0; below the window's bottom at every corner
+* tail bias from the diode
+Npt nt vbp vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ i/24 into the tail's diode
+Ntd nt nt vss vss nmos_lvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+* outputs
+Npn vbn vbp vdd vdd pmos_lvt l=40n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06 $ 1:1 leg into the NMOS diode
+Nnd vbn vbn vss vss nmos_lvt l=40n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06 $ diode, 1:1 to the cells' 48-fin starving NMOS
+Npib ib vbp vdd vdd pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ i/12 into the pump's bias
 Cw1 vc 0 {cwire}
 Cw2 vbp 0 {cwire}
 Cw3 vbn 0 {cwire}
 Cw4 ib 0 {cwire}
-Cw5 sr 0 {cwire}
+Cw5 s 0 {cwire}
+Cw6 tail 0 {cwire}
+Cw7 da 0 {cwire}
+Cw8 o1 0 {cwire}
+Cw9 nt 0 {cwire}
 .ends mdll_v2i

@@ -1,10 +1,4 @@
 mdll_cmp unit bench: trip points, hysteresis, offset, delay, current, gate leakage
-* inn at the common mode vcm, inp ramped up then down through vcm +- 40 mV at
-* 0.1 mV/ns (a DC sweep can land on the latch's unstable balance and show no
-* hysteresis, so the trips come from a slow transient); a trip is inp where
-* out crosses vdd/2 (the 1-2 ns delay moves it by 0.2 mV at most). Delay: inp steps from 30 mV
-* below to 10 mV beyond the trip (20 ps edge), time to out at vdd/2.
-* Run at tt, ss, ff: python3 scripts/spice.py benches/unit/cmp.sp --corner C
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -19,7 +13,7 @@ let tmp = @vdd[dc]
 set vd = "$&tmp"
 let tmp = @vdd[dc]/2
 set vh = "$&tmp"
-foreach vcm 0.30 0.45 0.60
+foreach vcm 0.20 0.33 0.48
   alter vinn dc = $vcm
   let tmp = $vcm - 0.04
   set lo = "$&tmp"

@@ -1,11 +1,4 @@
 mdll_cmp mismatch bench: input offset and hysteresis over 20 seeds
-* Each device gets delvtrand drawn from a normal law of sigma 20 mV/sqrt(nfin),
-* one draw per device in a fixed order, seeds 1 to 20. For each seed and each
-* common mode (0.30, 0.45, 0.60 V) inp is ramped through inn +- 40 mV at
-* 0.1 mV/ns, up then down; offset = mean of the two trips - inn. Prints per
-* common mode the mean and sample sigma of the offset, the worst sample, the
-* mismatch figure max(|worst|, |mean| + 3 sigma) and the least hysteresis.
-* The limit: figure <= 23 mV (10 % of the 0.23 V window).
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -18,7 +11,7 @@ Cl out 0 2f
 set noaskquit
 let tmp = @vdd[dc]/2
 set vh = "$&tmp"
-foreach vcm 0.30 0.45 0.60
+foreach vcm 0.20 0.33 0.48
   alter vinn dc = $vcm
   let tmp = $vcm - 0.04
   set lo = "$&tmp"

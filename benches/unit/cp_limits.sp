@@ -1,30 +1,45 @@
 cp_limits: detector and pump at the edges of their use, charge per reference cycle
-* The same stimulus as pfd_cp (ref 250 MHz, fb 4 GHz, sel around the compared
-* edges, vc held by a source). Three checks:
-*   ib = 0: the pump must move no charge whatever the detector says
-*     (q_fc_ib0_p20, q_fc_ib0_m20, leak_na_ib0);
-*   vc = 0.1 V, ib = 2 uA (the converter's floor): up must still charge vc, so
-*     a loop that fell out of the window can climb back (q_fc_v010_p20 > 0);
-*   en low with the detector fed edges: no charge (q_fc_en0).
 .include header.spice
 .include cells.spice
 .option method=trap
-.param eps=0 vcv=0.43 enon=1 ibv=19u
+.param eps=0 vcf=0.475 enon=1 ibv=15u
 .param tr0=2n tref=4n tedge=20p
 vs vdd 0 {vdd}
-vref ref 0 pulse(0 {vdd} {tr0} {tedge} {tedge} {tref/2-tedge} {tref})
-vfb fb 0 pulse(0 {vdd} {tr0+eps*1p} {tedge} {tedge} {125p-tedge} 250p)
-vsel sel 0 pulse(0 {vdd} {tr0+eps*1p-100p} {tedge} {tedge} {max(0,eps)*1p-eps*1p+160p-tedge} {tref})
-ven en 0 pwl(0 0 1n 0 1.02n {vdd*enon})
-iib vdd ib {ibv}
+* sources through inverter pairs: real edges and source impedance
+vrefs refs 0 pulse(0 {vdd} {tr0} {tedge} {tedge} {tref/2-tedge} {tref})
+vfbs fbs 0 pulse(0 {vdd} {tr0+eps*1p} {tedge} {tedge} {125p-tedge} 250p)
+vsels sels 0 pulse(0 {vdd} {tr0+eps*1p-100p} {tedge} {tedge} {max(0,eps)*1p-eps*1p+160p-tedge} {tref})
+vens ens 0 pwl(0 0 1n 0 1.02n {vdd*enon})
+Nr1p refm refs vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nr1n refm refs 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nr2p ref refm vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+Nr2n ref refm 0 0 nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+Nf1p fbm fbs vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nf1n fbm fbs 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nf2p fb fbm vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+Nf2n fb fbm 0 0 nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+Ns1p selm sels vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ns1n selm sels 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ns2p sel selm vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Ns2n sel selm 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Ne1p enm ens vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne1n enm ens 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne2p en enm vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne2n en enm 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Cw1 refm 0 {cwire}
+Cw2 fbm 0 {cwire}
+Cw3 selm 0 {cwire}
+Cw4 enm 0 {cwire}
+* ib from a current source, so it can be set to zero and to the converter's floor
+Iib vdd ib {ibv}
 X1 ref fb sel en up upb dn dnb vdd 0 mdll_pfd
 X2 up upb dn dnb vc ib vdd 0 mdll_cp
-Cf vc 0 {1.5p*cspread}
-vvc vc 0 {vcv}
+Cf vc 0 {1.6p*cspread}
+vvc vc 0 {vcf*vdd}
 .control
-* ---- ib = 0
+* ---- ib off: no charge whatever the detector says
 alterparam ibv = 1n
-alterparam vcv = 0.43
+alterparam vcf = 0.475
 reset
 op
 let lk = i(vvc)*1e9
@@ -38,7 +53,7 @@ while k <= 2
   set tg = $etags[$&k]
   alterparam eps = $ee
   reset
-  tran 0.5p 13.6n 0 0.5p
+  tran 1p 13.6n 0 1p
   unlet qq
   meas tran qq integ i(vvc) from=9.6n to=13.6n
   let qf = qq*1e15
@@ -46,23 +61,23 @@ while k <= 2
   destroy all
   let k = k + 1
 end
-* ---- vc = 0.1 V at the converter's floor current
+* ---- vc near 0 at the converter's floor: up must still charge vc
 alterparam ibv = 2u
-alterparam vcv = 0.1
+alterparam vcf = 0.15
 alterparam eps = 20
 reset
-tran 0.5p 13.6n 0 0.5p
+tran 1p 13.6n 0 1p
 unlet qq
 meas tran qq integ i(vvc) from=9.6n to=13.6n
 let qf = qq*1e15
-echo q_fc_v010_p20 = $&qf
+echo q_fc_vlow_p20 = $&qf
 destroy all
-* ---- en low, edges present
-alterparam ibv = 19u
-alterparam vcv = 0.43
+* ---- en low with edges present: no charge
+alterparam ibv = 15u
+alterparam vcf = 0.475
 alterparam enon = 0
 reset
-tran 0.5p 13.6n 0 0.5p
+tran 1p 13.6n 0 1p
 unlet qq
 meas tran qq integ i(vvc) from=9.6n to=13.6n
 let qf = qq*1e15

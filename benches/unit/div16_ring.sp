@@ -1,40 +1,27 @@
 div16 unit check: the ring closed by mdll_div16, from hold, then injected every reference cycle
-* Ring: mdll_ring (levels.spice: mux, two cells, two banks at one code through
-* the ten code latches) with mdll_v2i at a fixed vc, closed by mdll_div16
-* (sel/selb into the mux, x and ref to the divider).
-*   python3 scripts/spice.py benches/unit/div16_ring.sp --corner tt \
-*     --set kb=0 --set vcv=0.394 --set tg=208p --set ncyc=4
-* Parameters: kb (all ten bank bits: 0 is k = 0, 1 is k = 62), vcv, tg (a
-* guess of the free ring period), ncyc (reference cycles after the launch).
-* Two runs: a calibration (the reference period is set to the ring's own 16
-* cycles after the launch), then the check: hold high from t = 0 (reference edge 0 comes under hold: the ring
-* follows !ref, nothing counts), released in the low phase after it;
-* reference edge 1 launches the ring; edges 2..ncyc inject.
-* Figures (unit_*), all from the check run:
-*   hold_sel_min_v, hold_tc_max_v, hold_count_max_v: sel, tc and the count
-*       bits q0+q1+q2+q3 while hold is high (sel at vdd, tc and count at 0)
-*   missed: reference edges 1..ncyc with no x fall within 25 ps after them
-*   dx_ps_max: largest delay ref -> injected x fall
-*   fb_per_ref_min/max: fb rises between one injected x fall and the next (16)
-*   tc_per_ref_min/max: tc edges in the same interval (1)
-*   tc_delay_ps_max: 16th fb rise -> tc edge, largest
-*   selrise_after_fbfall_ps_min: fb fall before the 16th rise -> sel rise (> 0)
-*   selrise_before_ref_ps_min: sel rise -> the reference edge (> 0: ref low then)
-*   selfall_delay_ps_max: later of (injected x fall, 16th fb rise) -> sel fall
-*   selfall_margin_ps_min: sel fall -> the next fb fall (> 0)
-*   dev_ps: largest |injected cycle - median of the other cycles|, edges 2..ncyc
-*   dev_launch_ps: the same for the launch from hold (edge 1), signed
 * defaults, before the header so that --set overrides them
-.param kb=0 vcv=0.394 tg=208p ncyc=4
+.param kb=0 vcv=0.34 tg=210p ncyc=4
 .include header.spice
 .include cells.spice
 .include levels.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vk kk 0 {kb*vdd}
 Vvc vc 0 {vcv}
-Vref ref 0 pulse(0 {vdd} 0.2n 15p 15p 1.6n 3.3n)
-Vhold hold 0 pulse({vdd} 0 2.7n 10p 10p 1u 2u)
+
+* bench drivers: inverter pairs of kit devices
+.subckt clkbuf in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+Cw1 mid 0 {cwire}
+.ends clkbuf
+Vk kk_src 0 {kb*vdd}
+Xbk kk_src kk vdd vss clkbuf
+Vref ref_src 0 pulse(0 {vdd} 0.2n 20p 20p 1.6n 3.3n)
+Xbref ref_src ref vdd vss clkbuf
+Vhold hold_src 0 pulse({vdd} 0 2.7n 20p 20p 1u 2u)
+Xbhold hold_src hold vdd vss clkbuf
 Vpar par 0 {tg}
 Vpnc pnc 0 {ncyc}
 XV vc vbp vbn ib vdd vss mdll_v2i
@@ -42,8 +29,12 @@ Vib ib 0 0.3
 XR ref sel selb kk kk kk kk kk kk kk kk kk kk vbp vbn x fb
 + qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b vdd vss mdll_ring
 XD fb x ref hold sel selb tc vdd vss mdll_div16
-* the pfd's two sel-enabled NANDs (8 fins of gate) besides the mux and the latches
-Cpfs sel 0 0.4f
+* loads on fb and sel: the detector (disabled) and the output buffer into 20 fF
+Vpden pden_src 0 0
+Xbpden pden_src pd_en vdd vss clkbuf
+Xpfd ref fb sel pd_en up upb dn dnb vdd vss mdll_pfd
+Xob fb ck_out vdd vss mdll_outbuf
+Cload ck_out 0 20f
 * the ASAP7 BSIM-CMG cards (OSDI) add no gmin: stack nodes between two off
 * devices float at DC and the operating point fails; 10 Gohm from every node
 * to ground (70 pA at most) gives it one. hold is high at t = 0, so that
@@ -74,13 +65,16 @@ while pass < 2
     * 16 cycles before the next reference edge whatever the guess
     let per = 16*tp*1.3
   end
-  let pw = per/2 - 15e-12
+  let pw = per/2 - 20e-12
   let td = 0.2e-9
   let trel = td + 0.75*per
   let tstop = td + nref*per + per/2
-  alter @Vref[pulse] = [ 0 $&vd $&td 15p 15p $&pw $&per ]
-  alter @Vhold[pulse] = [ $&vd 0 $&trel 10p 10p 1u 2u ]
+  alter @Vref[pulse] = [ 0 $&vd $&td 20p 20p $&pw $&per ]
+  alter @Vhold[pulse] = [ $&vd 0 $&trel 20p 20p 1u 2u ]
   tran 0.5p $&tstop 0 1p
+  * reference edges at the mux: the source's midpoint plus the buffer's delay
+  meas tran tref0 when v(ref)=$&th rise=1
+  let tbuf = tref0 - td - 10e-12
   * ---- edges from the samples, linear interpolation at vdd/2
   let n = length(time)
   let tv = time
@@ -158,7 +152,7 @@ while pass < 2
   let dxmax = 0
   let r = 1
   while r <= nref
-    let tr = td + 7.5e-12 + r*per
+    let tr = td + 10e-12 + tbuf + r*per
     let j = 0
     let found = 0
     while j < nxf
@@ -359,7 +353,7 @@ while pass < 2
               end
               let k = k + 1
             end
-            let tre = td + 7.5e-12 + (r+1)*per
+            let tre = td + 10e-12 + tbuf + (r+1)*per
             let sra = tsr - tpf
             let srb = tre - tsr
             let sra_min = sra + (sra_min - sra)*(sra_min lt sra)

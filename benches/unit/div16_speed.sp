@@ -1,25 +1,51 @@
-div16 unit check: counting at speed with an ideal ring output
-* mdll_div16 alone. ck is a square wave of period tck with slow edges
-* (0-100 % in tedge, as the ring's cells give); x stands for a free ring's
-* mux output, !ck 10 ps late (no injection: the select is seen, not used).
-* hold is released in a high phase of ck (x low), as in the ring, where the
-* launch is x falling while fb is high; the next ck rise is count 1. Every 16 ck rises must give one tc
-* edge, one sel pulse (set after the ck fall before the 16th rise, reset
-* once x is low and ck high), at ck rates from 3.2 to beyond 4.8 GHz.
-* Parameters: tck, tedge, ncyc (number of ck periods after hold).
+div16 unit check: counting at speed from a ring cell's output
+.param tck=250p ncyc=40
 .include header.spice
 .include cells.spice
 .option method=trap
 Vdd vdd 0 {vdd}
-Vck ck 0 PULSE(0 {vdd} 0.2n {tedge} {tedge} {tck/2-tedge} {tck})
-Vx x 0 PULSE({vdd} 0 {0.2n+10p} {tedge/3} {tedge/3} {tck/2-tedge/3} {tck})
-Vref ref 0 0
-Vhold hold 0 PWL(0 {vdd} {0.2n+3.25*tck} {vdd} {0.2n+3.25*tck+20p} 0)
+
+* bench drivers: inverter pairs of kit devices
+.subckt clkbuf in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+Cw1 mid 0 {cwire}
+.ends clkbuf
+
+* ck is a ring cell's output (bank B at code 15, bias at the ladder's mid tap),
+* so it has the ring's slow edges; x is the mux output of a free ring, !ck, from
+* a buffer of its own
+Vp0 pre0 0 0
+Vp1 pre1 0 0
+Xlad pre0 pre1 vcl vlc vl vm vh vhc vdd 0 mdll_vref
+Rvcl vcl 0 1e9
+Bvc vc 0 V = v(vm)
+Xv vc vbp vbn ib vdd 0 mdll_v2i
+Vib ib 0 0.3
+Vsrc src 0 PULSE({vdd} 0 0.2n 20p 20p {tck/2-20p} {tck})
+Xbsrc src drv vdd 0 clkbuf
+Xcell drv ck vbp vbn vdd 0 mdll_csinv
+Vhi hi_src 0 {vdd}
+Xbhi hi_src hi vdd 0 clkbuf
+Vlo lo_src 0 0
+Xblo lo_src lo vdd 0 clkbuf
+Xbank ck hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=2
+Xbx src x vdd 0 clkbuf
+Xbref lo ref vdd 0 clkbuf
+Vhold hold_src 0 PWL(0 {vdd} {0.2n+3.25*tck} {vdd} {0.2n+3.25*tck+20p} 0)
+Xbhold hold_src hold vdd 0 clkbuf
 Vptr ptr 0 {tck}
 Xdiv ck x ref hold sel selb tc vdd 0 mdll_div16
-Csl sel 0 3.5f
-Cslb selb 0 3.5f
-.ic v(sel)={vdd} v(selb)=0
+
+* loads of sel and selb: the mux and the detector; the ten code latches as 2 fF
+Xmux ck ref sel selb xm vdd 0 mdll_injmux
+Vpden pden_src 0 0
+Xbpden pden_src pd_en vdd 0 clkbuf
+Xpfd ref ck sel pd_en up upb dn dnb vdd 0 mdll_pfd
+Csl sel 0 2f
+.ic v(sel)={vdd} v(selb)=0 v(ck)=0
 .save v(ck) v(x) v(sel) v(selb) v(tc) v(hold) v(vdd) v(ptr)
 .tran 0.5p {0.2n+(4+ncyc)*tck} 0 1p uic
 .control

@@ -1,15 +1,4 @@
 mdll_lockdet unit bench: lock_err trip with ideal up/dn pulses, k = 0, 31, 62
-* The DR-3 measurement (benches/dr3.sp drives the detector from mdll_pfd) with
-* ideal pulses in place of the pfd: lock_err must trip at |e| = T_out/4
-* within 15 %, on both sides, at k = 0, 31 and 62. For each k the deck measures T_out on
-* a free-running ring (injmux with sel low, two csinv, two capbanks, v2i at
-* vc = 0.43 V), then drives up and dn as the pfd does: the first rises at t0,
-* the second at t0 + |e|, both fall 20 ps after the second rose. e > 0: up
-* first (ring late), e < 0: dn first. Each trial is one transient: a pair at
-* e = 0 clears lock_err, then the test pair; lock_err is read after it. A
-* sweep from -0.4 T to +0.4 T in steps of 0.05 T finds each side's change,
-* and bisection sets it to 0.1 % of T. Prints ld_trip_pos_kK and
-* ld_trip_neg_kK: the trip error over T/4 (pass 0.85..1.15).
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -20,7 +9,7 @@ mdll_lockdet unit bench: lock_err trip with ideal up/dn pulses, k = 0, 31, 62
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 * converter: bias for ring and replica
-Vvc vc 0 0.43
+Vvc vc 0 {0.475*vdd}
 Vib ib 0 0.3
 Xv2i vc vbp vbn ib vdd vss mdll_v2i
 * code bits: bank A = ceil(k/2), bank B = floor(k/2)
@@ -52,20 +41,20 @@ Xmux fb ref sel selb x vdd vss mdll_injmux
 Xc1 x n1 vbp vbn vdd vss mdll_csinv
 Xba n1 a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b vdd vss mdll_capbank
 Xc2 n1 fb vbp vbn vdd vss mdll_csinv
-Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd vss mdll_capbank
+Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd vss mdll_capbank cap=2
 * detector under test; up and dn are each a clearing pulse (e = 0 at 0.15 ns)
-* plus a test pulse (from t0 = 0.5 ns), in series
+* plus a test pulse (from t0 = 0.9 ns), in series
 Vtc tc 0 0
 Vupc up1 0 pulse(0 {vdd} 0.15n 10p 10p 10p 10n)
-Vupt up up1 pulse(0 {vdd} 0.5n 10p 10p 30p 10n)
+Vupt up up1 pulse(0 {vdd} 0.9n 10p 10p 30p 10n)
 Vdnc dn1 0 pulse(0 {vdd} 0.15n 10p 10p 10p 10n)
-Vdnt dn dn1 pulse(0 {vdd} 0.52n 10p 10p 10p 10n)
+Vdnt dn dn1 pulse(0 {vdd} 0.92n 10p 10p 10p 10n)
 Xld ref up dn tc vbp vbn a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b early lock_err vdd vss mdll_lockdet
-* the DC point of the ring and latches does not always converge on these
-* cards: every transient starts from this state (uic)
-.ic v(x)={vdd} v(n1)=0 v(fb)={vdd} v(vbp)=0.26 v(vbn)=0.32
+* the operating point of the ring and latches is found with these nodes held
+* (the converter settles in its own operating point, which uic would skip)
+.ic v(x)={vdd} v(n1)=0 v(fb)={vdd}
 .ic v(xld.sb)={vdd} v(xld.q)=0 v(xld.qr)={vdd} v(xld.rb)={vdd} v(xld.r)={vdd} v(xld.c)=0 v(xld.cb)={vdd}
-.tran 0.5p 0.963n 0 1p uic
+.tran 0.5p 1.363n 0 1p
 
 .control
 set noaskquit
@@ -73,9 +62,9 @@ foreach kv 0 31 62
   alterparam k = $kv
   reset
   * ring alone (test pulses off): T_out over 8 periods after start-up
-  alter @vupt[pulse] = [ 0 0 0.5n 10p 10p 10p 10n ]
-  alter @vdnt[pulse] = [ 0 0 0.5n 10p 10p 10p 10n ]
-  tran 0.5p 3.603n 0 1p uic
+  alter @vupt[pulse] = [ 0 0 0.9n 10p 10p 10p 10n ]
+  alter @vdnt[pulse] = [ 0 0 0.9n 10p 10p 10p 10n ]
+  tran 0.5p 3.603n 0 1p
   let tmp = v(vdd)[0]
   set vd = "$&tmp"
   let tmp = v(vdd)[0]/2
@@ -96,18 +85,18 @@ foreach kv 0 31 62
       set ae = "$&tmp"
       let tmp = $ae + 10p
       set pw1 = "$&tmp"
-      let tmp = 0.5n + $ae
+      let tmp = 0.9n + $ae
       set t2 = "$&tmp"
       if $side gt 0
-        alter @vupt[pulse] = [ 0 $vd 0.5n 10p 10p $pw1 10n ]
+        alter @vupt[pulse] = [ 0 $vd 0.9n 10p 10p $pw1 10n ]
         alter @vdnt[pulse] = [ 0 $vd $t2 10p 10p 10p 10n ]
       else
-        alter @vdnt[pulse] = [ 0 $vd 0.5n 10p 10p $pw1 10n ]
+        alter @vdnt[pulse] = [ 0 $vd 0.9n 10p 10p $pw1 10n ]
         alter @vupt[pulse] = [ 0 $vd $t2 10p 10p 10p 10n ]
       end
       run
       * lock_err just before the test pair and at the end (vector reads, quiet)
-      let le0 = vecmax(v(lock_err)*(time gt 0.40n)*(time lt 0.45n))
+      let le0 = vecmax(v(lock_err)*(time gt 0.80n)*(time lt 0.85n))
       let le1 = v(lock_err)[length(time)-1]
       let tmp = le0 gt $vh
       set b0 = "$&tmp"
@@ -140,18 +129,18 @@ foreach kv 0 31 62
         set ae = "$&tmp"
         let tmp = $ae + 10p
         set pw1 = "$&tmp"
-        let tmp = 0.5n + $ae
+        let tmp = 0.9n + $ae
         set t2 = "$&tmp"
         if $side gt 0
-          alter @vupt[pulse] = [ 0 $vd 0.5n 10p 10p $pw1 10n ]
+          alter @vupt[pulse] = [ 0 $vd 0.9n 10p 10p $pw1 10n ]
           alter @vdnt[pulse] = [ 0 $vd $t2 10p 10p 10p 10n ]
         else
-          alter @vdnt[pulse] = [ 0 $vd 0.5n 10p 10p $pw1 10n ]
+          alter @vdnt[pulse] = [ 0 $vd 0.9n 10p 10p $pw1 10n ]
           alter @vupt[pulse] = [ 0 $vd $t2 10p 10p 10p 10n ]
         end
         run
         * lock_err just before the test pair and at the end (vector reads, quiet)
-        let le0 = vecmax(v(lock_err)*(time gt 0.40n)*(time lt 0.45n))
+        let le0 = vecmax(v(lock_err)*(time gt 0.80n)*(time lt 0.85n))
         let le1 = v(lock_err)[length(time)-1]
         let tmp = le0 gt $vh
         set b0 = "$&tmp"

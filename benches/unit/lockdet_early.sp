@@ -1,9 +1,4 @@
 mdll_lockdet unit bench: the early sampler (tc sampled on the rising edge of ref)
-* ref 250 MHz (20 ps edges). tc rises 100 ps before the 2nd ref edge, falls
-* 30 ps before the 3rd, rises 30 ps after the 4th; early is read 1 ns after
-* the 2nd, 3rd and 4th edges and just before the 5th, and must equal tc as it
-* stood at the last edge (held between edges: 1, 0, 0, 0). Prints
-* ld_early_ok = 1 when all four reads are right, and the clock-to-output delay.
 .include header.spice
 .include cells.spice
 .option method=trap

@@ -1,19 +1,42 @@
-mdll_outbuf unit bench: duty cycle and delay at 3.2 and 4.8 GHz
-* The input is a 50 % square wave with slow edges like the ring's fb (0-100 %
-* in 60 ps, 20-80 % in 36 ps); the output drives 20 fF. Duty = high time over
-* period at vdd/2, averaged over 8 settled cycles; delay = input to output at
-* vdd/2, rising and falling. Prints ob_duty_min_pct_fF, ob_duty_max_pct_fF, ob_tpd_rise_ps_fF,
-* ob_tpd_fall_ps_fF, ob_power_uw_fF for F = 3.2 and 4.8 (GHz times 10).
-* Run at tt, ss, ff: python3 scripts/spice.py benches/unit/outbuf.sp --corner C
+mdll_outbuf unit bench: duty and delay at 3.2 and 4.8 GHz
 .include header.spice
 .include cells.spice
 .option method=trap
 .param per=312.5p
 Vdd vdd 0 {vdd}
-Vin in 0 pulse(0 {vdd} 50p 60p 60p {per/2-60p} {per})
-Xb in out vdd 0 mdll_outbuf
+
+* bench drivers: inverter pairs of kit devices
+.subckt clkbuf in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+Cw1 mid 0 {cwire}
+.ends clkbuf
+
+* the buffer's input comes from a ring cell with bank B at code 15, biased at
+* the ladder's mid tap, so it has the ring's slow edges
+Vp0 pre0 0 0
+Vp1 pre1 0 0
+Xlad pre0 pre1 vcl vlc vl vm vh vhc vdd 0 mdll_vref
+Rvcl vcl 0 1e9
+Bvc vc 0 V = v(vm)
+Xv vc vbp vbn ib vdd 0 mdll_v2i
+Vib ib 0 0.3
+Vsrc src 0 pulse(0 {vdd} 50p 20p 20p {per/2-20p} {per})
+Xbsrc src drv vdd 0 clkbuf
+Xcell drv in vbp vbn vdd 0 mdll_csinv
+Vhi hi_src 0 {vdd}
+Xbhi hi_src hi vdd 0 clkbuf
+Vlo lo_src 0 0
+Xblo lo_src lo vdd 0 clkbuf
+Xbank in hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=2
+* buffer on its own supply, for its power
+Vsob vdd vdd_ob 0
+Xb in out vdd_ob 0 mdll_outbuf
 Cl out 0 20f
-.tran 0.25p 4.2n 0 0.5p
+* the converter takes about 16 ns to start, so the cycles are read after 17 ns
+.tran 0.5p 21.5n 0 0.5p
 .control
 set noaskquit
 let tmp = @vdd[dc]/2
@@ -24,17 +47,15 @@ foreach f 32 48
   alterparam per = $pv
   reset
   run
-  meas tran tr1 when v(out)=$vh rise=3
-  meas tran tr9 when v(out)=$vh rise=11
+  meas tran tr1 when v(out)=$vh rise=3 td=17n
+  meas tran tr9 when v(out)=$vh rise=11 td=17n
   * duty: high time over period, each of the 8 cycles from rise 3 to rise 11
   let dmin = 100
   let dmax = 0
   foreach i 3 4 5 6 7 8 9 10
-    let tmp = $i + 1
-    set j = "$&tmp"
-    meas tran ra when v(out)=$vh rise=$i
-    meas tran fa when v(out)=$vh fall=$i
-    meas tran rb when v(out)=$vh rise=$j
+    meas tran ra when v(out)=$vh rise=$i td=17n
+    meas tran fa when v(out)=$vh fall=1 td=$&ra
+    meas tran rb when v(out)=$vh rise=1 td=$&fa
     let d = 100*(fa - ra)/(rb - ra)
     if d lt dmin
       let dmin = d
@@ -43,13 +64,22 @@ foreach f 32 48
       let dmax = d
     end
   end
-  meas tran dr trig v(in) val=$vh rise=3 targ v(out) val=$vh rise=3
-  meas tran df trig v(in) val=$vh fall=3 targ v(out) val=$vh fall=3
-  meas tran ion avg i(vdd) from=tr1 to=tr9
+  meas tran ira when v(in)=$vh rise=5 td=17n
+  meas tran ifa when v(in)=$vh fall=1 td=$&ira
+  meas tran irb when v(in)=$vh rise=1 td=$&ifa
+  let din = 100*(ifa - ira)/(irb - ira)
+  echo "ob_in_duty_pct_f$f = $&din"
+  meas tran tir when v(in)=$vh rise=3 td=17n
+  meas tran tor when v(out)=$vh rise=1 td=$&tir
+  meas tran tif when v(in)=$vh fall=1 td=$&tir
+  meas tran tof when v(out)=$vh fall=1 td=$&tif
+  let dr = tor - tir
+  let df = tof - tif
+  meas tran ion avg i(vsob) from=tr1 to=tr9
   * high time: from a rising to the next falling crossing, over 8 periods
   let tpr = dr*1e12
   let tpf = df*1e12
-  let pw = -ion*@vdd[dc]*1e6
+  let pw = ion*@vdd[dc]*1e6
   echo "ob_duty_min_pct_f$f = $&dmin"
   echo "ob_duty_max_pct_f$f = $&dmax"
   echo "ob_tpd_rise_ps_f$f = $&tpr"

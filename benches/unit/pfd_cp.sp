@@ -1,40 +1,51 @@
 pfd_cp: detector and pump into a held vc, charge per reference cycle against phase offset
-* The pump drives an ideal source vvc that holds vc (the 1.5 pF filter sits
-* across it too); the figure is the charge into vc over one reference period,
-* after two settling periods. e = t(fb rise) - t(ref rise): e > 0 means the
-* ring is late, so up must win (positive charge). ib is an ideal 19 uA,
-* mid-window. ref 250 MHz; fb a 4 GHz clock whose edge at ref + e is the one
-* that sel selects; sel rises after the fb fall before that edge and falls
-* 60 ps after the later of the two edges (injection timing of the architecture).
-* icp_up = dq/de for e > 0 (from +5 to +20 ps), icp_dn = -dq/de for e < 0;
-* leak: DC current into vc with en low (positive charges vc up);
-* pfd_skew_ps: the e at which the net charge is zero (mid-window, from the
-* sweep; at the window edges from q(0) and the mean slope).
 .include header.spice
 .include cells.spice
 .option method=trap
-.param eps=0 vcv=0.43 enon=1
+.param eps=0 vcf=0.475 enon=1
 .param tr0=2n tref=4n tedge=20p
 vs vdd 0 {vdd}
-vref ref 0 pulse(0 {vdd} {tr0} {tedge} {tedge} {tref/2-tedge} {tref})
-vfb fb 0 pulse(0 {vdd} {tr0+eps*1p} {tedge} {tedge} {125p-tedge} 250p)
-vsel sel 0 pulse(0 {vdd} {tr0+eps*1p-100p} {tedge} {tedge} {max(0,eps)*1p-eps*1p+160p-tedge} {tref})
-ven en 0 pwl(0 0 1n 0 1.02n {vdd*enon})
-iib vdd ib 19u
+* sources through inverter pairs: real edges and source impedance
+vrefs refs 0 pulse(0 {vdd} {tr0} {tedge} {tedge} {tref/2-tedge} {tref})
+vfbs fbs 0 pulse(0 {vdd} {tr0+eps*1p} {tedge} {tedge} {125p-tedge} 250p)
+vsels sels 0 pulse(0 {vdd} {tr0+eps*1p-100p} {tedge} {tedge} {max(0,eps)*1p-eps*1p+160p-tedge} {tref})
+vens ens 0 pwl(0 0 1n 0 1.02n {vdd*enon})
+Nr1p refm refs vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nr1n refm refs 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nr2p ref refm vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+Nr2n ref refm 0 0 nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+Nf1p fbm fbs vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nf1n fbm fbs 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nf2p fb fbm vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+Nf2n fb fbm 0 0 nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+Ns1p selm sels vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ns1n selm sels 0 0 nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ns2p sel selm vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Ns2n sel selm 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Ne1p enm ens vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne1n enm ens 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne2p en enm vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne2n en enm 0 0 nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Cw1 refm 0 {cwire}
+Cw2 fbm 0 {cwire}
+Cw3 selm 0 {cwire}
+Cw4 enm 0 {cwire}
+* the converter at the same vc sets ib
+Xv vc vbp vbn ib vdd 0 mdll_v2i
 X1 ref fb sel en up upb dn dnb vdd 0 mdll_pfd
 X2 up upb dn dnb vc ib vdd 0 mdll_cp
-Cf vc 0 {1.5p*cspread} $ the loop filter, held by the source below
-vvc vc 0 {vcv}
+Cf vc 0 {1.6p*cspread}
+vvc vc 0 {vcf*vdd}
 .control
-* ---- leakage with en low, three vc
-set vlist = ( 0.32 0.43 0.55 )
-set vtags = ( v032 v043 v055 )
+* ---- leakage with en low, at the window's taps
+set flist = ( 0.30 0.35 0.475 0.60 0.65 )
+set ftags = ( vlc vl vm vh vhc )
 alterparam enon = 0
 let j = 1
-while j <= 3
-  set vv = $vlist[$&j]
-  set vt = $vtags[$&j]
-  alterparam vcv = $vv
+while j <= 5
+  set vv = $flist[$&j]
+  set vt = $ftags[$&j]
+  alterparam vcf = $vv
   reset
   op
   let lk = i(vvc)*1e9
@@ -43,68 +54,20 @@ while j <= 3
   let j = j + 1
 end
 alterparam enon = 1
-* ---- charge against phase offset: full sweep at mid-window
-set elist = ( -20 -5 -2 -1 0 1 2 5 20 )
-set etags = ( m20 m5 m2 m1 0 p1 p2 p5 p20 )
-compose qv values 0 0 0 0 0 0 0 0 0
-compose ev values 0 0 0 0 0 0 0 0 0
-alterparam vcv = 0.43
-let k = 1
-while k <= 9
-  set ee = $elist[$&k]
-  set tg = $etags[$&k]
-  alterparam eps = $ee
-  reset
-  tran 0.5p 13.6n 0 0.5p
-  unlet qq
-  meas tran qq integ i(vvc) from=9.6n to=13.6n
-  let qf = qq*1e15
-  echo q_fc_$tg = $&qf
-  set qtmp = $&qf
-  destroy all
-  let qv[k-1] = $qtmp
-  let ev[k-1] = $ee
-  let k = k + 1
-end
-* zero crossing
-let sk = 1e3
-let k = 0
-while k < 8
-  let k1 = k + 1
-  let qa = qv[k]
-  let qb = qv[k1]
-  let ea = ev[k]
-  let eb = ev[k1]
-  if qa le 0
-    if qb gt 0
-      let sk = ea + (eb-ea)*(0-qa)/(qb-qa)
-    end
-  end
-  let k = k + 1
-end
-echo pfd_skew_ps = $&sk
-let iu = (qv[8]-qv[7])/15*1e3
-let id = (qv[1]-qv[0])/15*1e3
-let mm = 200*(iu-id)/(iu+id)
-echo icp_up_ua_v043 = $&iu
-echo icp_dn_ua_v043 = $&id
-echo icp_mismatch_pct_v043 = $&mm
-* ---- currents at the window edges
-set vlist = ( 0.32 0.55 )
-set vtags = ( v032 v055 )
+* ---- charge against phase offset at vl, vm, vh
 set elist = ( -20 -5 5 20 0 )
-let j = 1
-while j <= 2
-  set vv = $vlist[$&j]
-  set vt = $vtags[$&j]
-  alterparam vcv = $vv
+let j = 2
+while j <= 4
+  set vv = $flist[$&j]
+  set vt = $ftags[$&j]
+  alterparam vcf = $vv
   compose q4 values 0 0 0 0 0
   let k = 1
   while k <= 5
     set ee = $elist[$&k]
     alterparam eps = $ee
     reset
-    tran 0.5p 13.6n 0 0.5p
+    tran 1p 13.6n 0 1p
     unlet qq
     meas tran qq integ i(vvc) from=9.6n to=13.6n
     let qf = qq*1e15

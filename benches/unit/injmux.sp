@@ -1,0 +1,89 @@
+mdll_injmux unit bench: path delays and the fb path against the level of ref
+.include header.spice
+.include cells.spice
+Vdd vdd 0 {vdd}
+
+* clock buffer: inverter pair
+.subckt clkbuf in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+Cw1 mid 0 {cwire}
+.ends clkbuf
+
+* bias at the ladder's mid tap
+Vp0 pre0 0 0
+Vp1 pre1 0 0
+Xlad pre0 pre1 vcl vlc vl vm vh vhc vdd 0 mdll_vref
+Rvcl vcl 0 1e9
+Bvc vc 0 V = v(vm)
+Xv vc vbp vbn ib vdd 0 mdll_v2i
+Vib ib 0 0.3
+
+* part 1: a lone mux driven from two alike buffers, loaded by cell 1 and bank A at code 20
+Vfs fb_in 0 pulse(0 {vdd} 0.3n 20p 20p 0.48n 1n)
+Vrs ref_in 0 pulse(0 {vdd} 0.3n 20p 20p 0.48n 1n)
+Xbf fb_in fbd vdd 0 clkbuf
+Xbr ref_in refd vdd 0 clkbuf
+Vsl sel_in 0 pwl(0 0 22.99n 0 23.01n {vdd})
+Xsl sel_in seld vdd 0 clkbuf
+Vslb selb_in 0 pwl(0 {vdd} 22.99n {vdd} 23.01n 0)
+Xslb selb_in selbd vdd 0 clkbuf
+Xmd fbd refd seld selbd xd vdd 0 mdll_injmux
+Xcd xd yd vbp vbn vdd 0 mdll_csinv
+Xkd yd hi lo hi lo hi lo hi lo hi lo vdd 0 mdll_capbank
+Xcd2 yd yd2 vbp vbn vdd 0 mdll_csinv
+Vhi hi_in 0 {vdd}
+Xhi hi_in hi vdd 0 clkbuf
+Vlo lo_in 0 0
+Xlo lo_in lo vdd 0 clkbuf
+
+* part 2: the ring free-running through the mux at code 40 (A = B = 20), ref held high or low
+Vref ref_in2 0 pwl(0 0 22.59n 0 22.61n {vdd} 26.99n {vdd} 27.01n 0)
+Xref ref_in2 ref vdd 0 clkbuf
+Xm fb ref lo hi x vdd 0 mdll_injmux
+X1 x y vbp vbn vdd 0 mdll_csinv
+X2 y fb vbp vbn vdd 0 mdll_csinv
+Xba y lo lo hi lo hi hi hi lo hi lo vdd 0 mdll_capbank
+Xbb fb lo lo hi lo hi hi hi lo hi lo vdd 0 mdll_capbank cap=2
+Xob fb ck_out vdd 0 mdll_outbuf
+Cload ck_out 0 20f
+.ic v(x)={vdd} v(y)=0 v(fb)={vdd}
+* The converter takes about 16 ns to start from zero, so everything is read
+* after 17 ns: the fb path before 23 ns, the ref path after it. The free cycles
+* with ref high (23 to 27 ns) are compared with the mean of those with ref low
+* before and after, which takes out the converter's last drift.
+.control
+option method=trap rshunt=1e10
+let vsup = @vdd[dc]
+let thr = vsup/2
+tran 2p 31.5n uic
+
+* falling delays into x, fb path then ref path
+meas tran fbi when v(fbd)=$&thr rise=1 td=20n
+meas tran fbx when v(xd)=$&thr fall=1 td=20n
+meas tran rfi when v(refd)=$&thr rise=1 td=25n
+meas tran rfx when v(xd)=$&thr fall=1 td=25n
+let fb_fall_ps = (fbx - fbi)*1e12
+let ref_fall_ps = (rfx - rfi)*1e12
+let mux_path_diff_ps = ref_fall_ps - fb_fall_ps
+echo "mux_fb_fall_ps = $&fb_fall_ps"
+echo "mux_ref_fall_ps = $&ref_fall_ps"
+echo "mux_path_diff_ps = $&mux_path_diff_ps"
+
+* free cycles, eight periods each: ref low, high, low again
+meas tran c1 when v(x)=$&thr fall=1 td=19n
+meas tran c2 when v(x)=$&thr fall=9 td=19n
+meas tran c3 when v(x)=$&thr fall=1 td=23.5n
+meas tran c4 when v(x)=$&thr fall=9 td=23.5n
+meas tran c5 when v(x)=$&thr fall=1 td=27.5n
+meas tran c6 when v(x)=$&thr fall=9 td=27.5n
+let cyc_lo_ps = (c2 - c1 + c6 - c5)/16*1e12
+let cyc_hi_ps = (c4 - c3)/8*1e12
+let cyc_diff_ps = cyc_hi_ps - cyc_lo_ps
+echo "mux_cycle_ref_low_ps = $&cyc_lo_ps"
+echo "mux_cycle_ref_high_ps = $&cyc_hi_ps"
+echo "mux_cycle_diff_ps = $&cyc_diff_ps"
+.endc
+.end
