@@ -1,34 +1,38 @@
-* DR-1 (design review of the plan): one calibration trial from hold, at tt.
-* Two whole cores side by side, one at a code known to be fast at vm (k = 0,
-* about 5 GHz: 16 periods take 3.2 ns of the 4 ns reference period) and one
-* known to be slow (k = 62, about 3.7 GHz: 4.3 ns). Both start in reset (hold
-* high, vc preset to vm, pd_en low); hold is released in a low phase of ref.
-* The ring must launch on the next ref rise (x falls within 20 ps of it, and
-* not before), and `early` at the following ref rise must be 1 for the fast
-* code and 0 for the slow one.
+DR-1 deck: one calibration trial from hold, a fast and a slow core
 .include header.spice
 .include cells.spice
 .include levels.spice
 Vdd vdd 0 {vdd}
-* ref rises through vdd/2 at 2, 6, 10 ns; hold released at 4.5 ns
-* (source corners 1.3 ps off the step grid, doc/notes)
-Vref ref 0 pulse(0 {vdd} 1.9913n 20p 20p 1.98n 4n)
-* the logic's outputs are ideal sources behind 1 kohm, as a gate's output is;
-* straight onto the gates they made ngspice lose its step at some
-* breakpoints (doc/notes)
-Vhold hold_drv 0 pwl(0 {vdd} 4.5013n {vdd} 4.5213n 0)
-Rhold hold_drv hold 1k
-* preset vm (pre1 pre0 = 01) throughout the trial
-Vpre0 pre0_drv 0 {vdd}
-Rpre0 pre0_drv pre0 1k
-Vpre1 pre1_drv 0 0
-Rpre1 pre1_drv pre1 1k
-Vpden pd_en_drv 0 0
-Rpden pd_en_drv pd_en 1k
-Vhi hi_drv 0 {vdd}
-Rhi hi_drv hi 1k
-Vlo lo_drv 0 0
-Rlo lo_drv lo 1k
+
+* bench drivers: inverter pairs of kit devices
+.subckt clkbuf in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+Cw1 mid 0 {cwire}
+.ends clkbuf
+
+* ref rises through vdd/2 every 4 ns from 2 ns; hold released at 28.5 ns, after
+* the converter has started from zero (about 25 ns), so ref launches the ring at
+* 30 ns and early is read at 34 ns (source corners 1.3 ps off the step grid)
+Vref ref_src 0 pulse(0 {vdd} 1.9913n 20p 20p 1.98n 4n)
+Xbref ref_src ref vdd 0 clkbuf
+Vhold hold_src 0 pwl(0 {vdd} 28.5013n {vdd} 28.5213n 0)
+Xbhold hold_src hold vdd 0 clkbuf
+
+* preset vm (pre1 pre0 = 01) throughout the trial, pump disabled
+Vpre0 pre0_src 0 {vdd}
+Xbpre0 pre0_src pre0 vdd 0 clkbuf
+Vpre1 pre1_src 0 0
+Xbpre1 pre1_src pre1 vdd 0 clkbuf
+Vpden pd_en_src 0 0
+Xbpden pd_en_src pd_en vdd 0 clkbuf
+Vhi hi_src 0 {vdd}
+Xbhi hi_src hi vdd 0 clkbuf
+Vlo lo_src 0 0
+Xblo lo_src lo vdd 0 clkbuf
+
 * fast core: k = 0
 Xf ref lo lo lo lo lo lo lo lo lo lo pd_en pre0 pre1 hold
 + ckf vcf lof hif earlyf errf tcf vdd 0 mdll_core
@@ -37,17 +41,17 @@ Xs ref hi hi hi hi hi hi hi hi hi hi pd_en pre0 pre1 hold
 + cks vcs los his earlys errs tcs vdd 0 mdll_core
 Clf ckf 0 20f
 Cls cks 0 20f
-.ic v(vcf)={0.60*vdd} v(vcs)={0.60*vdd}
+.ic v(vcf)={0.475*vdd} v(vcs)={0.475*vdd}
 .control
 option method=trap rshunt=1e10
-tran 2p 10.6013n uic
+tran 2p 34.6013n uic
 let vsup = @vdd[dc]
 let thr = vsup/2
-meas tran tlaunch when v(ref)=$&thr rise=2
-meas tran txf when v(xf.x)=$&thr fall=1 td=4.5n
-meas tran txs when v(xs.x)=$&thr fall=1 td=4.5n
-meas tran ef find v(earlyf) at=10.4n
-meas tran es find v(earlys) at=10.4n
+meas tran tlaunch when v(ref)=$&thr rise=8
+meas tran txf when v(xf.x)=$&thr fall=1 td=28.5n
+meas tran txs when v(xs.x)=$&thr fall=1 td=28.5n
+meas tran ef find v(earlyf) at=34.4n
+meas tran es find v(earlys) at=34.4n
 let dlf = (txf - tlaunch)*1e12
 let dls = (txs - tlaunch)*1e12
 let okf = (dlf gt 0) & (dlf lt 20)

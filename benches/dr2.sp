@@ -1,53 +1,31 @@
-* DR-2 (design-review.md): ring, mux and divider with the reference shifted
-* +-0.4 T_out at about 3.2 and 4.8 GHz. Plain ngspice, run with
-*   python3 scripts/spice.py benches/dr2.sp --corner tt
-*
-* Circuit: mdll_injmux -> mdll_csinv (+ bank A) -> mdll_csinv (+ bank B) -> fb,
-* mdll_v2i at a fixed vc (the ring of levels.spice, mdll_ring, with its ten
-* code latches open while sel), and mdll_div16 closing the select. The pfd's
-* select inputs are stood in for by 0.4 fF on sel.
-*
-* Cases (the ring's point of view, as the lock detector's `early` means it):
-*   fNN_early  the reference edge comes 0.4 T_out late: the ring's 16th rising
-*              edge comes first and the ring waits with x high;
-*   fNN_late   the reference edge comes 0.4 T_out early: ref pulls x low before
-*              the ring's 16th fb rise (the ring's x pulse is cut to 0.1 T_out).
-*   f32: k = 62 (A = B = 31), vc = 0.38 V;  f48: k = 0, vc = 0.41 V (tt).
-* Each frequency: one calibration run (reference period 30 % long, so that
-* the ring finishes first whatever the guess; the reference period is set to the
-* ring's own 16 cycles: launch x fall to the 15th x fall after it, plus the
-* 15th cycle once more; the free cycles differ with the level of ref, which
-* the mux's ref devices see, so 16 x the median would misalign the ring),
-* then one run per case:
-* hold high, released in a low phase of ref; reference edge 1 launches the
-* ring; edge 2 injects in phase; from edge 3 on the reference is shifted
-* by +-0.4 T (a phase step: edge 3 is the one that arrives off the ring's
-* phase); edges 4, 5 follow.
-* Figures, per case:
-*   dr2_missed_<case>  reference edges (1 to 5) with no x fall within 25 ps
-*                      after the reference's 50 % crossing (the mux delay is
-*                      about 5 ps at tt; its figure is printed as "dx")
-*   dr2_dev_ps_<case>  largest |length of the cycle launched by an injected
-*                      x fall (to the next x fall) - median of the ring's
-*                      other cycles| over the injected edges 2 to 5 (edge 1,
-*                      the launch from hold, follows half a reference period
-*                      of standstill and is printed, not counted), in ps
-* The review's pass: 0 missed, deviation within 1 ps.
+DR-2 deck: ring, mux and divider with the reference shifted +-0.4 T_out
+.param dr2case=0
 .include header.spice
 .include cells.spice
 .include levels.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vvc vc 0 0.45
-* reference: pa before the step, pb after it (pb = pa shifted), sw picks one
-Vpa pa 0 pulse(0 {vdd} 0.2n 15p 15p 1.6n 3.3n)
-Vpb pb 0 pulse(0 {vdd} 0.2n 15p 15p 1.6n 3.3n)
-Vsw sw 0 pulse(0 1 100n 1p 1p 1u 2u)
-Bref ref 0 V = v(pa)*(1-v(sw)) + v(pb)*v(sw)
-Vhold hold 0 pulse({vdd} 0 2.7n 10p 10p 1u 2u)
-* the pfd's two sel-enabled NANDs (8 fins of gate) besides the mux and the latches
-Cpfs sel 0 0.4f
+Vvc vc 0 0.34
+Vcase pcase 0 {dr2case}
+
+* bench drivers: inverter pairs of kit devices
+.subckt clkbuf in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+Cw1 mid 0 {cwire}
+.ends clkbuf
+
+* reference: pa, cancelled by pc from edge 3 on, where the shifted pb takes over
+* (three sources in series)
+Vpa pa 0 pulse(0 {vdd} 0.2n 20p 20p 1.6n 3.3n)
+Vpc pc pa pulse(0 {-vdd} 10.1n 20p 20p 1.6n 3.3n)
+Vpb ref_src pc pulse(0 {vdd} 10.1n 20p 20p 1.6n 3.3n)
+Xbref ref_src ref vdd vss clkbuf
+Vhold hold_src 0 pulse({vdd} 0 2.7n 20p 20p 1u 2u)
+Xbhold hold_src hold vdd vss clkbuf
 
 XV vc vbp vbn ib vdd vss mdll_v2i
 Vib ib 0 0.3
@@ -56,12 +34,21 @@ XR ref sel selb kk kk kk kk kk kk kk kk kk kk vbp vbn x fb
 + qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b vdd vss mdll_ring
 XD fb x ref hold sel selb tc vdd vss mdll_div16
 * code: both banks take the same five bits here (k = 62: all ones; k = 0: all zeros)
-Vcode kk 0 0
+Vcode kk_src 0 0
+Xbcode kk_src kk vdd vss clkbuf
+
+* loads on fb and sel: the detector (disabled) and the output buffer into 20 fF
+Vpden pden_src 0 0
+Xbpden pden_src pd_en vdd vss clkbuf
+Xpfd ref fb sel pd_en up upb dn dnb vdd vss mdll_pfd
+Xob fb ck_out vdd vss mdll_outbuf
+Cload ck_out 0 20f
 * the ASAP7 BSIM-CMG cards (OSDI) add no gmin: stack nodes between two off
 * devices float at DC and the operating point fails; 10 Gohm from every node
 * to ground (70 pA at most) gives it one. hold is high at t = 0, so that
-* operating point is the parked state.
-.options rshunt=1e10
+* operating point is the parked state. Gear integration: with trap the case
+* runs stopped at the first in-phase injection (timestep too small).
+.options rshunt=1e10 method=gear
 .control
 * case table: 0 cal32, 1 f32_early, 2 f32_late, 3 cal48, 4 f48_early, 5 f48_late
 let c_kbit = vector(6)*0
@@ -69,12 +56,12 @@ let c_kbit[0] = 1
 let c_kbit[1] = 1
 let c_kbit[2] = 1
 let c_vc = vector(6)*0
-let c_vc[0] = 0.38
-let c_vc[1] = 0.38
-let c_vc[2] = 0.38
-let c_vc[3] = 0.41
-let c_vc[4] = 0.41
-let c_vc[5] = 0.41
+let c_vc[0] = 0.30
+let c_vc[1] = 0.30
+let c_vc[2] = 0.30
+let c_vc[3] = 0.34
+let c_vc[4] = 0.34
+let c_vc[5] = 0.34
 let c_shift = vector(6)*0
 let c_shift[1] = 0.4
 let c_shift[2] = -0.4
@@ -82,8 +69,17 @@ let c_shift[4] = 0.4
 let c_shift[5] = -0.4
 set tper32 = 5.0e-9
 set tper48 = 3.333e-9
+let vsup = @vdd[dc]
+let th = vsup/2
+
+* pick the runs: each case after its own calibration
+let pick = @vcase[dc]
+let cal = 3*(pick gt 2.5)
+let idx = pick + (pick gt 2.5)
 let ci = 0
 foreach cname cal32 f32_early f32_late cal48 f48_early f48_late
+ let runit = (pick lt 0.5) + (ci eq cal) + (ci eq idx)
+ if runit gt 0.5
   let kb = c_kbit[ci]
   let vcv = c_vc[ci]
   let sh = c_shift[ci]
@@ -92,7 +88,7 @@ foreach cname cal32 f32_early f32_late cal48 f48_early f48_late
   else
     let tp = $tper48/16
   end
-  let vk = kb*0.7
+  let vk = kb*vsup
   alter Vcode dc = $&vk
   alter Vvc dc = $&vcv
   let per = 16*tp
@@ -102,12 +98,13 @@ foreach cname cal32 f32_early f32_late cal48 f48_early f48_late
   if ci = 3
     let per = 16*tp*1.3
   end
-  let pw = per/2 - 15e-12
-  let td = 0.2e-9
+  let pw = per/2 - 20e-12
+  let td = 0.2013e-9
   let tshift = sh*tp
-  let tdb = td + tshift
   let trel = td + 0.75*per
-  let tsw = td + 2.75*per
+  let tdc = td + 3*per
+  let tdb = td + 3*per + tshift
+  let nvsup = -vsup
   let nref = 5
   if ci = 0
     let nref = 2
@@ -117,13 +114,14 @@ foreach cname cal32 f32_early f32_late cal48 f48_early f48_late
   end
   let tstop = td + nref*per + per/2
   let tmax = 1e-12
-  alter @Vpa[pulse] = [ 0 0.7 $&td 15p 15p $&pw $&per ]
-  alter @Vpb[pulse] = [ 0 0.7 $&tdb 15p 15p $&pw $&per ]
-  alter @Vsw[pulse] = [ 0 1 $&tsw 1p 1p 1u 2u ]
-  alter @Vhold[pulse] = [ 0.7 0 $&trel 10p 10p 1u 2u ]
+  alter @Vpa[pulse] = [ 0 $&vsup $&td 20p 20p $&pw $&per ]
+  alter @Vpc[pulse] = [ 0 $&nvsup $&tdc 20p 20p $&pw $&per ]
+  alter @Vpb[pulse] = [ 0 $&vsup $&tdb 20p 20p $&pw $&per ]
+  alter @Vhold[pulse] = [ $&vsup 0 $&trel 20p 20p 1u 2u ]
   tran 0.5p $&tstop 0 $&tmax
-  * ---- edges: x falls (all), from samples, linear interpolation at vdd/2
-  let th = 0.35
+  * reference edges at the mux: the source's midpoint plus the buffer's delay
+  meas tran tref0 when v(ref)=$&th rise=1
+  let tbuf = tref0 - td - 10e-12
   let n = length(time)
   let tv = time
   let vx = v(x)
@@ -146,7 +144,7 @@ foreach cname cal32 f32_early f32_late cal48 f48_early f48_late
   let dxmax = 0
   let r = 1
   while r <= nref
-    let tr = td + 7.5e-12 + r*per
+    let tr = td + 10e-12 + tbuf + r*per
     if r >= 3
       let tr = tr + tshift
     end
@@ -228,7 +226,7 @@ foreach cname cal32 f32_early f32_late cal48 f48_early f48_late
       let rr = inj[j]
       let cps = cyc*1e12
       let dps = (cyc - med)*1e12
-      let dxp = (xft[j] - td - 7.5e-12 - rr*per)*1e12
+      let dxp = (xft[j] - td - 10e-12 - tbuf - rr*per)*1e12
       if rr >= 3
         let dxp = dxp - tshift*1e12
       end
@@ -258,8 +256,9 @@ foreach cname cal32 f32_early f32_late cal48 f48_early f48_late
     end
   end
   setplot const
-  let ci = ci + 1
   destroy all
+ end
+  let ci = ci + 1
 end
 .endc
 .end

@@ -1,16 +1,4 @@
-DR-3 lock detector trip versus code at tt
-* The review's DR-3 test: lock_err must trip at |e| = T_out/4 within 15 %,
-* on both sides, at k = 0, 31 and 62. For each k the deck measures T_out on
-* a free-running ring (injmux with sel low, two csinv, two capbanks, v2i at
-* vc = 0.43 V), then drives the detector from mdll_pfd (sel and en high): ref
-* rises at t0 = 0.5 ns, fb at t0 + e (ideal edges, 20 ps); the pfd's up and
-* dn rise in that order and reset together after its reset delay (about
-* 35 ps after the second rose, at tt). e > 0: ring late (up first), e < 0:
-* ring early (dn first). Each trial is one transient: a comparison at e = 0
-* (0.15 ns) clears lock_err, then the test comparison; lock_err is read after
-* it. A sweep from -0.4 T to +0.4 T in steps of 0.05 T finds each side's
-* change, and bisection sets it to 0.1 % of T. Prints dr3_tout_ps_kK and
-* dr3_trip_pos_kK, dr3_trip_neg_kK: the trip error over T/4 (pass 0.85..1.15).
+DR-3 lock detector trip versus code
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -21,7 +9,7 @@ DR-3 lock detector trip versus code at tt
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 * converter: bias for ring and replica
-Vvc vc 0 0.43
+Vvc vc 0 {0.475*vdd}
 Vib ib 0 0.3
 Xv2i vc vbp vbn ib vdd vss mdll_v2i
 * code bits: bank A = ceil(k/2), bank B = floor(k/2)
@@ -53,25 +41,25 @@ Xmux fb ref sel selb x vdd vss mdll_injmux
 Xc1 x n1 vbp vbn vdd vss mdll_csinv
 Xba n1 a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b vdd vss mdll_capbank
 Xc2 n1 fb vbp vbn vdd vss mdll_csinv
-Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd vss mdll_capbank
+Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd vss mdll_capbank cap=2
 * pfd inputs: each is a clearing edge (e = 0 at 0.15 ns) plus a test edge, in
 * series; only rising edges count, so sel and en stay high
 Vpsel psel 0 {vdd}
 Ven en 0 {vdd}
 Vprc pref1 0 pulse(0 {vdd} 0.15n 20p 20p 0.1n 10n)
-Vprt pref pref1 pulse(0 {vdd} 0.5n 20p 20p 0.2n 10n)
+Vprt pref pref1 pulse(0 {vdd} 0.9n 20p 20p 0.2n 10n)
 Vpfc pfb1 0 pulse(0 {vdd} 0.15n 20p 20p 0.1n 10n)
-Vpft pfb pfb1 pulse(0 {vdd} 0.52n 20p 20p 0.2n 10n)
+Vpft pfb pfb1 pulse(0 {vdd} 0.92n 20p 20p 0.2n 10n)
 Xpfd pref pfb psel en up upb dn dnb vdd vss mdll_pfd
 * detector under test, its early sampler clocked by the same ref
 Vtc tc 0 0
 Xld pref up dn tc vbp vbn a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b early lock_err vdd vss mdll_lockdet
-* the DC point of the ring and latches does not always converge on these
-* cards: every transient starts from this state (uic)
-.ic v(x)={vdd} v(n1)=0 v(fb)={vdd} v(vbp)=0.26 v(vbn)=0.32
+* the operating point of the ring and latches is found with these nodes held
+* (the converter settles in its own operating point, which uic would skip)
+.ic v(x)={vdd} v(n1)=0 v(fb)={vdd}
 .ic v(xpfd.su)={vdd} v(xpfd.sd)={vdd}
 .ic v(xld.sb)={vdd} v(xld.q)=0 v(xld.qr)={vdd} v(xld.rb)={vdd} v(xld.r)={vdd} v(xld.c)=0 v(xld.cb)={vdd}
-.tran 0.5p 0.963n 0 1p uic
+.tran 0.5p 1.363n 0 1p
 
 .control
 set noaskquit
@@ -79,7 +67,7 @@ foreach kv 0 31 62
   alterparam k = $kv
   reset
   * T_out over 8 ring periods after start-up
-  tran 0.5p 3.603n 0 1p uic
+  tran 0.5p 3.603n 0 1p
   let tmp = v(vdd)[0]
   set vd = "$&tmp"
   let tmp = v(vdd)[0]/2
@@ -100,12 +88,12 @@ foreach kv 0 31 62
       set ae = "$&tmp"
       let tmp = $ae + 10p
       set pw1 = "$&tmp"
-      let tmp = 0.5n + $side*$ae
+      let tmp = 0.9n + $side*$ae
       set t2 = "$&tmp"
       alter @vpft[pulse] = [ 0 $vd $t2 20p 20p 0.2n 10n ]
       run
       * lock_err just before the test pair and at the end (vector reads, quiet)
-      let le0 = vecmax(v(lock_err)*(time gt 0.40n)*(time lt 0.45n))
+      let le0 = vecmax(v(lock_err)*(time gt 0.80n)*(time lt 0.85n))
       let le1 = v(lock_err)[length(time)-1]
       let tmp = le0 gt $vh
       set b0 = "$&tmp"
@@ -138,12 +126,12 @@ foreach kv 0 31 62
         set ae = "$&tmp"
         let tmp = $ae + 10p
         set pw1 = "$&tmp"
-        let tmp = 0.5n + $side*$ae
+        let tmp = 0.9n + $side*$ae
         set t2 = "$&tmp"
         alter @vpft[pulse] = [ 0 $vd $t2 20p 20p 0.2n 10n ]
         run
         * lock_err just before the test pair and at the end (vector reads, quiet)
-        let le0 = vecmax(v(lock_err)*(time gt 0.40n)*(time lt 0.45n))
+        let le0 = vecmax(v(lock_err)*(time gt 0.80n)*(time lt 0.85n))
         let le1 = v(lock_err)[length(time)-1]
         let tmp = le0 gt $vh
         set b0 = "$&tmp"

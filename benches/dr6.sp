@@ -1,6 +1,4 @@
-* DR-6 (design review of the plan): a dead control voltage. With vc forced to
-* 0 V the converter's i_floor must keep the ring running and the pump's up
-* current alive, so that the loop can pull vc back. tt, code k = 31 (A = B = 15/16).
+DR-6 dead control voltage: ring and pump at vc = 0
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
@@ -22,21 +20,28 @@ Vlo lo 0 0
 Xmux fb ref sel selb x vdd 0 mdll_injmux
 Xc1 x y vbp vbn vdd 0 mdll_csinv
 Xc2 y fb vbp vbn vdd 0 mdll_csinv
-Xba y hi hi hi hi hi lo lo lo lo lo vdd 0 mdll_capbank
-Xbb fb lo hi hi hi hi hi lo lo lo lo vdd 0 mdll_capbank
+Xba y lo lo lo lo hi hi hi hi hi lo vdd 0 mdll_capbank
+Xbb fb hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=2
 .ic v(x)={vdd} v(y)=0 v(fb)={vdd}
 .control
 option method=trap rshunt=1e10
-tran 4p 20.0013n uic
+tran 4p 60.0013n uic
 let vsup = @vdd[dc]
 let thr = vsup/2
-meas tran t1 when v(fb)=$&thr rise=2 td=10n
-meas tran t2 when v(fb)=$&thr rise=6 td=10n
-meas tran iup avg i(vvc) from=10n to=20n
-meas tran ib_ua avg i(vdd) from=10n to=20n
-let f = 4/(t2-t1)/1e9
+meas tran t1 when v(fb)=$&thr rise=2 td=20n
+meas tran t2 when v(fb)=$&thr rise=4 td=20n
+meas tran fbmax max v(fb) from=20n to=60n
+meas tran fbmin min v(fb) from=20n to=60n
+meas tran xmax max v(x) from=20n to=60n
+meas tran xmin min v(x) from=20n to=60n
+meas tran vbpv avg v(vbp) from=20n to=60n
+meas tran iup avg i(vvc) from=20n to=60n
+meas tran ib_ua avg i(vdd) from=20n to=60n
+let f = 2/(t2-t1)/1e9
 let icp = iup*1e6
 echo "dr6_ring_ghz = $&f"
+let sw = fbmax - fbmin
 echo "dr6_icp_ua = $&icp"
+echo "dr6_fb_swing_v = $&sw"
 .endc
 .end

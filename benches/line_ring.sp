@@ -1,150 +1,120 @@
-* line bench, ring part: open-loop ring with converter at fixed vc, every line code
-* k = 0..62 at the window's low edge, middle and high edge (vlo, vmid, vhi, set
-* by the bench script from the comparators' trip points). Prints f_<k>_<edge>.
+line bench ring deck: the line codes in turn at one preset tap
+.param level=0 down=0 ncodes=63 tslot=3n tsettle=30n
 .include header.spice
 .include cells.spice
-* vlo, vmid, vhi come from the bench script (header.spice)
 Vdd vdd 0 {vdd}
-* vc steps through the three edges, 5.6 ns each: 0.8 ns to settle (the converter takes
-* well under 0.5 ns), then six periods measured, which fit in the level down to
-* 1.46 GHz; a measurement that runs past its level is counted (segments_overrun)
-* and the bench script then fails rather than print a mixed figure.
-* The stop time and the source's corners are kept off the 4 ps grid: a run with
-* a breakpoint exactly on it can abort there ("timestep too small", doc/notes)
-Vvc vc 0 pwl(0 {vlo} 5.6013n {vlo} 5.6113n {vmid} 11.2013n {vmid} 11.2113n {vhi})
-Vref ref 0 0
-Vsel sel 0 0
-Vselb selb 0 {vdd}
-* the ring free-runs through the mux (sel low), loaded as in the core: the
-* divider (parked by hold) on fb and x, the detector (disabled) and the output
-* buffer (20 fF) on fb
+
+* bench drivers
+.subckt linedrv in out vdd vss n1=2 n2=4
+Np1 mid in vdd vdd pmos_rvt l=20n nfin={n1} asej={n1*729e-18} adej={n1*729e-18} psej={(n1+1)*54n} pdej={(n1+1)*54n}
+Nn1 mid in vss vss nmos_rvt l=20n nfin={n1} asej={n1*729e-18} adej={n1*729e-18} psej={(n1+1)*54n} pdej={(n1+1)*54n}
+Np2 out mid vdd vdd pmos_rvt l=20n nfin={n2} asej={n2*729e-18} adej={n2*729e-18} psej={(n2+1)*54n} pdej={(n2+1)*54n}
+Nn2 out mid vss vss nmos_rvt l=20n nfin={n2} asej={n2*729e-18} adej={n2*729e-18} psej={(n2+1)*54n} pdej={(n2+1)*54n}
+Cw1 mid 0 {cwire}
+.ends linedrv
+
+* code bit driver: q and qb from a pair of 4-fin inverters, as the latch drives them
+.subckt linebit in q qb vdd vss
+Np1 qb in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Nn1 qb in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Np2 q qb vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Nn2 q qb vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Cw1 q 0 {cwire}
+Cw2 qb 0 {cwire}
+.ends linebit
+
+* ladder: vc at vl (level 0) or vh (level 1)
+Vp0 p0_in 0 0
+Xp0 p0_in pre0 vdd 0 linedrv
+Vp1 p1_in 0 0
+Xp1 p1_in pre1 vdd 0 linedrv
+Xlad pre0 pre1 vcl vlc vl vm vh vhc vdd 0 mdll_vref
+Rvcl vcl 0 1e9
+Vlev lev 0 {level}
+Bvc vc 0 V = v(vl) + (v(vh) - v(vl))*v(lev)
+
+* converter and ring, free-running through the mux (sel low)
 Xv vc vbp vbn ib vdd 0 mdll_v2i
 Vib ib 0 0.3
+Vref ref_in 0 0
+Xref ref_in ref vdd 0 linedrv n1=4 n2=16
+Vsel sel_in 0 0
+Xsel sel_in sel vdd 0 linedrv
+Vselb selb_in 0 {vdd}
+Xselb selb_in selb vdd 0 linedrv
 Xm fb ref sel selb x vdd 0 mdll_injmux
 X1 x y vbp vbn vdd 0 mdll_csinv
 X2 y fb vbp vbn vdd 0 mdll_csinv
 Xba y a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b vdd 0 mdll_capbank
-Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd 0 mdll_capbank
-Vhold hold 0 {vdd}
-Vpden pd_en 0 0
+Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd 0 mdll_capbank cap=2
+
+* loads of the core: divider parked, detector disabled, output buffer into 20 fF
+Vhold hold_in 0 {vdd}
+Xhold hold_in hold vdd 0 linedrv
+Vpden pden_in 0 0
+Xpden pden_in pd_en vdd 0 linedrv
 Xdiv fb x ref hold dsel dselb tc vdd 0 mdll_div16
 Xpfd ref fb sel pd_en up upb dn dnb vdd 0 mdll_pfd
 Xob fb ck_out vdd 0 mdll_outbuf
 Cload ck_out 0 20f
-* line code k over the banks: A = ceil(k/2) on cell 1, B = floor(k/2) on cell 2,
-* set bit by bit in the control block below
-.param a=0 b=0
-.param a0=a-2*floor(a/2) a1=floor(a/2)-2*floor(a/4) a2=floor(a/4)-2*floor(a/8) a3=floor(a/8)-2*floor(a/16) a4=floor(a/16)
-.param b0=b-2*floor(b/2) b1=floor(b/2)-2*floor(b/4) b2=floor(b/4)-2*floor(b/8) b3=floor(b/8)-2*floor(b/16) b4=floor(b/16)
-* the code bits are ideal sources behind 1 kohm, as a gate's output is;
-* straight onto the gates they made ngspice lose its step at some
-* breakpoints (doc/notes)
-Va0 a0_drv 0 {a0*vdd}
-Ra0 a0_drv a0 1k
-Va1 a1_drv 0 {a1*vdd}
-Ra1 a1_drv a1 1k
-Va2 a2_drv 0 {a2*vdd}
-Ra2 a2_drv a2 1k
-Va3 a3_drv 0 {a3*vdd}
-Ra3 a3_drv a3 1k
-Va4 a4_drv 0 {a4*vdd}
-Ra4 a4_drv a4 1k
-Va0b a0b_drv 0 {(1-a0)*vdd}
-Ra0b a0b_drv a0b 1k
-Va1b a1b_drv 0 {(1-a1)*vdd}
-Ra1b a1b_drv a1b 1k
-Va2b a2b_drv 0 {(1-a2)*vdd}
-Ra2b a2b_drv a2b 1k
-Va3b a3b_drv 0 {(1-a3)*vdd}
-Ra3b a3b_drv a3b 1k
-Va4b a4b_drv 0 {(1-a4)*vdd}
-Ra4b a4b_drv a4b 1k
-Vb0 b0_drv 0 {b0*vdd}
-Rb0 b0_drv b0 1k
-Vb1 b1_drv 0 {b1*vdd}
-Rb1 b1_drv b1 1k
-Vb2 b2_drv 0 {b2*vdd}
-Rb2 b2_drv b2 1k
-Vb3 b3_drv 0 {b3*vdd}
-Rb3 b3_drv b3 1k
-Vb4 b4_drv 0 {b4*vdd}
-Rb4 b4_drv b4 1k
-Vb0b b0b_drv 0 {(1-b0)*vdd}
-Rb0b b0b_drv b0b 1k
-Vb1b b1b_drv 0 {(1-b1)*vdd}
-Rb1b b1b_drv b1b 1k
-Vb2b b2b_drv 0 {(1-b2)*vdd}
-Rb2b b2b_drv b2b 1k
-Vb3b b3b_drv 0 {(1-b3)*vdd}
-Rb3b b3b_drv b3b 1k
-Vb4b b4b_drv 0 {(1-b4)*vdd}
-Rb4b b4b_drv b4b 1k
-* start the ring from a defined state; the DC point of a ring does not always
-* converge on the ASAP7 cards (seen at -40 C), so the transient skips it (uic)
+
+* Code bits: one code a slot of tslot after tsettle, k = 0, 1, ... (down = 0) or
+* k = 62, 61, ... (down = 1). A = ceil(k/2) and B = floor(k/2) count like a
+* binary counter, so each bit is a square wave with 20 ps edges.
+Va0 a0_in 0 pulse({down*vdd} {(1-down)*vdd} {tsettle+(2-1+down)*tslot-10p} 20p 20p {2*tslot-20p} {4*tslot})
+Xa0 a0_in a0 a0b vdd 0 linebit
+Vb0 b0_in 0 pulse({down*vdd} {(1-down)*vdd} {tsettle+(2-down)*tslot-10p} 20p 20p {2*tslot-20p} {4*tslot})
+Xb0 b0_in b0 b0b vdd 0 linebit
+Va1 a1_in 0 pulse({down*vdd} {(1-down)*vdd} {tsettle+(4-1+down)*tslot-10p} 20p 20p {4*tslot-20p} {8*tslot})
+Xa1 a1_in a1 a1b vdd 0 linebit
+Vb1 b1_in 0 pulse({down*vdd} {(1-down)*vdd} {tsettle+(4-down)*tslot-10p} 20p 20p {4*tslot-20p} {8*tslot})
+Xb1 b1_in b1 b1b vdd 0 linebit
+Va2 a2_in 0 pulse({down*vdd} {(1-down)*vdd} {tsettle+(8-1+down)*tslot-10p} 20p 20p {8*tslot-20p} {16*tslot})
+Xa2 a2_in a2 a2b vdd 0 linebit
+Vb2 b2_in 0 pulse({down*vdd} {(1-down)*vdd} {tsettle+(8-down)*tslot-10p} 20p 20p {8*tslot-20p} {16*tslot})
+Xb2 b2_in b2 b2b vdd 0 linebit
+Va3 a3_in 0 pulse({down*vdd} {(1-down)*vdd} {tsettle+(16-1+down)*tslot-10p} 20p 20p {16*tslot-20p} {32*tslot})
+Xa3 a3_in a3 a3b vdd 0 linebit
+Vb3 b3_in 0 pulse({down*vdd} {(1-down)*vdd} {tsettle+(16-down)*tslot-10p} 20p 20p {16*tslot-20p} {32*tslot})
+Xb3 b3_in b3 b3b vdd 0 linebit
+Va4 a4_in 0 pulse({down*vdd} {(1-down)*vdd} {tsettle+(32-1+down)*tslot-10p} 20p 20p {32*tslot-20p} {64*tslot})
+Xa4 a4_in a4 a4b vdd 0 linebit
+Vb4 b4_in 0 pulse({down*vdd} {(1-down)*vdd} {tsettle+(32-down)*tslot-10p} 20p 20p {32*tslot-20p} {64*tslot})
+Xb4 b4_in b4 b4b vdd 0 linebit
+Vdown pdown 0 {down}
+Vncodes pncodes 0 {ncodes}
+Vtslot ptslot 0 {tslot}
+Vtsettle ptsettle 0 {tsettle}
+
+* The ring's operating point does not always converge on the ASAP7 cards
+* (seen at -40 C), so each run starts from a set state (uic).
 .ic v(x)={vdd} v(y)=0 v(fb)={vdd}
 .control
 option method=trap rshunt=1e10
-* the code reaches the banks through the bit sources; `alter` changes them
-* between runs without re-reading the netlist
 let vsup = @vdd[dc]
-let overrun = 0
-let k = 0
-while k le 62
-  let a = ceil(k/2)
-  let b = floor(k/2)
-  let abit = floor(a/1) - 2*floor(a/2)
-  let bbit = floor(b/1) - 2*floor(b/2)
-  alter @va0[dc] = abit*vsup
-  alter @va0b[dc] = (1-abit)*vsup
-  alter @vb0[dc] = bbit*vsup
-  alter @vb0b[dc] = (1-bbit)*vsup
-  let abit = floor(a/2) - 2*floor(a/4)
-  let bbit = floor(b/2) - 2*floor(b/4)
-  alter @va1[dc] = abit*vsup
-  alter @va1b[dc] = (1-abit)*vsup
-  alter @vb1[dc] = bbit*vsup
-  alter @vb1b[dc] = (1-bbit)*vsup
-  let abit = floor(a/4) - 2*floor(a/8)
-  let bbit = floor(b/4) - 2*floor(b/8)
-  alter @va2[dc] = abit*vsup
-  alter @va2b[dc] = (1-abit)*vsup
-  alter @vb2[dc] = bbit*vsup
-  alter @vb2b[dc] = (1-bbit)*vsup
-  let abit = floor(a/8) - 2*floor(a/16)
-  let bbit = floor(b/8) - 2*floor(b/16)
-  alter @va3[dc] = abit*vsup
-  alter @va3b[dc] = (1-abit)*vsup
-  alter @vb3[dc] = bbit*vsup
-  alter @vb3b[dc] = (1-bbit)*vsup
-  let abit = floor(a/16) - 2*floor(a/32)
-  let bbit = floor(b/16) - 2*floor(b/32)
-  alter @va4[dc] = abit*vsup
-  alter @va4b[dc] = (1-abit)*vsup
-  alter @vb4[dc] = bbit*vsup
-  alter @vb4b[dc] = (1-bbit)*vsup
-  tran 4p 16.7937n uic
-  let thr = vsup/2
-  meas tran t1 when v(fb)=$&thr rise=1 td=0.8n
-  meas tran t2 when v(fb)=$&thr rise=7 td=0.8n
-  meas tran t3 when v(fb)=$&thr rise=1 td=6.4n
-  meas tran t4 when v(fb)=$&thr rise=7 td=6.4n
-  meas tran t5 when v(fb)=$&thr rise=1 td=12.0n
-  meas tran t6 when v(fb)=$&thr rise=7 td=12.0n
-  let flo = 6/(t2-t1)/1e9
-  let fmid = 6/(t4-t3)/1e9
-  let fhi = 6/(t6-t5)/1e9
-  echo "f_lo_$&k = $&flo"
-  echo "f_mid_$&k = $&fmid"
-  echo "f_hi_$&k = $&fhi"
-  if t2 gt 5.6013n
-    let overrun = overrun + 1
-  end
-  if t4 gt 11.2013n
-    let overrun = overrun + 1
-  end
-  destroy all
-  let k = k + 1
+let thr = vsup/2
+let down = @vdown[dc]
+let ncodes = @vncodes[dc]
+let tslot = @vtslot[dc]
+let tsettle = @vtsettle[dc]
+let tstop = tsettle + ncodes*tslot + 13p
+tran 4p $&tstop uic
+
+* four periods a slot, from 0.5 ns after the code changed
+let s = 0
+while s lt ncodes
+  let k = s + down*(62 - 2*s)
+  let t0 = tsettle + s*tslot + 0.5n
+  let tend = tsettle + (s + 1)*tslot
+  meas tran ta when v(fb)=$&thr rise=1 td=$&t0
+  meas tran tb when v(fb)=$&thr rise=5 td=$&t0
+  let f = 4/(tb - ta)/1e9
+  let ov = tb gt tend
+  echo "f_$&k = $&f"
+  echo "overrun_$&k = $&ov"
+  let s = s + 1
 end
-echo "segments_overrun = $&overrun"
+meas tran vtap find v(vc) at=$&tsettle
+echo "vc_tap = $&vtap"
 .endc
 .end

@@ -1,9 +1,4 @@
 * Behavioural MDLL loop: the first closing of the loop, kept as the reference
-* that the transistor deck was built against (see doc/notes). The ring, the
-* converter and the ladder are the transistor blocks; the divider with its
-* select, the detector, the pump and the early sampler are XSPICE gates and a
-* B-source here, each to be swapped for its transistor block in turn.
-* No row uses this deck.
 .include header.spice
 .include cells.spice
 .include levels.spice

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Write the behavioural loop deck with some blocks swapped for transistors.
-
-    python3 benches/behav/swap.py OUT.sp [--stop NS] BLOCK ...
-
-BLOCK is any of div16, pfd, cp, lockdet (the sections of loop_behav.sp). With no
-block the deck is wholly behavioural around the transistor ring, converter and
-ladder; with all four, only the reference and the logic's stand-in sources
-are not transistors. --stop shortens the run (and its last-64-cycle window).
-"""
+"""Behavioural loop deck with blocks swapped for transistors."""
 import re
 import sys
 from pathlib import Path
