@@ -1,162 +1,367 @@
 #!/usr/bin/env python3
-"""Loop bench: the whole transistor MDLL from reset, locked at 4 GHz.
-
-The logic (SystemVerilog) is not built yet, so the bench stands in for it:
-  1. calibration: its own binary search, MSB first, over the same transistor
-     deck (loop.sp). Each trial starts in reset (hold high, vc preset to vm),
-     releases hold in a low phase of ref, lets the ring launch on the next ref
-     rise and reads `early` at the following ref rise (1: the 16th edge came
-     first, the ring is fast: keep the bit);
-  2. window check: the chosen code with vc preset to vl must be slow and to vh
-     fast (cal_window_ok);
-  3. the lock run: from reset with that code, hold and preset released in a low
-     phase of ref, pd_en raised after the launch while sel is low, then
-     SETTLE + 128 reference cycles (64 to raise the stand-in's lock flag, which
-     rises after 64 consecutive cycles with lock_err low, and 64 judged).
-Prints locked, spur_dbc, power_mw and supporting figures; draws the lock
-transient (vc, and the timing error at the detector) to loop_<corner>.png.
-"""
+"""Loop bench: the transistor MDLL with its logic in d_cosim, from a preset to lock and steps."""
 import argparse
+import json
 import math
 import os
+import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 N_DIV = 16
-OFF = 1.3e-12                  # keeps source corners off the step grid (doc/notes)
-T_LAUNCH = 2e-9 + T_REF + OFF  # first ref rise after the release of hold
-T_REL = 2e-9 + 0.625 * T_REF + OFF   # release of hold: in the low phase before the launch
-STEP = "5p"            # 50 steps a cycle at 4 GHz
-SAVE = "v(ref) v(xcore.fb) v(ck_out) v(vc) v(lock_err) v(early) v(tc) v(xcore.sel) i(vdd)"
+T_OUT = T_REF / N_DIV
+STEP = 5e-12
+OFF = 1.3e-12             # keeps every source corner off the step grid
+T0 = 1e-9 + OFF           # first rise of the reference source
+EDGE = 20e-12
+
+# schedule of the lock run, in reference cycles
+N_LAUNCH = 10             # rising edge that launches the ring (override close, see the user guide)
+N_LOCKED = 72             # cycles after the launch before judging: the logic's 64 and a margin for lock_err at the start
+N_JUDGED = 64
+N_PERIOD = 48             # cycles after the period step
+N_PHASE = 16              # cycles after the phase step
+N_CODE = 16               # cycles after the code write
+PERIOD_STEP = 10e-12
+PHASE_STEP = T_OUT / 8
+ERR_START = 25e-12        # phase error to settle from the preset (ring early)
+
+SAVE = ("v(ref) v(xcore.fb) v(xcore.x) v(ck_out) v(vc) v(lock_err) v(early) v(tc) "
+        "v(xcore.sel) v(locked) v(lol) v(hold) v(pd_en) i(vdd)")
 
 
-def run_deck(c, out, name, params, tstop, save=SAVE):
-    text = (HERE / "loop.sp").read_text()
-    # the stop time is kept off the step grid (a run ending on it can abort, doc/notes)
-    control = (f".control\noption method=trap klu rshunt=1e10 trtol=10\ntran {STEP} {tstop * 1e9 + 0.0013:.4f}n uic\n"
-               f"write {name}.raw {save}\n.endc\n.end\n")
-    run_dir = spice.prepare(out / name, c, dict(params, tref=T_REF))
-    spice.run(text + control, run_dir, name)
-    return spice.read_raw(run_dir / f"{name}.raw")
+def schedule():
+    """Edge indices of the lock run's events, counted from the first reference rise."""
+    s = {"launch": N_LAUNCH}
+    s["judge"] = N_LAUNCH + N_LOCKED
+    s["period"] = s["judge"] + N_JUDGED
+    s["phase"] = s["period"] + N_PERIOD
+    s["code"] = s["phase"] + N_PHASE
+    s["end"] = s["code"] + N_CODE
+    return s
 
 
-def trial(c, out, code, pre, log):
-    """One calibration trial from reset; returns 1 if the ring was early (fast)."""
-    tsample = T_LAUNCH + T_REF + 0.4e-9
-    w = run_deck(c, out, f"trial_k{code}_p{pre}",
-                 {"code": code, "t_rel": T_REL, "pre_h": pre, "pre_r": pre, "t_en": 1.0},
-                 tsample + 0.1e-9, "v(early) v(xcore.fb) v(ref) v(vc)")
-    t = w["time"]
+def ref_times(s, with_steps=True):
+    """Rising times of the reference source: the period step, then the phase step."""
+    n = np.arange(s["end"] + 2)
+    t = T0 + n * T_REF
+    if with_steps:
+        after = n > s["period"]
+        t = t + np.where(after, (n - s["period"]) * PERIOD_STEP, 0.0)
+        t = t + np.where(n >= s["phase"], PHASE_STEP, 0.0)
+    return t
+
+
+def ref_source(times, vdd):
+    """PWL of the reference source: 50 % duty, each edge 20 ps from rail to rail."""
+    pts = [(0.0, 0.0)]
+    for i, r in enumerate(times):
+        period = times[i + 1] - r if i + 1 < len(times) else T_REF
+        fall = r + period / 2
+        pts += [(r - EDGE / 2, 0.0), (r + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    body = " ".join(f"{t * 1e9:.6f}n {v:g}" for t, v in pts)
+    return f"Vref ref_src 0 pwl({body})\n"
+
+
+def reg_source(s, code, step_code):
+    """d_source table: reset, mode and code writes, and the code step while locked."""
+    def row(t, rst, addr, data, we):
+        bits = [rst] + [(addr >> i) & 1 for i in (2, 1, 0)] + [(data >> i) & 1 for i in range(7, -1, -1)] + [we]
+        return f"{t:.7g} " + " ".join(f"{b}s" for b in bits)
+    # each write is held across one rising edge, set up a quarter period before it
+    rows = [row(0.0, 1, 0, 0, 0), row(0.3e-9, 0, 0, 0, 0), row(0.7e-9, 1, 0, 0, 0)]
+    for edge, addr, data in ((2, 0, 0b11), (3, 1, code), (s["code"], 1, step_code)):
+        t = T0 + edge * T_REF
+        rows.append(row(t - T_REF / 4, 1, addr, data, 1))
+        rows.append(row(t + T_REF / 4, 1, 0, 0, 0))
+    return "\n".join(rows) + "\n"
+
+
+def logic_models(c, vvp, regs):
+    """Bridges at vdd/2 and 20 ps edges, the register table and the logic."""
     vdd = c["vdd"]
-    early = int(np.interp(tsample, t, w["v(early)"]) > vdd / 2)
-    fb = spice.crossings(t, w["v(xcore.fb)"], vdd / 2)
-    n16 = np.sum((fb > T_LAUNCH) & (fb < T_LAUNCH + T_REF))
-    log.append(f"  trial k {code:2d} preset {['none', 'vm', 'vl', 'vh'][pre]}: early {early},"
-               f" {n16} fb rises in the reference period after the launch")
-    return early
+    return (f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)\n"
+            f".model to_analog dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 t_rise=20p t_fall=20p)\n"
+            f".model regs d_source(input_file=\"{regs}\")\n"
+            f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1p\n")
 
 
-def calibrate(c, out, log):
-    k = 0
-    for bit in range(5, -1, -1):
-        t = k | (1 << bit)
-        if t > 62:
-            log.append(f"  trial k {t}: beyond the line (k <= 62), bit dropped")
-            continue
-        if trial(c, out, t, 1, log):
-            k = t
-    lo = trial(c, out, k, 2, log)
-    hi = trial(c, out, k, 3, log)
-    return k, int(lo == 0 and hi == 1)
+def compile_logic(run_dir, code):
+    """Compile the logic and its wrapper with Icarus into the run folder."""
+    out = run_dir / "loop_ctrl.vvp"
+    cmd = ["iverilog", "-g2012", "-o", str(out), "-P", f"loop_ctrl.CODE_RESET={code}",
+           str(HERE / "loop_ctrl.sv"), str(spice.ROOT / "rtl" / "mdll_ctrl.sv")]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    if p.returncode != 0 or not out.exists():
+        raise spice.SpiceError(f"iverilog failed: {(p.stdout + p.stderr).strip()[:400]}")
+    return out.name
 
 
-def lock_run(c, out, k, settle):
-    ncyc = settle + 128
-    tstop = T_LAUNCH + ncyc * T_REF + 0.2e-9
-    w = run_deck(c, out, "lock", {"code": k, "t_rel": T_REL, "pre_h": 1, "pre_r": 0,
-                                  "t_en": T_LAUNCH + 0.25 * T_REF}, tstop)
-    return w
+def control(tstop, save, tight):
+    opts = "option method=trap klu rshunt=1e10 trtol=10"
+    if tight:
+        opts += f" {tight}"
+    # the stop time is kept off the step grid (a run ending on it can abort)
+    return (f".control\n{opts}\ntran {STEP * 1e12:g}p {tstop * 1e9 + 0.0013:.4f}n uic\n"
+            f"write loop.raw {save}\nrusage traniter tranpoints trantime\n.endc\n.end\n")
 
 
-def analyse(c, w, out):
+def lock_run(c, out, code, step_code, vc0, s, tight, end=None):
+    run_dir = spice.prepare(out / "lock", c, {"vc0": f"{vc0:.6f}"})
+    vvp = compile_logic(run_dir, code)
+    (run_dir / "loop_regs.txt").write_text(reg_source(s, code, step_code))
+    (run_dir / "loop_logic.spice").write_text(logic_models(c, vvp, "loop_regs.txt"))
+    times = ref_times(s)
+    (run_dir / "loop_ref.spice").write_text(ref_source(times, c["vdd"]))
+    last = s["end"] if end is None else end
+    tstop = times[last] + 0.6 * T_REF
+    text = (HERE / "loop.sp").read_text() + control(tstop, SAVE, tight)
+    start = time.time()
+    log = spice.run(text, run_dir, "loop", timeout=4 * 3600, niceness=0)
+    minutes = (time.time() - start) / 60
+    if "Simulation interrupted" in log or "tran simulation(s) aborted" in log:
+        raise spice.SpiceError(f"ngspice stopped before the end (see {run_dir / 'loop.log'})")
+    w = spice.read_raw(run_dir / "loop.raw")
+    if w["time"][-1] < tstop * 0.999:
+        raise spice.SpiceError(f"run ended at {w['time'][-1] * 1e9:.3f} ns of {tstop * 1e9:.3f} ns")
+    return w, minutes
+
+
+def preset_run(c, out, name, code, levels, cycles=3):
+    """Open-loop run at one code with vc held at each level for a few cycles.
+
+    Returns the free ring period at each level (median of the fb intervals
+    that hold no reference edge, last two cycles of the level) and the taps."""
+    launch = 2
+    times = T0 + np.arange(launch + cycles * len(levels) + 2) * T_REF
+    run_dir = spice.prepare(out / name, c, {"code": code, "t_rel": f"{times[launch] - 0.375 * T_REF:.6e}"})
+    (run_dir / "loop_ref.spice").write_text(ref_source(times, c["vdd"]))
+    pts = []
+    for i, v in enumerate(levels):
+        t_on = times[launch + i * cycles] - 0.5 * T_REF + OFF
+        pts += [(t_on, v), (t_on + cycles * T_REF - 20e-12, v)]
+    pts[0] = (0.0, levels[0])
+    (run_dir / "loop_vc.spice").write_text(
+        "Vvc vc 0 pwl(" + " ".join(f"{t * 1e9:.6f}n {v:.5f}" for t, v in pts) + ")\n")
+    tstop = times[launch + cycles * len(levels)] - 0.1 * T_REF
+    save = "v(ref) v(xcore.fb) v(xcore.vl) v(xcore.vm) v(xcore.vh)"
+    spice.run((HERE / "loop_preset.sp").read_text() + control(tstop, save, ""), run_dir, name, niceness=0)
+    w = spice.read_raw(run_dir / "loop.raw")
+    t, vdd = w["time"], c["vdd"]
+    ref = measure.crossings(t, w["v(ref)"], vdd / 2)
+    fb = measure.crossings(t, w["v(xcore.fb)"], vdd / 2)
+    periods = []
+    for i in range(len(levels)):
+        lo = times[launch + i * cycles + cycles - 2]
+        hi = times[launch + i * cycles + cycles]
+        e = fb[(fb > lo) & (fb < hi)]
+        d = np.diff(e)
+        keep = [k for k in range(d.size) if not np.any((ref > e[k]) & (ref <= e[k + 1]))]
+        if len(keep) < 4:
+            raise spice.SpiceError(f"{name}: {len(keep)} free ring cycles at vc = {levels[i]:.3f} V")
+        periods.append(float(np.median(d[keep])))
+    taps = {k: float(np.median(w[f"v(xcore.{k})"][t > times[launch]])) for k in ("vl", "vm", "vh")}
+    return np.array(periods), taps
+
+
+def find_preset(c, out, say, jobs=2):
+    """Line code and control voltage for 4 GHz with the lock point inside vl..vh."""
     vdd = c["vdd"]
-    t = w["time"]
-    tr = spice.crossings(t, w["v(ref)"], vdd / 2)
-    tr = tr[tr > T_LAUNCH + 0.5 * T_REF]          # reference edges after the launch
-    fb = spice.crossings(t, w["v(xcore.fb)"], vdd / 2)
-    t_out = T_REF / N_DIV
-    err = []
+    # sample levels wide enough for any window the ladder sets; its taps are read from the run
+    levels = [0.30 * vdd, 0.45 * vdd, 0.60 * vdd, 0.75 * vdd]
+    codes = (16, 48)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = [pool.submit(preset_run, c, out, f"preset_k{k}", k, levels) for k in codes]
+        res = [r.result() for r in runs]
+    taps = res[0][1]
+    for k, (p, _) in zip(codes, res):
+        say("  preset k %2d: T_out %s ps at vc %s V" % (k, " ".join(f"{x * 1e12:.1f}" for x in p),
+                                                      " ".join(f"{v:.3f}" for v in levels)))
+    # period at mid-window, linear in k through the two codes
+    mid = [float(np.interp(taps["vm"], levels, p)) for p, _ in res]
+    slope = (mid[1] - mid[0]) / (codes[1] - codes[0])
+    code = int(round(codes[0] + (T_OUT - mid[0]) / slope))
+    code = min(max(code, 0), 62)
+    # then the lock point at that code, from four levels around the estimate
+    frac = (code - codes[0]) / (codes[1] - codes[0])
+    est = [float(res[0][0][i] + frac * (res[1][0][i] - res[0][0][i])) for i in range(len(levels))]
+    v_est = float(np.interp(-T_OUT, [-x for x in est], levels))
+    fine = [v_est + d for d in (-0.03, -0.01, 0.01, 0.03)]
+    p, _ = preset_run(c, out, f"preset_k{code}", code, fine)
+    say("  preset k %2d: T_out %s ps at vc %s V" % (code, " ".join(f"{x * 1e12:.2f}" for x in p),
+                                                  " ".join(f"{v:.3f}" for v in fine)))
+    fit = np.polyfit(fine, p, 2)
+    roots = [r.real for r in np.roots(fit - np.array([0, 0, T_OUT])) if abs(r.imag) < 1e-9]
+    roots = [r for r in roots if fine[0] - 0.1 <= r <= fine[-1] + 0.1]
+    if not roots:
+        raise spice.SpiceError(f"no lock point for 4 GHz near k = {code}")
+    v_lock = min(roots, key=lambda r: abs(r - v_est))
+    k_t = abs(np.polyval(np.polyder(fit), v_lock))          # s per V of one output period
+    vc0 = v_lock + ERR_START / (N_DIV * k_t)
+    return code, v_lock, vc0, k_t, taps
+
+
+def per_cycle(c, w, s):
+    """One row a reference edge: time, timing error, lock_err, locked, vc."""
+    vdd, t = c["vdd"], w["time"]
+    planned = ref_times(s)[:s["end"] + 1]
+    ref = measure.crossings(t, w["v(ref)"], vdd / 2)
+    idx = np.array([np.argmin(np.abs(ref - p)) for p in planned])
+    tr = ref[idx]
+    if np.any(np.abs(tr - planned) > 0.2 * T_OUT):
+        raise spice.SpiceError("reference edges at the core do not follow the source")
+    fb = measure.crossings(t, w["v(xcore.fb)"], vdd / 2)
+    err = measure.edge_errors(tr, fb, T_OUT)
+    mid = tr + 0.5 * T_REF
+    lock_err = np.interp(mid, t, w["v(lock_err)"]) > vdd / 2
+    locked = np.interp(mid, t, w["v(locked)"]) > vdd / 2
+    lol = np.interp(mid, t, w["v(lol)"]) > vdd / 2
+    vc = np.interp(mid, t, w["v(vc)"])
+    return tr, err, lock_err, locked, lol, vc
+
+
+def analyse(c, w, s, code):
+    vdd, t = c["vdd"], w["time"]
+    tr, err, lock_err, locked, lol, vc = per_cycle(c, w, s)
+    figs, info = {}, {}
+
+    # lock over the judged cycles
+    j0, j1 = s["judge"], s["judge"] + N_JUDGED
+    figs["locked"] = measure.lock_decision(err[j0:j1], lock_err[j0:j1], locked[j0:j1], T_OUT)
+    up = np.where(locked)[0]
+    info["locked_rise_cycle"] = int(up[0] - s["launch"]) if up.size else -1
+
+    # spur and power over the same cycles
+    ck = measure.crossings(t, w["v(ck_out)"], vdd / 2)
+    ck_j = ck[(ck >= tr[j0]) & (ck < tr[j1])]
+    try:
+        figs["spur_dbc"], f_out = measure.spur_dbc(ck_j, N_DIV, N_JUDGED)
+    except measure.MeasureError as exc:
+        print(f"spur: {exc}")
+        figs["spur_dbc"], f_out = float("nan"), 1 / T_OUT
+    sel = (t >= tr[j0]) & (t <= tr[j1])
+    figs["power_mw"] = -np.trapezoid(w["i(vdd)"][sel], t[sel]) / (tr[j1] - tr[j0]) * vdd * 1e3
+    info["f_out_ghz"] = f_out * 1e-9
+    info["edges_judged"] = ck_j.size
+
+    # static error: at the detector's inputs, at x, and the output's sawtooth step
+    refs = tr[j0 + 1:j1]
+    x_fall = measure.crossings(t, w["v(xcore.x)"], vdd / 2, rising=False)
+    fb = measure.crossings(t, w["v(xcore.fb)"], vdd / 2)
+    info["err_static_ps"] = float(np.mean(err[j0:j1])) * 1e12
+    info["err_settled_max_ps"] = float(np.max(np.abs(err[j0:j1]))) * 1e12
+    try:
+        info["err_x_ps"] = float(np.mean(measure.injected_displacement(x_fall, refs, N_DIV))) * 1e12
+        out_step = float(np.mean(measure.injected_displacement(ck, refs, N_DIV, offset=T_OUT / 2)))
+        even = measure.without_injection(ck_j, refs, N_DIV, offset=T_OUT / 2)
+        info["spur_free_cycles_dbc"] = measure.spur_dbc(even, N_DIV, N_JUDGED)[0]
+    except measure.MeasureError as exc:
+        print(f"injected edge: {exc}")
+        info["err_x_ps"] = out_step = info["spur_free_cycles_dbc"] = float("nan")
+    info["out_step_ps"] = out_step * 1e12
+    info["spur_from_detector_dbc"] = measure.sawtooth_spur_dbc(f_out, info["err_static_ps"] * 1e-12)
+    info["spur_from_out_step_dbc"] = measure.sawtooth_spur_dbc(f_out, out_step)
+
+    # free cycles of the ring with ref high and with ref low (FC-1)
+    gaps = np.diff(fb)
+    mids = 0.5 * (fb[:-1] + fb[1:])
+    inj = np.zeros(gaps.size, bool)
     for r in tr:
-        near = fb[np.abs(fb - r) < 0.5 * t_out]
-        err.append(near[np.argmin(np.abs(near - r))] - r if near.size else float("nan"))
-    err = np.array(err)
-    # lock_err as the logic would see it: once per reference cycle, mid-cycle
-    le = np.interp(tr + 0.5 * T_REF, t, w["v(lock_err)"]) > vdd / 2
-    flag = np.zeros(len(tr), dtype=bool)
-    run = 0
-    for i, bad in enumerate(le):
-        run = 0 if bad else run + 1
-        flag[i] = run >= 64
-    last = slice(len(tr) - 64, len(tr))
-    ok_err = bool(np.all(np.abs(err[last]) < t_out / 4))
-    locked = int(ok_err and not le[last].any() and flag[last].all())
-    # spur: output edge times over the last 64 settled reference cycles
-    t0, t1 = tr[-65], tr[-1]
-    ck = spice.crossings(t, w["v(ck_out)"], vdd / 2)
-    ck = ck[(ck >= t0) & (ck < t1)]
-    n = np.arange(ck.size)
-    period, start = np.polyfit(n, ck, 1)
-    phase = 2 * math.pi * (ck - (start + period * n)) / period
-    spec = np.abs(np.fft.rfft(phase)) / ck.size
-    m = ck.size // N_DIV
-    spur = 20 * math.log10(max(spec[m], 1e-12))
-    spur_any = 20 * math.log10(max(spec[m::m].max(), 1e-12))
-    sel = (t >= t0) & (t <= t1)
-    power = -np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t1 - t0) * vdd
-    vc_tr = np.interp(tr, t, w["v(vc)"])
-    # where tc toggles against the reference edge in lock (second review, case 2):
-    # the logic must not sample it at the rising edge of ref
-    tcs = np.sort(np.concatenate([spice.crossings(t, w["v(tc)"], vdd / 2, True),
-                                  spice.crossings(t, w["v(tc)"], vdd / 2, False)]))
-    lag = [tcs[(tcs > r - 0.5 * T_REF) & (tcs < r + 0.5 * T_REF)] - r for r in tr[last]]
-    lag = np.array([x[np.argmin(np.abs(x))] for x in lag if x.size])
-    figs = {
-        "locked": locked,
-        "spur_dbc": spur,
-        "power_mw": power * 1e3,
-        "spur_harm_max_dbc": spur_any,
-        "f_out_ghz": 1e-9 / period,
-        "edges_judged": ck.size,
-        "err_settled_max_ps": float(np.nanmax(np.abs(err[last])) * 1e12),
-        "err_settled_mean_ps": float(np.nanmean(err[last]) * 1e12),
-        "lock_err_settled": int(le[last].sum()),
-        "vc_settled_v": float(vc_tr[-1]),
-        "vc_ripple_mv": float((vc_tr[last].max() - vc_tr[last].min()) * 1e3),
-        "tc_lag_ps": float(np.mean(lag) * 1e12) if lag.size else float("nan"),
-    }
-    return figs, tr, err, vc_tr
+        inj |= (fb[:-1] <= r + T_OUT / 2) & (fb[1:] > r - T_OUT / 2)
+    keep = (mids > tr[j0]) & (mids < tr[j1]) & ~inj
+    ref_high = np.interp(mids, t, w["v(ref)"]) > vdd / 2
+    info["free_ref_high_ps"] = float(np.mean(gaps[keep & ref_high])) * 1e12
+    info["free_ref_low_ps"] = float(np.mean(gaps[keep & ~ref_high])) * 1e12
+
+    # tc's lag after ref's rise in lock (R2-2)
+    tcs = np.sort(np.concatenate([measure.crossings(t, w["v(tc)"], vdd / 2, True),
+                                  measure.crossings(t, w["v(tc)"], vdd / 2, False)]))
+    lags = []
+    for r in tr[j0:j1]:
+        near = tcs[(tcs > r - T_REF / 2) & (tcs < r + T_REF / 2)]
+        if near.size:
+            lags.append(near[np.argmin(np.abs(near - r))] - r)
+    info["tc_lag_ps"] = float(np.mean(lags)) * 1e12 if lags else float("nan")
+
+    info.update(step_figures(s, err, vc, lock_err, locked, lol))
+    return figs, info, (tr, err, vc)
 
 
-def plot(tr, err, vc_tr, w, path, title):
+def step_figures(s, err, vc, lock_err, locked, lol):
+    """Period, phase and code steps; a figure whose fit fails is left as NaN and said."""
+    info = {}
+    p0, p1 = s["period"] + 1, s["phase"]
+    q0, q1 = s["phase"], s["code"]
+    # a loss of lock (or a cycle with no ring edge) ends the usable part of the steps
+    broken = np.where(lol[p0:] | np.isnan(err[p0:]))[0]
+    stop = p0 + int(broken[0]) if broken.size else s["end"]
+    if stop < s["end"]:
+        print(f"steps: lock lost at edge {stop}; the figures after it are left out")
+    p1, q1 = min(p1, stop), min(q1, stop)
+    try:
+        tau, _, _ = measure.decay_fit(err[p0:p1], sign=-1)
+        info["period_err_first_ps"] = float(err[p0]) * 1e12
+        info["period_tau_cycles"] = tau
+        info["period_tau_ns"] = tau * (T_REF + PERIOD_STEP) * 1e9
+    except measure.MeasureError as exc:
+        print(f"period step, error decay: {exc}")
+        info["period_tau_ns"] = float("nan")
+    try:
+        base = float(np.mean(vc[p0 - 8:p0]))
+        vtau, v_inf, v_amp = measure.decay_fit(vc[p0:p1], sign=1)
+        info["period_vc_change_mv"] = (v_inf - base) * 1e3
+        info["period_vc_tau_cycles"] = vtau
+        # phase step: vc's excursion against the period step's fitted settling
+        n = np.arange(q0 - p0, q1 - p0)
+        dev = vc[q0:q1] - (v_inf + v_amp * np.exp(-n / vtau))
+        info["phase_err_first_ps"] = float(err[q0]) * 1e12
+        info["phase_vc_excursion_mv"] = float(dev[np.argmax(np.abs(dev))]) * 1e3 if dev.size else float("nan")
+    except measure.MeasureError as exc:
+        print(f"period step, vc settling: {exc}")
+        info["period_vc_change_mv"] = info["phase_vc_excursion_mv"] = float("nan")
+
+    # one-LSB code step written while locked (DR-4)
+    c0, c1 = s["code"], s["end"]
+    after = err[c0:c1]
+    if stop <= c0 or np.all(np.isnan(after)):
+        info["code_step_err_max_ps"] = float("nan")
+    else:
+        k = int(np.nanargmax(np.abs(after)))
+        info["code_step_err_max_ps"] = float(after[k]) * 1e12
+        info["code_step_cycle"] = k
+    info["code_step_lock_kept"] = int(bool(locked[c0:c1].all()) and not lock_err[c0:c1].any()
+                                      and not np.isnan(after).any())
+    info["lol_cycles"] = int(lol[s["launch"]:c1].sum())
+    return info
+
+
+def plot(tr, err, vc, w, s, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.0, 4.0), dpi=100, sharex=True)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.0, 4.2), dpi=100, sharex=True)
     a1.plot(w["time"] * 1e9, w["v(vc)"], lw=0.8)
     a1.set_ylabel("vc (V)")
     a1.set_title(title, fontsize=9)
     a2.plot(tr * 1e9, err * 1e12, ".", ms=3)
-    t_out = T_REF / N_DIV
-    for s in (1, -1):
-        a2.axhline(s * t_out / 4 * 1e12, color="r", lw=0.6, ls="--")
+    for sign in (1, -1):
+        a2.axhline(sign * T_OUT / 4 * 1e12, color="r", lw=0.6, ls="--")
+    for key, label in (("judge", "judged"), ("period", "+10 ps period"), ("phase", "+T/8 phase"),
+                       ("code", "code +1")):
+        for ax in (a1, a2):
+            ax.axvline(tr[s[key]] * 1e9, color="0.6", lw=0.6)
+        a2.text(tr[s[key]] * 1e9, T_OUT / 4 * 1e12 * 0.8, " " + label, fontsize=7)
     a2.set_ylabel("timing error (ps)")
     a2.set_xlabel("time (ns)")
     fig.tight_layout()
@@ -164,46 +369,104 @@ def plot(tr, err, vc_tr, w, path, title):
     plt.close(fig)
 
 
+def model_side(c, out, code, say):
+    """The same steps on the model fitted at this corner: parts (a) ns, (b) mV, (c) mV."""
+    import modelfit
+    run_dir = out / "model"
+    say("model: fit of the blocks at this corner (both temperature ends), one ngspice process")
+    result = modelfit.fit(c, run_dir, say=say, jobs=1)
+    params = modelfit.write_params(result, run_dir / "params.txt",
+                                   "generated by benches/loop.py with scripts/modelfit.py")
+    r = modelfit.model_response(params, code, F_REF, c["temp"], run_dir)
+    say(f"model: g = {r['g']:.4f} at code {code}, {c['temp']:g} C")
+    return {"a": r["tau_s"] * 1e9, "b": r["dvc_v"] * 1e3, "c": r["vc_excursion_v"] * 1e3}
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float)
-    ap.add_argument("--settle", type=int, default=8, help="reference cycles allowed to settle before the 128 that judge lock")
-    ap.add_argument("--code", type=int, help="skip the search and use this code (design work only)")
     ap.add_argument("--out")
+    ap.add_argument("--code", type=int, help="skip the preset search: line code (design work only)")
+    ap.add_argument("--vc", type=float, help="with --code: the lock point's vc in V")
+    ap.add_argument("--tight", default="reltol=2e-4", help="extra ngspice options of the lock run")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once in the preset search")
+    ap.add_argument("--reread", action="store_true", help="analyse the lock run already in the run folder")
     a = ap.parse_args()
     c = spice.env_corner() or spice.corner(a.corner, a.temp)
     tag = f"{c['name']}_{c['temp']:g}"
     out = Path(a.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / f"loop_{tag}")
     out.mkdir(parents=True, exist_ok=True)
-    print(f"loop bench at corner {c['name']}, {c['temp']:g} C, vdd {c['vdd']} V, reference 250 MHz")
-    log = []
+    say = lambda text: print(text, flush=True)  # noqa: E731
+    start = time.time()
+    s = schedule()
+    say(f"loop bench at corner {c['name']}, {c['temp']:g} C, vdd {c['vdd']} V, reference 250 MHz")
     try:
-        if a.code is None:
-            print("calibration: the bench's own binary search over the transistor line stands in"
-                  " for the logic, which is not built yet")
-            k, wok = calibrate(c, out, log)
+        if a.reread:
+            pre = json.loads((out / "preset.json").read_text())
+            code, v_lock, vc0, k_t, taps = pre["code"], pre["v_lock"], pre["vc0"], pre["k_t"], pre["taps"]
+        elif a.code is None:
+            say("preset: open-loop runs of the transistor ring at this corner")
+            code, v_lock, vc0, k_t, taps = find_preset(c, out, say, a.jobs)
         else:
-            print(f"calibration skipped: code {a.code} given by hand (not for sign-off)")
-            k, wok = a.code, -1
-        for line in log:
-            print(line)
-        w = lock_run(c, out, k, a.settle)
-        figs, tr, err, vc_tr = analyse(c, w, out)
-    except spice.SpiceError as exc:
+            say(f"preset given by hand: code {a.code}, lock point {a.vc} V (not for sign-off)")
+            code, v_lock, k_t, taps = a.code, a.vc, 0.5e-12 / 1e-3, None
+            vc0 = v_lock + ERR_START / (N_DIV * k_t)
+        if taps and not taps["vl"] < v_lock < taps["vh"]:
+            raise spice.SpiceError(f"lock point {v_lock:.4f} V outside the window "
+                                   f"{taps['vl']:.4f}..{taps['vh']:.4f} V")
+        step_code = code + 1 if code < 62 else code - 1
+        say(f"preset: code {code}, lock point {v_lock:.4f} V, start at vc = {vc0:.4f} V "
+            f"(about {ERR_START * 1e12:.0f} ps early); code step to {step_code} at cycle {s['code']}")
+        say(f"lock run: {s['end'] + 1} reference cycles, logic in d_cosim (override, tracking on)")
+        (out / "preset.json").write_text(json.dumps({"code": code, "v_lock": v_lock, "vc0": vc0,
+                                                     "k_t": k_t, "taps": taps}))
+        # fit the model beside the lock run: it needs only the code
+        pool = ThreadPoolExecutor(max_workers=1)
+        model_job = pool.submit(model_side, c, out, code, say)
+        if a.reread:
+            w = spice.read_raw(out / "lock" / "loop.raw")
+        else:
+            w, minutes = lock_run(c, out, code, step_code, vc0, s, a.tight)
+            say(f"lock run: {minutes:.1f} minutes")
+        figs, info, (tr, err, vc) = analyse(c, w, s, code)
+    except (spice.SpiceError, measure.MeasureError) as exc:
         print(f"FAILED: {exc}", file=sys.stderr)
         return 1
-    print(f"cal_code = {k}")
-    print(f"cal_window_ok = {wok}")
-    for name, value in figs.items():
-        if math.isnan(value):
+    model, model_fail = None, None
+    try:
+        model = model_job.result()
+    except Exception as exc:  # a failed fit or model run leaves the row unmeasured
+        model_fail = f"{type(exc).__name__}: {exc}"
+    pool.shutdown()
+
+    print(f"preset_code = {code}")
+    print(f"preset_vc_lock_v = {v_lock:.5f}")
+    print(f"preset_vc_start_v = {vc0:.5f}")
+    for name, value in list(figs.items()) + list(info.items()):
+        if isinstance(value, float) and math.isnan(value):
             print(f"{name}: not measured in this run")
         else:
             print(f"{name} = {value:.5g}")
-    np.savetxt(out / "lock_cycles.csv", np.column_stack([tr, err, vc_tr]), delimiter=",",
+    parts = {"a": info["period_tau_ns"], "b": info["period_vc_change_mv"], "c": info["phase_vc_excursion_mv"]}
+    if model is None:
+        print(f"model_err_pct: not measured, the model side failed ({model_fail})")
+    elif any(math.isnan(v) for v in parts.values()):
+        print("model_err_pct: not measured, a transistor part is missing")
+    else:
+        worst, part, rel = measure.model_error(parts, model)
+        for key in "abc":
+            print(f"model_{key} = {model[key]:.5g}")
+            print(f"model_err_{key}_pct = {rel[key]:.4g}")
+        print(f"model_err_pct = {worst:.4g}")
+    np.savetxt(out / "lock_cycles.csv", np.column_stack([tr, err, vc]), delimiter=",",
                header="t_ref_s,timing_error_s,vc_v")
-    plot(tr, err, vc_tr, w, out / f"loop_{tag}.png",
-         f"Lamtic lock transient, {c['name']} {c['temp']:g} C, code {k} (loop bench)")
+    plot(tr, err, vc, w, s, out / f"loop_{tag}.png",
+         f"Lamtic lock transient, {c['name']} {c['temp']:g} C, code {code} (loop bench, transistors)")
+    print(f"bench_minutes = {(time.time() - start) / 60:.1f}")
+    if model_fail:
+        print(f"FAILED: model side: {model_fail}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,59 +1,77 @@
-* loop bench deck: the whole transistor MDLL (mdll_core) under a 20 fF clock
-* load, driven by the logic's outputs as ideal sources. The bench script sets
-* the code, the release of hold and preset, the preset before and after it,
-* pd_en's rise, and appends the run (.control) for a calibration trial or a
-* lock run.
-*   code    line code k = 0..62 (A = ceil(k/2), B = floor(k/2))
-*   t_rel   release of hold and of the reset preset (in a low phase of ref)
-*   pre_h   preset while in reset: 1 = vm (pre1 pre0 = 01); pre_r after release:
-*           0 none, 1 vm, 2 vl, 3 vh
-*   t_en    rise of pd_en (after the launch, while sel is low)
+Lamtic loop bench deck: the transistor MDLL with the logic in d_cosim
 .include header.spice
 .include cells.spice
 .include levels.spice
-.param a=ceil(code/2) b=floor(code/2)
-.param a0=a-2*floor(a/2) a1=floor(a/2)-2*floor(a/4) a2=floor(a/4)-2*floor(a/8) a3=floor(a/8)-2*floor(a/16) a4=floor(a/16)
-.param b0=b-2*floor(b/2) b1=floor(b/2)-2*floor(b/4) b2=floor(b/4)-2*floor(b/8) b3=floor(b/8)-2*floor(b/16) b4=floor(b/16)
-.param h0=pre_h-2*floor(pre_h/2) h1=floor(pre_h/2) r0=pre_r-2*floor(pre_r/2) r1=floor(pre_r/2)
+
+* supplies: the core alone on vdd, so that i(vdd) is its power
 Vdd vdd 0 {vdd}
-* reference: 50 % duty, 20 ps edges, rising through vdd/2 at 2 ns + n*tref (+1.3 ps:
-* every source corner is kept off the step grid, where a breakpoint can abort the
-* run, doc/notes; the script offsets its times likewise)
-Vref ref 0 pulse(0 {vdd} {2n-10p+1.3p} 20p 20p {tref/2-20p} {tref})
-* the logic's outputs are ideal sources behind 1 kohm, as a gate's output is;
-* straight onto the gates they made ngspice lose its step at some
-* breakpoints (doc/notes)
-Vhold hold_drv 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel+20p} 0)
-Rhold hold_drv hold 1k
-Vpre0 pre0_drv 0 pwl(0 {h0*vdd} {t_rel} {h0*vdd} {t_rel+20p} {r0*vdd})
-Rpre0 pre0_drv pre0 1k
-Vpre1 pre1_drv 0 pwl(0 {h1*vdd} {t_rel} {h1*vdd} {t_rel+20p} {r1*vdd})
-Rpre1 pre1_drv pre1 1k
-Vpden pd_en_drv 0 pwl(0 0 {t_en} 0 {t_en+20p} {vdd})
-Rpden pd_en_drv pd_en 1k
-Va0 ca0_drv 0 {a0*vdd}
-Ra0 ca0_drv ca0 1k
-Va1 ca1_drv 0 {a1*vdd}
-Ra1 ca1_drv ca1 1k
-Va2 ca2_drv 0 {a2*vdd}
-Ra2 ca2_drv ca2 1k
-Va3 ca3_drv 0 {a3*vdd}
-Ra3 ca3_drv ca3 1k
-Va4 ca4_drv 0 {a4*vdd}
-Ra4 ca4_drv ca4 1k
-Vb0 cb0_drv 0 {b0*vdd}
-Rb0 cb0_drv cb0 1k
-Vb1 cb1_drv 0 {b1*vdd}
-Rb1 cb1_drv cb1 1k
-Vb2 cb2_drv 0 {b2*vdd}
-Rb2 cb2_drv cb2 1k
-Vb3 cb3_drv 0 {b3*vdd}
-Rb3 cb3_drv cb3 1k
-Vb4 cb4_drv 0 {b4*vdd}
-Rb4 cb4_drv cb4 1k
-Xcore ref ca0 ca1 ca2 ca3 ca4 cb0 cb1 cb2 cb3 cb4 pd_en pre0 pre1 hold
+Vdrv vdrv 0 {vdd}
+
+* kit inverter with junction areas from its fin count
+.subckt loopinv in out vdd vss nf=4
+Np out in vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*729e-18} adej={nf*729e-18} psej={(nf+1)*54n} pdej={(nf+1)*54n}
+Nn out in vss vss nmos_rvt l=20n nfin={nf} asej={nf*729e-18} adej={nf*729e-18} psej={(nf+1)*54n} pdej={(nf+1)*54n}
+Cw1 out 0 {cwire}
+.ends loopinv
+
+* reference: 20 ps edges through a clock buffer pair (4 and 16 fins)
+.include loop_ref.spice
+Xrb1 ref_src ref_mid vdrv 0 loopinv nf=4
+Xrb2 ref_mid ref vdrv 0 loopinv nf=16
+
+* logic beside the transistors
+.include loop_logic.spice
+Aref [ref vc_lo vc_hi early lock_err tc] [d_ref d_vc_lo d_vc_hi d_early d_lock_err d_tc] to_logic
+Aregs [d_rst_n d_addr2 d_addr1 d_addr0 d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_we] regs
+Actrl [d_ref d_rst_n d_vc_lo d_vc_hi d_early d_lock_err d_tc d_addr2 d_addr1 d_addr0
++ d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_we]
++ [d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_pd_en d_pre1 d_pre0 d_hold
++ d_locked d_lol d_cal_fail d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0] ctrl
+
+* logic outputs: bridged with 20 ps edges, then an output stage of two kit
+* inverters (2 and 4 fins) each
+Aout [d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_pd_en d_pre1 d_pre0 d_hold]
++ [s_a4 s_a3 s_a2 s_a1 s_a0 s_b4 s_b3 s_b2 s_b1 s_b0 s_pd_en s_pre1 s_pre0 s_hold] to_analog
+Xs1 s_a0 m_a0 vdrv 0 loopinv nf=2
+Xo1 m_a0 a0 vdrv 0 loopinv nf=4
+Xs2 s_a1 m_a1 vdrv 0 loopinv nf=2
+Xo2 m_a1 a1 vdrv 0 loopinv nf=4
+Xs3 s_a2 m_a2 vdrv 0 loopinv nf=2
+Xo3 m_a2 a2 vdrv 0 loopinv nf=4
+Xs4 s_a3 m_a3 vdrv 0 loopinv nf=2
+Xo4 m_a3 a3 vdrv 0 loopinv nf=4
+Xs5 s_a4 m_a4 vdrv 0 loopinv nf=2
+Xo5 m_a4 a4 vdrv 0 loopinv nf=4
+Xs6 s_b0 m_b0 vdrv 0 loopinv nf=2
+Xo6 m_b0 b0 vdrv 0 loopinv nf=4
+Xs7 s_b1 m_b1 vdrv 0 loopinv nf=2
+Xo7 m_b1 b1 vdrv 0 loopinv nf=4
+Xs8 s_b2 m_b2 vdrv 0 loopinv nf=2
+Xo8 m_b2 b2 vdrv 0 loopinv nf=4
+Xs9 s_b3 m_b3 vdrv 0 loopinv nf=2
+Xo9 m_b3 b3 vdrv 0 loopinv nf=4
+Xs10 s_b4 m_b4 vdrv 0 loopinv nf=2
+Xo10 m_b4 b4 vdrv 0 loopinv nf=4
+Xs11 s_pd_en m_pd_en vdrv 0 loopinv nf=2
+Xo11 m_pd_en pd_en vdrv 0 loopinv nf=4
+Xs12 s_pre0 m_pre0 vdrv 0 loopinv nf=2
+Xo12 m_pre0 pre0 vdrv 0 loopinv nf=4
+Xs13 s_pre1 m_pre1 vdrv 0 loopinv nf=2
+Xo13 m_pre1 pre1 vdrv 0 loopinv nf=4
+Xs14 s_hold m_hold vdrv 0 loopinv nf=2
+Xo14 m_hold hold vdrv 0 loopinv nf=4
+
+* status flags as probes only
+Aflag [d_locked d_lol] [locked lol] to_analog
+
+* the MDLL under its 20 fF clock load
+Xcore ref a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 pd_en pre0 pre1 hold
 + ck_out vc vc_lo vc_hi early lock_err tc vdd 0 mdll_core
 Cload ck_out 0 20f
-* the run starts from the reset state (uic): vc at the ladder's nominal vm
-* (0.60 vdd), which the preset then holds; the ring held by hold
-.ic v(vc)={0.60*vdd}
+Cw1 ref_mid 0 {cwire}
+Cw2 ref 0 {cwire}
+
+* Start from the preset: vc at the bench's value, the ring parked by hold.
+* The transient skips the operating point (uic), so every other node starts at
+* zero and settles during the park.
+.ic v(vc)={vc0}

@@ -1,15 +1,4 @@
-"""Run a plain ngspice deck of the project at one corner.
-
-A deck includes two files that this module writes into its run folder:
-`header.spice` (models, temperature, supply and the corner's parameters) and
-`cells.spice` (the leaf blocks of spice/). Under `signoff` the two are the ones
-that signoff supplies ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); outside it they are
-made from the locked corner table in signoff/mdll.limits.toml, so both routes
-simulate the same corner. The levels above the leaves (mdll_ring, mdll_core)
-are not cells of the library: a deck that needs them includes `levels.spice`,
-copied from spice/ in both routes. Each run gets its own folder, one ngspice
-thread.
-"""
+"""Deck runner: one ngspice deck at one corner."""
 import os
 import re
 import subprocess
@@ -101,15 +90,19 @@ def prepare(run_dir, c, extra=None):
     return run_dir
 
 
-def run(deck_text, run_dir, name="deck", timeout=3600):
+def run(deck_text, run_dir, name="deck", timeout=3600, niceness=5):
     """Run one deck in run_dir; return its log text. Raise on any failure."""
     run_dir = Path(run_dir)
     deck = run_dir / f"{name}.sp"
     deck.write_text(deck_text)
     log = run_dir / f"{name}.log"
+    # Run short decks below the loop bench's lock run (niceness 0), the longest
+    # job of a sign-off run, so that it keeps its core while the rest share theirs.
+    cmd = ["ngspice", "-b", deck.name]
+    if niceness:
+        cmd = ["nice", "-n", str(niceness)] + cmd
     try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True,
-                           text=True, timeout=timeout)
+        p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SpiceError(f"{deck}: ngspice ran past {timeout} s") from exc
     text = p.stdout + p.stderr

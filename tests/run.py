@@ -1,39 +1,44 @@
 #!/usr/bin/env python3
-"""The project's tests: the sign-off run, then the review's short decks at tt.
-
-A check that cannot run (a missing tool or file, a crash, an unparsed figure)
-fails. A review deck that runs but misses its pass band is a listed miss: it is
-printed with its figure and stands on signoff/pending, and does not fail the
-run. The last line is the count: `N passed, N failed`.
-"""
+"""Lamtic tests: sign-off run, measurement tests and review decks."""
+import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import spice  # noqa: E402
 
-# review decks: (finding, deck, {figure: (low, high)}); the bands are the
-# review's tests (Design review of the plan, DR-1 to DR-6)
+# review decks at tt: (finding, deck, deck parameters, {figure: (low, high)})
+DR2_CASES = ("f32_early", "f32_late", "f48_early", "f48_late")
 REVIEW = [
-    ("DR-1", "benches/dr1.sp", {"dr1_launch_ok": (1, 1), "dr1_early_fast": (1, 1), "dr1_early_slow": (0, 0)}),
-    ("DR-2", "benches/dr2.sp", {f"dr2_missed_{c}": (0, 0) for c in ("f32_early", "f32_late", "f48_early", "f48_late")}
-     | {f"dr2_dev_ps_{c}": (-1.0, 1.0) for c in ("f32_early", "f32_late", "f48_early", "f48_late")}),
-    ("DR-3", "benches/dr3.sp", {f"dr3_trip_{s}_k{k}": (0.85, 1.15) for s in ("pos", "neg") for k in (0, 31, 62)}),
-    ("DR-6", "benches/dr6.sp", {"dr6_ring_ghz": (0.05, 100.0), "dr6_icp_ua": (0.01, 1e6)}),
+    ("DR-1", "benches/dr1.sp", {}, {"dr1_launch_ok": (1, 1), "dr1_early_fast": (1, 1), "dr1_early_slow": (0, 0)}),
+    *[(f"DR-2 {c}", "benches/dr2.sp", {"dr2case": i + 1},
+       {f"dr2_missed_{c}": (0, 0), f"dr2_dev_ps_{c}": (-1.0, 1.0)}) for i, c in enumerate(DR2_CASES)],
+    ("DR-3", "benches/dr3.sp", {}, {f"dr3_trip_{s}_k{k}": (0.85, 1.15) for s in ("pos", "neg") for k in (0, 31, 62)}),
+    ("DR-6", "benches/dr6.sp", {}, {"dr6_ring_ghz": (0.05, 100.0), "dr6_icp_ua": (0.01, 1e6)}),
 ]
+RAN = re.compile(r"^Ran (\d+) tests? in")
+PRINT = threading.Lock()
+
+
+def say(text):
+    with PRINT:
+        print(text, flush=True)
 
 
 def run_review(item):
-    finding, deck, bands = item
+    finding, deck, params, bands = item
     path = ROOT / deck
     if not path.exists():
         return finding, "fail", [f"{deck} is missing"]
-    run_dir = ROOT / "build" / "review" / path.stem
+    run_dir = ROOT / "build" / "review" / finding.replace(" ", "_")
+    say(f"[start] {finding}: {deck} at tt")
     try:
-        spice.prepare(run_dir, spice.corner("tt"))
+        spice.prepare(run_dir, spice.corner("tt"), params)
         figs = spice.figures(spice.run(path.read_text(), run_dir, path.stem))
     except spice.SpiceError as exc:
         return finding, "fail", [str(exc)]
@@ -48,37 +53,64 @@ def run_review(item):
     return finding, "miss" if missed else "pass", notes
 
 
+def run_unit(path):
+    """One measurement test module under unittest; it must run at least one test."""
+    name = f"tests/{path.name}"
+    say(f"[start] {name}")
+    p = subprocess.run([sys.executable, "-m", "unittest", "-v", f"tests.{path.stem}"],
+                       cwd=ROOT, capture_output=True, text=True)
+    text = p.stdout + p.stderr
+    counts = [int(m.group(1)) for m in map(RAN.match, text.splitlines()) if m]
+    if p.returncode != 0 or not counts or counts[-1] == 0:
+        tail = [l for l in text.splitlines() if l.strip()][-6:]
+        return name, "fail", tail or ["no output"]
+    return name, "pass", [f"{counts[-1]} tests"]
+
+
 def run_signoff():
+    """signoff run, its lines streamed as they come; its last line is the verdict."""
     cmd = ["signoff", "run", "signoff/mdll.toml"]
-    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    say("[start] " + " ".join(cmd))
     (ROOT / "build").mkdir(exist_ok=True)
-    (ROOT / "build" / "signoff-run.log").write_text(p.stdout + p.stderr)
-    last = (p.stdout.strip().splitlines() or ["(no output)"])[-1]
-    return "signoff run", "pass" if p.returncode == 0 else "fail", [last]
+    lines = []
+    with open(ROOT / "build" / "signoff-run.log", "w") as log:
+        p = subprocess.Popen(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                             text=True, bufsize=1)
+        for line in p.stdout:
+            log.write(line)
+            lines.append(line.rstrip())
+            say("  signoff| " + line.rstrip())
+        p.wait()
+    last = next((l for l in reversed(lines) if l.strip()), "(no output)")
+    ok = p.returncode == 0 and last.startswith("SIGNOFF") and "FAIL" not in last and "ERROR" not in last
+    return "signoff run", "pass" if ok else "fail", [last]
 
 
 def main():
     review_only = "--review-only" in sys.argv[1:]
-    with ThreadPoolExecutor(max_workers=5) as pool:
+    start = time.time()
+    units = sorted((ROOT / "tests").glob("test_*.py"))
+    with ThreadPoolExecutor(max_workers=8) as pool:
         jobs = [] if review_only else [pool.submit(run_signoff)]
+        jobs += [pool.submit(run_unit, u) for u in units]
         jobs += [pool.submit(run_review, r) for r in REVIEW]
-        results = [j.result() for j in jobs]
-    passed = failed = 0
-    for name, status, notes in results:
-        print(f"[{status}] {name}")
-        for n in notes:
-            print(f"    {n}")
-        if status == "fail":
-            failed += 1
-        else:
-            passed += 1
-    misses = [n for n, s, _ in results if s == "miss"]
+        results = []
+        for job in as_completed(jobs):
+            name, status, notes = job.result()
+            results.append((name, status))
+            minutes = (time.time() - start) / 60
+            say(f"[{status}] {name} ({minutes:.1f} min)")
+            for n in notes:
+                say(f"    {n}")
+    passed = sum(1 for _, s in results if s != "fail")
+    failed = len(results) - passed
+    misses = [n for n, s in results if s == "miss"]
     if misses:
-        print("listed misses (on signoff/pending, not failing this run): " + ", ".join(misses))
+        say("listed misses (on signoff/pending, not failing this run): " + ", ".join(misses))
     summary = f"{passed} passed, {failed} failed"
     (ROOT / "build").mkdir(exist_ok=True)
     (ROOT / "build" / "test-summary.txt").write_text(summary + "\n")
-    print(summary)
+    say(summary)
     return 1 if failed else 0
 
 

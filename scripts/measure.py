@@ -1,0 +1,200 @@
+"""Loop measurements: edges, timing error, spur, lock decision, decay fit, model error."""
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _series(t, v=None):
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise MeasureError("need a time series of at least two points")
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) < 0):
+        raise MeasureError("time is not finite and non-decreasing")
+    if v is None:
+        return t
+    v = np.asarray(v, dtype=float)
+    if v.shape != t.shape:
+        raise MeasureError(f"waveform has {v.size} points against {t.size} times")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("waveform holds NaN or inf")
+    return t, v
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level, rising or falling, by linear interpolation."""
+    t, v = _series(t, v)
+    a, b = v[:-1] - level, v[1:] - level
+    idx = np.where((a < 0) & (b >= 0))[0] if rising else np.where((a > 0) & (b <= 0))[0]
+    return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
+
+
+def edge_errors(ref_edges, ring_edges, t_out):
+    """Ring edge nearest each reference edge, minus the reference edge (positive: ring late).
+
+    A reference edge with no ring edge within half an output period gets NaN."""
+    ref_edges = _series(ref_edges) if np.size(ref_edges) > 1 else np.asarray(ref_edges, float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    if ring_edges.size == 0:
+        raise MeasureError("no ring edges")
+    err = np.full(ref_edges.size, np.nan)
+    for i, r in enumerate(ref_edges):
+        j = np.searchsorted(ring_edges, r)
+        near = ring_edges[max(j - 1, 0):j + 1]
+        d = near - r
+        k = np.argmin(np.abs(d))
+        if abs(d[k]) < t_out / 2:
+            err[i] = d[k]
+    return err
+
+
+def injected_displacement(edges, ref_edges, n_div, offset=0.0):
+    """How much shorter the injected interval is than the free ones, each reference cycle.
+
+    The injected interval is the one between consecutive edges that holds
+    ref + offset; the free ones are the n_div - 1 intervals before it. Positive:
+    the injected edge came early against the ring's own (ring slow, late)."""
+    edges = _series(edges)
+    gaps = np.diff(edges)
+    disp = []
+    for r in np.asarray(ref_edges, float) + offset:
+        i = np.searchsorted(edges, r) - 1          # interval edges[i] .. edges[i+1]
+        if i < n_div - 1 or i + 1 >= edges.size:
+            continue
+        free = gaps[i - n_div + 1:i]
+        disp.append(free.mean() - gaps[i])
+    if not disp:
+        raise MeasureError("no reference cycle with a full set of edges")
+    return np.array(disp)
+
+
+def without_injection(edges, ref_edges, n_div, offset=0.0):
+    """The edges rebuilt with each injected interval set to the mean of its free ones.
+
+    What is left of the spur then comes from the free cycles alone (their
+    dependence on the reference level, for one)."""
+    edges = _series(edges)
+    gaps = np.diff(edges)
+    fixed = gaps.copy()
+    count = 0
+    for r in np.asarray(ref_edges, float) + offset:
+        i = np.searchsorted(edges, r) - 1
+        if i < n_div - 1 or i + 1 >= edges.size:
+            continue
+        fixed[i] = gaps[i - n_div + 1:i].mean()
+        count += 1
+    if count == 0:
+        raise MeasureError("no reference cycle with a full set of edges")
+    return edges[0] + np.concatenate([[0.0], np.cumsum(fixed)])
+
+
+def spur_dbc(edges, n_div, cycles=64):
+    """Largest sideband at the reference offset, from output edge times.
+
+    The edges' phase against their own straight line is transformed over a
+    whole number of reference cycles; the bin at one reference frequency gives
+    the sideband of a narrow-band phase modulation, |X|/N of the phase in
+    radians."""
+    edges = _series(edges)
+    need = cycles * n_div
+    if edges.size < need:
+        raise MeasureError(f"{edges.size} output edges, {need} needed for {cycles} reference cycles")
+    edges = edges[-need:]
+    n = np.arange(edges.size)
+    period, start = np.polyfit(n, edges, 1)
+    if not period > 0:
+        raise MeasureError("output edges do not advance")
+    phase = 2 * math.pi * (edges - (start + period * n)) / period
+    spec = np.abs(np.fft.rfft(phase)) / edges.size
+    m = edges.size // n_div
+    return 20 * math.log10(max(spec[m], 1e-15)), 1.0 / period
+
+
+def sawtooth_spur_dbc(f_out, step):
+    """Sideband of a phase sawtooth with the given step each reference cycle."""
+    return 20 * math.log10(abs(f_out * step))
+
+
+def lock_decision(err, lock_err, locked, t_out):
+    """1 when every judged cycle has |error| < T_out/4, lock_err low and locked high."""
+    err = np.asarray(err, dtype=float)
+    lock_err = np.asarray(lock_err, dtype=bool)
+    locked = np.asarray(locked, dtype=bool)
+    if err.size == 0 or not (err.size == lock_err.size == locked.size):
+        raise MeasureError("judged cycles: error, lock_err and locked differ in length or are empty")
+    if np.any(np.isnan(err)):
+        return 0
+    return int(np.all(np.abs(err) < t_out / 4) and not lock_err.any() and locked.all())
+
+
+def decay_fit(err, sign=None):
+    """Time constant (in cycles), settled value and amplitude of e(n) = e_inf + A exp(-n/tau).
+
+    Fails when the sequence does not decay toward a settled value (a growing
+    response is no decay), or when sign is given and A has the other sign."""
+    from scipy.optimize import curve_fit
+    e = np.asarray(err, dtype=float)
+    if e.size < 6 or not np.all(np.isfinite(e)):
+        raise MeasureError("decay fit needs at least six finite cycles")
+    n = np.arange(e.size, dtype=float)
+    tail = e[-max(3, e.size // 8):].mean()
+    scale = abs(e[0] - tail)
+    if scale == 0:
+        raise MeasureError("no step to fit")
+    third = max(2, e.size // 3)
+    d = np.abs(np.diff(e))
+    if not d[:third].mean() > 1.5 * d[-third:].mean():
+        raise MeasureError("the sequence does not settle (its changes do not shrink)")
+    y = (e - tail) / scale
+    below = np.where(np.abs(y) < 1 / math.e)[0]
+    tau0 = max(float(below[0]), 1.0) if below.size else float(e.size)
+
+    def model(n, amp, tau, inf):
+        return inf + amp * np.exp(-n / tau)
+    try:
+        (amp, tau, inf), _ = curve_fit(model, n, y, p0=(y[0], tau0, 0.0),
+                                       bounds=([-np.inf, 0.05, -np.inf], [np.inf, 1e4, np.inf]))
+    except RuntimeError as exc:
+        raise MeasureError(f"decay fit did not converge: {exc}") from exc
+    resid = y - model(n, amp, tau, inf)
+    if abs(amp) < 3 * np.std(resid):
+        raise MeasureError(f"no decay above the noise (amplitude {amp * scale:.3g})")
+    if sign is not None and np.sign(amp) != np.sign(sign):
+        raise MeasureError(f"the step's response has the wrong sign (amplitude {amp * scale:.3g})")
+    return float(tau), float(tail + inf * scale), float(amp * scale)
+
+
+def settled_change(values, step, before=8, after=8):
+    """Mean over the last `after` values less the mean over `before` values ahead of step."""
+    v = np.asarray(values, dtype=float)
+    if step < before or v.size - step < after or not np.all(np.isfinite(v)):
+        raise MeasureError("not enough cycles around the step")
+    return float(v[-after:].mean() - v[step - before:step].mean())
+
+
+def excursion(values, step, before=8):
+    """Largest deviation after the step from the mean of the cycles before it, with its sign."""
+    v = np.asarray(values, dtype=float)
+    if step < before or step >= v.size or not np.all(np.isfinite(v)):
+        raise MeasureError("not enough cycles around the step")
+    d = v[step:] - v[step - before:step].mean()
+    return float(d[np.argmax(np.abs(d))])
+
+
+def model_error(transistor, model):
+    """Largest relative difference of the parts, in %, and the part that gave it."""
+    if not transistor or set(transistor) != set(model):
+        raise MeasureError("transistor and model parts differ")
+    worst, which = -1.0, None
+    parts = {}
+    for key in transistor:
+        x, m = float(transistor[key]), float(model[key])
+        if not (math.isfinite(x) and math.isfinite(m)) or x == 0:
+            raise MeasureError(f"part {key}: no usable transistor figure")
+        parts[key] = 100 * abs(m - x) / abs(x)
+        if parts[key] > worst:
+            worst, which = parts[key], key
+    return worst, which, parts

@@ -1,0 +1,224 @@
+"""Tests of the loop measurements."""
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+F_OUT = 4e9
+T_OUT = 1 / F_OUT
+N_DIV = 16
+
+
+def load(name):
+    data = np.loadtxt(CASES / name, delimiter=",", comments="#")
+    return data[:, 0], data[:, 1]
+
+
+def sawtooth_edges(step, cycles=64, f_out=F_OUT):
+    """Output edges of an MDLL whose injected edge jumps back by `step` each reference cycle."""
+    n = np.arange(cycles * N_DIV)
+    ramp = step * ((n % N_DIV) / N_DIV - 0.5)
+    return 1e-9 + n / f_out + ramp
+
+
+class Crossings(unittest.TestCase):
+    def test_square_wave(self):
+        print("crossings of the 1 GHz square wave case")
+        t, v = load("measure_square.csv")
+        rise = measure.crossings(t, v, 0.35, rising=True)
+        fall = measure.crossings(t, v, 0.35, rising=False)
+        np.testing.assert_allclose(rise, [0.25e-9, 1.25e-9, 2.25e-9], atol=0.05e-12)
+        np.testing.assert_allclose(fall, [0.75e-9, 1.75e-9, 2.75e-9], atol=0.05e-12)
+
+    def test_swapped_edge_caught(self):
+        print("a falling edge taken for a rising one moves every crossing by half a period")
+        t, v = load("measure_square.csv")
+        fall = measure.crossings(t, v, 0.35, rising=False)
+        self.assertFalse(np.allclose(fall, [0.25e-9, 1.25e-9, 2.25e-9], atol=1e-12))
+
+    def test_error_sign(self):
+        print("timing error: ring late is positive, ring early negative")
+        ref = np.array([1e-9, 5e-9, 9e-9])
+        late = measure.edge_errors(ref, ref + 12e-12, T_OUT)
+        early = measure.edge_errors(ref, ref - 7e-12, T_OUT)
+        np.testing.assert_allclose(late, 12e-12, atol=1e-16)
+        np.testing.assert_allclose(early, -7e-12, atol=1e-16)
+        swapped = measure.edge_errors(ref + 12e-12, ref, T_OUT)
+        np.testing.assert_allclose(swapped, -12e-12, atol=1e-16)
+
+    def test_garbled_input_fails(self):
+        print("a garbled waveform (time running backwards, NaN) fails")
+        t, v = load("measure_garbled.csv")
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings(t, v, 0.35)
+
+    def test_missing_input_fails(self):
+        print("a missing case file or an empty waveform fails")
+        with self.assertRaises(OSError):
+            load("measure_missing.csv")
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([], [], 0.35)
+
+
+class Spur(unittest.TestCase):
+    def test_sawtooth_known_answer(self):
+        print("spur of a 12.9 ps sawtooth at 4 GHz: -25.8 dBc")
+        spur, f = measure.spur_dbc(sawtooth_edges(12.9e-12), N_DIV)
+        self.assertAlmostEqual(measure.sawtooth_spur_dbc(F_OUT, 12.9e-12), -25.8, delta=0.1)
+        self.assertAlmostEqual(spur, -25.8, delta=0.15)
+        self.assertAlmostEqual(f, F_OUT, delta=1e5)
+
+    def test_factor_of_two_caught(self):
+        print("twice the sawtooth reads 6 dB higher, half of it 6 dB lower")
+        base, _ = measure.spur_dbc(sawtooth_edges(12.9e-12), N_DIV)
+        double, _ = measure.spur_dbc(sawtooth_edges(25.8e-12), N_DIV)
+        half, _ = measure.spur_dbc(sawtooth_edges(6.45e-12), N_DIV)
+        self.assertAlmostEqual(double - base, 6.02, delta=0.1)
+        self.assertAlmostEqual(base - half, 6.02, delta=0.1)
+
+    def test_too_few_cycles_fail(self):
+        print("fewer than 64 reference cycles of edges fail")
+        with self.assertRaises(measure.MeasureError):
+            measure.spur_dbc(sawtooth_edges(12.9e-12, cycles=40), N_DIV)
+
+    def test_injected_displacement(self):
+        print("injected edge displacement of the sawtooth equals its step, with its sign")
+        edges = sawtooth_edges(12.9e-12)
+        refs = edges[N_DIV::N_DIV] - 1e-12
+        disp = measure.injected_displacement(edges, refs, N_DIV)
+        self.assertEqual(disp.size, 63)
+        np.testing.assert_allclose(disp, 12.9e-12, atol=0.01e-12)
+        early = measure.injected_displacement(sawtooth_edges(-5e-12), refs, N_DIV)
+        np.testing.assert_allclose(early, -5e-12, atol=0.01e-12)
+
+
+    def test_spur_parts(self):
+        print("the sawtooth's spur goes with its injected edge; a free-cycle triangle stays")
+        edges = sawtooth_edges(12.9e-12)
+        refs = edges[N_DIV::N_DIV] - 1e-12
+        rest, _ = measure.spur_dbc(measure.without_injection(edges, refs, N_DIV), N_DIV)
+        self.assertLess(rest, -80)
+        n = np.arange(64 * N_DIV)
+        # free periods 2.4 ps longer with ref high (first half of each reference cycle)
+        gaps = np.where((n % N_DIV) < N_DIV // 2, T_OUT + 1.2e-12, T_OUT - 1.2e-12)
+        tri = 1e-9 + np.concatenate([[0.0], np.cumsum(gaps[:-1])])
+        refs = tri[N_DIV::N_DIV] - 1e-12
+        full, _ = measure.spur_dbc(tri, N_DIV)
+        left, _ = measure.spur_dbc(measure.without_injection(tri, refs, N_DIV), N_DIV)
+        self.assertGreater(full, -30)
+        self.assertAlmostEqual(left, full, delta=1.0)
+
+
+class Lock(unittest.TestCase):
+    def test_just_inside_and_outside(self):
+        print("lock decision: 62.4 ps locks, 62.6 ps does not (T_out/4 = 62.5 ps)")
+        n = 64
+        quiet, high = np.zeros(n, bool), np.ones(n, bool)
+        inside = np.full(n, 1e-12)
+        inside[30] = -62.4e-12
+        outside = inside.copy()
+        outside[30] = -62.6e-12
+        self.assertEqual(measure.lock_decision(inside, quiet, high, T_OUT), 1)
+        self.assertEqual(measure.lock_decision(outside, quiet, high, T_OUT), 0)
+        outside[30] = 62.6e-12
+        self.assertEqual(measure.lock_decision(outside, quiet, high, T_OUT), 0)
+
+    def test_lock_err_pulse_and_flag(self):
+        print("one lock_err cycle, or the locked flag low once, means no lock")
+        n = 64
+        err = np.zeros(n)
+        pulse = np.zeros(n, bool)
+        pulse[17] = True
+        self.assertEqual(measure.lock_decision(err, pulse, np.ones(n, bool), T_OUT), 0)
+        flag = np.ones(n, bool)
+        flag[63] = False
+        self.assertEqual(measure.lock_decision(err, np.zeros(n, bool), flag, T_OUT), 0)
+
+    def test_missing_cycles_fail(self):
+        print("judged cycles of unequal length fail; a missing ring edge means no lock")
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_decision(np.zeros(64), np.zeros(63, bool), np.ones(64, bool), T_OUT)
+        err = np.zeros(64)
+        err[5] = np.nan
+        self.assertEqual(measure.lock_decision(err, np.zeros(64, bool), np.ones(64, bool), T_OUT), 0)
+
+
+class Decay(unittest.TestCase):
+    def test_known_tau(self):
+        print("decay fit recovers tau = 12.5 cycles and the settled value")
+        n = np.arange(64)
+        e = -1.5e-12 + 10e-12 * np.exp(-n / 12.5)
+        tau, inf, amp = measure.decay_fit(e)
+        self.assertAlmostEqual(tau, 12.5, delta=0.05)
+        self.assertAlmostEqual(inf, -1.5e-12, delta=0.01e-12)
+        self.assertAlmostEqual(amp, 10e-12, delta=0.05e-12)
+
+    def test_negative_step(self):
+        print("a negative step decays with the same tau")
+        n = np.arange(64)
+        tau, _, amp = measure.decay_fit(2e-12 - 8e-12 * np.exp(-n / 5.0))
+        self.assertAlmostEqual(tau, 5.0, delta=0.05)
+        self.assertLess(amp, 0)
+
+    def test_growth_caught(self):
+        print("a growing error is no decay and fails")
+        n = np.arange(64)
+        with self.assertRaises(measure.MeasureError):
+            measure.decay_fit(1e-12 * np.exp(n / 20.0))
+
+    def test_wrong_sign_caught(self):
+        print("a period step must make the ring early: a late first error fails")
+        n = np.arange(48)
+        early = -10e-12 * np.exp(-n / 16.0)
+        self.assertAlmostEqual(measure.decay_fit(early, sign=-1)[0], 16.0, delta=0.05)
+        with self.assertRaises(measure.MeasureError):
+            measure.decay_fit(-early, sign=-1)
+
+    def test_settled_change_and_excursion(self):
+        print("settled change and excursion keep their sign")
+        v = np.concatenate([np.full(10, 0.400), 0.4012 - 0.0012 * np.exp(-np.arange(60) / 8)])
+        self.assertAlmostEqual(measure.settled_change(v, 10), 1.2e-3, delta=0.01e-3)
+        w = np.concatenate([np.full(10, 0.4), [0.4, -0.0003 + 0.4, 0.4 - 0.0002, 0.4]])
+        self.assertAlmostEqual(measure.excursion(w, 10), -0.3e-3, delta=1e-9)
+
+    def test_too_short_fails(self):
+        print("a decay of three cycles fails")
+        with self.assertRaises(measure.MeasureError):
+            measure.decay_fit([1.0, 0.5, 0.25])
+
+
+class ModelError(unittest.TestCase):
+    def test_largest_part_both_orders(self):
+        print("model error picks the largest of three unequal parts, in both orders")
+        x = {"a": 10.0, "b": 1.0e-3, "c": -2.0e-4}
+        m1 = {"a": 11.0, "b": 1.05e-3, "c": -2.5e-4}       # 10 %, 5 %, 25 %
+        worst, part, _ = measure.model_error(x, m1)
+        self.assertAlmostEqual(worst, 25.0, delta=1e-9)
+        self.assertEqual(part, "c")
+        m2 = {"a": 13.0, "b": 1.05e-3, "c": -2.2e-4}       # 30 %, 5 %, 10 %
+        worst, part, _ = measure.model_error(x, m2)
+        self.assertAlmostEqual(worst, 30.0, delta=1e-9)
+        self.assertEqual(part, "a")
+        x2 = dict(reversed(list(x.items())))
+        self.assertEqual(measure.model_error(x2, m2)[1], "a")
+        self.assertEqual(measure.model_error(x2, m1)[1], "c")
+
+    def test_missing_part_fails(self):
+        print("a missing or unusable part fails")
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error({"a": 1.0, "b": 2.0}, {"a": 1.0})
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error({"a": 0.0}, {"a": 1.0})
+        with self.assertRaises(measure.MeasureError):
+            measure.model_error({"a": 1.0}, {"a": math.nan})
+
+
+if __name__ == "__main__":
+    unittest.main()
