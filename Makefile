@@ -1,6 +1,4 @@
-# Lamtic MDLL. `make loop` runs the main job (the tt loop run and its plot);
-# `make test` runs the tests (.ci/run calls it). Both need ngspice 45, signoff
-# and the ASAP7 kit under $PDK_ROOT, which the `chip` machine has.
+# Lamtic MDLL targets
 PY      ?= python3
 CORNER  ?= tt
 TEMP    ?=
@@ -22,6 +20,10 @@ loop: setup
 line: setup
 	$(PY) benches/line.py --corner $(CORNER) $(temp_arg) --out build/line_$(CORNER)$(TEMP)
 	mkdir -p doc/plots && cp build/line_$(CORNER)$(TEMP)/line_*.png doc/plots/
+
+# the model bench at one corner (all three supplies)
+model: setup
+	$(SIGNOFF) sim $(CFG) model --corner $(CORNER)
 
 # the logic's testbench around the model (Icarus)
 logic:

@@ -581,28 +581,31 @@ module mdll_tb #(
     int k;
     real f_low, f_high;
     bit found_low, found_high;
-    defaults(250.0, 25.0);
-    cold_start("windows: fallback only", 8'h00, k);
-    window_ramp("windows: fallback only, reference ramped up", +1.0, 1'b0);
-    defaults(250.0, 25.0);
-    cold_start("windows: fallback only", 8'h00, k);
-    window_ramp("windows: fallback only, reference ramped down", -1.0, 1'b0);
     range_edge(1'b1, f_high, found_high);
     range_edge(1'b0, f_low, found_low);
+    defaults(250.0, 25.0);
+    cold_start("windows: fallback only", 8'h00, k);
+    window_ramp("windows: fallback only, reference ramped up", +1.0, 1'b0, f_low, f_high);
+    defaults(250.0, 25.0);
+    cold_start("windows: fallback only", 8'h00, k);
+    window_ramp("windows: fallback only, reference ramped down", -1.0, 1'b0, f_low, f_high);
     if (found_high) begin
       defaults(f_high * (1.0 - EDGE_MARGIN), 25.0);
       cold_start("windows: end code 0", MODE_TRACK, k);
-      window_ramp("windows: k = 0, reference ramped up", +1.0, 1'b1);
+      window_ramp("windows: k = 0, reference ramped up", +1.0, 1'b1, f_low, f_high);
     end
     if (found_low) begin
       defaults(f_low * (1.0 + EDGE_MARGIN), 25.0);
       cold_start("windows: end code 62", MODE_TRACK, k);
-      window_ramp("windows: k = 62, reference ramped down", -1.0, 1'b1);
+      window_ramp("windows: k = 62, reference ramped down", -1.0, 1'b1, f_low, f_high);
     end
   endtask
 
   // ramp the reference until lol, then check what raised it and what followed
-  task automatic window_ramp(input string what, input real sign, input bit end_code);
+  // The comparators' window reaches past the line's range at its low end, so a
+  // ramp can leave it where no code fits; calibration must then fail, not relock.
+  task automatic window_ramp(input string what, input real sign, input bit end_code,
+                             input real f_low, input real f_high);
     int k0, n, outside, relocks0;
     bit ok;
     real took;
@@ -623,8 +626,8 @@ module mdll_tb #(
     check(outside >= N_WINDOW, $sformatf("%s: lol after %0d cycles outside the window", what, outside));
     $display("  %s to %0.2f MHz: lol after %0d cycles outside the window at k = %0d",
              what, 1.0e6 / period_ps, outside, k0);
-    if (end_code) begin
-      // beyond the end code's window: calibration must fail, once
+    if (end_code || 1.0e6 / period_ps < f_low || 1.0e6 / period_ps > f_high) begin
+      // beyond the line's reach: calibration must fail, once
       wait_lock(LOCK_US, ok, took);
       cycles(FAIL_CYCLES);
       check(cal_fail === 1'b1 && locked !== 1'b1, $sformatf("%s: no cal_fail after lol", what));

@@ -1,0 +1,205 @@
+Design review
+=============
+
+Every finding of the reviews of the plan and of the first transistor cut is kept in the
+table below, with the case that showed it, how serious it is, the fix (or why there is
+none), the test or run that covers it and where it stands. A finding whose test is not
+built, or whose test misses, also stands on ``signoff/pending``. Figures name the run
+that made them, and say whether they come from the model or the schematic.
+
+Severity is *high* where the case stops the loop from locking or calibrating, *medium*
+where it costs a row's margin, and *low* where it costs time or clarity only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 24 18 17
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Status
+   * - DR-1
+     - ``hold`` parked the divider before a replaced edge, so the launching ``ref`` rise
+       made ``fb`` fall and the ring stood until ``ref`` fell; every trial compared 16
+       periods with half a reference period.
+     - high
+     - Park the divider at count 0 with ``sel`` high; ``sel`` falls after the injected
+       edge, so the launch is an ordinary injected cycle.
+     - ``benches/dr1.sp`` (schematic, tt), in ``make test``.
+     - met at tt (schematic, design run: both cores launch 11.96 ps after ``ref``; ``early`` 1 at k = 0, 0 at k = 62); the CI run repeats it
+   * - DR-2
+     - ``sel`` fell a fixed delay after the 16th ``fb`` rise; with a code step's error the
+       windows at 3.2 and 4.8 GHz did not overlap, so an early ring missed its injection
+       and a late one stretched the injected cycle.
+     - high
+     - ``sel`` falls a short delay after the later of the injected ``x`` fall and the
+       16th ``fb`` rise (``x`` and ``ref`` are ports of ``mdll_div16``).
+     - ``benches/dr2.sp`` (schematic, tt): reference shifted by 0.4 T_out either way at
+       3.2 and 4.8 GHz, no missed injection, injected cycle within 1 ps.
+     - missed at tt (schematic): no missed injection, but the injected cycle after a wait is tens of ps long (f32_early 52.2 ps, f48_early 19.5 ps) and with the reference 0.4 T_out early at 4.8 GHz the ring stalls a reference period; on ``signoff/pending``
+   * - DR-3
+     - ``up`` and ``dn`` sampled at ``ref`` + T/4 missed a fast ring, and replica stages
+       without a bank moved the trip with the code.
+     - high
+     - ``lock_err`` is ``up`` xor ``dn`` still high tau after the first rose; tau from
+       replica cells with a replica bank on code A.
+     - ``benches/dr3.sp`` (schematic, tt): trips at T_out/4 within 15 % on both sides at
+       k = 0, 31, 62.
+     - met at tt and ss (schematic, unit runs: trips at 0.91 to 1.00 and 0.93 to 1.10 of T_out/4); ff -40 C found no operating point
+   * - DR-4
+     - A code step at the major carry moved the replaced edge by about 61 ps, over the
+       62.5 ps lock bound with the spur budget's offset.
+     - high
+     - Interleaved banks (A = ceil(k/2), B = floor(k/2)); every step under mismatch at
+       most 0.8 % of T_out; the model's carry steps are set to that bound.
+     - Line bench (``step_max_pct``, ``step_carry_pct``, nominal); the loop bench's
+       one-LSB code step written through the register port while locked.
+     - open: line bench nominal steps at most 0.57 % (ff -40 C), carry at most 0.21 %; mismatch not run; the loop bench's code step is built but its figure is cut by the loss of lock after the phase step
+   * - DR-5
+     - Calibration tested only at mid-window failed at ss and ff, and no-fit references
+       at fixed frequencies fell inside the ff line's reach.
+     - high
+     - Window check with presets ``vl`` and ``vh`` after the search; ``cal_fail`` only
+       when the end code's window misses; no-fit references 10 % outside the fitted
+       line's own reach.
+     - Model bench (``model``): cold start at 200 and 300 MHz at both temperature ends,
+       and the two no-fit references (row no_fit); logic bench cases.
+     - partly met (model): the no-fit references raise ``cal_fail`` at every corner and supply; the cold starts lock except 300 MHz at ss 0.665 V and 200 MHz at ff 0.735 V, both at 125 C, where the line does not reach; on ``signoff/pending``
+   * - DR-6
+     - ``vc`` forced to 0 V stopped ring, divider and pump with ``locked`` high; with
+       tracking off a drift at k = 12 left ``vc`` outside its window unseen.
+     - high
+     - ``i_floor`` in the converter; loss of lock when ``tc`` stops toggling and, with
+       tracking off, when the window is left at any code; model tables down to 0 V.
+     - ``benches/dr6.sp`` (schematic, tt); relock cases (a), (b), (e) in the model bench
+       (row relock) and the logic bench.
+     - met: ``benches/dr6.sp`` at tt (ring 2.26 GHz, pump up current 6.2 uA at vc = 0) and relock cases (a), (b) within 0.66 us in the model at every corner and supply
+   * - DR-7
+     - 8-fin starving devices at gm/I of about 25 per volt gave a duty spread of 6 to
+       11 % (3 sigma) against 5 %.
+     - medium
+     - Starving devices of at least 32 fins, switching devices of at least 4, gm/I at
+       most 15 per volt at the window's low edge.
+     - Duty bench at the 4 GHz code and ``vc`` with the starving devices' gm/I.
+     - open: duty bench not built yet
+   * - DR-8
+     - The bandwidth derivation used g instead of -ln(1 - g) and dropped T_fix/T, which
+       used up the margin to 3 MHz.
+     - medium
+     - Budget with -ln(1 - g) and K_T = (T - T_fix)/(vc - v0); T_fix/T kept low;
+       bandwidth judged at references of 200 to 300 MHz.
+     - Model bench prints g, T_fix/T and the bandwidth for every code and lock point.
+     - built: the model bench prints g (0.055 to 0.24) and T_fix/T (0.20 to 0.56) with the bandwidth; the bandwidth rows miss (ss 2.72 MHz, ff 0.735 V 12.62 MHz)
+   * - DR-9
+     - The line bench as planned was several core-hours, and a loop run 17 to 70 minutes
+       a corner.
+     - medium
+     - Batch each run into few ngspice processes, measure a line point and a loop cycle,
+       then set the budget.
+     - Each bench's minutes in the closing record of every change.
+     - measured (design runs): line bench 7 to 14 minutes a corner-temperature, model bench about 3.3 minutes a point on two cores, loop bench about 80 minutes a corner
+   * - R2-1
+     - The slowest part at a 300 MHz reference ended the search at k = 0 and closed from
+       ``vm``, about 4 T_out early, where a late ring stalls and ``lock_err`` restarted
+       calibration forever.
+     - high
+     - Close from the fast side (``vh`` when the search kept no bit); no restart on
+       ``lock_err`` during 128 cycles of acquisition.
+     - Logic bench end-code cases; model bench cold starts at 200 and 300 MHz.
+     - met (logic bench, tt model): k = 0 at 321 MHz closes from ``vh`` and locks without a restart; model cold starts at 300 MHz close from ``vh`` at k = 0
+   * - R2-2
+     - In lock ``tc`` toggles 36 to 43 ps after ``ref`` rises, so a sample on that edge
+       plus a clock-tree delay reads it twice and declares a stopped ring.
+     - high
+     - Sample ``tc`` on the falling edge of ``ref``, synchronise, compare successive
+       samples.
+     - Logic bench with ``tc`` toggling within 50 ps of ``ref``'s rise either way.
+     - met (logic bench): no ``lol`` with ``tc`` swept or jittered within 50 ps of ``ref``'s rise; the planted fault that samples on the rising edge is caught
+   * - R3-1
+     - ``vh`` was both a preset and ``cmp_hi``'s reference, so an offset of a few mV put
+       ``vc_hi`` high at release at k = 0 and the part cycled without ``cal_fail``.
+     - high
+     - Comparator taps ``vlc`` and ``vhc`` outside the presets by 0.05 vdd (about 3 sigma
+       of offset plus hysteresis); the end-code window condition counts after
+       acquisition only, for 8 cycles.
+     - Logic bench with a 3 sigma comparator offset either way at the edge of the range.
+     - met (logic bench): offsets of 27 mV either way on both comparators at both range edges lock with one closing and no ``lol``
+   * - R3-2
+     - After a reference phase step the MDLL's error lasts one cycle plus a tail of g
+       times the step, and ``vc`` moves by microvolts.
+     - medium
+     - Compare model and transistors on a +10 ps period step (decay and settled change
+       of ``vc``) and a +T_out/8 phase step (excursion of ``vc``).
+     - Loop bench prints the three parts and ``model_err_pct``.
+     - built: the loop bench prints the three parts; ``model_err_pct`` misses (20.7 % at tt, design run); on ``signoff/pending``
+   * - R3-3
+     - At a fixed code T_fix/T scales with the lock frequency, so (1 - T_fix/T) alone
+       spans 1.54 times over the references.
+     - medium
+     - Keep T_fix/T at most 0.25 at the highest lock point, a flat converter slope, and
+       set the centre on the computed extremes.
+     - Model bench prints g, T_fix/T and the bandwidth for every corner, supply,
+       reference, code and lock point.
+     - built: the model bench prints g, T_fix/T and the bandwidth for every code and lock point at every corner and supply; T_fix/T reaches 0.56 at ss, over the 0.25 aim
+   * - R3-4
+     - At 11 s a line point and 15 s a loop cycle, the benches needed about 7.5
+       core-hours against 360 core-minutes.
+     - medium
+     - One capacitor device a bank bit, overlap normalised by the larger edge step with
+       no mid-window points, model carry steps at the row's bound, the code step folded
+       into the loop run.
+     - Each bench's minutes in the CI run; ``.ci/run`` within 45 minutes.
+     - partly met: one capacitor device a bank bit (ring 408 to 220 devices), line bench at the preset taps only (7 to 14 minutes), model carry steps at the bound; the loop bench still takes about 80 minutes a corner; on ``signoff/pending``
+   * - R3-5
+     - 20 log10(f_out Delta) gives -25.8 dBc for -12.9 ps, yet the first cut printed
+       -20.3 dBc.
+     - medium
+     - A known-answer test of the spur measurement; the detector's offset and the
+       injected edge's displacement printed apart.
+     - ``tests/test_measure.py`` (a 12.9 ps sawtooth reads -25.8 dBc); loop bench.
+     - met for the measurement (``tests/test_measure.py``: a 12.9 ps sawtooth reads -25.8 dBc); the loop bench prints the detector's offset (-18.8 ps at tt) and the output's step (-28.9 ps), which explain the printed spur within 0.5 dB
+   * - FC-1
+     - In the AOI22 mux the ref PMOS adds pull-up on ``x`` while ref is low, so free
+       cycles were 252.6 ps with ref high and 247.8 ps with ref low (tt, code 40).
+     - high
+     - A mux whose ref devices are cut off from ``x`` while ``sel`` is low.
+     - Loop bench prints the free cycles with ref high and low, and the spur.
+     - met (schematic, tt): free cycles 246.48 ps with ref high and 245.57 ps with ref low in the unit deck; 248.28 and 248.09 ps in the loop bench design run
+   * - FC-2
+     - The detector compared a 12 ps ``ref`` edge with a 66 ps ``fb`` edge through equal
+       gates: -11.4 ps of the -13 ps static error.
+     - high
+     - Replica mux stages on both detector inputs, loaded like ``x``.
+     - Loop bench prints the static error at the detector and at ``x``.
+     - partly met: the replica mux stages track ``x`` within 0.4 ps, the gated edges are still 1.2 ps (tt) and 0.65 ps (ss) apart against 0.5 ps; the static error at the detector is still about -19 ps
+   * - FC-3
+     - The converter's input device added its 1/gm to R and ran out of drain room at the
+       window top: di/dvc fell to 0.16 mS at ss.
+     - high
+     - Regulate the input device and give it at least 0.15 V of drain room.
+     - Model bench's fit prints di/dvc over the window at every corner.
+     - partly met: the converter's slope is within 0.93 to 1.10 of 1/R over the window at every corner with 0.22 V of drain room; the cells' copy spreads 1.29 (tt) and 1.62 (ss); on ``signoff/pending``
+   * - FC-4
+     - The pump had no cascodes and 0.057 V of headroom at the window top at ss 125 C.
+     - high
+     - Window top lowered to about 0.65 vdd; both sources cascoded.
+     - Model bench's fit prints the pump's up/down currents over the window.
+     - met (schematic, unit decks): cascoded sources, up and down within 3.9 % over the window at every corner, net leakage on ``vc`` at most 0.07 nA
+   * - FC-5
+     - ``hold``, a gate-only net fed through 1 kohm, was kicked by the divider's dynamic
+       nodes and stalled ngspice at ff -40 C.
+     - high
+     - Buffer every logic input inside its block; drive the benches from real logic
+       output stages.
+     - Loop bench runs at ff.
+     - met: every logic input is buffered inside its block; the loop bench drives them from kit inverters; ff -40 C runs (loop bench at ff in CI)
+   * - FC-6
+     - No device carried junction areas, so every timing margin was optimistic; benches
+       drove ideal edges into unloaded blocks.
+     - high
+     - Junction areas and perimeters on every device from its fin count (W = nfin x
+       27 nm, L = 27 nm); benches through real drivers into next-stage loads.
+     - A unit deck prints a device's junction capacitance; line and loop benches rerun.
+     - met: junction areas on every device (``benches/unit/junction.sp`` prints 0.57 and 0.68 fF on the cell switches' drains); benches driven through kit inverter pairs into next-stage loads

@@ -8,5 +8,5 @@
 - **Fix:** the ring's benches skip the operating point (`tran ... uic`) and start from
   `.ic` values that put the ring in a defined state (x high, y low, fb high); the
   converter settles in well under 0.5 ns, inside each bench's settling time. Checked:
-  tt 25 C gave 4.164 GHz with and without `uic` (runs `pvt_tt_25`, `pvt_h25`, lead's
+  tt 25 C gave 4.164 GHz with and without `uic` (runs `pvt_tt_25`, `pvt_h25`,
   design runs of the first cut).

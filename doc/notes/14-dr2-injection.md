@@ -12,7 +12,7 @@
   cells swallow it, so the 16th fb rise never comes; the divider then recovers on the
   next reference edge. The real capture range on that side is 0.2-0.3 T_out at tt,
   not T_out/2 less one gate.
-- **Fix:** not yet: a later issue. (1) wants a mux whose fb path does not depend on
+- **Fix:** none in the first cut. (1) wants a mux whose fb path does not depend on
   ref (e.g. clocked inverters, or a strong sel PMOS); (3) wants a narrower pulse
   that the cells still pass, or acquisition that avoids the early side (second
   review, case 1). The divider is not the cause: sel falls a constant 33-34 ps after

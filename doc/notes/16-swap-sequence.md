@@ -1,7 +1,7 @@
 # Swapping the behavioural blocks for transistors, one at a time
 
 Runs at tt, code 45, 200 ns from reset (decks written by `benches/behav/swap.py
-FILE --stop 200 BLOCK...`, run folders swap/runM1..4 of the lead's design runs);
+FILE --stop 200 BLOCK...`, run folders swap/runM1..4 of design runs that were not kept);
 the timing error is the nearest fb rise to each ref rise, analysed from the deck's
 `loop_behav.txt`.
 
