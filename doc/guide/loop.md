@@ -54,8 +54,11 @@ it changes nothing. At `vc = 0` the ring runs at 2.2 to 2.6 GHz and the pump's u
 current is 5.4 to 7.9 uA (`benches/dr6.sp`), but `fb` swings only 0.24 to 0.31 V
 there, so you should not count on the divider at the floor.
 
-The table gives the current of one cell's 48-fin starving PMOS with its drain at
-vdd/2 (`benches/unit/v2i.sp`). The NMOS side is within 4 % of it.
+The table gives the current of a 48-fin starving PMOS with its drain at vdd/2
+(`benches/unit/v2i.sp`). The NMOS side is within 4 % of it. The ring's cells carry
+56-fin starving devices, so a cell's current is 7/6 of the table's, and the pump's
+alpha below is 1/13.7 of a cell's current; the model bench fits the currents that the
+netlists give, and its bandwidths replace the hand computation in "Loop gain".
 
 | Corner | vc = 0 | `vlc` | `vl` | `vm` | `vh` | `vhc` | vh/vl |
 |---|---|---|---|---|---|---|---|
