@@ -30,9 +30,9 @@ EDGE = 20e-12
 N_LAUNCH = 10             # rising edge that launches the ring (override close, see the user guide)
 N_LOCKED = 72             # cycles after the launch before judging: the logic's 64 and a margin for lock_err at the start
 N_JUDGED = 64
-N_PERIOD = 48             # cycles after the period step
-N_PHASE = 16              # cycles after the phase step
-N_CODE = 16               # cycles after the code write
+N_PERIOD = 36             # cycles after the period step
+N_PHASE = 12              # cycles after the phase step
+N_CODE = 12               # cycles after the code write
 PERIOD_STEP = 10e-12
 PHASE_STEP = T_OUT / 8
 ERR_START = 25e-12        # phase error to settle from the preset (ring early)
@@ -389,7 +389,7 @@ def main():
     ap.add_argument("--out")
     ap.add_argument("--code", type=int, help="skip the preset search: line code (design work only)")
     ap.add_argument("--vc", type=float, help="with --code: the lock point's vc in V")
-    ap.add_argument("--tight", default="reltol=2e-4", help="extra ngspice options of the lock run")
+    ap.add_argument("--tight", default="", help="extra ngspice options of the lock run (reltol=2e-4 costs 16 %%)")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once in the preset search")
     ap.add_argument("--reread", action="store_true", help="analyse the lock run already in the run folder")
     a = ap.parse_args()

@@ -28,7 +28,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Park the divider at count 0 with ``sel`` high; ``sel`` falls after the injected
        edge, so the launch is an ordinary injected cycle.
      - ``benches/dr1.sp`` (schematic, tt), in ``make test``.
-     - met at tt (schematic, design run: both cores launch 11.96 ps after ``ref``; ``early`` 1 at k = 0, 0 at k = 62); the CI run repeats it
+     - met at tt (schematic, CI run of commit 33881c9: launch right, ``early`` 1 at k = 0 and 0 at k = 62)
    * - DR-2
      - ``sel`` fell a fixed delay after the 16th ``fb`` rise; with a code step's error the
        windows at 3.2 and 4.8 GHz did not overlap, so an early ring missed its injection
@@ -38,7 +38,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        16th ``fb`` rise (``x`` and ``ref`` are ports of ``mdll_div16``).
      - ``benches/dr2.sp`` (schematic, tt): reference shifted by 0.4 T_out either way at
        3.2 and 4.8 GHz, no missed injection, injected cycle within 1 ps.
-     - missed at tt (schematic): no missed injection, but the injected cycle after a wait is tens of ps long (f32_early 52.2 ps, f48_early 19.5 ps) and with the reference 0.4 T_out early at 4.8 GHz the ring stalls a reference period; on ``signoff/pending``
+     - missed at tt (schematic, CI run of commit 33881c9): no missed injection, but with the ring 0.4 T_out early the cycle after its wait is 52.2 ps (3.2 GHz) and 19.5 ps (4.8 GHz) long, and with the ring 0.4 T_out late it stalls a reference period (4608 and 3280 ps); on ``signoff/pending``
    * - DR-3
      - ``up`` and ``dn`` sampled at ``ref`` + T/4 missed a fast ring, and replica stages
        without a bank moved the trip with the code.
@@ -47,7 +47,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        replica cells with a replica bank on code A.
      - ``benches/dr3.sp`` (schematic, tt): trips at T_out/4 within 15 % on both sides at
        k = 0, 31, 62.
-     - met at tt and ss (schematic, unit runs: trips at 0.91 to 1.00 and 0.93 to 1.10 of T_out/4); ff -40 C found no operating point
+     - met at tt (schematic, CI run of commit 33881c9: trips at 0.91 to 0.99 of T_out/4 on both sides at k = 0, 31, 62) and at ss (unit run: 0.93 to 1.10); at ff -40 C the deck finds no operating point
    * - DR-4
      - A code step at the major carry moved the replaced edge by about 61 ps, over the
        62.5 ps lock bound with the spur budget's offset.
@@ -133,7 +133,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Compare model and transistors on a +10 ps period step (decay and settled change
        of ``vc``) and a +T_out/8 phase step (excursion of ``vc``).
      - Loop bench prints the three parts and ``model_err_pct``.
-     - built: the loop bench prints the three parts; ``model_err_pct`` misses (20.7 % at tt, design run); on ``signoff/pending``
+     - built: the loop bench prints the three parts; ``model_err_pct`` missed (20.7 % at tt, first design run) and is not measurable while the loop loses lock; on ``signoff/pending``
    * - R3-3
      - At a fixed code T_fix/T scales with the lock frequency, so (1 - T_fix/T) alone
        spans 1.54 times over the references.
@@ -194,7 +194,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Buffer every logic input inside its block; drive the benches from real logic
        output stages.
      - Loop bench runs at ff.
-     - met: every logic input is buffered inside its block; the loop bench drives them from kit inverters; ff -40 C runs (loop bench at ff in CI)
+     - met: every logic input is buffered inside its block; the loop bench drives them from kit inverters and runs at ff -40 C past its preset into the lock run without a time-step stop (CI run of commit 33881c9, not seen to its end)
    * - FC-6
      - No device carried junction areas, so every timing margin was optimistic; benches
        drove ideal edges into unloaded blocks.

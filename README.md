@@ -53,11 +53,11 @@ prints the same benches. Every row that is not met, or not built yet, stands on
 | relock | <= 2 us | 0.83 to 0.87 us, but 5.70 us at ss 0.665 V and 8.73 us at ff 0.735 V | model, model bench at 9 points | missed |
 | bandwidth_low | >= 3 MHz | tt 4.02, ff 6.75, ss 2.72 MHz | model, model bench at 9 points | missed at ss |
 | bandwidth_high | <= 12 MHz | tt 9.20, ss 4.81, ff 12.62 MHz (0.735 V) | model, model bench at 9 points | missed at ff 0.735 V |
-| lock_typical, lock | locked | see the CI run | schematic, loop bench | see `signoff/pending` |
-| power | <= 12 mW | 0.60 mW (tt) | schematic, loop bench design run | met |
-| spur | <= -32 dBc | -18.2 (tt), -20.5 (ss) dBc | schematic, loop bench design runs | missed |
-| model_match | <= 20 % | 20.7 % (tt) | schematic against model, loop bench design run | missed |
-| range_low, range_high | 3.2, 4.8 GHz | nominal 3.24 GHz (ff 125 C), 4.77 GHz (ss 125 C) | schematic, line bench and single-code runs | mismatch not run |
+| lock_typical, lock | locked | 0 at ss (CI run of commit 33881c9) and at tt (design run): the ring's count alternates 15/17 and lock is lost | schematic, loop bench | missed |
+| power | <= 12 mW | 0.60 mW (tt, first loop design run), 0.59 mW (ss, CI run of commit 33881c9) | schematic, loop bench | met |
+| spur | <= -32 dBc | -18.2 (tt), -20.5 (ss) dBc in the first loop design runs; not measurable while lock is lost | schematic, loop bench | missed |
+| model_match | <= 20 % | 20.7 % (tt, first loop design run); not measurable while lock is lost | schematic against model, loop bench | missed |
+| range_low, range_high | 3.2, 4.8 GHz | nominal 3.24 GHz (ff 125 C, CI run of commit 33881c9), 4.77 GHz (ss 125 C, single-code design run) | schematic, line bench | mismatch not run |
 | code_overlap, carry_overlap | >= 0.25 steps | nominal 84 and 205 steps or more | schematic, line bench | mismatch not run |
 | duty, jitter, flow | see the specification | benches not built yet | | pending |
 
