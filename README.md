@@ -54,7 +54,7 @@ prints the same benches. Every row that is not met, or not built yet, stands on
 | bandwidth_low | >= 3 MHz | tt 4.02, ff 6.75, ss 2.72 MHz | model, model bench at 9 points | missed at ss |
 | bandwidth_high | <= 12 MHz | tt 9.20, ss 4.81, ff 12.62 MHz (0.735 V) | model, model bench at 9 points | missed at ff 0.735 V |
 | lock_typical, lock | locked | 0 at ss (CI run of commit 33881c9) and at tt (design run): the ring's count alternates 15/17 and lock is lost | schematic, loop bench | missed |
-| power | <= 12 mW | 0.60 mW (tt, first loop design run), 0.59 mW (ss, CI run of commit 33881c9) | schematic, loop bench | met |
+| power | <= 12 mW | 1.36 mW (tt, CI run of commit 33881c9, over cycles where lock is lost), 0.59 mW (ss, same run) | schematic, loop bench | met |
 | spur | <= -32 dBc | -18.2 (tt), -20.5 (ss) dBc in the first loop design runs; not measurable while lock is lost | schematic, loop bench | missed |
 | model_match | <= 20 % | 20.7 % (tt, first loop design run); not measurable while lock is lost | schematic against model, loop bench | missed |
 | range_low, range_high | 3.2, 4.8 GHz | nominal 3.24 GHz (ff 125 C, CI run of commit 33881c9), 4.77 GHz (ss 125 C, single-code design run) | schematic, line bench | mismatch not run |
