@@ -56,12 +56,12 @@ let c_kbit[0] = 1
 let c_kbit[1] = 1
 let c_kbit[2] = 1
 let c_vc = vector(6)*0
-let c_vc[0] = 0.30
-let c_vc[1] = 0.30
-let c_vc[2] = 0.30
-let c_vc[3] = 0.34
-let c_vc[4] = 0.34
-let c_vc[5] = 0.34
+let c_vc[0] = 0.314
+let c_vc[1] = 0.314
+let c_vc[2] = 0.314
+let c_vc[3] = 0.334
+let c_vc[4] = 0.334
+let c_vc[5] = 0.334
 let c_shift = vector(6)*0
 let c_shift[1] = 0.4
 let c_shift[2] = -0.4

@@ -41,7 +41,7 @@ Xmux fb ref sel selb x vdd vss mdll_injmux
 Xc1 x n1 vbp vbn vdd vss mdll_csinv
 Xba n1 a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b vdd vss mdll_capbank
 Xc2 n1 fb vbp vbn vdd vss mdll_csinv
-Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd vss mdll_capbank cap=2
+Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd vss mdll_capbank cap=3
 * pfd inputs: each is a clearing edge (e = 0 at 0.15 ns) plus a test edge, in
 * series; only rising edges count, so sel and en stay high
 Vpsel psel 0 {vdd}

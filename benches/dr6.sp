@@ -21,7 +21,7 @@ Xmux fb ref sel selb x vdd 0 mdll_injmux
 Xc1 x y vbp vbn vdd 0 mdll_csinv
 Xc2 y fb vbp vbn vdd 0 mdll_csinv
 Xba y lo lo lo lo hi hi hi hi hi lo vdd 0 mdll_capbank
-Xbb fb hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=2
+Xbb fb hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=3
 .ic v(x)={vdd} v(y)=0 v(fb)={vdd}
 .control
 option method=trap rshunt=1e10

@@ -74,18 +74,9 @@ def ref_source(times, vdd):
     return f"Vref ref_src 0 pwl({body})\n"
 
 
-def reg_source(s, code, step_code):
-    """d_source table: reset, mode and code writes, and the code step while locked."""
-    def row(t, rst, addr, data, we):
-        bits = [rst] + [(addr >> i) & 1 for i in (2, 1, 0)] + [(data >> i) & 1 for i in range(7, -1, -1)] + [we]
-        return f"{t:.7g} " + " ".join(f"{b}s" for b in bits)
-    # each write is held across one rising edge, set up a quarter period before it
-    rows = [row(0.0, 1, 0, 0, 0), row(0.3e-9, 0, 0, 0, 0), row(0.7e-9, 1, 0, 0, 0)]
-    for edge, addr, data in ((2, 0, 0b11), (3, 1, code), (s["code"], 1, step_code)):
-        t = T0 + edge * T_REF
-        rows.append(row(t - T_REF / 4, 1, addr, data, 1))
-        rows.append(row(t + T_REF / 4, 1, 0, 0, 0))
-    return "\n".join(rows) + "\n"
+def reg_source():
+    """d_source table: the reset pulse (the wrapper makes the register writes)."""
+    return "0 1s\n3e-10 0s\n7e-10 1s\n"
 
 
 def logic_models(c, vvp, regs):
@@ -97,10 +88,15 @@ def logic_models(c, vvp, regs):
             f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1p\n")
 
 
-def compile_logic(run_dir, code):
-    """Compile the logic and its wrapper with Icarus into the run folder."""
+def compile_logic(run_dir, code, step_edge=0, step_code=0):
+    """Compile the logic and its wrapper with Icarus into the run folder.
+
+    The wrapper writes mode and code at edges 2 and 3, and step_code at
+    step_edge: a d_source event while the ring runs can fall in a time step that
+    ngspice then rejects, and Icarus cannot step back ("time reversal")."""
     out = run_dir / "loop_ctrl.vvp"
     cmd = ["iverilog", "-g2012", "-o", str(out), "-P", f"loop_ctrl.CODE_RESET={code}",
+           "-P", f"loop_ctrl.STEP_EDGE={step_edge}", "-P", f"loop_ctrl.STEP_CODE={step_code}",
            str(HERE / "loop_ctrl.sv"), str(spice.ROOT / "rtl" / "mdll_ctrl.sv")]
     p = subprocess.run(cmd, capture_output=True, text=True)
     if p.returncode != 0 or not out.exists():
@@ -119,8 +115,8 @@ def control(tstop, save, tight):
 
 def lock_run(c, out, code, step_code, vc0, s, tight, end=None):
     run_dir = spice.prepare(out / "lock", c, {"vc0": f"{vc0:.6f}"})
-    vvp = compile_logic(run_dir, code)
-    (run_dir / "loop_regs.txt").write_text(reg_source(s, code, step_code))
+    vvp = compile_logic(run_dir, code, s["code"], step_code)
+    (run_dir / "loop_regs.txt").write_text(reg_source())
     (run_dir / "loop_logic.spice").write_text(logic_models(c, vvp, "loop_regs.txt"))
     times = ref_times(s)
     (run_dir / "loop_ref.spice").write_text(ref_source(times, c["vdd"]))
@@ -288,7 +284,11 @@ def analyse(c, w, s, code):
     tcs = np.sort(np.concatenate([measure.crossings(t, w["v(tc)"], vdd / 2, True),
                                   measure.crossings(t, w["v(tc)"], vdd / 2, False)]))
     lags = []
-    for r in tr[j0:j1]:
+    for i in range(j0, j1):
+        # skip cycles out of lock or without a ring edge
+        if lol[i] or np.isnan(err[i]):
+            continue
+        r = tr[i]
         near = tcs[(tcs > r - T_REF / 2) & (tcs < r + T_REF / 2)]
         if near.size:
             lags.append(near[np.argmin(np.abs(near - r))] - r)

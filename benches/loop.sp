@@ -22,9 +22,8 @@ Xrb2 ref_mid ref vdrv 0 loopinv nf=16
 * logic beside the transistors
 .include loop_logic.spice
 Aref [ref vc_lo vc_hi early lock_err tc] [d_ref d_vc_lo d_vc_hi d_early d_lock_err d_tc] to_logic
-Aregs [d_rst_n d_addr2 d_addr1 d_addr0 d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_we] regs
-Actrl [d_ref d_rst_n d_vc_lo d_vc_hi d_early d_lock_err d_tc d_addr2 d_addr1 d_addr0
-+ d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0 d_we]
+Areset [d_rst_n] regs
+Actrl [d_ref d_rst_n d_vc_lo d_vc_hi d_early d_lock_err d_tc]
 + [d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_pd_en d_pre1 d_pre0 d_hold
 + d_locked d_lol d_cal_fail d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0] ctrl
 

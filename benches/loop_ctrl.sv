@@ -2,7 +2,9 @@
 `timescale 1ps/1ps
 
 module loop_ctrl #(
-  parameter logic [5:0] CODE_RESET = 6'd0
+  parameter logic [5:0] CODE_RESET = 6'd0,
+  parameter int         STEP_EDGE  = 0,      // reference rise that takes the code step (0: none)
+  parameter logic [5:0] STEP_CODE  = 6'd0
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -11,9 +13,6 @@ module loop_ctrl #(
   input  logic       early,
   input  logic       lock_err,
   input  logic       tc,
-  input  logic [2:0] reg_addr,
-  input  logic [7:0] reg_wdata,
-  input  logic       reg_we,
   output logic [4:0] a,
   output logic [4:0] b,
   output logic       pd_en,
@@ -25,12 +24,40 @@ module loop_ctrl #(
   output logic [7:0] reg_rdata
 );
 
+  localparam int MODE_EDGE = 2;   // mode write: override with tracking on
+  localparam int CODE_EDGE = 3;   // code write: the preset code
+
+  logic [2:0]  reg_addr;
+  logic [7:0]  reg_wdata;
+  logic        reg_we;
+  logic [15:0] edge_n;
+
   // Start in code override with tracking on, so the preset stays off from reset
-  // and vc keeps the value that the deck set; the bench writes mode and code too.
+  // and vc keeps the value that the deck set; the writes below repeat mode and code.
   mdll_ctrl #(.MODE_RESET(2'b11), .CODE_RESET(CODE_RESET)) ctrl (
     .\ref (ref_clk), .rst_n, .vc_lo, .vc_hi, .early, .lock_err, .tc,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .a, .b, .pd_en, .preset, .hold, .locked, .lol, .cal_fail
   );
+
+  // count reference rises after reset
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) edge_n <= '0;
+    else        edge_n <= edge_n + 16'd1;
+
+  // hold each write from the fall before its rise to the fall after it, so the
+  // register port sees no event from outside the logic while the ring runs
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      reg_we <= 1'b0; reg_addr <= 3'd0; reg_wdata <= 8'd0;
+    end else if (edge_n == MODE_EDGE) begin
+      reg_we <= 1'b1; reg_addr <= 3'd0; reg_wdata <= 8'b11;
+    end else if (edge_n == CODE_EDGE) begin
+      reg_we <= 1'b1; reg_addr <= 3'd1; reg_wdata <= {2'b00, CODE_RESET};
+    end else if (STEP_EDGE != 0 && edge_n == STEP_EDGE) begin
+      reg_we <= 1'b1; reg_addr <= 3'd1; reg_wdata <= {2'b00, STEP_CODE};
+    end else begin
+      reg_we <= 1'b0; reg_addr <= 3'd0; reg_wdata <= 8'd0;
+    end
 
 endmodule

@@ -38,7 +38,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        16th ``fb`` rise (``x`` and ``ref`` are ports of ``mdll_div16``).
      - ``benches/dr2.sp`` (schematic, tt): reference shifted by 0.4 T_out either way at
        3.2 and 4.8 GHz, no missed injection, injected cycle within 1 ps.
-     - missed at tt (schematic, CI run of commit 33881c9): no missed injection, but with the ring 0.4 T_out early the cycle after its wait is 52.2 ps (3.2 GHz) and 19.5 ps (4.8 GHz) long, and with the ring 0.4 T_out late it stalls a reference period (4608 and 3280 ps); on ``signoff/pending``
+     - missed at tt (schematic, design run on the cells of doc/notes/63): with the ring 0.4 T_out early the cycle after its wait is 14.8 ps (3.2 GHz) and 9.0 ps (4.8 GHz) off the ring's own (52.2 and 19.5 ps on the earlier cells, whose injection mirrored the ring's phase, doc/notes/63); with the ring 0.4 T_out late it stalls a reference period at 3.2 GHz (4688 ps) and misses one injection at 4.8 GHz (23.0 ps): the injected edge catches the ring's pending edge and leaves a runt on ``fb``; on ``signoff/pending``
    * - DR-3
      - ``up`` and ``dn`` sampled at ``ref`` + T/4 missed a fast ring, and replica stages
        without a bank moved the trip with the code.
@@ -47,7 +47,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        replica cells with a replica bank on code A.
      - ``benches/dr3.sp`` (schematic, tt): trips at T_out/4 within 15 % on both sides at
        k = 0, 31, 62.
-     - met at tt (schematic, CI run of commit 33881c9: trips at 0.91 to 0.99 of T_out/4 on both sides at k = 0, 31, 62) and at ss (unit run: 0.93 to 1.10); at ff -40 C the deck finds no operating point
+     - missed at tt on the cells of doc/notes/63 (schematic, design run: trips at 0.90 and 0.97 of T_out/4 at k = 0, 0.76 and 0.86 at k = 31, 0.79 and 0.74 at k = 62): the replica follows the period less than the ring does as k grows; a replica bank with 6-fin units gave 0.79 to 0.97 (design run, not taken); met on the earlier cells (0.91 to 0.99); on ``signoff/pending``
    * - DR-4
      - A code step at the major carry moved the replaced edge by about 61 ps, over the
        62.5 ps lock bound with the spur budget's offset.
@@ -56,7 +56,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        most 0.8 % of T_out; the model's carry steps are set to that bound.
      - Line bench (``step_max_pct``, ``step_carry_pct``, nominal); the loop bench's
        one-LSB code step written through the register port while locked.
-     - open: line bench nominal steps at most 0.57 % (ff -40 C), carry at most 0.21 %; mismatch not run; the loop bench's code step is built but its figure is cut by the loss of lock after the phase step
+     - open: line bench nominal steps at most 0.97 % (ff -40 C), carry at most 0.56 %; mismatch not run; the loop bench's one-LSB step keeps lock with its largest error 19.7 (tt), 25.2 (ss) and 15.6 ps (ff) (loop bench design runs on the cells of doc/notes/63 and the divider of doc/notes/64)
    * - DR-5
      - Calibration tested only at mid-window failed at ss and ff, and no-fit references
        at fixed frequencies fell inside the ff line's reach.
@@ -133,7 +133,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Compare model and transistors on a +10 ps period step (decay and settled change
        of ``vc``) and a +T_out/8 phase step (excursion of ``vc``).
      - Loop bench prints the three parts and ``model_err_pct``.
-     - built: the loop bench prints the three parts; ``model_err_pct`` missed (20.7 % at tt, first design run) and is not measurable while the loop loses lock; on ``signoff/pending``
+     - built: the loop bench prints the three parts; ``model_err_pct`` 10.7 % at tt, 29.8 % at ss (part a), no decay fit at ff (loop bench design runs on the cells of doc/notes/63 and the divider of doc/notes/64); on ``signoff/pending``
    * - R3-3
      - At a fixed code T_fix/T scales with the lock frequency, so (1 - T_fix/T) alone
        spans 1.54 times over the references.
@@ -142,7 +142,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        set the centre on the computed extremes.
      - Model bench prints g, T_fix/T and the bandwidth for every corner, supply,
        reference, code and lock point.
-     - built: the model bench prints g, T_fix/T and the bandwidth for every code and lock point at every corner and supply; T_fix/T reaches 0.56 at ss, over the 0.25 aim
+     - built: the model bench prints g, T_fix/T and the bandwidth for every code and lock point at every corner and supply; on the cells of doc/notes/63 T_fix/T is 0.41 to 0.76 (design runs at 9 points), far over the 0.25 aim: the cells' input inverters are fixed delay, and the bandwidth spreads 4.4x (2.01 to 8.79 MHz)
    * - R3-4
      - At 11 s a line point and 15 s a loop cycle, the benches needed about 7.5
        core-hours against 360 core-minutes.
@@ -159,28 +159,28 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - A known-answer test of the spur measurement; the detector's offset and the
        injected edge's displacement printed apart.
      - ``tests/test_measure.py`` (a 12.9 ps sawtooth reads -25.8 dBc); loop bench.
-     - met for the measurement (``tests/test_measure.py``: a 12.9 ps sawtooth reads -25.8 dBc); the loop bench prints the detector's offset (-18.8 ps at tt) and the output's step (-28.9 ps), which explain the printed spur within 0.5 dB
+     - met for the measurement (``tests/test_measure.py``: a 12.9 ps sawtooth reads -25.8 dBc); the loop bench prints the detector's offset and the output's step apart; on the cells of doc/notes/63 they give -35.7 and -36.8 dBc at tt, but the free cycles alone give -22.5 dBc and the spur is -21.1 dBc (loop bench design runs on the cells of doc/notes/63 and the divider of doc/notes/64); spur on ``signoff/pending``
    * - FC-1
      - In the AOI22 mux the ref PMOS adds pull-up on ``x`` while ref is low, so free
        cycles were 252.6 ps with ref high and 247.8 ps with ref low (tt, code 40).
      - high
      - A mux whose ref devices are cut off from ``x`` while ``sel`` is low.
      - Loop bench prints the free cycles with ref high and low, and the spur.
-     - met (schematic, tt): free cycles 246.48 ps with ref high and 245.57 ps with ref low in the unit deck; 248.28 and 248.09 ps in the loop bench design run
+     - open again on the cells of doc/notes/63: free cycles 251.5 ps with ref high and 248.6 ps with ref low at tt, 252.0 and 250.0 at ss, 250.3 and 248.4 at ff (loop bench design runs on the cells of doc/notes/63 and the divider of doc/notes/64), mostly from the second cycle after each injected edge (doc/notes/67); 246.48 and 245.57 ps on the earlier cells
    * - FC-2
      - The detector compared a 12 ps ``ref`` edge with a 66 ps ``fb`` edge through equal
        gates: -11.4 ps of the -13 ps static error.
      - high
      - Replica mux stages on both detector inputs, loaded like ``x``.
      - Loop bench prints the static error at the detector and at ``x``.
-     - partly met: the replica mux stages track ``x`` within 0.4 ps, the gated edges are still 1.2 ps (tt) and 0.65 ps (ss) apart against 0.5 ps; the static error at the detector is still about -19 ps
+     - partly met: the replica mux stages track ``x`` within 0.4 ps; the gated edges are 1.8 ps apart at tt (``benches/unit/pfd_paths.sp``, design run) against 0.5 ps; the static error at the detector is -4.1 (tt), 2.2 (ss) and -6.6 ps (ff) (loop bench design runs on the cells of doc/notes/63 and the divider of doc/notes/64)
    * - FC-3
      - The converter's input device added its 1/gm to R and ran out of drain room at the
        window top: di/dvc fell to 0.16 mS at ss.
      - high
      - Regulate the input device and give it at least 0.15 V of drain room.
      - Model bench's fit prints di/dvc over the window at every corner.
-     - partly met: the converter's slope is within 0.93 to 1.10 of 1/R over the window at every corner with 0.22 V of drain room; the cells' copy spreads 1.29 (tt) and 1.62 (ss); on ``signoff/pending``
+     - partly met: with Rs = 1053 and Rup = 7500 ohm the converter's slope is within 0.98 to 1.01 of 1/R from ``vl`` to ``vh`` at every corner with 0.23 V of drain room at ``vhc`` (``benches/unit/v2i.sp``, design runs); a 48-fin copy at vdd/2 spreads 1.29 (tt), 1.51 (ss) and 1.19 (ff); the cells' own copies (starving drains on the output since doc/notes/63) are not measured; on ``signoff/pending``
    * - FC-4
      - The pump had no cascodes and 0.057 V of headroom at the window top at ss 125 C.
      - high

@@ -59,12 +59,12 @@ def subckts(text):
     return out
 
 
-def instance(cells, name, cell, **nets):
+def instance(cells, name, cell, params="", **nets):
     """An instance line; every port is its own name unless given in nets."""
     if cell not in cells:
         raise FitError(f"netlist has no subcircuit {cell}")
     ports = cells[cell][0]
-    return f"{name} " + " ".join(str(nets.get(p, p)) for p in ports) + f" {cell}"
+    return f"{name} " + " ".join(str(nets.get(p, p)) for p in ports) + f" {cell}" + (f" {params}" if params else "")
 
 
 def eval_value(expr, params):
@@ -183,7 +183,7 @@ def deck_ring(cells, temp, levels, bias, seg=3.0, codes=FIT_CODES, periods=None)
             + instance(cells, "X2", "mdll_csinv", **{"in": "y", "out": "fb", "vss": 0}) + "\n"
             + instance(cells, "Xba", "mdll_capbank", n="y", vss=0,
                        **{f"d{j}": f"a{j}" for j in range(5)}, **{f"d{j}b": f"a{j}b" for j in range(5)}) + "\n"
-            + instance(cells, "Xbb", "mdll_capbank", n="fb", vss=0,
+            + instance(cells, "Xbb", "mdll_capbank", "cap=3", n="fb", vss=0,
                        **{f"d{j}": f"b{j}" for j in range(5)}, **{f"d{j}b": f"b{j}b" for j in range(5)}) + "\n"
             + instance(cells, "Xdiv", "mdll_div16", ck="fb", sel="dsel", selb="dselb", vss=0) + "\n"
             + instance(cells, "Xpfd", "mdll_pfd", en="pd_en", up="pu", upb="pub", dn="pd", dnb="pdb", vss=0) + "\n"

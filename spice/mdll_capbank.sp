@@ -1,8 +1,6 @@
-* mdll_capbank: fixed load and 5-bit switched capacitor bank
-.subckt mdll_capbank n d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdd vss cap=1 sw=1
-* fixed load
-Ncfn vss n vss vss nmos_rvt l=20n nfin=276 asej=2.012e-13 adej=2.012e-13 psej=14.96u pdej=14.96u $ sets the centre: equal range margins at ss and ff, 125 C
-Ncfp vdd n vdd vdd pmos_rvt l=20n nfin=276 asej=2.012e-13 adej=2.012e-13 psej=14.96u pdej=14.96u $ paired with the NMOS for a flat C(V)
+* mdll_capbank: 5-bit switched capacitor bank
+.subckt mdll_capbank n d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdd vss cap=2 sw=1
+* no fixed load: the cells' starving drains are the base load (doc/notes/63)
 
 * bit 0, one unit
 Ns0n n d0 m0 vss nmos_rvt l=20n nfin={sw} asej={sw*729e-18} adej={sw*729e-18} psej={(sw+1)*54n} pdej={(sw+1)*54n} $ switch: sw fins a unit

@@ -15,7 +15,9 @@ Nrp2 qr q vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-0
 Nrn1 qr rb rm vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nrn2 rm q vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 * replica delay: one ring cell with its bank on code A and its next-stage load
-Xrep q r vbp vbn vdd vss mdll_csinv $ replica of ring cell 1, same bias
+Nqip qi q vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07 $ qi = !q: the ring cell does not invert, so the replica takes a falling edge and r falls as before
+Nqin qi q vss vss nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
+Xrep qi r vbp vbn vdd vss mdll_csinv $ replica of ring cell 1, same bias
 Xrbk r a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b vdd vss mdll_capbank $ replica of bank A, same code bits
 Ndln vss r vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ dummy gate load, small: the fixed gates of the start and clock path take longer than half a mux delay, so the replica runs light
 Ndlp vdd r vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
@@ -84,6 +86,7 @@ Nf4p es2 rf es vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-
 Neop early es vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ output: early = tc at the ref edge
 Neon early es vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Cw1 ref 0 {cwire}
+Cwqi qi 0 {cwire}
 Cw2 up 0 {cwire}
 Cw3 dn 0 {cwire}
 Cw4 tc 0 {cwire}

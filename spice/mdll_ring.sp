@@ -5,7 +5,7 @@ Xmux fb ref sel selb x vdd vss mdll_injmux
 Xc1 x y vbp vbn vdd vss mdll_csinv
 Xc2 y fb vbp vbn vdd vss mdll_csinv
 Xba y qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b vdd vss mdll_capbank
-Xbb fb qb0 qb1 qb2 qb3 qb4 qb0b qb1b qb2b qb3b qb4b vdd vss mdll_capbank cap=2
+Xbb fb qb0 qb1 qb2 qb3 qb4 qb0b qb1b qb2b qb3b qb4b vdd vss mdll_capbank cap=3
 Xla0 a0 qa0 qa0b sel vdd vss mdll_latch
 Xla1 a1 qa1 qa1b sel vdd vss mdll_latch
 Xla2 a2 qa2 qa2b sel vdd vss mdll_latch

@@ -9,17 +9,17 @@ Nlo o1 da vdd vdd pmos_lvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e
 Cc o1 vss {150f*cspread} $ dominant pole of the regulation loop
 Ncs vbp o1 vss vss nmos_lvt l=40n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=9.18e-07 pdej=9.18e-07 $ second stage into the bias diode: vbp stays low-impedance for the ring's kicks
 * bias diode and pass device
-Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ diode, 1/7 of a cell's current i (cells: 56 fins)
+Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ diode: i/6 (the pass device is 48 fins at 40n equivalent); a cell's 112-fin starving PMOS is 14 of it, 7/3 of i
 Nps s vbp vdd vdd pmos_lvt l=80n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.238e-06 pdej=5.238e-06 $ pass device: carries i into the resistors; 2x Lmin of the cells' starving PMOS, so its drain voltage (vdd - vc, at least 0.23 V) moves its current less
-Rs s vss {1375*rspread} $ slope: di/dvc = 1/Rs + 1/Rup
-Rup vdd s {9.8k*rspread} $ offset v0 = 0.123 vdd: sets the window's current ratio
-Rfl vbp vss {33k*rspread} $ floor: the diode keeps about 12 uA when the amplifier is off, so a cell still gets 60 to 90 uA at vc = 0; below the window's bottom at every corner
+Rs s vss {1053*rspread} $ slope: di/dvc = 1/Rs + 1/Rup (1.25 mS) puts the line's middle code at 4 GHz at mid-window (tt)
+Rup vdd s {7.5k*rspread} $ offset v0 = 0.123 vdd: sets the window's current ratio
+Rfl vbp vss {33k*rspread} $ floor: the diode keeps about 12 uA when the amplifier is off, so the cells (14 diodes each) still run at vc = 0 (DR-6); below the window's bottom at every corner
 * tail bias from the diode
 Npt nt vbp vdd vdd pmos_lvt l=40n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ i/24 into the tail's diode
 Ntd nt nt vss vss nmos_lvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
 * outputs
 Npn vbn vbp vdd vdd pmos_lvt l=40n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06 $ 1:1 leg into the NMOS diode
-Nnd vbn vbn vss vss nmos_lvt l=40n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06 $ diode, 6:7 to the cells' 56-fin starving NMOS
+Nnd vbn vbn vss vss nmos_lvt l=40n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06 $ diode, 3:7 to the cells' 112-fin starving NMOS
 Npib ib vbp vdd vdd pmos_lvt l=40n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ i/12 into the pump's bias
 Cw1 vc 0 {cwire}
 Cw2 vbp 0 {cwire}

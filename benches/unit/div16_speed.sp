@@ -16,7 +16,7 @@ Cw1 mid 0 {cwire}
 
 * ck is a ring cell's output (bank B at code 15, bias at the ladder's mid tap),
 * so it has the ring's slow edges; x is the mux output of a free ring, !ck, from
-* a buffer of its own
+* a buffer of its own; the cell does not invert, so it takes the inverted source
 Vp0 pre0 0 0
 Vp1 pre1 0 0
 Xlad pre0 pre1 vcl vlc vl vm vh vhc vdd 0 mdll_vref
@@ -25,13 +25,14 @@ Bvc vc 0 V = v(vm)
 Xv vc vbp vbn ib vdd 0 mdll_v2i
 Vib ib 0 0.3
 Vsrc src 0 PULSE({vdd} 0 0.2n 20p 20p {tck/2-20p} {tck})
-Xbsrc src drv vdd 0 clkbuf
+Vsrcb srcb 0 PULSE(0 {vdd} 0.2n 20p 20p {tck/2-20p} {tck})
+Xbsrc srcb drv vdd 0 clkbuf
 Xcell drv ck vbp vbn vdd 0 mdll_csinv
 Vhi hi_src 0 {vdd}
 Xbhi hi_src hi vdd 0 clkbuf
 Vlo lo_src 0 0
 Xblo lo_src lo vdd 0 clkbuf
-Xbank ck hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=2
+Xbank ck hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=3
 Xbx src x vdd 0 clkbuf
 Xbref lo ref vdd 0 clkbuf
 Vhold hold_src 0 PWL(0 {vdd} {0.2n+3.25*tck} {vdd} {0.2n+3.25*tck+20p} 0)

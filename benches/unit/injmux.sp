@@ -46,7 +46,7 @@ Xm fb ref lo hi x vdd 0 mdll_injmux
 X1 x y vbp vbn vdd 0 mdll_csinv
 X2 y fb vbp vbn vdd 0 mdll_csinv
 Xba y lo lo hi lo hi hi hi lo hi lo vdd 0 mdll_capbank
-Xbb fb lo lo hi lo hi hi hi lo hi lo vdd 0 mdll_capbank cap=2
+Xbb fb lo lo hi lo hi hi hi lo hi lo vdd 0 mdll_capbank cap=3
 Xob fb ck_out vdd 0 mdll_outbuf
 Cload ck_out 0 20f
 .ic v(x)={vdd} v(y)=0 v(fb)={vdd}

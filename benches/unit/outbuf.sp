@@ -30,7 +30,7 @@ Vhi hi_src 0 {vdd}
 Xbhi hi_src hi vdd 0 clkbuf
 Vlo lo_src 0 0
 Xblo lo_src lo vdd 0 clkbuf
-Xbank in hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=2
+Xbank in hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=3
 * buffer on its own supply, for its power
 Vsob vdd vdd_ob 0
 Xb in out vdd_ob 0 mdll_outbuf

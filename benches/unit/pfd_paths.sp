@@ -20,7 +20,7 @@ Nf1n fm fs 0 0 nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 
 Nf2p fi fm vdd vdd pmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=9.18e-07 pdej=9.18e-07
 Nf2n fi fm 0 0 nmos_lvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=9.18e-07 pdej=9.18e-07
 Xc2 fi fb vbp vbn vdd 0 mdll_csinv
-Xbb fb hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=2
+Xbb fb hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=3
 * mux copies: ref injected, fb passed; each loaded by cell 1 and bank A at 16
 Xm1 fb ref hi lo x1 vdd 0 mdll_injmux
 Xl1 x1 y1 vbp vbn vdd 0 mdll_csinv

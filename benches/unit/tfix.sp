@@ -47,7 +47,7 @@ Xm fb ref sel selb x vdd 0 mdll_injmux
 X1 x y vbp vbn vdd 0 mdll_csinv
 X2 y fb vbp vbn vdd 0 mdll_csinv
 Xba y a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b vdd 0 mdll_capbank
-Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd 0 mdll_capbank cap=2
+Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd 0 mdll_capbank cap=3
 
 * loads of the core: divider parked, detector disabled, output buffer into 20 fF
 Vhold hold_in 0 {vdd}

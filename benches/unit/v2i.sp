@@ -20,9 +20,10 @@ let ip = i(vcp)*1e6
 let in = i(vcn)*1e6
 let iib = i(vib)*1e6
 let rsp = v(rs)[0]
-let ipass = (v(xv.s)/(1375*rsp) - (vd - v(xv.s))/(9800*rsp))*1e6
+* pass current from the resistors: keep 1053 and 7500 equal to Rs and Rup of mdll_v2i
+let ipass = (v(xv.s)/(1053*rsp) - (vd - v(xv.s))/(7500*rsp))*1e6
 let gpass = deriv(ipass)/1e3
-let rinv = (1/1375 + 1/9800)/rsp*1e3
+let rinv = (1/1053 + 1/7500)/rsp*1e3
 echo "v2i_inv_r_ms = $&rinv"
 let gp = deriv(ip)/1e3
 let gn = deriv(in)/1e3

@@ -42,23 +42,23 @@ Every figure says where it comes from: *schematic* (transistors with estimated w
 ngspice), *model* (the real-number model fitted at that corner and supply, with the logic in
 Icarus) or *logic* (the logic's testbench around the tt model). The figures below come from
 design runs on the committed netlists and logic (the run is named in each row); the CI run
-prints the same benches. Every row that is not met, or not built yet, stands on
+prints the same benches. The line and model figures come from runs made before the divider's tc clock changed (`doc/notes/64`, 4 more gate fins on `fb`); the loop figures from runs of the committed netlists. Every row that is not met, or not built yet, stands on
 `signoff/pending` with its reason, so `signoff run` ends SIGNOFF OPEN, not PASS.
 
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 0 of 19 cases failed | logic, `tb/run.py` | met |
-| ramp_tracking | 0 cycles | 0 at every corner and supply (largest error 5.9 ps, no code step) | model, model bench at 9 points | met |
-| no_fit | flagged | 1 at every corner and supply | model, model bench at 9 points | met |
-| relock | <= 2 us | 0.83 to 0.87 us, but 5.70 us at ss 0.665 V and 8.73 us at ff 0.735 V | model, model bench at 9 points | missed |
-| bandwidth_low | >= 3 MHz | tt 4.02, ff 6.75, ss 2.72 MHz | model, model bench at 9 points | missed at ss |
-| bandwidth_high | <= 12 MHz | tt 9.20, ss 4.81, ff 12.62 MHz (0.735 V) | model, model bench at 9 points | missed at ff 0.735 V |
-| lock_typical, lock | locked | 0 at ss (CI run of commit 33881c9) and at tt (design run): the ring's count alternates 15/17 and lock is lost | schematic, loop bench | missed |
-| power | <= 12 mW | 1.36 mW (tt, CI run of commit 33881c9, over cycles where lock is lost), 0.59 mW (ss, same run) | schematic, loop bench | met |
-| spur | <= -32 dBc | -18.2 (tt), -20.5 (ss) dBc in the first loop design runs; not measurable while lock is lost | schematic, loop bench | missed |
-| model_match | <= 20 % | 20.7 % (tt, first loop design run); not measurable while lock is lost | schematic against model, loop bench | missed |
-| range_low, range_high | 3.2, 4.8 GHz | nominal 3.24 GHz (ff 125 C, CI run of commit 33881c9), 4.77 GHz (ss 125 C, single-code design run) | schematic, line bench | mismatch not run |
-| code_overlap, carry_overlap | >= 0.25 steps | nominal 84 and 205 steps or more | schematic, line bench | mismatch not run |
+| logic_bench | 0 failures | 0 of 19 cases failed | logic, `tb/run.py` on the tt parameters refitted to the cells of `doc/notes/63` | met |
+| ramp_tracking | 0 cycles | 0 at every corner and supply (largest error 0.6 to 37 ps, no code step) | model, model bench design runs at 9 points on the cells of `doc/notes/63` | met |
+| no_fit | flagged | 1 at every corner and supply | model, model bench design runs at 9 points on the cells of `doc/notes/63` | met |
+| relock | <= 2 us | tt 0.87 us, ss 0.81 to 0.84 us, ff 8.7 us (case c: the line does not reach 3.2 GHz at 125 C) | model, model bench design runs at 9 points on the cells of `doc/notes/63` | missed at ff |
+| bandwidth_low | >= 3 MHz | tt 3.10, ff 5.31, ss 2.01 MHz | model, model bench design runs at 9 points on the cells of `doc/notes/63` | missed at ss |
+| bandwidth_high | <= 12 MHz | tt 5.37, ss 3.37, ff 8.79 MHz | model, model bench design runs at 9 points on the cells of `doc/notes/63` | met |
+| lock_typical, lock | locked | 1 at tt, ss and ff: `locked` rises 68 to 69 cycles after the launch, no `lol`, all 1024 judged output edges; static error -4.1 (tt), 2.2 (ss), -6.6 ps (ff) | schematic, loop bench design runs (cells of `doc/notes/63`) | met |
+| power | <= 12 mW | 0.82 mW (tt), 0.65 (ss), 1.11 (ff) | schematic, loop bench design runs (cells of `doc/notes/63`) | met |
+| spur | <= -32 dBc | -21.1 (tt), -33.7 (ss), -19.9 dBc (ff) | schematic, loop bench design runs (cells of `doc/notes/63`) | missed at tt and ff |
+| model_match | <= 20 % | 10.7 % (tt), 29.8 % (ss), not measured at ff (no decay fit) | schematic against model, loop bench design runs | missed at ss, ff |
+| range_low, range_high | 3.2, 4.8 GHz | nominal 3.15 GHz (ff 125 C), 4.60 GHz (ss 125 C) | schematic, line bench design runs | mismatch not run; range_high missed nominally |
+| code_overlap, carry_overlap | >= 0.25 steps | nominal 32 and 66 steps or more (ff -40 C lowest) | schematic, line bench design runs at 4 corner-temperatures | mismatch not run |
 | duty, jitter, flow | see the specification | benches not built yet | | pending |
 
 The loop bench's bandwidth computation, the model's fit and every design run are described in

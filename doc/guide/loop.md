@@ -55,40 +55,42 @@ current is 5.4 to 7.9 uA (`benches/dr6.sp`), but `fb` swings only 0.24 to 0.31 V
 there, so you should not count on the divider at the floor.
 
 The table gives the current of a 48-fin starving PMOS with its drain at vdd/2
-(`benches/unit/v2i.sp`). The NMOS side is within 4 % of it. The ring's cells carry
-56-fin starving devices, so a cell's current is 7/6 of the table's, and the pump's
-alpha below is 1/13.7 of a cell's current; the model bench fits the currents that the
-netlists give, and its bandwidths replace the hand computation in "Loop gain".
+(`benches/unit/v2i.sp`, design runs with Rs = 1053 and Rup = 7500 ohm). The NMOS side is
+within 4 % of it. The ring's cells carry 112-fin starving devices, so a cell's current is
+7/3 of the table's, and the pump's alpha below is 1/27 of a cell's current; the model bench
+fits the currents that the netlists give, and its bandwidths replace the hand computation in
+"Loop gain".
 
 | Corner | vc = 0 | `vlc` | `vl` | `vm` | `vh` | `vhc` | vh/vl |
 |---|---|---|---|---|---|---|---|
-| tt | 71 uA | 94 uA | 119 uA | 184 uA | 256 uA | 292 uA | 2.14 |
-| ss | 60 uA | 77 uA | 97 uA | 149 uA | 214 uA | 251 uA | 2.22 |
-| ff | 90 uA | 122 uA | 155 uA | 237 uA | 325 uA | 366 uA | 2.10 |
+| tt | 71 uA | 121 uA | 154 uA | 236 uA | 329 uA | 375 uA | 2.15 |
+| ss | 60 uA | 98 uA | 123 uA | 190 uA | 271 uA | 314 uA | 2.20 |
+| ff | 90 uA | 157 uA | 199 uA | 304 uA | 418 uA | 471 uA | 2.10 |
 
-The slope of the converter's own current stays within 0.93 to 1.10 of 1/R from
-`vlc` to `vhc` at every corner (the low end at ss and `vlc`, where the floor
-begins to take over). The slope of a cell's copy rises toward the top of the
-window, where the starving devices run close to the edge of saturation: over
-`vl`..`vh` it spreads by 1.29 (tt), 1.62 (ss) and 1.17 (ff).
+The slope of the converter's own current stays within 0.98 to 1.01 of 1/R from
+`vl` to `vh` at every corner. The slope of a 48-fin copy with its drain at vdd/2 rises
+toward the top of the window, where the starving devices run close to the edge of
+saturation: over `vl`..`vh` it spreads by 1.29 (tt), 1.51 (ss) and 1.19 (ff). In the
+cells the starving drains follow the output instead (doc/notes/63); that copy is not
+measured here.
 
 | Figure (`benches/unit/v2i.sp`) | tt | ss | ff |
 |---|---|---|---|
-| 1/R (mS) | 0.829 | 0.691 | 1.037 |
-| converter slope at `vl` / `vm` / `vh` (mS) | 0.82 / 0.83 / 0.87 | 0.68 / 0.71 / 0.76 | 1.03 / 1.04 / 1.07 |
-| cell copy slope at `vl` / `vm` / `vh` (mS) | 0.72 / 0.76 / 0.93 | 0.60 / 0.67 / 0.98 | 0.89 / 0.91 / 1.04 |
-| regulation error s - vc at `vm` (mV) | 3.7 | 9.2 | 2.7 |
-| pass device's drain room at `vhc` (V) | 0.237 | 0.215 | 0.252 |
+| 1/R (mS) | 1.083 | 0.903 | 1.354 |
+| converter slope at `vl` / `vm` / `vh` (mS) | 1.07 / 1.08 / 1.09 | 0.89 / 0.91 / 0.91 | 1.34 / 1.35 / 1.37 |
+| copy slope at `vl` / `vm` / `vh` (mS) | 0.93 / 0.98 / 1.20 | 0.77 / 0.85 / 1.16 | 1.14 / 1.17 / 1.35 |
+| regulation error s - vc at `vm` (mV) | 2.8 | 6.2 | 2.2 |
+| pass device's drain room at `vhc` (V) | 0.242 | 0.226 | 0.254 |
 
-After a step of `vc` from `vl` to `vh` the cell current settles to within 2 uA
+On the earlier resistors (1375 and 9800 ohm) and cells, after a step of `vc` from `vl` to `vh` the cell current settled to within 2 uA
 in 1.7 ns (tt), 4.1 ns (ss) and 1.0 ns (ff); back down it takes 2.9, 6.2 and
 1.2 ns (`benches/unit/v2i_step.sp`).
 
 ## Pump
 
-The pump's current is icp = ib, and `ib` is the converter's copy at 4 of the
-48 fins of a starving device, so icp = alpha i with alpha = 1/11.7 of a cell's
-current. Each source (a 24-fin lvt source at twice the minimum length under a
+The pump's current is icp = ib, and `ib` is the converter's copy at 4 fins
+against its pass device (48 fins at 40 nm equivalent), so icp = i/11.7, which is
+alpha = 1/27 of a cell's current. Each source (a 24-fin lvt source at twice the minimum length under a
 48-fin slvt cascode, both gates on the bias) runs all the time and is steered either
 into `vc` or into the dump node `r` by transmission gates. A follower holds `r`
 at `vc`, so a source's drain does not move when it is steered. The slvt cascode
@@ -197,8 +199,11 @@ T_fix/T = 0.10. C_f = 1.65 pF x cspread puts them at nearly equal margins:
 | tt, 250 MHz, `vm`, T_fix/T 0.20 | 0.13 | 5.4 MHz |
 | highest: ff, 200 MHz, `vh`, T_fix/T 0.10 | 0.30 | 11.6 MHz |
 
-The margins are 5 % and 4 %. The computation rests on T_fix/T of the ring at tt,
-and the model bench's fit at each corner replaces it.
+The margins were 5 % and 4 % on the earlier cells. The computation rests on T_fix/T of
+the ring at tt, and the model bench's fit at each corner replaces it: on the cells of
+doc/notes/63 the model bench gives T_fix/T of 0.41 to 0.76 and bandwidths of 2.01 to
+8.79 MHz (ss 2.01 to 3.37, tt 3.10 to 5.37, ff 5.31 to 8.79; design runs at all nine
+corner-supply points), so the lowest misses 3 MHz.
 
 ## Benches
 

@@ -26,7 +26,7 @@ behavioural stands in or between the analog blocks.
 | Logic | `mdll_ctrl` in the wrapper `benches/loop_ctrl.sv` (`timescale 1ps/1ps`), compiled by `iverilog -g2012` into the run folder, `d_cosim` with `simulation="ivlng"` and `delay=1p` |
 | Logic inputs | `ref`, `vc_lo`, `vc_hi`, `early`, `lock_err`, `tc` through `adc_bridge` at vdd/2 |
 | Logic outputs | `a`, `b`, `pd_en`, `preset`, `hold` through `dac_bridge` (20 ps edges) into an output stage of two kit inverters (2 and 4 fins) each |
-| Register port | a `d_source` table: reset, a write of the mode register, a write of the code register, and the code step |
+| Register port | the wrapper writes the mode register at reference rise 2, the code register at rise 3 and the code step at the schedule's cycle, counting rises itself; a `d_source` gives only the reset pulse before the first rise (doc/notes/65) |
 | Supplies | the core alone on `vdd`, so that its current is the power figure; the bench's drivers on their own supply |
 | Probes | `locked` and `lol` through `dac_bridge`, used only by the measurement |
 
@@ -34,7 +34,7 @@ Every device of the bench carries junction areas and perimeters from its fin cou
 rule as the blocks.
 
 The wrapper starts the logic in code override with tracking on (`MODE_RESET`) and with the
-preset code (`CODE_RESET`), and the bench still writes the mode and code registers after reset.
+preset code (`CODE_RESET`), and still writes the mode and code registers after reset.
 The parameters matter because the logic otherwise presets `vc` to `vm` while it is in reset,
 which would pull `vc` off the bench's preset before the first write.
 

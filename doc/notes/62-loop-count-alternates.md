@@ -6,9 +6,9 @@
   the rail and the ring stops. At ss (CI run of commit 33881c9) the logic's flag rises at
   cycle 68, but 96 of the 1024 output edges of the judged cycles are missing and `lol`
   is high for 77 cycles: `locked = 0`.
-- **Cause:** not found yet. The first loop runs on earlier versions of the same blocks held
-  the error within 19 ps over the judged cycles; the later changes were the clocked-inverter
-  mux, the slvt cells and the detector's replica inputs. A 15/17 pattern points at the
-  divider's count or the select's timing around the injected edge.
-- **Fix:** none yet. The rows lock_typical, lock, spur and model_match stand on
-  `signoff/pending` until it is found.
+- **Cause:** found by reading the run edge by edge: the injection mirrored the ring's
+  phase instead of resetting it (doc/notes/63). The 15/17 count was the bench's
+  window catching the 16th edge on either side of the reference edge.
+- **Fix:** the cells of doc/notes/63. The tt design run on them then settled to a
+  static error of -4.1 ps and raised `locked` 70 cycles after the launch, and lost it
+  at cycle 139 for another reason (doc/notes/64).
