@@ -3,7 +3,6 @@ mdll_v2i unit bench: converter currents, slope and floor over the window
 .include cells.spice
 Vdd vdd 0 {vdd}
 Vvc vc 0 0
-Vrs rs 0 {rspread}
 Xv vc vbp vbn ib vdd 0 mdll_v2i
 Vib ib ibd 0
 Nib ibd ibd 0 0 nmos_lvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06
@@ -15,15 +14,16 @@ Vcn vdd cn {vdd/2}
 set noaskquit
 let vd = @vdd[dc]
 let vmax = 0.75*vd
+save all @r.xv.rs[i] @r.xv.rup[i]
 dc vvc 0 $&vmax 2m
 let ip = i(vcp)*1e6
 let in = i(vcn)*1e6
 let iib = i(vib)*1e6
-let rsp = v(rs)[0]
-* pass current from the resistors: keep 1053 and 7500 equal to Rs and Rup of mdll_v2i
-let ipass = (v(xv.s)/(1053*rsp) - (vd - v(xv.s))/(7500*rsp))*1e6
+* pass current: into Rs less what Rup brings, read from the netlist's resistors
+let ipass = (@r.xv.rs[i] - @r.xv.rup[i])*1e6
 let gpass = deriv(ipass)/1e3
-let rinv = (1/1053 + 1/7500)/rsp*1e3
+let nv = length(ipass)
+let rinv = (ipass[nv-1] - ipass[0])/(v(xv.s)[nv-1] - v(xv.s)[0])/1e3
 echo "v2i_inv_r_ms = $&rinv"
 let gp = deriv(ip)/1e3
 let gn = deriv(in)/1e3

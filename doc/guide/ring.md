@@ -206,6 +206,10 @@ with three loop runs:
 | ff, 125 C | 3.15 | 6.70 | 50 | 87 | 0.87 | 0.45 | 16.5 |
 | ff, -40 C | 2.98 | 6.34 | 32 | 66 | 0.97 | 0.56 | 20.5 |
 
+These design runs came before the divider's tc clock change (doc/notes/64); the line
+bench of the CI run of commit 76b4d5c, on these netlists, gives the same figures within
+0.5 % (f_max 4.59 GHz at ss, 125 C; f_min 3.14 GHz at ff, 125 C).
+
 The ring reaches 4.60 GHz at ss, 125 C, k = 0, `vh`, so range_high misses by 4 %
 at nominal devices; f_min at ff, 125 C is 3.15 GHz, inside by 2 %. The window
 spans only 1.48 to 1.51 in period (k = 31): the input inverters and the switches'
