@@ -56,12 +56,13 @@ let c_kbit[0] = 1
 let c_kbit[1] = 1
 let c_kbit[2] = 1
 let c_vc = vector(6)*0
+* set vc for 3.19 GHz at k = 62 and about 4.8 GHz at k = 0, tt (0.334 V gave 4.65 GHz)
 let c_vc[0] = 0.314
 let c_vc[1] = 0.314
 let c_vc[2] = 0.314
-let c_vc[3] = 0.334
-let c_vc[4] = 0.334
-let c_vc[5] = 0.334
+let c_vc[3] = 0.355
+let c_vc[4] = 0.355
+let c_vc[5] = 0.355
 let c_shift = vector(6)*0
 let c_shift[1] = 0.4
 let c_shift[2] = -0.4

@@ -38,7 +38,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        16th ``fb`` rise (``x`` and ``ref`` are ports of ``mdll_div16``).
      - ``benches/dr2.sp`` (schematic, tt): reference shifted by 0.4 T_out either way at
        3.2 and 4.8 GHz, no missed injection, injected cycle within 1 ps.
-     - missed at tt (schematic, design run on the cells of doc/notes/63): with the ring 0.4 T_out early the cycle after its wait is 14.8 ps (3.2 GHz) and 9.0 ps (4.8 GHz) off the ring's own (52.2 and 19.5 ps on the earlier cells, whose injection mirrored the ring's phase, doc/notes/63); with the ring 0.4 T_out late it stalls a reference period at 3.2 GHz (4688 ps) and misses one injection at 4.8 GHz (23.0 ps): the injected edge catches the ring's pending edge and leaves a runt on ``fb``; on ``signoff/pending``
+     - missed at tt (schematic, design run on the cells of doc/notes/63): with the ring 0.4 T_out early the cycle after its wait is 14.8 ps (3.19 GHz) and 9.2 ps (4.84 GHz) off the ring's own (52.2 and 19.5 ps on the earlier cells, whose injection mirrored the ring's phase, doc/notes/63); with the ring 0.4 T_out late it stalls a reference period at 3.19 GHz (4688 ps) and misses one injection at 4.84 GHz (20.2 ps): the injected edge catches the ring's pending edge and leaves a runt on ``fb``; on ``signoff/pending``
    * - DR-3
      - ``up`` and ``dn`` sampled at ``ref`` + T/4 missed a fast ring, and replica stages
        without a bank moved the trip with the code.
@@ -151,7 +151,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        no mid-window points, model carry steps at the row's bound, the code step folded
        into the loop run.
      - Each bench's minutes in the CI run; ``.ci/run`` within 45 minutes.
-     - partly met: one capacitor device a bank bit (ring 408 to 220 devices), line bench at the preset taps only (7 to 14 minutes), model carry steps at the bound; the loop bench still takes about 80 minutes a corner; on ``signoff/pending``
+     - partly met: one capacitor device a bank bit (ring 408 to 220 devices), line bench at the preset taps only, model carry steps at the bound; in the clean-clone CI run of commit 76b4d5c the loop bench took 73.6 to 91.8 minutes a corner, the line bench 17 to 33 minutes a run and ``.ci/run`` 105 minutes; on ``signoff/pending``
    * - R3-5
      - 20 log10(f_out Delta) gives -25.8 dBc for -12.9 ps, yet the first cut printed
        -20.3 dBc.
