@@ -134,7 +134,8 @@ def decay_fit(err, sign=None):
     """Time constant (in cycles), settled value and amplitude of e(n) = e_inf + A exp(-n/tau).
 
     Fails when the sequence does not decay toward a settled value (a growing
-    response is no decay), or when sign is given and A has the other sign."""
+    response is no decay), or when sign is given and A has the other sign. A
+    sequence that alternates cycle to cycle is fitted on its neighbours' means."""
     from scipy.optimize import curve_fit
     e = np.asarray(err, dtype=float)
     if e.size < 6 or not np.all(np.isfinite(e)):
@@ -146,8 +147,17 @@ def decay_fit(err, sign=None):
         raise MeasureError("no step to fit")
     third = max(2, e.size // 3)
     d = np.abs(np.diff(e))
-    if not d[:third].mean() > 1.5 * d[-third:].mean():
-        raise MeasureError("the sequence does not settle (its changes do not shrink)")
+    early, late = d[:third].mean(), d[-third:].mean()
+    # accept an alternating sequence whose distance from the settled value shrinks
+    dev = np.abs(e - tail)
+    alternates = not early > 1.5 * late
+    if alternates and not (late < 2.0 * early and dev[:third].mean() > 1.5 * dev[-third:].mean()):
+        raise MeasureError("the sequence does not settle (neither its changes nor its distance "
+                           "from the settled value shrink)")
+    if alternates:
+        # fit the means of neighbouring cycles: they keep tau and drop the alternation
+        e = 0.5 * (e[:-1] + e[1:])
+        n = n[:-1]
     y = (e - tail) / scale
     below = np.where(np.abs(y) < 1 / math.e)[0]
     tau0 = max(float(below[0]), 1.0) if below.size else float(e.size)
@@ -164,6 +174,8 @@ def decay_fit(err, sign=None):
         raise MeasureError(f"no decay above the noise (amplitude {amp * scale:.3g})")
     if sign is not None and np.sign(amp) != np.sign(sign):
         raise MeasureError(f"the step's response has the wrong sign (amplitude {amp * scale:.3g})")
+    if alternates:
+        amp = 2.0 * amp / (1.0 + math.exp(-1.0 / tau))
     return float(tau), float(tail + inf * scale), float(amp * scale)
 
 

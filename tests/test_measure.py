@@ -181,6 +181,21 @@ class Decay(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.decay_fit(-early, sign=-1)
 
+    def test_decay_under_alternation(self):
+        print("a decay under a +-3 ps cycle-to-cycle alternation still gives tau = 8 cycles")
+        n = np.arange(35)
+        alt = 3e-12 * (-1.0) ** n
+        e = -7e-12 - 10e-12 * np.exp(-n / 8.0) + alt
+        tau, inf, amp = measure.decay_fit(e, sign=-1)
+        self.assertAlmostEqual(tau, 8.0, delta=1.5)
+        self.assertAlmostEqual(inf, -7e-12, delta=1e-12)
+
+    def test_alternation_alone_fails(self):
+        print("an alternation with no step is no decay and fails")
+        n = np.arange(35)
+        with self.assertRaises(measure.MeasureError):
+            measure.decay_fit(-7e-12 + 3e-12 * (-1.0) ** n + 0.2e-12 * np.sin(n), sign=-1)
+
     def test_settled_change_and_excursion(self):
         print("settled change and excursion keep their sign")
         v = np.concatenate([np.full(10, 0.400), 0.4012 - 0.0012 * np.exp(-np.arange(60) / 8)])
