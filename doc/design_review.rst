@@ -151,7 +151,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        no mid-window points, model carry steps at the row's bound, the code step folded
        into the loop run.
      - Each bench's minutes in the CI run; ``.ci/run`` within 45 minutes.
-     - partly met: one capacitor device a bank bit (ring 408 to 220 devices), line bench at the preset taps only, model carry steps at the bound; in the clean-clone CI run of commit 76b4d5c the loop bench took 73.6 to 91.8 minutes a corner, the line bench 17 to 33 minutes a run and ``.ci/run`` 105 minutes (the landing CI of commit 50b784b 92 minutes); the two-run form was tried (doc/notes/68): a settling run with the model's ring and divider ran at 7 s a reference cycle alone with 10 ps steps and stopped at cycle 178, and larger steps stop at the detector's first edges, so it is not built; on ``signoff/pending``
+     - partly met: one capacitor device a bank bit (ring 408 to 220 devices), line bench at the preset taps only, model carry steps at the bound; in the clean-clone CI run of commit 76b4d5c the loop bench took 73.6 to 91.8 minutes a corner, the line bench 17 to 33 minutes a run and ``.ci/run`` 105 minutes (the landing CI of commit 50b784b 92 minutes); in that of commit f45a4e7 the loop bench took 105.2 (tt) and 93.7 minutes (ss) and ran past its 110-minute time-out at ff (now 150); the two-run form was tried (doc/notes/68): a settling run with the model's ring and divider ran at 7 s a reference cycle alone with 10 ps steps and stopped at cycle 178, and larger steps stop at the detector's first edges, so it is not built; on ``signoff/pending``
    * - R3-5
      - 20 log10(f_out Delta) gives -25.8 dBc for -12.9 ps, yet the first cut printed
        -20.3 dBc.
