@@ -133,7 +133,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Compare model and transistors on a +10 ps period step (decay and settled change
        of ``vc``) and a +T_out/8 phase step (excursion of ``vc``).
      - Loop bench prints the three parts and ``model_err_pct``.
-     - built: the loop bench prints the three parts; ``model_err_pct`` 10.7 % at tt, 29.8 % at ss (part a), 45.6 % at ff (part a; the decay fit of doc/notes/70 on the cycles of the CI run of commit 76b4d5c); the model's line is 12 to 21 % fast (doc/notes/69); on ``signoff/pending``
+     - built: the loop bench prints the three parts; ``model_err_pct`` 10.7 % at tt, 29.8 % at ss (part a), 45.6 % at ff (part a, with the decay fit of doc/notes/70; clean-clone CI run of commit 4bb7972); the model's line is 12 to 21 % fast (doc/notes/69); on ``signoff/pending``
    * - R3-3
      - At a fixed code T_fix/T scales with the lock frequency, so (1 - T_fix/T) alone
        spans 1.54 times over the references.
@@ -151,7 +151,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        no mid-window points, model carry steps at the row's bound, the code step folded
        into the loop run.
      - Each bench's minutes in the CI run; ``.ci/run`` within 45 minutes.
-     - partly met: one capacitor device a bank bit (ring 408 to 220 devices), line bench at the preset taps only, model carry steps at the bound; in the clean-clone CI run of commit 76b4d5c the loop bench took 73.6 to 91.8 minutes a corner, the line bench 17 to 33 minutes a run and ``.ci/run`` 105 minutes (the landing CI of commit 50b784b 92 minutes); in that of commit f45a4e7 the loop bench took 105.2 (tt) and 93.7 minutes (ss) and ran past its 110-minute time-out at ff (now 150); the two-run form was tried (doc/notes/68): a settling run with the model's ring and divider ran at 7 s a reference cycle alone with 10 ps steps and stopped at cycle 178, and larger steps stop at the detector's first edges, so it is not built; on ``signoff/pending``
+     - partly met: one capacitor device a bank bit (ring 408 to 220 devices), line bench at the preset taps only, model carry steps at the bound; in the clean-clone CI run of commit 76b4d5c the loop bench took 73.6 to 91.8 minutes a corner, the line bench 17 to 33 minutes a run and ``.ci/run`` 105 minutes (the landing CI of commit 50b784b 92 minutes); in that of commit f45a4e7 the loop bench took 105.2 (tt) and 93.7 minutes (ss) and ran past its 110-minute time-out at ff (now 150), in that of commit 4bb7972 75.0, 66.1 and 81.1 minutes with ``.ci/run`` 93 minutes; the two-run form was tried (doc/notes/68): a settling run with the model's ring and divider ran at 7 s a reference cycle alone with 10 ps steps and stopped at cycle 178, and larger steps stop at the detector's first edges, so it is not built; on ``signoff/pending``
    * - R3-5
      - 20 log10(f_out Delta) gives -25.8 dBc for -12.9 ps, yet the first cut printed
        -20.3 dBc.

@@ -187,8 +187,9 @@ class Decay(unittest.TestCase):
         alt = 3e-12 * (-1.0) ** n
         e = -7e-12 - 10e-12 * np.exp(-n / 8.0) + alt
         tau, inf, amp = measure.decay_fit(e, sign=-1)
-        self.assertAlmostEqual(tau, 8.0, delta=1.5)
-        self.assertAlmostEqual(inf, -7e-12, delta=1e-12)
+        self.assertAlmostEqual(tau, 8.0, delta=0.05)
+        self.assertAlmostEqual(inf, -7e-12, delta=0.05e-12)
+        self.assertAlmostEqual(amp, -10e-12, delta=0.05e-12)
 
     def test_alternation_alone_fails(self):
         print("an alternation with no step is no decay and fails")

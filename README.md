@@ -56,7 +56,7 @@ prints the same benches. The line, model and loop figures below were printed aga
 | lock_typical, lock | locked | 1 at tt, ss and ff: `locked` rises 68 to 69 cycles after the launch, no `lol`, all 1024 judged output edges; static error -4.1 (tt), 2.2 (ss), -6.6 ps (ff) | schematic, loop bench design runs (cells of `doc/notes/63`) | met |
 | power | <= 12 mW | 0.82 mW (tt), 0.65 (ss), 1.11 (ff) | schematic, loop bench design runs (cells of `doc/notes/63`) | met |
 | spur | <= -32 dBc | -21.1 (tt), -33.7 (ss), -19.9 dBc (ff) | schematic, loop bench design runs (cells of `doc/notes/63`) | missed at tt and ff |
-| model_match | <= 20 % | 10.7 % (tt), 29.8 % (ss), 45.6 % (ff: the CI run's cycles re-read with the decay fit of `doc/notes/70`) | schematic against model, loop bench, CI run of commit 76b4d5c | missed at ss, ff |
+| model_match | <= 20 % | 10.7 % (tt), 29.8 % (ss), 45.6 % (ff, with the decay fit of `doc/notes/70`) | schematic against model, loop bench, clean-clone CI run of commit 4bb7972 | missed at ss, ff |
 | range_low, range_high | 3.2, 4.8 GHz | nominal 3.14 GHz (ff 125 C), 4.59 GHz (ss 125 C) | schematic, line bench, CI run of commit 76b4d5c | mismatch not run; range_high missed nominally |
 | code_overlap, carry_overlap | >= 0.25 steps | nominal 35 and 64 steps or more (ff -40 C lowest) | schematic, line bench, CI run of commit 76b4d5c (6 corner-temperatures) | mismatch not run |
 | duty, jitter, flow | see the specification | benches not built yet | | pending |

@@ -14,4 +14,5 @@
   `tests/test_measure.py`). Sequences that settle without alternating are fitted as
   before: tt and ss read 42.923 and 54.566 ns again from the CI run's cycles. At ff
   the same cycles give 43.51 ns (10.85 cycles) against the model's 23.67 ns, so
-  `model_err_pct` at ff is 45.6 % (model side re-run on that run's parameter file).
+  `model_err_pct` at ff is 45.6 % (model side re-run on that run's parameter file), the
+  figure that the clean-clone CI run of commit 4bb7972 then printed.
