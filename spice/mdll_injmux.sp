@@ -1,16 +1,16 @@
 * mdll_injmux: injection multiplexer, x = !(fb.!sel + ref.sel)
 .subckt mdll_injmux fb ref sel selb x vdd vss
 * fb branch, enabled while sel is low
-Nfpe x sel pf vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u $ slvt: the mux is the one stage that no current controls, so its delay is most of T_fix; enable devices next to x in both branches, so a disabled data device never reaches x
-Nfpd pf fb vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
-Nfne x selb nf vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u $ 8 fins: drives cell 1 (24+24 fins and bank A) in a few ps
-Nfnd nf fb vss vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nfpe x sel pf vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u $ slvt: the mux is the one stage that no current controls, so its delay is most of T_fix; enable devices next to x in both branches, so a disabled data device never reaches x
+Nfpd pf fb vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u
+Nfne x selb nf vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u $ 12 fins: the stacks drive x, cell 1's input inverter and the core's loads on x; 8 fins left range_high short at ss (design note 87)
+Nfnd nf fb vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u
 
 * ref branch, enabled while sel is high; the same stacks, so ref->x matches fb->x
-Nrpe x selb pr vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
-Nrpd pr ref vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
-Nrne x sel nr vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
-Nrnd nr ref vss vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nrpe x selb pr vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u
+Nrpd pr ref vdd vdd pmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u
+Nrne x sel nr vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u
+Nrnd nr ref vss vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u
 
 Cw1 fb 0 {cwire}
 Cw2 ref 0 {cwire}
