@@ -25,10 +25,13 @@
   runs). The mux's fb->x and ref->x falls stay equal (8.02 to 7.34 ps at tt,
   `benches/unit/injmux.sp`), and its fb path depends on the level of ref as before:
   free cycles with ref high 3.51 ps shorter than with ref low on the cells of note 63,
-  3.59 ps on these (design runs at tt).
+  3.59 ps on these (design runs at tt). At tt `benches/dr6.sp` runs the ring at
+  2.22 GHz with vc at 0 V (`fb` swing 0.69 V, pump up current 6.2 uA), and
+  `benches/dr1.sp` launches both cores 8.5 ps after ref with `early` right (design
+  runs on these cells).
 - **Still open:** only the two end points were run on these cells. The line bench's
   overlaps and steps, the 4 GHz code at tt, the lock detector's replica (it is one of
-  these cells, DR-3), DR-2, the loop and the model's fit were characterised on the
+  these cells, DR-3), DR-2 (its run did not fit), the loop and the model's fit were characterised on the
   cells of note 63 and need their runs again. Mismatch seeds are not run.
 
 ## Fast end-point deck
@@ -67,16 +70,17 @@ folders `A` to `I`, each with `ss125_hi`, `ss-40_hi` and `ff125_lo`).
 | I | mux 12 fins, starving devices 88 fins (taken) | 4.908 | 4.933 | 3.121 |
 
 Attempts A, C and D are the slvt input inverters that note 63 left untaken: C and D
-meet range_high, and all three lose range_low. Their threshold stays near mid-rail (0.478 vdd against
-0.490 for lvt at ss 125 C, DC sweep of the inverter alone), so they would keep the fix
-of note 63. Attempt B decouples the bias lines. The ring's kicks on the bias lines are
-large (in attempt C, 76 to 92 mV peak to peak on `vbn` and 100 to 150 mV on `vbp`),
-and without them both ends run faster, f_min more than f_max, so the ratio falls. At
-ss -40 C the ring ran at half speed with that capacitor on `vbp`, which lies inside
-the converter's regulation loop. The cause was not looked into. Attempt G slows every
-stage through a fixed capacitance, and it slowed the fast end more than the slow one.
+meet range_high, and all three lose range_low. Their threshold stays near mid-rail
+(0.478 vdd against 0.490 for lvt at ss 125 C, DC sweep of the inverter alone), so they
+would keep the fix of note 63. Attempt B decouples the bias lines. The ring's kicks on
+the bias lines are large (in attempt C, 76 to 92 mV peak to peak on `vbn` and 100 to
+150 mV on `vbp`), and without them both ends run faster, f_min more than f_max, so the
+ratio falls. At ss -40 C the ring ran at about half speed with that capacitor on
+`vbp`, which lies inside the converter's regulation loop. The cause was not looked
+into. Attempt G slows every stage through a fixed capacitance, and it slowed the fast
+end more than the slow one.
 
 In every attempt `fb` swung to within 11 mV of ground and to within 39 mV of vdd
 over the four periods measured. On the cells taken (attempt I) it reached -5 to
 657 mV at ss 125 C (vdd 0.665 V), -7 to 665 mV at ss -40 C and 7 to 701 mV at ff
-125 C (vdd 0.735 V).
+125 C (vdd 0.735 V), where the cells of note 63 reached 4 to 708 mV.
