@@ -31,7 +31,7 @@
   runs on these cells).
 - **Still open:** only the two end points were run on these cells. The line bench's
   overlaps and steps, the 4 GHz code at tt, the lock detector's replica (it is one of
-  these cells, DR-3), DR-2 (its run did not fit), the loop and the model's fit were characterised on the
+  these cells, DR-3), DR-2, the loop and the model's fit were characterised on the
   cells of note 63 and need their runs again. Mismatch seeds are not run.
 
 ## Fast end-point deck
