@@ -4,7 +4,7 @@
 module mdll_ctrl #(
   parameter int         K_MAX       = 62,    // highest line code
   parameter int         PARK_CYCLES = 4,     // hold cycles with code and preset applied before a launch
-  parameter int         N_ACQ       = 128,   // acquisition cycles after closing
+  parameter int         N_ACQ       = 128,   // acquisition register after reset
   parameter int         N_LOCK      = 64,    // consecutive clean cycles that raise locked
   parameter int         LOL_SPAN    = 8,     // cycles looked at for lock_err
   parameter int         LOL_ERRS    = 4,     // lock_err cycles in the span that raise lol
@@ -41,6 +41,7 @@ module mdll_ctrl #(
   localparam logic [2:0] ADDR_STATUS = 3'd2;
   localparam logic [2:0] ADDR_STEPS  = 3'd3;
   localparam logic [2:0] ADDR_RELOCK = 3'd4;
+  localparam logic [2:0] ADDR_ACQ    = 3'd5;
 
   // preset encodings
   localparam logic [1:0] PRE_NONE = 2'b00;
@@ -65,6 +66,8 @@ module mdll_ctrl #(
   logic       window_high;
   logic       early_trial;
   logic [7:0] acq_count;
+  logic [7:0] acq_length;
+  logic       acq_done;
   logic [7:0] lock_count;
   logic [LOL_SPAN-2:0] err_history;
   logic [7:0] window_count;
@@ -156,6 +159,11 @@ module mdll_ctrl #(
   assign restart     = write_mode && reg_wdata[1] != override;
   assign write_value = (reg_wdata > 8'(K_MAX)) ? 6'(K_MAX) : reg_wdata[5:0];
 
+  // end of acquisition
+  // Compare with >= so that a length written below the running count ends the
+  // acquisition on the next cycle instead of wrapping the counter.
+  assign acq_done = (9'(acq_count) + 9'd1 >= 9'(acq_length));
+
   // sequencer
   always_ff @(posedge \ref or negedge rst_i_n)
     if (!rst_i_n) begin
@@ -167,6 +175,7 @@ module mdll_ctrl #(
       window_high  <= 1'b0;
       early_trial  <= 1'b0;
       acq_count    <= '0;
+      acq_length   <= 8'(N_ACQ);
       lock_count   <= '0;
       err_history  <= '0;
       window_count <= '0;
@@ -256,7 +265,7 @@ module mdll_ctrl #(
           end else lock_count <= lock_count + 8'd1;
 
           if (state == ST_ACQ) begin
-            if (acq_count == 8'(N_ACQ - 1)) begin
+            if (acq_done) begin
               state        <= ST_RUN;
               err_history  <= '0;
               window_count <= '0;
@@ -312,6 +321,7 @@ module mdll_ctrl #(
       if (write_code) code <= write_value;
       if (reg_we && reg_addr == ADDR_STEPS)  step_count   <= '0;
       if (reg_we && reg_addr == ADDR_RELOCK) relock_count <= '0;
+      if (reg_we && reg_addr == ADDR_ACQ)    acq_length   <= (reg_wdata == '0) ? 8'd1 : reg_wdata;
 
       // restart on a change of override
       if (restart) begin
@@ -375,6 +385,7 @@ module mdll_ctrl #(
       ADDR_STATUS: reg_rdata = {2'd0, vc_hi_s, vc_lo_s, pd_en, cal_fail, lol, locked};
       ADDR_STEPS:  reg_rdata = step_count;
       ADDR_RELOCK: reg_rdata = relock_count;
+      ADDR_ACQ:    reg_rdata = acq_length;
       default:     reg_rdata = 8'd0;
     endcase
 

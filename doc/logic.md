@@ -137,7 +137,8 @@ port is declared as the escaped name `\ref ` and is connected as `.\ref (clock)`
 | 2 | status | read | 0 `locked`, 1 `lol`, 2 `cal_fail`, 3 `pd_en`, 4 `vc_lo`, 5 `vc_hi` (synchronised) | 0 |
 | 3 | steps | read, a write clears | tracker code steps, saturating at 255 | 0 |
 | 4 | relocks | read, a write clears | restarts by loss of lock, saturating at 255 | 0 |
-| 5 to 7 | | read as 0 | | |
+| 5 | acquisition | read, write | acquisition cycles after closing before loss of lock and tracking are armed; a write of 0 gives 1 | `N_ACQ` (128) |
+| 6, 7 | | read as 0 | | |
 
 During the search the code register reads the trial code that is on the banks. The reset is
 released through a two-flop synchroniser, so a write in the first two rising edges after
