@@ -21,6 +21,7 @@ MODEL = ROOT / "model" / "mdll_model.sv"
 LOGIC = ROOT / "rtl" / "mdll_ctrl.sv"
 HARNESS = ROOT / "tb" / "modelbench"
 BAND = (200e6, 300e6)
+BAND_OUT = (3.2e9, 4.8e9)
 BW_STEP_PS = 5.0
 RAMP_US = 200.0
 RELOCK_HORIZON_US = 5.0
@@ -220,6 +221,29 @@ def main():
             for k in modelfit.FIT_CODES:
                 print(f"tfix_ps_k{k}_{tag} = {f['ring'][k][0] * 1e12:.4g}")
             print(f"line_fit_resid_pct_{tag} = {100 * max(v[2] for v in f['ring'].values()):.3g}")
+            for (k, n), r in sorted(f["ring_ratio"].items()):
+                level = ("vl", "vh")[n]
+                print(f"ring_loaded_ratio_k{k}_{level}_{tag} = {r:.4f}")
+            for k in modelfit.FIT_CODES:
+                for name, v in (("vl", f["taps"]["vl"]), ("vh", f["taps"]["vh"])):
+                    print(f"line_f_ghz_k{k}_{name}_{tag} = {1e-9 / par.period(k, v, temp):.4g}")
+
+        # static error of the transistor pump at both comparator taps
+        worst = 0.0
+        for temp in modelfit.TEMPS:
+            tag = modelfit.TAGS[temp]
+            f = res["temps"][temp]
+            limit = 0.5 * f["tau_ratio"] * 0.25 / BAND_OUT[1]
+            print(f"static_limit_ps_{tag} = {limit * 1e12:.4g}")
+            for name in ("vlc", "vhc"):
+                j = int(np.argmin(np.abs(f["pump_vc"] - f["taps"][name])))
+                e = modelfit.static_error(f["pump"], j)
+                worst = max(worst, abs(e) / limit)
+                print(f"static_err_ps_{name}_{tag} = {e * 1e12:.4g}")
+            for j, v in enumerate(f["pump_vc"]):
+                say(f"  {tag}: pump at {v:.4f} V: up {f['pump'][0][j] * 1e6:.3f} uA, down "
+                    f"{f['pump'][1][j] * 1e6:.3f} uA, static error {modelfit.static_error(f['pump'], j) * 1e12:.2f} ps")
+        print(f"static_err_over_limit = {worst:.3g}")
 
         # compile
         steps = compile_sv(out, "model_steps.vvp", [MODEL, HARNESS / "model_steps.sv"])
@@ -307,7 +331,7 @@ def main():
     except (FitError, spice.SpiceError, BenchError) as exc:
         print(f"FAILED: {exc}", file=sys.stderr)
         return 1
-    say("model bench done")
+    say(f"model bench done in {(time.time() - T0) / 60:.1f} min")
     return 0
 
 

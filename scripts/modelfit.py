@@ -19,7 +19,12 @@ FIT_CODES = (0, 31, 62)
 CARRY_STEP = 0.008          # code-step row's bound, fraction of T_out
 CONV_POINTS = 36            # converter table, vc = 0 .. vdd
 PUMP_ERR_PS = 30.0          # detector error either side of zero for the pump slopes
+PUMP_BEYOND = 0.05          # pump levels this far past each comparator tap, fraction of vdd
 RING_PERIODS = 3
+RING_SETTLE_NS = 7.5        # first code on the loaded converter, from its operating point
+RING_SETTLE_UIC_NS = 30.0   # the same from 0 V
+RING_SLOT_NS = 4.5          # each later code
+RING_WINDOW_NS = 1.9        # periods measured at the end of each slot
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
 
@@ -196,6 +201,88 @@ def deck_ring(cells, temp, levels, bias, seg=3.0, codes=FIT_CODES, periods=None)
             + f"  tran 4p {stop:.4f}n uic\n" + meas + "  destroy all\nend\n.endc\n.end\n")
 
 
+def code_sources(schedule):
+    """Bank bits as PWL sources through 1 kohm: schedule is [(code, start ns), ...]."""
+    out = ""
+    for side in "ab":
+        for j in range(5):
+            pts, ptsb = [], []
+            for n, (k, start) in enumerate(schedule):
+                word = (k + 1) // 2 if side == "a" else k // 2
+                bit = (word >> j) & 1
+                t = 0.0 if n == 0 else start
+                if n:
+                    pts.append(f"{t - 0.02:.4f}n {{vdd*{pts_last}}}")
+                    ptsb.append(f"{t - 0.02:.4f}n {{vdd*{1 - pts_last}}}")
+                pts.append(f"{t:.4f}n {{vdd*{bit}}}")
+                ptsb.append(f"{t:.4f}n {{vdd*{1 - bit}}}")
+                pts_last = bit
+            out += f"V{side}{j} {side}{j}_d 0 pwl({' '.join(pts)})\nR{side}{j} {side}{j}_d {side}{j} 1k\n"
+            out += f"V{side}{j}b {side}{j}b_d 0 pwl({' '.join(ptsb)})\nR{side}{j}b {side}{j}b_d {side}{j}b 1k\n"
+    return out
+
+
+def ring_core(cells):
+    """Mux, cells, banks and the core's loads on fb, as the ring sees them in the core."""
+    return (instance(cells, "Xm", "mdll_injmux", vss=0) + "\n"
+            + instance(cells, "X1", "mdll_csinv", **{"in": "x", "out": "y", "vss": 0}) + "\n"
+            + instance(cells, "X2", "mdll_csinv", **{"in": "y", "out": "fb", "vss": 0}) + "\n"
+            + instance(cells, "Xba", "mdll_capbank", n="y", vss=0,
+                       **{f"d{j}": f"a{j}" for j in range(5)}, **{f"d{j}b": f"a{j}b" for j in range(5)}) + "\n"
+            + instance(cells, "Xbb", "mdll_capbank", "cap=3", n="fb", vss=0,
+                       **{f"d{j}": f"b{j}" for j in range(5)}, **{f"d{j}b": f"b{j}b" for j in range(5)}) + "\n"
+            + instance(cells, "Xdiv", "mdll_div16", ck="fb", sel="dsel", selb="dselb", vss=0) + "\n"
+            + instance(cells, "Xpfd", "mdll_pfd", en="pd_en", up="pu", upb="pub", dn="pd", dnb="pdb", vss=0) + "\n"
+            + instance(cells, "Xob", "mdll_outbuf", **{"in": "fb", "out": "ck_out", "vss": 0}) + "\n"
+            + "Cload ck_out 0 20f\nVref ref 0 0\nVsel sel 0 0\nVselb selb 0 {vdd}\nVhold hold 0 {vdd}\n"
+            + "Vpden pd_en 0 0\n")
+
+
+def ring_schedule(codes=FIT_CODES, settle=RING_SETTLE_NS):
+    """(code, start ns) of each slot, the stop time and each slot's measuring window."""
+    starts = [0.0] + [settle + n * RING_SLOT_NS for n in range(len(codes) - 1)]
+    stop = settle + (len(codes) - 1) * RING_SLOT_NS
+    ends = starts[1:] + [stop]
+    return list(zip(codes, starts)), stop, [(k, e - RING_WINDOW_NS, e) for k, e in zip(codes, ends)]
+
+
+def deck_ring_loaded(cells, temp, level, codes=FIT_CODES, uic=False):
+    """Open-loop ring on its own converter at one vc, the fit codes one slot each.
+
+    The converter starts from its operating point, so it settles on the ring's load
+    within a few ns; a code step settles within about 2 ns. With uic (for a point
+    without an operating point) it starts from 0 V and gets RING_SETTLE_UIC_NS.
+    """
+    schedule, stop, windows = ring_schedule(codes, RING_SETTLE_UIC_NS if uic else RING_SETTLE_NS)
+    meas = ""
+    for k, start, end in windows:
+        meas += (f"meas tran ta{k} when v(fb)=$&thr rise=1 td={start:.4f}n\n"
+                 f"meas tran tb{k} when v(fb)=$&thr rise={RING_PERIODS + 1} td={start:.4f}n\n"
+                 f"let tp = (tb{k}-ta{k})/{RING_PERIODS}\nlet over = tb{k} - {end:.4f}n\n"
+                 f'echo "ringl_{k} = $&tp $&over"\n')
+    return (head(temp) + f"Vvc vc 0 {level:.5f}\n"
+            + instance(cells, "Xv", "mdll_v2i", vss=0) + "\n"
+            + instance(cells, "Xcp", "mdll_cp", up=0, dn=0, upb="vdd", dnb="vdd", vss=0) + "\n"
+            + ring_core(cells) + code_sources(schedule)
+            + ".ic v(x)={vdd} v(y)=0 v(fb)={vdd}\n.control\noption method=trap rshunt=1e10\n"
+            + "let thr = @vdd[dc]/2\n"
+            + f"tran 4p {stop + 0.0037:.4f}n{' uic' if uic else ''}\n" + meas + ".endc\n.end\n")
+
+
+def parse_ring_loaded(text, level):
+    """{code: period} from one loaded-ring run."""
+    rec = records(text, "ringl")
+    out = {}
+    for k in FIT_CODES:
+        r = rec.get(str(k))
+        if r is None or len(r) != 2:
+            raise FitError(f"loaded ring deck gave no period for k={k} at vc={level:.4f}")
+        if not 0 < r[0] < 2e-9 or r[1] > 0:
+            raise FitError(f"loaded ring period for k={k} at vc={level:.4f} bad or past its slot ({r})")
+        out[k] = r[0]
+    return out
+
+
 def deck_pump(cells, temp, level):
     """Detector and pump on the converter, vc held at one level; charge per reference cycle.
 
@@ -204,6 +291,8 @@ def deck_pump(cells, temp, level):
     """
     e = PUMP_ERR_PS
     fb_period = 250.0 + e / 16.0
+    # Cap the step at 3 ps, a third of the time of 1 ps steps: the slopes then differ from
+    # those of 1 ps steps by up to 3 % (tt 125 C, vm), the static error by under 0.5 ps.
     meas = ""
     for n, name in ((0, "m"), (1, "z"), (2, "p")):
         t0 = 2.0 + 4.0 * n - 0.4
@@ -222,7 +311,7 @@ def deck_pump(cells, temp, level):
             + instance(cells, "Xcp", "mdll_cp", vss=0) + "\n"
             + instance(cells, "Xv", "mdll_v2i", vss=0) + "\n"
             + f"Vvc vc 0 {level:.5f}\n.control\noption method=trap rshunt=1e10\nlet thr = @vdd[dc]/2\n"
-            + "tran 1p 13.6n\n" + meas
+            + "tran 1p 13.6n 0 3p\n" + meas
             + f'echo "pump_{level:.5f} = $&qm $&qz $&qp $&wm $&wz $&wp"\n.endc\n.end\n')
 
 
@@ -231,19 +320,19 @@ def deck_trips(cells, temp):
     ports = cells["mdll_vref"][0]
     lo_tap = "vlc" if "vlc" in ports else "vl"
     hi_tap = "vhc" if "vhc" in ports else "vh"
-    span, ramp = 0.03, 0.15
+    span, ramp, hold = 0.015, 0.075, 0.05
     return (head(temp) + instance(cells, "Xref", "mdll_vref", pre0=0, pre1=0, vc="vcx", vss=0)
             + "\nRvcx vcx 0 1e9\n"
-            + f"Vr r 0 pwl(0 -{span} 0.2u -{span} {0.2+ramp}u {span} {0.2+2*ramp}u -{span})\n"
+            + f"Vr r 0 pwl(0 -{span} {hold}u -{span} {hold+ramp}u {span} {hold+2*ramp}u -{span})\n"
             + f"Bl vcl 0 v=v({lo_tap})+v(r)\nBh vch 0 v=v({hi_tap})+v(r)\n"
             + instance(cells, "Xlo", "mdll_cmp", inp=lo_tap, inn="vcl", out="vc_lo", vss=0) + "\n"
             + instance(cells, "Xhi", "mdll_cmp", inp="vch", inn=hi_tap, out="vc_hi", vss=0) + "\n"
             + ".control\noption method=trap rshunt=1e10\n"
-            + f"tran 20p {0.2+2*ramp:.4f}013u uic\nlet thr = @vdd[dc]/2\n"
-            + "meas tran th_up when v(vc_hi)=$&thr rise=1 td=0.2u\n"
-            + "meas tran th_dn when v(vc_hi)=$&thr fall=1 td=0.2u\n"
-            + "meas tran tl_rel when v(vc_lo)=$&thr fall=1 td=0.2u\n"
-            + f"meas tran tl_trip when v(vc_lo)=$&thr rise=1 td={0.2+ramp}u\n"
+            + f"tran 20p {hold+2*ramp:.4f}013u uic\nlet thr = @vdd[dc]/2\n"
+            + f"meas tran th_up when v(vc_hi)=$&thr rise=1 td={hold}u\n"
+            + f"meas tran th_dn when v(vc_hi)=$&thr fall=1 td={hold}u\n"
+            + f"meas tran tl_rel when v(vc_lo)=$&thr fall=1 td={hold}u\n"
+            + f"meas tran tl_trip when v(vc_lo)=$&thr rise=1 td={hold+ramp}u\n"
             + "meas tran vh_trip find v(vch) at=th_up\nmeas tran vh_rel find v(vch) at=th_dn\n"
             + "meas tran vl_rel find v(vcl) at=tl_rel\nmeas tran vl_trip find v(vcl) at=tl_trip\n"
             + 'echo "trip_hi = $&vh_trip $&vh_rel"\necho "trip_lo = $&vl_trip $&vl_rel"\n.endc\n.end\n')
@@ -354,8 +443,8 @@ def parse_taps(text):
 def fit_line(period, current):
     """Least squares of T = T_fix + K/i: returns (T_fix, K, worst relative residual)."""
     period, current = np.asarray(period, float), np.asarray(current, float)
-    if period.size < 3 or np.any(current <= 0) or np.any(period <= 0):
-        raise FitError("line fit needs three or more positive periods and currents")
+    if period.size < 2 or np.any(current <= 0) or np.any(period <= 0):
+        raise FitError("line fit needs two or more positive periods and currents")
     x = 1.0 / current
     a = np.vstack([np.ones_like(x), x]).T
     (tfix, k), *_ = np.linalg.lstsq(a, period, rcond=None)
@@ -363,23 +452,6 @@ def fit_line(period, current):
     if k <= 0:
         raise FitError(f"line fit: period does not fall with current (K = {k:g})")
     return float(tfix), float(k), float(resid)
-
-
-def parse_ring(text, levels, conv_vc, conv_i):
-    rec = records(text, "ring")
-    out = {}
-    for k in FIT_CODES:
-        per, cur = [], []
-        for n, v in enumerate(levels):
-            r = rec.get(f"{n}_{k}")
-            if r is None or len(r) != 2:
-                raise FitError(f"ring deck gave no period for k={k} level {n}")
-            if not r[0] > 0 or r[1] > 0:
-                raise FitError(f"ring period for k={k} level {n} bad or past its level ({r})")
-            per.append(r[0])
-            cur.append(float(np.interp(v, conv_vc, conv_i)))
-        out[k] = fit_line(per, cur) + (per,)
-    return out
 
 
 def parse_pump(text, levels):
@@ -402,6 +474,23 @@ def parse_pump(text, levels):
         wup.append(w0)
         wdn.append((iu * w0 - q0) / idn)
     return np.array(up), np.array(dn), np.array(wup), np.array(wdn)
+
+
+def pump_grid(taps, vdd):
+    """Pump levels: 0 V, past and at both comparator taps, and the presets."""
+    vl, vm, vh = taps["vl"], taps["vm"], taps["vh"]
+    vlc, vhc = taps.get("vlc", vl), taps.get("vhc", vh)
+    beyond = PUMP_BEYOND * vdd
+    return sorted({0.0, round(max(vlc - beyond, 0.5 * vlc), 5), round(vlc, 5), round(vl, 5), round(vm, 5),
+                   round(vh, 5), round(vhc, 5), round(min(vhc + beyond, vdd), 5)})
+
+
+def static_error(pump, index):
+    """The loop's static error (s) at pump level index: where the net charge a cycle is zero."""
+    up, dn, wup, wdn = pump
+    # net charge a cycle at e = 0, then along the slope on the side that cancels it
+    q0 = up[index] * wup[index] - dn[index] * wdn[index]
+    return -q0 / dn[index] if q0 > 0 else -q0 / up[index]
 
 
 def parse_trips(text):
@@ -432,8 +521,8 @@ def fit_temp(c, temp, out, cells, r_name, say):
                                                    "model_taps", temp))
     at = lambda v: [float(np.interp(v, cvc, cbias[:, 0])), float(np.interp(v, cvc, cbias[:, 1]))]
     vl, vm, vh = taps["vl"], taps["vm"], taps["vh"]
-    ring_levels = [vl, vm, vh]
-    pump_levels = [0.0, vl, vm, vh]
+    ring_levels = [vl, vh]
+    pump_levels = pump_grid(taps, c["vdd"])
     say(f"  {tag}: taps and converter done ({time.time()-t0:.0f} s)")
     trips = parse_trips(run_deck(deck_trips(cells, temp), d, "model_trips", temp))
     say(f"  {tag}: comparator trips done ({time.time()-t0:.0f} s)")
@@ -452,32 +541,44 @@ def fit_temp(c, temp, out, cells, r_name, say):
         pump_levels[n] = v
     pump = parse_pump(pump_log, pump_levels)
     say(f"  {tag}: detector and pump done ({time.time()-t0:.0f} s)")
-    # size the levels on the slowest point, the last code at vl
-    probe = records(run_deck(deck_ring(cells, temp, [vl], [at(vl)], 2.6, (62,), 1), d, "model_ring_probe", temp), "ring")
-    slowest = probe.get("0_62", [0.0])[0]
-    if not 0 < slowest < 2e-9:
-        raise FitError(f"ring probe at k=62, vl gave no period ({probe})")
+    # the ring on its own converter, one run a level: the fitted line
+    loaded = {}
+    for n, v in enumerate(ring_levels):
+        name = f"model_ring_loaded_{n}"
+        try:
+            log = run_deck(deck_ring_loaded(cells, temp, v), d, name, temp)
+        except spice.SpiceError as exc:
+            # start from 0 V where the operating point does not converge
+            if "operating point" not in (d / f"{name}.log").read_text():
+                raise
+            say(f"  {tag}: no operating point for the loaded ring at vc = {v:.4f} V ({exc}); from 0 V")
+            log = run_deck(deck_ring_loaded(cells, temp, v, uic=True), d, name, temp)
+        loaded[v] = parse_ring_loaded(log, v)
+    ring = {}
+    for k in FIT_CODES:
+        per = [loaded[v][k] for v in ring_levels]
+        ring[k] = fit_line(per, [float(np.interp(v, cvc, ci)) for v in ring_levels]) + (per,)
+    say(f"  {tag}: loaded ring done ({time.time()-t0:.0f} s)")
+
+    # the same points on the converter's unloaded DC bias, for the loading ratio
+    slowest = max(max(p.values()) for p in loaded.values())
     seg = max(2.2, 0.6 + (RING_PERIODS + 1) * 1e9 * 1.15 * slowest)
-    try:
-        ring_log = run_deck(deck_ring(cells, temp, ring_levels, [at(v) for v in ring_levels], seg), d,
-                            "model_ring", temp)
-        ring = parse_ring(ring_log, ring_levels, cvc, ci)
-    except (spice.SpiceError, FitError) as exc:
-        # lengthen the levels to the slowest period seen and run once more
-        seen = [v[0] for v in records((d / "model_ring.log").read_text(), "ring").values() if v and v[0] > 0]
-        if not seen:
-            raise
-        seg = 0.6 + (RING_PERIODS + 1.5) * 1e9 * 1.3 * max(seen)
-        say(f"  {tag}: ring levels too short ({exc}); again with {seg:.2f} ns levels")
-        ring_log = run_deck(deck_ring(cells, temp, ring_levels, [at(v) for v in ring_levels], seg), d,
-                            "model_ring", temp)
-        ring = parse_ring(ring_log, ring_levels, cvc, ci)
-    say(f"  {tag}: ring done ({time.time()-t0:.0f} s)")
-    t_vm = ring[31][3][1]
+    unl = records(run_deck(deck_ring(cells, temp, ring_levels, [at(v) for v in ring_levels], seg), d,
+                           "model_ring", temp), "ring")
+    ratio = {}
+    for n, v in enumerate(ring_levels):
+        for k in FIT_CODES:
+            r = unl.get(f"{n}_{k}")
+            if r is None or len(r) != 2 or not r[0] > 0 or r[1] > 0:
+                raise FitError(f"unloaded ring deck gave no period for k={k} level {n} ({r})")
+            ratio[(k, n)] = loaded[v][k] / r[0]
+    say(f"  {tag}: unloaded ring done ({time.time()-t0:.0f} s)")
+    t_vm = ring[31][0] + ring[31][1] / float(np.interp(vm, cvc, ci))
     tau = parse_tau(run_deck(deck_tau(cells, temp, at(vm), t_vm), d, "model_tau", temp), c["vdd"])
     say(f"  {tag}: lock detector done ({time.time()-t0:.0f} s)")
     return {"tau_ratio": tau, "taps": taps, "conv_vc": cvc, "conv_i": ci, "conv_ir": cir, "trips": trips,
-            "pump_vc": np.array(pump_levels), "pump": pump, "ring": ring, "ring_levels": ring_levels}
+            "pump_vc": np.array(pump_levels), "pump": pump, "ring": ring, "ring_levels": ring_levels,
+            "ring_ratio": ratio}
 
 
 def fit(c, out, say=print, jobs=2):

@@ -29,16 +29,23 @@ module mdll_tb #(
   localparam int  N_LOCK        = 64;     // clean cycles before locked
   localparam int  ACQ_ERR_CYCLES = 100;   // cycles of lock_err driven into acquisition (of 128)
   localparam real MAX_SIM_US    = 400.0;  // watchdog
+  localparam real MID_BAND_V    = 0.005;  // the trips case starts this close to vm
+  localparam int  SETTLE_CYCLES = 64;     // cycles after a code step before the error is judged
+  localparam real STOP_US       = 1.0;    // reference held low in the stopped-reference case
+  localparam int  LOL_AFTER_REF = 8;      // cycles after ref returns within which lol must rise
+  localparam int  N_ACQ         = 128;    // acquisition register after reset
+  localparam int  ACQ_SHORT     = 24;     // written in the acquisition-register case
 
   // reference clock, period settable at any rising edge
   real  period_ps = 4000.0;
   logic ref_clk = 1'b0;
+  bit   ref_on  = 1'b1;
 
   always begin : clock
     int high, low;
     high = $rtoi(period_ps / 2.0 + 0.5);
     low  = $rtoi(period_ps + 0.5) - high;
-    #(low)  ref_clk = 1'b1;
+    #(low)  ref_clk = ref_on;
     #(high) ref_clk = 1'b0;
   end
 
@@ -79,6 +86,7 @@ module mdll_tb #(
   localparam logic [2:0] ADDR_STATUS = 3'd2;
   localparam logic [2:0] ADDR_STEPS  = 3'd3;
   localparam logic [2:0] ADDR_RELOCK = 3'd4;
+  localparam logic [2:0] ADDR_ACQ    = 3'd5;
   localparam logic [7:0] MODE_TRACK    = 8'h01;
   localparam logic [7:0] MODE_OVERRIDE = 8'h02;
 
@@ -888,6 +896,162 @@ module mdll_tb #(
     if (ok) hold_lock(HOLD_CYCLES, "override reset");
   endtask
 
+  // R4-3: from mid-window to each trip by a slow drift; single-LSB steps, no lol, and the
+  // error at every cycle within half the lock detector's threshold
+  task automatic case_trips();
+    trip_start(-1.0);
+    trip_drift(-1.0);
+    trip_start(+1.0);
+    trip_drift(+1.0);
+  endtask
+
+  // start at 250 MHz, or 10 MHz further at a time until the code has room for the steps
+  task automatic trip_start(input real sign);
+    int k;
+    real f_mhz;
+    f_mhz = 250.0;
+    defaults(f_mhz, 25.0);
+    cold_start("trips: start", MODE_TRACK, k);
+    while ((sign > 0.0 ? k <= TRACK_STEPS + 1 : k >= 62 - TRACK_STEPS - 1) && f_mhz > 200.0 && f_mhz < 300.0) begin
+      f_mhz = f_mhz - sign * 10.0;
+      defaults(f_mhz, 25.0);
+      cold_start($sformatf("trips: start at %0.0f MHz, k = %0d had no room", f_mhz, k), MODE_TRACK, k);
+    end
+  endtask
+
+  task automatic trip_drift(input real sign);
+    int k0, k_prev, steps, wrong, relocks0, n, n_mid, since;
+    real vm, worst, worst_half, v_far, rate;
+    bit seen_trip;
+    string what;
+    what = sign > 0.0 ? "trips: drift to the high trip" : "trips: drift to the low trip";
+    vm = model.tap(1);
+
+    // centre vc on vm, the reference moved at the slow rate
+    n_mid = 0;
+    while (abs_real(model.vc - vm) > MID_BAND_V && n_mid < TRACK_CYCLES) begin
+      @(posedge ref_clk);
+      period_ps = period_ps * (1.0 + (model.vc > vm ? 1.0 : -1.0) * TRACK_SLOW);
+      n_mid++;
+    end
+    check(n_mid < TRACK_CYCLES, $sformatf("%s: vc not brought to vm (%0.4f V)", what, model.vc));
+    k0 = code_now();
+    k_prev = k0;
+    $display("  %s: from vc = %0.4f V (vm %0.4f V) at k = %0d, %0.2f MHz", what, model.vc, vm, k0,
+             1.0e6 / period_ps);
+
+    // drift until the code has stepped TRACK_STEPS times
+    steps = 0; wrong = 0; n = 0; worst = 0.0; worst_half = 0.0; seen_trip = 1'b0;
+    v_far = model.vc;
+    relocks0 = lol_rises;
+    since = SETTLE_CYCLES;
+    while (steps < TRACK_STEPS && n < TRACK_CYCLES) begin
+      @(posedge ref_clk);
+      rate = (vc_hi === 1'b1 || vc_lo === 1'b1) ? TRACK_SLOW : TRACK_FAST;
+      period_ps = period_ps * (1.0 - sign * rate);
+      n++;
+      since++;
+      #1;
+      seen_trip |= (sign > 0.0 ? vc_hi : vc_lo) === 1'b1;
+      if (sign > 0.0 ? model.vc > v_far : model.vc < v_far) v_far = model.vc;
+
+      // judge the static error only once a code step has settled
+      if (since >= SETTLE_CYCLES && abs_real(model.err_ps) > worst) begin
+        worst = abs_real(model.err_ps);
+        worst_half = worst / (0.5 * model.tau_ps);
+      end
+      if (code_now() != k_prev) begin
+        if (code_now() - k_prev != (sign > 0.0 ? -1 : 1)) wrong++;
+        steps++;
+        since = 0;
+        k_prev = code_now();
+      end
+    end
+    check(seen_trip, $sformatf("%s: the comparator never tripped", what));
+    check(steps >= TRACK_STEPS, $sformatf("%s: %0d code steps in %0d cycles", what, steps, n));
+    check(wrong == 0, $sformatf("%s: %0d steps of the wrong size or sign", what, wrong));
+    check(lol_rises == relocks0, $sformatf("%s: lol raised", what));
+    check(worst_half <= 1.0, $sformatf("%s: error reached %0.2f of half the threshold", what, worst_half));
+    $display("  %s to %0.2f MHz: %0d steps, k %0d -> %0d, vc reached %0.4f V, worst error %0.1f ps (%0.2f of half the threshold), lol raised %0d times",
+             what, 1.0e6 / period_ps, steps, k0, code_now(), v_far, worst, worst_half, lol_rises - relocks0);
+    hold_lock(HOLD_CYCLES, what);
+  endtask
+
+  // R4-6: the logic runs on ref, so a stopped reference leaves locked high and lol low
+  // until ref returns; lol then follows within a few cycles and the fallback relocks
+  task automatic case_ref_stop();
+    int k, relocks0, n, dropped;
+    realtime t_back;
+    defaults(250.0, 25.0);
+    cold_start("ref stop: start", MODE_TRACK, k);
+    relocks0 = lol_rises;
+    @(negedge ref_clk);
+    ref_on = 1'b0;
+    dropped = 0;
+    repeat ($rtoi(STOP_US * 1.0e6 / 1000.0)) begin
+      #1000;
+      if (locked !== 1'b1 || lol !== 1'b0) dropped++;
+    end
+    ref_on = 1'b1;
+    check(dropped == 0, $sformatf("ref stop: flags changed in %0d ns of the stop", dropped));
+    $display("  ref stop: reference held low %0.1f us, locked %b and lol %b throughout", STOP_US,
+             dropped == 0, lol);
+    @(posedge ref_clk);
+    t_back = $realtime;
+    n = 0;
+    while (lol !== 1'b1 && n < 4 * LOL_AFTER_REF) begin
+      @(negedge ref_clk);
+      n++;
+    end
+    check(lol === 1'b1 && n <= LOL_AFTER_REF,
+          $sformatf("ref stop: lol %0d cycles after ref returned, bound %0d", n, LOL_AFTER_REF));
+    $display("  ref stop: lol %0d cycles after ref returned", n);
+    relock_after("ref stop", t_back, relocks0);
+  endtask
+
+  // acquisition register: 128 after reset, read back, 0 reads as 1, and a short length
+  // arms loss of lock early
+  task automatic case_acq_length();
+    logic [7:0] data;
+    int k, n, relocks0;
+    defaults(250.0, 25.0);
+    reset_logic();
+    cycles(2);
+    reg_read(ADDR_ACQ, data);
+    check(data == N_ACQ, $sformatf("acquisition: reads %0d after reset, not %0d", data, N_ACQ));
+    reg_write(ADDR_ACQ, 8'd0);
+    reg_read(ADDR_ACQ, data);
+    check(data == 8'd1, $sformatf("acquisition: a write of 0 reads %0d, not 1", data));
+    reg_write(ADDR_ACQ, 8'(ACQ_SHORT));
+    reg_read(ADDR_ACQ, data);
+    check(data == ACQ_SHORT, $sformatf("acquisition: reads %0d after writing %0d", data, ACQ_SHORT));
+    $display("  acquisition: %0d after reset, 0 reads 1, %0d read back", N_ACQ, ACQ_SHORT);
+
+    // lock_err from closing on: lol after about ACQ_SHORT cycles, far inside the default
+    relocks0 = lol_rises;
+    lock_err_from_bench = 1'b1;
+    lock_err_bench = 1'b0;
+    @(posedge pd_en);
+    n = 0;
+    while (lol !== 1'b1 && n < N_ACQ) begin
+      drive_lock_err(8'hff, 1);
+      n++;
+    end
+    lock_err_from_bench = 1'b0;
+    check(lol_rises - relocks0 == 1 && n >= ACQ_SHORT && n <= ACQ_SHORT + LOL_SPAN + 3,
+          $sformatf("acquisition: lol %0d cycles after closing with %0d written", n, ACQ_SHORT));
+    $display("  acquisition: lock_err from closing raised lol %0d cycles after it with %0d written",
+             n, ACQ_SHORT);
+
+    // the length survives the fallback and holds until reset
+    reg_read(ADDR_ACQ, data);
+    check(data == ACQ_SHORT, $sformatf("acquisition: reads %0d after the fallback", data));
+    reset_logic();
+    cycles(2);
+    reg_read(ADDR_ACQ, data);
+    check(data == N_ACQ, $sformatf("acquisition: reads %0d after a second reset", data));
+  endtask
+
   // ------------------------------------------------------------------- main
 
   task automatic finish_case();
@@ -914,6 +1078,9 @@ module mdll_tb #(
     else if (case_name == "end_codes") case_end_codes();
     else if (case_name == "offsets")   case_offsets();
     else if (case_name == "track")     case_track();
+    else if (case_name == "trips")     case_trips();
+    else if (case_name == "ref_stop")  case_ref_stop();
+    else if (case_name == "acq_length") case_acq_length();
     else if (case_name == "windows")   case_windows();
     else if (case_name == "relock_a")  case_relock("a");
     else if (case_name == "relock_b")  case_relock("b");

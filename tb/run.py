@@ -11,7 +11,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ["reset", "cold_200", "cold_250", "cold_300", "nofit", "end_codes", "offsets",
          "track", "windows", "relock_a", "relock_b", "relock_c", "relock_d", "relock_e", "tc", "override",
-         "override_relock", "lock_rules", "override_reset"]
+         "override_relock", "lock_rules", "override_reset", "trips", "ref_stop", "acq_length"]
+# cases run again on every other corner's fitted parameters in model/
+CORNER_CASES = ["trips"]
+CORNERS = ("tt", "ss", "ff")
 # cases that need the logic compiled in override from reset
 OVERRIDE_CASES = {"override_reset"}
 DONE = re.compile(r"^case (\S+) done: (\d+) failed checks$")
@@ -37,12 +40,13 @@ def compile_bench(out, override):
     return vvp
 
 
-def run_case(vvp, name, params, out):
+def run_case(vvp, name, params, out, log_name=None):
     cmd = ["vvp", "-n", str(vvp), f"+case={name}", f"+params={params}"]
     start = time.monotonic()
     p = subprocess.Popen(cmd, cwd=out, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     count = None
-    with open(out / f"{name}.log", "w") as log:
+    log_path = out / f"{log_name or name}.log"
+    with open(log_path, "w") as log:
         for line in p.stdout:
             log.write(line)
             line = line.rstrip("\n")
@@ -53,9 +57,9 @@ def run_case(vvp, name, params, out):
                 print(line, flush=True)
     rc = p.wait()
     if rc != 0:
-        raise RuntimeError(f"case {name}: vvp exited with {rc} (log {out / (name + '.log')})")
+        raise RuntimeError(f"case {name}: vvp exited with {rc} (log {log_path})")
     if count is None:
-        raise RuntimeError(f"case {name}: no count line (log {out / (name + '.log')})")
+        raise RuntimeError(f"case {name}: no count line (log {log_path})")
     return count, time.monotonic() - start
 
 
@@ -74,13 +78,24 @@ def main():
     try:
         print(f"compiling the logic, the model and the testbench into {out}", flush=True)
         vvp = {False: compile_bench(out, False), True: compile_bench(out, True)}
-        total = 0
+        runs = [(name, params) for name in args.cases]
         for name in args.cases:
+            if name in CORNER_CASES:
+                for corner in CORNERS:
+                    p = (ROOT / "model" / f"params_{corner}.txt").resolve()
+                    if not p.is_file():
+                        raise RuntimeError(f"case {name} needs {p.relative_to(ROOT)}, which is missing")
+                    if p != params:
+                        runs.append((name, p))
+        total = 0
+        for name, par in runs:
             if name not in CASES:
                 raise RuntimeError(f"unknown case {name}")
-            print(f"case {name}", flush=True)
-            count, seconds = run_case(vvp[name in OVERRIDE_CASES], name, params, out)
-            print(f"case {name}: {'pass' if count == 0 else f'{count} failed checks'} "
+            label = name if par == params else f"{name} on {par.stem}"
+            print(f"case {label}", flush=True)
+            count, seconds = run_case(vvp[name in OVERRIDE_CASES], name, par, out,
+                                      log_name=label.replace(" ", "_"))
+            print(f"case {label}: {'pass' if count == 0 else f'{count} failed checks'} "
                   f"({seconds:.1f} s)", flush=True)
             total += count
     except (RuntimeError, OSError) as exc:

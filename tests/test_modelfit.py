@@ -28,9 +28,15 @@ class LineFit(unittest.TestCase):
         with self.assertRaises(FitError):
             modelfit.fit_line(60e-12 - 9e-15 / i, i)
 
+    def test_two_points_exact(self):
+        print("line fit: two levels give the line through both")
+        tfix, k, resid = modelfit.fit_line([200e-12, 150e-12], [1e-4, 2e-4])
+        self.assertAlmostEqual(tfix / 100e-12, 1.0, places=6)
+        self.assertAlmostEqual(k / 1e-14, 1.0, places=6)
+
     def test_too_few_points_fail(self):
         with self.assertRaises(FitError):
-            modelfit.fit_line([200e-12, 180e-12], [1e-4, 2e-4])
+            modelfit.fit_line([200e-12], [1e-4])
 
 
 class Decay(unittest.TestCase):
@@ -90,7 +96,20 @@ class Logs(unittest.TestCase):
         with self.assertRaises(FitError):
             modelfit.parse_taps("")
         with self.assertRaises(FitError):
-            modelfit.parse_ring("", [0.3, 0.4, 0.5], np.array([0, 1.0]), np.array([1e-5, 2e-4]))
+            modelfit.parse_ring_loaded("", 0.3)
+
+    def test_loaded_ring(self):
+        print("loaded ring log: 269.2, 325.3 and 384.3 ps read back; a period past its slot fails")
+        text = "ringl_0 = 269.2e-12 -0.4e-9\nringl_31 = 325.3e-12 -0.3e-9\nringl_62 = 384.3e-12 -0.1e-9\n"
+        per = modelfit.parse_ring_loaded(text, 0.245)
+        self.assertEqual(sorted(per), [0, 31, 62])
+        self.assertAlmostEqual(per[62] / 384.3e-12, 1.0, places=9)
+        with self.assertRaises(FitError):
+            modelfit.parse_ring_loaded(text.replace("-0.1e-9", "0.05e-9"), 0.245)
+        with self.assertRaises(FitError):
+            modelfit.parse_ring_loaded(text.replace("ringl_31 = 325.3e-12 -0.3e-9\n", ""), 0.245)
+        with self.assertRaises(FitError):
+            modelfit.parse_ring_loaded(text.replace("325.3e-12", "x"), 0.245)
 
     def test_wrong_temperature_fails(self):
         text = (CASES / "modelfit_taps.log").read_text()
@@ -111,6 +130,23 @@ class Logs(unittest.TestCase):
         self.assertAlmostEqual(wdn[0] / 36e-12, 1.0, places=6)
         with self.assertRaises(FitError):
             modelfit.parse_pump(line, [0.42, 0.50])
+
+
+class StaticError(unittest.TestCase):
+    def pump(self, wup, wdn, up=12e-6, dn=10e-6):
+        return (np.array([up]), np.array([dn]), np.array([wup]), np.array([wdn]))
+
+    def test_known_static_error(self):
+        print("static error: 60 fC net up at e = 0 over 10 uA down reads -6 ps; net down over 12 uA up +5 ps")
+        self.assertAlmostEqual(modelfit.static_error(self.pump(40e-12, 42e-12), 0) / -6e-12, 1.0, places=6)
+        self.assertAlmostEqual(modelfit.static_error(self.pump(40e-12, 54e-12), 0) / 5e-12, 1.0, places=6)
+        self.assertAlmostEqual(modelfit.static_error(self.pump(40e-12, 48e-12), 0), 0.0, places=18)
+
+    def test_grid_reaches_past_the_taps(self):
+        print("pump levels: 0 V, 35 mV past each comparator tap, the taps and the presets")
+        taps = {"vlc": 0.21, "vl": 0.245, "vm": 0.3325, "vh": 0.42, "vhc": 0.455}
+        grid = modelfit.pump_grid(taps, 0.7)
+        self.assertEqual(grid, [0.0, 0.175, 0.21, 0.245, 0.3325, 0.42, 0.455, 0.49])
 
 
 class LockDetector(unittest.TestCase):

@@ -73,6 +73,14 @@ the override from reset with the parameter `MODE_RESET` (and the first code with
 **Code writes outside override** are ignored. A code write and a tracker step in the same
 cycle resolve to the written code.
 
+**Stopped reference.** Every flop of the logic runs on `ref`, so while `ref` stands still
+nothing in the logic moves: `locked` stays high and `lol` low for as long as the reference is
+missing, and the output is not flagged. When `ref` returns, the stopped `tc` and the large
+error raise `lol` within a few cycles (4 in the testbench, after 1 µs without `ref`), and the
+fallback relocks as after any other loss of lock (0.63 µs there). No watchdog is built,
+because it would need a second clock. If your system must know that the reference has
+stopped, you must watch `ref` with a clock of your own.
+
 ## Timing of a trial
 
 Cycles count rising edges of `ref` from the start of the trial; "falling" is the falling edge
@@ -168,7 +176,8 @@ itself. Throughout every case the testbench also asserts that no output of the l
 period after `hold` falls and never with a preset applied, and that `locked` never stays high
 for more than 12 cycles with the model's timing error beyond T_out/4.
 
-You run it with `python3 tb/run.py` (all cases, or name some; `--out` sets the run folder),
+You run it with `python3 tb/run.py` (all cases, or name some; `--out` sets the run folder;
+`--params` another parameter file),
 which compiles with `iverilog -g2012`, prints each case's progress and ends with
 `failures = N`, the failed checks and assertions over all cases. It exits non-zero when the
 compile or a simulation fails, or when a case ends without its count. In sign-off it is the
@@ -195,23 +204,30 @@ closing is a rising edge of `pd_en`; "no restart" means exactly one.
 | `override_relock` | in override, `vc` forced to the supply for 50 ns, at k = 0 with tracking on and at the 250 MHz code in fallback only | back in lock within 2 µs with one closing from where `vc` was left, the code unchanged |
 | `lock_rules` | drives `lock_err` in 3, then 4, of every 8 cycles, then through 100 cycles of the next acquisition | no `lol` at 3, `lol` within 11 cycles at 4; no restart in acquisition and `locked` 64 to 67 cycles after `lock_err` clears |
 | `override_reset` | the logic compiled with `MODE_RESET` = 11 and `CODE_RESET` = 31, started from reset at 250 MHz | no preset in reset, one closing at k = 31 with no search, lock held |
+| `trips` | from lock at 250 MHz, 25 °C (10 MHz further at a time while the code has no room for three steps in the drift's direction), moves the reference until `vc` is within 5 mV of `vm`, then drifts it (as `track`) until the tracker has stepped 3 times, down and then up; run on the tt, ss and ff parameters (R4-3) | the comparator trips, steps of one LSB in the right direction, no `lol`, and every error from 64 cycles after a step on within half the lock detector's threshold |
+| `ref_stop` | from lock at 250 MHz, holds `ref` low for 1 µs | `locked` high and `lol` low through the stop (R4-6); `lol` within 8 cycles of the reference's return; back in lock within 2 µs |
+| `acq_length` | reads the acquisition register after reset, writes 0 and then 24, then drives `lock_err` high from the next closing on | 128 after reset, 0 reads as 1, 24 read back; `lol` 24 to 35 cycles after the closing; the length kept through the fallback, 128 after a new reset |
 
 The last case needs its own compile, which `tb/run.py` makes beside the first.
 
 ## Results
 
-From `signoff sim signoff/mdll.toml logic --corner tt` and `python3 tb/run.py` with the
-parameter file of the model's fit at tt, 0.70 V. The bench printed `failures = 0` in about
-25 s of one core.
+From `python3 tb/run.py` on the parameter files that the model bench's design runs fitted on
+the ring's own converter (`model/params_tt.txt` at tt 0.70 V, and for the `trips` case also
+`params_ss.txt` at ss 0.665 V and `params_ff.txt` at ff 0.735 V). The bench printed
+`failures = 0` in 54 s of one core. Temperature 25 °C unless said.
 
 | Case | Figures |
 |---|---|
-| cold starts | locked 0.766 µs after reset at 200 MHz (k = 62), 0.621 µs at 250 MHz (k = 21), 0.674 µs at 300 MHz (k = 0) |
-| range | calibration closes from 148.14 to 327.69 MHz; `cal_fail` at 133.32 and 360.46 MHz after 0.504 and 0.239 µs |
-| end codes | k = 0 at 321.14 MHz closed from `vh`, locked 0.240 µs after reset; k = 62 at 151.10 MHz closed from `vm`, locked 0.589 µs |
+| cold starts | locked 0.806 µs after reset at 200 MHz (k = 62), 0.621 µs at 250 MHz (k = 30), 0.630 µs at 300 MHz (k = 0) |
+| range | calibration closes from 164.79 to 343.93 MHz; `cal_fail` at 164.78 and 343.95 MHz |
+| end codes | k = 0 at 337.05 MHz closed from `vh`, locked 0.223 µs after reset; k = 62 at 168.09 MHz closed from `vm`, locked 0.500 µs |
 | offsets | all four locked at their end code, no `lol` in 2000 cycles |
-| tracker | 3 steps each way (k 21 to 18 ramping up to 304.4 MHz, 21 to 24 ramping down to 149.3 MHz), no `lol` |
-| relock | (a) 0.645, (b) 0.645, (c) 0.791, (d) 0.691, (e) 0.645 µs, one `lol` and one closing each |
-| override | locked 0.292 µs after entering override; one-LSB code writes held lock (largest error 23.0 ps against 62.5 ps) |
+| tracker | 3 steps each way (k 30 to 27 ramping up to 317.9 MHz, 30 to 33 ramping down to 160.9 MHz), no `lol` |
+| trips | tt: from `vm` at k = 30, 3 steps to k = 33 with `vc` down to 0.2025 V (160.9 MHz) and to k = 27 with `vc` up to 0.4610 V (317.9 MHz), largest settled error 7.8 and 3.8 ps (0.22 and 0.21 of half the threshold); ss: k = 0 to 3 (0.1888 V) and, started at 240 MHz, k = 6 to 3 (0.4388 V), 9.6 and 6.4 ps (0.24, 0.29); ff: k = 57 to 60 (0.2143 V) and to 54 (0.4833 V), 6.1 and 3.0 ps (0.17, 0.16); no `lol` |
+| relock | (a) 0.645, (b) 0.645, (c) 0.831, (d) 0.647, (e) 0.645 µs, one `lol` and one closing each |
+| reference stopped | `locked` high and `lol` low through 1 µs without `ref`; `lol` 4 cycles after it returned; back in lock 0.626 µs after that |
+| acquisition register | 128 after reset; with 24 written, `lock_err` from the closing raised `lol` 28 cycles after it |
+| override | locked 0.292 µs after entering override; one-LSB code writes held lock (largest error 32.7 ps against 62.5 ps) |
 | lock rules | `lol` 8 cycles into 4 of 8; `locked` 67 cycles after `lock_err` cleared |
-| override from reset | locked 0.585 µs after reset at k = 31 |
+| override from reset | locked 0.301 µs after reset at k = 31 |

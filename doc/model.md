@@ -86,13 +86,24 @@ the simulation.
 | `vl`, `vm`, `vh` | operating point of `mdll_vref` |
 | `cmp_lo_trip`, `cmp_lo_hyst`, `cmp_hi_trip`, `cmp_hi_hyst` | `mdll_vref` and two `mdll_cmp`, vc ramped slowly through each trip and back |
 | `conv_vc`, `conv_i` | DC sweep of `mdll_v2i` (pump attached) from 0 to the supply, current of a copy of the diode whose drain follows `vbp`; the sweep also gives `vbp` and `vbn` for the ring's decks |
-| `pump_vc`, `icp_up`, `icp_dn`, `t_rst_up`, `t_rst_dn` | `mdll_pfd`, `mdll_cp` and `mdll_v2i` with vc held at 0, `vl`, `vm`, `vh` (one deck a level; a level without an operating point is moved 5 mV into the window and kept so in the table): charge into vc over one reference cycle at e = -30, 0 and +30 ps; the slopes give the currents, the up pulse at e = 0 the reset time |
-| `t_fix`, `k_line` | open-loop ring (mux, two cells, two banks, divider, detector and output buffer as loads) at k = 0, 31, 62, its `vbp` and `vbn` held at the converter's DC outputs at `vl`, `vm`, `vh` from the sweep (the regulated converter settles more slowly than a level lasts), three periods a level, the level's length set by a first short run at k = 62 and `vl` (the slowest point), and the deck run again with longer levels if a period still overruns its level; least squares of T against 1/i |
+| `pump_vc`, `icp_up`, `icp_dn`, `t_rst_up`, `t_rst_dn` | `mdll_pfd`, `mdll_cp` and `mdll_v2i` with vc held at each of eight levels (one deck a level): 0 V, 0.05 vdd below `vlc`, `vlc`, `vl`, `vm`, `vh`, `vhc` and 0.05 vdd above `vhc`, so the table reaches past both comparator taps and the model's static error at the trips is the transistors' own. A level without an operating point is moved 5 mV toward `vm` and kept so in the table. Each deck gives the charge into vc over one reference cycle at e = -30, 0 and +30 ps: the slopes give the currents, the up pulse at e = 0 the reset time |
+| `t_fix`, `k_line` | the ring on its own converter (mux, two cells, two banks, divider, detector and output buffer as loads, as in the line bench), vc held at `vl` and then at `vh` (one run a level): the converter starts from its operating point, k = 0 runs 7.5 ns and k = 31 and 62 4.5 ns each, and three periods are measured at the end of each slot. T = T_fix + K/i(vc) through the two levels, with i the converter's unloaded current from the sweep |
 | `tau_ratio` | `mdll_lockdet` with its replica on code 31 and `vbp`, `vbn` at the converter's DC outputs at `vm`: after two clearing pairs, up first and dn \|e\| later, \|e\| stepped from 0.13 to 0.64 of the ring's period there in steps of 0.03, each trial after a clearing pair; tau is taken halfway between the last pair that left `lock_err` low and the first that raised it, over T/4 |
 | `t_tc` | 0: the divider's lag after the 16th edge is left to the `tc_lag_ps` knob |
 
 `model/params_tt.txt` is the file of tt at 0.70 V, which the logic's testbench uses by
-default. Its first line names the command that made it.
+default; `params_ss.txt` (0.665 V) and `params_ff.txt` (0.735 V) are the other corners' files,
+on which the testbench runs its `trips` case. They are copies of the `params.txt` that the
+model bench wrote at each corner, and the first line of each names the command that made it.
+
+On its own converter the running ring is 3 to 21 % slower than on the converter's unloaded
+bias (the model bench's `ring_loaded_ratio` figures: the most at k = 0 and `vl` at -40 C, the
+least at k = 62 and `vh` at 125 C), because its kicks on `vbp` and `vbn` are rectified by the
+regulator. The fitted line therefore matches the line bench: at every corner the model's
+`line_f_ghz` figures at k = 0 and `vh` and at k = 62 and `vl` lie within 0.3 % of the line
+bench's f_max and f_min (for example ss 125 C, k = 0, `vh`: 4.599 against 4.59 to 4.60 GHz;
+ff 125 C, k = 62, `vl`: 3.14 against 3.14 to 3.15 GHz), and at k = 31 and `vl` (tt -40 C)
+3.065 against 3.071 GHz.
 
 ## Model bench
 
@@ -103,7 +114,9 @@ You run the model bench at one corner with
 or, outside sign-off, `python3 benches/model.py --corner tt [--vdd 0.665] [--out DIR]`. It
 fits the blocks (two ngspice processes, one a temperature end), writes `params.txt` to its
 run folder, compiles the model with the harnesses in `tb/modelbench/` and the logic, and
-prints the figures below. One corner-supply point takes about 3 minutes on two cores at tt.
+prints the figures below. One corner-supply point takes about 5.5 minutes on two cores
+(design runs at the nominal supply of each corner: tt 5.3, ss 5.5 and ff 5.6 minutes), of
+which the pump takes about 2.3 and the loaded ring 1.5 minutes a temperature end.
 The bench exits non-zero when a simulation, a compile or a fit fails (a deck that stops, a
 measurement out of its range, a log without its figures), after printing only what it has
 measured by then.
@@ -121,7 +134,17 @@ measured by then.
 
 The fit's own figures follow the table above at each temperature end (`_cold`, `_hot`):
 T_fix at the fit codes (`tfix_ps_k0` and so on), the converter's floor current at vc = 0
-(`conv_i0_ua`, the current of the diode that the cells mirror) and the worst residual of the line fit (`line_fit_resid_pct`).
+(`conv_i0_ua`, the current of the diode that the cells mirror), the worst residual of the line
+fit (`line_fit_resid_pct`, zero with two levels), and the model's line at `vl` and `vh` for
+k = 0, 31 and 62 (`line_f_ghz_k0_vl` and so on), to compare with the line bench.
+`ring_loaded_ratio_k31_vl` and its siblings give the ring's period on its own converter over its
+period with `vbp` and `vbn` held at the converter's unloaded DC outputs, at each fitted point.
+
+The static error of the transistor detector and pump, where the charge a cycle is zero, is
+printed at both comparator taps (`static_err_ps_vlc`, `static_err_ps_vhc`, negative when the
+ring settles early), beside half the lock detector's threshold at 4.8 GHz
+(`static_limit_ps`, tau_ratio T/8). `static_err_over_limit` is the worst of the four over its
+limit, and must stay below 1 so that the tracker steps before `lock_err` counts.
 
 The whole table of lock points (k, edge, temperature, reference, vc, g, T_fix/T, bandwidth)
 is written to `bandwidth_table.csv`, and each logic run leaves its trace (`*.trace`) in the
