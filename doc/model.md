@@ -85,9 +85,9 @@ the simulation.
 | `r_conv` | the converter's resistor from its inner node to `vss`, at `rspread` |
 | `vl`, `vm`, `vh` | operating point of `mdll_vref` |
 | `cmp_lo_trip`, `cmp_lo_hyst`, `cmp_hi_trip`, `cmp_hi_hyst` | `mdll_vref` and two `mdll_cmp`, vc ramped slowly through each trip and back |
-| `conv_vc`, `conv_i` | DC sweep of `mdll_v2i` (pump attached) from 0 to the supply, current of a copy of the diode whose drain follows `vbp`; the sweep also gives `vbp` and `vbn` for the ring's decks |
+| `conv_vc`, `conv_i` | DC sweep of `mdll_v2i` (pump attached) from 0 to the supply, current of a copy of the diode whose drain follows `vbp`; the sweep also gives `vbp` and `vbn` for the unloaded ring deck and the lock detector's deck |
 | `pump_vc`, `icp_up`, `icp_dn`, `t_rst_up`, `t_rst_dn` | `mdll_pfd`, `mdll_cp` and `mdll_v2i` with vc held at each of eight levels (one deck a level): 0 V, 0.05 vdd below `vlc`, `vlc`, `vl`, `vm`, `vh`, `vhc` and 0.05 vdd above `vhc`, so the table reaches past both comparator taps and the model's static error at the trips is the transistors' own. A level without an operating point is moved 5 mV toward `vm` and kept so in the table. Each deck gives the charge into vc over one reference cycle at e = -30, 0 and +30 ps: the slopes give the currents, the up pulse at e = 0 the reset time |
-| `t_fix`, `k_line` | the ring on its own converter (mux, two cells, two banks, divider, detector and output buffer as loads, as in the line bench), vc held at `vl` and then at `vh` (one run a level): the converter starts from its operating point, k = 0 runs 7.5 ns and k = 31 and 62 4.5 ns each, and three periods are measured at the end of each slot. T = T_fix + K/i(vc) through the two levels, with i the converter's unloaded current from the sweep |
+| `t_fix`, `k_line` | the ring on its own converter (mux, two cells, two banks, divider, detector and output buffer as loads, as in the line bench), vc held at `vl` and then at `vh` (one run a level): the converter starts from its operating point (from 0 V with 30 ns for k = 0 where that does not converge), k = 0 runs 7.5 ns and k = 31 and 62 4.5 ns each, and three periods are measured at the end of each slot. T = T_fix + K/i(vc) through the two levels, with i the converter's unloaded current from the sweep. The same points run once more with `vbp` and `vbn` held at the unloaded DC outputs, for the loading ratio |
 | `tau_ratio` | `mdll_lockdet` with its replica on code 31 and `vbp`, `vbn` at the converter's DC outputs at `vm`: after two clearing pairs, up first and dn \|e\| later, \|e\| stepped from 0.13 to 0.64 of the ring's period there in steps of 0.03, each trial after a clearing pair; tau is taken halfway between the last pair that left `lock_err` low and the first that raised it, over T/4 |
 | `t_tc` | 0: the divider's lag after the 16th edge is left to the `tc_lag_ps` knob |
 
@@ -102,8 +102,8 @@ least at k = 62 and `vh` at 125 C), because its kicks on `vbp` and `vbn` are rec
 regulator. The fitted line therefore matches the line bench: at every corner the model's
 `line_f_ghz` figures at k = 0 and `vh` and at k = 62 and `vl` lie within 0.3 % of the line
 bench's f_max and f_min (for example ss 125 C, k = 0, `vh`: 4.599 against 4.59 to 4.60 GHz;
-ff 125 C, k = 62, `vl`: 3.14 against 3.14 to 3.15 GHz), and at k = 31 and `vl` (tt -40 C)
-3.065 against 3.071 GHz.
+ff 125 C, k = 62, `vl`: 3.14 against 3.14 to 3.15 GHz), and at k = 31 (tt -40 C) 3.065
+against 3.071 GHz at `vl` and 4.623 against 4.616 GHz at `vh`.
 
 ## Model bench
 
@@ -116,7 +116,8 @@ fits the blocks (two ngspice processes, one a temperature end), writes `params.t
 run folder, compiles the model with the harnesses in `tb/modelbench/` and the logic, and
 prints the figures below. One corner-supply point takes about 5.5 minutes on two cores
 (design runs at the nominal supply of each corner: tt 5.3, ss 5.5 and ff 5.6 minutes), of
-which the pump takes about 2.3 and the loaded ring 1.5 minutes a temperature end.
+which the pump takes about 2.3 and the loaded ring 1.5 minutes a temperature end. With every
+core of the machine busy it took 7.9 minutes (tt 0.665 V).
 The bench exits non-zero when a simulation, a compile or a fit fails (a deck that stops, a
 measurement out of its range, a log without its figures), after printing only what it has
 measured by then.

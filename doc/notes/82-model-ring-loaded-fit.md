@@ -23,5 +23,16 @@
   model's line at -40 C reads 3.72, 3.065 and 2.599 GHz at `vl` for k = 0, 31 and 62,
   against 3.711, 3.071 and 2.60 GHz from the line bench's ring deck (design run of
   `benches/line_ring.sp` at tt -40 C, `vl`, codes 0 to 31, and the CI run of commit
-  76b4d5c for k = 62), and 5.43 GHz at k = 0, `vh` against the line bench's 5.42 GHz.
-  Every point is within 0.3 %.
+  76b4d5c for k = 62), and 5.43 and 4.623 GHz at `vh` for k = 0 and 31 against
+  5.420 and 4.616 GHz (the same deck at `vh`, codes 0 to 31). Every point is within
+  0.3 %.
+- **Result at ss and ff** (model bench design runs at 0.665 and 0.735 V, 5.5 and 5.6
+  minutes): the model's f_max at k = 0, `vh` is 4.584 GHz at ss -40 C and 4.599 GHz
+  at ss 125 C against the line bench's 4.57 and 4.59 to 4.60 GHz, 6.329 and 6.692 GHz
+  at ff -40 and 125 C against 6.34 and 6.70 GHz; its f_min at k = 62, `vl` is 2.972
+  and 3.14 GHz at ff -40 and 125 C against 2.97 to 2.98 and 3.14 to 3.15 GHz. The
+  ratios run from 1.21 (ss -40 C, k = 0, `vl`) down to 1.03 (ff 125 C, k = 62, `vh`).
+- **Time:** a point at tt 0.665 V took 7.9 minutes with the machine's eight cores
+  oversubscribed (load average 8.7), the pump decks about 2.6 and the loaded ring 2.4 minutes
+  a temperature end. The earlier fit's four pump decks alone took 4 minutes a
+  temperature end (design run at tt, 0.70 V, 1 ps steps).
