@@ -3,8 +3,9 @@
 - **Failed:** with the loaded fit the model bench reads a least bandwidth of 2.578 MHz
   at ss 0.665 V (k = 0, lock point at `vh`, -40 C, 286.5 MHz, g = 0.055, T_fix/T =
   0.61) against 3 MHz, while tt reads 3.674 to 5.722 MHz and ff 6.257 to 11.217 MHz
-  (model bench design runs, one point a corner at its nominal supply). On the
-  unloaded fit ss read 2.01 MHz.
+  (model bench design runs, one point a corner at its nominal supply). At ss 0.735 V
+  it reads 2.656 to 4.109 MHz, and at ff 0.665 V 5.945 to 8.574 MHz. On the unloaded
+  fit ss read 2.01 MHz.
 - **Cause:** the loop gain follows the ring's K_T, the pump current and C_f, which
   all move the same way with the corner, so the bandwidth spreads 4.35 times from ss
   to ff, more than the 4 times that 3 to 12 MHz allows.

@@ -10,5 +10,8 @@
   (k = 0, `vh`) is 4.584 GHz at -40 C and 4.599 GHz at 125 C, below the 4.8 GHz that
   300 MHz needs; the line bench's f_max there is 4.57 and 4.59 to 4.60 GHz
   (range_high). The logic flags it correctly with `cal_fail`.
+- **Supply:** at ss 0.735 V the line reaches 4.918 and 4.985 GHz at k = 0, `vh`, and
+  every relock case ends within 0.805 us with 4 of 4 cold starts (model bench design
+  run), so the miss belongs to the low supply.
 - **Stands:** the row waits on the ring's range at ss; the model and the logic have no
   part in it.
