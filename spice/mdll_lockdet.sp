@@ -1,12 +1,14 @@
 * mdll_lockdet: lock detector and early sampler
 .subckt mdll_lockdet ref up dn tc vbp vbn a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b early lock_err vdd vss
+
 * start: sb = NOR(up, dn) falls at the first rise
-Nsp1 sm up vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ NOR pull-up, series pair: 2 fins each, only the slow return edge
-Nsp2 sb dn sm vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nsn1 sb up vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ NOR pull-down: the timed edge, 4 fins so the start path adds little fixed delay
+Nsp1 sm up vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ NOR pull-up, series pair: 4 fins each, so sb rises soon after the detector's reset
+Nsp2 sb dn sm vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nsn1 sb up vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ NOR pull-down: the timed edge
 Nsn2 sb dn vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
-* NAND latch: q = NAND(sb, qr), qr = NAND(rb, q); q drives the replica cell input
-Nqp1 q sb vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07 $ q rises at the start: 6 fins drive the replica's 24+24-fin switch gates about as fast as the mux drives cell 1
+
+* NAND latch: q = NAND(sb, qr), qr = NAND(rb, q); the replica returns only once q falls
+Nqp1 q sb vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07 $ q rises at the start: 6 fins drive the replica's input inverter about as fast as the mux drives cell 1
 Nqp2 q qr vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
 Nqn1 q sb qm vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ q pull-down, series pair (return edge)
 Nqn2 qm qr vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
@@ -14,79 +16,70 @@ Nrp1 qr rb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-
 Nrp2 qr q vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nrn1 qr rb rm vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nrn2 rm q vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-* replica delay: one ring cell with its bank on code A and its next-stage load
-Nqip qi q vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07 $ qi = !q: the ring cell does not invert, so the replica takes a falling edge and r falls as before
+
+* replica input: qi = !q falls at the start, as x does in the ring
+Nqip qi q vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
 Nqin qi q vss vss nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
-Xrep qi r vbp vbn vdd vss mdll_csinv $ replica of ring cell 1, same bias
-Xrbk r a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b vdd vss mdll_capbank $ replica of bank A, same code bits
-Ndln vss r vss vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ dummy gate load, small: the fixed gates of the start and clock path take longer than half a mux delay, so the replica runs light
-Ndlp vdd r vdd vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
-* sense and clock: c rises tau after the start; rb = !c resets the latch
-Ncp c r vdd vdd pmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-07 pdej=7.02e-07 $ sense inverter: 12+1 fins put its threshold well above vdd/2, so c rises early in r's fall and takes out part of the fixed gates' delay
-Ncn c r vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nbp cb c vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ clock complement for the flop's gates
-Nbn cb c vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nrbp rb c vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ reset of the latch, rb = !c (active low), its own inverter so the flop's cb is not loaded
+
+* replica bias: the ring's lines filtered, so the replica's kicks stay on the local capacitors
+Rfp vbp vbpr {100k*rspread} $ 100 kohm into 150 fF: corner 10.6 MHz, far under the reference
+Cfp vbpr vdd {150f*cspread} $ about 20 times the replica's starving gates (7.5 fF on vbp, 6.3 fF on vbn at tt)
+Rfn vbn vbnr {100k*rspread}
+Cfn vbnr vss {150f*cspread}
+
+* replica delay: one ring cell with its bank on code A
+Xrep qi r vbpr vbnr vdd vss mdll_csinv $ replica of ring cell 1 on the ring's average bias
+Xrbk r a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b vdd vss mdll_capbank cap=3 $ replica of bank A on the same code bits, with bank B's 6-fin units: one cell then follows the code as the ring's T/4 does
+Cdl r vss {2.5f*cspread} $ dummy load, ideal so it costs no device: puts tau at T_out/4 (DR-3 at tt and ff)
+
+* sense and reset: c rises tau after the start, rb = !c clears the start latch
+Ncp c r vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07 $ sense inverter, 3+2 fins: threshold near vdd/2, so c follows r's fall over most of its swing, as the next cell does
+Ncn c r vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nrbp rb c vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nrbn rb c vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-* data: x = up XOR dn = NOR(up AND dn, upb AND dnb) as an AOI22 of 1-fin
-* lvt devices, into the flop; rvt ones were too slow at ss, 125 C, and x reached
-* the flop after its clock
-Niup upb up vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ input inverters, minimum size: light load on up, dn
-Niun upb up vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidp dnb dn vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidn dnb dn vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nxp1 xp1 up vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ AOI22 pull-up: (up or dn) and (upb or dnb); 1 fin: light load on up, dn
-Nxp2 xp1 dn vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nxp3 x upb xp1 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nxp4 x dnb xp1 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nxn1 x up xn1 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ AOI22 pull-down: up and dn
-Nxn2 xn1 dn vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nxn3 x upb xn2 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ pull-down: upb and dnb
-Nxn4 xn2 dnb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-* lock_err flop, lvt: master open while c is low, slave while c is high
-Nm1n x cb m vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ master input gate
-Nm1p x c m vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nm2p mb m vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ master inverter
-Nm2n mb m vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nm3p m2 mb vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ master keeper
-Nm3n m2 mb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nm4n m2 c m vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ keeper gate, closed while c is high
-Nm4p m2 cb m vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl1n mb c s vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ slave input gate
-Nl1p mb cb s vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl2p sbb s vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ slave inverter
-Nl2n sbb s vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl3p s2 sbb vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ slave keeper
-Nl3n s2 sbb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nl4n s2 cb s vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ keeper gate, closed while c is low
-Nl4p s2 c s vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nlop lock_err s vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ output: lock_err = x at the sample; 2 fins for the synchroniser wire
-Nlon lock_err s vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-* early flop, clocked by ref: local clock inverters so ref sees 1+1 fins
-Nk1p rfb ref vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ ref load: one minimum inverter
-Nk1n rfb ref vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nk2p rf rfb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nk2n rf rfb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Ne1n tc rfb em vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ master input gate, open while ref is low
-Ne1p tc rf em vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Ne2p emb em vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Ne2n emb em vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Ne3p em2 emb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Ne3n em2 emb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Ne4n em2 rf em vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Ne4p em2 rfb em vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nf1n emb rf es vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ slave input gate, open while ref is high
-Nf1p emb rfb es vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nf2p esb es vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nf2n esb es vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nf3p es2 esb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nf3n es2 esb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nf4n es2 rfb es vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nf4p es2 rf es vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Neop early es vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ output: early = tc at the ref edge
-Neon early es vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+
+* data: x = up XOR dn = NOR(sb, up AND dn), an AOI21
+Nxp1 xp sb vdd vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ pull-up at 2x Lmin: x rises well before c, but too slowly to glitch in the few ps between the detector's reset and the rise of sb
+Nxp2 x up xp vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nxp3 x dn xp vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nxn1 x sb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ pull-down lvt: x falls soon after the second edge
+Nxn2 x up xn vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nxn3 xn dn vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+
+* lock_err flop: TSPC on the rise of c, z = !x held by a weak keeper
+Nt1p t1 x vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nt2p xl c t1 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nt3n xl x vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nt4p y c vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nt5n y xl t2 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nt6n t2 c vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nt7p z y vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nt8n z c t3 vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nt9n t3 y vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nlop lock_err z vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ output: 2 fins for the synchroniser wire
+Nlon lock_err z vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nlkp z lock_err vdd vdd pmos_rvt l=160n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ keeper, 1 fin at 8x Lmin: z floats while c is low, nearly the whole reference period, and the last stage must overpower it
+Nlkn z lock_err vss vss nmos_rvt l=160n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+
+* early flop: TSPC on the fall of rfb = !ref, g = !tc held by a weak keeper
+Nk1p rfb ref vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ ref buffer: the only load on ref
+Nk1n rfb ref vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ne1n e1 tc vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne2n el rfb e1 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne3p el tc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne4n f rfb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne5p f el e2 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne6p e2 rfb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne7n g f vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ne8p g rfb e3 vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Ne9p e3 f vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Neop early g vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ output: early = tc at the ref edge
+Neon early g vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nekp g early vdd vdd pmos_rvt l=160n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ keeper, as for z: g floats while ref is low
+Nekn g early vss vss nmos_rvt l=160n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+
+* wire loads
 Cw1 ref 0 {cwire}
-Cwqi qi 0 {cwire}
 Cw2 up 0 {cwire}
 Cw3 dn 0 {cwire}
 Cw4 tc 0 {cwire}
@@ -110,28 +103,26 @@ Cw21 q 0 {cwire}
 Cw22 qm 0 {cwire}
 Cw23 qr 0 {cwire}
 Cw24 rm 0 {cwire}
-Cw25 rb 0 {cwire}
-Cw26 r 0 {cwire}
-Cw27 c 0 {cwire}
-Cw28 cb 0 {cwire}
-Cw29 upb 0 {cwire}
-Cw30 dnb 0 {cwire}
-Cw31 xp1 0 {cwire}
+Cw25 qi 0 {cwire}
+Cw26 vbpr 0 {cwire}
+Cw27 vbnr 0 {cwire}
+Cw28 r 0 {cwire}
+Cw29 c 0 {cwire}
+Cw30 rb 0 {cwire}
+Cw31 xp 0 {cwire}
 Cw32 x 0 {cwire}
-Cw33 xn1 0 {cwire}
-Cw34 xn2 0 {cwire}
-Cw37 m 0 {cwire}
-Cw38 mb 0 {cwire}
-Cw39 m2 0 {cwire}
-Cw40 s 0 {cwire}
-Cw41 sbb 0 {cwire}
-Cw42 s2 0 {cwire}
-Cw43 rfb 0 {cwire}
-Cw44 rf 0 {cwire}
-Cw45 em 0 {cwire}
-Cw46 emb 0 {cwire}
-Cw47 em2 0 {cwire}
-Cw48 es 0 {cwire}
-Cw49 esb 0 {cwire}
-Cw50 es2 0 {cwire}
+Cw33 xn 0 {cwire}
+Cw34 t1 0 {cwire}
+Cw35 xl 0 {cwire}
+Cw36 y 0 {cwire}
+Cw37 t2 0 {cwire}
+Cw38 z 0 {cwire}
+Cw39 t3 0 {cwire}
+Cw40 rfb 0 {cwire}
+Cw41 e1 0 {cwire}
+Cw42 el 0 {cwire}
+Cw43 f 0 {cwire}
+Cw44 e2 0 {cwire}
+Cw45 g 0 {cwire}
+Cw46 e3 0 {cwire}
 .ends mdll_lockdet

@@ -1,8 +1,8 @@
-mdll_lockdet unit bench: lock_err trip with ideal up/dn pulses, k = 0, 31, 62
+mdll_lockdet unit bench: lock_err against the error with ideal up/dn pulses, k = 0, 31, 62
 .include header.spice
 .include cells.spice
 .option method=trap
-.param k=0
+.param k=0 tq=62.5p vbpl=0.3 vbnl=0.3
 .param ka={floor((k+1)/2)}
 .param kb={floor(k/2)}
 
@@ -42,130 +42,223 @@ Xc1 x n1 vbp vbn vdd vss mdll_csinv
 Xba n1 a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b vdd vss mdll_capbank
 Xc2 n1 fb vbp vbn vdd vss mdll_csinv
 Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd vss mdll_capbank cap=3
-* detector under test; up and dn are each a clearing pulse (e = 0 at 0.15 ns)
-* plus a test pulse (from t0 = 0.9 ns), in series
+* up and dn as the detector makes them, 52 comparisons one every 0.4 ns from
+* 0.6 ns: dn first (ring early) by 0.05 .. 1.30 of T/4 in steps of 0.05, then up
+* first by the same; both fall 50 ps after the second rose, as at the detector's reset
 Vtc tc 0 0
-Vupc up1 0 pulse(0 {vdd} 0.15n 10p 10p 10p 10n)
-Vupt up up1 pulse(0 {vdd} 0.9n 10p 10p 30p 10n)
-Vdnc dn1 0 pulse(0 {vdd} 0.15n 10p 10p 10p 10n)
-Vdnt dn dn1 pulse(0 {vdd} 0.92n 10p 10p 10p 10n)
+Vup up 0 pwl(
++ 0 0 {0.6n+0.05*tq} 0 {0.6n+0.05*tq+10p} {vdd} {0.6n+0.05*tq+50p} {vdd}
++ {0.6n+0.05*tq+50p+10p} 0 {1.0n+0.10*tq} 0 {1.0n+0.10*tq+10p} {vdd}
++ {1.0n+0.10*tq+50p} {vdd} {1.0n+0.10*tq+50p+10p} 0 {1.4n+0.15*tq} 0
++ {1.4n+0.15*tq+10p} {vdd} {1.4n+0.15*tq+50p} {vdd} {1.4n+0.15*tq+50p+10p} 0
++ {1.8n+0.20*tq} 0 {1.8n+0.20*tq+10p} {vdd} {1.8n+0.20*tq+50p} {vdd}
++ {1.8n+0.20*tq+50p+10p} 0 {2.2n+0.25*tq} 0 {2.2n+0.25*tq+10p} {vdd}
++ {2.2n+0.25*tq+50p} {vdd} {2.2n+0.25*tq+50p+10p} 0 {2.6n+0.30*tq} 0
++ {2.6n+0.30*tq+10p} {vdd} {2.6n+0.30*tq+50p} {vdd} {2.6n+0.30*tq+50p+10p} 0
++ {3.0n+0.35*tq} 0 {3.0n+0.35*tq+10p} {vdd} {3.0n+0.35*tq+50p} {vdd}
++ {3.0n+0.35*tq+50p+10p} 0 {3.4n+0.40*tq} 0 {3.4n+0.40*tq+10p} {vdd}
++ {3.4n+0.40*tq+50p} {vdd} {3.4n+0.40*tq+50p+10p} 0 {3.8n+0.45*tq} 0
++ {3.8n+0.45*tq+10p} {vdd} {3.8n+0.45*tq+50p} {vdd} {3.8n+0.45*tq+50p+10p} 0
++ {4.2n+0.50*tq} 0 {4.2n+0.50*tq+10p} {vdd} {4.2n+0.50*tq+50p} {vdd}
++ {4.2n+0.50*tq+50p+10p} 0 {4.6n+0.55*tq} 0 {4.6n+0.55*tq+10p} {vdd}
++ {4.6n+0.55*tq+50p} {vdd} {4.6n+0.55*tq+50p+10p} 0 {5.0n+0.60*tq} 0
++ {5.0n+0.60*tq+10p} {vdd} {5.0n+0.60*tq+50p} {vdd} {5.0n+0.60*tq+50p+10p} 0
++ {5.4n+0.65*tq} 0 {5.4n+0.65*tq+10p} {vdd} {5.4n+0.65*tq+50p} {vdd}
++ {5.4n+0.65*tq+50p+10p} 0 {5.8n+0.70*tq} 0 {5.8n+0.70*tq+10p} {vdd}
++ {5.8n+0.70*tq+50p} {vdd} {5.8n+0.70*tq+50p+10p} 0 {6.2n+0.75*tq} 0
++ {6.2n+0.75*tq+10p} {vdd} {6.2n+0.75*tq+50p} {vdd} {6.2n+0.75*tq+50p+10p} 0
++ {6.6n+0.80*tq} 0 {6.6n+0.80*tq+10p} {vdd} {6.6n+0.80*tq+50p} {vdd}
++ {6.6n+0.80*tq+50p+10p} 0 {7.0n+0.85*tq} 0 {7.0n+0.85*tq+10p} {vdd}
++ {7.0n+0.85*tq+50p} {vdd} {7.0n+0.85*tq+50p+10p} 0 {7.4n+0.90*tq} 0
++ {7.4n+0.90*tq+10p} {vdd} {7.4n+0.90*tq+50p} {vdd} {7.4n+0.90*tq+50p+10p} 0
++ {7.8n+0.95*tq} 0 {7.8n+0.95*tq+10p} {vdd} {7.8n+0.95*tq+50p} {vdd}
++ {7.8n+0.95*tq+50p+10p} 0 {8.2n+1.00*tq} 0 {8.2n+1.00*tq+10p} {vdd}
++ {8.2n+1.00*tq+50p} {vdd} {8.2n+1.00*tq+50p+10p} 0 {8.6n+1.05*tq} 0
++ {8.6n+1.05*tq+10p} {vdd} {8.6n+1.05*tq+50p} {vdd} {8.6n+1.05*tq+50p+10p} 0
++ {9.0n+1.10*tq} 0 {9.0n+1.10*tq+10p} {vdd} {9.0n+1.10*tq+50p} {vdd}
++ {9.0n+1.10*tq+50p+10p} 0 {9.4n+1.15*tq} 0 {9.4n+1.15*tq+10p} {vdd}
++ {9.4n+1.15*tq+50p} {vdd} {9.4n+1.15*tq+50p+10p} 0 {9.8n+1.20*tq} 0
++ {9.8n+1.20*tq+10p} {vdd} {9.8n+1.20*tq+50p} {vdd} {9.8n+1.20*tq+50p+10p} 0
++ {10.2n+1.25*tq} 0 {10.2n+1.25*tq+10p} {vdd} {10.2n+1.25*tq+50p} {vdd}
++ {10.2n+1.25*tq+50p+10p} 0 {10.6n+1.30*tq} 0 {10.6n+1.30*tq+10p} {vdd}
++ {10.6n+1.30*tq+50p} {vdd} {10.6n+1.30*tq+50p+10p} 0 {11.0n} 0 {11.0n+10p} {vdd}
++ {11.0n+0.05*tq+50p} {vdd} {11.0n+0.05*tq+50p+10p} 0 {11.4n} 0 {11.4n+10p} {vdd}
++ {11.4n+0.10*tq+50p} {vdd} {11.4n+0.10*tq+50p+10p} 0 {11.8n} 0 {11.8n+10p} {vdd}
++ {11.8n+0.15*tq+50p} {vdd} {11.8n+0.15*tq+50p+10p} 0 {12.2n} 0 {12.2n+10p} {vdd}
++ {12.2n+0.20*tq+50p} {vdd} {12.2n+0.20*tq+50p+10p} 0 {12.6n} 0 {12.6n+10p} {vdd}
++ {12.6n+0.25*tq+50p} {vdd} {12.6n+0.25*tq+50p+10p} 0 {13.0n} 0 {13.0n+10p} {vdd}
++ {13.0n+0.30*tq+50p} {vdd} {13.0n+0.30*tq+50p+10p} 0 {13.4n} 0 {13.4n+10p} {vdd}
++ {13.4n+0.35*tq+50p} {vdd} {13.4n+0.35*tq+50p+10p} 0 {13.8n} 0 {13.8n+10p} {vdd}
++ {13.8n+0.40*tq+50p} {vdd} {13.8n+0.40*tq+50p+10p} 0 {14.2n} 0 {14.2n+10p} {vdd}
++ {14.2n+0.45*tq+50p} {vdd} {14.2n+0.45*tq+50p+10p} 0 {14.6n} 0 {14.6n+10p} {vdd}
++ {14.6n+0.50*tq+50p} {vdd} {14.6n+0.50*tq+50p+10p} 0 {15.0n} 0 {15.0n+10p} {vdd}
++ {15.0n+0.55*tq+50p} {vdd} {15.0n+0.55*tq+50p+10p} 0 {15.4n} 0 {15.4n+10p} {vdd}
++ {15.4n+0.60*tq+50p} {vdd} {15.4n+0.60*tq+50p+10p} 0 {15.8n} 0 {15.8n+10p} {vdd}
++ {15.8n+0.65*tq+50p} {vdd} {15.8n+0.65*tq+50p+10p} 0 {16.2n} 0 {16.2n+10p} {vdd}
++ {16.2n+0.70*tq+50p} {vdd} {16.2n+0.70*tq+50p+10p} 0 {16.6n} 0 {16.6n+10p} {vdd}
++ {16.6n+0.75*tq+50p} {vdd} {16.6n+0.75*tq+50p+10p} 0 {17.0n} 0 {17.0n+10p} {vdd}
++ {17.0n+0.80*tq+50p} {vdd} {17.0n+0.80*tq+50p+10p} 0 {17.4n} 0 {17.4n+10p} {vdd}
++ {17.4n+0.85*tq+50p} {vdd} {17.4n+0.85*tq+50p+10p} 0 {17.8n} 0 {17.8n+10p} {vdd}
++ {17.8n+0.90*tq+50p} {vdd} {17.8n+0.90*tq+50p+10p} 0 {18.2n} 0 {18.2n+10p} {vdd}
++ {18.2n+0.95*tq+50p} {vdd} {18.2n+0.95*tq+50p+10p} 0 {18.6n} 0 {18.6n+10p} {vdd}
++ {18.6n+1.00*tq+50p} {vdd} {18.6n+1.00*tq+50p+10p} 0 {19.0n} 0 {19.0n+10p} {vdd}
++ {19.0n+1.05*tq+50p} {vdd} {19.0n+1.05*tq+50p+10p} 0 {19.4n} 0 {19.4n+10p} {vdd}
++ {19.4n+1.10*tq+50p} {vdd} {19.4n+1.10*tq+50p+10p} 0 {19.8n} 0 {19.8n+10p} {vdd}
++ {19.8n+1.15*tq+50p} {vdd} {19.8n+1.15*tq+50p+10p} 0 {20.2n} 0 {20.2n+10p} {vdd}
++ {20.2n+1.20*tq+50p} {vdd} {20.2n+1.20*tq+50p+10p} 0 {20.6n} 0 {20.6n+10p} {vdd}
++ {20.6n+1.25*tq+50p} {vdd} {20.6n+1.25*tq+50p+10p} 0 {21.0n} 0 {21.0n+10p} {vdd}
++ {21.0n+1.30*tq+50p} {vdd} {21.0n+1.30*tq+50p+10p} 0)
+Vdn dn 0 pwl(
++ 0 0 {0.6n} 0 {0.6n+10p} {vdd} {0.6n+0.05*tq+50p} {vdd} {0.6n+0.05*tq+50p+10p} 0
++ {1.0n} 0 {1.0n+10p} {vdd} {1.0n+0.10*tq+50p} {vdd} {1.0n+0.10*tq+50p+10p} 0 {1.4n} 0
++ {1.4n+10p} {vdd} {1.4n+0.15*tq+50p} {vdd} {1.4n+0.15*tq+50p+10p} 0 {1.8n} 0
++ {1.8n+10p} {vdd} {1.8n+0.20*tq+50p} {vdd} {1.8n+0.20*tq+50p+10p} 0 {2.2n} 0
++ {2.2n+10p} {vdd} {2.2n+0.25*tq+50p} {vdd} {2.2n+0.25*tq+50p+10p} 0 {2.6n} 0
++ {2.6n+10p} {vdd} {2.6n+0.30*tq+50p} {vdd} {2.6n+0.30*tq+50p+10p} 0 {3.0n} 0
++ {3.0n+10p} {vdd} {3.0n+0.35*tq+50p} {vdd} {3.0n+0.35*tq+50p+10p} 0 {3.4n} 0
++ {3.4n+10p} {vdd} {3.4n+0.40*tq+50p} {vdd} {3.4n+0.40*tq+50p+10p} 0 {3.8n} 0
++ {3.8n+10p} {vdd} {3.8n+0.45*tq+50p} {vdd} {3.8n+0.45*tq+50p+10p} 0 {4.2n} 0
++ {4.2n+10p} {vdd} {4.2n+0.50*tq+50p} {vdd} {4.2n+0.50*tq+50p+10p} 0 {4.6n} 0
++ {4.6n+10p} {vdd} {4.6n+0.55*tq+50p} {vdd} {4.6n+0.55*tq+50p+10p} 0 {5.0n} 0
++ {5.0n+10p} {vdd} {5.0n+0.60*tq+50p} {vdd} {5.0n+0.60*tq+50p+10p} 0 {5.4n} 0
++ {5.4n+10p} {vdd} {5.4n+0.65*tq+50p} {vdd} {5.4n+0.65*tq+50p+10p} 0 {5.8n} 0
++ {5.8n+10p} {vdd} {5.8n+0.70*tq+50p} {vdd} {5.8n+0.70*tq+50p+10p} 0 {6.2n} 0
++ {6.2n+10p} {vdd} {6.2n+0.75*tq+50p} {vdd} {6.2n+0.75*tq+50p+10p} 0 {6.6n} 0
++ {6.6n+10p} {vdd} {6.6n+0.80*tq+50p} {vdd} {6.6n+0.80*tq+50p+10p} 0 {7.0n} 0
++ {7.0n+10p} {vdd} {7.0n+0.85*tq+50p} {vdd} {7.0n+0.85*tq+50p+10p} 0 {7.4n} 0
++ {7.4n+10p} {vdd} {7.4n+0.90*tq+50p} {vdd} {7.4n+0.90*tq+50p+10p} 0 {7.8n} 0
++ {7.8n+10p} {vdd} {7.8n+0.95*tq+50p} {vdd} {7.8n+0.95*tq+50p+10p} 0 {8.2n} 0
++ {8.2n+10p} {vdd} {8.2n+1.00*tq+50p} {vdd} {8.2n+1.00*tq+50p+10p} 0 {8.6n} 0
++ {8.6n+10p} {vdd} {8.6n+1.05*tq+50p} {vdd} {8.6n+1.05*tq+50p+10p} 0 {9.0n} 0
++ {9.0n+10p} {vdd} {9.0n+1.10*tq+50p} {vdd} {9.0n+1.10*tq+50p+10p} 0 {9.4n} 0
++ {9.4n+10p} {vdd} {9.4n+1.15*tq+50p} {vdd} {9.4n+1.15*tq+50p+10p} 0 {9.8n} 0
++ {9.8n+10p} {vdd} {9.8n+1.20*tq+50p} {vdd} {9.8n+1.20*tq+50p+10p} 0 {10.2n} 0
++ {10.2n+10p} {vdd} {10.2n+1.25*tq+50p} {vdd} {10.2n+1.25*tq+50p+10p} 0 {10.6n} 0
++ {10.6n+10p} {vdd} {10.6n+1.30*tq+50p} {vdd} {10.6n+1.30*tq+50p+10p} 0 {11.0n+0.05*tq} 0
++ {11.0n+0.05*tq+10p} {vdd} {11.0n+0.05*tq+50p} {vdd} {11.0n+0.05*tq+50p+10p} 0
++ {11.4n+0.10*tq} 0 {11.4n+0.10*tq+10p} {vdd} {11.4n+0.10*tq+50p} {vdd}
++ {11.4n+0.10*tq+50p+10p} 0 {11.8n+0.15*tq} 0 {11.8n+0.15*tq+10p} {vdd}
++ {11.8n+0.15*tq+50p} {vdd} {11.8n+0.15*tq+50p+10p} 0 {12.2n+0.20*tq} 0
++ {12.2n+0.20*tq+10p} {vdd} {12.2n+0.20*tq+50p} {vdd} {12.2n+0.20*tq+50p+10p} 0
++ {12.6n+0.25*tq} 0 {12.6n+0.25*tq+10p} {vdd} {12.6n+0.25*tq+50p} {vdd}
++ {12.6n+0.25*tq+50p+10p} 0 {13.0n+0.30*tq} 0 {13.0n+0.30*tq+10p} {vdd}
++ {13.0n+0.30*tq+50p} {vdd} {13.0n+0.30*tq+50p+10p} 0 {13.4n+0.35*tq} 0
++ {13.4n+0.35*tq+10p} {vdd} {13.4n+0.35*tq+50p} {vdd} {13.4n+0.35*tq+50p+10p} 0
++ {13.8n+0.40*tq} 0 {13.8n+0.40*tq+10p} {vdd} {13.8n+0.40*tq+50p} {vdd}
++ {13.8n+0.40*tq+50p+10p} 0 {14.2n+0.45*tq} 0 {14.2n+0.45*tq+10p} {vdd}
++ {14.2n+0.45*tq+50p} {vdd} {14.2n+0.45*tq+50p+10p} 0 {14.6n+0.50*tq} 0
++ {14.6n+0.50*tq+10p} {vdd} {14.6n+0.50*tq+50p} {vdd} {14.6n+0.50*tq+50p+10p} 0
++ {15.0n+0.55*tq} 0 {15.0n+0.55*tq+10p} {vdd} {15.0n+0.55*tq+50p} {vdd}
++ {15.0n+0.55*tq+50p+10p} 0 {15.4n+0.60*tq} 0 {15.4n+0.60*tq+10p} {vdd}
++ {15.4n+0.60*tq+50p} {vdd} {15.4n+0.60*tq+50p+10p} 0 {15.8n+0.65*tq} 0
++ {15.8n+0.65*tq+10p} {vdd} {15.8n+0.65*tq+50p} {vdd} {15.8n+0.65*tq+50p+10p} 0
++ {16.2n+0.70*tq} 0 {16.2n+0.70*tq+10p} {vdd} {16.2n+0.70*tq+50p} {vdd}
++ {16.2n+0.70*tq+50p+10p} 0 {16.6n+0.75*tq} 0 {16.6n+0.75*tq+10p} {vdd}
++ {16.6n+0.75*tq+50p} {vdd} {16.6n+0.75*tq+50p+10p} 0 {17.0n+0.80*tq} 0
++ {17.0n+0.80*tq+10p} {vdd} {17.0n+0.80*tq+50p} {vdd} {17.0n+0.80*tq+50p+10p} 0
++ {17.4n+0.85*tq} 0 {17.4n+0.85*tq+10p} {vdd} {17.4n+0.85*tq+50p} {vdd}
++ {17.4n+0.85*tq+50p+10p} 0 {17.8n+0.90*tq} 0 {17.8n+0.90*tq+10p} {vdd}
++ {17.8n+0.90*tq+50p} {vdd} {17.8n+0.90*tq+50p+10p} 0 {18.2n+0.95*tq} 0
++ {18.2n+0.95*tq+10p} {vdd} {18.2n+0.95*tq+50p} {vdd} {18.2n+0.95*tq+50p+10p} 0
++ {18.6n+1.00*tq} 0 {18.6n+1.00*tq+10p} {vdd} {18.6n+1.00*tq+50p} {vdd}
++ {18.6n+1.00*tq+50p+10p} 0 {19.0n+1.05*tq} 0 {19.0n+1.05*tq+10p} {vdd}
++ {19.0n+1.05*tq+50p} {vdd} {19.0n+1.05*tq+50p+10p} 0 {19.4n+1.10*tq} 0
++ {19.4n+1.10*tq+10p} {vdd} {19.4n+1.10*tq+50p} {vdd} {19.4n+1.10*tq+50p+10p} 0
++ {19.8n+1.15*tq} 0 {19.8n+1.15*tq+10p} {vdd} {19.8n+1.15*tq+50p} {vdd}
++ {19.8n+1.15*tq+50p+10p} 0 {20.2n+1.20*tq} 0 {20.2n+1.20*tq+10p} {vdd}
++ {20.2n+1.20*tq+50p} {vdd} {20.2n+1.20*tq+50p+10p} 0 {20.6n+1.25*tq} 0
++ {20.6n+1.25*tq+10p} {vdd} {20.6n+1.25*tq+50p} {vdd} {20.6n+1.25*tq+50p+10p} 0
++ {21.0n+1.30*tq} 0 {21.0n+1.30*tq+10p} {vdd} {21.0n+1.30*tq+50p} {vdd}
++ {21.0n+1.30*tq+50p+10p} 0)
 Xld ref up dn tc vbp vbn a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b early lock_err vdd vss mdll_lockdet
-* the operating point of the ring and latches is found with these nodes held
-* (the converter settles in its own operating point, which uic would skip)
+* the operating point of the ring and latches is found with these nodes held;
+* the replica's filter starts at the ring's loaded average bias
 .ic v(x)={vdd} v(n1)=0 v(fb)={vdd}
-.ic v(xld.sb)={vdd} v(xld.q)=0 v(xld.qr)={vdd} v(xld.rb)={vdd} v(xld.r)={vdd} v(xld.c)=0 v(xld.cb)={vdd}
-.tran 0.5p 1.363n 0 1p
+.ic v(xld.sb)={vdd} v(xld.q)=0 v(xld.qr)={vdd} v(xld.rb)={vdd} v(xld.r)={vdd} v(xld.c)=0
+.ic v(xld.vbpr)={vbpl} v(xld.vbnr)={vbnl}
+.tran 1p 21.403n 0 1p
+.option rshunt=1e10 itl1=500
 
 .control
 set noaskquit
 foreach kv 0 31 62
   alterparam k = $kv
   reset
-  * ring alone (test pulses off): T_out over 8 periods after start-up
-  alter @vupt[pulse] = [ 0 0 0.9n 10p 10p 10p 10n ]
-  alter @vdnt[pulse] = [ 0 0 0.9n 10p 10p 10p 10n ]
-  tran 0.5p 3.603n 0 1p
-  let tmp = v(vdd)[0]
-  set vd = "$&tmp"
+  * T_out over 8 ring periods, and the ring's average bias
+  echo "k $kv: free-running ring"
+  tran 1p 3.603n 0 1p
   let tmp = v(vdd)[0]/2
   set vh = "$&tmp"
   meas tran tr1 when v(fb)=$vh rise=3
   meas tran tr2 when v(fb)=$vh rise=11
-  let tmp = (tr2-tr1)/8
-  set tper = "$&tmp"
-  let tmp = $tper*1e12
+  meas tran vbpa avg v(vbp) from=tr1 to=tr2
+  meas tran vbna avg v(vbn) from=tr1 to=tr2
+  let tper = (tr2-tr1)/8
+  let tmp = tper*1e12
   echo "ld_tout_ps_k$kv = $&tmp"
+  let tmp = tper/4
+  set tqs = "$&tmp"
+  set vbps = "$&vbpa"
+  set vbns = "$&vbna"
   destroy all
-  foreach side -1 1
-    * sweep |e| = 0 .. 0.4 T in steps of 0.05 T
-    set found = 0
-    set flast = 0
-    foreach f 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4
-      let tmp = $f*$tper
-      set ae = "$&tmp"
-      let tmp = $ae + 10p
-      set pw1 = "$&tmp"
-      let tmp = 0.9n + $ae
-      set t2 = "$&tmp"
-      if $side gt 0
-        alter @vupt[pulse] = [ 0 $vd 0.9n 10p 10p $pw1 10n ]
-        alter @vdnt[pulse] = [ 0 $vd $t2 10p 10p 10p 10n ]
-      else
-        alter @vdnt[pulse] = [ 0 $vd 0.9n 10p 10p $pw1 10n ]
-        alter @vupt[pulse] = [ 0 $vd $t2 10p 10p 10p 10n ]
-      end
-      run
-      * lock_err just before the test pair and at the end (vector reads, quiet)
-      let le0 = vecmax(v(lock_err)*(time gt 0.80n)*(time lt 0.85n))
-      let le1 = v(lock_err)[length(time)-1]
-      let tmp = le0 gt $vh
-      set b0 = "$&tmp"
-      let tmp = le1 gt $vh
-      set b1 = "$&tmp"
-      destroy all
-      echo "  k $kv side $side e/T $f: lock_err before $b0 after $b1"
-      if $b0 gt 0
-        echo "  clearing pair failed"
-      end
-      if $found = 0
-        if $b1 gt 0
-          set found = 1
-          set fhi = $f
-          set flo = $flast
-        end
-      end
-      set flast = $f
-    end
-    if $found = 0
-      echo "  no trip on side $side"
-      set flo = 9
-      set fhi = 9
-    else
-      * bisection: 6 halvings of 0.05 T, under 0.1 % of T
-      foreach it 1 2 3 4 5 6
-        let tmp = ($flo+$fhi)/2
-        set f = "$&tmp"
-        let tmp = $f*$tper
-        set ae = "$&tmp"
-        let tmp = $ae + 10p
-        set pw1 = "$&tmp"
-        let tmp = 0.9n + $ae
-        set t2 = "$&tmp"
-        if $side gt 0
-          alter @vupt[pulse] = [ 0 $vd 0.9n 10p 10p $pw1 10n ]
-          alter @vdnt[pulse] = [ 0 $vd $t2 10p 10p 10p 10n ]
-        else
-          alter @vdnt[pulse] = [ 0 $vd 0.9n 10p 10p $pw1 10n ]
-          alter @vupt[pulse] = [ 0 $vd $t2 10p 10p 10p 10n ]
-        end
-        run
-        * lock_err just before the test pair and at the end (vector reads, quiet)
-        let le0 = vecmax(v(lock_err)*(time gt 0.80n)*(time lt 0.85n))
-        let le1 = v(lock_err)[length(time)-1]
-        let tmp = le0 gt $vh
-        set b0 = "$&tmp"
-        let tmp = le1 gt $vh
-        set b1 = "$&tmp"
-        destroy all
-        if $b0 gt 0
-          echo "  clearing pair failed"
-        end
-        if $b1 gt 0
-          set fhi = $f
-        else
-          set flo = $f
-        end
-      end
-    end
-    * trip over T/4
-    let tmp = 2*($flo+$fhi)
-    set trip = "$&tmp"
+
+  * one run with the 52 comparisons; lock_err read 0.35 ns after each
+  echo "k $kv: comparisons"
+  alterparam tq = $tqs
+  alterparam vbpl = $vbps
+  alterparam vbnl = $vbns
+  reset
+  run
+  let le = vector(52)
+  let i = 0
+  repeat 52
+    let tmp = 0.95n + 0.4n*i
+    set ts = "$&tmp"
+    meas tran lei find v(lock_err) at=$ts
+    let le[i] = lei gt $vh
+    let i = i + 1
+  end
+  let lee = le[0,25]
+  let lel = le[26,51]
+  echo "  ring early, 0.05 .. 1.30 of T/4: $&lee"
+  echo "  ring late,  0.05 .. 1.30 of T/4: $&lel"
+
+  * trip: midway below the top run of errors; false: errors below it
+  foreach side 0 1
     if $side gt 0
-      echo "ld_trip_pos_k$kv = $trip"
+      let seg = lel
     else
-      echo "ld_trip_neg_k$kv = $trip"
+      let seg = lee
+    end
+    let top = 26
+    let j = 25
+    let inrun = 1
+    repeat 26
+      if inrun
+        if seg[j] gt 0
+          let top = j
+        else
+          let inrun = 0
+        end
+      end
+      let j = j - 1
+    end
+    let nfalse = mean(seg[0,25])*26 - (26 - top)
+    if top eq 26
+      let trip = 9
+    else
+      let trip = 0.05*top + 0.025
+    end
+    if $side gt 0
+      echo "ld_trip_pos_k$kv = $&trip"
+      echo "ld_false_pos_k$kv = $&nfalse"
+    else
+      echo "ld_trip_neg_k$kv = $&trip"
+      echo "ld_false_neg_k$kv = $&nfalse"
     end
   end
+  destroy all
 end
+echo "ld_trip_res = 0.025"
 .endc
 .end

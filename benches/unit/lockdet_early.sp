@@ -14,7 +14,7 @@ Vbn vbn 0 0.3
 Xld ref up dn tc vbp vbn 0 0 0 0 0 vdd vdd vdd vdd vdd early lock_err vdd vss mdll_lockdet
 * the DC point of the latches does not always converge on these cards: start
 * from a defined state (uic)
-.ic v(xld.sb)={vdd} v(xld.q)=0 v(xld.qr)={vdd} v(xld.rb)={vdd} v(xld.r)={vdd} v(xld.c)=0 v(xld.cb)={vdd} v(early)=0
+.ic v(xld.sb)={vdd} v(xld.q)=0 v(xld.qr)={vdd} v(xld.rb)={vdd} v(xld.r)={vdd} v(xld.c)=0 v(early)=0 v(xld.g)={vdd}
 .tran 1p 19.003n 0 5p uic
 .control
 run

@@ -22,7 +22,7 @@ dr2case selects one case (1 f32_early, 2 f32_late, 3 f48_early, 4 f48_late), eac
 ## `benches/dr3.sp`
 
 DR-3 lock detector trip versus code.
-The review's DR-3 test: lock_err must trip at |e| = T_out/4 within 15 %, on both sides, at k = 0, 31 and 62. For each k the deck measures T_out on a free-running ring (injmux with sel low, two csinv, two capbanks, v2i at vc at vm), then drives the detector from mdll_pfd (sel and en high): ref rises at t0 = 0.9 ns, fb at t0 + e (ideal edges, 20 ps); the pfd's up and dn rise in that order and reset together after its reset delay (about 35 ps after the second rose, at tt). e > 0: ring late (up first), e < 0: ring early (dn first). Each trial is one transient: a comparison at e = 0 (0.15 ns) clears lock_err, then the test comparison; lock_err is read after it. A sweep from -0.4 T to +0.4 T in steps of 0.05 T finds each side's change, and bisection sets it to 0.1 % of T. Prints dr3_tout_ps_kK and dr3_trip_pos_kK, dr3_trip_neg_kK: the trip error over T/4 (pass 0.85..1.15).
+The review's DR-3 test: lock_err must trip at |e| = T_out/4 within 15 %, on both sides, at k = 0, 31 and 62. For each k a first run measures T_out on the free-running ring (injmux with sel low, two csinv, two capbanks) on its own converter at vm, and the ring's average vbp and vbn over the same 6 periods. The replica's filter capacitors start at that loaded average, because their 15 ns time constant is longer than the run, and the ring keeps running so that the lines stay loaded. A second run drives the detector from mdll_pfd (sel and en high) with 18 comparisons, one every 0.4 ns: fb leads ref by 0.80 to 1.20 of T_out/4 in steps of 0.05 (ring early, dn first), then trails it by the same (ring late, up first). lock_err is read 0.35 ns after each comparison. The trip is placed midway between the last clear and the first error, so its resolution is 0.025 of T_out/4 (printed as dr3_trip_res). A side with no error, no clear comparison, or an error below a clear one prints 9. Prints dr3_tout_ps_kK, dr3_vbp_mv_kK, dr3_vbn_mv_kK, and dr3_trip_pos_kK, dr3_trip_neg_kK: the trip over T_out/4 (pass 0.85..1.15). It runs at tt and ff.
 
 ## `benches/dr6.sp`
 
@@ -46,13 +46,22 @@ The converter sets ib from the same vc. Each source is steered into vc in turn (
 
 ## `benches/unit/lockdet.sp`
 
-mdll_lockdet unit bench: lock_err trip with ideal up/dn pulses, k = 0, 31, 62.
-The DR-3 measurement (benches/dr3.sp drives the detector from mdll_pfd) with ideal pulses in place of the pfd: lock_err must trip at |e| = T_out/4 within 15 %, on both sides, at k = 0, 31 and 62. For each k the deck measures T_out on a free-running ring (injmux with sel low, two csinv, two capbanks, v2i at vc at vm), then drives up and dn as the pfd does: the first rises at t0, the second at t0 + |e|, both fall 20 ps after the second rose. e > 0: up first (ring late), e < 0: dn first. Each trial is one transient: a pair at e = 0 clears lock_err, then the test pair; lock_err is read after it. A sweep from -0.4 T to +0.4 T in steps of 0.05 T finds each side's change, and bisection sets it to 0.1 % of T. Prints ld_trip_pos_kK and ld_trip_neg_kK: the trip error over T/4 (pass 0.85..1.15).
+mdll_lockdet unit bench: lock_err against the error with ideal up/dn pulses, k = 0, 31, 62.
+The method of benches/dr3.sp with ideal pulses in place of the detector and a wider sweep: up and dn rise |e| apart and both fall 50 ps after the second rose, as at the detector's reset, with |e| from 0.05 to 1.30 of T_out/4 in steps of 0.05 on each side (52 comparisons in one run a code). Prints ld_trip_pos_kK and ld_trip_neg_kK (the trip over T_out/4, resolution 0.025) and ld_false_pos_kK, ld_false_neg_kK: the comparisons below the trip that raised lock_err, which must be 0.
 
 ## `benches/unit/lockdet_early.sp`
 
 mdll_lockdet unit bench: the early sampler (tc sampled on the rising edge of ref).
 ref 250 MHz (20 ps edges). tc rises 100 ps before the 2nd ref edge, falls 30 ps before the 3rd, rises 30 ps after the 4th; early is read 1 ns after the 2nd, 3rd and 4th edges and just before the 5th, and must equal tc as it stood at the last edge (held between edges: 1, 0, 0, 0). Prints ld_early_ok = 1 when all four reads are right, and the clock-to-output delay.
+
+## `benches/unit/openloop_pden.sp`
+
+Open-loop core with pd_en: the 16 output cycles of a reference cycle.
+The whole mdll_core with the loop open: vc held by a source at vcl, the code (default 28) and the logic levels through the loop bench's output stages, ref through its clock buffers. hold is released at 7.5 ns, in a low phase of ref, so the edge at 9 ns launches the ring as the logic does, and pd_en rises at 19 ns while sel is low (pden=0 keeps it low). The lock detector's replica filter starts at vbpi and vbni, near the running ring's average bias, since its 15 ns time constant would otherwise still drift in the judged cycles. The deck reads the output edges of the 9th and 10th reference cycles from the first ck_out rise after each ref rise, and fails if a cycle holds a missing or extra edge. Prints ol_cycle_ps_1 .. ol_cycle_ps_16 of the last cycle, ol_spread_ps (largest less smallest, aim 1 ps), ol_settle_ps (largest change from the cycle before), ol_free_mean_ps (cycles 3 to 15), ol_spur_dbc (the f_ref sideband of the 16 edges' phase against their mean period, as the loop bench computes it), and the mean and peak-to-peak of vbp and vbn over the cycle. vcl must be the 4 GHz point of the code at that corner, found with pden=0 at two levels: the first cycle takes up the free cycles' error, and a ring late by more than a few ps stalls at the injection. About 3.5 minutes of one core. For example, at tt:
+
+```
+python3 scripts/spice.py benches/unit/openloop_pden.sp --set vcl=0.3417 --set pden=1 --set vbpi=0.301 --set vbni=0.359
+```
 
 ## `benches/unit/pfd_cp.sp`
 
@@ -73,6 +82,11 @@ vc swept 0 to 0.75 vdd (DC). The cell copies are a 48-fin starving PMOS and NMOS
 
 mdll_v2i step bench: settling after a step of vc from vl to vh and back.
 Loads: one cell's starving PMOS (48 fins) and two more on vbp, drains at vdd/2; ib into a pump-like diode. Prints the time after each 20 ps step until the cell current stays within 2 uA of its final value.
+
+## `benches/unit/vbias_peak.sp`
+
+Bias peaking: vc to vbp and vbn through the converter with the core's loads.
+An .ac analysis of mdll_core with the ring parked by hold (ref low), the pump off and vc at vm with a unit AC drive, so the converter sees the ring's cells, the pump's mirror and the lock detector as in the loop. Prints the low-frequency gain (1 MHz) of vc to vbp and vc to vbn, their largest rise over it from 150 to 350 MHz (vbp_peak_db, vbn_peak_db, limit 1 dB) and over the whole sweep to 3 GHz. The parameter cdec puts an undamped capacitor on each line: 0.5 pF reads about 6 dB of peaking, which shows that the deck sees it. At ff ngspice finds no operating point for the parked core (gmin and source stepping both fail), so the figure stands at tt only.
 
 ## `benches/unit/vc_leak.sp`
 
