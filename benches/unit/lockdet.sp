@@ -1,4 +1,4 @@
-mdll_lockdet unit bench: lock_err against the error with ideal up/dn pulses, k = 0, 31, 62
+mdll_lockdet unit bench: lock_err trip and false trips with ideal up/dn pulses, k = 0, 31, 62
 .include header.spice
 .include cells.spice
 .option method=trap

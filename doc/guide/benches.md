@@ -46,7 +46,7 @@ The converter sets ib from the same vc. Each source is steered into vc in turn (
 
 ## `benches/unit/lockdet.sp`
 
-mdll_lockdet unit bench: lock_err against the error with ideal up/dn pulses, k = 0, 31, 62.
+mdll_lockdet unit bench: lock_err trip and false trips with ideal up/dn pulses, k = 0, 31, 62.
 The method of benches/dr3.sp with ideal pulses in place of the detector and a wider sweep: up and dn rise |e| apart and both fall 50 ps after the second rose, as at the detector's reset, with |e| from 0.05 to 1.30 of T_out/4 in steps of 0.05 on each side (52 comparisons in one run a code). Prints ld_trip_pos_kK and ld_trip_neg_kK (the trip over T_out/4, resolution 0.025) and ld_false_pos_kK, ld_false_neg_kK: the comparisons below the trip that raised lock_err, which must be 0.
 
 ## `benches/unit/lockdet_early.sp`

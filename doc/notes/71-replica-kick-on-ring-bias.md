@@ -21,7 +21,11 @@
   MHz: -0.15 dB on `vbp`, -0.17 dB on `vbn`, tt).
 - **Result:** same deck at tt with the new block, `vc` at its own 4 GHz point
   (0.3417 V): 250.83, 249.91 and then 249.92 to 249.97 ps, a spread of 0.92 ps and a
-  free-cycle spur of -49.2 dBc.
+  free-cycle spur of -49.2 dBc. At ff, code 53, `vc` at 0.3552 V: 248.97, 250.58 and
+  then 249.45 to 250.90 ps, a spread of 1.93 ps and -47.1 dBc. The ff spread misses
+  1 ps on a scatter at the 8th, 10th and 16th cycles that is there with `pd_en` low
+  too (free cycles 246.2 to 248.7 ps at 0.36 V), so it does not come from the lock
+  detector; its cause is not found yet.
 - **Side effect:** without the replica's 112-fin gates on them, the lines carry
   less capacitance and the ring's own kicks weaken its bias more. At the same `vc`
   the ring runs 2.6 % slower (249.6 against 243.3 ps at 0.3425 V, code 28, `pd_en`

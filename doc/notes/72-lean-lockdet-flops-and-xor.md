@@ -23,7 +23,9 @@ up on the way.
   rises soon after the reset, and the AOI21's pull-up is slow (2x Lmin), so `x`
   cannot rise within that window. A slow pull-up also delays the real error, which
   moved the trip at k = 0 with the ring late up to 1.175 of T_out/4 with rvt devices;
-  the lvt devices at 2x Lmin are the compromise.
+  the lvt devices at 2x Lmin are the compromise. With ideal pulses from 0.05 to 1.30
+  of T_out/4 (`benches/unit/lockdet.sp`, tt) no comparison below the trip raises
+  `lock_err` at k = 0, 31 or 62, and the trips read 0.925 to 1.025.
 - **Trip early and flat in code.** On the filtered bias the first cut tripped at
   0.725 to 0.775 of T_out/4 at k = 31 and below 0.70 at k = 62 (`benches/dr3.sp`,
   tt). The sense inverter (12+1 fins) fired early in `r`'s fall, which halved the
