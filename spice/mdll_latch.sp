@@ -1,20 +1,18 @@
 * mdll_latch: one code bit, transparent while sel is high
-.subckt mdll_latch d q qb sel vdd vss
+.subckt mdll_latch d q qb sel selb vdd vss
 Nidp db d vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ input inverter: the logic sees one gate, never the pass gate
 Nidn db d vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
-Nisp sb sel vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ local sel inverter
-Nisn sb sel vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 
 * input gate, open while sel is high: s = !d
 Ntin db sel s vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
-Ntip db sb s vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
+Ntip db selb s vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ selb from the divider, shared by the ten latches
 
 * storage: t = !s, fed back through a gate closed while sel is high
 Ni1p t s vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 Ni1n t s vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 Ni2p s2 t vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 Ni2n s2 t vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
-Ntfn s2 sb s vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
+Ntfn s2 selb s vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 Ntfp s2 sel s vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 
 * outputs: q = !s = d, qb = !t
@@ -27,7 +25,7 @@ Cw1 d 0 {cwire}
 Cw2 q 0 {cwire}
 Cw3 qb 0 {cwire}
 Cw4 sel 0 {cwire}
-Cw5 sb 0 {cwire}
+Cw5 selb 0 {cwire}
 Cw6 s 0 {cwire}
 Cw7 t 0 {cwire}
 Cw8 s2 0 {cwire}

@@ -1,145 +1,122 @@
-* mdll_pfd: phase-frequency detector with pulse reshaper
+* mdll_pfd: phase-frequency detector with replica inputs and TSPC flip-flops
 .subckt mdll_pfd ref fb sel en up upb dn dnb vdd vss
-* input buffers: sel and en each see one small inverter
-Nsip sb sel vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ sb = !sel drives both enable gates
-Nsin sb sel vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Neip enb en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nein enb en vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nejp eni enb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nejn eni enb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-* ---- reference half
-* replica of the injection mux in the sel state: xr falls as x does when ref is injected
-Nqfpe xr vdd qpf vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ fb branch, disabled as with sel high
-Nqfpd qpf vss vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nqfne xr vss qnf vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nqfnd qnf vss vss vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nqrpe xr vss qpr vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ ref branch, enabled
-Nqrpd qpr ref vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nqrne xr vdd qnr vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nqrnd qnr ref vss vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nqlp vdd xr vdd vdd pmos_slvt l=20n nfin=19 asej=1.385e-14 adej=1.385e-14 psej=1.08e-06 pdej=1.08e-06 $ load as on x: cell 1's switches (24+24 slvt fins); the gate below stands for the divider's x sense
-Nqln vss xr vss vss nmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06
-* gate: rg = xr low AND sel
-Nrgs rs1 sb vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ enable next to the supply
-Nrgd rg xr rs1 vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ data next to the output
-Nrgh rs1 sb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ holds the stack node while sel is low
-Nrgn1 rg xr vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nrgn2 rg sb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nrd1p rd1 rg vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ pulse delay, 3 minimum inverters: the set pulse lasts three gate delays, shorter than the reset loop (five)
-Nrd1n rd1 rg vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nrd2p rd2 rd1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nrd2n rd2 rd1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nrd3p rdb rd2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nrd3n rdb rd2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nrsa su rg rs vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ set stack: rg AND rdb pulls the latch node low; 4 fins beat the weak keeper within the pulse at ss
-Nrsb rs rdb vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
-Nrrp su rstb vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ reset pull-up: a fast rise of su keeps the output edges alike
-Nrkp qu su vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07 $ keeper forward inverter and buffer: qu = up state; the latch node itself carries no output load
-Nrkn qu su vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07
-Nrfp su qu vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ keeper feedback, weak (1 fin, 2x Lmin) so set and reset overpower it
-Nrfn su qu vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nrtn qu vdd ut vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ always-on transmission gate: 2+2 fins give the delay of the 3-fin inverter, so up and upb cross together
-Nrtp qu vss ut vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nrbp upb ut vdd vdd pmos_rvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.94e-07 pdej=5.94e-07 $ upb = !qu: gate plus inverter, drives the pump's vc switch; pull-up 10 fins, pull-down 4: the switches' turn-off (rising) edge as fast as the turn-on one, so their channel charge cancels (under 1 ps of offset left at tt)
-Nrbn upb ut vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
-Nrmp um qu vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07 $ first of two inversions for up
-Nrmn um qu vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07
-Nrop up um vdd vdd pmos_rvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.94e-07 pdej=5.94e-07 $ up = qu, same output inverter as upb; drives the pump's dump switch
-Nron up um vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
-* ---- feedback half (mirror image)
-* replica of the injection mux in the selb state: xf falls as x does when fb is passed
-Nwfpe xf vss wpf vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ fb branch, enabled as with sel low
-Nwfpd wpf fb vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nwfne xf vdd wnf vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nwfnd wnf fb vss vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nwrpe xf vdd wpr vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ ref branch, disabled
-Nwrpd wpr vss vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nwrne xf vss wnr vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nwrnd wnr vss vss vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nwlp vdd xf vdd vdd pmos_slvt l=20n nfin=19 asej=1.385e-14 adej=1.385e-14 psej=1.08e-06 pdej=1.08e-06
-Nwln vss xf vss vss nmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06
-* gate: fg = xf low AND sel
-Nfgs fs1 sb vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nfgd fg xf fs1 vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-Nfgh fs1 sb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nfgn1 fg xf vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nfgn2 fg sb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nfd1p fd1 fg vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nfd1n fd1 fg vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nfd2p fd2 fd1 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nfd2n fd2 fd1 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nfd3p fdb fd2 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nfd3n fdb fd2 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nfsa sd fg fs vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
-Nfsb fs fdb vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
-Nfrp sd rstb vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
-Nfkp qd sd vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07
-Nfkn qd sd vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07
-Nffp sd qd vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nffn sd qd vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nftn qd vdd dt vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nftp qd vss dt vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nfbp dnb dt vdd vdd pmos_rvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.94e-07 pdej=5.94e-07 $ dnb = !qd: same path as upb, so the two vc switches of the pump move together
-Nfbn dnb dt vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
-Nfmp dm qd vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07
-Nfmn dm qd vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07
-Nfop dn dm vdd vdd pmos_rvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.94e-07 pdej=5.94e-07
-Nfon dn dm vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
-* ---- reset: rstb low while (qu & qd, delayed) or while en is low: rstb = AND(delayed NAND(qu, qd), en)
-Nxn1 xb qu xs vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ both set -> xb low; qu and qd see the same gate
-Nxn2 xs qd vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nxp1 xb qu vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nxp2 xb qd vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nen1 ra xb rz vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07 $ NAND(delayed xb, en)
-Nen2 rz eni vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07
-Nep1 ra xb vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07
-Nep2 ra eni vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07
-Nrsp rstb ra vdd vdd pmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07 $ rstb drives both reset pull-ups (4+4 fins) quickly: the reset loop sets the overlap
-Nrsn rstb ra vss vss nmos_rvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
-Cw1 ref 0 {cwire}
-Cw2 fb 0 {cwire}
-Cw3 sel 0 {cwire}
-Cw4 en 0 {cwire}
-Cw5 up 0 {cwire}
-Cw6 upb 0 {cwire}
+* buffer sel and en
+Nsip sb sel vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ sb = !sel drives both enable gates
+Nsin sb sel vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+Neip enb en vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ the logic sees one minimum gate
+Nein enb en vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
+
+* copy the mux for ref: in the sel state xr falls as x does when ref is injected
+Nqfpe xr vdd qpf vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u $ fb branch, disabled as with sel high
+Nqfpd qpf vss vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nqfne xr vss qnf vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nqfnd qnf vss vss vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nqrpe xr vss qpr vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u $ ref branch, enabled
+Nqrpd qpr ref vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nqrne xr vdd qnr vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nqrnd qnr ref vss vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nqlp vdd xr vdd vdd pmos_slvt l=20n nfin=19 asej=1.385e-14 adej=1.385e-14 psej=1.08u pdej=1.08u $ load as on x: cell 1's switches (24+24 slvt fins); the gate below stands for the divider's x sense
+Nqln vss xr vss vss nmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35u pdej=1.35u
+
+* copy the mux for fb: in the selb state xf falls as x does when fb is passed
+Nwfpe xf vss wpf vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u $ fb branch, enabled as with sel low
+Nwfpd wpf fb vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nwfne xf vdd wnf vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nwfnd wnf fb vss vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nwrpe xf vdd wpr vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u $ ref branch, disabled
+Nwrpd wpr vss vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nwrne xf vss wnr vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nwrnd wnr vss vss vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nwlp vdd xf vdd vdd pmos_slvt l=20n nfin=13 asej=9.477e-15 adej=9.477e-15 psej=0.756u pdej=0.756u $ 13+16 fins, not x's 19+24: with the ring's slow fb edge the full load made this path 1.8 ps late (benches/unit/pfd_paths.sp, tt)
+Nwln vss xf vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
+
+* gate both edges with sel: rg = !xr.sel, fg = !xf.sel
+Nrgs rs1 sb vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u $ enable next to the supply, data next to the output
+Nrgd rg xr rs1 vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nrgn1 rg xr vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
+Nrgn2 rg sb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
+Nfgs fs1 sb vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nfgd fg xf fs1 vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+Nfgn1 fg xf vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
+Nfgn2 fg sb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
+
+* set up on the rise of rg (su falls), clear it on reset
+Nup1 ua rst vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u $ precharge of au, cut while reset is high
+Nup2 au rg ua vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+Nun1 au rst vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u $ reset: au low, so su high
+Nup3 su au vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ su carries up's 14 fins and qu's 4: 4 fins a device
+Nun2 su rg uk vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ clock next to su: the set edge
+Nun3 uk au vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Nqup qu su vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u $ qu = up, for the reset gate and upb
+Nqun qu su vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+
+* set dn on the rise of fg, the same
+Ndp1 da rst vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+Ndp2 ad fg da vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+Ndn1 ad rst vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+Ndp3 sd ad vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Ndn2 sd fg dk vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Ndn3 dk ad vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Nqdp qd sd vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+Nqdn qd sd vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+
+* drive the pump: pull-up 10 fins, pull-down 4, so a switch's turn-off edge is as fast as its turn-on
+Nuop up su vdd vdd pmos_rvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=0.594u pdej=0.594u $ up, the dump switch
+Nuon up su vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Nubp upb qu vdd vdd pmos_rvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=0.594u pdej=0.594u $ upb, the vc switch
+Nubn upb qu vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Ndop dn sd vdd vdd pmos_rvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=0.594u pdej=0.594u
+Ndon dn sd vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+Ndbp dnb qd vdd vdd pmos_rvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=0.594u pdej=0.594u
+Ndbn dnb qd vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
+
+* reset both: rst = qu.qd + !en
+Nap1 am qu vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u $ rstb = !(qu.qd + enb); its delay with the flip-flops' clears the dead zone
+Nap2 am qd vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+Nap3 rstb enb am vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+Nan1 rstb qu ak vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+Nan2 ak qd vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+Nan3 rstb enb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
+Nrsp rst rstb vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=0.216u pdej=0.216u $ rst drives both flip-flops' resets (8 fins)
+Nrsn rst rstb vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=0.216u pdej=0.216u
+
+* add wire load
+Cw1 ad 0 {cwire}
+Cw2 ak 0 {cwire}
+Cw3 am 0 {cwire}
+Cw4 au 0 {cwire}
+Cw5 da 0 {cwire}
+Cw6 dk 0 {cwire}
 Cw7 dn 0 {cwire}
 Cw8 dnb 0 {cwire}
-Cw11 rg 0 {cwire}
-Cw12 rd1 0 {cwire}
-Cw13 rd2 0 {cwire}
-Cw14 rdb 0 {cwire}
-Cw15 rs 0 {cwire}
-Cw16 su 0 {cwire}
-Cw17 qu 0 {cwire}
-Cw18 ut 0 {cwire}
-Cw19 um 0 {cwire}
-Cw22 fg 0 {cwire}
-Cw23 fd1 0 {cwire}
-Cw24 fd2 0 {cwire}
-Cw25 fdb 0 {cwire}
-Cw26 fs 0 {cwire}
-Cw27 sd 0 {cwire}
-Cw28 qd 0 {cwire}
-Cw29 dt 0 {cwire}
-Cw30 dm 0 {cwire}
-Cw31 xb 0 {cwire}
-Cw32 xs 0 {cwire}
-Cw35 ra 0 {cwire}
-Cw36 rz 0 {cwire}
-Cw37 rstb 0 {cwire}
-Cw50 sb 0 {cwire}
-Cw51 enb 0 {cwire}
-Cw52 eni 0 {cwire}
-Cw53 xr 0 {cwire}
-Cw57 rs1 0 {cwire}
-Cw58 xf 0 {cwire}
-Cw62 fs1 0 {cwire}
-Cw70 qpf 0 {cwire}
-Cw71 qnf 0 {cwire}
-Cw72 qpr 0 {cwire}
-Cw73 qnr 0 {cwire}
-Cw74 wpf 0 {cwire}
-Cw75 wnf 0 {cwire}
-Cw76 wpr 0 {cwire}
-Cw77 wnr 0 {cwire}
+Cw9 en 0 {cwire}
+Cw10 enb 0 {cwire}
+Cw11 fb 0 {cwire}
+Cw12 fg 0 {cwire}
+Cw13 fs1 0 {cwire}
+Cw14 qd 0 {cwire}
+Cw15 qnf 0 {cwire}
+Cw16 qnr 0 {cwire}
+Cw17 qpf 0 {cwire}
+Cw18 qpr 0 {cwire}
+Cw19 qu 0 {cwire}
+Cw20 ref 0 {cwire}
+Cw21 rg 0 {cwire}
+Cw22 rs1 0 {cwire}
+Cw23 rst 0 {cwire}
+Cw24 rstb 0 {cwire}
+Cw25 sb 0 {cwire}
+Cw26 sd 0 {cwire}
+Cw27 sel 0 {cwire}
+Cw28 su 0 {cwire}
+Cw29 ua 0 {cwire}
+Cw30 uk 0 {cwire}
+Cw31 up 0 {cwire}
+Cw32 upb 0 {cwire}
+Cw33 wnf 0 {cwire}
+Cw34 wnr 0 {cwire}
+Cw35 wpf 0 {cwire}
+Cw36 wpr 0 {cwire}
+Cw37 xf 0 {cwire}
+Cw38 xr 0 {cwire}
 .ends mdll_pfd

@@ -39,7 +39,9 @@ Cload ck_out 0 20f
 * devices float at DC and the operating point fails; 10 Gohm from every node
 * to ground (70 pA at most) gives it one. hold is high at t = 0, so that
 * operating point is the parked state (ring stopped, x = !ref).
-.options rshunt=1e10
+* Gear integration: with trap the check run stopped at a reference fall
+* (timestep too small on the reference source).
+.options rshunt=1e10 method=gear
 .control
 op
 let tp0 = v(par)
@@ -248,7 +250,8 @@ while pass < 2
     let inh = time lt trel
     let unit_hold_sel_min_v = vecmin(v(sel) + vd*(1 - inh))
     let unit_hold_tc_max_v = vecmax(v(tc)*inh)
-    let unit_hold_count_max_v = vecmax((v(xd.q0) + v(xd.q1) + v(xd.q2) + v(xd.q3))*inh)
+    * count 0 is every stage's qb high
+    let unit_hold_count_max_v = vecmax((4*vd - v(xd.qb0) - v(xd.qb1) - v(xd.qb2) - v(xd.qb3))*inh)
     * ---- per reference cycle: edge r launches, edge r+1 ends it
     let fpr_min = 100
     let fpr_max = 0
@@ -314,14 +317,14 @@ while pass < 2
               end
               let k = k + 1
             end
-            * tc edges from half a ring period after this injection to half a
-            * period after the next one (the toggle follows the 16th rise)
+            * tc edges from two ring periods after this injection to two periods
+            * after the next one (the toggle ripples through five stages)
             let tpr = 0
             let ttc = 0
             let k = 0
             while k < ntc
-              if tct[k] > t0 + per/32
-                if tct[k] <= t1 + per/32
+              if tct[k] > t0 + per/8
+                if tct[k] <= t1 + per/8
                   let tpr = tpr + 1
                   let ttc = tct[k]
                 end
@@ -385,7 +388,7 @@ while pass < 2
     print unit_tc_per_ref_min unit_tc_per_ref_max unit_tc_delay_ps_max
     print unit_selrise_after_fbfall_ps_min unit_selrise_before_ref_ps_min
     print unit_selfall_delay_ps_max unit_selfall_margin_ps_min unit_dev_ps unit_dev_launch_ps
-    wrdata div16_ring.txt v(ref) v(x) v(fb) v(sel) v(selb) v(tc) v(hold) v(xd.q0) v(xd.q1) v(xd.q2) v(xd.q3) v(xd.pb) v(xd.r) v(xr.y)
+    wrdata div16_ring.txt v(ref) v(x) v(fb) v(sel) v(selb) v(tc) v(hold) v(xd.qb0) v(xd.qb1) v(xd.qb2) v(xd.qb3) v(xd.pb) v(xd.q0) v(xr.y)
   end
   setplot const
   let tp = $tpv

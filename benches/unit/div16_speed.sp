@@ -1,5 +1,5 @@
 div16 unit check: counting at speed from a ring cell's output
-.param tck=250p ncyc=40
+.param tck=250p ncyc=40 tst=27n
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -35,9 +35,11 @@ Xblo lo_src lo vdd 0 clkbuf
 Xbank ck hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=3
 Xbx src x vdd 0 clkbuf
 Xbref lo ref vdd 0 clkbuf
-Vhold hold_src 0 PWL(0 {vdd} {0.2n+3.25*tck} {vdd} {0.2n+3.25*tck+20p} 0)
+* release hold once the converter has started from zero (about 25 ns)
+Vhold hold_src 0 PWL(0 {vdd} {tst+3.25*tck} {vdd} {tst+3.25*tck+20p} 0)
 Xbhold hold_src hold vdd 0 clkbuf
 Vptr ptr 0 {tck}
+Vpst pst 0 {tst}
 Xdiv ck x ref hold sel selb tc vdd 0 mdll_div16
 
 * loads of sel and selb: the mux and the detector; the ten code latches as 2 fF
@@ -47,13 +49,13 @@ Xbpden pden_src pd_en vdd 0 clkbuf
 Xpfd ref ck sel pd_en up upb dn dnb vdd 0 mdll_pfd
 Csl sel 0 2f
 .ic v(sel)={vdd} v(selb)=0 v(ck)=0
-.save v(ck) v(x) v(sel) v(selb) v(tc) v(hold) v(vdd) v(ptr)
-.tran 0.5p {0.2n+(4+ncyc)*tck} 0 1p uic
+.save v(ck) v(x) v(sel) v(selb) v(tc) v(hold) v(vdd) v(ptr) v(pst)
+.tran 0.5p {tst+(4+ncyc)*tck} 0 1p uic
 .control
 run
 let vh = v(vdd)[0]/2
 let tck = v(ptr)[0]
-let trel = 0.2n + 3.25*tck
+let trel = v(pst)[0] + 3.25*tck
 let n = length(time)
 let tt = time[1,n-1]
 let gck = v(ck) gt vh

@@ -30,6 +30,10 @@ Xl2 x2 y2 vbp vbn vdd 0 mdll_csinv
 Xb2 y2 lo lo lo lo hi hi hi hi hi lo vdd 0 mdll_capbank
 * operating point at -40 C needs these nodes held
 .ic v(fb)={vdd} v(x1)={vdd} v(x2)=0 v(y1)=0 v(y2)={vdd}
+* the flip-flops' outputs are dynamic while their clocks are low: start them
+* reset, and give every node 10 Gohm to ground for the operating point
+.ic v(xp.su)={vdd} v(xp.sd)={vdd}
+.options rshunt=1e10
 * detector, sel and en high
 Xp ref fb hi hi up upb dn dnb vdd 0 mdll_pfd
 Cw1 rm 0 {cwire}
