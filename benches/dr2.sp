@@ -106,15 +106,18 @@ foreach cname cal32 f32_early f32_late cal48 f48_early f48_late
   let tdc = td + 3*per
   let tdb = td + 3*per + tshift
   let nvsup = -vsup
-  let nref = 5
+  let nref = 4
+  let tstop = td + nref*per + per/2
+  * calibration: the launch and the ring's own 16 cycles after it
   if ci = 0
-    let nref = 2
+    let nref = 1
+    let tstop = td + per + 19*tp
   end
   if ci = 3
-    let nref = 2
+    let nref = 1
+    let tstop = td + per + 19*tp
   end
-  let tstop = td + nref*per + per/2
-  let tmax = 1e-12
+  let tmax = 2e-12
   alter @Vpa[pulse] = [ 0 $&vsup $&td 20p 20p $&pw $&per ]
   alter @Vpc[pulse] = [ 0 $&nvsup $&tdc 20p 20p $&pw $&per ]
   alter @Vpb[pulse] = [ 0 $&vsup $&tdb 20p 20p $&pw $&per ]

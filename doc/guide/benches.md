@@ -14,10 +14,23 @@ and it prints the deck's `name = number` figures. The review decks (DR-1, DR-2, 
 run at tt in `make test`; the unit decks are design tools and run by hand.
 Each deck's purpose and method follow.
 
+## `benches/dr1.sp`
+
+DR-1 deck: one calibration trial from `hold` on two whole cores, a fast one at k = 0 and
+a slow one at k = 62, with `vc` preset to `vm` and the pump disabled. The operating point
+starts both converters settled, `hold` is released at 4.5 ns in a low phase of `ref`, and
+the `ref` edge at 6 ns launches both rings. The launch is right when `x` falls 0 to 20 ps
+after that edge in both cores (`dr1_launch_ok` = 1). `early` is read 0.4 ns after the
+next edge: `dr1_early_fast` must be 1 and `dr1_early_slow` 0.
+
 ## `benches/dr2.sp`
 
 DR-2 deck: ring, mux and divider with the reference shifted +-0.4 T_out.
 dr2case selects one case (1 f32_early, 2 f32_late, 3 f48_early, 4 f48_late), each with its own calibration run, so the four can run side by side; 0 runs all four in turn.
+A case's calibration runs two reference periods 30 % long, and sets the period to the
+ring's own 16 cycles after the launch; the case then runs four reference periods, with
+the shift from the third edge on, so the injected cycles at edges 2, 3 and 4 are judged.
+The step is 0.5 ps (at most 1 ps), well inside the 1 ps band of `dr2_dev_ps_*`.
 
 ## `benches/dr3.sp`
 
@@ -44,6 +57,44 @@ Each device gets delvtrand drawn from a normal law of sigma 20 mV/sqrt(nfin), on
 mdll_cp unit bench: up and down source currents over the window.
 The converter sets ib from the same vc. Each source is steered into vc in turn (up with upb low, then down with dn high) while vc is swept from 0.25 to 0.70 vdd; the other source runs into the dump node, as in use. Prints both currents and their mismatch 200 (up - dn)/(up + dn) at each window tap, and the extremes of the mismatch over vl..vh and over vlc..vhc.
 
+## `benches/unit/div16_ring.sp`
+
+div16 unit check: the ring closed by `mdll_div16`, from `hold`, then injected every
+reference cycle (k = 0, `vc` = 0.34 V unless set). A calibration run with a reference
+period 30 % long sets the period to the ring's own 16 cycles after the launch; the check
+run then injects at every edge. It prints, for `hold`, the least `sel`, the largest `tc`
+and the count (every qb high); for each reference cycle the `fb` rises, the `tc` edges and
+their delay after the 16th rise (counted from two ring periods after each injection, since
+`tc` ripples through five stages), when `sel` rises after the `fb` fall and before `ref`,
+when it falls after the later of the injected `x` fall and the 16th rise and before `fb`
+falls, and the injected cycles' deviation from the median cycle. It integrates with Gear
+(doc/notes/75).
+
+## `benches/unit/div16_speed.sp`
+
+div16 unit check: counting at speed from a ring cell's output (`tck`, 250 ps unless set).
+`ck` comes from a cell loaded by bank B at code 15 with the bias at `vm`, so it has the
+ring's slow edges, and `x` is !`ck` from a buffer of its own. The converter starts from
+zero, so `hold` is released 27 ns into the run (`tst`) and the deck counts 40 cycles after
+that. It prints the `ck` rises, `tc` edges and `sel` rises after the release, the `tc`
+delay after the 16th rise, the `sel` fall after it, the `sel` rise after the `fb` fall
+before it, and the least `tc` level over the next 16 cycles (its dynamic node floats).
+You run the range's ends as `--corner ss --set tck=208p` and `--corner ff --set tck=312p`.
+
+## `benches/unit/cp_limits.sp`
+
+cp_limits: detector and pump at the edges of their use, charge per reference cycle: with
+`ib` off, at the converter's floor with `vc` near 0, and with `en` low while edges arrive.
+
+## `benches/unit/injmux.sp`
+
+mdll_injmux unit bench: path delays and the fb path against the level of ref.
+
+## `benches/unit/tfix.sp`
+
+T_fix deck: ring period against converter current at codes 0 and 62, with the divider
+parked and the detector disabled as loads.
+
 ## `benches/unit/lockdet.sp`
 
 mdll_lockdet unit bench: lock_err trip with ideal up/dn pulses, k = 0, 31, 62.
@@ -63,6 +114,8 @@ vc is held by a source at a window tap and the converter at the same vc sets ib.
 
 pfd_paths: detector input paths against the mux, sharp ref and slow fb.
 ref comes from a clock buffer (sharp edge); fb from a ring cell biased at vm and loaded by a bank at k = 31 (the ring's slow edge). Two copies of the mux, each loaded by cell 1 and bank A, give x as it falls when ref is injected (sel high) and when fb passes (sel low). The detector should see each input as x does: the figure is the gated edge's delay after x's fall, ref path less fb path (rg and fg are the detector's gated edges).
+`pfd_path_skew_ps` must lie within +-0.5 ps. The flip-flops' outputs are dynamic while
+their clocks are low, so the deck starts them reset and shunts every node by 10 Gohm.
 
 ## `benches/unit/v2i.sp`
 
