@@ -28,23 +28,27 @@ EDGE = 20e-12
 
 # schedule of the lock run, in reference cycles
 N_LAUNCH = 10             # rising edge that launches the ring (override close, see the user guide)
-N_LOCKED = 72             # cycles after the launch before judging: the logic's 64 and a margin for lock_err at the start
-N_JUDGED = 64
+N_ACQ = 32                # acquisition length written to the logic before the launch
+N_ARMED = 8               # cycles after the end of acquisition before anything is judged
+N_SETTLE = 60             # cycles after the launch before the judged window: 3.9 tau at ss
+N_JUDGED = 16             # the spur's window, an even number of settled cycles
+N_LOCK_MIN = 64           # least span of the lock decision, settling point to the end
 N_PERIOD = 36             # cycles after the period step
 N_PHASE = 12              # cycles after the phase step
 N_CODE = 12               # cycles after the code write
+SETTLE_TOL = 0.25e-12     # settled: each two neighbouring cycles' mean error within this of the final
+LOCK_TIMEOUT = 4 * 3600   # seconds; sign-off stops a slow run sooner by the bench's minutes
 PERIOD_STEP = 10e-12
 PHASE_STEP = T_OUT / 8
 ERR_START = 25e-12        # phase error to settle from the preset (ring early)
 
-SAVE = ("v(ref) v(xcore.fb) v(xcore.x) v(ck_out) v(vc) v(lock_err) v(early) v(tc) "
-        "v(xcore.sel) v(locked) v(lol) v(hold) v(pd_en) i(vdd)")
+SAVE = "v(ref) v(xcore.fb) v(xcore.x) v(ck_out) v(vc) v(lock_err) v(tc) v(locked) v(lol) v(armed) i(vdd)"
 
 
 def schedule():
     """Edge indices of the lock run's events, counted from the first reference rise."""
     s = {"launch": N_LAUNCH}
-    s["judge"] = N_LAUNCH + N_LOCKED
+    s["judge"] = N_LAUNCH + N_SETTLE
     s["period"] = s["judge"] + N_JUDGED
     s["phase"] = s["period"] + N_PERIOD
     s["code"] = s["phase"] + N_PHASE
@@ -84,6 +88,7 @@ def logic_models(c, vvp, regs):
     vdd = c["vdd"]
     return (f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)\n"
             f".model to_analog dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 t_rise=20p t_fall=20p)\n"
+            f".model to_stage dac_bridge(out_low={vdd:g} out_high=0 out_undef={vdd:g} t_rise=20p t_fall=20p)\n"
             f".model regs d_source(input_file=\"{regs}\")\n"
             f".model ctrl d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=1p\n")
 
@@ -91,11 +96,12 @@ def logic_models(c, vvp, regs):
 def compile_logic(run_dir, code, step_edge=0, step_code=0):
     """Compile the logic and its wrapper with Icarus into the run folder.
 
-    The wrapper writes mode and code at edges 2 and 3, and step_code at
-    step_edge: a d_source event while the ring runs can fall in a time step that
+    The wrapper writes mode, code and the acquisition length at edges 2, 3
+    and 4, and step_code at step_edge: a d_source event while the ring runs can fall in a time step that
     ngspice then rejects, and Icarus cannot step back ("time reversal")."""
     out = run_dir / "loop_ctrl.vvp"
     cmd = ["iverilog", "-g2012", "-o", str(out), "-P", f"loop_ctrl.CODE_RESET={code}",
+           "-P", f"loop_ctrl.ACQ_LENGTH={N_ACQ}",
            "-P", f"loop_ctrl.STEP_EDGE={step_edge}", "-P", f"loop_ctrl.STEP_CODE={step_code}",
            str(HERE / "loop_ctrl.sv"), str(spice.ROOT / "rtl" / "mdll_ctrl.sv")]
     p = subprocess.run(cmd, capture_output=True, text=True)
@@ -108,12 +114,13 @@ def control(tstop, save, tight):
     opts = "option method=trap klu rshunt=1e10 trtol=10"
     if tight:
         opts += f" {tight}"
-    # the stop time is kept off the step grid (a run ending on it can abort)
-    return (f".control\n{opts}\ntran {STEP * 1e12:g}p {tstop * 1e9 + 0.0013:.4f}n uic\n"
-            f"write loop.raw {save}\nrusage traniter tranpoints trantime\n.endc\n.end\n")
+    # keep only the vectors that are read, and the stop time off the step grid
+    # (a run ending on it can abort)
+    return (f".control\n{opts}\nsave {save}\ntran {STEP * 1e12:g}p {tstop * 1e9 + 0.0013:.4f}n uic\n"
+            f"write loop.raw\nrusage traniter tranpoints trantime\n.endc\n.end\n")
 
 
-def lock_run(c, out, code, step_code, vc0, s, tight, end=None):
+def lock_run(c, out, code, step_code, vc0, s, tight, timeout, end=None):
     run_dir = spice.prepare(out / "lock", c, {"vc0": f"{vc0:.6f}"})
     vvp = compile_logic(run_dir, code, s["code"], step_code)
     (run_dir / "loop_regs.txt").write_text(reg_source())
@@ -124,7 +131,7 @@ def lock_run(c, out, code, step_code, vc0, s, tight, end=None):
     tstop = times[last] + 0.6 * T_REF
     text = (HERE / "loop.sp").read_text() + control(tstop, SAVE, tight)
     start = time.time()
-    log = spice.run(text, run_dir, "loop", timeout=4 * 3600, niceness=0)
+    log = spice.run(text, run_dir, "loop", timeout=timeout, niceness=0)
     minutes = (time.time() - start) / 60
     if "Simulation interrupted" in log or "tran simulation(s) aborted" in log:
         raise spice.SpiceError(f"ngspice stopped before the end (see {run_dir / 'loop.log'})")
@@ -209,7 +216,7 @@ def find_preset(c, out, say, jobs=2):
 
 
 def per_cycle(c, w, s):
-    """One row a reference edge: time, timing error, lock_err, locked, vc."""
+    """One row a reference edge: time, timing error, lock_err, locked, lol, armed, vc."""
     vdd, t = c["vdd"], w["time"]
     planned = ref_times(s)[:s["end"] + 1]
     ref = measure.crossings(t, w["v(ref)"], vdd / 2)
@@ -223,29 +230,59 @@ def per_cycle(c, w, s):
     lock_err = np.interp(mid, t, w["v(lock_err)"]) > vdd / 2
     locked = np.interp(mid, t, w["v(locked)"]) > vdd / 2
     lol = np.interp(mid, t, w["v(lol)"]) > vdd / 2
+    armed = np.interp(mid, t, w["v(armed)"]) > vdd / 2
     vc = np.interp(mid, t, w["v(vc)"])
-    return tr, err, lock_err, locked, lol, vc
+    return tr, err, lock_err, locked, lol, armed, vc
 
 
-def analyse(c, w, s, code):
+def analyse(c, w, s, cycles):
     vdd, t = c["vdd"], w["time"]
-    tr, err, lock_err, locked, lol, vc = per_cycle(c, w, s)
+    tr, err, lock_err, locked, lol, armed, vc = cycles
     figs, info = {}, {}
-
-    # lock over the judged cycles
     j0, j1 = s["judge"], s["judge"] + N_JUDGED
-    figs["locked"] = measure.lock_decision(err[j0:j1], lock_err[j0:j1], locked[j0:j1], T_OUT)
+    end = s["end"] + 1
+
+    # end of acquisition: the rules must be armed well before the judged window
+    on = np.where(armed[s["launch"]:])[0]
+    if not on.size:
+        raise measure.MeasureError("acquisition never ended")
+    acq_end = s["launch"] + int(on[0])
+    info["acq_end_cycle"] = acq_end
+    info["lol_after_acq_cycles"] = int(lol[acq_end:end].sum())
+    print(f"acquisition ended at cycle {acq_end}; lol high in {info['lol_after_acq_cycles']} "
+          f"of the {end - acq_end} cycles after it", flush=True)
+    if acq_end + N_ARMED > j0:
+        raise measure.MeasureError(f"acquisition ended at cycle {acq_end}, less than {N_ARMED} "
+                                   f"cycles before the judged window at {j0}")
+
+    # settling point, checked against the fixed schedule
+    first = s["launch"] + 1
+    settle = first + measure.settling_point(err[first:j1], N_JUDGED, SETTLE_TOL)
+    info["settle_cycle"] = settle
+    print(f"error settled at cycle {settle}; judged window {j0} to {j1 - 1}", flush=True)
+    if settle > j0:
+        raise measure.MeasureError(f"the error settled at cycle {settle}, after the judged "
+                                   f"window began at cycle {j0}")
+    if end - settle < N_LOCK_MIN:
+        raise measure.MeasureError(f"lock span of {end - settle} cycles, under {N_LOCK_MIN}")
+
+    # lock from the settling point to the end, through the steps
+    figs["locked"] = measure.lock_decision(err[settle:end], lock_err[settle:end],
+                                           locked[settle:end], T_OUT)
     up = np.where(locked)[0]
     info["locked_rise_cycle"] = int(up[0] - s["launch"]) if up.size else -1
+    info["lock_judged_cycles"] = end - settle
 
     # spur and power over the same cycles
     ck = measure.crossings(t, w["v(ck_out)"], vdd / 2)
     ck_j = ck[(ck >= tr[j0]) & (ck < tr[j1])]
     try:
         figs["spur_dbc"], f_out = measure.spur_dbc(ck_j, N_DIV, N_JUDGED)
+        info["spur_half_dbc"] = measure.half_spur_dbc(ck_j, N_DIV, N_JUDGED)
     except measure.MeasureError as exc:
         print(f"spur: {exc}")
         figs["spur_dbc"], f_out = float("nan"), 1 / T_OUT
+        info["spur_half_dbc"] = float("nan")
     sel = (t >= tr[j0]) & (t <= tr[j1])
     figs["power_mw"] = -np.trapezoid(w["i(vdd)"][sel], t[sel]) / (tr[j1] - tr[j0]) * vdd * 1e3
     info["f_out_ghz"] = f_out * 1e-9
@@ -295,7 +332,7 @@ def analyse(c, w, s, code):
     info["tc_lag_ps"] = float(np.mean(lags)) * 1e12 if lags else float("nan")
 
     info.update(step_figures(s, err, vc, lock_err, locked, lol))
-    return figs, info, (tr, err, vc)
+    return figs, info
 
 
 def step_figures(s, err, vc, lock_err, locked, lol):
@@ -342,7 +379,6 @@ def step_figures(s, err, vc, lock_err, locked, lol):
         info["code_step_cycle"] = k
     info["code_step_lock_kept"] = int(bool(locked[c0:c1].all()) and not lock_err[c0:c1].any()
                                       and not np.isnan(after).any())
-    info["lol_cycles"] = int(lol[s["launch"]:c1].sum())
     return info
 
 
@@ -418,7 +454,9 @@ def main():
         step_code = code + 1 if code < 62 else code - 1
         say(f"preset: code {code}, lock point {v_lock:.4f} V, start at vc = {vc0:.4f} V "
             f"(about {ERR_START * 1e12:.0f} ps early); code step to {step_code} at cycle {s['code']}")
-        say(f"lock run: {s['end'] + 1} reference cycles, logic in d_cosim (override, tracking on)")
+        say(f"lock run: {s['end'] + 1} reference cycles, logic in d_cosim (override, tracking on, "
+            f"acquisition {N_ACQ} cycles); judged window from cycle {s['judge']}, period step at "
+            f"{s['period']}, phase step at {s['phase']}")
         (out / "preset.json").write_text(json.dumps({"code": code, "v_lock": v_lock, "vc0": vc0,
                                                      "k_t": k_t, "taps": taps}))
         # fit the model beside the lock run: it needs only the code
@@ -427,9 +465,13 @@ def main():
         if a.reread:
             w = spice.read_raw(out / "lock" / "loop.raw")
         else:
-            w, minutes = lock_run(c, out, code, step_code, vc0, s, a.tight)
+            w, minutes = lock_run(c, out, code, step_code, vc0, s, a.tight, LOCK_TIMEOUT)
             say(f"lock run: {minutes:.1f} minutes")
-        figs, info, (tr, err, vc) = analyse(c, w, s, code)
+        cycles = per_cycle(c, w, s)
+        tr, err, vc = cycles[0], cycles[1], cycles[-1]
+        np.savetxt(out / "lock_cycles.csv", np.column_stack([tr, err, vc, *cycles[2:6]]), delimiter=",",
+                   header="t_ref_s,timing_error_s,vc_v,lock_err,locked,lol,armed")
+        figs, info = analyse(c, w, s, cycles)
     except (spice.SpiceError, measure.MeasureError) as exc:
         print(f"FAILED: {exc}", file=sys.stderr)
         return 1
@@ -459,8 +501,6 @@ def main():
             print(f"model_{key} = {model[key]:.5g}")
             print(f"model_err_{key}_pct = {rel[key]:.4g}")
         print(f"model_err_pct = {worst:.4g}")
-    np.savetxt(out / "lock_cycles.csv", np.column_stack([tr, err, vc]), delimiter=",",
-               header="t_ref_s,timing_error_s,vc_v")
     plot(tr, err, vc, w, s, out / f"loop_{tag}.png",
          f"Lamtic lock transient, {c['name']} {c['temp']:g} C, code {code} (loop bench, transistors)")
     print(f"bench_minutes = {(time.time() - start) / 60:.1f}")

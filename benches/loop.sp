@@ -25,43 +25,29 @@ Aref [ref vc_lo vc_hi early lock_err tc] [d_ref d_vc_lo d_vc_hi d_early d_lock_e
 Areset [d_rst_n] regs
 Actrl [d_ref d_rst_n d_vc_lo d_vc_hi d_early d_lock_err d_tc]
 + [d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_pd_en d_pre1 d_pre0 d_hold
-+ d_locked d_lol d_cal_fail d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0] ctrl
++ d_locked d_lol d_cal_fail d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_armed] ctrl
 
-* logic outputs: bridged with 20 ps edges, then an output stage of two kit
-* inverters (2 and 4 fins) each
+* logic outputs: bridged inverted with 20 ps edges, then one kit inverter
+* (4 fins) each, so every block input sees a real output stage
 Aout [d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_pd_en d_pre1 d_pre0 d_hold]
-+ [s_a4 s_a3 s_a2 s_a1 s_a0 s_b4 s_b3 s_b2 s_b1 s_b0 s_pd_en s_pre1 s_pre0 s_hold] to_analog
-Xs1 s_a0 m_a0 vdrv 0 loopinv nf=2
-Xo1 m_a0 a0 vdrv 0 loopinv nf=4
-Xs2 s_a1 m_a1 vdrv 0 loopinv nf=2
-Xo2 m_a1 a1 vdrv 0 loopinv nf=4
-Xs3 s_a2 m_a2 vdrv 0 loopinv nf=2
-Xo3 m_a2 a2 vdrv 0 loopinv nf=4
-Xs4 s_a3 m_a3 vdrv 0 loopinv nf=2
-Xo4 m_a3 a3 vdrv 0 loopinv nf=4
-Xs5 s_a4 m_a4 vdrv 0 loopinv nf=2
-Xo5 m_a4 a4 vdrv 0 loopinv nf=4
-Xs6 s_b0 m_b0 vdrv 0 loopinv nf=2
-Xo6 m_b0 b0 vdrv 0 loopinv nf=4
-Xs7 s_b1 m_b1 vdrv 0 loopinv nf=2
-Xo7 m_b1 b1 vdrv 0 loopinv nf=4
-Xs8 s_b2 m_b2 vdrv 0 loopinv nf=2
-Xo8 m_b2 b2 vdrv 0 loopinv nf=4
-Xs9 s_b3 m_b3 vdrv 0 loopinv nf=2
-Xo9 m_b3 b3 vdrv 0 loopinv nf=4
-Xs10 s_b4 m_b4 vdrv 0 loopinv nf=2
-Xo10 m_b4 b4 vdrv 0 loopinv nf=4
-Xs11 s_pd_en m_pd_en vdrv 0 loopinv nf=2
-Xo11 m_pd_en pd_en vdrv 0 loopinv nf=4
-Xs12 s_pre0 m_pre0 vdrv 0 loopinv nf=2
-Xo12 m_pre0 pre0 vdrv 0 loopinv nf=4
-Xs13 s_pre1 m_pre1 vdrv 0 loopinv nf=2
-Xo13 m_pre1 pre1 vdrv 0 loopinv nf=4
-Xs14 s_hold m_hold vdrv 0 loopinv nf=2
-Xo14 m_hold hold vdrv 0 loopinv nf=4
++ [s_a4 s_a3 s_a2 s_a1 s_a0 s_b4 s_b3 s_b2 s_b1 s_b0 s_pd_en s_pre1 s_pre0 s_hold] to_stage
+Xo1 s_a0 a0 vdrv 0 loopinv nf=4
+Xo2 s_a1 a1 vdrv 0 loopinv nf=4
+Xo3 s_a2 a2 vdrv 0 loopinv nf=4
+Xo4 s_a3 a3 vdrv 0 loopinv nf=4
+Xo5 s_a4 a4 vdrv 0 loopinv nf=4
+Xo6 s_b0 b0 vdrv 0 loopinv nf=4
+Xo7 s_b1 b1 vdrv 0 loopinv nf=4
+Xo8 s_b2 b2 vdrv 0 loopinv nf=4
+Xo9 s_b3 b3 vdrv 0 loopinv nf=4
+Xo10 s_b4 b4 vdrv 0 loopinv nf=4
+Xo11 s_pd_en pd_en vdrv 0 loopinv nf=4
+Xo12 s_pre0 pre0 vdrv 0 loopinv nf=4
+Xo13 s_pre1 pre1 vdrv 0 loopinv nf=4
+Xo14 s_hold hold vdrv 0 loopinv nf=4
 
 * status flags as probes only
-Aflag [d_locked d_lol] [locked lol] to_analog
+Aflag [d_locked d_lol d_armed] [locked lol armed] to_analog
 
 * the MDLL under its 20 fF clock load
 Xcore ref a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 pd_en pre0 pre1 hold

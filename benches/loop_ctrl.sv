@@ -3,6 +3,7 @@
 
 module loop_ctrl #(
   parameter logic [5:0] CODE_RESET = 6'd0,
+  parameter logic [7:0] ACQ_LENGTH = 8'd128, // acquisition register written before the launch
   parameter int         STEP_EDGE  = 0,      // reference rise that takes the code step (0: none)
   parameter logic [5:0] STEP_CODE  = 6'd0
 ) (
@@ -21,11 +22,13 @@ module loop_ctrl #(
   output logic       locked,
   output logic       lol,
   output logic       cal_fail,
-  output logic [7:0] reg_rdata
+  output logic [7:0] reg_rdata,
+  output logic       armed
 );
 
   localparam int MODE_EDGE = 2;   // mode write: override with tracking on
   localparam int CODE_EDGE = 3;   // code write: the preset code
+  localparam int ACQ_EDGE  = 4;   // acquisition length write
 
   logic [2:0]  reg_addr;
   logic [7:0]  reg_wdata;
@@ -39,6 +42,10 @@ module loop_ctrl #(
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .a, .b, .pd_en, .preset, .hold, .locked, .lol, .cal_fail
   );
+
+  // flag the end of acquisition for the bench
+  // The state is read by hierarchical name, so that the logic needs no port for it.
+  assign armed = (ctrl.state == ctrl.ST_RUN);
 
   // count reference rises after reset
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -54,6 +61,8 @@ module loop_ctrl #(
       reg_we <= 1'b1; reg_addr <= 3'd0; reg_wdata <= 8'b11;
     end else if (edge_n == CODE_EDGE) begin
       reg_we <= 1'b1; reg_addr <= 3'd1; reg_wdata <= {2'b00, CODE_RESET};
+    end else if (edge_n == ACQ_EDGE) begin
+      reg_we <= 1'b1; reg_addr <= 3'd5; reg_wdata <= ACQ_LENGTH;
     end else if (STEP_EDGE != 0 && edge_n == STEP_EDGE) begin
       reg_we <= 1'b1; reg_addr <= 3'd1; reg_wdata <= {2'b00, STEP_CODE};
     end else begin

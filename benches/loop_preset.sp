@@ -24,49 +24,35 @@ Xrb2 ref_mid ref vdrv 0 loopinv nf=16
 .param b0=b-2*floor(b/2) b1=floor(b/2)-2*floor(b/4) b2=floor(b/4)-2*floor(b/8) b3=floor(b/8)-2*floor(b/16) b4=floor(b/16)
 .param pd_en=0 pre0=0 pre1=0
 
-* logic levels through the same output stages as the lock run
-Vs1 s_a0 0 {a0*vdd}
-Xs1 s_a0 m_a0 vdrv 0 loopinv nf=2
-Xo1 m_a0 a0 vdrv 0 loopinv nf=4
-Vs2 s_a1 0 {a1*vdd}
-Xs2 s_a1 m_a1 vdrv 0 loopinv nf=2
-Xo2 m_a1 a1 vdrv 0 loopinv nf=4
-Vs3 s_a2 0 {a2*vdd}
-Xs3 s_a2 m_a2 vdrv 0 loopinv nf=2
-Xo3 m_a2 a2 vdrv 0 loopinv nf=4
-Vs4 s_a3 0 {a3*vdd}
-Xs4 s_a3 m_a3 vdrv 0 loopinv nf=2
-Xo4 m_a3 a3 vdrv 0 loopinv nf=4
-Vs5 s_a4 0 {a4*vdd}
-Xs5 s_a4 m_a4 vdrv 0 loopinv nf=2
-Xo5 m_a4 a4 vdrv 0 loopinv nf=4
-Vs6 s_b0 0 {b0*vdd}
-Xs6 s_b0 m_b0 vdrv 0 loopinv nf=2
-Xo6 m_b0 b0 vdrv 0 loopinv nf=4
-Vs7 s_b1 0 {b1*vdd}
-Xs7 s_b1 m_b1 vdrv 0 loopinv nf=2
-Xo7 m_b1 b1 vdrv 0 loopinv nf=4
-Vs8 s_b2 0 {b2*vdd}
-Xs8 s_b2 m_b2 vdrv 0 loopinv nf=2
-Xo8 m_b2 b2 vdrv 0 loopinv nf=4
-Vs9 s_b3 0 {b3*vdd}
-Xs9 s_b3 m_b3 vdrv 0 loopinv nf=2
-Xo9 m_b3 b3 vdrv 0 loopinv nf=4
-Vs10 s_b4 0 {b4*vdd}
-Xs10 s_b4 m_b4 vdrv 0 loopinv nf=2
-Xo10 m_b4 b4 vdrv 0 loopinv nf=4
-Vs11 s_pd_en 0 {pd_en*vdd}
-Xs11 s_pd_en m_pd_en vdrv 0 loopinv nf=2
-Xo11 m_pd_en pd_en vdrv 0 loopinv nf=4
-Vs12 s_pre0 0 {pre0*vdd}
-Xs12 s_pre0 m_pre0 vdrv 0 loopinv nf=2
-Xo12 m_pre0 pre0 vdrv 0 loopinv nf=4
-Vs13 s_pre1 0 {pre1*vdd}
-Xs13 s_pre1 m_pre1 vdrv 0 loopinv nf=2
-Xo13 m_pre1 pre1 vdrv 0 loopinv nf=4
-Vs14 s_hold 0 pwl(0 {vdd} {t_rel} {vdd} {t_rel+20p} 0)
-Xs14 s_hold m_hold vdrv 0 loopinv nf=2
-Xo14 m_hold hold vdrv 0 loopinv nf=4
+* logic levels, inverted, through the same output stages as the lock run
+Vs1 s_a0 0 {(1-a0)*vdd}
+Xo1 s_a0 a0 vdrv 0 loopinv nf=4
+Vs2 s_a1 0 {(1-a1)*vdd}
+Xo2 s_a1 a1 vdrv 0 loopinv nf=4
+Vs3 s_a2 0 {(1-a2)*vdd}
+Xo3 s_a2 a2 vdrv 0 loopinv nf=4
+Vs4 s_a3 0 {(1-a3)*vdd}
+Xo4 s_a3 a3 vdrv 0 loopinv nf=4
+Vs5 s_a4 0 {(1-a4)*vdd}
+Xo5 s_a4 a4 vdrv 0 loopinv nf=4
+Vs6 s_b0 0 {(1-b0)*vdd}
+Xo6 s_b0 b0 vdrv 0 loopinv nf=4
+Vs7 s_b1 0 {(1-b1)*vdd}
+Xo7 s_b1 b1 vdrv 0 loopinv nf=4
+Vs8 s_b2 0 {(1-b2)*vdd}
+Xo8 s_b2 b2 vdrv 0 loopinv nf=4
+Vs9 s_b3 0 {(1-b3)*vdd}
+Xo9 s_b3 b3 vdrv 0 loopinv nf=4
+Vs10 s_b4 0 {(1-b4)*vdd}
+Xo10 s_b4 b4 vdrv 0 loopinv nf=4
+Vs11 s_pd_en 0 {(1-pd_en)*vdd}
+Xo11 s_pd_en pd_en vdrv 0 loopinv nf=4
+Vs12 s_pre0 0 {(1-pre0)*vdd}
+Xo12 s_pre0 pre0 vdrv 0 loopinv nf=4
+Vs13 s_pre1 0 {(1-pre1)*vdd}
+Xo13 s_pre1 pre1 vdrv 0 loopinv nf=4
+Vs14 s_hold 0 pwl(0 0 {t_rel} 0 {t_rel+20p} {vdd})
+Xo14 s_hold hold vdrv 0 loopinv nf=4
 
 * vc held by the bench at its levels, the pump disabled
 .include loop_vc.spice

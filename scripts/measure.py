@@ -1,4 +1,4 @@
-"""Loop measurements: edges, timing error, spur, lock decision, decay fit, model error."""
+"""Loop measurements: edges, timing error, spur, settling, lock decision, decay fit, model error."""
 import math
 
 import numpy as np
@@ -91,26 +91,48 @@ def without_injection(edges, ref_edges, n_div, offset=0.0):
     return edges[0] + np.concatenate([[0.0], np.cumsum(fixed)])
 
 
-def spur_dbc(edges, n_div, cycles=64):
-    """Largest sideband at the reference offset, from output edge times.
+def _edge_spectrum(edges, n_div, cycles):
+    """Phase spectrum of exactly cycles * n_div output edges against their own straight line.
+
+    Every interval must lie within 35 % of the fitted period: a missing edge
+    doubles one, an extra edge splits one, and either would otherwise pass as
+    a large spur."""
+    edges = _series(edges)
+    need = cycles * n_div
+    if cycles < 2 or cycles % 2:
+        raise MeasureError(f"{cycles} reference cycles: an even number of at least 2 is needed")
+    if edges.size != need:
+        raise MeasureError(f"{edges.size} output edges where {cycles} reference cycles hold {need}")
+    n = np.arange(edges.size)
+    period, start = np.polyfit(n, edges, 1)
+    if not period > 0:
+        raise MeasureError("output edges do not advance")
+    gaps = np.diff(edges)
+    bad = np.where(np.abs(gaps - period) > 0.35 * period)[0]
+    if bad.size:
+        i = int(bad[0])
+        kind = "missing" if gaps[i] > period else "extra"
+        raise MeasureError(f"an edge is {kind} near edge {i}: interval {gaps[i] * 1e12:.1f} ps "
+                           f"against a period of {period * 1e12:.1f} ps")
+    phase = 2 * math.pi * (edges - (start + period * n)) / period
+    return np.abs(np.fft.rfft(phase)) / edges.size, period
+
+
+def spur_dbc(edges, n_div, cycles):
+    """Sideband at the reference offset, from output edge times, and the output frequency.
 
     The edges' phase against their own straight line is transformed over a
     whole number of reference cycles; the bin at one reference frequency gives
     the sideband of a narrow-band phase modulation, |X|/N of the phase in
     radians."""
-    edges = _series(edges)
-    need = cycles * n_div
-    if edges.size < need:
-        raise MeasureError(f"{edges.size} output edges, {need} needed for {cycles} reference cycles")
-    edges = edges[-need:]
-    n = np.arange(edges.size)
-    period, start = np.polyfit(n, edges, 1)
-    if not period > 0:
-        raise MeasureError("output edges do not advance")
-    phase = 2 * math.pi * (edges - (start + period * n)) / period
-    spec = np.abs(np.fft.rfft(phase)) / edges.size
-    m = edges.size // n_div
-    return 20 * math.log10(max(spec[m], 1e-15)), 1.0 / period
+    spec, period = _edge_spectrum(edges, n_div, cycles)
+    return 20 * math.log10(max(spec[cycles], 1e-15)), 1.0 / period
+
+
+def half_spur_dbc(edges, n_div, cycles):
+    """Sideband at half the reference offset: what an error alternating cycle to cycle leaves."""
+    spec, _ = _edge_spectrum(edges, n_div, cycles)
+    return 20 * math.log10(max(spec[cycles // 2], 1e-15))
 
 
 def sawtooth_spur_dbc(f_out, step):
@@ -118,8 +140,31 @@ def sawtooth_spur_dbc(f_out, step):
     return 20 * math.log10(abs(f_out * step))
 
 
+def settling_point(err, final_cycles, tol):
+    """First cycle from which the mean error of every two neighbouring cycles stays within
+    tol of the final value, the mean of the last final_cycles (an even number).
+
+    Means of neighbours drop an alternation from cycle to cycle. A sequence
+    whose last pair is still outside tol never settled, and fails."""
+    e = np.asarray(err, dtype=float)
+    if final_cycles < 2 or final_cycles % 2 or e.size < final_cycles:
+        raise MeasureError(f"settling needs an even final window of at least 2 cycles within "
+                           f"{e.size} cycles (asked {final_cycles})")
+    final = e[-final_cycles:]
+    if not np.all(np.isfinite(final)):
+        raise MeasureError("the final window holds a cycle with no ring edge")
+    pairs = 0.5 * (e[:-1] + e[1:])
+    inside = np.abs(pairs - final.mean()) <= tol
+    if not inside[-1]:
+        raise MeasureError(f"the error never settles: the last two cycles' mean lies "
+                           f"{abs(pairs[-1] - final.mean()) * 1e12:.2f} ps from the final value")
+    outside = np.where(~inside)[0]
+    return int(outside[-1] + 1) if outside.size else 0
+
+
 def lock_decision(err, lock_err, locked, t_out):
-    """1 when every judged cycle has |error| < T_out/4, lock_err low and locked high."""
+    """1 when every judged cycle has |error| < T_out/4 and lock_err low, and the logic's
+    locked flag rises (or is high from the start) and, once high, stays high."""
     err = np.asarray(err, dtype=float)
     lock_err = np.asarray(lock_err, dtype=bool)
     locked = np.asarray(locked, dtype=bool)
@@ -127,7 +172,9 @@ def lock_decision(err, lock_err, locked, t_out):
         raise MeasureError("judged cycles: error, lock_err and locked differ in length or are empty")
     if np.any(np.isnan(err)):
         return 0
-    return int(np.all(np.abs(err) < t_out / 4) and not lock_err.any() and locked.all())
+    up = np.where(locked)[0]
+    flag = up.size > 0 and bool(locked[up[0]:].all())
+    return int(np.all(np.abs(err) < t_out / 4) and not lock_err.any() and flag)
 
 
 def decay_fit(err, sign=None):

@@ -21,6 +21,10 @@ REVIEW = [
     ("DR-3", "benches/dr3.sp", {}, {f"dr3_trip_{s}_k{k}": (0.85, 1.15) for s in ("pos", "neg") for k in (0, 31, 62)}),
     ("DR-6", "benches/dr6.sp", {}, {"dr6_ring_ghz": (0.05, 100.0), "dr6_icp_ua": (0.01, 1e6)}),
 ]
+# Simulator processes: signoff's bench runs start at most two ngspice processes
+# each, so three bench runs and two review decks at once keep to eight cores.
+SIGNOFF_JOBS = 3
+REVIEW_JOBS = 2
 RAN = re.compile(r"^Ran (\d+) tests? in")
 PRINT = threading.Lock()
 
@@ -69,7 +73,7 @@ def run_unit(path):
 
 def run_signoff():
     """signoff run, its lines streamed as they come; its last line is the verdict."""
-    cmd = ["signoff", "run", "signoff/mdll.toml"]
+    cmd = ["signoff", "run", "-j", str(SIGNOFF_JOBS), "signoff/mdll.toml"]
     say("[start] " + " ".join(cmd))
     (ROOT / "build").mkdir(exist_ok=True)
     lines = []
@@ -90,10 +94,11 @@ def main():
     review_only = "--review-only" in sys.argv[1:]
     start = time.time()
     units = sorted((ROOT / "tests").glob("test_*.py"))
-    with ThreadPoolExecutor(max_workers=8) as pool:
+    with ThreadPoolExecutor(max_workers=1 + len(units)) as pool, \
+            ThreadPoolExecutor(max_workers=REVIEW_JOBS) as decks:
         jobs = [] if review_only else [pool.submit(run_signoff)]
         jobs += [pool.submit(run_unit, u) for u in units]
-        jobs += [pool.submit(run_review, r) for r in REVIEW]
+        jobs += [decks.submit(run_review, r) for r in REVIEW]
         results = []
         for job in as_completed(jobs):
             name, status, notes = job.result()

@@ -70,23 +70,81 @@ class Crossings(unittest.TestCase):
 class Spur(unittest.TestCase):
     def test_sawtooth_known_answer(self):
         print("spur of a 12.9 ps sawtooth at 4 GHz: -25.8 dBc")
-        spur, f = measure.spur_dbc(sawtooth_edges(12.9e-12), N_DIV)
+        spur, f = measure.spur_dbc(sawtooth_edges(12.9e-12), N_DIV, 64)
         self.assertAlmostEqual(measure.sawtooth_spur_dbc(F_OUT, 12.9e-12), -25.8, delta=0.1)
         self.assertAlmostEqual(spur, -25.8, delta=0.15)
         self.assertAlmostEqual(f, F_OUT, delta=1e5)
 
     def test_factor_of_two_caught(self):
         print("twice the sawtooth reads 6 dB higher, half of it 6 dB lower")
-        base, _ = measure.spur_dbc(sawtooth_edges(12.9e-12), N_DIV)
-        double, _ = measure.spur_dbc(sawtooth_edges(25.8e-12), N_DIV)
-        half, _ = measure.spur_dbc(sawtooth_edges(6.45e-12), N_DIV)
+        base, _ = measure.spur_dbc(sawtooth_edges(12.9e-12), N_DIV, 64)
+        double, _ = measure.spur_dbc(sawtooth_edges(25.8e-12), N_DIV, 64)
+        half, _ = measure.spur_dbc(sawtooth_edges(6.45e-12), N_DIV, 64)
         self.assertAlmostEqual(double - base, 6.02, delta=0.1)
         self.assertAlmostEqual(base - half, 6.02, delta=0.1)
 
     def test_too_few_cycles_fail(self):
-        print("fewer than 64 reference cycles of edges fail")
+        print("40 reference cycles of edges where 64 are asked fail, and so does an odd count")
         with self.assertRaises(measure.MeasureError):
-            measure.spur_dbc(sawtooth_edges(12.9e-12, cycles=40), N_DIV)
+            measure.spur_dbc(sawtooth_edges(12.9e-12, cycles=40), N_DIV, 64)
+        with self.assertRaises(measure.MeasureError):
+            measure.spur_dbc(sawtooth_edges(12.9e-12, cycles=15), N_DIV, 15)
+
+    def test_sixteen_cycles(self):
+        print("spur of a 5 ps sawtooth over 16 reference cycles: -33.96 dBc")
+        spur, _ = measure.spur_dbc(sawtooth_edges(5e-12, cycles=16), N_DIV, 16)
+        self.assertAlmostEqual(spur, -33.96, delta=0.05)
+
+    def test_missing_edge_fails(self):
+        print("a sawtooth with one edge missing fails, also when an edge at the end restores the count")
+        edges = sawtooth_edges(5e-12, cycles=17)
+        cut = np.delete(edges[:16 * N_DIV], 100)
+        with self.assertRaises(measure.MeasureError):
+            measure.spur_dbc(cut, N_DIV, 16)
+        padded = np.delete(edges[:16 * N_DIV + 1], 100)
+        with self.assertRaises(measure.MeasureError):
+            measure.spur_dbc(padded, N_DIV, 16)
+        with self.assertRaises(measure.MeasureError):
+            measure.half_spur_dbc(padded, N_DIV, 16)
+
+    def test_extra_edge_fails(self):
+        print("a sawtooth with one extra edge fails, also when the first edge is dropped for it")
+        edges = sawtooth_edges(5e-12, cycles=16)
+        extra = np.insert(edges, 100, 0.5 * (edges[99] + edges[100]))
+        with self.assertRaises(measure.MeasureError):
+            measure.spur_dbc(extra, N_DIV, 16)
+        with self.assertRaises(measure.MeasureError):
+            measure.spur_dbc(extra[1:], N_DIV, 16)
+        late = np.insert(edges, 100, edges[99] + 0.9 * T_OUT)[1:]
+        with self.assertRaises(measure.MeasureError):
+            measure.spur_dbc(late, N_DIV, 16)
+
+    def test_half_reference_sideband(self):
+        print("a 2 ps tone alternating from one reference cycle to the next: -32.0 dBc at f_ref/2")
+        n = np.arange(16 * N_DIV)
+        tone = 1e-9 + n / F_OUT + 2e-12 * np.cos(math.pi * n / N_DIV)
+        expect = 20 * math.log10(math.pi * 2e-12 * F_OUT)
+        self.assertAlmostEqual(expect, -32.0, delta=0.01)
+        self.assertAlmostEqual(measure.half_spur_dbc(tone, N_DIV, 16), expect, delta=0.02)
+        self.assertLess(measure.spur_dbc(tone, N_DIV, 16)[0], -80)
+        double = 1e-9 + n / F_OUT + 4e-12 * np.cos(math.pi * n / N_DIV + 0.7)
+        self.assertAlmostEqual(measure.half_spur_dbc(double, N_DIV, 16), expect + 6.02, delta=0.05)
+
+    def test_half_sideband_of_alternating_steps(self):
+        print("injected steps alternating 4.0 and 6.2 ps: the same f_ref/2 sideband in either order,"
+              " 6 dB more for twice the difference, none for equal steps")
+        def steps_edges(steps):
+            gaps = []
+            for step in steps:
+                gaps += [T_OUT + step / N_DIV] * (N_DIV - 1) + [T_OUT + step / N_DIV - step]
+            return 1e-9 + np.concatenate([[0.0], np.cumsum(gaps[:-1])])
+        one = measure.half_spur_dbc(steps_edges([4.0e-12, 6.2e-12] * 8), N_DIV, 16)
+        other = measure.half_spur_dbc(steps_edges([6.2e-12, 4.0e-12] * 8), N_DIV, 16)
+        even = measure.half_spur_dbc(steps_edges([5.1e-12] * 16), N_DIV, 16)
+        wide = measure.half_spur_dbc(steps_edges([2.9e-12, 7.3e-12] * 8), N_DIV, 16)
+        self.assertAlmostEqual(one, other, delta=0.3)
+        self.assertAlmostEqual(wide - one, 6.02, delta=0.3)
+        self.assertLess(even, one - 20)
 
     def test_injected_displacement(self):
         print("injected edge displacement of the sawtooth equals its step, with its sign")
@@ -103,17 +161,48 @@ class Spur(unittest.TestCase):
         print("the sawtooth's spur goes with its injected edge; a free-cycle triangle stays")
         edges = sawtooth_edges(12.9e-12)
         refs = edges[N_DIV::N_DIV] - 1e-12
-        rest, _ = measure.spur_dbc(measure.without_injection(edges, refs, N_DIV), N_DIV)
+        rest, _ = measure.spur_dbc(measure.without_injection(edges, refs, N_DIV), N_DIV, 64)
         self.assertLess(rest, -80)
         n = np.arange(64 * N_DIV)
         # free periods 2.4 ps longer with ref high (first half of each reference cycle)
         gaps = np.where((n % N_DIV) < N_DIV // 2, T_OUT + 1.2e-12, T_OUT - 1.2e-12)
         tri = 1e-9 + np.concatenate([[0.0], np.cumsum(gaps[:-1])])
         refs = tri[N_DIV::N_DIV] - 1e-12
-        full, _ = measure.spur_dbc(tri, N_DIV)
-        left, _ = measure.spur_dbc(measure.without_injection(tri, refs, N_DIV), N_DIV)
+        full, _ = measure.spur_dbc(tri, N_DIV, 64)
+        left, _ = measure.spur_dbc(measure.without_injection(tri, refs, N_DIV), N_DIV, 64)
         self.assertGreater(full, -30)
         self.assertAlmostEqual(left, full, delta=1.0)
+
+
+class Settling(unittest.TestCase):
+    def test_decaying_alternation(self):
+        print("a 12 ps decay (tau 6 cycles) under a +-1 ps alternation settles at cycle 23")
+        n = np.arange(100)
+        e = -5e-12 + 12e-12 * np.exp(-n / 6.0) + 1e-12 * (-1.0) ** n
+        self.assertEqual(measure.settling_point(e, 16, 0.25e-12), 23)
+        self.assertEqual(measure.settling_point(-e, 16, 0.25e-12), 23)
+        slow = -5e-12 + 12e-12 * np.exp(-n / 12.0) + 1e-12 * (-1.0) ** n
+        self.assertEqual(measure.settling_point(slow, 16, 0.25e-12), 46)
+
+    def test_never_settles_fails(self):
+        print("an error still drifting 0.1 ps a cycle never settles and fails")
+        n = np.arange(80)
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_point(-5e-12 + 0.1e-12 * n, 16, 0.25e-12)
+        grow = -5e-12 + 0.2e-12 * np.exp(n / 10.0) * (-1.0) ** n
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_point(grow, 16, 0.25e-12)
+
+    def test_garbled_window_fails(self):
+        print("a missing ring edge in the final window, or an odd window, fails")
+        e = np.full(64, -4e-12)
+        e[60] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_point(e, 16, 0.25e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_point(np.full(64, -4e-12), 15, 0.25e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_point(np.full(10, -4e-12), 16, 0.25e-12)
 
 
 class Lock(unittest.TestCase):
@@ -140,6 +229,17 @@ class Lock(unittest.TestCase):
         flag = np.ones(n, bool)
         flag[63] = False
         self.assertEqual(measure.lock_decision(err, np.zeros(n, bool), flag, T_OUT), 0)
+
+    def test_flag_rises_and_stays(self):
+        print("the flag may rise inside the span, but must not fall again and must rise")
+        n = 64
+        err, quiet = np.zeros(n), np.zeros(n, bool)
+        rises = np.arange(n) >= 12
+        self.assertEqual(measure.lock_decision(err, quiet, rises, T_OUT), 1)
+        self.assertEqual(measure.lock_decision(err, quiet, np.zeros(n, bool), T_OUT), 0)
+        drops = rises.copy()
+        drops[40] = False
+        self.assertEqual(measure.lock_decision(err, quiet, drops, T_OUT), 0)
 
     def test_missing_cycles_fail(self):
         print("judged cycles of unequal length fail; a missing ring edge means no lock")
