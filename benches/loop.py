@@ -42,7 +42,7 @@ PERIOD_STEP = 10e-12
 PHASE_STEP = T_OUT / 8
 ERR_START = 25e-12        # phase error to settle from the preset (ring early)
 
-SAVE = "v(ref) v(xcore.fb) v(xcore.x) v(ck_out) v(vc) v(lock_err) v(tc) v(locked) v(lol) v(armed) i(vdd)"
+SAVE = "v(ref) v(xcore.fb) v(xcore.x) v(ck_out) v(vc) v(lock_err) v(tc) i(vdd)"
 
 
 def schedule():
@@ -215,7 +215,25 @@ def find_preset(c, out, say, jobs=2):
     return code, v_lock, vc0, k_t, taps
 
 
-def per_cycle(c, w, s):
+def read_flags(path, cycles):
+    """locked, lol and armed of each reference cycle, from the wrapper's log."""
+    try:
+        rows = np.loadtxt(path, dtype=int, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise measure.MeasureError(f"no readable flag log {path}: {exc}") from exc
+    if rows.shape[1] != 4:
+        raise measure.MeasureError(f"{path}: {rows.shape[1]} columns, 4 expected")
+    flags = np.full((cycles, 3), -1)
+    for edge, *values in rows:
+        if 0 <= edge < cycles:
+            flags[edge] = values
+    if np.any(flags < 0) or np.any(flags > 1):
+        missing = np.where(np.any((flags < 0) | (flags > 1), axis=1))[0]
+        raise measure.MeasureError(f"{path}: no or bad flags for cycles {missing[:5].tolist()}")
+    return flags.astype(bool).T
+
+
+def per_cycle(c, w, s, flag_log):
     """One row a reference edge: time, timing error, lock_err, locked, lol, armed, vc."""
     vdd, t = c["vdd"], w["time"]
     planned = ref_times(s)[:s["end"] + 1]
@@ -228,9 +246,7 @@ def per_cycle(c, w, s):
     err = measure.edge_errors(tr, fb, T_OUT)
     mid = tr + 0.5 * T_REF
     lock_err = np.interp(mid, t, w["v(lock_err)"]) > vdd / 2
-    locked = np.interp(mid, t, w["v(locked)"]) > vdd / 2
-    lol = np.interp(mid, t, w["v(lol)"]) > vdd / 2
-    armed = np.interp(mid, t, w["v(armed)"]) > vdd / 2
+    locked, lol, armed = read_flags(flag_log, s["end"] + 1)
     vc = np.interp(mid, t, w["v(vc)"])
     return tr, err, lock_err, locked, lol, armed, vc
 
@@ -467,7 +483,7 @@ def main():
         else:
             w, minutes = lock_run(c, out, code, step_code, vc0, s, a.tight, LOCK_TIMEOUT)
             say(f"lock run: {minutes:.1f} minutes")
-        cycles = per_cycle(c, w, s)
+        cycles = per_cycle(c, w, s, out / "lock" / "loop_flags.txt")
         tr, err, vc = cycles[0], cycles[1], cycles[-1]
         np.savetxt(out / "lock_cycles.csv", np.column_stack([tr, err, vc, *cycles[2:6]]), delimiter=",",
                    header="t_ref_s,timing_error_s,vc_v,lock_err,locked,lol,armed")

@@ -46,8 +46,7 @@ Xo12 s_pre0 pre0 vdrv 0 loopinv nf=4
 Xo13 s_pre1 pre1 vdrv 0 loopinv nf=4
 Xo14 s_hold hold vdrv 0 loopinv nf=4
 
-* status flags as probes only
-Aflag [d_locked d_lol d_armed] [locked lol armed] to_analog
+* status flags: logged by the wrapper, not bridged
 
 * the MDLL under its 20 fF clock load
 Xcore ref a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 pd_en pre0 pre1 hold

@@ -47,6 +47,18 @@ module loop_ctrl #(
   // The state is read by hierarchical name, so that the logic needs no port for it.
   assign armed = (ctrl.state == ctrl.ST_RUN);
 
+  // log the status flags once a cycle, at the falling edge
+  // The bench reads these from the file, not through bridges: a bridged flag
+  // switching inside the judged cycles shifted the ring's integration error.
+  integer flags;
+  initial flags = $fopen("loop_flags.txt", "w");
+
+  always @(negedge ref_clk)
+    if (rst_n) begin
+      $fdisplay(flags, "%0d %b %b %b", edge_n - 16'd1, locked, lol, armed);
+      $fflush(flags);
+    end
+
   // count reference rises after reset
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) edge_n <= '0;

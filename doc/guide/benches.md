@@ -12,7 +12,44 @@ python3 scripts/spice.py benches/unit/v2i.sp --corner ss
 
 and it prints the deck's `name = number` figures. The review decks (DR-1, DR-2, DR-3, DR-6)
 run at tt in `make test`; the unit decks are design tools and run by hand.
-Each deck's purpose and method follow.
+Each deck's purpose and method follow, after the time budget.
+
+## Time budget
+
+`make test` runs `tests/run.py`, which starts `signoff run -j 3 signoff/mdll.toml`, the
+measurement tests and the review decks side by side. Every bench run that signoff starts holds
+at most two ngspice processes at once: the loop bench runs its first two preset decks together
+and then its lock run beside its model fit, the line and model benches run two decks at a time,
+and the logic bench runs one Icarus process. So `-j 3` holds signoff to six simulator processes,
+and the review decks run two at a time beside it, which keeps the whole run to eight on the
+eight cores. If you change how many processes a bench starts, change `SIGNOFF_JOBS` or
+`REVIEW_JOBS` in `tests/run.py` to keep that sum at eight. The loop bench is listed first in
+`signoff/mdll.toml` because its corners are the longest runs and must start first.
+
+The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores (aim 45). The
+table gives each bench's minutes alone, measured on the netlists of this branch at tt, and
+what its runs in `signoff run` cost.
+
+| Bench | Budget, one core alone | Measured alone at tt | Runs in `signoff run` | Core-minutes, measured | In CI |
+|---|---|---|---|---|---|
+| `loop` | lock run 22, preset 3, fit 9 | lock run 74.5, preset 9.7, fit 10.5 (beside the lock run) | 3 | about 300 (budget 100) | not yet measured |
+| `model` | 6 a point | not measured on this branch | 9, and 9 more under `model_filter_cap` | not measured (budget 110) | not yet measured |
+| `line` | 10 a corner-temperature | 28.5 with one process | 6 | about 170 (budget 60) | not yet measured |
+| `logic` | 2 | 0.6 | 1, and 1 more under `logic_tc_rising_edge` | about 1 | not yet measured |
+| review decks | 6 each | DR-1 12.3, DR-3 24.3, DR-6 0.65, DR-2 case 1 past 14 minutes, not finished in that run | 7 runs in `tests/run.py` | over 50, DR-2 not counted (budget 45) | not yet measured |
+| `duty`, `jitter`, `flow` | 5, 5, 15 | not built | 3, 3, and 1 more under the flow's fault | budget 60 | |
+
+These minutes come from design runs on this branch's blocks (schematic, about 700 devices in
+the core) with seven other ngspice processes on the eight cores, so each iteration took about
+twice as long as in the review's count. Measured this way, the benches that exist already use
+more than the 380 core-minutes, so no room is left for the duty, jitter and flow benches and
+the line's mismatch seeds until the lean blocks bring the loop, line and review decks to their
+budget. At the budget, the duty, jitter and flow benches have 60 core-minutes of the 380, and
+the mismatch seeds must fit in the line's 60.
+
+The `minutes` of each bench in `signoff/mdll.toml` is a time-out at about three times its
+minutes alone, so that a loaded machine does not fail a run that would finish.
+
 
 ## `benches/dr2.sp`
 

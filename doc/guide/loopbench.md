@@ -2,9 +2,10 @@
 
 The loop bench runs the whole MDLL as transistors at one corner, with the logic
 (`rtl/mdll_ctrl.sv`) beside it in ngspice's `d_cosim` under Icarus. It starts the loop from a
-preset line code and control voltage with a phase error, lets the error settle, judges lock over
-64 reference cycles, and then, in the same run, applies a reference period step, a reference
-phase step and a one-LSB code step written through the register port. You run it with
+preset line code and control voltage with a phase error, lets the error settle, reads the spur
+on 16 settled reference cycles, and then, in the same run, applies a reference period step, a
+reference phase step and a one-LSB code step written through the register port. Lock is judged
+from the settling point to the end of the run, through the three steps. You run it with
 
 ```
 python3 benches/loop.py --corner tt            # or: signoff sim signoff/mdll.toml loop --corner tt
@@ -12,7 +13,8 @@ python3 benches/loop.py --corner tt            # or: signoff sim signoff/mdll.to
 
 and it prints the rows `locked`, `spur_dbc`, `power_mw` and `model_err_pct` with the figures
 behind them, and draws the lock transient to `loop_<corner>_<temp>.png` in its run folder. It
-uses one ngspice process at a time; `--jobs 2` runs the first two preset runs side by side.
+starts at most two ngspice processes at once: the first two preset runs side by side
+(`--jobs`), then the lock run beside the model fit.
 
 ## Deck
 
@@ -25,13 +27,14 @@ behavioural stands in or between the analog blocks.
 | Reference | PWL source, 50 % duty, 20 ps edges, through a clock buffer of two kit inverters (4 and 16 fins) |
 | Logic | `mdll_ctrl` in the wrapper `benches/loop_ctrl.sv` (`timescale 1ps/1ps`), compiled by `iverilog -g2012` into the run folder, `d_cosim` with `simulation="ivlng"` and `delay=1p` |
 | Logic inputs | `ref`, `vc_lo`, `vc_hi`, `early`, `lock_err`, `tc` through `adc_bridge` at vdd/2 |
-| Logic outputs | `a`, `b`, `pd_en`, `preset`, `hold` through `dac_bridge` (20 ps edges) into an output stage of two kit inverters (2 and 4 fins) each |
-| Register port | the wrapper writes the mode register at reference rise 2, the code register at rise 3 and the code step at the schedule's cycle, counting rises itself; a `d_source` gives only the reset pulse before the first rise (doc/notes/65) |
+| Logic outputs | `a`, `b`, `pd_en`, `preset`, `hold` through an inverting `dac_bridge` (20 ps edges) into one kit inverter (4 fins) each |
+| Register port | the wrapper writes the mode register at reference rise 2, the code register at rise 3, the acquisition length at rise 4 and the code step at the schedule's cycle, counting rises itself; a `d_source` gives only the reset pulse before the first rise (doc/notes/65) |
 | Supplies | the core alone on `vdd`, so that its current is the power figure; the bench's drivers on their own supply |
-| Probes | `locked` and `lol` through `dac_bridge`, used only by the measurement |
+| Status | `locked`, `lol` and `armed` (the logic past acquisition, read from its state) written by the wrapper to `loop_flags.txt` at every falling edge of `ref`; none is bridged, because a bridged flag's edge shifts the ring's integration error (doc/notes/78) |
 
 Every device of the bench carries junction areas and perimeters from its fin count, by the same
-rule as the blocks.
+rule as the blocks. The preset runs drive the core's logic inputs through the same single
+inverters, so both decks load the core alike.
 
 The wrapper starts the logic in code override with tracking on (`MODE_RESET`) and with the
 preset code (`CODE_RESET`), and still writes the mode and code registers after reset.
@@ -56,32 +59,64 @@ median of the `fb` intervals that hold no reference edge.
 
 ## Run
 
-Reference edges are counted from the first rise at 1 ns.
+Reference edges are counted from the first rise at 1 ns. The schedule is fixed before the run
+and is the same at every corner.
 
 | Edge | Event |
 |---|---|
 | before the first | `rst_n` low from 0.3 to 0.7 ns (an earlier pulse is lost, see the design notes) |
-| 2, 3 | writes of the mode register (override, tracking on) and of the code register |
+| 2, 3, 4 | writes of the mode register (override, tracking on), the code register and the acquisition length (32 cycles) |
 | 10 | the logic's close sequence launches the ring, and `pd_en` rises half a cycle later |
-| 82 to 145 | the 64 judged cycles (the logic raises `locked` 64 clean cycles after the launch, 68 in the first runs, so 8 cycles of margin are left) |
-| 146 on | every reference period 10 ps longer |
-| 182 | the reference shifted by T_out/8 (31.25 ps) from this edge on |
-| 194 | the code register written with the preset code plus one (minus one at k = 62), while locked |
-| 206 | end |
+| 42 | acquisition ends: loss of lock and tracking are armed |
+| 70 to 85 | the 16 judged cycles of the spur and power figures |
+| 86 on | every reference period 10 ps longer |
+| 122 | the reference shifted by T_out/8 (31.25 ps) from this edge on |
+| 134 | the code register written with the preset code plus one (minus one at k = 62), while locked |
+| 146 | end |
+
+The logic's default acquisition of 128 cycles would keep the loss-of-lock rules off until edge
+138, past every step, so the wrapper shortens it through register 5. The judged window then
+begins 28 cycles after the rules are armed. The bench reads the end of acquisition from the
+`armed` flag and fails if it comes later than 8 cycles before the judged window.
+
+The 60 cycles from the launch to the judged window allow about 3.9 time constants of the
+error's decay at ss, which brings the 25 ps start to within 0.5 ps of its final value. The time
+constants after the period step were 13.6 cycles at ss, 10.7 at tt and 10.9 at ff (schematic,
+loop bench, clean-clone CI run of commit 4bb7972).
 
 The transient runs with `method=trap`, a 5 ps maximum step, KLU, `rshunt=1e10` and `trtol=10`,
-from `uic`. The settled change of `vc` after the period step is about a millivolt and its
-excursion after the phase step a fraction of one, so the review (R3-2) asks for a tighter
-`reltol` on this deck. `--tight reltol=2e-4` gives it, at 16 % more time on a 14-cycle run; the
-sign-off run leaves it off until the bench fits its time budget. The stop time and every source corner are kept
-off the step grid by 1.3 ps.
+from `uic`, and stops at its last cycle. Trapezoidal integration lengthens the ring's period by
+about 0.021 ps/ps² times the square of the step, so a longer step moves the lock point and the
+5 ps step is kept. Only the vectors that the measurement reads are saved (`save` before `tran`).
+The settled change of `vc` after the period step is about a millivolt and its excursion after
+the phase step a fraction of one, so the review (R3-2) asks for a tighter `reltol` on this deck.
+`--tight reltol=2e-4` gives it, at 16 % more time on a 14-cycle run; the sign-off run leaves it
+off. The stop time and every source corner are kept off the step grid by 1.3 ps.
+
+## Settling and lock
+
+The error is settled from the first cycle after which the mean error of every two neighbouring
+cycles lies within 0.25 ps of the final value, the mean over the 16 judged cycles. Means of
+neighbours are used because at ff the error alternates by about ±1 ps from one cycle to the
+next. Because the schedule is fixed, the bench checks after the run that the settling point lies
+at or before the first judged cycle, and fails with both cycles named if it does not.
+
+`locked` is 1 if, from the settling point to the end of the run (at least 64 cycles, here 76 or
+more), the timing error at the detector stays within T_out/4, `lock_err` stays low, and the
+logic's `locked` flag rises and, once high, stays high.
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| `locked` | 1 if over the judged cycles the timing error stays within T_out/4, `lock_err` stays low and the logic's `locked` is high |
-| `spur_dbc` | sideband at the reference offset from the `ck_out` rising edges of the judged cycles, no trim |
+| `locked` | the lock decision above |
+| `acq_end_cycle` | the edge at which acquisition ended (`armed` high) |
+| `lol_after_acq_cycles` | cycles with `lol` high from the end of acquisition to the end of the run |
+| `settle_cycle` | the settling point, an edge index |
+| `lock_judged_cycles` | cycles from the settling point to the end |
+| `locked_rise_cycle` | cycles from the launch to the logic's `locked` rising |
+| `spur_dbc` | sideband at the reference offset from the `ck_out` rising edges of the 16 judged cycles, no trim |
+| `spur_half_dbc` | sideband at half the reference offset from the same edges, which an error alternating cycle to cycle puts there; no row judges it |
 | `power_mw` | mean power of the core's supply over the judged cycles |
 | `err_static_ps` | mean timing error at the detector's inputs (the ring's 16th `fb` rise less `ref`'s rise), positive when the ring is late |
 | `err_x_ps` | displacement of the injected edge at `x`: the mean free `x` interval less the injected one |
@@ -100,8 +135,11 @@ A loss of lock after the period step ends the step figures at that cycle, and th
 
 The measurements are in `scripts/measure.py`, with their tests in `tests/test_measure.py`.
 The spur is the bin at one reference frequency of the output edges' phase against their own
-straight line, over exactly 64 reference cycles. A sawtooth of step Δ reads 20 log10(f_out Δ)
-(-25.8 dBc for 12.9 ps at 4 GHz).
+straight line, over exactly 16 reference cycles (on a repeating pattern 16 cycles read within
+0.03 dB of 64). A sawtooth of step Δ reads 20 log10(f_out Δ) (-25.8 dBc for 12.9 ps at 4 GHz).
+The measurement fails when the window does not hold exactly 16 × 16 edges or when any interval
+lies more than 35 % from the fitted period, because a missing or an extra edge would otherwise
+read as a spur.
 
 ## Model comparison
 
@@ -115,47 +153,40 @@ not measured, and exits non-zero.
 
 ## Time
 
-One corner takes about 80 minutes of one core, against the 30 minutes that the architecture
-allows. The preset search takes about 9 minutes (three open-loop runs of 14 cycles),
-the lock run 69 minutes at ss and 79 at tt (221 reference cycles, about 20 s a cycle with the
-ring running, at 50 steps an output period), and the model fit about 7 minutes. The 64 cycles
-that the logic needs before `locked` rises and the 64 judged cycles take 140 of the cycles by
-themselves, so the one-run form cannot fit 30 minutes at this step count. The specification's
-two-run form is the fallback and is not built.
+The architecture allows the lock run 22 minutes of one core a corner, the preset search 3 and
+the model fit 9, on the lean blocks. On the blocks of this branch (about 700 devices in the
+core) a tt run took far longer, with seven other ngspice processes on the eight cores:
 
-## First runs
-
-Schematic (transistors with estimated wire loads), logic in Icarus, before the judged cycles
-were moved to edge 82 (they began at edge 76, and the logic raised `locked` at edge 78).
-
-| Figure | tt, 25 C | ss, 125 C |
+| Part | Minutes | Processes |
 |---|---|---|
-| preset code, lock point | 36, 0.4207 V | 0, 0.4214 V |
-| `locked` | 0 (flag low in the first two judged cycles) | 0 (the same) |
-| largest error over the judged cycles | 19.0 ps | 19.6 ps |
-| `spur_dbc` | -18.2 | -20.5 |
-| `power_mw` | 0.604 | 0.475 |
-| `err_static_ps`, `err_x_ps`, `out_step_ps` | -18.8, -13.9, -28.9 | -19.2, -14.6, -22.3 |
-| `spur_from_out_step_dbc`, `spur_free_cycles_dbc` | -18.8, -43.4 | -21.0, -45.8 |
-| `free_ref_high_ps`, `free_ref_low_ps` | 248.28, 248.09 | 248.65, 248.54 |
-| `tc_lag_ps` | 44.4 | 63.0 |
-| `period_tau_ns` (cycles) | 51.8 (12.9) | 93.2 (23.3) |
-| `period_vc_change_mv` | -0.93 | -1.47 |
-| `phase_vc_excursion_mv` as printed | -1.68 | -1.10 |
-| the same, cut at the loss of lock (read again from the same waveforms) | -0.25 | -0.15 |
-| model (a), (b), (c) at this corner | 54.5 ns, -0.89 mV, -0.196 mV | fit failed (lock detector at 125 C) |
-| `model_err_pct` as printed, and with (c) cut at the loss of lock | 88.4 (5.4, 4.2, 88.4), 20.7 | not measured |
+| preset search (three open-loop runs of 14 cycles) | 9.7 | two, then one |
+| lock run (147 cycles, 616,661 iterations, 167,227 time points) | 74.5 | one |
+| model fit, beside the lock run | 10.5 | one |
 
-The spur is the output's sawtooth. 20 log10(f_out Δ) with the step measured on `ck_out` gives
-the printed spur within 0.5 dB at both corners, and the free cycles alone give -43 dBc or less,
-so the ring's dependence on the level of `ref` (FC-1) is gone. The step at the output is the
-detector's offset and the injected edge's own displacement together (at tt -18.8 ps at the
-detector, -28.9 ps at the output), so both must be removed to reach the row.
+The lock run's iterations a cycle (4,195 on average, parked cycles included) are as the
+review counted them. Its cost follows the device count, so the lean divider, detector and
+latches must bring it down, and the minutes must be measured again on them
+(doc/notes/79). Where a corner still needs over 30 minutes alone, the specification's two-run
+form serves in its place. It is not built.
 
-At both corners the cycle after the phase step (ring about 51 ps early at the detector) left
-`tc` without a toggle. The logic's ring-stopped check then raised `lol` at edge 191 and closed
-the loop again, so the code step at edge 204 fell into the new acquisition and the DR-4 figure
-of these runs is not valid. The excursion that these runs printed took in the relaunch, so the
-bench now ends every step figure at the first cycle with `lol` high or no ring edge, and says so.
-At ss the period step had not settled in 48 cycles (the error's time constant 23 cycles, that
-of `vc` 45), so part (b) there rests on the fit's extrapolation.
+## tt run on this branch's blocks
+
+Schematic (transistors with estimated wire loads), logic in Icarus, one design run of
+`benches/loop.py --corner tt` before the flags were moved to the log. The preset search chose code 28 with its lock point at 0.3288 V and
+started the loop at 0.3318 V. Acquisition ended at cycle 42, and `lol` stayed low over the
+105 cycles after it. The logic raised `locked` at cycle 78, 68 cycles after the launch.
+
+The bench stopped on its settling check: the error had settled at -4.00 to -4.10 ps from
+cycle 49, but the bridged `locked` flag switching at cycle 78 moved the ring's integration
+error by up to 1.2 ps a cycle inside the judged window (doc/notes/78). The flags are now read
+from the wrapper's log, and this run has not been repeated on that deck. The figures below
+were read from the same waveforms with the bench's functions, for diagnosis only. No row
+takes them.
+
+| Figure | Value |
+|---|---|
+| spur over cycles 70 to 85 | -21.0 dBc |
+| f_ref/2 sideband over the same cycles | -61.8 dBc |
+| power over the same cycles | 0.825 mW |
+| lock decision from cycle 49 to the end, through the steps | 1 (largest error 35.5 ps, at the phase step) |
+| error after the period step (cycle 87), the phase step (122), the code step (136) | -14.4, -35.5, +19.7 ps |
