@@ -18,7 +18,7 @@ Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.
 Cw1 mid 0 {cwire}
 .ends clkbuf
 
-* reference: pa, cancelled by pc from edge 3 on, where the shifted pb takes over
+* reference: pa, cancelled by pc from edge 2 on, where the shifted pb takes over
 * (three sources in series)
 Vpa pa 0 pulse(0 {vdd} 0.2n 20p 20p 1.6n 3.3n)
 Vpc pc pa pulse(0 {-vdd} 10.1n 20p 20p 1.6n 3.3n)
@@ -103,10 +103,10 @@ foreach cname cal32 f32_early f32_late cal48 f48_early f48_late
   let td = 0.2013e-9
   let tshift = sh*tp
   let trel = td + 0.75*per
-  let tdc = td + 3*per
-  let tdb = td + 3*per + tshift
+  let tdc = td + 2*per
+  let tdb = td + 2*per + tshift
   let nvsup = -vsup
-  let nref = 4
+  let nref = 3
   let tstop = td + nref*per + per/2
   * calibration: the launch and the ring's own 16 cycles after it
   if ci = 0
@@ -149,7 +149,7 @@ foreach cname cal32 f32_early f32_late cal48 f48_early f48_late
   let r = 1
   while r <= nref
     let tr = td + 10e-12 + tbuf + r*per
-    if r >= 3
+    if r >= 2
       let tr = tr + tshift
     end
     let found = 0
@@ -231,7 +231,7 @@ foreach cname cal32 f32_early f32_late cal48 f48_early f48_late
       let cps = cyc*1e12
       let dps = (cyc - med)*1e12
       let dxp = (xft[j] - td - 10e-12 - tbuf - rr*per)*1e12
-      if rr >= 3
+      if rr >= 2
         let dxp = dxp - tshift*1e12
       end
       let nxt = (xft[j+2] - xft[j+1] - cyc)*1e12

@@ -72,8 +72,10 @@ let spd_tc_edges = mean(etc * aft) * (n-1)
 let spd_sel_rises = mean(rsl * aft) * (n-1)
 let spd_selb_rises = mean(rsb * aft) * (n-1)
 let spd_fck_ghz = 1/tck/1e9
-* tc after the 16th ck rise, sel fall after it (x falls with it here)
-meas tran t16 when v(ck)=vh rise=16 td=$&trel
+* tc after the 16th ck rise from the launch (the first sel fall after the
+* release), sel fall after it (x falls with it here)
+meas tran tlch when v(sel)=vh fall=1 td=$&trel
+meas tran t16 when v(ck)=vh rise=16 td=$&tlch
 meas tran ttc when v(tc)=vh rise=1 td=$&trel
 meas tran tsf when v(sel)=vh fall=1 td=$&t16
 meas tran tsbr when v(selb)=vh rise=1 td=$&t16

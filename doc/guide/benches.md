@@ -21,16 +21,24 @@ a slow one at k = 62, with `vc` preset to `vm` and the pump disabled. The operat
 starts both converters settled, `hold` is released at 4.5 ns in a low phase of `ref`, and
 the `ref` edge at 6 ns launches both rings. The launch is right when `x` falls 0 to 20 ps
 after that edge in both cores (`dr1_launch_ok` = 1). `early` is read 0.4 ns after the
-next edge: `dr1_early_fast` must be 1 and `dr1_early_slow` 0.
+next edge: `dr1_early_fast` must be 1 and `dr1_early_slow` 0. It took 5.0 minutes of one
+core in a design run at tt on a loaded machine, against 10.9 when the converters started
+from zero under `uic` and `hold` was released at 28.5 ns; both runs printed the same
+launch delays to 0.01 ps.
 
 ## `benches/dr2.sp`
 
 DR-2 deck: ring, mux and divider with the reference shifted +-0.4 T_out.
 dr2case selects one case (1 f32_early, 2 f32_late, 3 f48_early, 4 f48_late), each with its own calibration run, so the four can run side by side; 0 runs all four in turn.
-A case's calibration runs two reference periods 30 % long, and sets the period to the
-ring's own 16 cycles after the launch; the case then runs four reference periods, with
-the shift from the third edge on, so the injected cycles at edges 2, 3 and 4 are judged.
-The step is 0.5 ps (at most 1 ps), well inside the 1 ps band of `dr2_dev_ps_*`.
+A case's calibration runs from the launch through the ring's own 16 cycles, and sets the
+reference period to them; the case then runs three reference periods with the shift from
+the second edge on, so the shifted injection and the one after it are judged. The step is
+at most 2 ps. In design runs at tt, f48_early read 9.07 ps with a 1 ps step and the shift
+from the third of five edges, and 9.10 ps with a 2 ps step and four edges, so the step
+costs about 0.05 ps. With the shift from the second edge, right after the launch, it reads
+11.15 ps: the ring still carries the launch cycle (note 63), so this form judges the
+harder case. A case took 2.5 (f48_late), 3.25 (f48_early), 3.6 (f32_early) and 4.0 minutes (f32_late) of
+one core in design runs at tt on a loaded machine.
 
 ## `benches/dr3.sp`
 
@@ -68,7 +76,7 @@ their delay after the 16th rise (counted from two ring periods after each inject
 `tc` ripples through five stages), when `sel` rises after the `fb` fall and before `ref`,
 when it falls after the later of the injected `x` fall and the 16th rise and before `fb`
 falls, and the injected cycles' deviation from the median cycle. It integrates with Gear
-(doc/notes/75).
+(doc/notes/76).
 
 ## `benches/unit/div16_speed.sp`
 
@@ -76,9 +84,10 @@ div16 unit check: counting at speed from a ring cell's output (`tck`, 250 ps unl
 `ck` comes from a cell loaded by bank B at code 15 with the bias at `vm`, so it has the
 ring's slow edges, and `x` is !`ck` from a buffer of its own. The converter starts from
 zero, so `hold` is released 27 ns into the run (`tst`) and the deck counts 40 cycles after
-that. It prints the `ck` rises, `tc` edges and `sel` rises after the release, the `tc`
-delay after the 16th rise, the `sel` fall after it, the `sel` rise after the `fb` fall
-before it, and the least `tc` level over the next 16 cycles (its dynamic node floats).
+that. It prints the `ck` rises, `tc` edges and `sel` rises after the release, and, from
+the launch (the first `sel` fall after the release), the `tc` delay after the 16th rise,
+the `sel` fall after it, the `sel` rise after the `fb` fall before it, and the least `tc`
+level over the next 16 cycles (its dynamic node floats).
 You run the range's ends as `--corner ss --set tck=208p` and `--corner ff --set tck=312p`.
 
 ## `benches/unit/cp_limits.sp`
