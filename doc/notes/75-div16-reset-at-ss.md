@@ -10,6 +10,9 @@
   delay less one buffer delay at each fall. The lean reset is a stack of three PMOS on
   pb against the keeper, and at ss it does not flip the latch within that window. In
   the ring the window is longer (`x` stays low while `ref` is high, and `fb` falls two
-  cells after the injected `x` fall), but the ring was not run at ss.
-- **Fix:** not made. The reset stack needs more drive, or the deck a window like the
-  ring's; `benches/unit/div16_ring.sp` at ss is the check that decides it.
+  cells after the injected `x` fall). `benches/unit/div16_ring.sp` at ss, with the ring
+  at 4.15 GHz (k = 0, `vc` = 0.34 V), reset `sel` 47 to 69 ps after the later of the
+  injected edge and the 16th rise, 30 to 50 ps before `fb` fell, with no missed
+  injection and one `tc` edge a cycle (design run, schematic).
+- **Fix:** not made. The ring at ss and 4.8 GHz is not run yet; if it misses, the
+  reset stack needs more drive. The speed deck's `x` needs a window like the ring's.
