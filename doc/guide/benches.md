@@ -36,7 +36,7 @@ what its runs in `signoff run` cost.
 | `model` | 6 a point | not measured on this branch | 9, and 9 more under `model_filter_cap` | not measured (budget 110) | not yet measured |
 | `line` | 10 a corner-temperature | 28.5 with one process | 6 | about 170 (budget 60) | not yet measured |
 | `logic` | 2 | 0.6 | 1, and 1 more under `logic_tc_rising_edge` | about 1 | not yet measured |
-| review decks | 6 each | DR-1 12.3, DR-3 24.3, DR-6 0.65, DR-2 case 1 16.8 (cases 2 to 4 not measured) | 7 runs in `tests/run.py` | about 54 for the five measured, and the other three DR-2 cases besides (budget 45) | not yet measured |
+| review decks | 6 each | DR-1 12.3, DR-3 24.3, DR-6 0.65, DR-2 case 1 16.8 (cases 2 to 4 not measured) | 7 runs in `tests/run.py` | about 54 for the four measured, and the other three DR-2 cases besides (budget 45) | not yet measured |
 | `duty`, `jitter`, `flow` | 5, 5, 15 | not built | 3, 3, and 1 more under the flow's fault | budget 60 | |
 
 These minutes come from design runs on this branch's blocks (schematic, about 700 devices in
