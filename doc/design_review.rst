@@ -203,3 +203,102 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        27 nm, L = 27 nm); benches through real drivers into next-stage loads.
      - A unit deck prints a device's junction capacitance; line and loop benches rerun.
      - met: junction areas on every device (``benches/unit/junction.sp`` prints 0.57 and 0.68 fF on the cell switches' drains); benches driven through kit inverter pairs into next-stage loads
+   * - R4-1
+     - Open loop at tt with ``pd_en`` high, the 16 output cycles read 255.6, 264.4,
+       249.6, then about 248.5 ps (-20.3 dBc): the lock detector's replica cell, on the
+       ring's own ``vbp``/``vbn``, dipped the bias by 8 to 11 mV for the second cycle.
+     - high
+     - The replica takes ``vbp``/``vbn`` through 100 kohm into 150 fF on each line
+       (corner 10.6 MHz, 20 times its gate load); no decoupling on the ring's bias lines.
+     - ``benches/unit/openloop_pden.sp`` (16 cycles within 1 ps), ``benches/unit/vbias_peak.sp``
+       (peaking from 150 to 350 MHz), the loop bench's spur at every corner.
+     - STATUS_R41
+   * - R4-2
+     - The model's ring ran on the converter's unloaded bias, 12 to 21 % faster than the
+       ring on its own converter, and every model row carried that error.
+     - high
+     - The fit runs the ring on its own converter at ``vl`` and ``vh`` from its operating
+       point; the model bench prints the loaded-to-unloaded period ratio.
+     - Model bench; the model's line against the line bench at k = 0, 31, 62.
+     - met (model against schematic, design runs of doc/notes/82): within 0.3 % of the line
+       bench at every point compared (tt -40 C at k = 0, 31, 62; the ss and ff end points);
+       loaded-to-unloaded ratio 1.03 to 1.21
+   * - R4-3
+     - The model's pump, fitted at four levels, gave about -72 ps of static error at the low
+       trip, so calibrated at 300 MHz and ramped down, ``lock_err`` raised ``lol`` before the
+       tracker stepped.
+     - high
+     - The pump is fitted at eight levels, at and beyond both comparator taps; the
+       transistor pump's static error at both trips is printed against half the lock
+       detector's threshold.
+     - Model bench (``static_err_over_limit``); logic-bench case ``trips`` at the tt, ss and
+       ff parameters: slow drift to each trip, single-LSB steps, no ``lol``.
+     - met (schematic pump, model and logic, design runs of doc/notes/83): static error at
+       the trips at most 0.39 of the limit at every corner, so the taps stay where they are;
+       ``trips`` passes at tt, ss and ff
+   * - R4-4
+     - The spur measurement returned -32.73 dBc for an edge list with one edge missing.
+     - medium
+     - The spur needs exactly 16 edges a reference cycle, an even cycle count and every
+       interval within 35 % of the fitted period.
+     - ``tests/test_measure.py``: a missing-edge and an extra-edge case, each failing.
+     - met (``tests/test_measure.py``)
+   * - R4-5
+     - The loop deck's 735 devices made a 206-cycle lock run about 45 minutes alone and 66
+       to 105 in CI; over 20 ngspice processes shared 8 cores and review decks ran past
+       their time-outs; ``.ci/run`` took 92 to 110 minutes.
+     - high
+     - Ripple TSPC divider (78 devices), detector of two TSPC flip-flops (64), latches
+       sharing ``selb`` (14 each), lean lock detector (78): the core holds 534 devices;
+       the loop bench saves only the vectors it reads and judges 16 settled cycles;
+       ``signoff run -j 3`` and two review decks at once; review decks cut to minutes.
+     - Each bench's minutes alone and in the CI run (``doc/guide/benches.md``).
+     - STATUS_R45
+   * - R4-6
+     - With ``ref`` stopped for 1 us, ``locked`` stays high and ``lol`` low until ``ref``
+       returns.
+     - low
+     - None in the logic: a watchdog needs a second clock. The logic's user guide says so.
+     - Logic-bench case ``ref_stop``, written as the logic behaves.
+     - met (logic bench: ``lol`` rises 4 cycles after ``ref`` returns, relock in 0.626 us)
+   * - R5-1
+     - With N_acq = 128 the shortened loop run would have ended inside acquisition, where
+       no loss-of-lock rule is armed.
+     - high
+     - Acquisition length as register 5 (128 after reset); the loop bench writes 32, so its
+       judged cycles and steps fall after the end of acquisition plus 8 cycles.
+     - Loop bench prints the acquisition's last cycle and ``lol`` over the rest; logic-bench
+       case ``acq_length``.
+     - STATUS_R51
+   * - R5-2
+     - Separate bias legs for the replica would lose the ring's own loading, and
+       ``benches/dr3.sp`` found no operating point at ff.
+     - medium
+     - The replica keeps the ring's ``vbp``/``vbn`` through an RC; its trip re-centred with
+       the ring on its converter (replica bank of 6-fin units, 3+2-fin sense inverter).
+     - ``benches/dr3.sp`` at tt (in ``make test``) and ff: trips within 15 % of T_out/4.
+     - STATUS_R52
+   * - R5-3
+     - A detector of about 45 devices could not keep the replica stages and buffered
+       ``en``.
+     - medium
+     - Budget of 64 devices, replica stages and buffered ``en`` kept.
+     - ``benches/unit/pfd_paths.sp``.
+     - met (schematic, design runs): 64 devices; path skew 0.08 ps on the cells of doc/notes/63
+       and -0.32 ps on the cells of doc/notes/87 (tt), against 0.5 ps
+   * - R5-4
+     - Sharing ``selb`` saved 2 devices a latch, not 4, and the budget came to about 470
+       core-minutes, 59 minutes on 8 cores.
+     - medium
+     - Acquisition register and a run of 147 cycles; budget 380 core-minutes, ``.ci/run``
+       within 60 minutes; two-run form where a corner needs over 30.
+     - Each bench's minutes alone and in the CI run (``doc/guide/benches.md``).
+     - STATUS_R54
+   * - R5-5
+     - At ff the detector's error alternates cycle to cycle, so no single cycle settles
+       within 0.25 ps and the spur would never be read.
+     - medium
+     - Settled on the mean of each two neighbouring cycles; an even number of judged
+       cycles; the f_ref/2 sideband printed beside the spur.
+     - ``tests/test_measure.py`` (settling point, f_ref/2 sideband); loop bench at ff.
+     - STATUS_R55

@@ -21,10 +21,10 @@ REVIEW = [
     ("DR-3", "benches/dr3.sp", {}, {f"dr3_trip_{s}_k{k}": (0.85, 1.15) for s in ("pos", "neg") for k in (0, 31, 62)}),
     ("DR-6", "benches/dr6.sp", {}, {"dr6_ring_ghz": (0.05, 100.0), "dr6_icp_ua": (0.01, 1e6)}),
 ]
-# Simulator processes: signoff's bench runs start at most two ngspice processes
-# each, so three bench runs and two review decks at once keep to eight cores.
-SIGNOFF_JOBS = 3
-REVIEW_JOBS = 2
+# Simulator processes: the review decks run first, eight at once, then signoff,
+# whose bench runs start at most two ngspice processes each, four runs at once.
+SIGNOFF_JOBS = 4
+REVIEW_JOBS = 8
 RAN = re.compile(r"^Ran (\d+) tests? in")
 PRINT = threading.Lock()
 
@@ -94,12 +94,9 @@ def main():
     review_only = "--review-only" in sys.argv[1:]
     start = time.time()
     units = sorted((ROOT / "tests").glob("test_*.py"))
-    with ThreadPoolExecutor(max_workers=1 + len(units)) as pool, \
-            ThreadPoolExecutor(max_workers=REVIEW_JOBS) as decks:
-        jobs = [] if review_only else [pool.submit(run_signoff)]
-        jobs += [pool.submit(run_unit, u) for u in units]
-        jobs += [decks.submit(run_review, r) for r in REVIEW]
-        results = []
+    results = []
+
+    def collect(jobs):
         for job in as_completed(jobs):
             name, status, notes = job.result()
             results.append((name, status))
@@ -107,6 +104,14 @@ def main():
             say(f"[{status}] {name} ({minutes:.1f} min)")
             for n in notes:
                 say(f"    {n}")
+
+    # review decks and measurement tests first
+    with ThreadPoolExecutor(max_workers=REVIEW_JOBS) as pool:
+        collect([pool.submit(run_unit, u) for u in units] + [pool.submit(run_review, r) for r in REVIEW])
+
+    # then the sign-off run, alone on the cores
+    if not review_only:
+        collect([ThreadPoolExecutor(max_workers=1).submit(run_signoff)])
     passed = sum(1 for _, s in results if s != "fail")
     failed = len(results) - passed
     misses = [n for n, s in results if s == "miss"]

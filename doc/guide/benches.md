@@ -16,14 +16,13 @@ Each deck's purpose and method follow, after the time budget.
 
 ## Time budget
 
-`make test` runs `tests/run.py`, which starts `signoff run -j 3 signoff/mdll.toml`, the
-measurement tests and the review decks side by side. Every bench run that signoff starts holds
-at most two ngspice processes at once: the loop bench runs its first two preset decks together
-and then its lock run beside its model fit, the line and model benches run two decks at a time,
-and the logic bench runs one Icarus process. So `-j 3` holds signoff to six simulator processes,
-and the review decks run two at a time beside it, which keeps the whole run to eight on the
-eight cores. If you change how many processes a bench starts, change `SIGNOFF_JOBS` or
-`REVIEW_JOBS` in `tests/run.py` to keep that sum at eight. The loop bench is listed first in
+`make test` runs `tests/run.py`, which first runs the measurement tests and the review decks,
+eight at a time, and then `signoff run -j 4 signoff/mdll.toml` alone. Every bench run that
+signoff starts holds at most two ngspice processes at once: the loop bench runs its first two
+preset decks together and then its lock run beside its model fit, the line and model benches
+run two decks at a time, and the logic bench runs one Icarus process. So `-j 4` holds signoff
+to eight simulator processes on the eight cores. If you change how many processes a bench
+starts, change `SIGNOFF_JOBS` or `REVIEW_JOBS` in `tests/run.py` to keep each phase at eight. The loop bench is listed first in
 `signoff/mdll.toml` because its corners are the longest runs and must start first.
 
 The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores (aim 45). The
