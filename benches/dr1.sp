@@ -13,12 +13,12 @@ Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.
 Cw1 mid 0 {cwire}
 .ends clkbuf
 
-* ref rises through vdd/2 every 4 ns from 2 ns; hold released at 4.5 ns, so ref
-* launches the ring at 6 ns and early is read at 10.4 ns (source corners 1.3 ps
-* off the step grid); the operating point starts the converters settled
+* ref rises through vdd/2 every 4 ns from 2 ns; hold released at 28.5 ns, after
+* the converter has started from zero (about 25 ns), so ref launches the ring at
+* 30 ns and early is read at 34 ns (source corners 1.3 ps off the step grid)
 Vref ref_src 0 pulse(0 {vdd} 1.9913n 20p 20p 1.98n 4n)
 Xbref ref_src ref vdd 0 clkbuf
-Vhold hold_src 0 pwl(0 {vdd} 4.5013n {vdd} 4.5213n 0)
+Vhold hold_src 0 pwl(0 {vdd} 28.5013n {vdd} 28.5213n 0)
 Xbhold hold_src hold vdd 0 clkbuf
 
 * preset vm (pre1 pre0 = 01) throughout the trial, pump disabled
@@ -44,14 +44,14 @@ Cls cks 0 20f
 .ic v(vcf)={0.475*vdd} v(vcs)={0.475*vdd}
 .control
 option method=trap rshunt=1e10
-tran 2p 10.6013n
+tran 2p 34.6013n uic
 let vsup = @vdd[dc]
 let thr = vsup/2
-meas tran tlaunch when v(ref)=$&thr rise=2
-meas tran txf when v(xf.x)=$&thr fall=1 td=4.5n
-meas tran txs when v(xs.x)=$&thr fall=1 td=4.5n
-meas tran ef find v(earlyf) at=10.4n
-meas tran es find v(earlys) at=10.4n
+meas tran tlaunch when v(ref)=$&thr rise=8
+meas tran txf when v(xf.x)=$&thr fall=1 td=28.5n
+meas tran txs when v(xs.x)=$&thr fall=1 td=28.5n
+meas tran ef find v(earlyf) at=34.4n
+meas tran es find v(earlys) at=34.4n
 let dlf = (txf - tlaunch)*1e12
 let dls = (txs - tlaunch)*1e12
 let okf = (dlf gt 0) & (dlf lt 20)

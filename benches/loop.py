@@ -442,7 +442,7 @@ def main():
     ap.add_argument("--code", type=int, help="skip the preset search: line code (design work only)")
     ap.add_argument("--vc", type=float, help="with --code: the lock point's vc in V")
     ap.add_argument("--tight", default="", help="extra ngspice options of the lock run (reltol=2e-4 costs 16 %%)")
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once in the preset search")
+    ap.add_argument("--jobs", type=int, default=1, help="ngspice processes at once in the preset search")
     ap.add_argument("--reread", action="store_true", help="analyse the lock run already in the run folder")
     a = ap.parse_args()
     c = spice.env_corner() or spice.corner(a.corner, a.temp)
@@ -475,9 +475,6 @@ def main():
             f"{s['period']}, phase step at {s['phase']}")
         (out / "preset.json").write_text(json.dumps({"code": code, "v_lock": v_lock, "vc0": vc0,
                                                      "k_t": k_t, "taps": taps}))
-        # fit the model beside the lock run: it needs only the code
-        pool = ThreadPoolExecutor(max_workers=1)
-        model_job = pool.submit(model_side, c, out, code, say)
         if a.reread:
             w = spice.read_raw(out / "lock" / "loop.raw")
         else:
@@ -491,12 +488,12 @@ def main():
     except (spice.SpiceError, measure.MeasureError) as exc:
         print(f"FAILED: {exc}", file=sys.stderr)
         return 1
+    # fit the model after the lock run, so that the bench holds one simulator process
     model, model_fail = None, None
     try:
-        model = model_job.result()
+        model = model_side(c, out, code, say)
     except Exception as exc:  # a failed fit or model run leaves the row unmeasured
         model_fail = f"{type(exc).__name__}: {exc}"
-    pool.shutdown()
 
     print(f"preset_code = {code}")
     print(f"preset_vc_lock_v = {v_lock:.5f}")

@@ -25,6 +25,7 @@ BAND_OUT = (3.2e9, 4.8e9)
 BW_STEP_PS = 5.0
 RAMP_US = 200.0
 RELOCK_HORIZON_US = 5.0
+JOBS = 1                  # simulator processes at once: sign-off runs eight bench runs side by side
 T0 = time.time()
 
 
@@ -80,7 +81,7 @@ def run_bandwidth(par, exe, out, params):
     for i, c in enumerate(cases):
         lines.append(f"{i} {c['temp']:g} {c['k']} {c['vc']:.6f} {1e12 / c['f']:.3f} 150 {BW_STEP_PS} 0 200")
     halves = [lines[:len(lines) // 2], lines[len(lines) // 2:]]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         futs = []
         for j, part in enumerate(halves):
             (out / f"bw_cases_{j}.txt").write_text("\n".join(part) + "\n")
@@ -172,7 +173,7 @@ def run_scenarios(runs, exe, out, params):
         args += [f"+{k}={v}" for k, v in runs[name].items()]
         vvp(exe, args, out / f"{name}.log")
         return name, modelfit.read_trace(out / f"{name}.trace")
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         return dict(pool.map(one, sorted(runs, key=lambda n: n != "ramp")))
 
 
@@ -203,7 +204,7 @@ def main():
         f"cspread {c['cspread']}: fit at {modelfit.TEMPS[0]:g} and {modelfit.TEMPS[1]:g} C")
     try:
         # fit
-        res = modelfit.fit(c, out, say=say)
+        res = modelfit.fit(c, out, say=say, jobs=JOBS)
         params = out / "params.txt"
         modelfit.write_params(res, params, f"made by scripts/modelfit.py in the model bench at "
                                            f"{c['name']} {c['vdd']:g} V")

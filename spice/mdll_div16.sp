@@ -90,9 +90,9 @@ NKp pb sel vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u
 NKn pb sel vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 
 * drive sel and selb
-NDsp sel pb vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=0.378u pdej=0.378u $ sel = !pb, 6 fins: the mux (16 fins), ten latches (20), the detector (6) and selb
+NDsp sel pb vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=0.378u pdej=0.378u $ sel = !pb, 6 fins: the mux (24 fins), ten latches (20), the detector (6) and selb
 NDsn sel pb vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=0.378u pdej=0.378u
-NDbp selb sel vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ selb = !sel, 4 fins: the mux (16 fins) and ten latches (20)
+NDbp selb sel vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ selb = !sel, 4 fins: the mux (24 fins) and ten latches (20)
 NDbn selb sel vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
 
 * add wire load

@@ -21,10 +21,12 @@ REVIEW = [
     ("DR-3", "benches/dr3.sp", {}, {f"dr3_trip_{s}_k{k}": (0.85, 1.15) for s in ("pos", "neg") for k in (0, 31, 62)}),
     ("DR-6", "benches/dr6.sp", {}, {"dr6_ring_ghz": (0.05, 100.0), "dr6_icp_ua": (0.01, 1e6)}),
 ]
-# Simulator processes: the review decks run first, eight at once, then signoff,
-# whose bench runs start at most two ngspice processes each, four runs at once.
-SIGNOFF_JOBS = 4
+# Simulator processes: the short review decks run first, eight at once; then
+# signoff, whose bench runs start one simulator process each, seven at once,
+# beside the long review deck (DR-1).
+SIGNOFF_JOBS = 7
 REVIEW_JOBS = 8
+LONG_REVIEW = ("DR-1",)
 RAN = re.compile(r"^Ran (\d+) tests? in")
 PRINT = threading.Lock()
 
@@ -105,13 +107,19 @@ def main():
             for n in notes:
                 say(f"    {n}")
 
-    # review decks and measurement tests first
-    with ThreadPoolExecutor(max_workers=REVIEW_JOBS) as pool:
-        collect([pool.submit(run_unit, u) for u in units] + [pool.submit(run_review, r) for r in REVIEW])
+    short = [r for r in REVIEW if r[0] not in LONG_REVIEW]
+    long = [r for r in REVIEW if r[0] in LONG_REVIEW]
 
-    # then the sign-off run, alone on the cores
-    if not review_only:
-        collect([ThreadPoolExecutor(max_workers=1).submit(run_signoff)])
+    # measurement tests and short review decks first
+    with ThreadPoolExecutor(max_workers=REVIEW_JOBS) as pool:
+        collect([pool.submit(run_unit, u) for u in units] + [pool.submit(run_review, r) for r in short])
+
+    # then the sign-off run beside the long review decks
+    with ThreadPoolExecutor(max_workers=1 + len(long)) as pool:
+        jobs = [pool.submit(run_review, r) for r in long]
+        if not review_only:
+            jobs.append(pool.submit(run_signoff))
+        collect(jobs)
     passed = sum(1 for _, s in results if s != "fail")
     failed = len(results) - passed
     misses = [n for n, s in results if s == "miss"]

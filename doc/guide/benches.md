@@ -16,13 +16,14 @@ Each deck's purpose and method follow, after the time budget.
 
 ## Time budget
 
-`make test` runs `tests/run.py`, which first runs the measurement tests and the review decks,
-eight at a time, and then `signoff run -j 4 signoff/mdll.toml` alone. Every bench run that
-signoff starts holds at most two ngspice processes at once: the loop bench runs its first two
-preset decks together and then its lock run beside its model fit, the line and model benches
-run two decks at a time, and the logic bench runs one Icarus process. So `-j 4` holds signoff
-to eight simulator processes on the eight cores. If you change how many processes a bench
-starts, change `SIGNOFF_JOBS` or `REVIEW_JOBS` in `tests/run.py` to keep each phase at eight. The loop bench is listed first in
+`make test` runs `tests/run.py`, which first runs the measurement tests and the short review
+decks, eight at a time, and then `signoff run -j 7 signoff/mdll.toml` beside the long review deck
+(DR-1). Every bench run that signoff starts holds one simulator process at a time: the loop
+bench runs its preset decks, its lock run and its model fit in turn, and the line, model and
+logic benches run one deck or one Icarus process at a time. So `-j 7` and DR-1 hold the run to
+eight simulator processes on the eight cores, and no core idles while the three loop corners,
+the longest runs, go on. If you change how many processes a bench starts, change
+`SIGNOFF_JOBS` or `REVIEW_JOBS` in `tests/run.py` to keep each phase at eight. The loop bench is listed first in
 `signoff/mdll.toml` because its corners are the longest runs and must start first.
 
 The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores (aim 45). The

@@ -56,8 +56,8 @@ there, so you should not count on the divider at the floor.
 
 The table gives the current of a 48-fin starving PMOS with its drain at vdd/2
 (`benches/unit/v2i.sp`, design runs with Rs = 1053 and Rup = 7500 ohm). The NMOS side is
-within 4 % of it. The ring's cells carry 112-fin starving devices, so a cell's current is
-7/3 of the table's, and the pump's alpha below is 1/27 of a cell's current; the model bench
+within 4 % of it. The ring's cells carry 88-fin starving devices, so a cell's current is
+11/6 of the table's, and the pump's alpha below is 1/27 of a cell's current; the model bench
 fits the currents that the netlists give, and its bandwidths replace the hand computation in
 "Loop gain".
 
