@@ -372,7 +372,13 @@ def deck_tau(cells, temp, bias, t_out, k=31):
             + "Vupd upd 0 pwl(" + " ".join(up) + ")\nVdnd dnd 0 pwl(" + " ".join(dn) + ")\n"
             + "Xbu upd up vdd 0 fitbuf\nXbd dnd dn vdd 0 fitbuf\n"
             + instance(cells, "Xld", "mdll_lockdet", vss=0) + "\n" + bits
-            + ".ic v(up)=0 v(dn)=0 v(lock_err)=0\n.control\noption method=trap rshunt=1e10\n"
+            # start the latch idle and the replica's filtered bias at the held bias, with vdd
+            # at its level: uic would start the filter's capacitor on vdd at zero, and its RC
+            # (about 15 ns) outlasts the deck
+            + ".ic v(up)=0 v(dn)=0 v(lock_err)=0 v(xld.sb)={vdd} v(xld.q)=0 v(xld.qr)={vdd}\n"
+            + ".ic v(xld.rb)={vdd} v(xld.r)={vdd} v(xld.c)=0 v(vdd)={vdd}\n"
+            + f".ic v(xld.vbpr)={bias[0]:.5f} v(xld.vbnr)={bias[1]:.5f}\n"
+            + ".control\noption method=trap rshunt=1e10\n"
             + f"tran 2p {stop:.6e} uic\n" + meas
             + 'echo "tau_trials = ' + " ".join(f"$&le{j}" for j in range(len(TAU_FRACTIONS))) + '"\n'
             + ".endc\n.end\n")
