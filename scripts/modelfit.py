@@ -473,12 +473,20 @@ def parse_pump(text, levels):
         iu = (qp - q0) / e
         idn = (q0 - qm) / e
         w0 = r[4]
-        if iu <= 0 or idn <= 0 or not w0 > 0:
+        # At vc = 0 the down source has no headroom, so its slope reads zero or a little below;
+        # that level then takes the down source of the next level up, where the loop can use it.
+        floor = v == 0.0 and idn <= 0 and len(levels) > 1
+        if iu <= 0 or (idn <= 0 and not floor) or not w0 > 0:
             raise FitError(f"pump at vc={v:.5f}: up {iu:g} A, down {idn:g} A, reset {w0:g} s")
         up.append(iu)
-        dn.append(idn)
+        dn.append(idn if not floor else float("nan"))
         wup.append(w0)
-        wdn.append((iu * w0 - q0) / idn)
+        wdn.append((iu * w0 - q0) / idn if not floor else float("nan"))
+    for j in range(len(dn) - 2, -1, -1):
+        if math.isnan(dn[j]):
+            dn[j], wdn[j] = dn[j + 1], wdn[j + 1]
+    if any(math.isnan(x) for x in dn):
+        raise FitError("pump deck: no level with a down current")
     return np.array(up), np.array(dn), np.array(wup), np.array(wdn)
 
 

@@ -131,6 +131,21 @@ class Logs(unittest.TestCase):
         with self.assertRaises(FitError):
             modelfit.parse_pump(line, [0.42, 0.50])
 
+    def test_pump_down_at_zero(self):
+        print("pump log: no down current at 0 V takes the next level's; elsewhere it fails")
+        e = modelfit.PUMP_ERR_PS * 1e-12
+        dead = f"pump_0.00000 = {3e-16:.6e} {2e-16:.6e} {2e-16 + 7e-6 * e:.6e} 35e-12 35e-12 40e-12"
+        q0 = 12e-6 * 35e-12 - 10e-6 * 36e-12
+        live = f"pump_0.20000 = {q0 - 10e-6 * e:.6e} {q0:.6e} {q0 + 12e-6 * e:.6e} 35e-12 35e-12 40e-12"
+        up, dn, wup, wdn = modelfit.parse_pump(dead + "\n" + live, [0.0, 0.2])
+        self.assertAlmostEqual(up[0] / 7e-6, 1.0, places=6)
+        self.assertAlmostEqual(dn[0] / 10e-6, 1.0, places=6)
+        self.assertAlmostEqual(wdn[0] / 36e-12, 1.0, places=6)
+        with self.assertRaises(FitError):
+            modelfit.parse_pump(dead.replace("0.00000", "0.10000") + "\n" + live, [0.1, 0.2])
+        with self.assertRaises(FitError):
+            modelfit.parse_pump(dead, [0.0])
+
 
 class StaticError(unittest.TestCase):
     def pump(self, wup, wdn, up=12e-6, dn=10e-6):
