@@ -25,7 +25,7 @@ BAND_OUT = (3.2e9, 4.8e9)
 BW_STEP_PS = 5.0
 RAMP_US = 200.0
 RELOCK_HORIZON_US = 5.0
-JOBS = 1                  # simulator processes at once: sign-off runs eight bench runs side by side
+JOBS = 2                  # simulator processes at once (two fits, then two model runs)
 T0 = time.time()
 
 

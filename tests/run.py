@@ -22,9 +22,9 @@ REVIEW = [
     ("DR-6", "benches/dr6.sp", {}, {"dr6_ring_ghz": (0.05, 100.0), "dr6_icp_ua": (0.01, 1e6)}),
 ]
 # Simulator processes: the short review decks run first, eight at once; then
-# signoff, whose bench runs start one simulator process each, seven at once,
-# beside the long review deck (DR-1).
-SIGNOFF_JOBS = 7
+# signoff beside the long review deck (DR-1). Its five bench runs at once are the
+# three loop corners (one process each) and two line or model runs (two each).
+SIGNOFF_JOBS = 5
 REVIEW_JOBS = 8
 LONG_REVIEW = ("DR-1",)
 RAN = re.compile(r"^Ran (\d+) tests? in")

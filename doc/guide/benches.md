@@ -17,13 +17,14 @@ Each deck's purpose and method follow, after the time budget.
 ## Time budget
 
 `make test` runs `tests/run.py`, which first runs the measurement tests and the short review
-decks, eight at a time, and then `signoff run -j 7 signoff/mdll.toml` beside the long review deck
-(DR-1). Every bench run that signoff starts holds one simulator process at a time: the loop
-bench runs its preset decks, its lock run and its model fit in turn, and the line, model and
-logic benches run one deck or one Icarus process at a time. So `-j 7` and DR-1 hold the run to
-eight simulator processes on the eight cores, and no core idles while the three loop corners,
-the longest runs, go on. If you change how many processes a bench starts, change
-`SIGNOFF_JOBS` or `REVIEW_JOBS` in `tests/run.py` to keep each phase at eight. The loop bench is listed first in
+decks, eight at a time, and then `signoff run -j 5 signoff/mdll.toml` beside the long review deck
+(DR-1). The loop bench is listed first, so its three corners, the longest runs, take three of
+the five bench runs from the start. Each holds one simulator process: its preset decks, its
+lock run and its model fit run in turn. The line and model benches run two decks at a time in
+the other two, and the logic bench one Icarus process. So the run holds at most
+3 + 2 x 2 + 1 = 8 simulator processes on the eight cores. If you change how many processes a
+bench starts, change `SIGNOFF_JOBS` or `REVIEW_JOBS` in `tests/run.py` to keep each phase at
+eight. The loop bench is listed first in
 `signoff/mdll.toml` because its corners are the longest runs and must start first.
 
 The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores (aim 45). The
