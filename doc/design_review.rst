@@ -28,7 +28,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Park the divider at count 0 with ``sel`` high; ``sel`` falls after the injected
        edge, so the launch is an ordinary injected cycle.
      - ``benches/dr1.sp`` (schematic, tt), in ``make test``.
-     - met at tt (schematic, CI run of commit 33881c9: launch right, ``early`` 1 at k = 0 and 0 at k = 62)
+     - met at tt (schematic, clean-clone CI run of commit f35be9f: launch right, ``early`` 1 fast and 0 slow, 12.5 minutes with the start from zero of doc/notes/80)
    * - DR-2
      - ``sel`` fell a fixed delay after the 16th ``fb`` rise; with a code step's error the
        windows at 3.2 and 4.8 GHz did not overlap, so an early ring missed its injection
@@ -38,7 +38,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        16th ``fb`` rise (``x`` and ``ref`` are ports of ``mdll_div16``).
      - ``benches/dr2.sp`` (schematic, tt): reference shifted by 0.4 T_out either way at
        3.2 and 4.8 GHz, no missed injection, injected cycle within 1 ps.
-     - missed at tt (schematic, design run on the cells of doc/notes/63): with the ring 0.4 T_out early the cycle after its wait is 14.8 ps (3.19 GHz) and 9.2 ps (4.84 GHz) off the ring's own (52.2 and 19.5 ps on the earlier cells, whose injection mirrored the ring's phase, doc/notes/63); with the ring 0.4 T_out late it stalls a reference period at 3.19 GHz (4688 ps) and misses one injection at 4.84 GHz (20.2 ps): the injected edge catches the ring's pending edge and leaves a runt on ``fb``; on ``signoff/pending``
+     - missed at tt (schematic, clean-clone CI run of commit f35be9f, ripple divider of doc/notes/74): with the ring 0.4 T_out early the cycle after its wait is 13.0 ps (3.2 GHz) and 9.7 ps (4.8 GHz) off the ring's own; with the ring late it stalls a reference period at 3.2 GHz (4619 ps) and misses one injection at 4.8 GHz (15.6 ps); each case 2 to 3 minutes; on ``signoff/pending``
    * - DR-3
      - ``up`` and ``dn`` sampled at ``ref`` + T/4 missed a fast ring, and replica stages
        without a bank moved the trip with the code.
@@ -47,7 +47,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        replica cells with a replica bank on code A.
      - ``benches/dr3.sp`` (schematic, tt): trips at T_out/4 within 15 % on both sides at
        k = 0, 31, 62.
-     - missed at tt on the cells of doc/notes/63 (schematic, design run: trips at 0.90 and 0.97 of T_out/4 at k = 0, 0.76 and 0.86 at k = 31, 0.79 and 0.74 at k = 62): the replica follows the period less than the ring does as k grows; a replica bank with 6-fin units gave 0.79 to 0.97 (design run, not taken); met on the earlier cells (0.91 to 0.99); on ``signoff/pending``
+     - met at tt (schematic, clean-clone CI run of commit f35be9f: trips 0.975 to 1.125 of T_out/4 at k = 0, 31, 62, 3.8 minutes) and at ff (design run of doc/notes/73: 0.925 to 1.025)
    * - DR-4
      - A code step at the major carry moved the replaced edge by about 61 ps, over the
        62.5 ps lock bound with the spur budget's offset.
@@ -173,7 +173,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - high
      - Replica mux stages on both detector inputs, loaded like ``x``.
      - Loop bench prints the static error at the detector and at ``x``.
-     - partly met: the replica mux stages track ``x`` within 0.4 ps; the gated edges are 1.8 ps apart at tt (``benches/unit/pfd_paths.sp``, design run) against 0.5 ps; the static error at the detector is -4.1 (tt), 2.2 (ss) and -6.6 ps (ff) (loop bench design runs on the cells of doc/notes/63 and the divider of doc/notes/64)
+     - met at the detector's inputs: the lean detector's gated edges lie -0.32 ps apart at tt on the merged netlists (``benches/unit/pfd_paths.sp``, design run; +0.08, +0.23, +0.30 ps at tt, ss, ff on the cells of doc/notes/63), against 0.5 ps; the loop's static error is below with the loop figures
    * - FC-3
      - The converter's input device added its 1/gm to R and ran out of drain room at the
        window top: di/dvc fell to 0.16 mS at ss.
@@ -212,7 +212,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        (corner 10.6 MHz, 20 times its gate load); no decoupling on the ring's bias lines.
      - ``benches/unit/openloop_pden.sp`` (16 cycles within 1 ps), ``benches/unit/vbias_peak.sp``
        (peaking from 150 to 350 MHz), the loop bench's spur at every corner.
-     - STATUS_R41
+     - met at tt in the open-loop deck (schematic, design runs of doc/notes/71: the 16 cycles within 0.92 ps, against 36.5 ps before, free-cycle spur -49.2 dBc; no peaking above 1 MHz's gain from 150 to 350 MHz, -0.15 dB); at ff the cycles spread 1.93 ps and the peaking deck finds no operating point (on ``signoff/pending``); loop spur below
    * - R4-2
      - The model's ring ran on the converter's unloaded bias, 12 to 21 % faster than the
        ring on its own converter, and every model row carried that error.
@@ -253,7 +253,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        the loop bench saves only the vectors it reads and judges 16 settled cycles;
        ``signoff run -j 3`` and two review decks at once; review decks cut to minutes.
      - Each bench's minutes alone and in the CI run (``doc/guide/benches.md``).
-     - STATUS_R45
+     - partly met: the core holds 534 devices (675 before) and the review decks take 0.7 to 3.8 minutes except DR-1 (12.5, doc/notes/80) in the clean-clone CI run of commit f35be9f; but the loop corners took over 90 minutes each there with eight processes on the cores, and ``.ci/run`` stays over 60 minutes; on ``signoff/pending`` (``review-R3-4-ci-time``)
    * - R4-6
      - With ``ref`` stopped for 1 us, ``locked`` stays high and ``lol`` low until ``ref``
        returns.
@@ -269,7 +269,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        judged cycles and steps fall after the end of acquisition plus 8 cycles.
      - Loop bench prints the acquisition's last cycle and ``lol`` over the rest; logic-bench
        case ``acq_length``.
-     - STATUS_R51
+     - met (schematic, clean-clone CI run of commit f35be9f): acquisition ended at cycle 42 at tt and ss, ``lol`` low in all 105 cycles after it; logic-bench case ``acq_length`` passes
    * - R5-2
      - Separate bias legs for the replica would lose the ring's own loading, and
        ``benches/dr3.sp`` found no operating point at ff.
@@ -277,7 +277,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - The replica keeps the ring's ``vbp``/``vbn`` through an RC; its trip re-centred with
        the ring on its converter (replica bank of 6-fin units, 3+2-fin sense inverter).
      - ``benches/dr3.sp`` at tt (in ``make test``) and ff: trips within 15 % of T_out/4.
-     - STATUS_R52
+     - met (schematic): ``benches/dr3.sp`` at tt in the CI run of commit f35be9f (0.975 to 1.125) and at ff in a design run (0.925 to 1.025), each under 5 minutes
    * - R5-3
      - A detector of about 45 devices could not keep the replica stages and buffered
        ``en``.
@@ -293,7 +293,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Acquisition register and a run of 147 cycles; budget 380 core-minutes, ``.ci/run``
        within 60 minutes; two-run form where a corner needs over 30.
      - Each bench's minutes alone and in the CI run (``doc/guide/benches.md``).
-     - STATUS_R54
+     - missed: see R4-5
    * - R5-5
      - At ff the detector's error alternates cycle to cycle, so no single cycle settles
        within 0.25 ps and the spur would never be read.
@@ -301,4 +301,4 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Settled on the mean of each two neighbouring cycles; an even number of judged
        cycles; the f_ref/2 sideband printed beside the spur.
      - ``tests/test_measure.py`` (settling point, f_ref/2 sideband); loop bench at ff.
-     - STATUS_R55
+     - partly met: the measurement is tested (``tests/test_measure.py``) and the f_ref/2 sideband is printed (-67.7 dBc at tt, -76.8 dBc at ss, clean-clone CI run of commit f35be9f); the 0.25 ps rule on neighbouring means is not met by the judged window at tt (+-0.5 ps wander from cycle to cycle) or ss (slow creep), so the bench judges from the window and says so (``loop-settling`` on ``signoff/pending``)

@@ -24,7 +24,7 @@ logic in Icarus, and a real-number model of the loop fitted to the transistors a
         |                                  v
         |                        cp (cascoded, icp = i/11.7) --+-- vc -- C_f 1.65 pF
         |                                                      |
-   lockdet: early, lock_err (replica cell + bank A)            +--> v2i (regulated) --> vbp, vbn, ib
+   lockdet: early, lock_err (replica cell + bank A, RC-fed)    +--> v2i (regulated) --> vbp, vbn, ib
         |                                                      +--> cmp_lo (vc < vlc), cmp_hi (vc > vhc)
         v                                                      +--- vref: vlc vl vm vh vhc, presets
    mdll_ctrl (rtl/, clk = ref): search, window check, lock/loss, tracker, fallback, registers
@@ -40,28 +40,29 @@ One leaf block a file in `spice/` (`mdll_injmux`, `mdll_csinv`, `mdll_capbank`, 
 
 Every figure says where it comes from: *schematic* (transistors with estimated wire loads,
 ngspice), *model* (the real-number model fitted at that corner and supply, with the logic in
-Icarus) or *logic* (the logic's testbench around the tt model). The figures below come from
-design runs on the committed netlists and logic (the run is named in each row); the CI run
-prints the same benches. The line, model and loop figures below were printed again, to the digits given, by the clean-clone CI run of commit 76b4d5c, whose netlists are these. Every row that is not met, or not built yet, stands on
-`signoff/pending` with its reason, so `signoff run` ends SIGNOFF OPEN, not PASS.
+Icarus) or *logic* (the logic's testbench around the tt model), and names its run. Every row
+that is not met, or not built yet, stands on `signoff/pending` with its reason, so `signoff
+run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 0 of 19 cases failed | logic, `tb/run.py` on the tt parameters of the CI run of commit 76b4d5c | met |
-| ramp_tracking | 0 cycles | 0 at every corner and supply (largest error 0.6 to 37 ps, no code step) | model, model bench design runs at 9 points on the cells of `doc/notes/63` | met |
-| no_fit | flagged | 1 at every corner and supply | model, model bench design runs at 9 points on the cells of `doc/notes/63` | met |
-| relock | <= 2 us | tt 0.87 us, ss 0.81 to 0.84 us, ff 8.7 us (case c: the line does not reach 3.2 GHz at 125 C) | model, model bench design runs at 9 points on the cells of `doc/notes/63` | missed at ff |
-| bandwidth_low | >= 3 MHz | tt 3.10, ff 5.31, ss 2.01 MHz | model, model bench design runs at 9 points on the cells of `doc/notes/63` | missed at ss |
-| bandwidth_high | <= 12 MHz | tt 5.37, ss 3.37, ff 8.79 MHz | model, model bench design runs at 9 points on the cells of `doc/notes/63` | met |
-| lock_typical, lock | locked | 1 at tt, ss and ff: `locked` rises 68 to 69 cycles after the launch, no `lol`, all 1024 judged output edges; static error -4.1 (tt), 2.2 (ss), -6.6 ps (ff) | schematic, loop bench design runs (cells of `doc/notes/63`) | met |
-| power | <= 12 mW | 0.82 mW (tt), 0.65 (ss), 1.11 (ff) | schematic, loop bench design runs (cells of `doc/notes/63`) | met |
-| spur | <= -32 dBc | -21.1 (tt), -33.7 (ss), -19.9 dBc (ff) | schematic, loop bench design runs (cells of `doc/notes/63`) | missed at tt and ff |
-| model_match | <= 20 % | 10.7 % (tt), 29.8 % (ss), 45.6 % (ff, with the decay fit of `doc/notes/70`) | schematic against model, loop bench, clean-clone CI run of commit 4bb7972 | missed at ss, ff |
-| range_low, range_high | 3.2, 4.8 GHz | nominal 3.14 GHz (ff 125 C), 4.59 GHz (ss 125 C) | schematic, line bench, CI run of commit 76b4d5c | mismatch not run; range_high missed nominally |
-| code_overlap, carry_overlap | >= 0.25 steps | nominal 35 and 64 steps or more (ff -40 C lowest) | schematic, line bench, CI run of commit 76b4d5c (6 corner-temperatures) | mismatch not run |
+| logic_bench | 0 failures | 0 of 24 cases failed | logic, `tb/run.py` (design run on the tt parameters of `model/params_tt.txt`) | met |
+| lock_typical, lock | locked | 1 at tt and ss from cycle 70 to the end, through the steps: `locked` rises 68 cycles after the launch, no `lol` after acquisition (cycle 42); the settling rule is not met by cycle 70 (`loop-settling` on `signoff/pending`); ff: see the closing record of the run | schematic, loop bench, clean-clone CI run of commit f35be9f, read again from its lock runs with the committed measurement | met at tt and ss; ff in CI |
+| power | <= 12 mW | 0.815 mW (tt), 0.625 (ss) | schematic, same runs | met |
+| spur | <= -32 dBc | -31.2 (tt), -28.7 dBc (ss); f_ref/2 sideband -67.7 and -76.8 dBc; the free cycles alone give -55.4 and -55.8 dBc, the injected edge's displacement (6.6 and 9.1 ps) the rest | schematic, same runs | missed |
+| model_match | <= 20 % | not measured on these netlists: the CI run's model side stopped on the fit's lock-detector deck (`doc/notes/81`, mended since); earlier 14.6 % (tt), 8.3 % (ss) and 46.3 % (ff) for part a on the loaded fit (`doc/notes/84`) | schematic against model | missed at ff |
+| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.136 GHz (ff 125 C), f_max 4.934 GHz (ss 125 C) and 4.961 (ss -40 C) | schematic, line bench, clean-clone CI run of commit f35be9f (6 corner-temperatures) | nominal met; mismatch not run |
+| code_overlap, carry_overlap | >= 0.25 steps | nominal 30.6 and 51.0 steps or more (ff -40 C lowest) | schematic, line bench, same run | mismatch not run |
+| bandwidth_low | >= 3 MHz | tt 3.98, ss 2.59 (0.665 V), ff 6.30 MHz | model, model bench design runs at tt 0.70, ss 0.665 and ff 0.735 V on the committed netlists | missed at ss |
+| bandwidth_high | <= 12 MHz | tt 5.92, ss 3.68, ff 12.58 MHz | model, same runs | missed at ff |
+| relock | <= 2 us | tt 0.84, ss 0.805, ff 0.835 us | model, same runs | met at the points run |
+| ramp_tracking | 0 cycles | 0 (largest error 6.4 ps at tt, 8.8 ps at ss, 6.2 ps at ff; no code step) | model, same runs | met |
+| no_fit | flagged | 1 at the points run | model, same runs | met |
 | duty, jitter, flow | see the specification | benches not built yet | | pending |
 
-Every model figure above carries one known error: the model's line is 12 to 21 % faster than the line bench, because its ring is fitted on the converter's unloaded bias (`doc/notes/69`, `model-line-unloaded-bias` on `signoff/pending`). A fit on the loaded converter was run and is not adopted yet. The loop bench runs whole on transistors; the two-run form was tried and is not built (`doc/notes/68`).
+The model's line now comes from the ring on its own converter and agrees with the line bench
+within 0.3 % at the points compared (`doc/notes/82`). The loop bench runs whole on transistors
+(147 reference cycles); the two-run form is not built (`doc/notes/68`).
 
 The loop bench's bandwidth computation, the model's fit and every design run are described in
 the user guides: `doc/logic.md`, `doc/model.md`, `doc/guide/ring.md`, `doc/guide/loop.md`,

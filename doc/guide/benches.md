@@ -28,25 +28,26 @@ eight. The loop bench is listed first in
 `signoff/mdll.toml` because its corners are the longest runs and must start first.
 
 The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores (aim 45). The
-table gives each bench's minutes alone, measured on the netlists of this branch at tt, and
-what its runs in `signoff run` cost.
+table gives each bench's minutes on the committed netlists (534 devices in the core), measured
+with the eight cores fully loaded, which is how they run in CI; an iteration then takes about
+twice as long as on an idle machine. The CI figures come from the clean-clone CI run of commit
+f35be9f, whose loop run was 147 cycles long (161 now) and whose model benches stopped at their
+fit (doc/notes/81), so the model's minutes come from design runs.
 
-| Bench | Budget, one core alone | Measured alone at tt | Runs in `signoff run` | Core-minutes, measured | In CI |
-|---|---|---|---|---|---|
-| `loop` | lock run 22, preset 3, fit 9 | lock run 74.5, preset 9.7, fit 10.5 (beside the lock run) | 3 | about 300 (budget 100) | not yet measured |
-| `model` | 6 a point | not measured on this branch | 9, and 9 more under `model_filter_cap` | not measured (budget 110) | not yet measured |
-| `line` | 10 a corner-temperature | 28.5 with one process | 6 | about 170 (budget 60) | not yet measured |
-| `logic` | 2 | 0.6 | 1, and 1 more under `logic_tc_rising_edge` | about 1 | not yet measured |
-| review decks | 6 each | DR-1 12.3, DR-3 24.3, DR-6 0.65, DR-2 case 1 16.8 (cases 2 to 4 not measured) | 7 runs in `tests/run.py` | about 54 for the four measured, and the other three DR-2 cases besides (budget 45) | not yet measured |
-| `duty`, `jitter`, `flow` | 5, 5, 15 | not built | 3, 3, and 1 more under the flow's fault | budget 60 | |
+| Bench | Budget, one core | Measured, loaded cores | Runs in `signoff run` | Core-minutes, measured |
+|---|---|---|---|---|
+| `loop` | lock run 22, preset 3, fit 9 | preset 11 (one process), lock run about 65 for 147 cycles, fit about 12 after it (CI run) | 3 | about 270 (budget 100) |
+| `model` | 6 a point | 19 to 20 on one process, 8 to 9 on two (design runs) | 9, and 9 more under `model_filter_cap` | about 300 (budget 110) |
+| `line` | 10 a corner-temperature | 24 to 30 on one process (CI run) | 6 | about 160 (budget 60) |
+| `logic` | 2 | 0.6 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
+| review decks | 6 each | DR-2 2.1 to 3.2 each, DR-3 3.8, DR-6 0.7, DR-1 12.5 (CI run) | 7 runs in `tests/run.py` | about 28 (budget 45) |
+| `duty`, `jitter`, `flow` | 5, 5, 15 | not built | 3, 3, and 1 more under the flow's fault | budget 60 |
 
-These minutes come from design runs on this branch's blocks (schematic, about 700 devices in
-the core) with seven other ngspice processes on the eight cores, so each iteration took about
-twice as long as in the review's count. Measured this way, the benches that exist already use
-more than the 380 core-minutes, so no room is left for the duty, jitter and flow benches and
-the line's mismatch seeds until the lean blocks bring the loop, line and review decks to their
-budget. At the budget, the duty, jitter and flow benches have 60 core-minutes of the 380, and
-the mismatch seeds must fit in the line's 60.
+Measured this way the benches that exist use about 760 core-minutes, twice the budget, so
+`.ci/run` takes over 90 minutes and leaves no room for the duty, jitter and flow benches or the
+line's mismatch seeds. The loop's lock run, the model bench's fit and the line bench each
+need their cost cut before those benches can land; at the budget they have 60 core-minutes of
+the 380, and the mismatch seeds must fit in the line's 60.
 
 The `minutes` of each bench in `signoff/mdll.toml` is a time-out at about three times its
 minutes alone, so that a loaded machine does not fail a run that would finish.
