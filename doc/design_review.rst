@@ -212,7 +212,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        (corner 10.6 MHz, 20 times its gate load); no decoupling on the ring's bias lines.
      - ``benches/unit/openloop_pden.sp`` (16 cycles within 1 ps), ``benches/unit/vbias_peak.sp``
        (peaking from 150 to 350 MHz), the loop bench's spur at every corner.
-     - met at tt in the open-loop deck (schematic, design runs of doc/notes/71: the 16 cycles within 0.92 ps, against 36.5 ps before, free-cycle spur -49.2 dBc; no peaking above 1 MHz's gain from 150 to 350 MHz, -0.15 dB); at ff the cycles spread 1.93 ps and the peaking deck finds no operating point (on ``signoff/pending``); loop spur below
+     - met at tt in the open-loop deck (schematic, design runs of doc/notes/71: the 16 cycles within 0.92 ps, against 36.5 ps before, free-cycle spur -49.2 dBc; no peaking above 1 MHz's gain from 150 to 350 MHz, -0.15 dB); at ff the cycles spread 1.93 ps and the peaking deck finds no operating point (on ``signoff/pending``); in the loop the free cycles alone give -55.4 (tt), -55.8 (ss) and -59.3 dBc (ff) against -22.5 before, and the spur is -31.2, -28.7 and -35.2 dBc, set now by the injected edge's displacement (DR-2) (schematic, loop bench, clean-clone CI run of commit f35be9f)
    * - R4-2
      - The model's ring ran on the converter's unloaded bias, 12 to 21 % faster than the
        ring on its own converter, and every model row carried that error.
@@ -269,7 +269,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        judged cycles and steps fall after the end of acquisition plus 8 cycles.
      - Loop bench prints the acquisition's last cycle and ``lol`` over the rest; logic-bench
        case ``acq_length``.
-     - met (schematic, clean-clone CI run of commit f35be9f): acquisition ended at cycle 42 at tt and ss, ``lol`` low in all 105 cycles after it; logic-bench case ``acq_length`` passes
+     - met (schematic, clean-clone CI run of commit f35be9f): acquisition ended at cycle 42 at tt, ss and ff, ``lol`` low in all 105 cycles after it; logic-bench case ``acq_length`` passes
    * - R5-2
      - Separate bias legs for the replica would lose the ring's own loading, and
        ``benches/dr3.sp`` found no operating point at ff.
@@ -301,4 +301,4 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Settled on the mean of each two neighbouring cycles; an even number of judged
        cycles; the f_ref/2 sideband printed beside the spur.
      - ``tests/test_measure.py`` (settling point, f_ref/2 sideband); loop bench at ff.
-     - partly met: the measurement is tested (``tests/test_measure.py``) and the f_ref/2 sideband is printed (-67.7 dBc at tt, -76.8 dBc at ss, clean-clone CI run of commit f35be9f); the 0.25 ps rule on neighbouring means is not met by the judged window at tt (+-0.5 ps wander from cycle to cycle) or ss (slow creep), so the bench judges from the window and says so (``loop-settling`` on ``signoff/pending``)
+     - partly met: the measurement is tested (``tests/test_measure.py``) and the f_ref/2 sideband is printed (-67.7 dBc at tt, -76.8 at ss, -49.2 at ff, clean-clone CI run of commit f35be9f); the 0.25 ps rule on neighbouring means is not met by the judged window at tt (+-0.5 ps wander from cycle to cycle) ss (slow creep) or ff (alternation, 1.58 ps), so the bench judges from the window and says so (``loop-settling`` on ``signoff/pending``)

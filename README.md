@@ -47,9 +47,9 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
 | logic_bench | 0 failures | 0 of 24 cases failed | logic, `tb/run.py` (design run on the tt parameters of `model/params_tt.txt`) | met |
-| lock_typical, lock | locked | 1 at tt and ss from cycle 70 to the end, through the steps: `locked` rises 68 cycles after the launch, no `lol` after acquisition (cycle 42); the settling rule is not met by cycle 70 (`loop-settling` on `signoff/pending`); ff: see the closing record of the run | schematic, loop bench, clean-clone CI run of commit f35be9f, read again from its lock runs with the committed measurement | met at tt and ss; ff in CI |
-| power | <= 12 mW | 0.815 mW (tt), 0.625 (ss) | schematic, same runs | met |
-| spur | <= -32 dBc | -31.2 (tt), -28.7 dBc (ss); f_ref/2 sideband -67.7 and -76.8 dBc; the free cycles alone give -55.4 and -55.8 dBc, the injected edge's displacement (6.6 and 9.1 ps) the rest | schematic, same runs | missed |
+| lock_typical, lock | locked | 1 at tt, ss and ff from cycle 70 to the end, through the steps: `locked` rises 68 cycles after the launch, no `lol` after acquisition (cycle 42); the settling rule is not met by cycle 70 (`loop-settling` on `signoff/pending`) | schematic, loop bench, clean-clone CI run of commit f35be9f, read again from its lock runs with the committed measurement | met |
+| power | <= 12 mW | 0.815 mW (tt), 0.625 (ss), 1.087 (ff) | schematic, same runs | met |
+| spur | <= -32 dBc | -31.2 (tt), -28.7 (ss), -35.2 dBc (ff); f_ref/2 sideband -67.7, -76.8, -49.2 dBc; the free cycles alone give -55.4, -55.8, -59.3 dBc, and the injected edge's displacement (6.6, 9.1, 4.1 ps) the rest | schematic, same runs | missed at tt and ss |
 | model_match | <= 20 % | not measured on these netlists: the CI run's model side stopped on the fit's lock-detector deck (`doc/notes/81`, mended since); earlier 14.6 % (tt), 8.3 % (ss) and 46.3 % (ff) for part a on the loaded fit (`doc/notes/84`) | schematic against model | missed at ff |
 | range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.136 GHz (ff 125 C), f_max 4.934 GHz (ss 125 C) and 4.961 (ss -40 C) | schematic, line bench, clean-clone CI run of commit f35be9f (6 corner-temperatures) | nominal met; mismatch not run |
 | code_overlap, carry_overlap | >= 0.25 steps | nominal 30.6 and 51.0 steps or more (ff -40 C lowest) | schematic, line bench, same run | mismatch not run |

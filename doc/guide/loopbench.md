@@ -88,7 +88,7 @@ The settling rule asks the mean error of each two neighbouring cycles to stay wi
 of its final value. In the lock runs of the CI run of commit f35be9f it was not met by cycle 70:
 at tt the error wanders by about +-0.5 ps from cycle to cycle (the neighbours' means lay up to
 0.51 ps from the window's mean), and at ss it still crept toward its static value of about
-+5 ps with a time constant of about 30 cycles (0.35 ps). The bench then prints `settled = 0`
++5 ps with a time constant of about 30 cycles (0.35 ps); at ff it alternates (1.58 ps). The bench then prints `settled = 0`
 and `settle_spread_ps`, says so in its log, and judges lock from the judged window to the end.
 The shortfall stands on `signoff/pending` as `loop-settling`.
 
