@@ -166,7 +166,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - high
      - A mux whose ref devices are cut off from ``x`` while ``sel`` is low.
      - Loop bench prints the free cycles with ref high and low, and the spur.
-     - open again on the cells of doc/notes/63: free cycles 251.5 ps with ref high and 248.6 ps with ref low at tt, 252.0 and 250.0 at ss, 250.3 and 248.4 at ff (loop bench design runs on the cells of doc/notes/63 and the divider of doc/notes/64), mostly from the second cycle after each injected edge (doc/notes/67); 246.48 and 245.57 ps on the earlier cells
+     - met: free cycles 250.40 ps with ref high and 250.44 ps with ref low at tt, 250.55 and 250.59 at ss (schematic, loop bench, clean-clone CI run of commit f35be9f); the long second cycle of doc/notes/67 came from the lock detector's replica (R4-1)
    * - FC-2
      - The detector compared a 12 ps ``ref`` edge with a 66 ps ``fb`` edge through equal
        gates: -11.4 ps of the -13 ps static error.
