@@ -62,7 +62,7 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 
 The model's line now comes from the ring on its own converter and agrees with the line bench
 within 0.3 % at the points compared (`doc/notes/82`). The loop bench runs whole on transistors
-(147 reference cycles); the two-run form is not built (`doc/notes/68`).
+(135 reference cycles); the two-run form is not built (`doc/notes/68`).
 
 The loop bench's bandwidth computation, the model's fit and every design run are described in
 the user guides: `doc/logic.md`, `doc/model.md`, `doc/guide/ring.md`, `doc/guide/loop.md`,

@@ -31,7 +31,7 @@ The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores 
 table gives each bench's minutes on the committed netlists (534 devices in the core), measured
 with the eight cores fully loaded, which is how they run in CI; an iteration then takes about
 twice as long as on an idle machine. The CI figures come from the clean-clone CI run of commit
-f35be9f, whose loop run was 147 cycles long (161 now) and whose model benches stopped at their
+f35be9f, whose loop run was 147 cycles long (135 now) and whose model benches stopped at their
 fit (doc/notes/81), so the model's minutes come from design runs.
 
 | Bench | Budget, one core | Measured, loaded cores | Runs in `signoff run` | Core-minutes, measured |

@@ -70,9 +70,9 @@ and is the same at every corner.
 | 42 | acquisition ends: loss of lock and tracking are armed |
 | 70 to 85 | the 16 judged cycles of the spur and power figures |
 | 86 on | every reference period 10 ps longer |
-| 122 | the reference shifted by T_out/8 (31.25 ps) from this edge on |
-| 134 | the code register written with the preset code plus one (minus one at k = 62), while locked |
-| 146 | end |
+| 114 | the reference shifted by T_out/8 (31.25 ps) from this edge on |
+| 124 | the code register written with the preset code plus one (minus one at k = 62), while locked |
+| 134 | end |
 
 The logic's default acquisition of 128 cycles would keep the loss-of-lock rules off until edge
 138, past every step, so the wrapper shortens it through register 5. The judged window then
@@ -90,7 +90,9 @@ at tt the error wanders by about +-0.5 ps from cycle to cycle (the neighbours' m
 0.51 ps from the window's mean), and at ss it still crept toward its static value of about
 +5 ps with a time constant of about 30 cycles (0.35 ps); at ff it alternates (1.58 ps). The bench then prints `settled = 0`
 and `settle_spread_ps`, says so in its log, and judges lock from the judged window to the end.
-The shortfall stands on `signoff/pending` as `loop-settling`.
+The shortfall stands on `signoff/pending` as `loop-settling`. The period step then has 28
+cycles, so that the run (135 cycles) leaves the 64 cycles of the lock decision from the judged
+window to the end and about 5 minutes less of the lock run on a loaded machine.
 
 The transient runs with `method=trap`, a 5 ps maximum step, KLU, `rshunt=1e10` and `trtol=10`,
 from `uic`, and stops at its last cycle. Trapezoidal integration lengthens the ring's period by
