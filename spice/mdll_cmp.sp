@@ -11,7 +11,7 @@ Np4 o1 d1 vdd vdd pmos_slvt l=40n nfin=40 asej=2.916e-14 adej=2.916e-14 psej=2.2
 * hysteresis: ih = itail/18 from the winning side; each side has its own sink
 * and switch, so no switch sees its drain-source voltage change sign (with
 * one shared sink it did, and ngspice lost its step at every decision)
-Nk1 h1 nb vss vss nmos_rvt l=180n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ ih sink, about 1/9 of one side's current (8 fins at 4.5x L: a quarter of the diode's current a fin); 8 fins keep its mismatch, and so the width's spread, down
+Nk1 h1 nb vss vss nmos_rvt l=180n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ ih sink, about 1/9 of one side's current; 8 fins at 4.5x L keep its mismatch down
 Nk2 h2 nb vss vss nmos_rvt l=180n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
 Nh1 d1 out h1 vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ switch: ih from d1 while out is high (holds it high)
 Nh2 o1 outb h2 vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ switch: ih from o1 while out is low (holds it low)

@@ -34,7 +34,7 @@ Nrs r ib vss vss nmos_lvt l=40n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646
 Nrk rb vdd vdd vdd pmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ keeper, off-state current only: with ib off it holds rb high, so the output stage cannot pull r to vdd
 Cc rb r {50f*cspread} $ compensation
 Cr r vss {60f*cspread} $ holds r while one source is steered to vc
-Nlk r vss vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=9.18e-07 pdej=9.18e-07 $ leaker, off-state current only: with ib off it holds r below vc against the output stage's own leakage, so an idle switch can only pull vc down
+Nlk r vss vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=9.18e-07 pdej=9.18e-07 $ leaker, off-state only: holds r below vc when ib is off, so an idle switch only pulls vc down
 Cw1 up 0 {cwire}
 Cw2 upb 0 {cwire}
 Cw3 dn 0 {cwire}

@@ -39,7 +39,7 @@ Nrbp rb c vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-0
 Nrbn rb c vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 
 * data: x = up XOR dn = NOR(sb, up AND dn), an AOI21
-Nxp1 xp sb vdd vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ pull-up at 2x Lmin: x rises well before c, but too slowly to glitch in the few ps between the detector's reset and the rise of sb
+Nxp1 xp sb vdd vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ pull-up at 2x Lmin: x rises before c, too slowly to glitch after the detector's reset
 Nxp2 x up xp vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nxp3 x dn xp vdd pmos_lvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nxn1 x sb vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ pull-down lvt: x falls soon after the second edge
@@ -58,7 +58,7 @@ Nt8n z c t3 vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-0
 Nt9n t3 y vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nlop lock_err z vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ output: 2 fins for the synchroniser wire
 Nlon lock_err z vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Nlkp z lock_err vdd vdd pmos_rvt l=160n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ keeper, 1 fin at 8x Lmin: z floats while c is low, nearly the whole reference period, and the last stage must overpower it
+Nlkp z lock_err vdd vdd pmos_rvt l=160n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ keeper, 1 fin at 8x Lmin: z floats while c is low, and the last stage must overpower it
 Nlkn z lock_err vss vss nmos_rvt l=160n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 
 * early flop: TSPC on the fall of rfb = !ref, g = !tc held by a weak keeper

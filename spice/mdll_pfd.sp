@@ -27,7 +27,7 @@ Nwrpe xf vdd wpr vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0
 Nwrpd wpr vss vdd vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
 Nwrne xf vss wnr vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
 Nwrnd wnr vss vss vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
-Nwlp vdd xf vdd vdd pmos_slvt l=20n nfin=13 asej=9.477e-15 adej=9.477e-15 psej=0.756u pdej=0.756u $ 13+16 fins, not x's 19+24: with the ring's slow fb edge the full load made this path 1.8 ps late (benches/unit/pfd_paths.sp, tt)
+Nwlp vdd xf vdd vdd pmos_slvt l=20n nfin=13 asej=9.477e-15 adej=9.477e-15 psej=0.756u pdej=0.756u $ 13+16 fins, not x's 19+24: the full load made the fb path 1.8 ps late (pfd_paths.sp, tt)
 Nwln vss xf vss vss nmos_slvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
 
 * gate both edges with sel: rg = !xr.sel, fg = !xf.sel

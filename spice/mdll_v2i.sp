@@ -10,7 +10,7 @@ Cc o1 vss {150f*cspread} $ dominant pole of the regulation loop
 Ncs vbp o1 vss vss nmos_lvt l=40n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=9.18e-07 pdej=9.18e-07 $ second stage into the bias diode: vbp stays low-impedance for the ring's kicks
 * bias diode and pass device
 Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ diode: i/6 (the pass device is 48 fins at 40n equivalent); a cell's 88-fin starving PMOS is 11 of it, 11/6 of i
-Nps s vbp vdd vdd pmos_lvt l=80n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.238e-06 pdej=5.238e-06 $ pass device: carries i into the resistors; 2x Lmin of the cells' starving PMOS, so its drain voltage (vdd - vc, at least 0.23 V) moves its current less
+Nps s vbp vdd vdd pmos_lvt l=80n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.238e-06 pdej=5.238e-06 $ pass device: 2x Lmin of the cells' starving PMOS, so its drain voltage moves its current less
 Rs s vss {1053*rspread} $ slope: di/dvc = 1/Rs + 1/Rup = 1.08 mS; with the cells of doc/notes/63 the ring reaches 4 GHz near mid-window at k = 28 to 30 (tt)
 Rup vdd s {7.5k*rspread} $ offset v0 = 0.123 vdd: sets the window's current ratio
 Rfl vbp vss {33k*rspread} $ floor: the diode keeps about 12 uA when the amplifier is off, so the cells (14 diodes each) still run at vc = 0 (DR-6); below the window's bottom at every corner
