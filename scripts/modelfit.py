@@ -181,19 +181,8 @@ def deck_ring(cells, temp, levels, bias, seg=3.0, codes=FIT_CODES, periods=None)
                  f"  let tp = (tb{n}-ta{n})/{periods}\n  let over = tb{n} - {(n+1)*seg:.4f}n\n"
                  f'  echo "ring_{n}_$k = $&tp $&over"\n')
     return (head(temp) + "Vbp vbp 0 pwl(" + " ".join(pwl[0]) + ")\nVbn vbn 0 pwl(" + " ".join(pwl[1])
-            + ")\nVref ref 0 0\nVsel sel 0 0\n"
-            "Vselb selb 0 {vdd}\nVhold hold 0 {vdd}\nVpden pd_en 0 0\n"
-            + instance(cells, "Xm", "mdll_injmux", vss=0) + "\n"
-            + instance(cells, "X1", "mdll_csinv", **{"in": "x", "out": "y", "vss": 0}) + "\n"
-            + instance(cells, "X2", "mdll_csinv", **{"in": "y", "out": "fb", "vss": 0}) + "\n"
-            + instance(cells, "Xba", "mdll_capbank", n="y", vss=0,
-                       **{f"d{j}": f"a{j}" for j in range(5)}, **{f"d{j}b": f"a{j}b" for j in range(5)}) + "\n"
-            + instance(cells, "Xbb", "mdll_capbank", "cap=3", n="fb", vss=0,
-                       **{f"d{j}": f"b{j}" for j in range(5)}, **{f"d{j}b": f"b{j}b" for j in range(5)}) + "\n"
-            + instance(cells, "Xdiv", "mdll_div16", ck="fb", sel="dsel", selb="dselb", vss=0) + "\n"
-            + instance(cells, "Xpfd", "mdll_pfd", en="pd_en", up="pu", upb="pub", dn="pd", dnb="pdb", vss=0) + "\n"
-            + instance(cells, "Xob", "mdll_outbuf", **{"in": "fb", "out": "ck_out", "vss": 0}) + "\n"
-            + "Cload ck_out 0 20f\n" + bits
+            + ")\n" + ring_core(cells)
+            + bits
             + ".ic v(x)={vdd} v(y)=0 v(fb)={vdd}\n.control\noption method=trap rshunt=1e10\n"
             + "let vsup = @vdd[dc]\nlet thr = vsup/2\n"
             + f"foreach k {' '.join(str(k) for k in codes)}\n  let kk = $k\n"
