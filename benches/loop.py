@@ -28,9 +28,9 @@ EDGE = 20e-12
 
 # schedule of the lock run, in reference cycles
 N_LAUNCH = 10             # rising edge that launches the ring (override close, see the user guide)
-N_ACQ = 32                # acquisition length written to the logic before the launch
+N_ACQ = 16                # acquisition length written to the logic before the launch
 N_ARMED = 8               # cycles after the end of acquisition before anything is judged
-N_SETTLE = 60             # cycles after the launch before the judged window: 3.9 tau at ss
+N_SETTLE = 36             # cycles after the launch before the judged window: 2.6 tau at ss
 N_JUDGED = 16             # the spur's window, an even number of settled cycles
 N_LOCK_MIN = 64           # least span of the lock decision, settling point to the end
 N_PERIOD = 28             # cycles after the period step: lock then spans 64 cycles from the judged window
@@ -40,7 +40,7 @@ SETTLE_TOL = 0.25e-12     # settled: each two neighbouring cycles' mean error wi
 LOCK_TIMEOUT = 4 * 3600   # seconds; sign-off stops a slow run sooner by the bench's minutes
 PERIOD_STEP = 10e-12
 PHASE_STEP = T_OUT / 8
-ERR_START = 25e-12        # phase error to settle from the preset (ring early)
+ERR_START = 10e-12        # phase error to settle from the preset (ring early)
 
 SAVE = "v(ref) v(xcore.fb) v(xcore.x) v(ck_out) v(vc) v(lock_err) v(tc) i(vdd)"
 

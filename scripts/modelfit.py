@@ -510,7 +510,8 @@ def parse_trips(text):
 # ---- the whole fit
 
 def run_deck(text, run_dir, name, temp):
-    log = spice.run(text, run_dir, name)
+    # a fit deck's result is its log, so a deck run before at this corner is reused
+    log = spice.run(text, run_dir, name, cache=True)
     check_temp(log, temp, name)
     return log
 

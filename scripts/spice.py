@@ -1,4 +1,5 @@
 """Deck runner: one ngspice deck at one corner."""
+import hashlib
 import os
 import re
 import subprocess
@@ -16,6 +17,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FATAL = re.compile(r"(?i)(error|timestep too small|singular matrix|"
                    r"no convergence|aborted|fatal|cannot|could not)")
 BENIGN = re.compile(r"(?i)(model issue|unrecognized parameter|warning)")
+INCLUDE = re.compile(r'^([ \t]*\.(?:include|inc)[ \t]+)"?([^"\s]+)"?', re.I | re.M)
+OSDI_LINE = re.compile(r"^(\s*osdi\s+)(\S+)", re.M)
+CACHE = ROOT / "build" / "deckcache"
 
 
 class SpiceError(RuntimeError):
@@ -90,12 +94,56 @@ def prepare(run_dir, c, extra=None):
     return run_dir
 
 
-def run(deck_text, run_dir, name="deck", timeout=3600, niceness=5):
-    """Run one deck in run_dir; return its log text. Raise on any failure."""
+_DIGESTS = {}
+
+
+def file_digest(path):
+    """Digest of a file's text, its includes replaced by their own digests."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise SpiceError(f"included file {path} is missing")
+    st = path.stat()
+    memo = (str(path), st.st_mtime_ns, st.st_size)
+    if memo not in _DIGESTS:
+        _DIGESTS[memo] = text_digest(path.read_text(errors="replace"), path.parent)
+    return _DIGESTS[memo]
+
+
+def text_digest(text, base):
+    """Digest of deck text: what it simulates, not where its files lie."""
+    def swap(m):
+        target = Path(m.group(2))
+        return m.group(1) + file_digest(target if target.is_absolute() else base / target)
+    # comment lines and trailing blanks change nothing that is simulated
+    lines = [l.rstrip() for l in INCLUDE.sub(swap, text).splitlines() if not l.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(l for l in lines if l).encode()).hexdigest()
+
+
+def deck_key(deck_text, run_dir):
+    """Cache key of a deck in its run folder: the deck, every file it includes, .spiceinit."""
+    run_dir = Path(run_dir)
+    init = (run_dir / ".spiceinit").read_text() if (run_dir / ".spiceinit").exists() else ""
+    init = OSDI_LINE.sub(lambda m: m.group(1) + file_digest(m.group(2)), init)
+    return hashlib.sha256((text_digest(deck_text, run_dir) + init).encode()).hexdigest()
+
+
+def run(deck_text, run_dir, name="deck", timeout=3600, niceness=5, cache=False):
+    """Run one deck in run_dir; return its log text. Raise on any failure.
+
+    With cache, a deck whose text and included files equal those of a deck that
+    already passed is not simulated again: its log is taken from build/deckcache.
+    Only decks whose whole result is their log may use it."""
     run_dir = Path(run_dir)
     deck = run_dir / f"{name}.sp"
     deck.write_text(deck_text)
     log = run_dir / f"{name}.log"
+    if cache:
+        key = deck_key(deck_text, run_dir)
+        hit = CACHE / f"{key}.log"
+        if hit.exists():
+            text = hit.read_text()
+            log.write_text(text)
+            return text
     # Run short decks below the loop bench's lock run (niceness 0), the longest
     # job of a sign-off run, so that it keeps its core while the rest share theirs.
     cmd = ["ngspice", "-b", deck.name]
@@ -113,6 +161,12 @@ def run(deck_text, run_dir, name="deck", timeout=3600, niceness=5):
            if FATAL.search(l) and not BENIGN.search(l) and not l.startswith("Circuit:")]
     if bad:
         raise SpiceError(f"{deck}: {bad[0].strip()} (see {log})")
+    if cache:
+        # write then rename, so that a parallel run never reads half a log
+        CACHE.mkdir(parents=True, exist_ok=True)
+        part = CACHE / f"{key}.{os.getpid()}.part"
+        part.write_text(text)
+        part.replace(CACHE / f"{key}.log")
     return text
 
 
