@@ -1,5 +1,5 @@
 line bench ring deck: the line codes in turn at one preset tap
-.param level=0 down=0 ncodes=63 tslot=1.8n tsettle=30n
+.param level=0 down=0 ncodes=63 tslot=1.8n tsettle=45n
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
@@ -100,16 +100,16 @@ let tsettle = @vtsettle[dc]
 let tstop = tsettle + ncodes*tslot + 13p
 tran 4p $&tstop uic
 
-* three periods a slot, from 0.4 ns after the code changed
-* (1.8 ns slots hold them down to 2.9 GHz; a longer one is an overrun)
+* two periods a slot, from 0.4 ns after the code changed
+* (1.8 ns slots hold them down to 2.14 GHz; a longer one is an overrun)
 let s = 0
 while s lt ncodes
   let k = s + down*(62 - 2*s)
   let t0 = tsettle + s*tslot + 0.4n
   let tend = tsettle + (s + 1)*tslot
   meas tran ta when v(fb)=$&thr rise=1 td=$&t0
-  meas tran tb when v(fb)=$&thr rise=4 td=$&t0
-  let f = 3/(tb - ta)/1e9
+  meas tran tb when v(fb)=$&thr rise=3 td=$&t0
+  let f = 2/(tb - ta)/1e9
   let ov = tb gt tend
   echo "f_$&k = $&f"
   echo "overrun_$&k = $&ov"

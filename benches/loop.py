@@ -7,7 +7,6 @@ import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -178,32 +177,57 @@ def preset_run(c, out, name, code, levels, cycles=3):
     return np.array(periods), taps
 
 
-def find_preset(c, out, say, jobs=2):
+def code_search(c, out, codes, levels):
+    """Free period of the ring on its own converter, with the core's loads, at each code and level.
+
+    One short deck a level (the model fit's loaded-ring deck at this corner's temperature), so
+    the search costs about a tenth of the whole-core runs that it replaces."""
+    import modelfit
+    cells = modelfit.subckts(modelfit.netlist_text())
+    run_dir = spice.prepare(out / "preset_codes", c)
+    periods = {k: [] for k in codes}
+    for n, v in enumerate(levels):
+        name = f"ring_{n}"
+        try:
+            log = modelfit.run_deck(modelfit.deck_ring_loaded(cells, c["temp"], v, codes=codes),
+                                    run_dir, name, c["temp"])
+        except spice.SpiceError:
+            # start from 0 V where the operating point does not converge
+            if "operating point" not in (run_dir / f"{name}.log").read_text():
+                raise
+            log = modelfit.run_deck(modelfit.deck_ring_loaded(cells, c["temp"], v, codes=codes, uic=True),
+                                    run_dir, name, c["temp"])
+        rec = modelfit.records(log, "ringl")
+        for k in codes:
+            r = rec.get(str(k))
+            if r is None or len(r) != 2 or not 0 < r[0] < 2e-9 or r[1] > 0:
+                raise spice.SpiceError(f"code search: no free period for k = {k} at vc = {v:.4f} V ({r})")
+            periods[k].append(r[0])
+    return {k: np.array(p) for k, p in periods.items()}
+
+
+def find_preset(c, out, say):
     """Line code and control voltage for 4 GHz with the lock point inside vl..vh."""
     vdd = c["vdd"]
-    # sample levels wide enough for any window the ladder sets; its taps are read from the run
-    levels = [0.30 * vdd, 0.45 * vdd, 0.60 * vdd, 0.75 * vdd]
+    # code: the ring on its converter at three levels about vm (0.475 vdd, a fixed tap fraction)
+    levels = [0.40 * vdd, 0.475 * vdd, 0.55 * vdd]
     codes = (16, 48)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = [pool.submit(preset_run, c, out, f"preset_k{k}", k, levels) for k in codes]
-        res = [r.result() for r in runs]
-    taps = res[0][1]
-    for k, (p, _) in zip(codes, res):
-        say("  preset k %2d: T_out %s ps at vc %s V" % (k, " ".join(f"{x * 1e12:.1f}" for x in p),
-                                                      " ".join(f"{v:.3f}" for v in levels)))
-    # period at mid-window, linear in k through the two codes
-    mid = [float(np.interp(taps["vm"], levels, p)) for p, _ in res]
+    per = code_search(c, out, codes, levels)
+    for k in codes:
+        say("  code search k %2d: T_out %s ps at vc %s V (ring on its converter)"
+            % (k, " ".join(f"{x * 1e12:.1f}" for x in per[k]), " ".join(f"{v:.3f}" for v in levels)))
+    mid = [float(per[k][1]) for k in codes]
     slope = (mid[1] - mid[0]) / (codes[1] - codes[0])
     code = int(round(codes[0] + (T_OUT - mid[0]) / slope))
     code = min(max(code, 0), 62)
-    # then the lock point at that code, from four levels around the estimate
+    # then the lock point at that code, from the whole core at four levels around the estimate
     frac = (code - codes[0]) / (codes[1] - codes[0])
-    est = [float(res[0][0][i] + frac * (res[1][0][i] - res[0][0][i])) for i in range(len(levels))]
-    v_est = float(np.interp(-T_OUT, [-x for x in est], levels))
+    est = per[codes[0]] + frac * (per[codes[1]] - per[codes[0]])
+    v_est = float(np.interp(-T_OUT, -est, levels))
     fine = [v_est + d for d in (-0.03, -0.01, 0.01, 0.03)]
-    p, _ = preset_run(c, out, f"preset_k{code}", code, fine)
-    say("  preset k %2d: T_out %s ps at vc %s V" % (code, " ".join(f"{x * 1e12:.2f}" for x in p),
-                                                  " ".join(f"{v:.3f}" for v in fine)))
+    p, taps = preset_run(c, out, f"preset_k{code}", code, fine)
+    say("  preset k %2d: T_out %s ps at vc %s V (whole core)" % (code, " ".join(f"{x * 1e12:.2f}" for x in p),
+                                                             " ".join(f"{v:.3f}" for v in fine)))
     fit = np.polyfit(fine, p, 2)
     roots = [r.real for r in np.roots(fit - np.array([0, 0, T_OUT])) if abs(r.imag) < 1e-9]
     roots = [r for r in roots if fine[0] - 0.1 <= r <= fine[-1] + 0.1]
@@ -455,7 +479,6 @@ def main():
     ap.add_argument("--code", type=int, help="skip the preset search: line code (design work only)")
     ap.add_argument("--vc", type=float, help="with --code: the lock point's vc in V")
     ap.add_argument("--tight", default="", help="extra ngspice options of the lock run (reltol=2e-4 costs 16 %%)")
-    ap.add_argument("--jobs", type=int, default=1, help="ngspice processes at once in the preset search")
     ap.add_argument("--reread", action="store_true", help="analyse the lock run already in the run folder")
     a = ap.parse_args()
     c = spice.env_corner() or spice.corner(a.corner, a.temp)
@@ -471,8 +494,8 @@ def main():
             pre = json.loads((out / "preset.json").read_text())
             code, v_lock, vc0, k_t, taps = pre["code"], pre["v_lock"], pre["vc0"], pre["k_t"], pre["taps"]
         elif a.code is None:
-            say("preset: open-loop runs of the transistor ring at this corner")
-            code, v_lock, vc0, k_t, taps = find_preset(c, out, say, a.jobs)
+            say("preset: the ring on its converter at codes 16 and 48, then the whole core open loop at the chosen code")
+            code, v_lock, vc0, k_t, taps = find_preset(c, out, say)
         else:
             say(f"preset given by hand: code {a.code}, lock point {a.vc} V (not for sign-off)")
             code, v_lock, k_t, taps = a.code, a.vc, 0.5e-12 / 1e-3, None

@@ -21,12 +21,12 @@ REVIEW = [
     ("DR-3", "benches/dr3.sp", {}, {f"dr3_trip_{s}_k{k}": (0.85, 1.15) for s in ("pos", "neg") for k in (0, 31, 62)}),
     ("DR-6", "benches/dr6.sp", {}, {"dr6_ring_ghz": (0.05, 100.0), "dr6_icp_ua": (0.01, 1e6)}),
 ]
-# Simulator processes: the short review decks run first, eight at once; then
-# signoff beside the long review deck (DR-1). Its five bench runs at once are the
-# three loop corners (one process each) and two line or model runs (two each).
+# Simulator processes: the measurement tests first (short decks, eight at once);
+# then signoff beside the review decks, which run one at a time, longest first.
+# signoff's five bench runs at once are the three loop corners (one process each)
+# and two line or model runs (two each), so the run holds at most eight.
 SIGNOFF_JOBS = 5
-REVIEW_JOBS = 8
-LONG_REVIEW = ("DR-1",)
+UNIT_JOBS = 8
 RAN = re.compile(r"^Ran (\d+) tests? in")
 PRINT = threading.Lock()
 
@@ -98,28 +98,30 @@ def main():
     units = sorted((ROOT / "tests").glob("test_*.py"))
     results = []
 
+    def report(name, status, notes):
+        results.append((name, status))
+        say(f"[{status}] {name} ({(time.time() - start) / 60:.1f} min)")
+        for n in notes:
+            say(f"    {n}")
+
     def collect(jobs):
         for job in as_completed(jobs):
-            name, status, notes = job.result()
-            results.append((name, status))
-            minutes = (time.time() - start) / 60
-            say(f"[{status}] {name} ({minutes:.1f} min)")
-            for n in notes:
-                say(f"    {n}")
+            report(*job.result())
 
-    short = [r for r in REVIEW if r[0] not in LONG_REVIEW]
-    long = [r for r in REVIEW if r[0] in LONG_REVIEW]
+    def review_all():
+        for item in REVIEW:
+            report(*run_review(item))
 
-    # measurement tests and short review decks first
-    with ThreadPoolExecutor(max_workers=REVIEW_JOBS) as pool:
-        collect([pool.submit(run_unit, u) for u in units] + [pool.submit(run_review, r) for r in short])
+    # measurement tests first
+    with ThreadPoolExecutor(max_workers=UNIT_JOBS) as pool:
+        collect([pool.submit(run_unit, u) for u in units])
 
-    # then the sign-off run beside the long review decks
-    with ThreadPoolExecutor(max_workers=1 + len(long)) as pool:
-        jobs = [pool.submit(run_review, r) for r in long]
+    # then the sign-off run beside the review decks, one deck at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        decks = pool.submit(review_all)
         if not review_only:
-            jobs.append(pool.submit(run_signoff))
-        collect(jobs)
+            collect([pool.submit(run_signoff)])
+        decks.result()
     passed = sum(1 for _, s in results if s != "fail")
     failed = len(results) - passed
     misses = [n for n, s in results if s == "miss"]

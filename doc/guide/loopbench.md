@@ -44,18 +44,21 @@ which would pull `vc` off the bench's preset before the first write.
 ## Preset
 
 Calibration is not run on transistors. The bench finds the code and control voltage for
-4.0 GHz from short open-loop runs of the same core (`benches/loop_preset.sp`: `pd_en` low, `vc`
-held by a source, the ring injected every sixteenth edge). The free ring period is taken as the
-median of the `fb` intervals that hold no reference edge.
+4.0 GHz in two steps at the corner's own temperature.
 
-1. Codes 16 and 48 at `vc` = 0.30, 0.45, 0.60 and 0.75 vdd, wide enough for any window that
-   the ladder sets. The run reads the ladder's `vl`, `vm` and `vh`, and the code whose period at
-   `vm` is 250 ps follows from a line through the two codes.
-2. That code at four levels, 10 and 30 mV either side of the estimated lock point. A quadratic
-   through the four periods gives the lock point and the tuning slope there.
+1. Code. The ring on its own converter, with the core's loads on `fb` (the model fit's
+   loaded-ring deck), runs codes 16 and 48 at `vc` = 0.40, 0.475 and 0.55 vdd, one short deck a
+   level. The code whose period at 0.475 vdd (the ladder's `vm`) is 250 ps follows from a line
+   through the two codes. This takes about 1.5 minutes of one core at tt, against about 9 for
+   the two whole-core runs that it replaced.
+2. Lock point. The whole core runs open loop at that code (`benches/loop_preset.sp`: `pd_en`
+   low, `vc` held by a source, the ring injected every sixteenth edge) at four levels, 10 and
+   30 mV either side of the estimated lock point, and reads the ladder's `vl`, `vm` and `vh`.
+   The free ring period is the median of the `fb` intervals that hold no reference edge. A
+   quadratic through the four periods gives the lock point and the tuning slope there.
 3. The lock point must lie between the ladder's `vl` and `vh`, read from the run, or the bench
-   fails. The loop then starts at the lock point plus 25 ps / (16 K_T), so that the ring is about
-   25 ps early at the detector, on the fast side, from which the loop always converges.
+   fails. The loop then starts at the lock point plus 10 ps / (16 K_T), so that the ring is about
+   10 ps early at the detector, on the fast side, from which the loop always converges.
 
 ## Run
 
@@ -65,22 +68,22 @@ and is the same at every corner.
 | Edge | Event |
 |---|---|
 | before the first | `rst_n` low from 0.3 to 0.7 ns (an earlier pulse is lost, see the design notes) |
-| 2, 3, 4 | writes of the mode register (override, tracking on), the code register and the acquisition length (32 cycles) |
+| 2, 3, 4 | writes of the mode register (override, tracking on), the code register and the acquisition length (16 cycles) |
 | 10 | the logic's close sequence launches the ring, and `pd_en` rises half a cycle later |
-| 42 | acquisition ends: loss of lock and tracking are armed |
-| 70 to 85 | the 16 judged cycles of the spur and power figures |
-| 86 on | every reference period 10 ps longer |
-| 114 | the reference shifted by T_out/8 (31.25 ps) from this edge on |
-| 124 | the code register written with the preset code plus one (minus one at k = 62), while locked |
-| 134 | end |
+| 26 | acquisition ends: loss of lock and tracking are armed |
+| 46 to 61 | the 16 judged cycles of the spur and power figures |
+| 62 on | every reference period 10 ps longer |
+| 90 | the reference shifted by T_out/8 (31.25 ps) from this edge on |
+| 100 | the code register written with the preset code plus one (minus one at k = 62), while locked |
+| 110 | end |
 
 The logic's default acquisition of 128 cycles would keep the loss-of-lock rules off until edge
 138, past every step, so the wrapper shortens it through register 5. The judged window then
-begins 28 cycles after the rules are armed. The bench reads the end of acquisition from the
+begins 20 cycles after the rules are armed. The bench reads the end of acquisition from the
 `armed` flag and fails if it comes later than 8 cycles before the judged window.
 
-The 60 cycles from the launch to the judged window allow about 3.9 time constants of the
-error's decay at ss, which brings the 25 ps start to within 0.5 ps of its final value. The time
+The 36 cycles from the launch to the judged window allow about 2.6 time constants of the
+error's decay at ss, which brings the 10 ps start to within 0.8 ps of its final value. The time
 constants after the period step were 13.6 cycles at ss, 10.7 at tt and 10.9 at ff (schematic,
 loop bench, clean-clone CI run of commit 4bb7972).
 
@@ -91,8 +94,10 @@ at tt the error wanders by about +-0.5 ps from cycle to cycle (the neighbours' m
 +5 ps with a time constant of about 30 cycles (0.35 ps); at ff it alternates (1.58 ps). The bench then prints `settled = 0`
 and `settle_spread_ps`, says so in its log, and judges lock from the judged window to the end.
 The shortfall stands on `signoff/pending` as `loop-settling`. The period step then has 28
-cycles, so that the run (135 cycles) leaves the 64 cycles of the lock decision from the judged
-window to the end and about 5 minutes less of the lock run on a loaded machine.
+cycles, so that the run (111 cycles) leaves exactly the 64 cycles of the lock decision from the
+judged window to the end. Since the rule is not met at any length the lock run can afford, the
+window comes as early as the armed rules allow, with a smaller start error (10 ps in place of
+25 ps), which saves 24 cycles (about 11 minutes of one core) a corner.
 
 The transient runs with `method=trap`, a 5 ps maximum step, KLU, `rshunt=1e10` and `trtol=10`,
 from `uic`, and stops at its last cycle. Trapezoidal integration lengthens the ring's period by

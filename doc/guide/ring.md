@@ -143,11 +143,12 @@ follows the ladder. You run it with
 python3 benches/line.py --corner ss --temp 125
 ```
 
-Each tap is one ngspice run. The converter gets 30 ns to start from zero (it needs about 25 ns at ss, 125 C, `vl`), then
-the code steps through 0 to 62, one code every 3 ns, from pulse sources that
-count like the logic's code. The ring is read over four periods from 0.5 ns after
-each change, so a code must reach about 1.6 GHz to fit its slot; a code that does
-not fit is an overrun and fails the bench. The two taps run side by side, and the
+Each tap is one ngspice run. The converter gets 45 ns to start from zero (it needs about 25 ns at ss, 125 C, and 38 ns at ss, -40 C, `vl`), then
+the code steps through 0 to 62, one code every 1.8 ns, from pulse sources that
+count like the logic's code. The ring is read over two periods from 0.4 ns after
+each change, so a code must reach about 2.14 GHz to fit its slot (the slowest code
+at `vl` runs at 2.29 GHz at ss); a code that does not fit is an overrun and fails
+the bench. The two taps run side by side, and the
 comparators' trip-point deck (`benches/line_window.sp`) runs after them. The bench
 takes about 7 to 8 minutes on two cores a corner and temperature. It prints:
 
