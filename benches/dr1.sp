@@ -44,7 +44,8 @@ Cls cks 0 20f
 .ic v(vcf)={0.475*vdd} v(vcs)={0.475*vdd}
 .control
 option method=trap rshunt=1e10
-tran 2p 34.6013n uic
+* a 4 ps step reads the launch 0.18 ps later than a 2 ps one, in a 0 to 20 ps band
+tran 4p 34.6013n uic
 let vsup = @vdd[dc]
 let thr = vsup/2
 meas tran tlaunch when v(ref)=$&thr rise=8

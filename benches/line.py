@@ -128,7 +128,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float)
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    ap.add_argument("--jobs", type=int, default=1, help="ngspice processes at once (sign-off runs several side by side)")
     ap.add_argument("--out", help="run folder (default: $SIGNOFF_DIR or build/line_<corner>_<temp>)")
     a = ap.parse_args()
     c = spice.env_corner() or spice.corner(a.corner, a.temp)

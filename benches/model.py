@@ -25,7 +25,7 @@ BAND_OUT = (3.2e9, 4.8e9)
 BW_STEP_PS = 5.0
 RAMP_US = 200.0
 RELOCK_HORIZON_US = 5.0
-JOBS = 2                  # simulator processes at once (two fits, then two model runs)
+JOBS = 1                  # simulator processes at once: sign-off runs several points side by side
 T0 = time.time()
 
 

@@ -23,9 +23,9 @@ REVIEW = [
 ]
 # Simulator processes: the measurement tests first (short decks, eight at once);
 # then signoff beside the review decks, which run one at a time, longest first.
-# signoff's five bench runs at once are the three loop corners (one process each)
-# and two line or model runs (two each), so the run holds at most eight.
-SIGNOFF_JOBS = 5
+# Every bench run holds one process, so signoff's seven runs at once and the
+# review deck make at most eight.
+SIGNOFF_JOBS = 7
 UNIT_JOBS = 8
 RAN = re.compile(r"^Ran (\d+) tests? in")
 PRINT = threading.Lock()

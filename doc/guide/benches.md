@@ -56,14 +56,14 @@ minutes alone, so that a loaded machine does not fail a run that would finish.
 ## `benches/dr1.sp`
 
 DR-1 deck: one calibration trial from `hold` on two whole cores, a fast one at k = 0 and
-a slow one at k = 62, with `vc` preset to `vm` and the pump disabled. The operating point
-starts both converters settled, `hold` is released at 4.5 ns in a low phase of `ref`, and
-the `ref` edge at 6 ns launches both rings. The launch is right when `x` falls 0 to 20 ps
-after that edge in both cores (`dr1_launch_ok` = 1). `early` is read 0.4 ns after the
-next edge: `dr1_early_fast` must be 1 and `dr1_early_slow` 0. It took 5.0 minutes of one
-core in a design run at tt on a loaded machine, against 10.9 when the converters started
-from zero under `uic` and `hold` was released at 28.5 ns; both runs printed the same
-launch delays to 0.01 ps.
+a slow one at k = 62, with `vc` preset to `vm` and the pump disabled. Both converters start
+from zero under `uic` (the operating point does not converge on the whole cores, see
+doc/notes/80), `hold` is released at 28.5 ns once they have started, and the `ref` edge at
+30 ns launches both rings. The launch is right when `x` falls 0 to 20 ps after that edge in
+both cores (`dr1_launch_ok` = 1). `early` is read at 34.4 ns: `dr1_early_fast` must be 1 and
+`dr1_early_slow` 0. The deck runs with a 4 ps step. At tt it read launch delays of 8.67 and
+8.66 ps against 8.50 and 8.48 ps with a 2 ps step (the clean-clone CI run of commit f35be9f),
+with the same flags, and took 4.3 minutes of one core on a loaded machine against 12.5.
 
 ## `benches/dr2.sp`
 

@@ -148,9 +148,9 @@ the code steps through 0 to 62, one code every 1.8 ns, from pulse sources that
 count like the logic's code. The ring is read over two periods from 0.4 ns after
 each change, so a code must reach about 2.14 GHz to fit its slot (the slowest code
 at `vl` runs at 2.29 GHz at ss); a code that does not fit is an overrun and fails
-the bench. The two taps run side by side, and the
-comparators' trip-point deck (`benches/line_window.sp`) runs after them. The bench
-takes about 7 to 8 minutes on two cores a corner and temperature. It prints:
+the bench. The two taps and the comparators' trip-point deck (`benches/line_window.sp`)
+run one after another, or side by side with `--jobs 2`. At ss, -40 C a tap took 7.9 and
+8.1 minutes and the window deck 1.3, on two cores of a loaded machine (design run). It prints:
 
 | Figure | Meaning |
 |---|---|

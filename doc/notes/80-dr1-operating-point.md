@@ -15,3 +15,6 @@
   34.4 ns. That form passed at tt on the cells of doc/notes/87 (design run) and costs
   10 to 16 minutes of one core on a loaded machine, over the 6 minutes that the
   review decks are allowed; the time is listed with the CI budget.
+- **Then:** the deck runs with a 4 ps step in place of 2 ps. At tt it reads launch delays
+  of 8.67 and 8.66 ps against 8.50 and 8.48 ps, with the same `early` flags, in 4.3 minutes
+  of one core on a loaded machine (design run), within the review decks' 6 minutes.
