@@ -478,9 +478,14 @@ def main():
     ap.add_argument("--out")
     ap.add_argument("--code", type=int, help="skip the preset search: line code (design work only)")
     ap.add_argument("--vc", type=float, help="with --code: the lock point's vc in V")
+    ap.add_argument("--step", type=float, help="largest time step of the preset and lock runs in ps "
+                    "(design work only; the bench keeps 5 ps)")
     ap.add_argument("--tight", default="", help="extra ngspice options of the lock run (reltol=2e-4 costs 16 %%)")
     ap.add_argument("--reread", action="store_true", help="analyse the lock run already in the run folder")
     a = ap.parse_args()
+    if a.step:
+        global STEP
+        STEP = a.step * 1e-12
     c = spice.env_corner() or spice.corner(a.corner, a.temp)
     tag = f"{c['name']}_{c['temp']:g}"
     out = Path(a.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / f"loop_{tag}")

@@ -16,16 +16,22 @@ Each deck's purpose and method follow, after the time budget.
 
 ## Time budget
 
-`make test` runs `tests/run.py`, which first runs the measurement tests and the short review
-decks, eight at a time, and then `signoff run -j 5 signoff/mdll.toml` beside the long review deck
-(DR-1). The loop bench is listed first, so its three corners, the longest runs, take three of
-the five bench runs from the start. Each holds one simulator process: its preset decks, its
-lock run and its model fit run in turn. The line and model benches run two decks at a time in
-the other two, and the logic bench one Icarus process. So the run holds at most
-3 + 2 x 2 + 1 = 8 simulator processes on the eight cores. If you change how many processes a
-bench starts, change `SIGNOFF_JOBS` or `REVIEW_JOBS` in `tests/run.py` to keep each phase at
-eight. The loop bench is listed first in
-`signoff/mdll.toml` because its corners are the longest runs and must start first.
+`make test` runs `tests/run.py`, which first runs the measurement tests, eight at a time
+(they take seconds), and then `signoff run -j 7 signoff/mdll.toml` beside the review decks,
+which run one at a time in one more process, DR-1 first. Every bench run holds one simulator
+process, so the run holds at most 7 + 1 = 8 on the eight cores. If you change how many
+processes a bench starts, change `SIGNOFF_JOBS` in `tests/run.py` to keep the sum at eight.
+The loop bench is listed first in `signoff/mdll.toml`, because its corners are the longest
+runs and must start first, and the model bench next, so that its fits are done before the
+loop's own fit at the same corner and supply, which then reads them from the deck cache.
+
+The model fit's decks are cached by content (`scripts/spice.py`, `build/deckcache`): the key
+is the deck's text with every included file replaced by the digest of its own text, comment
+lines left out, plus the simulator's set-up. A deck whose key has a passed log is not run
+again. The loop bench's fit at its corner and the model bench under `model_filter_cap` (which
+changes only the filter capacitor, a value that the fit reads from the netlist) are the
+runs that find their decks there. A change to any included netlist, model card or the deck
+gives a new key and a fresh run.
 
 The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores (aim 45). The
 table gives each bench's minutes on the committed netlists (534 devices in the core), measured

@@ -169,20 +169,39 @@ not measured, and exits non-zero.
 ## Time
 
 The architecture allows the lock run 22 minutes of one core a corner, the preset search 3 and
-the model fit 9, on the lean blocks. On the blocks of this branch (about 700 devices in the
-core) a tt run took far longer, with seven other ngspice processes on the eight cores:
+the model fit 9. Measured on the committed netlists (534 devices in the core) at ss, 125 C,
+code 10, in design runs with four to six other ngspice processes on the eight cores:
 
 | Part | Minutes | Processes |
 |---|---|---|
-| preset search (three open-loop runs of 14 cycles) | 9.7 | two, then one |
-| lock run (147 cycles, 616,661 iterations, 167,227 time points) | 74.5 | one |
-| model fit, beside the lock run | 10.5 | one |
+| code search (three short decks of the ring on its converter) | 1.5 (tt) | one |
+| preset at the chosen code (the whole core, 14 cycles) | about 2 to 5 | one |
+| lock run (111 cycles, 5 ps step) | 34.9 | one |
+| model fit | 0 (found in the deck cache), about 10 otherwise | one |
+| whole bench | 38.4 | one |
 
-The lock run's iterations a cycle (4,195 on average, parked cycles included) are as the
-review counted them. Its cost follows the device count, so the lean divider, detector and
-latches must bring it down, and the minutes must be measured again on them
-(doc/notes/79). Where a corner still needs over 30 minutes alone, the specification's two-run
-form serves in its place. It is not built.
+The lock run costs about 22 s of one core a running reference cycle (6.5 ms an iteration, about
+3,500 iterations a cycle). Nearly all of it is spent evaluating the BSIM-CMG devices, so the
+cost follows the device count times the iteration count. The lock run needs over 30 minutes
+alone, so the specification's two-run form could serve in its place, but a settling run with
+the oscillator and divider behavioural keeps about three quarters of the devices and saves too
+little (doc/notes/89). The bench therefore runs whole on transistors.
+
+A longer step was tried as a pair of full runs at ss, 125 C, code 10, which differ only in
+the step (design runs):
+
+| Figure | 5 ps | 7 ps |
+|---|---|---|
+| lock run, minutes | 34.9 | 31.5 |
+| locked | 1 | 1 |
+| spur, dBc | -28.93 | -29.17 |
+| f_ref/2 sideband, dBc | -73.0 | -63.6 |
+| power, mW | 0.649 | 0.651 |
+| static error, ps | 4.19 | 4.48 |
+| decay after the period step, cycles | 15.9 | 89.1 |
+
+At 7 ps the error jitters by about 1 ps from cycle to cycle, which breaks the decay fit and
+lifts the f_ref/2 sideband, so the 5 ps step stays.
 
 ## tt run on this branch's blocks
 

@@ -1,0 +1,24 @@
+# Two-run form on the lean blocks: the pair costs about as much as one whole run
+
+- **Tried:** the specification's two-run form for the loop bench on the committed netlists.
+  The settling run made the oscillator and divider one behavioural phase integrator (period
+  from the fitted line at the latched code and `vc`, injection as a pull of the phase onto
+  the reference edge while `sel` is high, `sel`, `selb` and `tc` decoded from the count) and
+  kept every other block on transistors, the code latches included, with the logic in
+  `d_cosim` on the loop bench's schedule (111 cycles). The second run was the whole
+  transistor deck started at the settled lock point for 22 cycles.
+- **Measured at tt, 25 C** (design runs, one to three other ngspice processes on the cores):
+  the settling run took 31.0 minutes at a 5 ps step (16.8 s a cycle, 430,167 iterations,
+  130,569 time points) and locked (error settled at cycle 41, static error +2.09 ps, decay
+  after the period step 10.1 cycles). The transistor run took 5.4 minutes and showed 16 ring
+  edges in every cycle from the third after the launch, with `vc` moving the way the error
+  asked in 10 of 11 cycles. At a 10 ps step the settling run needed 7.1 Newton iterations a
+  point against 3.3, ran slower (102 cycles in 43.6 minutes) and stopped two cycles after the
+  code step ("timestep too small" at the lock detector's replica bank).
+- **Cause:** the step, not the ring, sets the cost. The 5 ps step bounds the time points at
+  about 1,000 a cycle in both forms, and the blocks left on transistors (the ten latches alone
+  hold 140 devices) cost nearly as much an iteration as the whole core. The pair (about 36
+  minutes) is no cheaper than the whole transistor run (34.9 to 40 minutes at 111 cycles).
+- **Fix:** none in this form. The loop bench runs whole on transistors, and its cost was cut
+  by the shorter schedule (111 cycles) and the cheaper code search instead
+  (`doc/guide/loopbench.md`). The settling deck is not carried into the bench.
