@@ -82,10 +82,13 @@ The logic's default acquisition of 128 cycles would keep the loss-of-lock rules 
 begins 20 cycles after the rules are armed. The bench reads the end of acquisition from the
 `armed` flag and fails if it comes later than 8 cycles before the judged window.
 
-The 36 cycles from the launch to the judged window allow about 2.6 time constants of the
-error's decay at ss, which brings the 10 ps start to within 0.8 ps of its final value. The time
-constants after the period step were 13.6 cycles at ss, 10.7 at tt and 10.9 at ff (schematic,
-loop bench, clean-clone CI run of commit 4bb7972).
+The 36 cycles from the launch to the judged window allow about 2.2 time constants of the
+error's decay at ss, where the time constant after the period step is 15.9 cycles (design run
+at ss, code 10), so the error there still moves toward its final value as the window opens
+(from +3.0 to +4.6 ps over cycles 40 to 62, about 0.07 ps a cycle). At tt and ff the time
+constants were 10.7 and 10.9 cycles (clean-clone CI run of commit 4bb7972). The period step's
+decay has the loop's own time constant, like the remaining settling, so the fit of the step
+still reads one time constant.
 
 The settling rule asks the mean error of each two neighbouring cycles to stay within 0.25 ps
 of its final value. In the lock runs of the CI run of commit f35be9f it was not met by cycle 70:
