@@ -15,6 +15,11 @@
   asked in 10 of 11 cycles. At a 10 ps step the settling run needed 7.1 Newton iterations a
   point against 3.3, ran slower (102 cycles in 43.6 minutes) and stopped two cycles after the
   code step ("timestep too small" at the lock detector's replica bank).
+- **Lock point:** a transistor run of 50 cycles from the settling run's lock point pulled `vc`
+  the right way in 38 of 39 cycles, toward about 1.8 mV lower (design run, 18.6 minutes). Most
+  of the gap is the injected half period, which in the core is 11.8 ps shorter than T/2 and
+  which the behavioural block lacked; with that lead added, the settling run stopped at cycle
+  54 on a singular matrix.
 - **Cause:** the step, not the ring, sets the cost. The 5 ps step bounds the time points at
   about 1,000 a cycle in both forms, and the blocks left on transistors (the ten latches alone
   hold 140 devices) cost nearly as much an iteration as the whole core. The pair (about 36
