@@ -56,7 +56,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        most 0.8 % of T_out; the model's carry steps are set to that bound.
      - Line bench (``step_max_pct``, ``step_carry_pct``, nominal); the loop bench's
        one-LSB code step written through the register port while locked.
-     - open: line bench nominal steps at most 0.97 % (ff -40 C), carry at most 0.56 %; mismatch not run; the loop bench's one-LSB step keeps lock with its largest error 19.7 (tt), 25.2 (ss) and 15.6 ps (ff) (loop bench design runs on the cells of doc/notes/63 and the divider of doc/notes/64)
+     - open: line bench nominal steps at most 1.37 % (ff -40 C), carry at most 0.62 % (clean-clone CI run of commit ac89b1c); the 7.45 % printed at ss -40 C before was the converter still starting (doc/notes/88); mismatch not run; the loop bench's one-LSB step keeps lock with its largest error 26.1 (tt), 27.4 (ss) and 24.6 ps (ff) (same run)
    * - DR-5
      - Calibration tested only at mid-window failed at ss and ff, and no-fit references
        at fixed frequencies fell inside the ff line's reach.
@@ -151,7 +151,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        no mid-window points, model carry steps at the row's bound, the code step folded
        into the loop run.
      - Each bench's minutes in the CI run; ``.ci/run`` within 45 minutes.
-     - partly met: one capacitor device a bank bit (ring 408 to 220 devices), line bench at the preset taps only, model carry steps at the bound; in the clean-clone CI run of commit 76b4d5c the loop bench took 73.6 to 91.8 minutes a corner, the line bench 17 to 33 minutes a run and ``.ci/run`` 105 minutes (the landing CI of commit 50b784b 92 minutes); in that of commit f45a4e7 the loop bench took 105.2 (tt) and 93.7 minutes (ss) and ran past its 110-minute time-out at ff (now 150), in that of commit 4bb7972 75.0, 66.1 and 81.1 minutes with ``.ci/run`` 93 minutes; the two-run form was tried (doc/notes/68): a settling run with the model's ring and divider ran at 7 s a reference cycle alone with 10 ps steps and stopped at cycle 178, and larger steps stop at the detector's first edges, so it is not built; on ``signoff/pending``
+     - partly met: one capacitor device a bank bit, line bench at the preset taps only, model carry steps at the bound, the code step folded into the loop run; in the clean-clone CI run of commit ac89b1c ``.ci/run`` took 68 minutes (over the 45 asked here and the 60 of R5-4): loop corners 48.0 to 62.6 minutes, line runs 19.6 to 21.3, model points 11.2 to 11.4; the two-run form was built and measured and saves too little (doc/notes/89); on ``signoff/pending``
    * - R3-5
      - 20 log10(f_out Delta) gives -25.8 dBc for -12.9 ps, yet the first cut printed
        -20.3 dBc.
@@ -253,7 +253,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        the loop bench saves only the vectors it reads and judges 16 settled cycles;
        ``signoff run -j 3`` and two review decks at once; review decks cut to minutes.
      - Each bench's minutes alone and in the CI run (``doc/guide/benches.md``).
-     - partly met: the core holds 534 devices (675 before) and the review decks take 0.7 to 3.8 minutes except DR-1 (12.5, doc/notes/80) in the clean-clone CI run of commit f35be9f; but the loop corners took over 90 minutes each there with eight processes on the cores, and ``.ci/run`` stays over 60 minutes; on ``signoff/pending`` (``review-R3-4-ci-time``)
+     - partly met: the core holds 534 devices (675 before), the lock run is 111 cycles with only the read vectors saved, the preset's code search runs on the ring alone, the fit's decks are cached by content, every bench run holds one process under ``signoff run -j 7`` and the review decks run one at a time beside it (DR-1 5.4 minutes at a 4 ps step, the others 0.9 to 4.3); ``.ci/run`` took 68 minutes in the clean-clone CI run of commit ac89b1c, over 60; on ``signoff/pending`` (``review-R3-4-ci-time``)
    * - R4-6
      - With ``ref`` stopped for 1 us, ``locked`` stays high and ``lol`` low until ``ref``
        returns.
@@ -269,7 +269,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        judged cycles and steps fall after the end of acquisition plus 8 cycles.
      - Loop bench prints the acquisition's last cycle and ``lol`` over the rest; logic-bench
        case ``acq_length``.
-     - met (schematic, clean-clone CI run of commit f35be9f): acquisition ended at cycle 42 at tt, ss and ff, ``lol`` low in all 105 cycles after it; logic-bench case ``acq_length`` passes
+     - met (schematic, clean-clone CI run of commit ac89b1c): the bench writes 16, acquisition ended at cycle 26 at tt, ss and ff, ``lol`` low in all 85 cycles after it; logic-bench case ``acq_length`` passes
    * - R5-2
      - Separate bias legs for the replica would lose the ring's own loading, and
        ``benches/dr3.sp`` found no operating point at ff.
@@ -293,7 +293,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Acquisition register and a run of 135 cycles; budget 380 core-minutes, ``.ci/run``
        within 60 minutes; two-run form where a corner needs over 30.
      - Each bench's minutes alone and in the CI run (``doc/guide/benches.md``).
-     - missed: see R4-5
+     - missed: see R4-5 (the lock run alone is 35 to 56 minutes a corner, so the two-run form was tried, doc/notes/89)
    * - R5-5
      - At ff the detector's error alternates cycle to cycle, so no single cycle settles
        within 0.25 ps and the spur would never be read.
@@ -301,4 +301,4 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Settled on the mean of each two neighbouring cycles; an even number of judged
        cycles; the f_ref/2 sideband printed beside the spur.
      - ``tests/test_measure.py`` (settling point, f_ref/2 sideband); loop bench at ff.
-     - partly met: the measurement is tested (``tests/test_measure.py``) and the f_ref/2 sideband is printed (-67.7 dBc at tt, -76.8 at ss, -49.2 at ff, clean-clone CI run of commit f35be9f); the 0.25 ps rule on neighbouring means is not met by the judged window at tt (+-0.5 ps wander from cycle to cycle) ss (slow creep) or ff (alternation, 1.58 ps), so the bench judges from the window and says so (``loop-settling`` on ``signoff/pending``)
+     - partly met: the measurement is tested (``tests/test_measure.py``) and the f_ref/2 sideband is printed (-67.3 dBc at tt, -73.0 at ss, -54.8 at ff, clean-clone CI run of commit ac89b1c); the 0.25 ps rule on neighbouring means is not met by the judged window (0.65, 0.42 and 2.13 ps at tt, ss and ff), so the bench judges from the window and says so (``loop-settling`` on ``signoff/pending``)

@@ -46,18 +46,18 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 0 of 24 cases failed | logic, `tb/run.py` (design run on the tt parameters of `model/params_tt.txt`) | met |
-| lock_typical, lock | locked | 1 at tt, ss and ff from cycle 70 to the end, through the steps: `locked` rises 68 cycles after the launch, no `lol` after acquisition (cycle 42); the settling rule is not met by cycle 70 (`loop-settling` on `signoff/pending`) | schematic, loop bench, clean-clone CI run of commit f35be9f, read again from its lock runs with the committed measurement | met |
-| power | <= 12 mW | 0.815 mW (tt), 0.625 (ss), 1.087 (ff) | schematic, same runs | met |
-| spur | <= -32 dBc | -31.2 (tt), -28.7 (ss), -35.2 dBc (ff); f_ref/2 sideband -67.7, -76.8, -49.2 dBc; the free cycles alone give -55.4, -55.8, -59.3 dBc, and the injected edge's displacement (6.6, 9.1, 4.1 ps) the rest | schematic, same runs | missed at tt and ss |
-| model_match | <= 20 % | not measured on these netlists: the CI run's model side stopped on the fit's lock-detector deck (`doc/notes/81`, mended since); earlier 14.6 % (tt), 8.3 % (ss) and 46.3 % (ff) for part a on the loaded fit (`doc/notes/84`) | schematic against model | missed at ff |
-| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.136 GHz (ff 125 C), f_max 4.934 GHz (ss 125 C) and 4.961 (ss -40 C) | schematic, line bench, clean-clone CI run of commit f35be9f (6 corner-temperatures) | nominal met; mismatch not run |
-| code_overlap, carry_overlap | >= 0.25 steps | nominal 30.6 and 51.0 steps or more (ff -40 C lowest) | schematic, line bench, same run | mismatch not run |
-| bandwidth_low | >= 3 MHz | tt 3.98, ss 2.59 (0.665 V), ff 6.30 MHz | model, model bench design runs at tt 0.70, ss 0.665 and ff 0.735 V on the committed netlists | missed at ss |
-| bandwidth_high | <= 12 MHz | tt 5.92, ss 3.68, ff 12.58 MHz | model, same runs | missed at ff |
-| relock | <= 2 us | tt 0.84, ss 0.805, ff 0.835 us | model, same runs | met at the points run |
-| ramp_tracking | 0 cycles | 0 (largest error 6.4 ps at tt, 8.8 ps at ss, 6.2 ps at ff; no code step) | model, same runs | met |
-| no_fit | flagged | 1 at the points run | model, same runs | met |
+| logic_bench | 0 failures | 0 of 24 cases failed | logic, `tb/run.py`, clean-clone CI run of commit ac89b1c | met |
+| lock_typical, lock | locked | 1 at tt, ss and ff from cycle 46 to the end (111 cycles), through the steps: `locked` rises 68 cycles after the launch, no `lol` after acquisition (cycle 26); the settling rule is not met by cycle 46 (`loop-settling` on `signoff/pending`) | schematic, loop bench, clean-clone CI run of commit ac89b1c | met |
+| power | <= 12 mW | 0.822 mW (tt), 0.649 (ss), 1.109 (ff) | schematic, same run | met |
+| spur | <= -32 dBc | -31.3 (tt), -28.9 (ss), -35.5 dBc (ff); f_ref/2 sideband -67.3, -73.0, -54.8 dBc; the free cycles alone give -56.8, -56.1, -53.3 dBc, and the injected edge's displacement (6.5, 8.8, 3.8 ps) the rest | schematic, same run | missed at tt and ss |
+| model_match | <= 20 % | 51.4 % (tt, part a), 28.1 % (ss, part c), 50.9 % (ff, part c) | schematic against model, same run | missed |
+| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.136 GHz (ff 125 C), f_max 4.934 GHz (ss 125 C) and 4.960 (ss -40 C) | schematic, line bench, same run (6 corner-temperatures) | nominal met; mismatch not run |
+| code_overlap, carry_overlap | >= 0.25 steps | nominal 27.6 and 53.4 steps or more (ff -40 C lowest) | schematic, line bench, same run | mismatch not run |
+| bandwidth_low | >= 3 MHz | tt 3.75 to 4.07, ss 2.51 to 2.82, ff 6.12 to 6.30 MHz | model, model bench at 9 corner-supply points, same run | missed at ss |
+| bandwidth_high | <= 12 MHz | tt 5.18 to 6.51, ss 3.68 to 4.30, ff 8.42 to 12.58 MHz | model, same run | missed at ff 0.735 V |
+| relock | <= 2 us | 0.805 to 0.84 us | model, same run | met |
+| ramp_tracking | 0 cycles | 0 at every point (largest error 5.1 to 8.8 ps; no code step) | model, same run | met |
+| no_fit | flagged | 1 at every point | model, same run | met |
 | duty, jitter, flow | see the specification | benches not built yet | | pending |
 
 The model's line now comes from the ring on its own converter and agrees with the line bench

@@ -34,26 +34,26 @@ runs that find their decks there. A change to any included netlist, model card o
 gives a new key and a fresh run.
 
 The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores (aim 45). The
-table gives each bench's minutes on the committed netlists (534 devices in the core), measured
-with the eight cores fully loaded, which is how they run in CI; an iteration then takes about
-twice as long as on an idle machine. The CI figures come from the clean-clone CI run of commit
-f35be9f, whose loop run was 147 cycles long (135 now) and whose model benches stopped at their
-fit (doc/notes/81), so the model's minutes come from design runs.
+table gives each bench's minutes on the committed netlists (534 devices in the core) in the
+clean-clone CI run of commit ac89b1c, where eight processes shared the cores (for its first 18
+minutes two more, from a design run). `.ci/run` took 68 minutes there: the measurement tests
+under a minute, then sign-off 68.7 minutes (its spec check 62.7, the faults 6).
 
-| Bench | Budget, one core | Measured, loaded cores | Runs in `signoff run` | Core-minutes, measured |
+| Bench | Budget, one core | Measured in the CI run, one process each | Runs in `signoff run` | Core-minutes |
 |---|---|---|---|---|
-| `loop` | lock run 22, preset 3, fit 9 | preset 11 (one process), lock run about 65 for 147 cycles, fit about 12 after it (CI run) | 3 | about 270 (budget 100) |
-| `model` | 6 a point | 19 to 20 on one process, 8 to 9 on two (design runs) | 9, and 9 more under `model_filter_cap` | about 300 (budget 110) |
-| `line` | 10 a corner-temperature | 24 to 30 on one process (CI run) | 6 | about 160 (budget 60) |
-| `logic` | 2 | 0.6 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
-| review decks | 6 each | DR-2 2.1 to 3.2 each, DR-3 3.8, DR-6 0.7, DR-1 12.5 (CI run) | 7 runs in `tests/run.py` | about 28 (budget 45) |
+| `loop` | lock run 22, preset 3, fit 9 | 55.0 (tt), 48.0 (ss), 62.6 (ff): code search and preset 4 to 6, lock run 48.9, 42.1 and 56.2, fit from the deck cache | 3 | 166 (budget 100) |
+| `model` | 6 a point | 11.2 to 11.4 a point (fit about 10, model runs about 1.3); 1.1 to 1.8 a point under `model_filter_cap`, whose fit decks come from the cache | 9, and 9 more under the fault | about 115 (budget 110) |
+| `line` | 10 a corner-temperature | 19.6 to 21.3 (two taps and the window deck in turn) | 6 | 122 (budget 60) |
+| `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
+| review decks | 6 each | DR-1 5.4, DR-2 3.5, 4.1, 2.4 and 2.3, DR-3 4.3, DR-6 0.9, one at a time beside sign-off | 7 runs in `tests/run.py` | 23 (budget 45) |
 | `duty`, `jitter`, `flow` | 5, 5, 15 | not built | 3, 3, and 1 more under the flow's fault | budget 60 |
 
-Measured this way the benches that exist use about 760 core-minutes, twice the budget, so
-`.ci/run` takes over 90 minutes and leaves no room for the duty, jitter and flow benches or the
-line's mismatch seeds. The loop's lock run, the model bench's fit and the line bench each
-need their cost cut before those benches can land; at the budget they have 60 core-minutes of
-the 380, and the mismatch seeds must fit in the line's 60.
+The benches that exist use about 430 core-minutes, over the 380 of the budget before the duty,
+jitter and flow benches and the line's mismatch seeds. The loop corners are the longest runs,
+and the line and model runs fill the other four processes alongside them, so the spec check
+ends with the slowest loop corner (ff). The lock run's cost is the BSIM-CMG evaluation at the
+5 ps step, about 3,500 Newton iterations a running reference cycle; `doc/guide/loopbench.md`
+gives the attempts at a shorter run.
 
 The `minutes` of each bench in `signoff/mdll.toml` is a time-out at about three times its
 minutes alone, so that a loaded machine does not fail a run that would finish.

@@ -206,24 +206,30 @@ the step (design runs):
 At 7 ps the error jitters by about 1 ps from cycle to cycle, which breaks the decay fit and
 lifts the f_ref/2 sideband, so the 5 ps step stays.
 
-## tt run on this branch's blocks
+## Results
 
-Schematic (transistors with estimated wire loads), logic in Icarus, one design run of
-`benches/loop.py --corner tt` before the flags were moved to the log. The preset search chose code 28 with its lock point at 0.3288 V and
-started the loop at 0.3318 V. Acquisition ended at cycle 42, and `lol` stayed low over the
-105 cycles after it. The logic raised `locked` at cycle 78, 68 cycles after the launch.
+Schematic (transistors with estimated wire loads), logic in Icarus, from the clean-clone CI
+run of commit ac89b1c (111 cycles, 5 ps step, one process a corner).
 
-The bench stopped on its settling check: the error had settled at -4.00 to -4.10 ps from
-cycle 49, but the bridged `locked` flag switching at cycle 78 moved the ring's integration
-error by up to 1.2 ps a cycle inside the judged window (doc/notes/78). The flags are now read
-from the wrapper's log, and this run has not been repeated on that deck. The figures below
-were read from the same waveforms with the bench's functions, for diagnosis only. No row
-takes them.
+| Figure | tt, 25 C | ss, 125 C | ff, -40 C |
+|---|---|---|---|
+| preset code | 34 | 10 | 56 |
+| locked, cycles 46 to 110 | 1 | 1 | 1 |
+| end of acquisition, `lol` after it | cycle 26, 0 | cycle 26, 0 | cycle 26, 0 |
+| `locked` rises after the launch | 68 cycles | 68 cycles | 68 cycles |
+| spur, cycles 46 to 61 | -31.3 dBc | -28.9 dBc | -35.5 dBc |
+| f_ref/2 sideband | -67.3 dBc | -73.0 dBc | -54.8 dBc |
+| free cycles alone | -56.8 dBc | -56.1 dBc | -53.3 dBc |
+| static error | +2.75 ps | +4.19 ps | +1.35 ps |
+| injected edge's displacement (`out_step_ps`) | 6.46 ps | 8.84 ps | 3.82 ps |
+| power | 0.822 mW | 0.649 mW | 1.109 mW |
+| `tc` after the reference's rise | 137 ps | 184 ps | 103 ps |
+| decay after the period step | 17.5 cycles | 15.9 cycles | 6.0 cycles |
+| largest error after the code step, lock kept | +26.1 ps, 1 | +27.4 ps, 1 | +24.6 ps, 1 |
+| model_match (largest part) | 51.4 % (a) | 28.1 % (c) | 50.9 % (c) |
+| lock run, whole bench | 48.9, 55.0 minutes | 42.1, 48.0 minutes | 56.2, 62.6 minutes |
 
-| Figure | Value |
-|---|---|
-| spur over cycles 70 to 85 | -21.0 dBc |
-| f_ref/2 sideband over the same cycles | -61.8 dBc |
-| power over the same cycles | 0.825 mW |
-| lock decision from cycle 49 to the end, through the steps | 1 (largest error 35.5 ps, at the phase step) |
-| error after the period step (cycle 87), the phase step (122), the code step (136) | -14.4, -35.5, +19.7 ps |
+At tt the error wanders by about 0.4 ps from cycle to cycle and at ff by about 1.5 ps, so the
+decay fitted over the 28 cycles after the period step is loose there (17.5 cycles at tt against
+the model's 8.5). The spur comes mostly from the injected edge's displacement (DR-2), not
+from the free cycles.
