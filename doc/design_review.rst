@@ -290,7 +290,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Sharing ``selb`` saved 2 devices a latch, not 4, and the budget came to about 470
        core-minutes, 59 minutes on 8 cores.
      - medium
-     - Acquisition register and a run of 135 cycles; budget 380 core-minutes, ``.ci/run``
+     - Acquisition register and a short run (135 cycles, then 111); budget 380 core-minutes, ``.ci/run``
        within 60 minutes; two-run form where a corner needs over 30.
      - Each bench's minutes alone and in the CI run (``doc/guide/benches.md``).
      - missed: see R4-5 (the lock run alone is 35 to 56 minutes a corner, so the two-run form was tried, doc/notes/89)

@@ -91,10 +91,9 @@ decay has the loop's own time constant, like the remaining settling, so the fit 
 still reads one time constant.
 
 The settling rule asks the mean error of each two neighbouring cycles to stay within 0.25 ps
-of its final value. In the lock runs of the CI run of commit f35be9f it was not met by cycle 70:
-at tt the error wanders by about +-0.5 ps from cycle to cycle (the neighbours' means lay up to
-0.51 ps from the window's mean), and at ss it still crept toward its static value of about
-+5 ps with a time constant of about 30 cycles (0.35 ps); at ff it alternates (1.58 ps). The bench then prints `settled = 0`
+of its final value. It was not met by cycle 70 in the 147-cycle runs of the CI run of commit
+f35be9f (tt wander 0.51 ps, ss 0.35 ps, ff alternation 1.58 ps), nor by cycle 46 in the
+111-cycle runs of the CI run of commit ac89b1c (0.65, 0.42 and 2.13 ps). The bench then prints `settled = 0`
 and `settle_spread_ps`, says so in its log, and judges lock from the judged window to the end.
 The shortfall stands on `signoff/pending` as `loop-settling`. The period step then has 28
 cycles, so that the run (111 cycles) leaves exactly the 64 cycles of the lock decision from the
