@@ -400,7 +400,9 @@ def step_figures(s, err, vc, lock_err, locked, lol):
         print(f"steps: lock lost at edge {stop}; the figures after it are left out")
     p1, q1 = min(p1, stop), min(q1, stop)
     try:
-        tau, _, _ = measure.decay_fit(err[p0:p1], sign=-1)
+        # the error returns to its level ahead of the step, as the model's decay assumes
+        ahead = float(np.mean(err[s["judge"]:s["period"]]))
+        tau, _, _ = measure.decay_fit(err[p0:p1], sign=-1, settled=ahead)
         info["period_err_first_ps"] = float(err[p0]) * 1e12
         info["period_tau_cycles"] = tau
         info["period_tau_ns"] = tau * (T_REF + PERIOD_STEP) * 1e9

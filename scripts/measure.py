@@ -177,18 +177,22 @@ def lock_decision(err, lock_err, locked, t_out):
     return int(np.all(np.abs(err) < t_out / 4) and not lock_err.any() and flag)
 
 
-def decay_fit(err, sign=None):
+def decay_fit(err, sign=None, settled=None):
     """Time constant (in cycles), settled value and amplitude of e(n) = e_inf + A exp(-n/tau).
 
     Fails when the sequence does not decay toward a settled value (a growing
     response is no decay), or when sign is given and A has the other sign. A
-    sequence that alternates cycle to cycle is fitted on its neighbours' means."""
+    sequence that alternates cycle to cycle is fitted on its neighbours' means.
+    With settled, e_inf is that value (the level ahead of the step) and only A
+    and tau are fitted, which holds the fit on a short or wandering sequence."""
     from scipy.optimize import curve_fit
     e = np.asarray(err, dtype=float)
     if e.size < 6 or not np.all(np.isfinite(e)):
         raise MeasureError("decay fit needs at least six finite cycles")
+    if settled is not None and not np.isfinite(settled):
+        raise MeasureError("the settled value is not a number")
     n = np.arange(e.size, dtype=float)
-    tail = e[-max(3, e.size // 8):].mean()
+    tail = e[-max(3, e.size // 8):].mean() if settled is None else float(settled)
     scale = abs(e[0] - tail)
     if scale == 0:
         raise MeasureError("no step to fit")
@@ -212,8 +216,13 @@ def decay_fit(err, sign=None):
     def model(n, amp, tau, inf):
         return inf + amp * np.exp(-n / tau)
     try:
-        (amp, tau, inf), _ = curve_fit(model, n, y, p0=(y[0], tau0, 0.0),
-                                       bounds=([-np.inf, 0.05, -np.inf], [np.inf, 1e4, np.inf]))
+        if settled is None:
+            (amp, tau, inf), _ = curve_fit(model, n, y, p0=(y[0], tau0, 0.0),
+                                           bounds=([-np.inf, 0.05, -np.inf], [np.inf, 1e4, np.inf]))
+        else:
+            inf = 0.0
+            (amp, tau), _ = curve_fit(lambda n, amp, tau: model(n, amp, tau, 0.0), n, y, p0=(y[0], tau0),
+                                      bounds=([-np.inf, 0.05], [np.inf, 1e4]))
     except RuntimeError as exc:
         raise MeasureError(f"decay fit did not converge: {exc}") from exc
     resid = y - model(n, amp, tau, inf)

@@ -304,6 +304,31 @@ class Decay(unittest.TestCase):
         w = np.concatenate([np.full(10, 0.4), [0.4, -0.0003 + 0.4, 0.4 - 0.0002, 0.4]])
         self.assertAlmostEqual(measure.excursion(w, 10), -0.3e-3, delta=1e-9)
 
+    def test_settled_holds_a_short_wandering_fit(self):
+        print("with the level ahead of the step, 27 wandering cycles give tau = 8.5, not twice it")
+        n = np.arange(27)
+        wander = 0.4e-12 * np.sin(2.3 * n + 0.7)
+        e = 2.75e-12 - 10e-12 * np.exp(-n / 8.5) + wander
+        tau, inf, amp = measure.decay_fit(e, sign=-1, settled=2.75e-12)
+        self.assertAlmostEqual(tau, 8.5, delta=0.5)
+        self.assertEqual(inf, 2.75e-12)
+        slow = 2.75e-12 - 10e-12 * np.exp(-n / 17.0) + wander
+        self.assertAlmostEqual(measure.decay_fit(slow, sign=-1, settled=2.75e-12)[0], 17.0, delta=1.0)
+
+    def test_settled_level_not_reached_fails(self):
+        print("a sequence that stays off the given level is no decay toward it and fails")
+        n = np.arange(27)
+        for offset in (5e-12, -5e-12):
+            flat = 2.75e-12 + offset + 0.4e-12 * np.sin(2.3 * n)
+            with self.assertRaises(measure.MeasureError):
+                measure.decay_fit(flat, sign=-1, settled=2.75e-12)
+
+    def test_settled_garbled_fails(self):
+        print("a settled value that is not a number fails")
+        n = np.arange(27)
+        with self.assertRaises(measure.MeasureError):
+            measure.decay_fit(2e-12 - 8e-12 * np.exp(-n / 5.0), settled=float("nan"))
+
     def test_too_short_fails(self):
         print("a decay of three cycles fails")
         with self.assertRaises(measure.MeasureError):
