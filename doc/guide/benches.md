@@ -36,8 +36,10 @@ gives a new key and a fresh run.
 The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores (aim 45). The
 table gives each bench's minutes on the committed netlists (534 devices in the core) in the
 clean-clone CI run of commit ac89b1c, where eight processes shared the cores (for its first 18
-minutes two more, from a design run). `.ci/run` took 68 minutes there: the measurement tests
-under a minute, then sign-off 68.7 minutes (its spec check 62.7, the faults 6).
+minutes two more, from a design run); it took 68 minutes. The clean-clone CI run of commit
+4bd00bc, with nothing else on the machine, took 60 minutes (sign-off's spec check 54.9, its
+faults 5.0): loop corners 48.7, 42.0 and 54.9 minutes, line runs 14.9 to 17.0, model points
+9.0 to 13.7, review decks 19.8 in all.
 
 | Bench | Budget, one core | Measured in the CI run, one process each | Runs in `signoff run` | Core-minutes |
 |---|---|---|---|---|

@@ -223,12 +223,13 @@ run of commit ac89b1c (111 cycles, 5 ps step, one process a corner).
 | injected edge's displacement (`out_step_ps`) | 6.46 ps | 8.84 ps | 3.82 ps |
 | power | 0.822 mW | 0.649 mW | 1.109 mW |
 | `tc` after the reference's rise | 137 ps | 184 ps | 103 ps |
-| decay after the period step | 17.5 cycles | 15.9 cycles | 6.0 cycles |
+| decay after the period step (fitted toward the level ahead of it, CI run of commit 4bd00bc) | 12.0 cycles | 15.1 cycles | 5.4 cycles |
 | largest error after the code step, lock kept | +26.1 ps, 1 | +27.4 ps, 1 | +24.6 ps, 1 |
-| model_match (largest part) | 51.4 % (a) | 28.1 % (c) | 50.9 % (c) |
+| model_match (largest part, CI run of commit 4bd00bc) | 47.0 % (c) | 28.1 % (c) | 50.9 % (c) |
 | lock run, whole bench | 48.9, 55.0 minutes | 42.1, 48.0 minutes | 56.2, 62.6 minutes |
 
-At tt the error wanders by about 0.4 ps from cycle to cycle and at ff by about 1.5 ps, so the
-decay fitted over the 28 cycles after the period step is loose there (17.5 cycles at tt against
-the model's 8.5). The spur comes mostly from the injected edge's displacement (DR-2), not
+At tt the error wanders by about 0.4 ps from cycle to cycle and at ff by about 1.5 ps. With a
+free settled value the decay fitted over the 28 cycles after the period step was loose there
+(17.5 cycles at tt in the CI run of commit ac89b1c), so the fit now takes the error's mean over
+the judged window as the level it returns to, as the model's decay does. The spur comes mostly from the injected edge's displacement (DR-2), not
 from the free cycles.
