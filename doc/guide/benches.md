@@ -21,9 +21,9 @@ Each deck's purpose and method follow, after the time budget.
 which run one at a time in one more process, DR-1 first. Every bench run holds one simulator
 process, so the run holds at most 7 + 1 = 8 on the eight cores. If you change how many
 processes a bench starts, change `SIGNOFF_JOBS` in `tests/run.py` to keep the sum at eight.
-The loop bench is listed first in `signoff/mdll.toml`, because its corners are the longest
-runs and must start first, and the model bench next, so that its fits are done before the
-loop's own fit at the same corner and supply, which then reads them from the deck cache.
+`signoff` starts the bench runs with the most `minutes` first (loop, line, model, logic), so
+the loop's corners, the longest runs, start at once, and the model points are done before the
+loop's own fit at the same corner and supply, which then reads their decks from the deck cache.
 
 The model fit's decks are cached by content (`scripts/spice.py`, `build/deckcache`): the key
 is the deck's text with every included file replaced by the digest of its own text, comment
@@ -43,7 +43,7 @@ faults 5.0): loop corners 48.7, 42.0 and 54.9 minutes, line runs 14.9 to 17.0, m
 
 | Bench | Budget, one core | Measured in the CI run, one process each | Runs in `signoff run` | Core-minutes |
 |---|---|---|---|---|
-| `loop` | lock run 22, preset 3, fit 9 | 55.0 (tt), 48.0 (ss), 62.6 (ff): code search and preset 4 to 6, lock run 48.9, 42.1 and 56.2, fit from the deck cache | 3 | 166 (budget 100) |
+| `loop` | lock run 22, preset 3, fit 9 | 55.0 (tt), 48.0 (ss), 62.6 (ff): lock run 48.9, 42.1 and 56.2, code search and preset 5.9 to 6.4, fit from the deck cache | 3 | 166 (budget 100) |
 | `model` | 6 a point | 11.2 to 11.4 a point (fit about 10, model runs about 1.3); 1.1 to 1.8 a point under `model_filter_cap`, whose fit decks come from the cache | 9, and 9 more under the fault | about 115 (budget 110) |
 | `line` | 10 a corner-temperature | 19.6 to 21.3 (two taps and the window deck in turn) | 6 | 122 (budget 60) |
 | `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |

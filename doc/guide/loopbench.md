@@ -176,8 +176,8 @@ code 10, in design runs with four to six other ngspice processes on the eight co
 
 | Part | Minutes | Processes |
 |---|---|---|
-| code search (three short decks of the ring on its converter) | 1.5 (tt) | one |
-| preset at the chosen code (the whole core, 14 cycles) | about 2 to 5 | one |
+| code search (three short decks of the ring on its converter) | 1.5 (at tt, alone) | one |
+| code search and preset at the chosen code (the whole core, 14 cycles) | 3.5 | one |
 | lock run (111 cycles, 5 ps step) | 34.9 | one |
 | model fit | 0 (found in the deck cache), about 10 otherwise | one |
 | whole bench | 38.4 | one |
