@@ -91,6 +91,7 @@ def prepare(run_dir, c, extra=None):
         (run_dir / "header.spice").write_text(header_text(c, extra))
         (run_dir / "cells.spice").write_text(cells_text())
     (run_dir / "levels.spice").write_text(levels_text())
+    (run_dir / "drivers.spice").write_text((ROOT / "benches" / "drivers.sp").read_text())
     return run_dir
 
 
