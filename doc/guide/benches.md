@@ -35,26 +35,26 @@ gives a new key and a fresh run.
 
 The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores (aim 45). The
 table gives each bench's minutes on the committed netlists (534 devices in the core) in the
-clean-clone CI run of commit ac89b1c, where eight processes shared the cores (for its first 18
-minutes two more, from a design run); it took 68 minutes. The clean-clone CI run of commit
-4bd00bc, with nothing else on the machine, took 60 minutes (sign-off's spec check 54.9, its
-faults 5.0): loop corners 48.7, 42.0 and 54.9 minutes, line runs 14.9 to 17.0, model points
-9.0 to 13.7, review decks 19.8 in all.
+clean-clone CI run of commit 7fc730f, with nothing else on the machine: it took 57 minutes
+(sign-off 56.8, its spec check ending with the ff loop corner). The earlier clean-clone run of
+commit 4bd00bc took 60 minutes, and that of ac89b1c, which shared the cores with a design run
+for its first 18 minutes, 68.
 
 | Bench | Budget, one core | Measured in the CI run, one process each | Runs in `signoff run` | Core-minutes |
 |---|---|---|---|---|
-| `loop` | lock run 22, preset 3, fit 9 | 55.0 (tt), 48.0 (ss), 62.6 (ff): lock run 48.9, 42.1 and 56.2, code search and preset 5.9 to 6.4, fit from the deck cache | 3 | 166 (budget 100) |
-| `model` | 6 a point | 11.2 to 11.4 a point (fit about 10, model runs about 1.3); 1.1 to 1.8 a point under `model_filter_cap`, whose fit decks come from the cache | 9, and 9 more under the fault | about 115 (budget 110) |
-| `line` | 10 a corner-temperature | 19.6 to 21.3 (two taps and the window deck in turn) | 6 | 122 (budget 60) |
+| `loop` | lock run 22, preset 3, fit 9 | 46.5 (tt), 41.8 (ss), 51.4 (ff): lock run 39.4, 35.0 and 43.9, code search and preset about 7, fit from the deck cache | 3 | 140 (budget 100) |
+| `model` | 6 a point | 8.4 to 9.5 a point (fit about 8, model runs about 1.3); 1.5 to 1.9 a point under `model_filter_cap`, whose fit decks come from the cache | 9, and 9 more under the fault | 98 (budget 110) |
+| `line` | 10 a corner-temperature | 15.2 to 19.7 (two taps and the window deck in turn) | 6 | 108 (budget 60) |
 | `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
-| review decks | 6 each | DR-1 5.4, DR-2 3.5, 4.1, 2.4 and 2.3, DR-3 4.3, DR-6 0.9, one at a time beside sign-off | 7 runs in `tests/run.py` | 23 (budget 45) |
+| review decks | 6 each | DR-1 6.3, DR-2 4.5, 3.1, 2.4 and 1.9, DR-3 3.0, DR-6 0.6, one at a time beside sign-off | 7 runs in `tests/run.py` | 22 (budget 45) |
 | `duty`, `jitter`, `flow` | 5, 5, 15 | not built | 3, 3, and 1 more under the flow's fault | budget 60 |
 
-The benches that exist use about 430 core-minutes, over the 380 of the budget before the duty,
-jitter and flow benches and the line's mismatch seeds. The loop corners are the longest runs,
-and the line and model runs fill the other four processes alongside them, so the spec check
-ends with the slowest loop corner (ff). The lock run's cost is the BSIM-CMG evaluation at the
-5 ps step, about 3,500 Newton iterations a running reference cycle; `doc/guide/loopbench.md`
+The benches that exist use about 370 core-minutes, nearly all of the 380 of the budget before
+the duty, jitter and flow benches and the line's mismatch seeds. The loop corners are the
+longest runs, and the line and model runs fill the other four processes alongside them, so the
+spec check ends with the slowest loop corner (ff), and a CI run cannot be shorter than that
+corner's 51 minutes until the lock run is. The lock run's cost is the BSIM-CMG evaluation at
+the 5 ps step, about 3,500 Newton iterations a running reference cycle; `doc/guide/loopbench.md`
 gives the attempts at a shorter run.
 
 The `minutes` of each bench in `signoff/mdll.toml` is a time-out at about three times its
