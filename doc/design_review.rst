@@ -27,7 +27,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - high
      - Park the divider at count 0 with ``sel`` high; ``sel`` falls after the injected
        edge, so the launch is an ordinary injected cycle.
-     - ``benches/dr1.sp`` (schematic, tt), in ``make test``.
+     - ``benches/review/dr1.sp`` (schematic, tt), in ``make test``.
      - met at tt (schematic, clean-clone CI run of commit f35be9f: launch right, ``early`` 1 fast and 0 slow, 12.5 minutes with the start from zero of doc/notes/80)
    * - DR-2
      - ``sel`` fell a fixed delay after the 16th ``fb`` rise; with a code step's error the
@@ -36,7 +36,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - high
      - ``sel`` falls a short delay after the later of the injected ``x`` fall and the
        16th ``fb`` rise (``x`` and ``ref`` are ports of ``mdll_div16``).
-     - ``benches/dr2.sp`` (schematic, tt): reference shifted by 0.4 T_out either way at
+     - ``benches/review/dr2.sp`` (schematic, tt): reference shifted by 0.4 T_out either way at
        3.2 and 4.8 GHz, no missed injection, injected cycle within 1 ps.
      - missed at tt (schematic, clean-clone CI run of commit f35be9f, ripple divider of doc/notes/74): with the ring 0.4 T_out early the cycle after its wait is 13.0 ps (3.2 GHz) and 9.7 ps (4.8 GHz) off the ring's own; with the ring late it stalls a reference period at 3.2 GHz (4619 ps) and misses one injection at 4.8 GHz (15.6 ps); each case 2 to 3 minutes; on ``signoff/pending``
    * - DR-3
@@ -45,7 +45,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - high
      - ``lock_err`` is ``up`` xor ``dn`` still high tau after the first rose; tau from
        replica cells with a replica bank on code A.
-     - ``benches/dr3.sp`` (schematic, tt): trips at T_out/4 within 15 % on both sides at
+     - ``benches/review/dr3.sp`` (schematic, tt): trips at T_out/4 within 15 % on both sides at
        k = 0, 31, 62.
      - met at tt (schematic, clean-clone CI run of commit f35be9f: trips 0.975 to 1.125 of T_out/4 at k = 0, 31, 62, 3.8 minutes) and at ff (design run of doc/notes/73: 0.925 to 1.025)
    * - DR-4
@@ -73,9 +73,9 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - high
      - ``i_floor`` in the converter; loss of lock when ``tc`` stops toggling and, with
        tracking off, when the window is left at any code; model tables down to 0 V.
-     - ``benches/dr6.sp`` (schematic, tt); relock cases (a), (b), (e) in the model bench
+     - ``benches/review/dr6.sp`` (schematic, tt); relock cases (a), (b), (e) in the model bench
        (row relock) and the logic bench.
-     - met: ``benches/dr6.sp`` at tt (ring 2.26 GHz, pump up current 6.2 uA at vc = 0) and relock cases (a), (b) within 0.66 us in the model at every corner and supply
+     - met: ``benches/review/dr6.sp`` at tt (ring 2.26 GHz, pump up current 6.2 uA at vc = 0) and relock cases (a), (b) within 0.66 us in the model at every corner and supply
    * - DR-7
      - 8-fin starving devices at gm/I of about 25 per volt gave a duty spread of 6 to
        11 % (3 sigma) against 5 %.
@@ -272,12 +272,12 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - met (schematic, clean-clone CI run of commit ac89b1c): the bench writes 16, acquisition ended at cycle 26 at tt, ss and ff, ``lol`` low in all 85 cycles after it; logic-bench case ``acq_length`` passes
    * - R5-2
      - Separate bias legs for the replica would lose the ring's own loading, and
-       ``benches/dr3.sp`` found no operating point at ff.
+       ``benches/review/dr3.sp`` found no operating point at ff.
      - medium
      - The replica keeps the ring's ``vbp``/``vbn`` through an RC; its trip re-centred with
        the ring on its converter (replica bank of 6-fin units, 3+2-fin sense inverter).
-     - ``benches/dr3.sp`` at tt (in ``make test``) and ff: trips within 15 % of T_out/4.
-     - met (schematic): ``benches/dr3.sp`` at tt in the CI run of commit f35be9f (0.975 to 1.125) and at ff in a design run (0.925 to 1.025), each under 5 minutes
+     - ``benches/review/dr3.sp`` at tt (in ``make test``) and ff: trips within 15 % of T_out/4.
+     - met (schematic): ``benches/review/dr3.sp`` at tt in the CI run of commit f35be9f (0.975 to 1.125) and at ff in a design run (0.925 to 1.025), each under 5 minutes
    * - R5-3
      - A detector of about 45 devices could not keep the replica stages and buffered
        ``en``.

@@ -15,11 +15,11 @@ import spice  # noqa: E402
 # review decks at tt: (finding, deck, deck parameters, {figure: (low, high)})
 DR2_CASES = ("f32_early", "f32_late", "f48_early", "f48_late")
 REVIEW = [
-    ("DR-1", "benches/dr1.sp", {}, {"dr1_launch_ok": (1, 1), "dr1_early_fast": (1, 1), "dr1_early_slow": (0, 0)}),
-    *[(f"DR-2 {c}", "benches/dr2.sp", {"dr2case": i + 1},
+    ("DR-1", "benches/review/dr1.sp", {}, {"dr1_launch_ok": (1, 1), "dr1_early_fast": (1, 1), "dr1_early_slow": (0, 0)}),
+    *[(f"DR-2 {c}", "benches/review/dr2.sp", {"dr2case": i + 1},
        {f"dr2_missed_{c}": (0, 0), f"dr2_dev_ps_{c}": (-1.0, 1.0)}) for i, c in enumerate(DR2_CASES)],
-    ("DR-3", "benches/dr3.sp", {}, {f"dr3_trip_{s}_k{k}": (0.85, 1.15) for s in ("pos", "neg") for k in (0, 31, 62)}),
-    ("DR-6", "benches/dr6.sp", {}, {"dr6_ring_ghz": (0.05, 100.0), "dr6_icp_ua": (0.01, 1e6)}),
+    ("DR-3", "benches/review/dr3.sp", {}, {f"dr3_trip_{s}_k{k}": (0.85, 1.15) for s in ("pos", "neg") for k in (0, 31, 62)}),
+    ("DR-6", "benches/review/dr6.sp", {}, {"dr6_ring_ghz": (0.05, 100.0), "dr6_icp_ua": (0.01, 1e6)}),
 ]
 # Simulator processes: the measurement tests first (short decks, eight at once);
 # then signoff beside the review decks, which run one at a time, longest first.

@@ -61,7 +61,7 @@ The `minutes` of each bench in `signoff/mdll.toml` is a time-out at about three 
 minutes alone, so that a loaded machine does not fail a run that would finish.
 
 
-## `benches/dr1.sp`
+## `benches/review/dr1.sp`
 
 DR-1 deck: one calibration trial from `hold` on two whole cores, a fast one at k = 0 and
 a slow one at k = 62, with `vc` preset to `vm` and the pump disabled. Both converters start
@@ -73,7 +73,7 @@ both cores (`dr1_launch_ok` = 1). `early` is read at 34.4 ns: `dr1_early_fast` m
 8.66 ps against 8.50 and 8.48 ps with a 2 ps step (the clean-clone CI run of commit f35be9f),
 with the same flags, and took 4.3 minutes of one core on a loaded machine against 12.5.
 
-## `benches/dr2.sp`
+## `benches/review/dr2.sp`
 
 DR-2 deck: ring, mux and divider with the reference shifted +-0.4 T_out.
 dr2case selects one case (1 f32_early, 2 f32_late, 3 f48_early, 4 f48_late), each with its own calibration run, so the four can run side by side; 0 runs all four in turn.
@@ -87,12 +87,12 @@ costs about 0.05 ps. With the shift from the second edge, right after the launch
 harder case. A case took 2.5 (f48_late), 3.25 (f48_early), 3.6 (f32_early) and 4.0 minutes (f32_late) of
 one core in design runs at tt on a loaded machine.
 
-## `benches/dr3.sp`
+## `benches/review/dr3.sp`
 
 DR-3 lock detector trip versus code.
 The review's DR-3 test: lock_err must trip at |e| = T_out/4 within 15 %, on both sides, at k = 0, 31 and 62. For each k a first run measures T_out on the free-running ring (injmux with sel low, two csinv, two capbanks) on its own converter at vm, and the ring's average vbp and vbn over the same 6 periods. The replica's filter capacitors start at that loaded average, because their 15 ns time constant is longer than the run, and the ring keeps running so that the lines stay loaded. A second run drives the detector from mdll_pfd (sel and en high) with 18 comparisons, one every 0.4 ns: fb leads ref by 0.80 to 1.20 of T_out/4 in steps of 0.05 (ring early, dn first), then trails it by the same (ring late, up first). lock_err is read 0.35 ns after each comparison. The trip is placed midway between the last clear and the first error, so its resolution is 0.025 of T_out/4 (printed as dr3_trip_res). A side with no error, no clear comparison, or an error below a clear one prints 9. Prints dr3_tout_ps_kK, dr3_vbp_mv_kK, dr3_vbn_mv_kK, and dr3_trip_pos_kK, dr3_trip_neg_kK: the trip over T_out/4 (pass 0.85..1.15). It runs at tt and ff.
 
-## `benches/dr6.sp`
+## `benches/review/dr6.sp`
 
 DR-6 dead control voltage: ring and pump at vc = 0.
 DR-6 (design review of the plan): a dead control voltage. With vc forced to 0 V the converter's floor must keep the ring running and the pump's up current alive, so that the loop can pull vc back. Code k = 31 (A = 16, B = 15). Prints the ring's frequency and the swing of fb after 20 ns, and the pump's up current into vc.
@@ -154,7 +154,7 @@ parked and the detector disabled as loads.
 ## `benches/unit/lockdet.sp`
 
 mdll_lockdet unit bench: lock_err trip and false trips with ideal up/dn pulses, k = 0, 31, 62.
-The method of benches/dr3.sp with ideal pulses in place of the detector and a wider sweep: up and dn rise |e| apart and both fall 50 ps after the second rose, as at the detector's reset, with |e| from 0.05 to 1.30 of T_out/4 in steps of 0.05 on each side (52 comparisons in one run a code). Prints ld_trip_pos_kK and ld_trip_neg_kK (the trip over T_out/4, resolution 0.025) and ld_false_pos_kK, ld_false_neg_kK: the comparisons below the trip that raised lock_err, which must be 0.
+The method of benches/review/dr3.sp with ideal pulses in place of the detector and a wider sweep: up and dn rise |e| apart and both fall 50 ps after the second rose, as at the detector's reset, with |e| from 0.05 to 1.30 of T_out/4 in steps of 0.05 on each side (52 comparisons in one run a code). Prints ld_trip_pos_kK and ld_trip_neg_kK (the trip over T_out/4, resolution 0.025) and ld_false_pos_kK, ld_false_neg_kK: the comparisons below the trip that raised lock_err, which must be 0.
 
 ## `benches/unit/lockdet_early.sp`
 

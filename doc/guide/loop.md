@@ -51,7 +51,7 @@ A floor resistor keeps the diode conducting when the amplifier has nothing to
 regulate (vc below about 0.15 V), so the cells and the pump stay biased at
 `vc = 0` (review DR-6). The floor is a minimum, not an offset: inside the window
 it changes nothing. At `vc = 0` the ring runs at 2.2 to 2.6 GHz and the pump's up
-current is 5.4 to 7.9 uA (`benches/dr6.sp`), but `fb` swings only 0.24 to 0.31 V
+current is 5.4 to 7.9 uA (`benches/review/dr6.sp`), but `fb` swings only 0.24 to 0.31 V
 there, so you should not count on the divider at the floor.
 
 The table gives the current of a 48-fin starving PMOS with its drain at vdd/2
@@ -163,7 +163,7 @@ does. The fixed gates of the start and clock path take longer than the half mux
 delay that they stand for, because the mux is now slvt, so the replica runs
 with little dummy load and the sense inverter's threshold sits well above vdd/2.
 The XOR of `up` and `dn` and the sampling flop are lvt, so that at ss and 125 C
-the XOR's output still reaches the flop before its clock. `benches/dr3.sp` drives
+the XOR's output still reaches the flop before its clock. `benches/review/dr3.sp` drives
 the detector from `mdll_pfd` and reads the trip as a fraction of T_out/4, which
 must lie within 0.85 to 1.15:
 
@@ -219,8 +219,8 @@ corner-supply points), so the lowest misses 3 MHz.
 | `benches/unit/vc_leak.sp` | leakage on `vc` of every block |
 | `benches/unit/cmp.sp`, `cmp_mc.sp` | comparator trips, hysteresis and delay; offset over 20 seeds |
 | `benches/unit/lockdet.sp`, `lockdet_early.sp` | lock detector with ideal pulses; the early sampler |
-| `benches/dr3.sp` | lock detector trip against code, driven by the detector |
-| `benches/dr6.sp` | ring and pump at vc = 0 |
+| `benches/review/dr3.sp` | lock detector trip against code, driven by the detector |
+| `benches/review/dr6.sp` | ring and pump at vc = 0 |
 
 You run any of them at a corner with
 

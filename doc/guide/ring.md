@@ -183,15 +183,15 @@ source with 20 ps edges, and every block is loaded by its next stage.
 | `benches/unit/div16_ring.sp` | the ring closed by the divider, from `hold`, injected every cycle |
 | `benches/unit/div16_speed.sp` | the divider counting a ring cell's output |
 | `benches/unit/outbuf.sp` | duty and delay of the output buffer at 3.2 and 4.8 GHz |
-| `benches/dr1.sp` | one calibration trial from `hold`, a fast and a slow core |
-| `benches/dr2.sp` | injection with the reference shifted +-0.4 T_out |
+| `benches/review/dr1.sp` | one calibration trial from `hold`, a fast and a slow core |
+| `benches/review/dr2.sp` | injection with the reference shifted +-0.4 T_out |
 
-`benches/dr2.sp` takes `dr2case` (1 to 4), so you can run its four cases side by
+`benches/review/dr2.sp` takes `dr2case` (1 to 4), so you can run its four cases side by
 side, each with its own calibration run:
 
 ```
 for c in 1 2 3 4; do
-  python3 scripts/spice.py benches/dr2.sp --corner tt --set dr2case=$c --dir build/dr2_$c &
+  python3 scripts/spice.py benches/review/dr2.sp --corner tt --set dr2case=$c --dir build/dr2_$c &
 done; wait
 ```
 
@@ -229,5 +229,5 @@ Unit benches at tt, 25 C:
 | `outbuf.sp` | duty 50.49 % at 3.2 GHz and 50.69 % at 4.8 GHz (input 50.57 and 50.65 %), delay 49.5 ps, 73 and 109 uW |
 | `tfix.sp` | T_fix 50.8 ps at k = 0 and 50.1 ps at k = 62; T_fix/T at `vh` 0.28 and 0.23 |
 | `div16_ring.sp` (k = 0, vc = 0.34 V) | no missed injection, 16 `fb` rises and one `tc` edge a reference cycle, `sel` falls 52.9 ps after the later of the injected `x` fall and the 16th `fb` rise and 31.8 ps before `fb` falls; injected cycle 15.0 ps longer than the ring's own |
-| `dr1.sp` | both cores launch 11.96 ps after ref; `early` 1 at k = 0 and 0 at k = 62 |
-| `dr2.sp`, case 1 (k = 62, vc = 0.30 V) | no missed injection; a cycle launched after the ring waited is 52.2 ps longer than the ring's own (design note 47) |
+| `review/dr1.sp` | both cores launch 11.96 ps after ref; `early` 1 at k = 0 and 0 at k = 62 |
+| `review/dr2.sp`, case 1 (k = 62, vc = 0.30 V) | no missed injection; a cycle launched after the ring waited is 52.2 ps longer than the ring's own (design note 47) |

@@ -1,6 +1,6 @@
 # DR-2: the injected cycle is not the ring's own, and the late side stalls
 
-- **Failed:** `benches/dr2.sp` at tt: no reference edge was missed, but the cycle
+- **Failed:** `benches/review/dr2.sp` at tt: no reference edge was missed, but the cycle
   launched by the injected edge differs from the ring's others by 3 to 12 ps with
   the reference 0.4 T_out late (the ring waits), and with it 0.4 T_out early the
   ring stalls for a whole reference period (deviation 3.1 to 4.8 ns).

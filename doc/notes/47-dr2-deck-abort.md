@@ -1,7 +1,7 @@
 # DR-2 deck stopped at the first in-phase injection
 
 - **Failed:** with the reference through a clock buffer and the core's loads on
-  `fb`, `benches/dr2.sp` (case f32_early, tt) stopped at the second reference
+  `fb`, `benches/review/dr2.sp` (case f32_early, tt) stopped at the second reference
   edge of its case run, where the reference and the ring's 16th edge coincide:
   "Timestep too small" at 10.02 ns, with trapezoidal integration, whether the
   reference came from a pulse source limited to three pulses or from three pulse

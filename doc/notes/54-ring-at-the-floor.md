@@ -2,7 +2,7 @@
 
 - **Failed:** with a 27 uA floor in the cells (the converter's first floor
   resistor, 100 kohm) the ring sat at a DC point (fb 0.33 V, x 0.32 V) with vc at
-  0 V, at tt, ss and ff (`benches/dr6.sp`); at 40 kohm it swung 0.1 V.
+  0 V, at tt, ss and ff (`benches/review/dr6.sp`); at 40 kohm it swung 0.1 V.
 - **Cause:** the ring's present cells and fixed bank load do not reach a loop
   gain above one at a few tens of uA.
 - **Fix:** the floor resistor is 33 kohm: 70 uA (tt), 60 uA (ss) and 90 uA (ff)

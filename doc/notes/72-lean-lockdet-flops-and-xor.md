@@ -8,7 +8,7 @@ up on the way.
 - **Replica driven from the latch's second NAND.** To save the `qi` inverter the
   replica took its input from `qr`. After `c` cleared the latch, `qr` fell again
   while `sb` was still low (an error beyond tau), so the replica fired a second time
-  and `c` sampled `up` xor `dn` again, after the second edge had come (`benches/dr3.sp`
+  and `c` sampled `up` xor `dn` again, after the second edge had come (`benches/review/dr3.sp`
   at tt). The replica is driven from `q` through `qi` again, so it returns only once
   `q` falls.
 - **Keeper stronger than the TSPC's last stage.** With 1-fin keepers at 80 nm the
@@ -19,7 +19,7 @@ up on the way.
 - **XOR glitch at the detector's reset.** `x` = NOR(`sb`, `up`·`dn`) rises for the
   time `sb` takes to rise after `up` and `dn` fall together. When `c` rose inside
   that window the flop read an error that was not there (k = 62, error 0.7 of
-  T_out/4, `benches/dr3.sp` at tt). The NOR's pull-up is now 4 fins a device, so `sb`
+  T_out/4, `benches/review/dr3.sp` at tt). The NOR's pull-up is now 4 fins a device, so `sb`
   rises soon after the reset, and the AOI21's pull-up is slow (2x Lmin), so `x`
   cannot rise within that window. A slow pull-up also delays the real error, which
   moved the trip at k = 0 with the ring late up to 1.175 of T_out/4 with rvt devices;
@@ -27,7 +27,7 @@ up on the way.
   of T_out/4 (`benches/unit/lockdet.sp`, tt) no comparison below the trip raises
   `lock_err` at k = 0, 31 or 62, and the trips read 0.925 to 1.025.
 - **Trip early and flat in code.** On the filtered bias the first cut tripped at
-  0.725 to 0.775 of T_out/4 at k = 31 and below 0.70 at k = 62 (`benches/dr3.sp`,
+  0.725 to 0.775 of T_out/4 at k = 31 and below 0.70 at k = 62 (`benches/review/dr3.sp`,
   tt). The sense inverter (12+1 fins) fired early in `r`'s fall, which halved the
   replica's slope with the code, and the replica bank's 4-fin units gave less than
   the ring's mix of 4- and 6-fin units. Design runs at tt: with 6-fin units alone

@@ -1,6 +1,6 @@
 # DR-3 deck: too slow, no operating point at ff, and blind to the replica's filter
 
-- **Failed:** `benches/dr3.sp` ran one transient a trial (a clearing comparison, then
+- **Failed:** `benches/review/dr3.sp` ran one transient a trial (a clearing comparison, then
   the test), 93 transients in all, each with its own operating point; it passed its
   3600 s time-out in a busy CI run and found no operating point at ff. With the
   replica's bias filter (doc/notes/71) it would also have measured the wrong thing:

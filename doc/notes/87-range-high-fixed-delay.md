@@ -25,9 +25,9 @@
   runs). The mux's fb->x and ref->x falls stay equal (8.02 to 7.34 ps at tt,
   `benches/unit/injmux.sp`), and its fb path depends on the level of ref as before:
   free cycles with ref high 3.51 ps shorter than with ref low on the cells of note 63,
-  3.59 ps on these (design runs at tt). At tt `benches/dr6.sp` runs the ring at
+  3.59 ps on these (design runs at tt). At tt `benches/review/dr6.sp` runs the ring at
   2.22 GHz with vc at 0 V (`fb` swing 0.69 V, pump up current 6.2 uA), and
-  `benches/dr1.sp` launches both cores 8.5 ps after ref with `early` right (design
+  `benches/review/dr1.sp` launches both cores 8.5 ps after ref with `early` right (design
   runs on these cells).
 - **Still open:** only the two end points were run on these cells. The line bench's
   overlaps and steps, the 4 GHz code at tt, the lock detector's replica (it is one of
