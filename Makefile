@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CFG      = signoff/mdll.toml
 temp_arg = $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: setup loop line logic model review test signoff lock clean
+.PHONY: setup loop line logic model review unit test signoff lock clean
 
 setup:
 	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib
@@ -32,6 +32,14 @@ logic:
 # the review's short decks at tt (DR-1, DR-2, DR-3, DR-6), without sign-off
 review: setup
 	$(PY) tests/run.py --review-only
+
+# one unit deck at one corner (e.g. make unit DECK=tfix CORNER=ss)
+UNITDIR ?= build/unit/$(DECK)_$(CORNER)$(TEMP)
+unit:
+	@test -n "$(DECK)" || { echo "make unit: give DECK=name (benches/unit/name.sp)"; exit 1; }
+	@test -f benches/unit/$(DECK).sp || { echo "make unit: benches/unit/$(DECK).sp is missing"; exit 1; }
+	@echo "unit: benches/unit/$(DECK).sp at $(CORNER)"
+	$(PY) scripts/spice.py benches/unit/$(DECK).sp --corner $(CORNER) $(temp_arg) --dir $(UNITDIR)
 
 lock:
 	$(SIGNOFF) lock
