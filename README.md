@@ -87,7 +87,7 @@ calls `make test` and prints `signoff/pending`.
 
 Other targets: `make logic` (the logic's testbench), `make model CORNER=ss` (the model bench at
 one corner), `make line CORNER=ss TEMP=125` (tuning curves), `make review` (the review decks),
-`make signoff`.
+`make unit DECK=tfix` (one unit deck), `make signoff`.
 
 ## Where things are
 
@@ -105,6 +105,11 @@ one corner), `make line CORNER=ss TEMP=125` (tuning curves), `make review` (the 
 
 A new block goes in `spice/` as one subcircuit and joins `[library] cells` in
 `signoff/mdll.toml` and the `cell` lists of the benches that simulate it. A new bench is a
-script in `benches/` that uses `scripts/spice.py` (it writes the header, the cells and the
-levels into the bench's run folder, under signoff or by hand), prints `name = number` lines,
-and joins `signoff/mdll.toml` as a `[[bench]]`; its measurements get tests in `tests/`.
+script in `benches/` that uses `scripts/spice.py` (it writes the header, the cells, the
+levels and the drivers into the bench's run folder, under signoff or by hand), prints
+`name = number` lines, and joins `signoff/mdll.toml` as a `[[bench]]`; its measurements get
+tests in `tests/`. A block's unit deck goes in `benches/unit/` and runs with `make unit
+DECK=name`. A review deck goes in `benches/review/` and joins the review list of
+`tests/run.py` with its pass bands, so that `make review` and `make test` run it. A new
+bench's inputs are driven through `benches/drivers.sp` (`.include drivers.spice`): `linedrv`
+for a control or clock line, `linebit` for one code bit and `codeword` for a static code k.
