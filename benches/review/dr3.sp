@@ -1,10 +1,9 @@
 DR-3 lock detector trip versus code
 .include header.spice
 .include cells.spice
+.include drivers.spice
 .option method=trap
 .param k=0 tq=62.5p vbpl=0.3 vbnl=0.3
-.param ka={floor((k+1)/2)}
-.param kb={floor(k/2)}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -12,27 +11,8 @@ Vss vss 0 0
 Vvc vc 0 {0.475*vdd}
 Vib ib 0 0.3
 Xv2i vc vbp vbn ib vdd vss mdll_v2i
-* code bits: bank A = ceil(k/2), bank B = floor(k/2)
-Va0 a0 0 {vdd*(ka-2*floor(ka/2))}
-Va1 a1 0 {vdd*(floor(ka/2)-2*floor(ka/4))}
-Va2 a2 0 {vdd*(floor(ka/4)-2*floor(ka/8))}
-Va3 a3 0 {vdd*(floor(ka/8)-2*floor(ka/16))}
-Va4 a4 0 {vdd*(floor(ka/16)-2*floor(ka/32))}
-Va0b a0b 0 {vdd*(1-(ka-2*floor(ka/2)))}
-Va1b a1b 0 {vdd*(1-(floor(ka/2)-2*floor(ka/4)))}
-Va2b a2b 0 {vdd*(1-(floor(ka/4)-2*floor(ka/8)))}
-Va3b a3b 0 {vdd*(1-(floor(ka/8)-2*floor(ka/16)))}
-Va4b a4b 0 {vdd*(1-(floor(ka/16)-2*floor(ka/32)))}
-Vb0 b0 0 {vdd*(kb-2*floor(kb/2))}
-Vb1 b1 0 {vdd*(floor(kb/2)-2*floor(kb/4))}
-Vb2 b2 0 {vdd*(floor(kb/4)-2*floor(kb/8))}
-Vb3 b3 0 {vdd*(floor(kb/8)-2*floor(kb/16))}
-Vb4 b4 0 {vdd*(floor(kb/16)-2*floor(kb/32))}
-Vb0b b0b 0 {vdd*(1-(kb-2*floor(kb/2)))}
-Vb1b b1b 0 {vdd*(1-(floor(kb/2)-2*floor(kb/4)))}
-Vb2b b2b 0 {vdd*(1-(floor(kb/4)-2*floor(kb/8)))}
-Vb3b b3b 0 {vdd*(1-(floor(kb/8)-2*floor(kb/16)))}
-Vb4b b4b 0 {vdd*(1-(floor(kb/16)-2*floor(kb/32)))}
+* drive code k through the latches' own inverter pairs
+Xcode a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd vss codeword k={k}
 * free-running ring: sel low
 Vsel sel 0 0
 Vselb selb 0 {vdd}

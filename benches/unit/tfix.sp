@@ -4,23 +4,7 @@ T_fix deck: ring period against converter current at codes 0 and 62
 Vdd vdd 0 {vdd}
 
 * bench drivers
-.subckt linedrv in out vdd vss n1=2 n2=4
-Np1 mid in vdd vdd pmos_rvt l=20n nfin={n1} asej={n1*729e-18} adej={n1*729e-18} psej={(n1+1)*54n} pdej={(n1+1)*54n}
-Nn1 mid in vss vss nmos_rvt l=20n nfin={n1} asej={n1*729e-18} adej={n1*729e-18} psej={(n1+1)*54n} pdej={(n1+1)*54n}
-Np2 out mid vdd vdd pmos_rvt l=20n nfin={n2} asej={n2*729e-18} adej={n2*729e-18} psej={(n2+1)*54n} pdej={(n2+1)*54n}
-Nn2 out mid vss vss nmos_rvt l=20n nfin={n2} asej={n2*729e-18} adej={n2*729e-18} psej={(n2+1)*54n} pdej={(n2+1)*54n}
-Cw1 mid 0 {cwire}
-.ends linedrv
-
-* code bit driver: q and qb from a pair of 4-fin inverters, as the latch drives them
-.subckt linebit in q qb vdd vss
-Np1 qb in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Nn1 qb in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Np2 q qb vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Nn2 q qb vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Cw1 q 0 {cwire}
-Cw2 qb 0 {cwire}
-.ends linebit
+.include drivers.spice
 
 * ladder: vc in five levels from vl to vh, 6 ns each after 16 ns for the converter to
 * start; the 200 ps ramps between levels keep the run from stopping at their corners
