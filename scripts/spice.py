@@ -182,16 +182,23 @@ def figures(text):
 
 
 def main(argv):
-    """python3 scripts/spice.py DECK [--corner tt] [--temp T] [--dir RUN] [--set k=v ...]"""
+    """python3 scripts/spice.py DECK [--corner tt] [--temp T] [--vdd V] [--rspread R] [--cspread C] [--dir RUN] [--set k=v ...]"""
     import argparse
     ap = argparse.ArgumentParser(description=main.__doc__)
     ap.add_argument("deck")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", type=float)
+    ap.add_argument("--vdd", type=float)
+    ap.add_argument("--rspread", type=float)
+    ap.add_argument("--cspread", type=float)
     ap.add_argument("--dir")
     ap.add_argument("--set", action="append", default=[])
     a = ap.parse_args(argv)
     c = env_corner() or corner(a.corner, a.temp)
+    # override the supply and spreads for crossings of corners
+    for key in ("vdd", "rspread", "cspread"):
+        if getattr(a, key) is not None:
+            c[key] = getattr(a, key)
     extra = dict(kv.split("=", 1) for kv in a.set)
     run_dir = Path(a.dir or ROOT / "build" / "runs" / f"{Path(a.deck).stem}_{c['name']}")
     prepare(run_dir, c, extra)
