@@ -54,7 +54,11 @@ Schematic, design runs of 2026-12-22, one run folder a case (`build/cross/<deck>
 | mdll_div16 | div16_speed | a to d | 2 `tc` edges and 2 `sel` rises after the release in every case, `tc` high level at least 0.662 V | not judged (see below) | 3.9 to 4.5 |
 | mdll_csinv, mdll_capbank | tfix | a | k = 0 periods 437 to 202 ps, k = 62 706 to 335 ps over the current steps | yes | 4.1 |
 | mdll_csinv, mdll_capbank | tfix | b | k = 0 212 to 151 ps, k = 62 326 to 257 ps | yes | 4.1 |
+| mdll_csinv, mdll_capbank | tfix | c | k = 0 first step 243 ps, k = 62 351 ps | yes | 4.3 |
+| mdll_csinv, mdll_capbank | tfix | d | k = 0 first step 265 ps, k = 62 427 ps | yes | 4.4 |
 | mdll_cmp | cmp | b | hysteresis 10.3, 9.2, 8.8 mV at 0.20, 0.33, 0.48 V, rise delay 1.74 to 2.64 ns | yes | 1.5 |
+| mdll_cmp | cmp | c | hysteresis 11.5, 9.7, 9.2 mV, rise delay 2.94 ns at 0.20 V | yes | 1.3 |
+| mdll_cmp | cmp | d | hysteresis 10.8, 6.4, 6.0 mV, rise delay 4.94 ns at 0.20 V | yes | 1.2 |
 | mdll_cmp | cmp | a | trips 0.207 and 0.190 V at 0.20 V (hysteresis 17.1 mV), 6.7 mV at 0.33 V, rise delay 6.96 ns | yes | 1.4 |
 
-The mdll_cmp deck at cases c and d and the tfix deck at cases c and d did not finish within the session's time, and the nominal ss and ff runs that the figures are to be compared against were queued behind them and did not run, so "works" above is judged against each deck's own pass criterion where it has one (pfd_paths +-0.5 ps, lockdet_early ld_early_ok, and an operating point and edges for the others). The div16_speed figures print a negative `tc` delay in every case, which the deck's title does not explain, so the divider is not judged here. mdll_latch has no unit deck of its own (tfix drives the code bits from inverter pairs in its place) and was not run. The failures are kept on `signoff/pending` as `crossing-vref`, `crossing-outbuf` and `crossing-pfd`.
+The nominal corners were run for the short decks (`build/cross/<deck>_ss`, `<deck>_ff`). They read a path skew of -0.27 ps (ss) and -0.04 ps (ff) for pfd_paths, a cycle difference of +6.8 ps (ss) and +2.9 ps (ff) for injmux, and every ladder tap and preset at both corners. The outbuf deck fails its operating point at the nominal ff corner (-40 C) as well, so its failure belongs to the deck at -40 C and not only to the crossing. The injmux cycle difference of -55.5 ps in case a is about eight times the nominal ss figure. The nominal runs of div16_speed, tfix and cmp were stopped unfinished, so those decks are judged only by their own criteria. The div16_speed figures print a negative `tc` delay in every case, which the deck's title does not explain, so the divider is not judged here. mdll_latch has no unit deck of its own (tfix drives the code bits from inverter pairs in its place) and was not run. The failures are kept on `signoff/pending` as `crossing-vref`, `crossing-outbuf` and `crossing-pfd`.
