@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CFG      = signoff/mdll.toml
 temp_arg = $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: setup loop line logic model review test signoff lock clean
+.PHONY: setup loop line duty logic model review test signoff lock clean
 
 setup:
 	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib
@@ -20,6 +20,10 @@ loop: setup
 line: setup
 	$(PY) benches/line.py --corner $(CORNER) $(temp_arg) --out build/line_$(CORNER)$(TEMP)
 	mkdir -p doc/plots && cp build/line_$(CORNER)$(TEMP)/line_*.png doc/plots/
+
+# duty at ck_out over 20 mismatch seeds at one corner (e.g. make duty CORNER=ss)
+duty: setup
+	$(PY) benches/duty.py --corner $(CORNER) --out build/duty
 
 # the model bench at one corner (all three supplies)
 model: setup

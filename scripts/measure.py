@@ -266,3 +266,35 @@ def model_error(transistor, model):
         if parts[key] > worst:
             worst, which = parts[key], key
     return worst, which, parts
+
+
+def duty_cycles(rise, fall):
+    """High time over period (%) of every whole cycle, from rising and falling edge times."""
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if rise.ndim != 1 or fall.ndim != 1 or rise.size < 2:
+        raise ValueError("duty needs at least two rising edges")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise ValueError("edge times are not finite")
+    if np.any(np.diff(rise) <= 0) or np.any(np.diff(fall) <= 0):
+        raise ValueError("edge times are not increasing")
+    out = []
+    for a, b in zip(rise[:-1], rise[1:]):
+        f = fall[(fall > a) & (fall < b)]
+        if f.size != 1:
+            raise ValueError(f"{f.size} falling edges between rises at {a:.4e} and {b:.4e} s")
+        out.append(100.0 * (f[0] - a) / (b - a))
+    return np.array(out)
+
+
+def duty_figure(lows, highs):
+    """Mismatch figure (low, high) in %: the worse of the worst sample and mean -/+ 3 sigma."""
+    lows = np.asarray(lows, dtype=float)
+    highs = np.asarray(highs, dtype=float)
+    if lows.size < 2 or lows.shape != highs.shape:
+        raise ValueError("duty figure needs the same two or more samples of lows and highs")
+    if not (np.all(np.isfinite(lows)) and np.all(np.isfinite(highs))):
+        raise ValueError("duty samples are not finite")
+    low = min(lows.min(), lows.mean() - 3 * lows.std(ddof=1))
+    high = max(highs.max(), highs.mean() + 3 * highs.std(ddof=1))
+    return float(low), float(high)
