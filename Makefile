@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CFG      = signoff/mdll.toml
 temp_arg = $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: setup loop line duty logic model review unit test signoff lock clean
+.PHONY: setup loop line duty logic model review unit wire2 test signoff lock clean
 
 setup:
 	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib
@@ -28,6 +28,11 @@ duty: setup
 # the model bench at one corner (all three supplies)
 model: setup
 	$(SIGNOFF) sim $(CFG) model --corner $(CORNER)
+
+# every transistor bench at one corner with the wire load doubled (the datasheet's margins);
+# signoff leaves its table of figures under build/wire2_<corner>/
+wire2: setup
+	$(SIGNOFF) sim $(CFG) loop line model -j 7 --corner $(CORNER) --at cwire=0.30e-15 --out build/wire2_$(CORNER)
 
 # the logic's testbench around the model (Icarus)
 logic:

@@ -58,7 +58,14 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 | relock | <= 2 us | 0.805 to 0.84 us | model, same runs | met |
 | ramp_tracking | 0 cycles | 0 at every point (largest error 5.1 to 8.8 ps; no code step) | model, same runs | met |
 | no_fit | flagged | 1 at every point | model, same runs | met |
-| duty, jitter, flow | see the specification | benches not built yet | | pending |
+| duty_low, duty_high | 45 to 55 % | 44.38 % at tt with nominal devices (code 34, vc 0.332 V, 3.998 GHz), 43.64 to 43.67 % over two mismatch seeds; ss, ff and the 20 seeds not run | schematic, duty bench (`make duty`), design run of commit da20beb | missed at tt; not yet in sign-off |
+| jitter, flow | see the specification | benches not built yet | | pending |
+
+Each leaf block's shortest unit deck has been run once, outside CI, at the four crossings of
+process, supply, temperature and passives (`doc/guide/crossings.md`, design runs of commit
+195194d). The reference ladder and the output buffer's deck find no operating point at -40 C,
+and the detector's path skew is -0.59 and -0.92 ps against 0.5 ps at the two cold crossings;
+these stand on `signoff/pending`.
 
 The model's line now comes from the ring on its own converter and agrees with the line bench
 within 0.3 % at the points compared (`doc/notes/82`). The loop bench runs whole on transistors
@@ -87,7 +94,8 @@ calls `make test` and prints `signoff/pending`.
 
 Other targets: `make logic` (the logic's testbench), `make model CORNER=ss` (the model bench at
 one corner), `make line CORNER=ss TEMP=125` (tuning curves), `make review` (the review decks),
-`make unit DECK=tfix` (one unit deck), `make signoff`.
+`make unit DECK=tfix` (one unit deck), `make duty CORNER=tt` (duty under mismatch), `make wire2
+CORNER=tt` (every transistor bench with the wire load doubled, not run yet), `make signoff`.
 
 ## Where things are
 

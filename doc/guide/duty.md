@@ -30,8 +30,8 @@ point, `duty_nominal_pct`, `duty_min_pct`, `duty_max_pct` and `duty_minutes`.
 |---|---|---|---|---|---|---|
 | tt | 34 | 0.3321 | 3.998 | 16.3, 21.3 | 44.38 % (44.35 to 44.41) | 2 seeds only: 43.64 to 43.67 % |
 
-These are schematic figures from a design run on 22 December 2026 ahead of the commit that
-adds the bench. The nominal duty at tt is under the specification's 45 %, so `duty_low` is
+These are schematic figures from a design run on 22 December 2026 with the bench of commit
+da20beb. The nominal duty at tt is under the specification's 45 %, so `duty_low` is
 missed before mismatch. The run with 2 seeds took 1.2 minutes in all (code search from the
 deck cache), so 20 seeds should take about 9 minutes a corner against the 5 of the budget.
 The 20-seed run and the ss and ff corners have not been run yet.
