@@ -46,3 +46,10 @@ Xb2 b2_in b2 b2b vdd vss linebit
 Xb3 b3_in b3 b3b vdd vss linebit
 Xb4 b4_in b4 b4b vdd vss linebit
 .ends codeword
+
+* one kit inverter of nf fins a side, as the logic's output stages
+.subckt drvinv in out vdd vss nf=4
+Np out in vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*729e-18} adej={nf*729e-18} psej={(nf+1)*54n} pdej={(nf+1)*54n}
+Nn out in vss vss nmos_rvt l=20n nfin={nf} asej={nf*729e-18} adej={nf*729e-18} psej={(nf+1)*54n} pdej={(nf+1)*54n}
+Cw1 out 0 {cwire}
+.ends drvinv

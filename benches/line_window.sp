@@ -1,21 +1,13 @@
 line bench window deck: comparator trip points around their own taps
 .include header.spice
 .include cells.spice
+.include drivers.spice
 Vdd vdd 0 {vdd}
 
-* bench drivers: inverter pairs of kit devices
-.subckt clkbuf in out vdd vss
-Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Cw1 mid 0 {cwire}
-.ends clkbuf
-
 Vp0 p0_src 0 0
-Xbp0 p0_src pre0 vdd 0 clkbuf
+Xbp0 p0_src pre0 vdd 0 linedrv n1=4 n2=16
 Vp1 p1_src 0 0
-Xbp1 p1_src pre1 vdd 0 clkbuf
+Xbp1 p1_src pre1 vdd 0 linedrv n1=4 n2=16
 Xr pre0 pre1 vcr vlc vl vm vh vhc vdd 0 mdll_vref
 Rvcr vcr 0 1e9
 

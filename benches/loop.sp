@@ -2,22 +2,16 @@ Lamtic loop bench deck: the transistor MDLL with the logic in d_cosim
 .include header.spice
 .include cells.spice
 .include levels.spice
+.include drivers.spice
 
 * supplies: the core alone on vdd, so that i(vdd) is its power
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* kit inverter with junction areas from its fin count
-.subckt loopinv in out vdd vss nf=4
-Np out in vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*729e-18} adej={nf*729e-18} psej={(nf+1)*54n} pdej={(nf+1)*54n}
-Nn out in vss vss nmos_rvt l=20n nfin={nf} asej={nf*729e-18} adej={nf*729e-18} psej={(nf+1)*54n} pdej={(nf+1)*54n}
-Cw1 out 0 {cwire}
-.ends loopinv
-
 * reference: 20 ps edges through a clock buffer pair (4 and 16 fins)
 .include loop_ref.spice
-Xrb1 ref_src ref_mid vdrv 0 loopinv nf=4
-Xrb2 ref_mid ref vdrv 0 loopinv nf=16
+Xrb1 ref_src ref_mid vdrv 0 drvinv nf=4
+Xrb2 ref_mid ref vdrv 0 drvinv nf=16
 
 * logic beside the transistors
 .include loop_logic.spice
@@ -31,20 +25,20 @@ Actrl [d_ref d_rst_n d_vc_lo d_vc_hi d_early d_lock_err d_tc]
 * (4 fins) each, so every block input sees a real output stage
 Aout [d_a4 d_a3 d_a2 d_a1 d_a0 d_b4 d_b3 d_b2 d_b1 d_b0 d_pd_en d_pre1 d_pre0 d_hold]
 + [s_a4 s_a3 s_a2 s_a1 s_a0 s_b4 s_b3 s_b2 s_b1 s_b0 s_pd_en s_pre1 s_pre0 s_hold] to_stage
-Xo1 s_a0 a0 vdrv 0 loopinv nf=4
-Xo2 s_a1 a1 vdrv 0 loopinv nf=4
-Xo3 s_a2 a2 vdrv 0 loopinv nf=4
-Xo4 s_a3 a3 vdrv 0 loopinv nf=4
-Xo5 s_a4 a4 vdrv 0 loopinv nf=4
-Xo6 s_b0 b0 vdrv 0 loopinv nf=4
-Xo7 s_b1 b1 vdrv 0 loopinv nf=4
-Xo8 s_b2 b2 vdrv 0 loopinv nf=4
-Xo9 s_b3 b3 vdrv 0 loopinv nf=4
-Xo10 s_b4 b4 vdrv 0 loopinv nf=4
-Xo11 s_pd_en pd_en vdrv 0 loopinv nf=4
-Xo12 s_pre0 pre0 vdrv 0 loopinv nf=4
-Xo13 s_pre1 pre1 vdrv 0 loopinv nf=4
-Xo14 s_hold hold vdrv 0 loopinv nf=4
+Xo1 s_a0 a0 vdrv 0 drvinv nf=4
+Xo2 s_a1 a1 vdrv 0 drvinv nf=4
+Xo3 s_a2 a2 vdrv 0 drvinv nf=4
+Xo4 s_a3 a3 vdrv 0 drvinv nf=4
+Xo5 s_a4 a4 vdrv 0 drvinv nf=4
+Xo6 s_b0 b0 vdrv 0 drvinv nf=4
+Xo7 s_b1 b1 vdrv 0 drvinv nf=4
+Xo8 s_b2 b2 vdrv 0 drvinv nf=4
+Xo9 s_b3 b3 vdrv 0 drvinv nf=4
+Xo10 s_b4 b4 vdrv 0 drvinv nf=4
+Xo11 s_pd_en pd_en vdrv 0 drvinv nf=4
+Xo12 s_pre0 pre0 vdrv 0 drvinv nf=4
+Xo13 s_pre1 pre1 vdrv 0 drvinv nf=4
+Xo14 s_hold hold vdrv 0 drvinv nf=4
 
 * status flags: logged by the wrapper, not bridged
 

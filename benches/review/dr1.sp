@@ -1,37 +1,29 @@
 DR-1 deck: one calibration trial from hold, a fast and a slow core
 .include header.spice
 .include cells.spice
+.include drivers.spice
 .include levels.spice
 Vdd vdd 0 {vdd}
-
-* bench drivers: inverter pairs of kit devices
-.subckt clkbuf in out vdd vss
-Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Cw1 mid 0 {cwire}
-.ends clkbuf
 
 * ref rises through vdd/2 every 4 ns from 2 ns; hold released at 28.5 ns, after
 * the converter has started from zero (about 25 ns), so ref launches the ring at
 * 30 ns and early is read at 34 ns (source corners 1.3 ps off the step grid)
 Vref ref_src 0 pulse(0 {vdd} 1.9913n 20p 20p 1.98n 4n)
-Xbref ref_src ref vdd 0 clkbuf
+Xbref ref_src ref vdd 0 linedrv n1=4 n2=16
 Vhold hold_src 0 pwl(0 {vdd} 28.5013n {vdd} 28.5213n 0)
-Xbhold hold_src hold vdd 0 clkbuf
+Xbhold hold_src hold vdd 0 linedrv n1=4 n2=16
 
 * preset vm (pre1 pre0 = 01) throughout the trial, pump disabled
 Vpre0 pre0_src 0 {vdd}
-Xbpre0 pre0_src pre0 vdd 0 clkbuf
+Xbpre0 pre0_src pre0 vdd 0 linedrv n1=4 n2=16
 Vpre1 pre1_src 0 0
-Xbpre1 pre1_src pre1 vdd 0 clkbuf
+Xbpre1 pre1_src pre1 vdd 0 linedrv n1=4 n2=16
 Vpden pd_en_src 0 0
-Xbpden pd_en_src pd_en vdd 0 clkbuf
+Xbpden pd_en_src pd_en vdd 0 linedrv n1=4 n2=16
 Vhi hi_src 0 {vdd}
-Xbhi hi_src hi vdd 0 clkbuf
+Xbhi hi_src hi vdd 0 linedrv n1=4 n2=16
 Vlo lo_src 0 0
-Xblo lo_src lo vdd 0 clkbuf
+Xblo lo_src lo vdd 0 linedrv n1=4 n2=16
 
 * fast core: k = 0
 Xf ref lo lo lo lo lo lo lo lo lo lo pd_en pre0 pre1 hold

@@ -2,6 +2,7 @@ DR-2 deck: ring, mux and divider with the reference shifted +-0.4 T_out
 .param dr2case=0
 .include header.spice
 .include cells.spice
+.include drivers.spice
 .include levels.spice
 
 Vdd vdd 0 {vdd}
@@ -9,23 +10,14 @@ Vss vss 0 0
 Vvc vc 0 0.34
 Vcase pcase 0 {dr2case}
 
-* bench drivers: inverter pairs of kit devices
-.subckt clkbuf in out vdd vss
-Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Cw1 mid 0 {cwire}
-.ends clkbuf
-
 * reference: pa, cancelled by pc from edge 2 on, where the shifted pb takes over
 * (three sources in series)
 Vpa pa 0 pulse(0 {vdd} 0.2n 20p 20p 1.6n 3.3n)
 Vpc pc pa pulse(0 {-vdd} 10.1n 20p 20p 1.6n 3.3n)
 Vpb ref_src pc pulse(0 {vdd} 10.1n 20p 20p 1.6n 3.3n)
-Xbref ref_src ref vdd vss clkbuf
+Xbref ref_src ref vdd vss linedrv n1=4 n2=16
 Vhold hold_src 0 pulse({vdd} 0 2.7n 20p 20p 1u 2u)
-Xbhold hold_src hold vdd vss clkbuf
+Xbhold hold_src hold vdd vss linedrv n1=4 n2=16
 
 XV vc vbp vbn ib vdd vss mdll_v2i
 Vib ib 0 0.3
@@ -35,11 +27,11 @@ XR ref sel selb kk kk kk kk kk kk kk kk kk kk vbp vbn x fb
 XD fb x ref hold sel selb tc vdd vss mdll_div16
 * code: both banks take the same five bits here (k = 62: all ones; k = 0: all zeros)
 Vcode kk_src 0 0
-Xbcode kk_src kk vdd vss clkbuf
+Xbcode kk_src kk vdd vss linedrv n1=4 n2=16
 
 * loads on fb and sel: the detector (disabled) and the output buffer into 20 fF
 Vpden pden_src 0 0
-Xbpden pden_src pd_en vdd vss clkbuf
+Xbpden pden_src pd_en vdd vss linedrv n1=4 n2=16
 Xpfd ref fb sel pd_en up upb dn dnb vdd vss mdll_pfd
 Xob fb ck_out vdd vss mdll_outbuf
 Cload ck_out 0 20f

@@ -3,25 +3,18 @@ div16 unit check: the ring closed by mdll_div16, from hold, then injected every 
 .param kb=0 vcv=0.34 tg=210p ncyc=4
 .include header.spice
 .include cells.spice
+.include drivers.spice
 .include levels.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vvc vc 0 {vcv}
 
-* bench drivers: inverter pairs of kit devices
-.subckt clkbuf in out vdd vss
-Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Cw1 mid 0 {cwire}
-.ends clkbuf
 Vk kk_src 0 {kb*vdd}
-Xbk kk_src kk vdd vss clkbuf
+Xbk kk_src kk vdd vss linedrv n1=4 n2=16
 Vref ref_src 0 pulse(0 {vdd} 0.2n 20p 20p 1.6n 3.3n)
-Xbref ref_src ref vdd vss clkbuf
+Xbref ref_src ref vdd vss linedrv n1=4 n2=16
 Vhold hold_src 0 pulse({vdd} 0 2.7n 20p 20p 1u 2u)
-Xbhold hold_src hold vdd vss clkbuf
+Xbhold hold_src hold vdd vss linedrv n1=4 n2=16
 Vpar par 0 {tg}
 Vpnc pnc 0 {ncyc}
 XV vc vbp vbn ib vdd vss mdll_v2i
@@ -31,7 +24,7 @@ XR ref sel selb kk kk kk kk kk kk kk kk kk kk vbp vbn x fb
 XD fb x ref hold sel selb tc vdd vss mdll_div16
 * loads on fb and sel: the detector (disabled) and the output buffer into 20 fF
 Vpden pden_src 0 0
-Xbpden pden_src pd_en vdd vss clkbuf
+Xbpden pden_src pd_en vdd vss linedrv n1=4 n2=16
 Xpfd ref fb sel pd_en up upb dn dnb vdd vss mdll_pfd
 Xob fb ck_out vdd vss mdll_outbuf
 Cload ck_out 0 20f

@@ -2,17 +2,9 @@ div16 unit check: counting at speed from a ring cell's output
 .param tck=250p ncyc=40 tst=27n
 .include header.spice
 .include cells.spice
+.include drivers.spice
 .option method=trap
 Vdd vdd 0 {vdd}
-
-* bench drivers: inverter pairs of kit devices
-.subckt clkbuf in out vdd vss
-Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Cw1 mid 0 {cwire}
-.ends clkbuf
 
 * ck is a ring cell's output (bank B at code 15, bias at the ladder's mid tap),
 * so it has the ring's slow edges; x is the mux output of a free ring, !ck, from
@@ -26,18 +18,18 @@ Xv vc vbp vbn ib vdd 0 mdll_v2i
 Vib ib 0 0.3
 Vsrc src 0 PULSE({vdd} 0 0.2n 20p 20p {tck/2-20p} {tck})
 Vsrcb srcb 0 PULSE(0 {vdd} 0.2n 20p 20p {tck/2-20p} {tck})
-Xbsrc srcb drv vdd 0 clkbuf
+Xbsrc srcb drv vdd 0 linedrv n1=4 n2=16
 Xcell drv ck vbp vbn vdd 0 mdll_csinv
 Vhi hi_src 0 {vdd}
-Xbhi hi_src hi vdd 0 clkbuf
+Xbhi hi_src hi vdd 0 linedrv n1=4 n2=16
 Vlo lo_src 0 0
-Xblo lo_src lo vdd 0 clkbuf
+Xblo lo_src lo vdd 0 linedrv n1=4 n2=16
 Xbank ck hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=3
-Xbx src x vdd 0 clkbuf
-Xbref lo ref vdd 0 clkbuf
+Xbx src x vdd 0 linedrv n1=4 n2=16
+Xbref lo ref vdd 0 linedrv n1=4 n2=16
 * release hold once the converter has started from zero (about 25 ns)
 Vhold hold_src 0 PWL(0 {vdd} {tst+3.25*tck} {vdd} {tst+3.25*tck+20p} 0)
-Xbhold hold_src hold vdd 0 clkbuf
+Xbhold hold_src hold vdd 0 linedrv n1=4 n2=16
 Vptr ptr 0 {tck}
 Vpst pst 0 {tst}
 Xdiv ck x ref hold sel selb tc vdd 0 mdll_div16
@@ -45,7 +37,7 @@ Xdiv ck x ref hold sel selb tc vdd 0 mdll_div16
 * loads of sel and selb: the mux and the detector; the ten code latches as 2 fF
 Xmux ck ref sel selb xm vdd 0 mdll_injmux
 Vpden pden_src 0 0
-Xbpden pden_src pd_en vdd 0 clkbuf
+Xbpden pden_src pd_en vdd 0 linedrv n1=4 n2=16
 Xpfd ref ck sel pd_en up upb dn dnb vdd 0 mdll_pfd
 Csl sel 0 2f
 .ic v(sel)={vdd} v(selb)=0 v(ck)=0

@@ -1,16 +1,8 @@
 mdll_injmux unit bench: path delays and the fb path against the level of ref
 .include header.spice
 .include cells.spice
+.include drivers.spice
 Vdd vdd 0 {vdd}
-
-* clock buffer: inverter pair
-.subckt clkbuf in out vdd vss
-Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Cw1 mid 0 {cwire}
-.ends clkbuf
 
 * bias at the ladder's mid tap
 Vp0 pre0 0 0
@@ -24,24 +16,24 @@ Vib ib 0 0.3
 * part 1: a lone mux driven from two alike buffers, loaded by cell 1 and bank A at code 20
 Vfs fb_in 0 pulse(0 {vdd} 0.3n 20p 20p 0.48n 1n)
 Vrs ref_in 0 pulse(0 {vdd} 0.3n 20p 20p 0.48n 1n)
-Xbf fb_in fbd vdd 0 clkbuf
-Xbr ref_in refd vdd 0 clkbuf
+Xbf fb_in fbd vdd 0 linedrv n1=4 n2=16
+Xbr ref_in refd vdd 0 linedrv n1=4 n2=16
 Vsl sel_in 0 pwl(0 0 22.99n 0 23.01n {vdd})
-Xsl sel_in seld vdd 0 clkbuf
+Xsl sel_in seld vdd 0 linedrv n1=4 n2=16
 Vslb selb_in 0 pwl(0 {vdd} 22.99n {vdd} 23.01n 0)
-Xslb selb_in selbd vdd 0 clkbuf
+Xslb selb_in selbd vdd 0 linedrv n1=4 n2=16
 Xmd fbd refd seld selbd xd vdd 0 mdll_injmux
 Xcd xd yd vbp vbn vdd 0 mdll_csinv
 Xkd yd hi lo hi lo hi lo hi lo hi lo vdd 0 mdll_capbank
 Xcd2 yd yd2 vbp vbn vdd 0 mdll_csinv
 Vhi hi_in 0 {vdd}
-Xhi hi_in hi vdd 0 clkbuf
+Xhi hi_in hi vdd 0 linedrv n1=4 n2=16
 Vlo lo_in 0 0
-Xlo lo_in lo vdd 0 clkbuf
+Xlo lo_in lo vdd 0 linedrv n1=4 n2=16
 
 * part 2: the ring free-running through the mux at code 40 (A = B = 20), ref held high or low
 Vref ref_in2 0 pwl(0 0 22.59n 0 22.61n {vdd} 26.99n {vdd} 27.01n 0)
-Xref ref_in2 ref vdd 0 clkbuf
+Xref ref_in2 ref vdd 0 linedrv n1=4 n2=16
 Xm fb ref lo hi x vdd 0 mdll_injmux
 X1 x y vbp vbn vdd 0 mdll_csinv
 X2 y fb vbp vbn vdd 0 mdll_csinv

@@ -3,6 +3,7 @@ Open-loop core with pd_en: the 16 output cycles of a reference cycle
 .include header.spice
 .include cells.spice
 .include levels.spice
+.include drivers.spice
 .param a=ceil(code/2) b=floor(code/2)
 .param a0=a-2*floor(a/2) a1=floor(a/2)-2*floor(a/4) a2=floor(a/4)-2*floor(a/8) a3=floor(a/8)-2*floor(a/16) a4=floor(a/16)
 .param b0=b-2*floor(b/2) b1=floor(b/2)-2*floor(b/4) b2=floor(b/4)-2*floor(b/8) b3=floor(b/8)-2*floor(b/16) b4=floor(b/16)
@@ -10,63 +11,56 @@ Open-loop core with pd_en: the 16 output cycles of a reference cycle
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* kit inverter with junction areas from its fin count
-.subckt olinv in out vdd vss nf=4
-Np out in vdd vdd pmos_rvt l=20n nfin={nf} asej={nf*729e-18} adej={nf*729e-18} psej={(nf+1)*54n} pdej={(nf+1)*54n}
-Nn out in vss vss nmos_rvt l=20n nfin={nf} asej={nf*729e-18} adej={nf*729e-18} psej={(nf+1)*54n} pdej={(nf+1)*54n}
-Cw1 out 0 {cwire}
-.ends olinv
-
 * reference: rises through vdd/2 every 4 ns from 1.0013 ns, through the loop's clock buffer pair
 Vref ref_src 0 pulse(0 {vdd} 0.9913n 20p 20p 1.98n 4n)
-Xrb1 ref_src ref_mid vdrv 0 olinv nf=4
-Xrb2 ref_mid ref vdrv 0 olinv nf=16
+Xrb1 ref_src ref_mid vdrv 0 drvinv nf=4
+Xrb2 ref_mid ref vdrv 0 drvinv nf=16
 
 * logic levels through the logic's output stages; hold released at 7.5 ns, in
 * the low phase before the launching edge at 9 ns; pd_en raised at 19 ns, while
 * sel is low and once the converter has settled to the running ring
 Vs1 s_a0 0 {a0*vdd}
-Xs1 s_a0 m_a0 vdrv 0 olinv nf=2
-Xo1 m_a0 a0 vdrv 0 olinv nf=4
+Xs1 s_a0 m_a0 vdrv 0 drvinv nf=2
+Xo1 m_a0 a0 vdrv 0 drvinv nf=4
 Vs2 s_a1 0 {a1*vdd}
-Xs2 s_a1 m_a1 vdrv 0 olinv nf=2
-Xo2 m_a1 a1 vdrv 0 olinv nf=4
+Xs2 s_a1 m_a1 vdrv 0 drvinv nf=2
+Xo2 m_a1 a1 vdrv 0 drvinv nf=4
 Vs3 s_a2 0 {a2*vdd}
-Xs3 s_a2 m_a2 vdrv 0 olinv nf=2
-Xo3 m_a2 a2 vdrv 0 olinv nf=4
+Xs3 s_a2 m_a2 vdrv 0 drvinv nf=2
+Xo3 m_a2 a2 vdrv 0 drvinv nf=4
 Vs4 s_a3 0 {a3*vdd}
-Xs4 s_a3 m_a3 vdrv 0 olinv nf=2
-Xo4 m_a3 a3 vdrv 0 olinv nf=4
+Xs4 s_a3 m_a3 vdrv 0 drvinv nf=2
+Xo4 m_a3 a3 vdrv 0 drvinv nf=4
 Vs5 s_a4 0 {a4*vdd}
-Xs5 s_a4 m_a4 vdrv 0 olinv nf=2
-Xo5 m_a4 a4 vdrv 0 olinv nf=4
+Xs5 s_a4 m_a4 vdrv 0 drvinv nf=2
+Xo5 m_a4 a4 vdrv 0 drvinv nf=4
 Vs6 s_b0 0 {b0*vdd}
-Xs6 s_b0 m_b0 vdrv 0 olinv nf=2
-Xo6 m_b0 b0 vdrv 0 olinv nf=4
+Xs6 s_b0 m_b0 vdrv 0 drvinv nf=2
+Xo6 m_b0 b0 vdrv 0 drvinv nf=4
 Vs7 s_b1 0 {b1*vdd}
-Xs7 s_b1 m_b1 vdrv 0 olinv nf=2
-Xo7 m_b1 b1 vdrv 0 olinv nf=4
+Xs7 s_b1 m_b1 vdrv 0 drvinv nf=2
+Xo7 m_b1 b1 vdrv 0 drvinv nf=4
 Vs8 s_b2 0 {b2*vdd}
-Xs8 s_b2 m_b2 vdrv 0 olinv nf=2
-Xo8 m_b2 b2 vdrv 0 olinv nf=4
+Xs8 s_b2 m_b2 vdrv 0 drvinv nf=2
+Xo8 m_b2 b2 vdrv 0 drvinv nf=4
 Vs9 s_b3 0 {b3*vdd}
-Xs9 s_b3 m_b3 vdrv 0 olinv nf=2
-Xo9 m_b3 b3 vdrv 0 olinv nf=4
+Xs9 s_b3 m_b3 vdrv 0 drvinv nf=2
+Xo9 m_b3 b3 vdrv 0 drvinv nf=4
 Vs10 s_b4 0 {b4*vdd}
-Xs10 s_b4 m_b4 vdrv 0 olinv nf=2
-Xo10 m_b4 b4 vdrv 0 olinv nf=4
+Xs10 s_b4 m_b4 vdrv 0 drvinv nf=2
+Xo10 m_b4 b4 vdrv 0 drvinv nf=4
 Vs11 s_pd_en 0 pwl(0 0 19.0013n 0 19.0213n {pden*vdd})
-Xs11 s_pd_en m_pd_en vdrv 0 olinv nf=2
-Xo11 m_pd_en pd_en vdrv 0 olinv nf=4
+Xs11 s_pd_en m_pd_en vdrv 0 drvinv nf=2
+Xo11 m_pd_en pd_en vdrv 0 drvinv nf=4
 Vs12 s_pre0 0 0
-Xs12 s_pre0 m_pre0 vdrv 0 olinv nf=2
-Xo12 m_pre0 pre0 vdrv 0 olinv nf=4
+Xs12 s_pre0 m_pre0 vdrv 0 drvinv nf=2
+Xo12 m_pre0 pre0 vdrv 0 drvinv nf=4
 Vs13 s_pre1 0 0
-Xs13 s_pre1 m_pre1 vdrv 0 olinv nf=2
-Xo13 m_pre1 pre1 vdrv 0 olinv nf=4
+Xs13 s_pre1 m_pre1 vdrv 0 drvinv nf=2
+Xo13 m_pre1 pre1 vdrv 0 drvinv nf=4
 Vs14 s_hold 0 pwl(0 {vdd} 7.5013n {vdd} 7.5213n 0)
-Xs14 s_hold m_hold vdrv 0 olinv nf=2
-Xo14 m_hold hold vdrv 0 olinv nf=4
+Xs14 s_hold m_hold vdrv 0 drvinv nf=2
+Xo14 m_hold hold vdrv 0 drvinv nf=4
 
 * loop open: vc held at the lock point, the pump's output into the source
 Vvc vc 0 {vcl}

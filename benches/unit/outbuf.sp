@@ -1,18 +1,10 @@
 mdll_outbuf unit bench: duty and delay at 3.2 and 4.8 GHz
 .include header.spice
 .include cells.spice
+.include drivers.spice
 .option method=trap
 .param per=312.5p
 Vdd vdd 0 {vdd}
-
-* bench drivers: inverter pairs of kit devices
-.subckt clkbuf in out vdd vss
-Np1 mid in vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Nn1 mid in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Nn2 out mid vss vss nmos_rvt l=20n nfin=16 asej=1.166e-14 adej=1.166e-14 psej=0.918u pdej=0.918u
-Cw1 mid 0 {cwire}
-.ends clkbuf
 
 * the buffer's input comes from a ring cell with bank B at code 15, biased at
 * the ladder's mid tap, so it has the ring's slow edges
@@ -24,12 +16,12 @@ Bvc vc 0 V = v(vm)
 Xv vc vbp vbn ib vdd 0 mdll_v2i
 Vib ib 0 0.3
 Vsrc src 0 pulse(0 {vdd} 50p 20p 20p {per/2-20p} {per})
-Xbsrc src drv vdd 0 clkbuf
+Xbsrc src drv vdd 0 linedrv n1=4 n2=16
 Xcell drv in vbp vbn vdd 0 mdll_csinv
 Vhi hi_src 0 {vdd}
-Xbhi hi_src hi vdd 0 clkbuf
+Xbhi hi_src hi vdd 0 linedrv n1=4 n2=16
 Vlo lo_src 0 0
-Xblo lo_src lo vdd 0 clkbuf
+Xblo lo_src lo vdd 0 linedrv n1=4 n2=16
 Xbank in hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=3
 * buffer on its own supply, for its power
 Vsob vdd vdd_ob 0

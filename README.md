@@ -120,4 +120,5 @@ tests in `tests/`. A block's unit deck goes in `benches/unit/` and runs with `ma
 DECK=name`. A review deck goes in `benches/review/` and joins the review list of
 `tests/run.py` with its pass bands, so that `make review` and `make test` run it. A new
 bench's inputs are driven through `benches/drivers.sp` (`.include drivers.spice`): `linedrv`
-for a control or clock line, `linebit` for one code bit and `codeword` for a static code k.
+for a control line (`n1=4 n2=16` for a clock), `linebit` for one code bit, `codeword` for a
+static code k and `drvinv` for one inverter stage, as the logic's outputs in the loop decks.
