@@ -3,7 +3,9 @@
 Every deck is a plain ngspice deck that includes `header.spice`, `cells.spice` and, where it
 needs the levels above the leaf blocks, `levels.spice`. `scripts/spice.py` writes the three
 into the deck's run folder (from signoff's own header and netlist under `signoff`, otherwise
-from the locked corner table), so that both routes simulate the same corner. You run one deck
+from the locked corner table), so that both routes simulate the same corner. It also writes
+`drivers.spice`, a copy of `benches/drivers.sp`, which holds the kit inverters that drive
+every bench input (`linedrv`, `linebit`, `codeword`, `drvinv`). You run one deck
 at one corner with
 
 ```
