@@ -157,6 +157,8 @@ parked and the detector disabled as loads.
 
 mdll_lockdet unit bench: lock_err trip and false trips with ideal up/dn pulses, k = 0, 31, 62.
 The method of benches/review/dr3.sp with ideal pulses in place of the detector and a wider sweep: up and dn rise |e| apart and both fall 50 ps after the second rose, as at the detector's reset, with |e| from 0.05 to 1.30 of T_out/4 in steps of 0.05 on each side (52 comparisons in one run a code). Prints ld_trip_pos_kK and ld_trip_neg_kK (the trip over T_out/4, resolution 0.025) and ld_false_pos_kK, ld_false_neg_kK: the comparisons below the trip that raised lock_err, which must be 0.
+With the code bits driven through `codeword`, it read trips of 0.975 to 1.075 of T_out/4 and
+no false trip at k = 0, 31 and 62 (schematic, tt, design run of commit 1567276).
 
 ## `benches/unit/lockdet_early.sp`
 
