@@ -253,7 +253,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        the loop bench saves only the vectors it reads and judges 16 settled cycles;
        ``signoff run -j 3`` and two review decks at once; review decks cut to minutes.
      - Each bench's minutes alone and in the CI run (``doc/guide/benches.md``).
-     - partly met: the core holds 534 devices (675 before), the lock run is 111 cycles with only the read vectors saved, the preset's code search runs on the ring alone, the fit's decks are cached by content, every bench run holds one process under ``signoff run -j 7`` and the review decks run one at a time beside it (DR-1 5.4 minutes at a 4 ps step, the others 0.9 to 4.3); ``.ci/run`` took 68 minutes in the clean-clone CI run of commit ac89b1c, over 60; on ``signoff/pending`` (``review-R3-4-ci-time``)
+     - partly met: the core holds 534 devices (675 before), the lock run is 111 cycles with only the read vectors saved, the preset's code search runs on the ring alone, the fit's decks are cached by content, every bench run holds one process under ``signoff run -j 7`` and the review decks run one at a time beside it (DR-1 5.4 minutes at a 4 ps step, the others 0.9 to 4.3); ``.ci/run`` took 58 minutes in the clean-clone CI run of commit 379b7ec with nothing else running (57 for commit 7fc730f, 60 for 4bd00bc, 68 for ac89b1c, which shared the cores), within 60 but over the aim of 45; the loop's lock runs take 37 to 47 minutes a corner against 22; on ``signoff/pending`` (``review-R3-4-ci-time``)
    * - R4-6
      - With ``ref`` stopped for 1 us, ``locked`` stays high and ``lol`` low until ``ref``
        returns.
@@ -293,7 +293,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Acquisition register and a short run (135 cycles, then 111); budget 380 core-minutes, ``.ci/run``
        within 60 minutes; two-run form where a corner needs over 30.
      - Each bench's minutes alone and in the CI run (``doc/guide/benches.md``).
-     - missed: see R4-5 (the lock run alone is 35 to 56 minutes a corner, so the two-run form was tried, doc/notes/89)
+     - partly met: ``.ci/run`` within 60 minutes (58 in the clean-clone CI run of commit 379b7ec) with about 370 of the 380 core-minutes used, but the lock run takes 37 to 47 minutes a corner against 22, and the two-run form saves too little (doc/notes/89); see R4-5
    * - R5-5
      - At ff the detector's error alternates cycle to cycle, so no single cycle settles
        within 0.25 ps and the spur would never be read.
