@@ -47,7 +47,7 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
 | logic_bench | 0 failures | 0 of 24 cases failed | logic, `tb/run.py`, clean-clone CI run of commit ac89b1c | met |
-| lock_typical, lock | locked | 1 at tt, ss and ff from cycle 46 to the end (111 cycles), through the steps: `locked` rises 68 cycles after the launch, no `lol` after acquisition (cycle 26); the settling rule is not met by cycle 46 (`loop-settling` on `signoff/pending`) | schematic, loop bench, clean-clone CI runs of commits ac89b1c, 4bd00bc and 7fc730f (every figure below the same in all three, except model_match, the same in the last two) | met |
+| lock_typical, lock | locked | 1 at tt, ss and ff from cycle 46 to the end (111 cycles), through the steps: `locked` rises 68 cycles after the launch, no `lol` after acquisition (cycle 26); the settling rule is not met by cycle 46 (`loop-settling` on `signoff/pending`) | schematic, loop bench, clean-clone CI runs of commits ac89b1c, 4bd00bc, 7fc730f and 379b7ec (every figure below the same in all four, except model_match, the same in the last three) | met |
 | power | <= 12 mW | 0.822 mW (tt), 0.649 (ss), 1.109 (ff) | schematic, same runs | met |
 | spur | <= -32 dBc | -31.3 (tt), -28.9 (ss), -35.5 dBc (ff); f_ref/2 sideband -67.3, -73.0, -54.8 dBc; the free cycles alone give -56.8, -56.1, -53.3 dBc, and the injected edge's displacement (6.5, 8.8, 3.8 ps) the rest | schematic, same runs | missed at tt and ss |
 | model_match | <= 20 % | 47.0 % (tt), 28.1 % (ss), 50.9 % (ff), each part c; part a 28.9, 7.6, 7.4 % | schematic against model, loop bench, clean-clone CI run of commit 4bd00bc (the fit of the period step's decay changed after ac89b1c) | missed |
@@ -69,7 +69,7 @@ these stand on `signoff/pending`.
 
 The model's line now comes from the ring on its own converter and agrees with the line bench
 within 0.3 % at the points compared (`doc/notes/82`). The loop bench runs whole on transistors
-(111 reference cycles, about 35 to 40 minutes of one core a corner). The specification's two-run
+(111 reference cycles; the lock run took 37 to 47 minutes of one core a corner in the clean-clone CI run of commit 379b7ec). The specification's two-run
 form was built and measured, and saves too little to replace it (`doc/notes/89`).
 
 The loop bench's bandwidth computation, the model's fit and every design run are described in
