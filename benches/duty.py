@@ -2,6 +2,7 @@
 """Duty bench: ring and output buffer at the 4 GHz code and vc, over mismatch seeds."""
 import argparse
 import re
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 from pathlib import Path
@@ -16,9 +17,12 @@ import spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 SEEDS = range(1, 21)
-SETTLE_NS = 4.0           # converter from its operating point to a steady period
+# The duty of every cycle after 2 ns is within 0.02 % of its value after 4 ns at tt, ss
+# and ff, so 2.5 ns of settling leaves margin; the bench prints the drift to show it.
+SETTLE_NS = 2.5
 CYCLES = 16               # output cycles measured after the start
 STEP_PS = 4
+PROCESSES = 2
 # instances that get mismatch, with their parameter overrides
 MISMATCH = {"xv": ("mdll_v2i", {}), "xcp": ("mdll_cp", {}), "xm": ("mdll_injmux", {}),
             "x1": ("mdll_csinv", {}), "x2": ("mdll_csinv", {}),
@@ -63,20 +67,25 @@ def devices():
     return out
 
 
-def control(devs, tstop_ns, seeds):
-    """The seed loop: nominal run first, then one run a seed with fresh delvtrand."""
+def control(devs, tstop_ns, seeds, nominal=True):
+    """One run a seed with fresh delvtrand, after the nominal run and operating point if asked."""
     tran = f"tran {STEP_PS}p {tstop_ns:.4f}n"
-    lines = [".control", "option method=trap rshunt=1e10", "set noaskquit",
-             "op"]
-    for d in STARVING:
-        lines += [f"let gmi = @{d}[gm]/abs(@{d}[ids])", f'echo "gm_over_i_{d.split(".")[-1]} = $&gmi"']
-    lines += ["destroy all", "save v(ck_out)", tran, "write duty_0.raw", "destroy all"]
-    lines += ["foreach seed " + " ".join(str(s) for s in seeds), "  setseed $seed",
-              "  let sig = @vsigma[dc]", f"  let g = sgauss(vector({len(devs)}))"]
-    for n, (d, nfin) in enumerate(devs):
-        lines.append(f"  alter @{d}[delvtrand] = g[{n}]*sig/sqrt({nfin:g})")
-    lines += ["  save v(ck_out)", f"  {tran}", "  write duty_$seed", "  destroy all",
-              '  echo "seed $seed done"', "end", ".endc"]
+    lines = [".control", "option method=trap rshunt=1e10", "set noaskquit"]
+    if nominal:
+        lines.append("op")
+        for d in STARVING:
+            lines += [f"let gmi = @{d}[gm]/abs(@{d}[ids])", f'echo "gm_over_i_{d.split(".")[-1]} = $&gmi"']
+        lines += ["destroy all", "save v(ck_out)", tran, "write duty_0.raw", "destroy all"]
+    # Write each seed out in full: in an included control block ngspice drops a word after
+    # a blank and "$" as a comment, so "setseed $seed" in a foreach left the seed unset.
+    probe = devs[-1][0]
+    for seed in seeds:
+        lines += [f"setseed {seed}", "let sig = @vsigma[dc]", f"let g = sgauss(vector({len(devs)}))"]
+        for n, (d, nfin) in enumerate(devs):
+            lines.append(f"alter @{d}[delvtrand] = g[{n}]*sig/sqrt({nfin:g})")
+        lines += [f"let probe = @{probe}[delvtrand]", f'echo "dvt_probe_{seed} = $&probe"',
+                  "save v(ck_out)", tran, f"write duty_{seed}", "destroy all", f'echo "seed {seed} done"']
+    lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
@@ -87,6 +96,39 @@ def duty_of(raw, vdd, t_start):
     fall = measure.crossings(t, v, vdd / 2, rising=False)
     d = measure.duty_cycles(rise[rise > t_start], fall[fall > t_start])
     return d, rise[rise > t_start]
+
+
+def check_probes(fig, seeds):
+    """Raise unless every seed's probe device got its own nonzero vt shift."""
+    values = []
+    for seed in seeds:
+        got = fig.get(f"dvt_probe_{seed}")
+        if not got or len(got) != 1 or not np.isfinite(got[0]):
+            raise ValueError(f"seed {seed}: no vt shift reported")
+        values.append(got[0])
+    if any(v == 0 for v in values) or len(set(values)) < len(values):
+        raise ValueError("seeds share a vt shift, so the mismatch was not drawn afresh")
+    return values
+
+
+def split_seeds(seeds, parts):
+    """Seeds dealt into parts, the first part one run short for the nominal run."""
+    seeds = list(seeds)
+    if parts < 1 or not seeds:
+        raise ValueError("need at least one part and one seed")
+    out = [[] for _ in range(parts)]
+    for n, s in enumerate(seeds):
+        out[(n + 1) % parts].append(s)
+    return [p for p in out if p]
+
+
+def drift(duty):
+    """Mean duty of the second half of the cycles minus that of the first half (%)."""
+    duty = np.asarray(duty, dtype=float)
+    if duty.size < 4 or not np.all(np.isfinite(duty)):
+        raise ValueError("drift needs four or more finite cycles")
+    half = duty.size // 2
+    return float(duty[-half:].mean() - duty[:half].mean())
 
 
 def main():
@@ -117,22 +159,34 @@ def main():
     vc = float(np.interp(-loop.T_OUT, -p, fine))
     say(f"duty {a.corner}: k = {code}, vc = {vc:.4f} V ({(time.time() - t0) / 60:.1f} min)")
 
-    # run the nominal devices and the seeds in one process
+    # split the nominal run and the seeds over two processes
     devs = devices()
-    run_dir = spice.prepare(out / "mc", c, {"code": code, "vc": f"{vc:.5f}"})
     tstop = SETTLE_NS + (CYCLES + 2) * loop.T_OUT * 1e9
-    (run_dir / "duty_mc.spice").write_text(control(devs, tstop, SEEDS))
-    say(f"duty {a.corner}: {len(devs)} devices with mismatch, {len(SEEDS)} seeds, {tstop:.2f} ns a run")
+    parts = split_seeds(SEEDS, PROCESSES)
+    dirs, where = [], {}
+    for n, part in enumerate(parts):
+        run_dir = spice.prepare(out / f"mc{n + 1}", c, {"code": code, "vc": f"{vc:.5f}"})
+        (run_dir / "duty_mc.spice").write_text(control(devs, tstop, part, nominal=n == 0))
+        dirs.append(run_dir)
+        where.update({s: run_dir for s in part})
+    say(f"duty {a.corner}: {len(devs)} devices with mismatch, {len(SEEDS)} seeds in {len(parts)} "
+        f"processes, {tstop:.2f} ns a run")
     t1 = time.time()
-    log = spice.run((HERE / "duty.sp").read_text(), run_dir, "duty", niceness=0)
-    if log.count(" done") < len(SEEDS):
-        raise spice.SpiceError(f"duty deck stopped early (see {run_dir / 'duty.log'})")
-    fig = spice.figures(log)
+    deck = (HERE / "duty.sp").read_text()
+    with ThreadPoolExecutor(len(parts)) as pool:
+        logs = list(pool.map(lambda d: spice.run(deck, d, "duty", niceness=0), dirs))
+    for part, run_dir, log in zip(parts, dirs, logs):
+        if log.count(" done") < len(part):
+            raise spice.SpiceError(f"duty deck stopped early (see {run_dir / 'duty.log'})")
+    fig = spice.figures("\n".join(logs))
+    check_probes(fig, SEEDS)
 
     # turn each run's edges into duty
-    nominal, edges = duty_of(run_dir / "duty_0.raw", vdd, SETTLE_NS * 1e-9)
+    nominal, edges = duty_of(dirs[0] / "duty_0.raw", vdd, SETTLE_NS * 1e-9)
     f_ghz = (len(edges) - 1) / (edges[-1] - edges[0]) / 1e9
-    samples = [duty_of(run_dir / f"duty_{s}", vdd, SETTLE_NS * 1e-9)[0] for s in SEEDS]
+    samples = [duty_of(where[s] / f"duty_{s}", vdd, SETTLE_NS * 1e-9)[0] for s in SEEDS]
+    for s, d in zip(SEEDS, samples):
+        say(f"  seed {s:2d}: {d.min():.3f} to {d.max():.3f} % over {d.size} cycles")
     lo, hi = measure.duty_figure([np.min(d) for d in samples], [np.max(d) for d in samples])
     minutes = (time.time() - t0) / 60
     print(f"code = {code}")
@@ -144,6 +198,9 @@ def main():
     print(f"duty_nominal_pct = {np.mean(nominal):.3f}")
     print(f"duty_min_pct = {lo:.3f}")
     print(f"duty_max_pct = {hi:.3f}")
+    print(f"duty_mean_pct = {np.mean([np.mean(d) for d in samples]):.3f}")
+    print(f"duty_sigma_pct = {np.std([np.mean(d) for d in samples], ddof=1):.3f}")
+    print(f"duty_drift_pct = {max(abs(drift(d)) for d in [nominal] + samples):.3f}")
     print(f"duty_sim_minutes = {(time.time() - t1) / 60:.2f}")
     print(f"duty_minutes = {minutes:.2f}")
 

@@ -1,7 +1,7 @@
 * mdll_outbuf: output buffer, fb to ck_out
 .subckt mdll_outbuf in out vdd vss
-Np1 s1 in vdd vdd pmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=0.324u pdej=0.324u $ first stage: light load on fb; 5 P : 4 N for a threshold at vdd/2 under slow edges
-Nn1 s1 in vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ 4 fins: least switching device size (DR-7, duty mismatch)
+Np1 s1 in vdd vdd pmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=0.324u pdej=0.324u $ first stage, 10 fins on fb: threshold near 0.45 vdd, where fb's slow rise and fast fall give half the period (note 91)
+Nn1 s1 in vss vss nmos_lvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=0.324u pdej=0.324u $ lvt, not more fins, lowers the threshold without loading fb; 5 fins against vt mismatch (DR-7)
 Np2 s2 s1 vdd vdd pmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u $ taper about 3
 Nn2 s2 s1 vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u
 Np3 s3 s2 vdd vdd pmos_rvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.782u pdej=1.782u $ taper about 2.7
