@@ -17,7 +17,7 @@ import spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 SEEDS = range(1, 21)
-# The duty of every cycle after 2 ns is within 0.02 % of its value after 4 ns at tt, ss
+# The mean duty read after 2 ns is within 0.02 % of that read after 4 ns at tt, ss
 # and ff, so 2.5 ns of settling leaves margin; the bench prints the drift to show it.
 SETTLE_NS = 2.5
 CYCLES = 16               # output cycles measured after the start
@@ -76,8 +76,8 @@ def control(devs, tstop_ns, seeds, nominal=True):
         for d in STARVING:
             lines += [f"let gmi = @{d}[gm]/abs(@{d}[ids])", f'echo "gm_over_i_{d.split(".")[-1]} = $&gmi"']
         lines += ["destroy all", "save v(ck_out)", tran, "write duty_0.raw", "destroy all"]
-    # Write each seed out in full: in an included control block ngspice drops a word after
-    # a blank and "$" as a comment, so "setseed $seed" in a foreach left the seed unset.
+    # Write each seed out in full. In an included control block ngspice takes a blank and
+    # "$" as the start of a comment, so "setseed $seed" in a foreach never set the seed.
     probe = devs[-1][0]
     for seed in seeds:
         lines += [f"setseed {seed}", "let sig = @vsigma[dc]", f"let g = sgauss(vector({len(devs)}))"]

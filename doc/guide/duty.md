@@ -8,12 +8,20 @@ converter is fed from `vc`.
 
 The driver first finds the code and `vc` for 4.0 GHz with the loop bench's code search, the
 ring on its own converter, once at codes 16 and 48 and then at the chosen code around the
-estimate. It then runs `benches/duty.sp` once with nominal devices and once a seed (1 to 20)
-in one ngspice process. Each seed draws `delvtrand` for every transistor of the converter,
+estimate. It then runs `benches/duty.sp` once with nominal devices and once a seed (1 to 20),
+the seeds dealt over two ngspice processes of one thread each (the nominal run and 10 seeds,
+and the other 10 seeds). Each seed draws `delvtrand` for every transistor of the converter,
 pump, mux, cells, banks and buffer from a normal law of sigma 20 mV/sqrt(nfin); the alter
-list is written from the netlist. Each run starts from the converter's operating point with
-the ring nodes set, which settles within 4 ns, and duty is read over the 17 cycles after it.
-The figure is the worse of the worst sample and the mean -/+ 3 sample sigmas.
+list is written from the netlist. The bench stops if any two seeds report the same vt shift
+for one buffer device, because that means the mismatch was not drawn afresh
+(doc/notes/91-duty-seeds-unset).
+
+Each run starts from the converter's operating point with the ring nodes set and lasts 7 ns.
+Duty is read over every whole cycle after 2.5 ns (15 to 19 cycles, 16 to 18 in most runs). The
+mean duty read after 2 ns is within 0.02 % of that read after 4 ns at tt, ss and ff, and the
+bench prints `duty_drift_pct`, the largest difference over all runs between the mean duty of
+the second half of the cycles and that of the first. The figure is the worse of the worst
+sample and the mean -/+ 3 sample sigmas, taken over each seed's lowest and highest cycle.
 
 You run it with
 
@@ -22,16 +30,26 @@ make duty CORNER=tt
 ```
 
 and it prints `code`, `vc_v`, `f_nominal_ghz`, the starving devices' gm/I at the operating
-point, `duty_nominal_pct`, `duty_min_pct`, `duty_max_pct` and `duty_minutes`.
+point, `duty_nominal_pct`, `duty_min_pct`, `duty_max_pct`, the seeds' `duty_mean_pct` and
+`duty_sigma_pct`, `duty_drift_pct` and `duty_minutes`.
 
 ## Figures
 
-| Corner | Code | vc (V) | f (GHz) | gm/I PMOS, NMOS (1/V) | Nominal duty | Seeds |
-|---|---|---|---|---|---|---|
-| tt | 34 | 0.3321 | 3.998 | 16.3, 21.3 | 44.38 % (44.35 to 44.41) | 2 seeds only: 43.64 to 43.67 % |
+| Corner | Code | vc (V) | f (GHz) | gm/I PMOS, NMOS (1/V) | Nominal | Seeds' mean, sigma | Seeds' cycles | duty_min_pct | duty_max_pct | Drift | Minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 34 | 0.3327 | 3.998 | 16.3, 21.3 | 49.72 % | 49.74 %, 0.99 % | 47.82 to 51.52 % | 46.69 | 52.73 | 0.06 % | 2.64 |
+| ss | 9 | 0.3152 | 3.993 | 12.3, 17.4 | 51.23 % | 51.24 %, 0.82 % | 49.75 to 52.86 % | 48.76 | 53.70 | 0.02 % | 2.45 |
+| ff | 55 | 0.3494 | 4.000 | 20.0, 24.5 | 48.87 % | 48.92 %, 1.16 % | 46.70 to 50.82 % | 45.37 | 52.51 | 0.04 % | 2.86 |
 
-These are schematic figures from a design run on 22 December 2026 with the bench of commit
-da20beb. The nominal duty at tt is under the specification's 45 %, so `duty_low` is
-missed before mismatch. The run with 2 seeds took 1.2 minutes in all (code search from the
-deck cache), so 20 seeds should take about 9 minutes a corner against the 5 of the budget.
-The 20-seed run and the ss and ff corners have not been run yet.
+These are schematic figures from design runs of commit 4ba36de, one corner at a time with 20
+seeds and the deck cache empty, so each includes its code search (0.9 to 1.0 minutes); the
+seeds took 1.55 to 1.82 minutes on two processes, about 4.4 core-minutes a corner in all.
+duty_low and duty_high are met at the three corners. The smallest margin is at ff, 0.37 %
+above 45 %, where the ring's own `fb` is furthest from 50 % (45.1 % at vdd/2 with nominal
+devices). Within one seed the cycles differ by up to 0.33 % (ff), and the figure takes that
+in. The NMOS starving device's gm/I is above 15 V⁻¹ at every corner, and the PMOS's at ff. The
+duty budget keeps gm/I at or below 15 V⁻¹ at the window's low edge, which this bench does not
+visit, so it is not judged here.
+
+The bench of commit da20beb read 44.38 % nominal at tt with the earlier buffer
+(doc/notes/91-duty-buffer-threshold), and its two seeds were one mismatch draw.

@@ -127,10 +127,11 @@ ten latches. At ss and 4.8 GHz the divider's unit deck did not show `sel` reset
 
 ## Output buffer
 
-`mdll_outbuf` is four inverters tapered by about 2.8 (4, 12, 32 and 80 fins) into
-the 20 fF clock load. The first stage loads `fb` with 4 + 5 fins. It sees the
-ring's starved edges, so its switching threshold sets the duty cycle, and its PMOS
-has one fin more than its NMOS to put that threshold at vdd/2.
+`mdll_outbuf` is four inverters tapered by about 2.8 (10, 24, 64 and 160 fins of gate) into
+the 20 fF clock load. The first stage sees the ring's starved edges, which rise more slowly
+than they fall, so its switching threshold sets the duty cycle. `fb` has half its period high
+at about 0.45 vdd (0.435 at ff, 0.48 at ss), so the stage pairs a 5-fin rvt PMOS with a 5-fin
+lvt NMOS and loads `fb` with 10 fins (doc/notes/91-duty-buffer-threshold).
 
 ## Line bench
 
@@ -226,7 +227,7 @@ Unit benches at tt, 25 C:
 |---|---|
 | `junction.sp` | cell switches 0.57 fF (NMOS drain) and 0.68 fF (PMOS drain), bank bit-4 switch 0.39 fF |
 | `injmux.sp` | fb->x 10.39 ps, ref->x 10.40 ps; free cycle 245.57 ps with ref low, 246.48 ps with ref high |
-| `outbuf.sp` | duty 50.49 % at 3.2 GHz and 50.69 % at 4.8 GHz (input 50.57 and 50.65 %), delay 49.5 ps, 73 and 109 uW |
+| `outbuf.sp` | duty 49.65 % at 3.2 GHz and 51.41 % at 4.8 GHz (input 47.61 and 48.02 %), delay 32.5 ps rising and 38.9 ps falling, 73 and 110 uW (design run of commit 4ba36de; the buffer of commit 0ea7bc8 read 46.44 and 46.69 %, 41.8 and 38.1 ps) |
 | `tfix.sp` | T_fix 50.8 ps at k = 0 and 50.1 ps at k = 62; T_fix/T at `vh` 0.28 and 0.23 |
 | `div16_ring.sp` (k = 0, vc = 0.34 V) | no missed injection, 16 `fb` rises and one `tc` edge a reference cycle, `sel` falls 52.9 ps after the later of the injected `x` fall and the 16th `fb` rise and 31.8 ps before `fb` falls; injected cycle 15.0 ps longer than the ring's own |
 | `review/dr1.sp` | both cores launch 11.96 ps after ref; `early` 1 at k = 0 and 0 at k = 62 |
