@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Duty bench: ring and output buffer at the 4 GHz code and vc, over mismatch seeds."""
 import argparse
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 import sys
@@ -136,17 +137,18 @@ def main():
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out", default="build/duty")
     ap.add_argument("--seeds", type=int, default=20)
+    ap.add_argument("--jobs", type=int, default=PROCESSES, help="ngspice processes (sign-off runs one)")
     a = ap.parse_args()
     global SEEDS
     SEEDS = range(1, a.seeds + 1)
-    c = spice.corner(a.corner)
-    out = Path(a.out) / a.corner
+    c = spice.env_corner() or spice.corner(a.corner)
+    out = Path(os.environ.get("SIGNOFF_DIR") or Path(a.out) / c["name"])
     t0 = time.time()
 
     # find the code and vc for 4 GHz on the ring's own converter
     vdd = c["vdd"]
     levels = [0.40 * vdd, 0.475 * vdd, 0.55 * vdd]
-    say(f"duty {a.corner}: code search")
+    say(f"duty {c['name']}: code search")
     per = loop.code_search(c, out, (16, 48), levels)
     mid = [float(per[k][1]) for k in (16, 48)]
     code = int(round(16 + (loop.T_OUT - mid[0]) * 32 / (mid[1] - mid[0])))
@@ -154,22 +156,22 @@ def main():
     est = per[16] + (code - 16) / 32 * (per[48] - per[16])
     v_est = float(np.interp(-loop.T_OUT, -est, levels))
     fine = [v_est - 0.02, v_est, v_est + 0.02]
-    say(f"duty {a.corner}: k = {code}, vc near {v_est:.4f} V, refining")
+    say(f"duty {c['name']}: k = {code}, vc near {v_est:.4f} V, refining")
     p = loop.code_search(c, out, (code,), fine)[code]
     vc = float(np.interp(-loop.T_OUT, -p, fine))
-    say(f"duty {a.corner}: k = {code}, vc = {vc:.4f} V ({(time.time() - t0) / 60:.1f} min)")
+    say(f"duty {c['name']}: k = {code}, vc = {vc:.4f} V ({(time.time() - t0) / 60:.1f} min)")
 
     # split the nominal run and the seeds over two processes
     devs = devices()
     tstop = SETTLE_NS + (CYCLES + 2) * loop.T_OUT * 1e9
-    parts = split_seeds(SEEDS, PROCESSES)
+    parts = split_seeds(SEEDS, max(1, a.jobs))
     dirs, where = [], {}
     for n, part in enumerate(parts):
         run_dir = spice.prepare(out / f"mc{n + 1}", c, {"code": code, "vc": f"{vc:.5f}"})
         (run_dir / "duty_mc.spice").write_text(control(devs, tstop, part, nominal=n == 0))
         dirs.append(run_dir)
         where.update({s: run_dir for s in part})
-    say(f"duty {a.corner}: {len(devs)} devices with mismatch, {len(SEEDS)} seeds in {len(parts)} "
+    say(f"duty {c['name']}: {len(devs)} devices with mismatch, {len(SEEDS)} seeds in {len(parts)} "
         f"processes, {tstop:.2f} ns a run")
     t1 = time.time()
     deck = (HERE / "duty.sp").read_text()
