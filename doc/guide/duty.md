@@ -10,7 +10,8 @@ The driver first finds the code and `vc` for 4.0 GHz with the loop bench's code 
 ring on its own converter, once at codes 16 and 48 and then at the chosen code around the
 estimate. It then runs `benches/duty.sp` once with nominal devices and once a seed (1 to 20),
 the seeds dealt over two ngspice processes of one thread each (the nominal run and 10 seeds,
-and the other 10 seeds). Each seed draws `delvtrand` for every transistor of the converter,
+and the other 10 seeds). In sign-off it runs on one process (`--jobs 1`), so that the
+simulator processes stay within the eight cores. Each seed draws `delvtrand` for every transistor of the converter,
 pump, mux, cells, banks and buffer from a normal law of sigma 20 mV/sqrt(nfin); the alter
 list is written from the netlist. The bench stops if any two seeds report the same vt shift
 for one buffer device, because that means the mismatch was not drawn afresh
@@ -44,6 +45,8 @@ point, `duty_nominal_pct`, `duty_min_pct`, `duty_max_pct`, the seeds' `duty_mean
 These are schematic figures from design runs of commit 4ba36de, one corner at a time with 20
 seeds and the deck cache empty, so each includes its code search (0.9 to 1.0 minutes); the
 seeds took 1.55 to 1.82 minutes on two processes, about 4.4 core-minutes a corner in all.
+`signoff sim signoff/mdll.toml duty -j 3` on commit 02c609f read the same figures on one
+process a corner, in 4.36 (tt), 4.19 (ss) and 4.62 minutes (ff).
 duty_low and duty_high are met at the three corners. The smallest margin is at ff, 0.37 %
 above 45 %, where the ring's own `fb` is furthest from 50 % (45.1 % at vdd/2 with nominal
 devices). Within one seed the cycles differ by up to 0.33 % (ff), and the figure takes that
