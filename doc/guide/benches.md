@@ -49,7 +49,7 @@ for its first 18 minutes, 68.
 | `line` | 10 a corner-temperature | 15.2 to 19.7 (two taps and the window deck in turn) | 6 | 108 (budget 60) |
 | `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
 | review decks | 6 each | DR-1 6.3, DR-2 4.5, 3.1, 2.4 and 1.9, DR-3 3.0, DR-6 0.6, one at a time beside sign-off | 7 runs in `tests/run.py` | 22 (budget 45) |
-| `duty` | 5 | in sign-off on one process (`--jobs 1`): 4.2 (ss) to 4.6 minutes (ff) a corner alone under `signoff sim`, code search about 1; 2.45 to 2.86 on two processes (`make duty`) | 3 | about 13 |
+| `duty` | 5 | in sign-off on one process (`--jobs 1`): 4.2 (ss) to 4.6 minutes (ff) a corner alone under `signoff sim`, code search about 1; 2.45 to 2.86 on two processes (`make duty`); 4.2 to 4.4 under `outbuf_nmos_flavour` (tt, ff) | 3, and 3 more under the fault | about 26 |
 | `jitter`, `flow` | 5, 15 | not built | 3, and 1 more under the flow's fault | budget 45 |
 
 The benches that exist use about 370 core-minutes, nearly all of the 380 of the budget before
