@@ -2,6 +2,8 @@ mdll_outbuf unit bench: duty and delay at 3.2 and 4.8 GHz
 .include header.spice
 .include cells.spice
 .option method=trap
+* Keep 10 Gohm from every node to ground: at -40 C the operating point gives NaN without it.
+.option rshunt=1e10
 .param per=312.5p
 Vdd vdd 0 {vdd}
 
