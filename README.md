@@ -62,10 +62,11 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 | jitter, flow | see the specification | benches not built yet | | pending |
 
 Each leaf block's shortest unit deck has been run once, outside CI, at the four crossings of
-process, supply, temperature and passives (`doc/guide/crossings.md`, design runs of commit
-195194d). The reference ladder and the output buffer's deck find no operating point at -40 C,
-and the detector's path skew is -0.59 and -0.92 ps against 0.5 ps at the two cold crossings;
-these stand on `signoff/pending`.
+process, supply, temperature and passives (`doc/guide/crossings.md`, design runs of commits
+195194d and d1b1e70, schematic). Every block that the decks judge works at every crossing
+except the detector, whose path skew is -0.59 and -0.92 ps against 0.5 ps at the two cold
+crossings, where the deck's fb edge is slowest. That failure stands on `signoff/pending`,
+and the divider is not judged there.
 
 The model's line now comes from the ring on its own converter and agrees with the line bench
 within 0.3 % at the points compared (`doc/notes/82`). The loop bench runs whole on transistors

@@ -145,6 +145,21 @@ cp_limits: detector and pump at the edges of their use, charge per reference cyc
 ## `benches/unit/injmux.sp`
 
 mdll_injmux unit bench: path delays and the fb path against the level of ref.
+Part 1 drives a lone mux from two alike buffers at 1 GHz and reads the fb and ref falling
+delays into `x`. Part 2 runs the ring through the mux at code 40 on its own converter, with
+ref held low, then high from 38 to 48 ns, then low. It prints the mean of sixteen free
+cycles with ref high less that of sixteen before and sixteen after (`mux_cycle_diff_ps`).
+Both parts start from zero under `uic`, and the converter needs about 27 ns at ss, -40 C,
+so nothing is read before 30 ns. About 1.3 minutes of one core.
+
+## `benches/unit/latch.sp`
+
+mdll_latch unit bench: write, hold, output levels and clock to q. The latch drives the MSB
+switches of a bank, and its d, sel and selb come through inverter pairs. It prints the
+d-to-q delays while `sel` is high, the lowest high and highest low levels of q and qb while
+`sel` is low and d moves (as fractions of vdd, with `latch_hold_ok` = 1 when both are
+within 10 % of their rails), and the sel-to-q delays. At tt: d to q 32.8 and 37.1 ps,
+sel to q 25.2 and 28.8 ps (rise, fall; design run of commit d1b1e70, schematic).
 
 ## `benches/unit/tfix.sp`
 
@@ -205,7 +220,11 @@ vc held by a source at each window tap in turn (each operating point starts from
 ## `benches/unit/vref.sp`
 
 mdll_vref unit bench: ladder taps and presets.
-Taps at the operating point (vc preset to vm), as fractions of vdd; then vc driven by each preset state through its transmission gate into 1.6 pF (operating point).
+Each preset state starts from zero under `uic` with `vc` at the far end of the window, and
+`vc` is driven through its transmission gate into 1.6 pF for 150 ns. The deck prints the
+taps as fractions of vdd (at the end of the `vm` preset), each preset's error at the end,
+and the time `vc` takes to come within 1 mV of its tap. The operating point is not used
+because it ends in NaN at -40 C (doc/notes/90-crossing-vref).
 
 ## `benches/behav/loop_behav.sp`
 
