@@ -19,11 +19,21 @@
   larger fb replica load moves every case alike, and the cases span 1.25 ps against a window
   of 1.0 ps, so no trim of the replicas brings all of them inside. The detector is not
   changed.
-- **Open:** the deck runs the fb cell at a fixed `vc` from a 1 GHz buffer, so its edge
-  follows the spreads. In the loop, `vc` and the code settle where the ring runs at 4 GHz,
-  and the fb edge there was not measured at these crossings. If it is 50 ps or faster at
-  -40 C, the skew there is inside the limit (the rows with `vc` raised). A deck that sets `vc`
-  to the ring's 4 GHz point at each case would settle it.
+- **At 4 GHz:** the deck runs the fb cell at a fixed `vc` from a 1 GHz buffer, so its edge
+  follows the spreads, while in the loop `vc` and the code settle where the ring runs at
+  4 GHz. A copy of the deck with fb taken from a free ring at code 40 (its own mux, two cells
+  and both banks at 20, on the deck's converter), with `vc` set for a cycle near 250 ps,
+  reads the skew at the ring's own edge (second table). There the cold fast cases are
+  outside the limit, case d at -1.01 ps and the nominal ff corner at -0.75 ps, case a is at
+  the edge (-0.42 to -0.51 ps), and case c is at +0.50 ps. The span, 1.5 ps, is wider than
+  the deck's, so a trim cannot bring it inside +-0.5 ps either. The fixed-`vc` deck reads
+  the nominal ff corner as passing only because its fb edge there is 43 ps, against 62 ps in
+  the ring.
+- **Cost:** a static skew is a timing offset at the detector. The ring's 16th edge then
+  settles that far from `ref`, and each injection takes it back, so the output phase makes a
+  sawtooth of that size once a reference cycle. For 1.0 ps at 4 GHz its f_ref sideband is
+  about -48 dBc on its own. The loop bench's spur is set by the injected edge's
+  displacement (3.8 to 8.8 ps at the nominal corners), and a skew of 1 ps is one part of it.
 
 Design runs of commit d1b1e70, schematic, `build/cross/pfd_paths_<case>`, 0.6 minutes each:
 
@@ -41,5 +51,22 @@ Design runs of commit d1b1e70, schematic, `build/cross/pfd_paths_<case>`, 0.6 mi
 | d, `vc` at 0.55 vdd | 52.1 ps | | | -0.44 ps |
 | d, `vc` at 0.60 vdd | 46.4 ps | | | -0.18 ps |
 
-The last four rows and the 12-fin trial are design runs of the deck with `vc` or the NOR
-gates changed in the run folder only.
+The last four rows and the 12-fin trial are design runs with `vc` or the NOR gates changed
+in a copy of the deck or in the run folder only (`build/cross/pfd_vc_*`, `pfdtrial_p12_*`).
+
+The skew with fb from the free ring, design runs of the deck's copy on the netlists of
+commit d1b1e70, schematic (`build/cross/pfd_ring_<case>_<vc>`, 1.4 minutes each):
+
+| Case | `vc` | Ring cycle | fb edge, 20 to 80 % | Skew |
+|---|---|---|---|---|
+| a (ss, 0.665 V, -40 C, 1.2) | 0.62 vdd | 262.0 ps | 61.2 ps | -0.51 ps |
+| a | 0.68 vdd | 240.7 ps | 56.1 ps | -0.42 ps |
+| b (ff, 0.665 V, 125 C, 0.8) | 0.50 vdd | 236.6 ps | 60.4 ps | -0.30 ps |
+| c (ss, 0.665 V, 125 C, 0.8) | 0.52 vdd | 252.9 ps | 56.7 ps | +0.50 ps |
+| d (ff, 0.735 V, -40 C, 1.2) | 0.62 vdd | 251.4 ps | 64.8 ps | -1.01 ps |
+| tt (0.70 V, 25 C, 1.0) | 0.56 vdd | 249.1 ps | 56.9 ps | -0.10 ps |
+| ss (0.665 V, 125 C, 1.2) | 0.62 vdd | 256.7 ps | 62.1 ps | -0.20 ps |
+| ff (0.735 V, -40 C, 0.8) | 0.50 vdd | 242.6 ps | 62.5 ps | -0.75 ps |
+
+The ring here carries the deck's two mux copies and the detector on fb, not the divider and
+output buffer of the core, so its edges are near those of the core and not equal to them.
