@@ -197,6 +197,15 @@ ref comes from a clock buffer (sharp edge); fb from a ring cell biased at vm and
 `pfd_path_skew_ps` must lie within +-0.5 ps. The flip-flops' outputs are dynamic while
 their clocks are low, so the deck starts them reset and shunts every node by 10 Gohm.
 
+## `benches/unit/pfd_ring.sp`
+
+pfd_ring: the pfd_paths deck with fb from a free ring at code 40 (its own mux, two cells,
+both banks at 20) in place of the lone cell, so the detector sees the ring's own edge. You
+set `vc` as a fraction of vdd with `--set vcf=...` for a ring cycle near 250 ps (0.56 at
+tt); the deck fails without it. The ring and both paths are read after 3 ns, and the deck
+prints the ring's cycle, the fb edge (20 to 80 %), the gated edges after `x` and the path
+skew. About 1.4 minutes of one core.
+
 ## `benches/unit/v2i.sp`
 
 mdll_v2i unit bench: converter currents, slope and floor over the window.

@@ -21,7 +21,7 @@
   changed.
 - **At 4 GHz:** the deck runs the fb cell at a fixed `vc` from a 1 GHz buffer, so its edge
   follows the spreads, while in the loop `vc` and the code settle where the ring runs at
-  4 GHz. A copy of the deck with fb taken from a free ring at code 40 (its own mux, two cells
+  4 GHz. The pfd_ring deck, a copy with fb taken from a free ring at code 40 (its own mux, two cells
   and both banks at 20, on the deck's converter), with `vc` set for a cycle near 250 ps,
   reads the skew at the ring's own edge (second table). There the cold fast cases are
   outside the limit, case d at -1.01 ps and the nominal ff corner at -0.75 ps, case a is at
@@ -54,8 +54,8 @@ Design runs of commit d1b1e70, schematic, `build/cross/pfd_paths_<case>`, 0.6 mi
 The last four rows and the 12-fin trial are design runs with `vc` or the NOR gates changed
 in a copy of the deck or in the run folder only (`build/cross/pfd_vc_*`, `pfdtrial_p12_*`).
 
-The skew with fb from the free ring, design runs of the deck's copy on the netlists of
-commit d1b1e70, schematic (`build/cross/pfd_ring_<case>_<vc>`, 1.4 minutes each):
+The skew with fb from the free ring (`benches/unit/pfd_ring.sp`), design runs of commit
+5c449bd, schematic (`build/cross/pfd_ring_<case>_<vc>`, 1.4 minutes each):
 
 | Case | `vc` | Ring cycle | fb edge, 20 to 80 % | Skew |
 |---|---|---|---|---|
