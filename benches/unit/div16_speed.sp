@@ -75,7 +75,15 @@ let spd_fck_ghz = 1/tck/1e9
 * tc after the 16th ck rise from the launch (the first sel fall after the
 * release), sel fall after it (x falls with it here)
 meas tran tlch when v(sel)=vh fall=1 td=$&trel
-meas tran t16 when v(ck)=vh rise=16 td=$&tlch
+* The launch's own ck rise comes just before sel falls and is the first of the
+* sixteen, so count fifteen more after the fall.
+let tpre = tlch - tck/2
+meas tran tl0 when v(ck)=vh rise=1 td=$&tpre
+if tl0 lt tlch
+  meas tran t16 when v(ck)=vh rise=15 td=$&tlch
+else
+  meas tran t16 when v(ck)=vh rise=16 td=$&tlch
+end
 meas tran ttc when v(tc)=vh rise=1 td=$&trel
 meas tran tsf when v(sel)=vh fall=1 td=$&t16
 meas tran tsbr when v(selb)=vh rise=1 td=$&t16
