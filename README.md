@@ -63,11 +63,11 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 
 Each leaf block's shortest unit deck has been run once, outside CI, at the four crossings of
 process, supply, temperature and passives (`doc/guide/crossings.md`, design runs of commits
-195194d and d1b1e70, schematic). Every block that the decks judge works at every crossing
+195194d, d1b1e70 and 4fc7681, schematic). Every block that the decks judge works at every crossing
 except the detector, whose path skew is -0.59 and -0.92 ps against 0.5 ps at the two cold
 crossings. With fb from a free ring at 4 GHz it is -1.01 ps in the cold fast case and
 -0.75 ps at the nominal ff corner (`doc/notes/90-crossing-pfd.md`). That failure stands on
-`signoff/pending`, and the divider is not judged there.
+`signoff/pending`.
 
 The model's line now comes from the ring on its own converter and agrees with the line bench
 within 0.3 % at the points compared (`doc/notes/82`). The loop bench runs whole on transistors

@@ -132,7 +132,8 @@ div16 unit check: counting at speed from a ring cell's output (`tck`, 250 ps unl
 ring's slow edges, and `x` is !`ck` from a buffer of its own. The converter starts from
 zero, so `hold` is released 27 ns into the run (`tst`) and the deck counts 40 cycles after
 that. It prints the `ck` rises, `tc` edges and `sel` rises after the release, and, from
-the launch (the first `sel` fall after the release), the `tc` delay after the 16th rise,
+the launch (the `ck` rise just before the first `sel` fall after the release, which the
+divider counts as the first), the `tc` delay after the 16th rise,
 the `sel` fall after it, the `sel` rise after the `fb` fall before it, and the least `tc`
 level over the next 16 cycles (its dynamic node floats).
 You run the range's ends as `--corner ss --set tck=208p` and `--corner ff --set tck=312p`.

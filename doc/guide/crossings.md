@@ -51,7 +51,10 @@ Schematic, design runs of 2026-12-22 at the commit that each row names, one run 
 | mdll_outbuf | outbuf | b | output duty 47.7 %, 48.2 % | yes | d1b1e70 | 1.7 |
 | mdll_outbuf | outbuf | c | output duty 48.8 %, 49.2 % | yes | d1b1e70 | 1.7 |
 | mdll_outbuf | outbuf | d | output duty 45.3 %, 45.1 % | yes, as in a | d1b1e70 | 1.8 |
-| mdll_div16 | div16_speed | a to d | 2 `tc` edges and 2 `sel` rises after the release in every case, `tc` high level at least 0.662 V | not judged (see below) | 195194d | 3.9 to 4.5 |
+| mdll_div16 | div16_speed | a | 2 `tc` edges and 2 `sel` rises, `tc` 161.3 ps and `sel` fall 68.0 ps after the 16th rise, `tc` high at least 0.664 V | yes | 4fc7681 | 2.2 |
+| mdll_div16 | div16_speed | b | 2 `tc` edges and 2 `sel` rises, `tc` 121.2 ps and `sel` fall 51.6 ps after the 16th rise, `tc` high at least 0.663 V | yes | 4fc7681 | 2.1 |
+| mdll_div16 | div16_speed | c | 2 `tc` edges and 2 `sel` rises, `tc` 172.8 ps and `sel` fall 71.6 ps after the 16th rise, `tc` high at least 0.662 V | yes | 4fc7681 | 2.1 |
+| mdll_div16 | div16_speed | d | 2 `tc` edges and 2 `sel` rises, `tc` 97.6 ps and `sel` fall 44.2 ps after the 16th rise, `tc` high at least 0.734 V | yes | 4fc7681 | 2.3 |
 | mdll_csinv, mdll_capbank | tfix | a | k = 0 periods 437 to 202 ps, k = 62 706 to 335 ps over the current steps | yes | 195194d | 4.1 |
 | mdll_csinv, mdll_capbank | tfix | b | k = 0 212 to 151 ps, k = 62 326 to 257 ps | yes | 195194d | 4.1 |
 | mdll_csinv, mdll_capbank | tfix | c | k = 0 first step 243 ps, k = 62 351 ps | yes | 195194d | 4.3 |
@@ -71,4 +74,4 @@ The vref deck starts every preset from a transient, because the operating point 
 
 The path skew of pfd_paths follows the fb edge, by about -0.045 ps a picosecond, and the deck's fixed `vc` gives the slowest edges at the cold crossings with spreads of 1.2. With fb taken from a free ring at its 4 GHz point (`benches/unit/pfd_ring.sp`), the skew is -1.01 ps in case d and -0.75 ps at the nominal ff corner, -0.42 to -0.51 ps in case a and +0.50 ps in case c, so the cold fast cases fail at the ring's own edge too, and the nominal ff corner passes the fixed-`vc` deck only because its fb edge there is 43 ps against the ring's 62 ps. As a static offset, 1 ps alone makes an f_ref sideband near -48 dBc. The detector is not changed, and the cold cases stay open on `signoff/pending` as `crossing-pfd`. The outbuf duty at both cold crossings is 45.1 % without mismatch, so the duty rows should be run at those crossings before the corners count as closed.
 
-The nominal runs of tfix, cmp and div16_speed were made at commit d1b1e70 (1.8 to 2.1 minutes each). Over the current steps tfix reads k = 0 periods of 293 to 203 ps (ss) and 210 to 146 ps (ff), and k = 62 periods of 436 to 281 ps and 336 to 218 ps, inside the span of the crossings. cmp reads a hysteresis of 11.3, 9.9 and 9.5 mV (ss) and 12.4, 6.2 and 5.8 mV (ff) at 0.20, 0.33 and 0.48 V, with a rise delay at 0.20 V of 4.60 and 3.44 ns, against 6.96 ns in case a. div16_speed again counts 2 `tc` edges and 2 `sel` rises after the release and prints a negative `tc` delay (-74 ps at ss, -155 ps at ff), as at every crossing. The deck's title does not explain that sign, so the divider is not judged here.
+The nominal runs of tfix, cmp and div16_speed were made at commit d1b1e70 (1.8 to 2.1 minutes each). Over the current steps tfix reads k = 0 periods of 293 to 203 ps (ss) and 210 to 146 ps (ff), and k = 62 periods of 436 to 281 ps and 336 to 218 ps, inside the span of the crossings. cmp reads a hysteresis of 11.3, 9.9 and 9.5 mV (ss) and 12.4, 6.2 and 5.8 mV (ff) at 0.20, 0.33 and 0.48 V, with a rise delay at 0.20 V of 4.60 and 3.44 ns, against 6.96 ns in case a. div16_speed printed a negative `tc` delay there, as at every crossing, because it counted the 16th rise one edge late (doc/notes/92). With the count mended (commit 4fc7681) it reads a `tc` delay of 175.5 ps (ss) and 95.2 ps (ff) and a `sel` fall 78.7 and 41.9 ps after the 16th rise, and the crossings were run again (rows above).
