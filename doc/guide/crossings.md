@@ -74,4 +74,4 @@ The vref deck starts every preset from a transient, because the operating point 
 
 The path skew of pfd_paths follows the fb edge, by about -0.045 ps a picosecond, and the deck's fixed `vc` gives the slowest edges at the cold crossings with spreads of 1.2. With fb taken from a free ring at its 4 GHz point (`benches/unit/pfd_ring.sp`), the skew is -1.01 ps in case d and -0.75 ps at the nominal ff corner, -0.42 to -0.51 ps in case a and +0.50 ps in case c, so the cold fast cases fail at the ring's own edge too, and the nominal ff corner passes the fixed-`vc` deck only because its fb edge there is 43 ps against the ring's 62 ps. As a static offset, 1 ps alone makes an f_ref sideband near -48 dBc. The detector is not changed, and the cold cases stay open on `signoff/pending` as `crossing-pfd`. The outbuf duty at both cold crossings is 45.1 % without mismatch, so the duty rows should be run at those crossings before the corners count as closed.
 
-The nominal runs of tfix, cmp and div16_speed were made at commit d1b1e70 (1.8 to 2.1 minutes each). Over the current steps tfix reads k = 0 periods of 293 to 203 ps (ss) and 210 to 146 ps (ff), and k = 62 periods of 436 to 281 ps and 336 to 218 ps, inside the span of the crossings. cmp reads a hysteresis of 11.3, 9.9 and 9.5 mV (ss) and 12.4, 6.2 and 5.8 mV (ff) at 0.20, 0.33 and 0.48 V, with a rise delay at 0.20 V of 4.60 and 3.44 ns, against 6.96 ns in case a. div16_speed printed a negative `tc` delay there, as at every crossing, because it counted the 16th rise one edge late (doc/notes/92). With the count mended (commit 4fc7681) it reads a `tc` delay of 175.5 ps (ss) and 95.2 ps (ff) and a `sel` fall 78.7 and 41.9 ps after the 16th rise, and the crossings were run again (rows above).
+The nominal runs of tfix, cmp and div16_speed were made at commit d1b1e70 (0.7 to 2.1 minutes each). Over the current steps tfix reads k = 0 periods of 293 to 203 ps (ss) and 210 to 146 ps (ff), and k = 62 periods of 436 to 281 ps and 336 to 218 ps, inside the span of the crossings. cmp reads a hysteresis of 11.3, 9.9 and 9.5 mV (ss) and 12.4, 6.2 and 5.8 mV (ff) at 0.20, 0.33 and 0.48 V, with a rise delay at 0.20 V of 4.60 and 3.44 ns, against 6.96 ns in case a. div16_speed printed a negative `tc` delay there, as at every crossing, because it counted the 16th rise one edge late (doc/notes/92). With the count mended (commit 4fc7681) it reads a `tc` delay of 175.4 ps (ss) and 95.2 ps (ff) and a `sel` fall 78.7 and 41.9 ps after the 16th rise, and the crossings were run again (rows above).

@@ -12,7 +12,7 @@
   `tc` written out).
 - **Fix:** the deck looks for a `ck` rise in the half period before the launch's `sel` fall.
   When there is one, it is the first of the sixteen and the deck counts fifteen more. At ss
-  the deck then reads a `tc` delay of 175.5 ps, a `sel` fall 78.7 ps after the 16th rise and
+  the deck then reads a `tc` delay of 175.4 ps, a `sel` fall 78.7 ps after the 16th rise and
   a `sel` rise 64.5 ps after the `ck` fall before it (design run of commit 4fc7681, schematic,
   `build/cross/div16_speed_ss`), in line with the 128.5 ps `tc` delay at tt of
   doc/notes/76.
