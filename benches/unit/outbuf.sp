@@ -3,6 +3,8 @@ mdll_outbuf unit bench: duty and delay at 3.2 and 4.8 GHz
 .include cells.spice
 .include drivers.spice
 .option method=trap
+* Keep 10 Gohm from every node to ground: at -40 C the operating point gives NaN without it.
+.option rshunt=1e10
 .param per=312.5p
 Vdd vdd 0 {vdd}
 

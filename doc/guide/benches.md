@@ -135,7 +135,8 @@ div16 unit check: counting at speed from a ring cell's output (`tck`, 250 ps unl
 ring's slow edges, and `x` is !`ck` from a buffer of its own. The converter starts from
 zero, so `hold` is released 27 ns into the run (`tst`) and the deck counts 40 cycles after
 that. It prints the `ck` rises, `tc` edges and `sel` rises after the release, and, from
-the launch (the first `sel` fall after the release), the `tc` delay after the 16th rise,
+the launch (the `ck` rise just before the first `sel` fall after the release, which the
+divider counts as the first), the `tc` delay after the 16th rise,
 the `sel` fall after it, the `sel` rise after the `fb` fall before it, and the least `tc`
 level over the next 16 cycles (its dynamic node floats).
 You run the range's ends as `--corner ss --set tck=208p` and `--corner ff --set tck=312p`.
@@ -148,6 +149,21 @@ cp_limits: detector and pump at the edges of their use, charge per reference cyc
 ## `benches/unit/injmux.sp`
 
 mdll_injmux unit bench: path delays and the fb path against the level of ref.
+Part 1 drives a lone mux from two alike buffers at 1 GHz and reads the fb and ref falling
+delays into `x`. Part 2 runs the ring through the mux at code 40 on its own converter, with
+ref held low, then high from 38 to 48 ns, then low. It prints the mean of sixteen free
+cycles with ref high less that of sixteen before and sixteen after (`mux_cycle_diff_ps`).
+Both parts start from zero under `uic`, and the converter needs about 27 ns at ss, -40 C,
+so nothing is read before 30 ns. About 1.3 minutes of one core.
+
+## `benches/unit/latch.sp`
+
+mdll_latch unit bench: write, hold, output levels and clock to q. The latch drives the MSB
+switches of a bank, and its d, sel and selb come through inverter pairs. It prints the
+d-to-q delays while `sel` is high, the lowest high and highest low levels of q and qb while
+`sel` is low and d moves (as fractions of vdd, with `latch_hold_ok` = 1 when both are
+within 10 % of their rails), and the sel-to-q delays. At tt: d to q 32.8 and 37.1 ps,
+sel to q 25.2 and 28.8 ps (rise, fall; design run of commit d1b1e70, schematic).
 
 ## `benches/unit/tfix.sp`
 
@@ -187,6 +203,15 @@ ref comes from a clock buffer (sharp edge); fb from a ring cell biased at vm and
 `pfd_path_skew_ps` must lie within +-0.5 ps. The flip-flops' outputs are dynamic while
 their clocks are low, so the deck starts them reset and shunts every node by 10 Gohm.
 
+## `benches/unit/pfd_ring.sp`
+
+pfd_ring: the pfd_paths deck with fb from a free ring at code 40 (its own mux, two cells,
+both banks at 20) in place of the lone cell, so the detector sees the ring's own edge. You
+set `vc` as a fraction of vdd with `--set vcf=...` for a ring cycle near 250 ps (0.56 at
+tt); the deck fails without it. The ring and both paths are read after 3 ns, and the deck
+prints the ring's cycle, the fb edge (20 to 80 %), the gated edges after `x` and the path
+skew. About 1.4 minutes of one core.
+
 ## `benches/unit/v2i.sp`
 
 mdll_v2i unit bench: converter currents, slope and floor over the window.
@@ -210,7 +235,11 @@ vc held by a source at each window tap in turn (each operating point starts from
 ## `benches/unit/vref.sp`
 
 mdll_vref unit bench: ladder taps and presets.
-Taps at the operating point (vc preset to vm), as fractions of vdd; then vc driven by each preset state through its transmission gate into 1.6 pF (operating point).
+Each preset state starts from zero under `uic` with `vc` at the far end of the window, and
+`vc` is driven through its transmission gate into 1.6 pF for 150 ns. The deck prints the
+taps as fractions of vdd (at the end of the `vm` preset), each preset's error at the end,
+and the time `vc` takes to come within 1 mV of its tap. The operating point is not used
+because it ends in NaN at -40 C (doc/notes/90-crossing-vref).
 
 ## `benches/behav/loop_behav.sp`
 
