@@ -47,10 +47,10 @@ Schematic, design runs of 2026-12-22 at the commit that each row names, one run 
 | mdll_injmux | injmux | b | 7.11 ps each, 220.52 ps, +0.027 ps | yes | d1b1e70 | 1.3 |
 | mdll_injmux | injmux | c | 9.68 ps each, 245.96 ps, +0.037 ps | yes | d1b1e70 | 1.2 |
 | mdll_injmux | injmux | d | 5.75 ps each, 272.41 ps, +0.009 ps | yes | d1b1e70 | 1.3 |
-| mdll_outbuf | outbuf | a | output duty 45.6 % (3.2 GHz), 45.1 % (4.8 GHz) | yes, 0.1 % above the duty rows' 45 % without mismatch | d1b1e70 | 1.8 |
-| mdll_outbuf | outbuf | b | output duty 47.7 %, 48.2 % | yes | d1b1e70 | 1.7 |
-| mdll_outbuf | outbuf | c | output duty 48.8 %, 49.2 % | yes | d1b1e70 | 1.7 |
-| mdll_outbuf | outbuf | d | output duty 45.3 %, 45.1 % | yes, as in a | d1b1e70 | 1.8 |
+| mdll_outbuf | outbuf | a | output duty 49.6 % (3.2 GHz), 50.9 % (4.8 GHz), input 47.3 and 47.0 % | yes | 0476d3d | 1.8 |
+| mdll_outbuf | outbuf | b | output duty 50.7 %, 52.6 % | yes | 0476d3d | 1.8 |
+| mdll_outbuf | outbuf | c | output duty 52.2 %, 54.4 % | yes, 0.6 % under the duty rows' 55 % at 4.8 GHz without mismatch | 0476d3d | 1.8 |
+| mdll_outbuf | outbuf | d | output duty 48.8 %, 50.1 % | yes | 0476d3d | 1.8 |
 | mdll_div16 | div16_speed | a | 2 `tc` edges and 2 `sel` rises, `tc` 161.3 ps and `sel` fall 68.0 ps after the 16th rise, `tc` high at least 0.664 V | yes | 4fc7681 | 2.2 |
 | mdll_div16 | div16_speed | b | 2 `tc` edges and 2 `sel` rises, `tc` 121.2 ps and `sel` fall 51.6 ps after the 16th rise, `tc` high at least 0.663 V | yes | 4fc7681 | 2.1 |
 | mdll_div16 | div16_speed | c | 2 `tc` edges and 2 `sel` rises, `tc` 172.8 ps and `sel` fall 71.6 ps after the 16th rise, `tc` high at least 0.662 V | yes | 4fc7681 | 2.1 |
@@ -70,8 +70,8 @@ Schematic, design runs of 2026-12-22 at the commit that each row names, one run 
 
 The nominal corners were run for the short decks (`build/cross/<deck>_ss`, `<deck>_ff`). At commit d1b1e70 they read every ladder tap and preset at both corners (1 mV reached from the far end in 36.7 to 46.3 ns at ss and 14.1 to 18.1 ns at ff), an output duty of 47.6 and 47.7 % (ss) and 45.6 and 45.7 % (ff), a cycle difference of +0.040 ps (ss) and +0.020 ps (ff) for injmux, and a path skew of -0.27 ps (ss) and -0.04 ps (ff) for pfd_paths (-0.32 ps at tt). The latch deck gives the same figures at ss as in case c and at ff as in case d, since it holds no resistor or capacitor that the spreads scale.
 
-The vref deck starts every preset from a transient, because the operating point at -40 C ends in NaN in both the deck and the ladder alone. The outbuf deck gives every node 10 Gohm to ground for the same reason. The injmux deck gives the ring its own converter and reads its cycles after the converter has settled, because the cycle difference of -55.5 ps in case a was the converter starting and beating with the deck's 1 GHz clocks, not the mux. Each cause, with the attempts and figures, is in the notes on the crossings (doc/notes/90 and 91).
+The vref deck starts every preset from a transient, because the operating point at -40 C ends in NaN in both the deck and the ladder alone. The outbuf deck gives every node 10 Gohm to ground for the same reason. The injmux deck gives the ring its own converter and reads its cycles after the converter has settled, because the cycle difference of -55.5 ps in case a was the converter starting and beating with the deck's 1 GHz clocks, not the mux. Each cause, with the attempts and figures, is in the notes on the crossings (doc/notes/90 and 92).
 
-The path skew of pfd_paths follows the fb edge, by about -0.045 ps a picosecond, and the deck's fixed `vc` gives the slowest edges at the cold crossings with spreads of 1.2. With fb taken from a free ring at its 4 GHz point (`benches/unit/pfd_ring.sp`), the skew is -1.01 ps in case d and -0.75 ps at the nominal ff corner, -0.42 to -0.51 ps in case a and +0.50 ps in case c, so the cold fast cases fail at the ring's own edge too, and the nominal ff corner passes the fixed-`vc` deck only because its fb edge there is 43 ps against the ring's 62 ps. As a static offset, 1 ps alone makes an f_ref sideband near -48 dBc. The detector is not changed, and the cold cases stay open on `signoff/pending` as `crossing-pfd`. The outbuf duty at both cold crossings is 45.1 % without mismatch, so the duty rows should be run at those crossings before the corners count as closed.
+The path skew of pfd_paths follows the fb edge, by about -0.045 ps a picosecond, and the deck's fixed `vc` gives the slowest edges at the cold crossings with spreads of 1.2. With fb taken from a free ring at its 4 GHz point (`benches/unit/pfd_ring.sp`), the skew is -1.01 ps in case d and -0.75 ps at the nominal ff corner, -0.42 to -0.51 ps in case a and +0.50 ps in case c, so the cold fast cases fail at the ring's own edge too, and the nominal ff corner passes the fixed-`vc` deck only because its fb edge there is 43 ps against the ring's 62 ps. As a static offset, 1 ps alone makes an f_ref sideband near -48 dBc. The detector is not changed, and the cold cases stay open on `signoff/pending` as `crossing-pfd`. The outbuf rows are of the buffer whose first stage has an lvt NMOS (doc/notes/91-duty-buffer-threshold), rerun on commit 0476d3d. With the earlier buffer both cold crossings read 45.1 % (commit d1b1e70). Case c now reads 54.4 % at 4.8 GHz without mismatch, so the duty bench should be run at the crossings before the corners count as closed.
 
 The nominal runs of tfix, cmp and div16_speed were made at commit d1b1e70 (0.7 to 2.1 minutes each). Over the current steps tfix reads k = 0 periods of 293 to 203 ps (ss) and 210 to 146 ps (ff), and k = 62 periods of 436 to 281 ps and 336 to 218 ps, inside the span of the crossings. cmp reads a hysteresis of 11.3, 9.9 and 9.5 mV (ss) and 12.4, 6.2 and 5.8 mV (ff) at 0.20, 0.33 and 0.48 V, with a rise delay at 0.20 V of 4.60 and 3.44 ns, against 6.96 ns in case a. div16_speed printed a negative `tc` delay there, as at every crossing, because it counted the 16th rise one edge late (doc/notes/92). With the count mended (commit 4fc7681) it reads a `tc` delay of 175.4 ps (ss) and 95.2 ps (ff) and a `sel` fall 78.7 and 41.9 ps after the 16th rise, and the crossings were run again (rows above).
