@@ -28,3 +28,5 @@
   takes off 0.9 to 1.8 % more because its rise is 2 to 4 ps slower than its fall. The rows are
   judged by the duty bench at 4 GHz with mismatch, which already reads below 45 % at tt and
   was not run at these crossings.
+
+With the lvt first stage of doc/notes/91-duty-buffer-threshold the deck reads 49.6 to 54.4 % over the four crossings (commit 0476d3d, same folders).
