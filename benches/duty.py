@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Duty bench: ring and output buffer at the 4 GHz code and vc, over mismatch seeds."""
 import argparse
-import re
 import sys
 import time
 from pathlib import Path
@@ -12,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -33,34 +33,7 @@ def say(text):
 
 def devices():
     """(instance path, nfin) of every transistor in the mismatched instances."""
-    text = spice.cells_text()
-    cells, name, body = {}, None, []
-    for line in text.splitlines():
-        low = line.strip().lower()
-        if low.startswith(".subckt"):
-            tok = low.split()
-            name, body = tok[1], []
-            defaults = dict(t.split("=", 1) for t in tok[2:] if "=" in t)
-        elif low.startswith(".ends") and name:
-            cells[name] = (defaults, body)
-            name = None
-        elif name and low.startswith("n"):
-            body.append(low.split("$")[0].split())
-    out = []
-    for inst, (cell, over) in MISMATCH.items():
-        if cell not in cells:
-            raise spice.SpiceError(f"netlist has no subcircuit {cell}")
-        defaults, body = cells[cell]
-        params = {k: float(v) for k, v in defaults.items()}
-        params.update(over)
-        for tok in body:
-            fin = [t for t in tok if t.startswith("nfin=")]
-            if not fin:
-                raise spice.SpiceError(f"{cell}: device {tok[0]} has no nfin")
-            expr = fin[0][5:].strip("{}")
-            nfin = float(eval(re.sub(r"[a-z_]\w*", lambda m: repr(params[m.group(0)]), expr)))
-            out.append((f"n.{inst}.{tok[0]}", nfin))
-    return out
+    return mismatch.devices(MISMATCH)
 
 
 def control(devs, tstop_ns, seeds):
@@ -71,10 +44,8 @@ def control(devs, tstop_ns, seeds):
     for d in STARVING:
         lines += [f"let gmi = @{d}[gm]/abs(@{d}[ids])", f'echo "gm_over_i_{d.split(".")[-1]} = $&gmi"']
     lines += ["destroy all", "save v(ck_out)", tran, "write duty_0.raw", "destroy all"]
-    lines += ["foreach seed " + " ".join(str(s) for s in seeds), "  setseed $seed",
-              "  let sig = @vsigma[dc]", f"  let g = sgauss(vector({len(devs)}))"]
-    for n, (d, nfin) in enumerate(devs):
-        lines.append(f"  alter @{d}[delvtrand] = g[{n}]*sig/sqrt({nfin:g})")
+    lines += ["foreach seed " + " ".join(str(s) for s in seeds)]
+    lines += mismatch.draw(devs, "$seed", indent="  ")
     lines += ["  save v(ck_out)", f"  {tran}", "  write duty_$seed", "  destroy all",
               '  echo "seed $seed done"', "end", ".endc"]
     return "\n".join(lines) + "\n"
