@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CFG      = signoff/mdll.toml
 temp_arg = $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: setup loop line duty logic model review unit wire2 test signoff lock clean
+.PHONY: setup loop line line-mc duty logic model review unit wire2 test signoff lock clean
 
 setup:
 	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib
@@ -20,6 +20,16 @@ loop: setup
 line: setup
 	$(PY) benches/line.py --corner $(CORNER) $(temp_arg) --out build/line_$(CORNER)$(TEMP)
 	mkdir -p doc/plots && cp build/line_$(CORNER)$(TEMP)/line_*.png doc/plots/
+
+# the line bench over mismatch seeds 1 to 20 at one corner and temperature, on three
+# processes (e.g. make line-mc CORNER=ff TEMP=-40 CODES=all); it takes the nominal
+# table of make line at the same corner when there is one, else runs it first
+CODES   ?= selected
+JOBS    ?= 3
+nominal  = build/line_$(CORNER)$(TEMP)/line_table.csv
+line-mc: setup
+	$(PY) benches/line.py --mismatch --codes $(CODES) --corner $(CORNER) $(temp_arg) --jobs $(JOBS) \
+		$(if $(wildcard $(nominal)),--nominal $(nominal)) --out build/line_mc_$(CORNER)$(TEMP)_$(CODES)
 
 # duty at ck_out over 20 mismatch seeds at one corner (e.g. make duty CORNER=ss)
 duty: setup

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Line bench: tuning curves of the open-loop ring at the preset taps."""
+"""Line bench: tuning curves of the open-loop ring at the preset taps, nominal and over mismatch seeds."""
 import argparse
 import math
 import os
@@ -25,8 +25,12 @@ OVERLAP_SHARE = 1.25
 START_NODES = ("vbp", "vbn", "ib", "xv.o1", "xv.s", "xv.da", "xv.tail", "xv.nt")
 # mismatch slots (s): start, wait after a change of one code or a jump; each
 # slot then holds three of its code's nominal periods at vl, with 20 % to spare
-SETTLE = 3.5e-9
+START = 4e-9
 SETTLE_COLD = 45e-9
+# A seed whose converter sits 10 % off the nominal current slews there from the
+# nominal state for about 20 ns (ff, -40 C, seed 13), so the first code waits
+# that long; the run reads its first code again at the end to show the drift.
+SETTLE = 20e-9
 WAIT = 0.3e-9
 WAIT_JUMP = 1.0e-9
 SPARE = 1.2
@@ -125,7 +129,7 @@ def run_start(c, out, level, plan):
     for cold in (False, True):
         run_dir = spice.prepare(out / (f"start_{edge}" + ("_cold" if cold else "")), c, {"level": level})
         (run_dir / "line_mc_codes.spice").write_text(code_sources(plan[:1]))
-        (run_dir / "line_mc_control.spice").write_text(start_control(SETTLE_COLD if cold else SETTLE, cold))
+        (run_dir / "line_mc_control.spice").write_text(start_control(SETTLE_COLD if cold else START, cold))
         try:
             text = spice.run((HERE / "line_mc.sp").read_text(), run_dir, "line_mc", niceness=0)
         except spice.SpiceError as exc:
@@ -147,7 +151,7 @@ def run_mc(c, out, seed, level, plan, devs, start):
     started = time.time()
     text = spice.run((HERE / "line_mc.sp").read_text(), run_dir, "line_mc", niceness=0)
     print(f"  seed {seed} at v{'lh'[level]} done in {(time.time() - started) / 60:.1f} min", flush=True)
-    return slot_figures(spice.figures(text), [k for k, *_ in plan])
+    return slot_figures(spice.figures(text), [k for k, *_ in plan[:-1]])
 
 
 def main_mc(a, c, out):
@@ -180,12 +184,15 @@ def main_mc(a, c, out):
         jobs = {(seed, level): pool.submit(run_mc, c, out, seed, level, plan, devs, starts[level])
                 for seed in [0] + seeds for level in (0, 1)}
         runs = {key: job.result() for key, job in jobs.items()}
+    drift = max(abs(d) for _, d in runs.values())
+    runs = {key: f for key, (f, _) in runs.items()}
     samples = [(runs[(seed, 0)], runs[(seed, 1)]) for seed in seeds]
     figs, pair_overlap, pair_step = mc_figures(f_lo, f_hi, (runs[(0, 0)], runs[(0, 1)]), samples)
 
     # compare the short slots of the nominal devices with the nominal tables
     figs["slot_vs_table_pct"] = max(100 * abs(runs[(0, level)][k] / (f_lo, f_hi)[level][k] - 1)
                                  for k in codes for level in (0, 1))
+    figs["first_code_drift_pct"] = drift
     figs["codes_measured"] = len(codes)
     figs["seeds"] = len(seeds)
     figs["line_mc_sim_minutes"] = (time.time() - mc_started) / 60
@@ -257,10 +264,12 @@ def select_codes(f_lo, f_hi):
 
 
 def slots(codes, f_lo):
-    """(code, change, read, end) of each slot in s; the first code holds from 0.
+    """(code, change, read, end) of each slot in s; the first code holds from 0
+    and comes again at the end.
 
     f_lo gives each code's nominal frequency at vl (GHz), the slower tap."""
     out, t = [], 0.0
+    codes = list(codes) + [codes[0]]
     for n, k in enumerate(codes):
         if not f_lo[k] > 0:
             raise ValueError(f"nominal frequency of k={k} is {f_lo[k]}")
@@ -329,28 +338,31 @@ def mc_control(devs, seed, plan):
     lines = [".control", "option method=trap rshunt=1e10", "set noaskquit"]
     lines += mismatch.draw(devs, seed)
     lines += ["let thr = @vdd[dc]/2", f"tran {TSTEP} {tstop * 1e9:.4f}n uic"]
-    for k, _, read, end in plan:
+    for n, (k, _, read, end) in enumerate(plan):
+        name = "again" if n == len(plan) - 1 else k
         lines += [f"meas tran ta when v(fb)=$&thr rise=1 td={read * 1e9:.4f}n",
                   f"meas tran tb when v(fb)=$&thr rise=3 td={read * 1e9:.4f}n",
                   "let f = 2/(tb - ta)/1e9",
                   f"let ov = tb gt {end * 1e9:.4f}e-9",
-                  f'echo "f_{k} = $&f"',
-                  f'echo "overrun_{k} = $&ov"']
+                  f'echo "f_{name} = $&f"',
+                  f'echo "overrun_{name} = $&ov"']
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
 def slot_figures(fig, codes):
-    """{code: f in GHz} of one run's log figures, every slot read inside its time."""
+    """{code: f in GHz} of one run's log figures, every slot read inside its time,
+    and the first code's drift over the run in %."""
     out = {}
-    for k in codes:
+    for k in list(codes) + ["again"]:
         f, over = fig.get(f"f_{k}"), fig.get(f"overrun_{k}")
         if not f or len(f) != 1 or not (math.isfinite(f[0]) and f[0] > 0):
             raise spice.SpiceError(f"mismatch run gave no single frequency for k={k}")
         if not over or len(over) != 1 or over[0] != 0:
             raise spice.SpiceError(f"k={k}: the measurement ran past its slot")
         out[k] = f[0]
-    return out
+    drift = 100 * (out.pop("again") / out[codes[0]] - 1)
+    return out, drift
 
 
 def mc_figures(f_lo, f_hi, nominal, samples):
@@ -406,8 +418,9 @@ def mc_figures(f_lo, f_hi, nominal, samples):
     reach_overlap = min((overlaps[k] for k in rest), default=math.inf) - 3 * spread["overlap"]
     out["step_sigma_max_pct"] = spread["step"]
     out["unmeasured_step_reach_pct"] = reach_step
-    out["selection_covers"] = float(reach_step <= out["step_max_mismatch_pct"]
-                                    and reach_overlap >= min(pair_overlap.values()))
+    tol = 1e-9
+    out["selection_covers"] = float(reach_step <= out["step_max_mismatch_pct"] + tol
+                                    and reach_overlap >= min(pair_overlap.values()) - tol)
     return out, pair_overlap, pair_step
 
 

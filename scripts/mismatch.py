@@ -5,7 +5,6 @@ import numpy as np
 
 import spice
 
-SEEDS = range(1, 21)
 PARAM = re.compile(r"[a-z_]\w*")
 
 
