@@ -165,9 +165,103 @@ run one after another, or side by side with `--jobs 2`. At ss, -40 C a tap took 
 The overlap of codes k and k+1 is the top of the slower code's range less the
 bottom of the faster one's, divided by the larger of the pair's two steps, at
 `vl` and at `vh`. The bench writes the table of every code to `line_table.csv`
-and the tuning curves to `line_<corner>_<temp>.png`. The figures are for nominal
-devices; the rows of the specification also need the mismatch seeds, which the
-bench does not run yet, so it prints its figures with the suffix `_nominal`.
+and the tuning curves to `line_<corner>_<temp>.png`. These figures are for nominal
+devices, so they carry the suffix `_nominal`. The decks run at a 4 ps step, which
+puts up to about 0.15 % of period of numerical error on each step and reads the
+frequencies 0.1 to 0.5 % low (doc/notes/91).
+
+### Mismatch
+
+The rows of the specification take the worse of nominal devices and 20 mismatch seeds.
+You run the mismatch part at one corner and temperature with
+
+```
+make line-mc CORNER=ff TEMP=-40
+```
+
+which runs `benches/line.py --mismatch` on three processes. It takes the nominal table of
+`make line` at the same corner (`build/line_ff-40/line_table.csv`) when there is one, and
+otherwise runs the nominal part's two taps first. Every transistor of the ladder, the
+converter, the mux, the two cells and the two banks (105 devices) gets `delvtrand` from a
+normal law of 20 mV/sqrt(nfin), one draw per device, from seeds 1 to 20. The deck
+(`benches/line_mc.sp`) states the sigma of one fin in its source `Vsigma`, and
+`scripts/mismatch.py` reads the device list from the netlist and writes the draw, as for
+the duty bench. The divider, detector and output buffer on `fb` are loads with nominal
+devices.
+
+Mismatch moves only some figures, so the bench measures these codes and prints the list:
+
+- k = 62 at `vl` (f_min) and k = 0 at `vh` (f_max), each measured at both taps;
+- k = 29 to 33, which hold both major carries and their neighbours;
+- both codes of every pair whose nominal step, at either tap, is at least 0.75 of the
+  largest, or whose nominal overlap is at most 1.25 times the least.
+
+With `CODES=all` it measures every code. Each seed and tap is one ngspice run (42 runs
+with the nominal devices' own run). A short run with nominal devices first finds the
+converter's settled state at each tap from the operating point. Each seed then starts from
+zero with the ring set and the converter at that state, because the operating point fails
+with some seeds at -40 C. The first code gets 20 ns, because a seed that moves the
+converter's current by 10 % slews there slowly (doc/notes/92). Each later code is read over
+two periods from 0.3 ns after a change of one code, or 1 ns after a jump, and its slot holds
+three of its nominal periods with 20 % to spare. The run reads its first code again at the
+end, and the bench prints the largest drift. The runs take a 2 ps step (doc/notes/91).
+
+For each measured pair the bench forms the overlap and both steps for each seed, and takes
+the mismatch figure: the worse of the worst sample and the mean minus (for the overlap) or
+plus (for the step) three sample sigmas. Each figure is then the worse of that and the
+nominal devices' own run; pairs not measured keep their nominal overlap. A step counts by
+its size, so a code that runs faster than the one before it counts too.
+
+| Figure | Meaning |
+|---|---|
+| `f_min_ghz` | k = 62 at `vl`, the higher of nominal and mismatch figure |
+| `f_max_ghz` | k = 0 at `vh`, the lower of nominal and mismatch figure |
+| `overlap_min` | least overlap over every pair, in steps |
+| `overlap_carry` | the same over the two major carries |
+| `step_max_mismatch_pct` | largest step of the measured pairs, % of the faster code's period |
+| `step_carry_mismatch_pct` | the same over the two major carries |
+| `selection_covers` | 1 if no pair left out reaches the figures: its nominal step plus three of the largest step sigmas stays below `step_max_mismatch_pct`, and its overlap less three overlap sigmas above the least measured |
+| `slot_vs_table_pct` | largest difference between the nominal devices' run and the nominal table |
+| `first_code_drift_pct` | largest change of the first code's frequency over one run |
+
+The bench writes every run's frequencies to `line_mc_samples.csv` and each measured
+pair's figures to `line_mc_pairs.csv`.
+
+Measured with the selected codes (design runs of commit 74a2593, schematic, mismatch seeds
+1 to 20, three processes and no other job of this bench on the cores). The nominal tables
+come from the nominal part at the same corner, design runs of commits 0ea7bc8 (ff, -40 C)
+and ce2e9e6 (ff, 125 C, whose ring deck is unchanged).
+
+| Corner | Codes | f_min (GHz) | f_max (GHz) | Least overlap (steps) | Carry overlap (steps) | Largest step (%) | Carry step (%) | Minutes |
+|---|---|---|---|---|---|---|---|---|
+| ff, -40 C | 18 | 3.648 | 6.073 | -122.9 | -122.9 | 1.22 | 1.19 | 27.1 |
+
+At ff, -40 C the bench measured k = 0, 1, 2, 4, 5, 6, 9, 10, 11, 12, 16, 17, 29 to 33 and
+62. These results miss their limits:
+
+- **Range.** k = 62 at `vl` runs at 2.992 GHz on average over the seeds with a sample
+  sigma of 0.219 GHz (7.3 %), so f_min is 3.648 GHz against 3.2 (worst seed 3.525 GHz);
+  f_max holds (6.073 GHz). The spread is common to every code of a seed, so it comes from
+  the converter, the cells or the mux, not from the banks.
+- **Overlap.** At the two major carries the step at one tap falls to 0.05 to 0.11 % in
+  some seeds, so the overlap in steps, which divides by the step, scatters widely (k = 30
+  to 31: mean 108.9, sigma 77.3, least sample 47.7 steps). Mean less three sigmas is then
+  negative (-122.9 steps). Every pair's least sample is 32 steps or more, and the other
+  pairs' figures are 28 to 37 steps.
+- **Step.** Without mismatch the largest step at a 2 ps step is already 1.04 % (k = 1 to 2
+  at `vl`). Under mismatch it is 1.22 %, and at the carries 1.19 % (k = 31 to 32, sample
+  sigma 0.21 % against 0.02 to 0.07 % at the measured pairs below k = 17).
+- **Selection.** `selection_covers` is 0. A pair left out could reach 1.65 % if it had the
+  carries' sigma, so the largest step of every code needs `CODES=all` (about an hour on
+  three processes at this corner, not yet run).
+
+In this run the first code was read again 1 ns after the jump from k = 62 back to 0, and
+at `vl` the converter had not caught up there (0.39 % with nominal devices, up to 3.1 % in
+seed 13), so `first_code_drift_pct` (3.11) shows that jump and not a drift of the run. The
+codes measured after the jumps toward slower codes (k = 4, 9, 16, 29, 62) agree with the
+nominal table within its own 0.3 % of noise in the nominal devices' run, and k = 62 at
+`vl` within 0.001 %. The bench took 27 minutes against the aim of 15: 20 ns of each 46 ns
+run go to the first code.
 
 ## Benches
 
