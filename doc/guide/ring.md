@@ -235,14 +235,17 @@ and ce2e9e6 (ff, 125 C, whose ring deck is unchanged).
 | Corner | Codes | f_min (GHz) | f_max (GHz) | Least overlap (steps) | Carry overlap (steps) | Largest step (%) | Carry step (%) | Minutes |
 |---|---|---|---|---|---|---|---|---|
 | ff, -40 C | 18 | 3.648 | 6.073 | -122.9 | -122.9 | 1.22 | 1.19 | 27.1 |
+| ff, 125 C | 33 | 3.607 | 6.827 | -10.1 | -10.1 | 1.13 | 0.81 | 35.7 |
 
 At ff, -40 C the bench measured k = 0, 1, 2, 4, 5, 6, 9, 10, 11, 12, 16, 17, 29 to 33 and
 62. These results miss their limits:
 
 - **Range.** k = 62 at `vl` runs at 2.992 GHz on average over the seeds with a sample
   sigma of 0.219 GHz (7.3 %), so f_min is 3.648 GHz against 3.2 (worst seed 3.525 GHz);
-  f_max holds (6.073 GHz). The spread is common to every code of a seed, so it comes from
-  the converter, the cells or the mux, not from the banks.
+  f_max holds (6.073 GHz). The spread is common to every code of a seed. With seed 13 at
+  `vl`, k = 0, the converter's 13 devices alone give 4.196 GHz and the other 92 alone
+  4.835 GHz, against 4.772 nominal and 4.254 with all of them (design runs of the same
+  commit), so the converter sets the range under mismatch.
 - **Overlap.** At the two major carries the step at one tap falls to 0.05 to 0.11 % in
   some seeds, so the overlap in steps, which divides by the step, scatters widely (k = 30
   to 31: mean 108.9, sigma 77.3, least sample 47.7 steps). Mean less three sigmas is then
@@ -255,12 +258,22 @@ At ff, -40 C the bench measured k = 0, 1, 2, 4, 5, 6, 9, 10, 11, 12, 16, 17, 29 
   carries' sigma, so the largest step of every code needs `CODES=all` (about an hour on
   three processes at this corner, not yet run).
 
-In this run the first code was read again 1 ns after the jump from k = 62 back to 0, and
-at `vl` the converter had not caught up there (0.39 % with nominal devices, up to 3.1 % in
+At ff, 125 C the nominal steps are more even, so the rule selected 33 codes (0 to 14, 16
+to 22, 24 to 26, 28 to 34 and 62), and the run took 35.7 minutes. The range misses there as
+well: k = 62 at `vl` has a sample sigma of 0.151 GHz (4.8 %) about 3.154 GHz, so f_min is
+3.607 GHz against 3.2 (worst seed 3.509 GHz, nominal 3.135); f_max is 6.827 GHz. The
+carries' overlap is again negative by the rule (-10.1 steps at k = 31 to 32, least sample
+59.4 steps), and every other pair's figure is 34.7 steps or more. The largest step is 1.13 %
+(k = 1 to 2 at `vl`, 1.03 % without mismatch), the carries' 0.81 %, and
+`selection_covers` is 0 on the overlap's sigma at the carries. The ss, 125 C corner
+(f_max) has not been run.
+
+In the run at ff, -40 C the first code was read again 1 ns after the jump from k = 62
+back to 0, and at `vl` the converter had not caught up there (0.39 % with nominal devices, up to 3.1 % in
 seed 13), so `first_code_drift_pct` (3.11) shows that jump and not a drift of the run. The
 codes measured after the jumps toward slower codes (k = 4, 9, 16, 29, 62) agree with the
-nominal table within its own 0.3 % of noise in the nominal devices' run, and k = 62 at
-`vl` within 0.001 %. The bench took 27 minutes against the aim of 15: 20 ns of each 46 ns
+nominal table within that table's own 4 ps error (0.3 %), and k = 62 at `vl` within
+0.001 %. At ff, 125 C the same re-read moved by up to 0.76 %. The bench took 27 minutes against the aim of 15: 20 ns of each 46 ns
 run go to the first code.
 
 ## Benches
