@@ -93,7 +93,8 @@ OPEN means that everything that failed stands on `signoff/pending`, with its rea
 calls `make test` and prints `signoff/pending`.
 
 Other targets: `make logic` (the logic's testbench), `make model CORNER=ss` (the model bench at
-one corner), `make line CORNER=ss TEMP=125` (tuning curves), `make review` (the review decks),
+one corner), `make line CORNER=ss TEMP=125` (tuning curves), `make line-mc CORNER=ff TEMP=-40`
+(the line under mismatch), `make review` (the review decks),
 `make unit DECK=tfix` (one unit deck), `make duty CORNER=tt` (duty under mismatch), `make wire2
 CORNER=tt` (every transistor bench with the wire load doubled, not run yet), `make signoff`.
 
