@@ -51,8 +51,8 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 | power | <= 12 mW | 0.822 mW (tt), 0.649 (ss), 1.109 (ff) | schematic, same runs | met |
 | spur | <= -32 dBc | -31.3 (tt), -28.9 (ss), -35.5 dBc (ff); f_ref/2 sideband -67.3, -73.0, -54.8 dBc; the free cycles alone give -56.8, -56.1, -53.3 dBc, and the injected edge's displacement (6.5, 8.8, 3.8 ps) the rest | schematic, same runs | missed at tt and ss |
 | model_match | <= 20 % | 47.0 % (tt), 28.1 % (ss), 50.9 % (ff), each part c; part a 28.9, 7.6, 7.4 % | schematic against model, loop bench, clean-clone CI run of commit 4bd00bc (the fit of the period step's decay changed after ac89b1c) | missed |
-| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.136 GHz (ff 125 C), f_max 4.934 GHz (ss 125 C) and 4.960 (ss -40 C) | schematic, line bench, same runs (6 corner-temperatures) | nominal met; mismatch not run |
-| code_overlap, carry_overlap | >= 0.25 steps | nominal 27.6 and 53.4 steps or more (ff -40 C lowest) | schematic, line bench, same runs | mismatch not run |
+| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.136 GHz (ff 125 C), f_max 4.934 GHz (ss 125 C) and 4.960 (ss -40 C) | schematic, line bench, same runs (6 corner-temperatures); under mismatch (seeds 1 to 20, `make line-mc`, design runs of commit 74a2593) f_min 3.648 GHz (ff -40 C) and 3.607 GHz (ff 125 C), f_max 6.07 and 6.83 GHz | nominal met; f_min missed under mismatch at ff; ss not run under mismatch |
+| code_overlap, carry_overlap | >= 0.25 steps | nominal 27.6 and 53.4 steps or more (ff -40 C lowest) | schematic, line bench, same runs; under mismatch at ff -40 and 125 C mean - 3 sigma is -122.9 and -10.1 steps at the major carries (least samples 47.7 and 59.4), because the step falls to 0.05 % in some seeds (same design runs as above) | nominal met; missed under mismatch at ff |
 | bandwidth_low | >= 3 MHz | tt 3.75 to 4.07, ss 2.51 to 2.82, ff 6.12 to 6.30 MHz | model, model bench at 9 corner-supply points, same runs | missed at ss |
 | bandwidth_high | <= 12 MHz | tt 5.18 to 6.51, ss 3.68 to 4.30, ff 8.42 to 12.58 MHz | model, same runs | missed at ff 0.735 V |
 | relock | <= 2 us | 0.805 to 0.84 us | model, same runs | met |
@@ -95,7 +95,8 @@ OPEN means that everything that failed stands on `signoff/pending`, with its rea
 calls `make test` and prints `signoff/pending`.
 
 Other targets: `make logic` (the logic's testbench), `make model CORNER=ss` (the model bench at
-one corner), `make line CORNER=ss TEMP=125` (tuning curves), `make review` (the review decks),
+one corner), `make line CORNER=ss TEMP=125` (tuning curves), `make line-mc CORNER=ff TEMP=-40`
+(the line under mismatch), `make review` (the review decks),
 `make unit DECK=tfix` (one unit deck), `make duty CORNER=tt` (duty under mismatch), `make wire2
 CORNER=tt` (every transistor bench with the wire load doubled, not run yet), `make signoff`.
 

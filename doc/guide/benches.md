@@ -47,6 +47,7 @@ for its first 18 minutes, 68.
 | `loop` | lock run 22, preset 3, fit 9 | 46.5 (tt), 41.8 (ss), 51.4 (ff): lock run 39.4, 35.0 and 43.9, code search and preset about 7, fit from the deck cache | 3 | 140 (budget 100) |
 | `model` | 6 a point | 8.4 to 9.5 a point (fit about 8, model runs about 1.3); 1.5 to 1.9 a point under `model_filter_cap`, whose fit decks come from the cache | 9, and 9 more under the fault | 98 (budget 110) |
 | `line` | 10 a corner-temperature | 15.2 to 19.7 (two taps and the window deck in turn) | 6 | 108 (budget 60) |
+| `line`, mismatch part (`make line-mc`) | 15 a corner-temperature | not in sign-off; 27.1 (ff -40 C) and 35.7 minutes (ff 125 C) on three processes for the selected codes of 20 seeds, design runs of commit 74a2593 | 6 when it joins | about 190 |
 | `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
 | review decks | 6 each | DR-1 6.3, DR-2 4.5, 3.1, 2.4 and 1.9, DR-3 3.0, DR-6 0.6, one at a time beside sign-off | 7 runs in `tests/run.py` | 22 (budget 45) |
 | `duty` | 5 | in sign-off on one process (`--jobs 1`): 4.2 (ss) to 4.6 minutes (ff) a corner alone under `signoff sim`, code search about 1; 2.45 to 2.86 on two processes (`make duty`); 4.2 to 4.4 under `outbuf_nmos_flavour` (tt, ff) | 3, and 3 more under the fault | about 26 |
