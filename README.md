@@ -58,7 +58,7 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 | relock | <= 2 us | 0.805 to 0.84 us | model, same runs | met |
 | ramp_tracking | 0 cycles | 0 at every point (largest error 5.1 to 8.8 ps; no code step) | model, same runs | met |
 | no_fit | flagged | 1 at every point | model, same runs | met |
-| duty_low, duty_high | 45 to 55 % | 46.69 to 52.73 % (tt), 48.76 to 53.70 % (ss), 45.37 to 52.51 % (ff) over 20 mismatch seeds; nominal 49.72, 51.23, 48.87 % | schematic, duty bench (`make duty`), design runs of commit 4ba36de; the same figures from `signoff sim ... duty` on one process a corner (4.2 to 4.6 minutes) | met; in sign-off from this commit on |
+| duty_low, duty_high | 45 to 55 % | 46.69 to 52.73 % (tt), 48.76 to 53.70 % (ss), 45.37 to 52.51 % (ff) over 20 mismatch seeds; nominal 49.72, 51.23, 48.87 % | schematic, duty bench (`make duty`), design runs of commit 4ba36de; the same figures from `signoff sim ... duty` on one process a corner (4.2 to 4.6 minutes) | met in design runs; not yet in sign-off (CI time) |
 | jitter, flow | see the specification | benches not built yet | | pending |
 
 Each leaf block's shortest unit deck has been run once, outside CI, at the four crossings of

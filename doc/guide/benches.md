@@ -50,7 +50,7 @@ for its first 18 minutes, 68.
 | `line`, mismatch part (`make line-mc`) | 15 a corner-temperature | not in sign-off; 27.1 (ff -40 C) and 35.7 minutes (ff 125 C) on three processes for the selected codes of 20 seeds, design runs of commit 74a2593 | 6 when it joins | about 190 |
 | `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
 | review decks | 6 each | DR-1 6.3, DR-2 4.5, 3.1, 2.4 and 1.9, DR-3 3.0, DR-6 0.6, one at a time beside sign-off | 7 runs in `tests/run.py` | 22 (budget 45) |
-| `duty` | 5 | in sign-off on one process (`--jobs 1`): 4.2 (ss) to 4.6 minutes (ff) a corner alone under `signoff sim`, code search about 1; 2.45 to 2.86 on two processes (`make duty`); 4.2 to 4.4 under `outbuf_nmos_flavour` (tt, ff) | 3, and 3 more under the fault | about 26 |
+| `duty` | 5 | not yet in sign-off (no room in the CI run until the lock runs are shorter); on one process (`--jobs 1`): 4.2 (ss) to 4.6 minutes (ff) a corner alone under `signoff sim`, code search about 1; 2.45 to 2.86 on two processes (`make duty`); 4.2 to 4.4 under `outbuf_nmos_flavour` (tt, ff) | 3, and 3 more under the fault, when it joins | about 26 |
 | `jitter`, `flow` | 5, 15 | not built | 3, and 1 more under the flow's fault | budget 45 |
 
 The benches that exist use about 370 core-minutes, nearly all of the 380 of the budget before

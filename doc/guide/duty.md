@@ -10,8 +10,9 @@ The driver first finds the code and `vc` for 4.0 GHz with the loop bench's code 
 ring on its own converter, once at codes 16 and 48 and then at the chosen code around the
 estimate. It then runs `benches/duty.sp` once with nominal devices and once a seed (1 to 20),
 the seeds dealt over two ngspice processes of one thread each (the nominal run and 10 seeds,
-and the other 10 seeds). In sign-off it runs on one process (`--jobs 1`), so that the
-simulator processes stay within the eight cores. Each seed draws `delvtrand` for every transistor of the converter,
+and the other 10 seeds). Under `signoff sim` it runs on one process (`--jobs 1`), so that the
+simulator processes stay within the eight cores. It is not yet a bench of `signoff run`,
+because the CI run has no room for it until the loop's lock runs are shorter. Each seed draws `delvtrand` for every transistor of the converter,
 pump, mux, cells, banks and buffer from a normal law of sigma 20 mV/sqrt(nfin); the alter
 list is written from the netlist. The bench stops if any two seeds report the same vt shift
 for one buffer device, because that means the mismatch was not drawn afresh
