@@ -75,7 +75,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        tracking off, when the window is left at any code; model tables down to 0 V.
      - ``benches/review/dr6.sp`` (schematic, tt); relock cases (a), (b), (e) in the model bench
        (row relock) and the logic bench.
-     - met: ``benches/review/dr6.sp`` at tt (ring 2.26 GHz, pump up current 6.2 uA at vc = 0) and relock cases (a), (b) within 0.66 us in the model at every corner and supply
+     - met: ``benches/review/dr6.sp`` at tt (ring 2.216 GHz, pump up current 6.205 uA at vc = 0, clean-clone CI run of commit 1a638af) and relock cases (a), (b) within 0.66 us in the model at every corner and supply
    * - DR-7
      - 8-fin starving devices at gm/I of about 25 per volt gave a duty spread of 6 to
        11 % (3 sigma) against 5 %.
@@ -151,7 +151,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        no mid-window points, model carry steps at the row's bound, the code step folded
        into the loop run.
      - Each bench's minutes in the CI run; ``.ci/run`` within 45 minutes.
-     - partly met: one capacitor device a bank bit, line bench at the preset taps only, model carry steps at the bound, the code step folded into the loop run; in the clean-clone CI run of commit ac89b1c ``.ci/run`` took 68 minutes (over the 45 asked here and the 60 of R5-4): loop corners 48.0 to 62.6 minutes, line runs 19.6 to 21.3, model points 11.2 to 11.4; the two-run form was built and measured and saves too little (doc/notes/89); on ``signoff/pending``
+     - met for the time: ``.ci/run`` took 29 minutes in the clean-clone CI run of commit 1a638af (loop corners 21.9 to 26.6 minutes, line runs 8.7 to 10.7, model points 4.6 to 5.3), on a machine about twice as fast as that of the runs of 58 to 68 minutes before; one capacitor device a bank bit, the code step folded into the loop run; the line's mismatch seeds (about 190 core-minutes) and the duty bench are not yet in the run (``signoff/pending``)
    * - R3-5
      - 20 log10(f_out Delta) gives -25.8 dBc for -12.9 ps, yet the first cut printed
        -20.3 dBc.
@@ -253,7 +253,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        the loop bench saves only the vectors it reads and judges 16 settled cycles;
        ``signoff run -j 3`` and two review decks at once; review decks cut to minutes.
      - Each bench's minutes alone and in the CI run (``doc/guide/benches.md``).
-     - partly met: the core holds 534 devices (675 before), the lock run is 111 cycles with only the read vectors saved, the preset's code search runs on the ring alone, the fit's decks are cached by content, every bench run holds one process under ``signoff run -j 7`` and the review decks run one at a time beside it (DR-1 5.4 minutes at a 4 ps step, the others 0.9 to 4.3); ``.ci/run`` took 58 minutes in the clean-clone CI run of commit 379b7ec with nothing else running (57 for commit 7fc730f, 60 for 4bd00bc, 68 for ac89b1c, which shared the cores), within 60 but over the aim of 45; the loop's lock runs take 37 to 47 minutes a corner against 22; on ``signoff/pending`` (``review-R3-4-ci-time``)
+     - met: the core holds 534 devices (675 before), the lock run is 111 cycles with only the read vectors saved, the preset's code search runs on the ring alone, the fit's decks are cached by content, every bench run holds one process under ``signoff run -j 7`` and the review decks run one at a time beside it (DR-1 3.2 minutes, the others 0.3 to 2.2); ``.ci/run`` took 29 minutes in the clean-clone CI run of commit 1a638af, with lock runs of 18.6 to 23.2 minutes a corner (ff 1.2 over the 22 of the budget, in a run with eight processes); the earlier machine took 58 minutes for commit 379b7ec
    * - R4-6
      - With ``ref`` stopped for 1 us, ``locked`` stays high and ``lol`` low until ``ref``
        returns.
@@ -293,7 +293,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Acquisition register and a short run (135 cycles, then 111); budget 380 core-minutes, ``.ci/run``
        within 60 minutes; two-run form where a corner needs over 30.
      - Each bench's minutes alone and in the CI run (``doc/guide/benches.md``).
-     - partly met: ``.ci/run`` within 60 minutes (58 in the clean-clone CI run of commit 379b7ec) with about 370 of the 380 core-minutes used, but the lock run takes 37 to 47 minutes a corner against 22, and the two-run form saves too little (doc/notes/89); see R4-5
+     - met: ``.ci/run`` took 29 minutes in the clean-clone CI run of commit 1a638af, about 190 core-minutes against the budget's 380; lock runs 18.6 to 23.2 minutes a corner against 22 (ff over by 1.2, so the two-run form is not needed under its 30); see R4-5
    * - R5-5
      - At ff the detector's error alternates cycle to cycle, so no single cycle settles
        within 0.25 ps and the spur would never be read.

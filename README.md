@@ -46,18 +46,18 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 0 of 24 cases failed | logic, `tb/run.py`, clean-clone CI run of commit ac89b1c | met |
-| lock_typical, lock | locked | 1 at tt, ss and ff from cycle 46 to the end (111 cycles), through the steps: `locked` rises 68 cycles after the launch, no `lol` after acquisition (cycle 26); the settling rule is not met by cycle 46 (`loop-settling` on `signoff/pending`) | schematic, loop bench, clean-clone CI runs of commits ac89b1c, 4bd00bc, 7fc730f and 379b7ec (every figure below the same in all four, except model_match, the same in the last three) | met |
-| power | <= 12 mW | 0.822 mW (tt), 0.649 (ss), 1.109 (ff) | schematic, same runs | met |
-| spur | <= -32 dBc | -31.3 (tt), -28.9 (ss), -35.5 dBc (ff); f_ref/2 sideband -67.3, -73.0, -54.8 dBc; the free cycles alone give -56.8, -56.1, -53.3 dBc, and the injected edge's displacement (6.5, 8.8, 3.8 ps) the rest | schematic, same runs | missed at tt and ss |
-| model_match | <= 20 % | 47.0 % (tt), 28.1 % (ss), 50.9 % (ff), each part c; part a 28.9, 7.6, 7.4 % | schematic against model, loop bench, clean-clone CI run of commit 4bd00bc (the fit of the period step's decay changed after ac89b1c) | missed |
-| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.136 GHz (ff 125 C), f_max 4.934 GHz (ss 125 C) and 4.960 (ss -40 C) | schematic, line bench, same runs (6 corner-temperatures); under mismatch (seeds 1 to 20, `make line-mc`, design runs of commit 74a2593) f_min 3.648 GHz (ff -40 C) and 3.607 GHz (ff 125 C), f_max 6.07 and 6.83 GHz | nominal met; f_min missed under mismatch at ff; ss not run under mismatch |
-| code_overlap, carry_overlap | >= 0.25 steps | nominal 27.6 and 53.4 steps or more (ff -40 C lowest) | schematic, line bench, same runs; under mismatch at ff -40 and 125 C mean - 3 sigma is -122.9 and -10.1 steps at the major carries (least samples 47.7 and 59.4), because the step falls to 0.05 % in some seeds (same design runs as above) | nominal met; missed under mismatch at ff |
-| bandwidth_low | >= 3 MHz | tt 3.75 to 4.07, ss 2.51 to 2.82, ff 6.12 to 6.30 MHz | model, model bench at 9 corner-supply points, same runs | missed at ss |
-| bandwidth_high | <= 12 MHz | tt 5.18 to 6.51, ss 3.68 to 4.30, ff 8.42 to 12.58 MHz | model, same runs | missed at ff 0.735 V |
-| relock | <= 2 us | 0.805 to 0.84 us | model, same runs | met |
-| ramp_tracking | 0 cycles | 0 at every point (largest error 5.1 to 8.8 ps; no code step) | model, same runs | met |
-| no_fit | flagged | 1 at every point | model, same runs | met |
+| logic_bench | 0 failures | 0 failures | logic, `tb/run.py`, clean-clone CI run of commit 1a638af | met |
+| lock_typical, lock | locked | 1 at tt (code 34), ss (9) and ff (55) from cycle 46 to the end (111 cycles), through the steps: `locked` rises 68 cycles after the launch, no `lol` after acquisition (cycle 26); the settling rule is not met by cycle 46 (`loop-settling` on `signoff/pending`) | schematic, loop bench, clean-clone CI run of commit 1a638af | met |
+| power | <= 12 mW | 0.823 mW (tt), 0.644 (ss), 1.106 (ff) | schematic, same run | met |
+| spur | <= -32 dBc | -31.2 (tt), -29.0 (ss), -34.2 dBc (ff); f_ref/2 sideband -65.1, -72.1, -52.8 dBc; the free cycles are even within 0.06 ps, and the injected edge's displacement (7.0, 8.9, 4.7 ps) gives the spur | schematic, same run | missed at tt and ss |
+| model_match | <= 20 % | 58.1 % (tt), 27.1 % (ss), 13.3 % (ff), each part c; part a 30.2, 13.4, 9.7 % | schematic against model, loop bench, same run | missed at tt and ss |
+| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.132 GHz (ff 125 C), f_max 4.928 GHz (ss 125 C) and 4.954 (ss -40 C) | schematic, line bench, same run (6 corner-temperatures); under mismatch (seeds 1 to 20, `make line-mc`, design runs of commit 74a2593) f_min 3.648 GHz (ff -40 C) and 3.607 GHz (ff 125 C), f_max 6.07 and 6.83 GHz | nominal met; f_min missed under mismatch at ff; ss not run under mismatch |
+| code_overlap, carry_overlap | >= 0.25 steps | nominal 30.4 and 48.0 steps or more (ff -40 C lowest) | schematic, line bench, same run; under mismatch at ff -40 and 125 C mean - 3 sigma is -122.9 and -10.1 steps at the major carries (least samples 47.7 and 59.4), because the step falls to 0.05 % in some seeds (design runs of commit 74a2593) | nominal met; missed under mismatch at ff |
+| bandwidth_low | >= 3 MHz | tt 3.74 to 4.07, ss 2.51 to 2.82, ff 6.10 to 6.33 MHz | model, model bench at 9 corner-supply points, same run | missed at ss |
+| bandwidth_high | <= 12 MHz | tt 5.17 to 6.50, ss 3.68 to 4.30, ff 8.41 to 12.66 MHz | model, same run | missed at ff 0.735 V |
+| relock | <= 2 us | 0.805 to 0.84 us | model, same run | met |
+| ramp_tracking | 0 cycles | 0 at every point (no code step) | model, same run | met |
+| no_fit | flagged | 1 at every point | model, same run | met |
 | duty_low, duty_high | 45 to 55 % | 46.69 to 52.73 % (tt), 48.76 to 53.70 % (ss), 45.37 to 52.51 % (ff) over 20 mismatch seeds; nominal 49.72, 51.23, 48.87 % | schematic, duty bench (`make duty`), design runs of commit 4ba36de; the same figures from `signoff sim ... duty` on one process a corner (4.2 to 4.6 minutes) | met in design runs; not yet in sign-off (CI time) |
 | jitter, flow | see the specification | benches not built yet | | pending |
 
@@ -71,7 +71,7 @@ crossings. With fb from a free ring at 4 GHz it is -1.01 ps in the cold fast cas
 
 The model's line now comes from the ring on its own converter and agrees with the line bench
 within 0.3 % at the points compared (`doc/notes/82`). The loop bench runs whole on transistors
-(111 reference cycles; the lock run took 37 to 47 minutes of one core a corner in the clean-clone CI run of commit 379b7ec). The specification's two-run
+(111 reference cycles; the lock run took 18.6 to 23.2 minutes of one core a corner in the clean-clone CI run of commit 1a638af, which took 29 minutes in all). The specification's two-run
 form was built and measured, and saves too little to replace it (`doc/notes/89`).
 
 The loop bench's bandwidth computation, the model's fit and every design run are described in

@@ -35,31 +35,32 @@ changes only the filter capacitor, a value that the fit reads from the netlist) 
 runs that find their decks there. A change to any included netlist, model card or the deck
 gives a new key and a fresh run.
 
-The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores (aim 45). The
-table gives each bench's minutes on the committed netlists (534 devices in the core) in the
-clean-clone CI run of commit 7fc730f, with nothing else on the machine: it took 57 minutes
-(sign-off 56.8, its spec check ending with the ff loop corner). The earlier clean-clone run of
-commit 4bd00bc took 60 minutes, and that of ac89b1c, which shared the cores with a design run
-for its first 18 minutes, 68.
+The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores (aim 45, then
+30). The table gives each bench's minutes on the committed netlists (534 devices in the core) in
+the clean-clone CI run of commit 1a638af, with nothing else on the machine: it took 29 minutes
+(sign-off 28.5, its spec check 26.7 and its faults 1.8). The clean-clone runs of commits
+379b7ec and 7fc730f took 58 and 57 minutes on an earlier machine, on which every bench took
+about twice as long (lock runs 37 to 47 minutes); the figures of this table are of the
+present one.
 
 | Bench | Budget, one core | Measured in the CI run, one process each | Runs in `signoff run` | Core-minutes |
 |---|---|---|---|---|
-| `loop` | lock run 22, preset 3, fit 9 | 46.5 (tt), 41.8 (ss), 51.4 (ff): lock run 39.4, 35.0 and 43.9, code search and preset about 7, fit from the deck cache | 3 | 140 (budget 100) |
-| `model` | 6 a point | 8.4 to 9.5 a point (fit about 8, model runs about 1.3); 1.5 to 1.9 a point under `model_filter_cap`, whose fit decks come from the cache | 9, and 9 more under the fault | 98 (budget 110) |
-| `line` | 10 a corner-temperature | 15.2 to 19.7 (two taps and the window deck in turn) | 6 | 108 (budget 60) |
-| `line`, mismatch part (`make line-mc`) | 15 a corner-temperature | not in sign-off; 27.1 (ff -40 C) and 35.7 minutes (ff 125 C) on three processes for the selected codes of 20 seeds, design runs of commit 74a2593 | 6 when it joins | about 190 |
+| `loop` | lock run 22, preset 3, fit 9 | 24.7 (tt), 21.9 (ss), 26.6 (ff): lock run 21.3, 18.6 and 23.2, code search and preset about 3, fit from the deck cache | 3 | 73 (budget 100) |
+| `model` | 6 a point | 4.6 to 5.3 a point; under `model_filter_cap`, whose fit decks come from the cache, the faults' runs took 1.8 minutes in all | 9, and 9 more under the fault | 45 (budget 110) |
+| `line` | 10 a corner-temperature | 8.7 to 10.7 (two taps and the window deck in turn) | 6 | 59 (budget 60) |
+| `line`, mismatch part (`make line-mc`) | 15 a corner-temperature | not in sign-off; 27.1 (ff -40 C) and 35.7 minutes (ff 125 C) on three processes for the selected codes of 20 seeds, design runs of commit 74a2593 on this machine | 6 when it joins | about 190 |
 | `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
-| review decks | 6 each | DR-1 6.3, DR-2 4.5, 3.1, 2.4 and 1.9, DR-3 3.0, DR-6 0.6, one at a time beside sign-off | 7 runs in `tests/run.py` | 22 (budget 45) |
-| `duty` | 5 | not yet in sign-off (no room in the CI run until the lock runs are shorter); on one process (`--jobs 1`): 4.2 (ss) to 4.6 minutes (ff) a corner alone under `signoff sim`, code search about 1; 2.45 to 2.86 on two processes (`make duty`); 4.2 to 4.4 under `outbuf_nmos_flavour` (tt, ff) | 3, and 3 more under the fault, when it joins | about 26 |
+| review decks | 6 each | DR-1 3.2, DR-2 2.2, 2.0, 1.2 and 1.2, DR-3 2.2, DR-6 0.3, one at a time beside sign-off | 7 runs in `tests/run.py` | 12 (budget 45) |
+| `duty` | 5 | not yet in sign-off; on one process (`--jobs 1`): 4.2 (ss) to 4.6 minutes (ff) a corner alone under `signoff sim` (commit 02c609f), code search about 1; 2.45 to 2.86 on two processes (`make duty`); 4.2 to 4.4 under `outbuf_nmos_flavour` (tt, ff) | 3, and 3 more under the fault, when it joins | about 26 |
 | `jitter`, `flow` | 5, 15 | not built | 3, and 1 more under the flow's fault | budget 45 |
 
-The benches that exist use about 370 core-minutes, nearly all of the 380 of the budget before
-the duty, jitter and flow benches and the line's mismatch seeds. The loop corners are the
-longest runs, and the line and model runs fill the other four processes alongside them, so the
-spec check ends with the slowest loop corner (ff), and a CI run cannot be shorter than that
-corner's 51 minutes until the lock run is. The lock run's cost is the BSIM-CMG evaluation at
-the 5 ps step, about 3,500 Newton iterations a running reference cycle; `doc/guide/loopbench.md`
-gives the attempts at a shorter run.
+The benches in sign-off use about 190 core-minutes. The loop corners are the longest runs, so
+the spec check ends with the ff corner, and the review decks' process stands idle after its
+12 minutes. The duty bench and its fault (about 26 core-minutes) fit in what is left; the
+line's mismatch part, at about 190 core-minutes for six corner-temperatures, does not fit
+until it is shorter. The lock run's cost is the BSIM-CMG evaluation at the 5 ps step, about
+3,500 Newton iterations a running reference cycle; `doc/guide/loopbench.md` gives the
+attempts at a shorter run.
 
 The `minutes` of each bench in `signoff/mdll.toml` is a time-out at about three times its
 minutes alone, so that a loaded machine does not fail a run that would finish.
