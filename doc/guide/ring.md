@@ -237,6 +237,7 @@ and ce2e9e6 (ff, 125 C, whose ring deck is unchanged).
 |---|---|---|---|---|---|---|---|---|
 | ff, -40 C | 18 | 3.648 | 6.073 | -122.9 | -122.9 | 1.22 | 1.19 | 27.1 |
 | ff, 125 C | 33 | 3.607 | 6.827 | -10.1 | -10.1 | 1.13 | 0.81 | 35.7 |
+| ss, 125 C | 42 | 2.706 | 4.613 | -110.2 | -110.2 | 1.02 | 0.82 | 49.8 |
 
 At ff, -40 C the bench measured k = 0, 1, 2, 4, 5, 6, 9, 10, 11, 12, 16, 17, 29 to 33 and
 62. These results miss their limits:
@@ -266,8 +267,17 @@ well: k = 62 at `vl` has a sample sigma of 0.151 GHz (4.8 %) about 3.154 GHz, so
 carries' overlap is again negative by the rule (-10.1 steps at k = 31 to 32, least sample
 59.4 steps), and every other pair's figure is 34.7 steps or more. The largest step is 1.13 %
 (k = 1 to 2 at `vl`, 1.03 % without mismatch), the carries' 0.81 %, and
-`selection_covers` is 0 on the overlap's sigma at the carries. The ss, 125 C corner
-(f_max) has not been run.
+`selection_covers` is 0 on the overlap's sigma at the carries.
+
+At ss, 125 C (design run of commit fb7eff6, 42 codes, 49.8 minutes on three processes while a
+second run of the bench shared the cores) f_max misses under mismatch: k = 0 at `vh` runs at
+4.948 GHz on average with a sample sigma of 0.112 GHz (2.3 %), so the figure is 4.613 GHz
+against 4.8, and the worst seed reads 4.777 GHz (nominal 4.940). f_min holds (2.706 GHz). The
+carries' overlap is again negative by the rule (-110.2 steps), the largest step 1.02 % and
+the carries' 0.82 %. The run at ss, -40 C (same commit) stopped after 50 minutes with "codes
+do not step down in frequency at either edge": in one run two neighbouring measured codes
+read the same frequency at `vl` (2.98432 GHz), which the bench refuses. Its cause is not
+found, so that corner has no mismatch figure.
 
 In the run at ff, -40 C the first code was read again 1 ns after the jump from k = 62
 back to 0, and at `vl` the converter had not caught up there (0.39 % with nominal devices, up to 3.1 % in
