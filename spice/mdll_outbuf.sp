@@ -1,6 +1,6 @@
 * mdll_outbuf: output buffer, fb to ck_out
 .subckt mdll_outbuf in out vdd vss
-Np1 s1 in vdd vdd pmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=0.324u pdej=0.324u $ first stage, 10 fins on fb; threshold near 0.45 vdd, where fb's slow rise and fast fall give half the period (note 91-duty-buffer-threshold)
+Np1 s1 in vdd vdd pmos_rvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=0.324u pdej=0.324u $ first stage, 10 fins on fb: threshold near 0.45 vdd (note 91-duty-buffer-threshold)
 Nn1 s1 in vss vss nmos_lvt l=20n nfin=5 asej=3.645e-15 adej=3.645e-15 psej=0.324u pdej=0.324u $ lvt, not more fins, lowers the threshold without loading fb; 5 fins against vt mismatch (DR-7)
 Np2 s2 s1 vdd vdd pmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u $ taper about 3
 Nn2 s2 s1 vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u
