@@ -39,10 +39,12 @@ duty: setup
 model: setup
 	$(SIGNOFF) sim $(CFG) model --corner $(CORNER)
 
-# every transistor bench at one corner with the wire load doubled (the datasheet's margins);
-# signoff leaves its table of figures under build/wire2_<corner>/
+# every transistor bench with the wire load doubled (the datasheet's margins), at one
+# corner or at all (make wire2 CORNER=all JOBS=7); signoff leaves its table of figures
+# under build/wire2_<corner>/
 wire2: setup
-	$(SIGNOFF) sim $(CFG) loop line model -j 7 --corner $(CORNER) --at cwire=0.30e-15 --out build/wire2_$(CORNER)
+	$(SIGNOFF) sim $(CFG) loop line model duty -j $(JOBS) $(if $(filter all,$(CORNER)),,--corner $(CORNER)) \
+		--at cwire=0.30e-15 --out build/wire2_$(CORNER)
 
 # the logic's testbench around the model (Icarus)
 logic:
