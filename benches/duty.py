@@ -43,7 +43,8 @@ def devices():
 
 def control(devs, tstop_ns, seeds, nominal=True):
     """One run a seed with fresh delvtrand, after the nominal run and operating point if asked."""
-    tran = f"tran {STEP_PS}p {tstop_ns:.4f}n"
+    stop = spice.off_grid(STEP_PS * 1e-12, tstop_ns * 1e-9)
+    tran = f"tran {STEP_PS}p {stop * 1e9:.6f}n"
     lines = [".control", "option method=trap rshunt=1e10", "set noaskquit"]
     if nominal:
         lines.append("op")

@@ -21,7 +21,7 @@ Xlo vlc vinlo vc_lo vdd 0 mdll_cmp
 Xhi vinhi vhc vc_hi vdd 0 mdll_cmp
 .control
 option method=trap rshunt=1e10
-tran 20p 1.2013u uic
+tran 20p 1.2u uic
 meas tran vsup avg v(vdd) from=0 to=10n
 let thr = vsup/2
 meas tran v_l find v(vl) at=100n

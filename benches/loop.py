@@ -113,9 +113,8 @@ def control(tstop, save, tight):
     opts = "option method=trap klu rshunt=1e10 trtol=10"
     if tight:
         opts += f" {tight}"
-    # keep only the vectors that are read, and the stop time off the step grid
-    # (a run ending on it can abort)
-    return (f".control\n{opts}\nsave {save}\ntran {STEP * 1e12:g}p {tstop * 1e9 + 0.0013:.4f}n uic\n"
+    # keep only the vectors that are read
+    return (f".control\n{opts}\nsave {save}\ntran {STEP * 1e12:g}p {tstop * 1e9:.4f}n uic\n"
             f"write loop.raw\nrusage traniter tranpoints trantime\n.endc\n.end\n")
 
 

@@ -255,7 +255,7 @@ def deck_ring_loaded(cells, temp, level, codes=FIT_CODES, uic=False):
             + ring_core(cells) + code_sources(schedule)
             + ".ic v(x)={vdd} v(y)=0 v(fb)={vdd}\n.control\noption method=trap rshunt=1e10\n"
             + "let thr = @vdd[dc]/2\n"
-            + f"tran 4p {stop + 0.0037:.4f}n{' uic' if uic else ''}\n" + meas + ".endc\n.end\n")
+            + f"tran 4p {stop:.4f}n{' uic' if uic else ''}\n" + meas + ".endc\n.end\n")
 
 
 def parse_ring_loaded(text, level):
@@ -317,7 +317,7 @@ def deck_trips(cells, temp):
             + instance(cells, "Xlo", "mdll_cmp", inp=lo_tap, inn="vcl", out="vc_lo", vss=0) + "\n"
             + instance(cells, "Xhi", "mdll_cmp", inp="vch", inn=hi_tap, out="vc_hi", vss=0) + "\n"
             + ".control\noption method=trap rshunt=1e10\n"
-            + f"tran 20p {hold+2*ramp:.4f}013u uic\nlet thr = @vdd[dc]/2\n"
+            + f"tran 20p {hold+2*ramp:.4f}u uic\nlet thr = @vdd[dc]/2\n"
             + f"meas tran th_up when v(vc_hi)=$&thr rise=1 td={hold}u\n"
             + f"meas tran th_dn when v(vc_hi)=$&thr fall=1 td={hold}u\n"
             + f"meas tran tl_rel when v(vc_lo)=$&thr fall=1 td={hold}u\n"

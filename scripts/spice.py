@@ -20,6 +20,10 @@ BENIGN = re.compile(r"(?i)(model issue|unrecognized parameter|warning)")
 INCLUDE = re.compile(r'^([ \t]*\.(?:include|inc)[ \t]+)"?([^"\s]+)"?', re.I | re.M)
 OSDI_LINE = re.compile(r"^(\s*osdi\s+)(\S+)", re.M)
 CACHE = ROOT / "build" / "deckcache"
+# a literal tran line: step and stop time
+TRAN = re.compile(r"^([ \t]*\.?tran[ \t]+)(\S+)([ \t]+)(\S+)", re.I | re.M)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(f|p|n|u|m|)s?$", re.I)
 
 
 class SpiceError(RuntimeError):
@@ -128,6 +132,38 @@ def deck_key(deck_text, run_dir):
     return hashlib.sha256((text_digest(deck_text, run_dir) + init).encode()).hexdigest()
 
 
+def seconds(text):
+    """A literal time of a deck (4p, 1.2u, 3e-9) in s, or None for an expression."""
+    m = NUMBER.match(text.strip())
+    if not m:
+        return None
+    return float(m.group(1)) * SCALE[m.group(2).lower()]
+
+
+def off_grid(step, stop):
+    """The stop time, moved a third of a step later where it lies on the step's grid.
+
+    A run that stops on the grid can end on a sliver of a step and abort on these
+    cards (doc/notes/02-tran-abort-at-tstop)."""
+    if not (step > 0 and stop > 0):
+        raise SpiceError(f"tran step {step} and stop {stop} must be positive")
+    n = stop / step
+    return stop + step / 3 if abs(n - round(n)) < 1e-3 else stop
+
+
+def tran_off_grid(deck_text):
+    """Deck text with every literal tran stop time moved off its step grid."""
+    def move(m):
+        step, stop = seconds(m.group(2)), seconds(m.group(4))
+        if step is None or stop is None:
+            return m.group(0)
+        moved = off_grid(step, stop)
+        if moved == stop:
+            return m.group(0)
+        return f"{m.group(1)}{m.group(2)}{m.group(3)}{moved * 1e9:.6f}n"
+    return TRAN.sub(move, deck_text)
+
+
 def run(deck_text, run_dir, name="deck", timeout=3600, niceness=5, cache=False):
     """Run one deck in run_dir; return its log text. Raise on any failure.
 
@@ -136,6 +172,7 @@ def run(deck_text, run_dir, name="deck", timeout=3600, niceness=5, cache=False):
     Only decks whose whole result is their log may use it."""
     run_dir = Path(run_dir)
     deck = run_dir / f"{name}.sp"
+    deck_text = tran_off_grid(deck_text)
     deck.write_text(deck_text)
     log = run_dir / f"{name}.log"
     if cache:

@@ -37,7 +37,7 @@ Cls cks 0 20f
 .control
 option method=trap rshunt=1e10
 * a 4 ps step reads the launch 0.18 ps later than a 2 ps one, in a 0 to 20 ps band
-tran 4p 34.6013n uic
+tran 4p 34.6n uic
 let vsup = @vdd[dc]
 let thr = vsup/2
 meas tran tlaunch when v(ref)=$&thr rise=8

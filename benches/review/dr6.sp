@@ -25,7 +25,7 @@ Xbb fb hi hi hi hi lo lo lo lo lo hi vdd 0 mdll_capbank cap=3
 .ic v(x)={vdd} v(y)=0 v(fb)={vdd}
 .control
 option method=trap rshunt=1e10
-tran 4p 60.0013n uic
+tran 4p 60n uic
 let vsup = @vdd[dc]
 let thr = vsup/2
 meas tran t1 when v(fb)=$&thr rise=2 td=20n

@@ -78,7 +78,7 @@ Cw2 ref 0 {cwire}
 .control
 option method=trap klu rshunt=1e10 trtol=10
 save v(vdd) v(ref) v(ck_out) v(xcore.vbp) v(xcore.vbn)
-tran 5p 41.4013n uic
+tran 5p 41.4n uic
 let thr = v(vdd)[0]/2
 
 * find the 17 output edges from each of the last two injected edges

@@ -96,7 +96,7 @@ foreach k 0 62
   let bbit = floor(b/16) - 2*floor(b/32)
   alter @va4[dc] = abit*vsup
   alter @vb4[dc] = bbit*vsup
-  tran 4p 46.0037n uic
+  tran 4p 46n uic
 
   * period and converter current at each level, then the least-squares fit
   let tper = vector(5)

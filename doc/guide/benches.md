@@ -12,7 +12,12 @@ at one corner with
 python3 scripts/spice.py benches/unit/v2i.sp --corner ss
 ```
 
-and it prints the deck's `name = number` figures. The review decks (DR-1, DR-2, DR-3, DR-6)
+and it prints the deck's `name = number` figures. Write a stop time as a round number
+(`tran 4p 34.6n`): the runner moves every literal stop time that lies on its step's grid a
+third of a step later, because a run that stops on the grid can end on a sliver of a step and
+abort (doc/notes/02-tran-abort-at-tstop). A stop time that the deck computes (`$&tstop`), or
+that a script writes into an included control file, must be kept off the grid by the deck or
+by `spice.off_grid`. Source corners are still placed off the grid by hand. The review decks (DR-1, DR-2, DR-3, DR-6)
 run at tt in `make test`; the unit decks are design tools and run by hand.
 Each deck's purpose and method follow, after the time budget.
 

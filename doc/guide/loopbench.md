@@ -108,7 +108,8 @@ about 0.021 ps/ps² times the square of the step, so a longer step moves the loc
 The settled change of `vc` after the period step is about a millivolt and its excursion after
 the phase step a fraction of one, so the review (R3-2) asks for a tighter `reltol` on this deck.
 `--tight reltol=2e-4` gives it, at 16 % more time on a 14-cycle run; the sign-off run leaves it
-off. The stop time and every source corner are kept off the step grid by 1.3 ps.
+off. Every source corner is kept off the step grid by 1.3 ps, and the deck runner moves the
+stop time off it.
 
 ## Settling and lock
 

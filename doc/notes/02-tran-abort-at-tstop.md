@@ -11,3 +11,5 @@
 - **Fix:** stop times and source corners are kept off the step grid (13.1937 ns,
   4.4013 ns, ...; the loop bench adds 1.3 ps to its stop times), with a comment in
   each deck. The runs that had failed then ran clean.
+- **Later:** the deck runner (`scripts/spice.py`) now moves every literal stop time that
+  lies on its step's grid a third of a step later, so the decks write round stop times.
