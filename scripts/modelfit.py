@@ -21,10 +21,12 @@ CONV_POINTS = 36            # converter table, vc = 0 .. vdd
 PUMP_ERR_PS = 30.0          # detector error either side of zero for the pump slopes
 PUMP_BEYOND = 0.05          # pump levels this far past each comparator tap, fraction of vdd
 RING_PERIODS = 3
-RING_SETTLE_NS = 7.5        # first code on the loaded converter, from its operating point
+# A window of 2.9 ns holds the four edges of three periods down to 1.4 GHz (k = 62 at the low
+# taps, ss 125 C, wire loads doubled); each window starts 2.6 ns after its code change.
+RING_SETTLE_NS = 8.5        # first code on the loaded converter, from its operating point
 RING_SETTLE_UIC_NS = 30.0   # the same from 0 V
-RING_SLOT_NS = 4.5          # each later code
-RING_WINDOW_NS = 1.9        # periods measured at the end of each slot
+RING_SLOT_NS = 5.5          # each later code
+RING_WINDOW_NS = 2.9        # periods measured at the end of each slot
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
 
