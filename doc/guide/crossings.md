@@ -55,6 +55,10 @@ Schematic, design runs of 2026-12-22 at the commit that each row names, one run 
 | mdll_div16 | div16_speed | b | 2 `tc` edges and 2 `sel` rises, `tc` 121.2 ps and `sel` fall 51.6 ps after the 16th rise, `tc` high at least 0.663 V | yes | 4fc7681 | 2.1 |
 | mdll_div16 | div16_speed | c | 2 `tc` edges and 2 `sel` rises, `tc` 172.8 ps and `sel` fall 71.6 ps after the 16th rise, `tc` high at least 0.662 V | yes | 4fc7681 | 2.1 |
 | mdll_div16 | div16_speed | d | 2 `tc` edges and 2 `sel` rises, `tc` 97.6 ps and `sel` fall 44.2 ps after the 16th rise, `tc` high at least 0.734 V | yes | 4fc7681 | 2.3 |
+| ring and mdll_outbuf | duty bench, 20 seeds | a | k = 10, vc 0.3175 V, duty_min 45.79 %, duty_max 52.40 % (sigma of the mean 1.07 %) | duty yes; the bench stops (below) | 448a5cc | 5.0 |
+| ring and mdll_outbuf | duty bench, 20 seeds | b | k = 57, vc 0.3157 V, duty_min 48.12 %, duty_max 53.81 %, gm/I of the starving PMOS and NMOS 12.9 and 17.3 /V | yes | 448a5cc | 4.0 |
+| ring and mdll_outbuf | duty bench, 20 seeds | c | k = 38, vc 0.3169 V, duty_min 49.23 %, duty_max 54.21 %, nominal 51.69 %, gm/I 10.9 and 16.3 /V | yes | 448a5cc | 4.0 |
+| ring and mdll_outbuf | duty bench, 20 seeds | d | k = 24, vc 0.3486 V, duty_min 45.10 %, duty_max 53.33 % (sigma 1.34 %) | duty yes; the bench stops (below) | 448a5cc | 5.1 |
 | mdll_csinv, mdll_capbank | tfix | a | k = 0 periods 437 to 202 ps, k = 62 706 to 335 ps over the current steps | yes | 195194d | 4.1 |
 | mdll_csinv, mdll_capbank | tfix | b | k = 0 212 to 151 ps, k = 62 326 to 257 ps | yes | 195194d | 4.1 |
 | mdll_csinv, mdll_capbank | tfix | c | k = 0 first step 243 ps, k = 62 351 ps | yes | 195194d | 4.3 |
@@ -75,3 +79,6 @@ The vref deck starts every preset from a transient, because the operating point 
 The path skew of pfd_paths follows the fb edge, by about -0.045 ps a picosecond, and the deck's fixed `vc` gives the slowest edges at the cold crossings with spreads of 1.2. With fb taken from a free ring at its 4 GHz point (`benches/unit/pfd_ring.sp`), the skew is -1.01 ps in case d and -0.75 ps at the nominal ff corner, -0.42 to -0.51 ps in case a and +0.50 ps in case c, so the cold fast cases fail at the ring's own edge too, and the nominal ff corner passes the fixed-`vc` deck only because its fb edge there is 43 ps against the ring's 62 ps. As a static offset, 1 ps alone makes an f_ref sideband near -48 dBc. The detector is not changed, and the cold cases stay open on `signoff/pending` as `crossing-pfd`. The outbuf rows are of the buffer whose first stage has an lvt NMOS (doc/notes/91-duty-buffer-threshold), rerun on commit 0476d3d. With the earlier buffer both cold crossings read 45.1 % (commit d1b1e70). Case c now reads 54.4 % at 4.8 GHz without mismatch, so the duty bench should be run at the crossings before the corners count as closed.
 
 The nominal runs of tfix, cmp and div16_speed were made at commit d1b1e70 (0.7 to 2.1 minutes each). Over the current steps tfix reads k = 0 periods of 293 to 203 ps (ss) and 210 to 146 ps (ff), and k = 62 periods of 436 to 281 ps and 336 to 218 ps, inside the span of the crossings. cmp reads a hysteresis of 11.3, 9.9 and 9.5 mV (ss) and 12.4, 6.2 and 5.8 mV (ff) at 0.20, 0.33 and 0.48 V, with a rise delay at 0.20 V of 4.60 and 3.44 ns, against 6.96 ns in case a. div16_speed printed a negative `tc` delay there, as at every crossing, because it counted the 16th rise one edge late (doc/notes/92-crossing-div16-count). With the count mended (commit 4fc7681) it reads a `tc` delay of 175.4 ps (ss) and 95.2 ps (ff) and a `sel` fall 78.7 and 41.9 ps after the 16th rise, and the crossings were run again (rows above).
+
+The duty bench ran at the four crossings through `signoff sim signoff/mdll.toml duty --corner ss --at vdd=0.665 --at temp=-40 --at rspread=1.2 --at cspread=1.2` and the like (schematic, design runs of commit 448a5cc, one process, build/cross_duty_<case>). Every crossing keeps the duty inside 45 to 55 %. In cases a and d the bench stopped with an error, because the operating point that it computes before the nominal transient for the starving devices' gm/I fails at -40 C ("timestep too small", node xv.tail, after gmin and source stepping). The 21 transients then ran, and the duty figures of those rows were read from their waveforms with the bench's own functions, so no gm/I is given there. The operating point's failure at the cold crossings is open on `signoff/pending` as `crossing-open`.
+
