@@ -82,16 +82,16 @@ NSn2 s1 n1_1 s2 vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.2
 NSn3 s2 n1_2 s3 vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
 NSn4 s3 n1_3 vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
 * reset sel: x low and fb high, not held, pulls pb high
-NRp1 m1 holdi vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ 4 fins a device, a stack of three
-NRp2 m2 fbb m1 vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-NRp3 pb x m2 vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ x next to pb: sel falls only once the injected edge has passed the mux
+NRp1 m1 holdi vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u $ 8 fins: a late ring must see sel fall before fb falls again (note 96)
+NRp2 m2 fbb m1 vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
+NRp3 pb x m2 vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ x next to pb: sel falls only once the injected edge has passed the mux; 4 fins, as more would load the ring
 NHn pb holdi vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u $ hold forces pb low, so sel high
 NKp pb sel vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ keeper, 1 fin at 2x Lmin, so the set and reset stacks overpower it
 NKn pb sel vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 
 * drive sel and selb
-NDsp sel pb vdd vdd pmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=0.378u pdej=0.378u $ sel = !pb, 6 fins: the mux (24 fins), ten latches (20), the detector (6) and selb
-NDsn sel pb vss vss nmos_lvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=0.378u pdej=0.378u
+NDsp sel pb vdd vdd pmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u $ sel = !pb, 12 fins: the mux (24 fins), ten latches (20), the detector (6), selb and a wire load from each of the 13 blocks
+NDsn sel pb vss vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u
 NDbp selb sel vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ selb = !sel, 4 fins: the mux (24 fins) and ten latches (20)
 NDbn selb sel vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
 
