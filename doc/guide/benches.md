@@ -135,6 +135,18 @@ when it falls after the later of the injected `x` fall and the 16th rise and bef
 falls, and the injected cycles' deviation from the median cycle. It integrates with Gear
 (doc/notes/76).
 
+## `benches/unit/div16_late.py`
+
+The divider's select against a late ring: the ring at code 2 (`vc` 0.33 V unless set),
+the divider, the enabled detector and the output buffer, at a corner and wire load that
+you choose (`--corner ss --cwire 0.30e-15`). A calibration run measures the time from an
+injected edge to the ring's 16th rise, and the late run then places each reference edge
+that much less the lateness asked for (`--late 0,20,30,40,50,60`, in ps). For each edge
+it prints the 16th rise against `ref`, the falls of `x`, `sel` and `fb`, and the delay
+from the fall of `fb` to the rise of `x`, which grows once `sel` falls after `fb`. It
+prints `late_limit_ps`, the largest lateness before that delay exceeds the on-time
+edge's by 3 ps. The measurement's tests are in `tests/test_div16_late.py` (doc/notes/96).
+
 ## `benches/unit/div16_speed.sp`
 
 div16 unit check: counting at speed from a ring cell's output (`tck`, 250 ps unless set).
