@@ -29,7 +29,9 @@
   the ring's 16 cycles 17 ps longer in the short deck. In the short deck `sel` now falls
   52.3 ps after `ref` at the launch (68.1 before), and `x` rises within 1.3 ps of its
   on-time delay after `fb` falls up to the latest edge of the run, 48.7 ps late
-  (`late_limit_ps` = 48.7, design run of commit 7012c5e). In the loop `sel` falls 63 ps
+  (`late_limit_ps` = 48.7, design run of commit 7012c5e). With 0.15 fF, where this deck's
+  ring runs at 232 ps, the limit rose from 28.9 to 38.9 ps (design runs of the same
+  commit, the earlier one with the divider of commit 1392f7d). In the loop `sel` falls 63 ps
   after the 16th rise at ss with 0.30 fF. The mux then passes `fb` with its free-running
   delay (18.4 ps against 15.7 before), so a late `selb` no longer shortens the injected
   cycle, and the injected edge's displacement fell at tt and ss.
