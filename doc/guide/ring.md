@@ -350,6 +350,6 @@ Unit benches at tt, 25 C:
 | `injmux.sp` | fb->x 10.39 ps, ref->x 10.40 ps; free cycle 245.57 ps with ref low, 246.48 ps with ref high |
 | `outbuf.sp` | duty 49.65 % at 3.2 GHz and 51.41 % at 4.8 GHz (input 47.61 and 48.02 %), delay 32.5 ps rising and 38.9 ps falling, 73 and 110 uW (design run of commit 4ba36de; the buffer of commit 0ea7bc8 read 46.44 and 46.69 %, 41.8 and 38.1 ps) |
 | `tfix.sp` | T_fix 50.8 ps at k = 0 and 50.1 ps at k = 62; T_fix/T at `vh` 0.28 and 0.23 |
-| `div16_ring.sp` (k = 0, vc = 0.34 V) | no missed injection, 16 `fb` rises and one `tc` edge a reference cycle, `sel` falls 52.9 ps after the later of the injected `x` fall and the 16th `fb` rise and 31.8 ps before `fb` falls; injected cycle 15.0 ps longer than the ring's own |
+| `div16_ring.sp` (k = 0, vc = 0.34 V) | ring at 5.08 GHz: no missed injection, one `tc` edge a reference cycle, `sel` falls at most 42.3 ps after the later of the injected `x` fall and the 16th `fb` rise and at least 40.8 ps before `fb` falls (52.8 and 30.2 ps with the divider of commit 1392f7d), and rises at least 53.1 ps after the `fb` fall and 38.8 ps before `ref` (49.6 and 42.2 ps); the deck counts 15 `fb` rises in one cycle with either divider (design runs of commit 836b6d4) |
 | `review/dr1.sp` | both cores launch 11.96 ps after ref; `early` 1 at k = 0 and 0 at k = 62 |
 | `review/dr2.sp`, case 1 (k = 62, vc = 0.30 V) | no missed injection; a cycle launched after the ring waited is 52.2 ps longer than the ring's own (design note 47) |
