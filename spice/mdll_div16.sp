@@ -82,7 +82,7 @@ NSn2 s1 n1_1 s2 vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.2
 NSn3 s2 n1_2 s3 vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
 NSn4 s3 n1_3 vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
 * reset sel: x low and fb high, not held, pulls pb high
-NRp1 m1 holdi vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u $ 8 fins: a late ring must see sel fall before fb falls again (note 96)
+NRp1 m1 holdi vdd vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u $ 8 fins: a late ring must see sel fall before fb falls again (note 100)
 NRp2 m2 fbb m1 vdd pmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=0.486u pdej=0.486u
 NRp3 pb x m2 vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ x next to pb: sel falls only once the injected edge has passed the mux; 4 fins, as more would load the ring
 NHn pb holdi vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u $ hold forces pb low, so sel high

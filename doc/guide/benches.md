@@ -145,7 +145,7 @@ that much less the lateness asked for (`--late 0,20,30,40,50,60`, in ps). For ea
 it prints the 16th rise against `ref`, the falls of `x`, `sel` and `fb`, and the delay
 from the fall of `fb` to the rise of `x`, which grows once `sel` falls after `fb`. It
 prints `late_limit_ps`, the largest lateness before that delay exceeds the on-time
-edge's by 3 ps. The measurement's tests are in `tests/test_div16_late.py` (doc/notes/96).
+edge's by 3 ps. The measurement's tests are in `tests/test_div16_late.py` (doc/notes/100).
 
 ## `benches/unit/div16_speed.sp`
 

@@ -126,7 +126,7 @@ ten latches. The reset must land before `fb` falls again after the injected edge
 because the mux holds `x` low until `sel` falls, which stretches the injected cycle and
 makes a late ring later still. The stack's `hold` and `fbb` devices have 8 fins and the
 `sel` inverter 12, so that `sel` falls about 63 ps after the 16th rise at ss with the
-doubled wire load (doc/notes/96). At ss and 4.8 GHz the divider's unit deck did not
+doubled wire load (doc/notes/100). At ss and 4.8 GHz the divider's unit deck did not
 show `sel` reset (doc/notes/75), so the select timing there is not yet proven.
 
 ## Output buffer
