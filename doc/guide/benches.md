@@ -224,6 +224,15 @@ vc swept 0 to 0.75 vdd (DC). The cell copies are a 48-fin starving PMOS and NMOS
 mdll_v2i step bench: settling after a step of vc from vl to vh and back.
 Loads: one cell's starving PMOS (48 fins) and two more on vbp, drains at vdd/2; ib into a pump-like diode. Prints the time after each 20 ps step until the cell current stays within 2 uA of its final value.
 
+## `benches/unit/v2i_mc.sp`
+
+mdll_v2i mismatch bench: spread of the cells' current over 20 seeds.
+`vc` is held at `tap` (a fraction of vdd, 0.35 for `vl` unless you set it), and two cells' starving PMOS and NMOS (88 fins) sit behind their rail switches with the drains at vdd/2, where a cell crosses. Every device of the converter and of the two cells gets `delvtrand` from a normal law of 20 mV/sqrt(nfin), with nfin read from the instance, seeds 1 to 20; `group` 1 draws only the converter's devices and 2 only the cells'. Each seed runs 90 ns from zero, because at ff -40 C the operating point fails with some seeds, and the nominal run must drift less than 0.05 % over its last 15 ns. The figure is the harmonic mean of the four starving currents against nominal devices, which the current-scaled part of the period follows. Prints the sample sigma, mean -/+ 3 sigma and the worst seeds in % of nominal, and the sample sigma of the regulation error s - vc. The draw order is the deck's own, so its seeds are not the line bench's seeds. About 1.5 minutes of one core:
+
+```
+python3 scripts/spice.py benches/unit/v2i_mc.sp --corner ff --temp 125 --set tap=0.35 --set group=1
+```
+
 ## `benches/unit/vbias_peak.sp`
 
 Bias peaking: vc to vbp and vbn through the converter with the core's loads.

@@ -287,6 +287,32 @@ nominal table within that table's own 4 ps error (0.3 %), and k = 62 at `vl` wit
 0.001 %. At ff, 125 C the same re-read moved by up to 0.76 %. The bench took 27 minutes against the aim of 15: 20 ns of each 46 ns
 run go to the first code.
 
+### The converter's share
+
+Most of the spread comes from the converter (doc/notes/95). Its amplifier holds `s` at `vc`
+with an offset of 11 mV (sigma, ff), from a 16-fin input pair and an 8-fin load that both run
+in weak inversion, and at `vl` 1 mV of offset is about 0.56 % of current. The 48-fin NMOS
+copy and the 96-fin pass device add their own vt offsets against the cells. The bias diode's
+vt does not count, because the regulation loop sets `vbp` for the pass device's current.
+
+A converter with a 192-fin pair, a 64-fin load at 4x Lmin, four times the tail current, a
+384-fin pass device and NMOS copy and a window current ratio of 2.43 (doc/notes/98, not in
+the netlist) meets both range rows at the end codes. Its runs go through the bench's own
+mismatch runs (one code a run, 20 ns to settle, 2 ps step, seeds 1 to 20; design runs,
+schematic):
+
+| Corner | Code, tap | Nominal (GHz) | Mean (GHz) | Sample sigma | Worst seed (GHz) | Figure (GHz) | Limit |
+|---|---|---|---|---|---|---|---|
+| ff, -40 C | 62, `vl` | 2.854 | 2.870 | 2.57 % | 3.089 | 3.092 | at most 3.2 |
+| ff, 125 C | 62, `vl` | 2.982 | 2.994 | 1.93 % | 3.149 | 3.167 | at most 3.2 |
+| ss, 125 C | 0, `vh` | 4.994 | 5.000 | 0.78 % | 4.924 | 4.883 | at least 4.8 |
+
+It is not taken, because it moves the duty at `ck_out` up by 1.6 to 4.0 % (about 52.8 %
+nominal at tt, ss and ff), so duty_high misses at every corner (55.05, 55.50 and 56.71 %).
+A cell's own starving devices and switches give 1.1 to 1.6 % of current at ff, against 1.9
+to 2.3 % from that converter, so gains beyond it need larger cells, which make the line
+slower (doc/notes/87).
+
 ## Benches
 
 Every input of a ring-side bench reaches its block through an inverter pair of
