@@ -309,6 +309,9 @@ schematic):
 
 It is not taken, because it moves the duty at `ck_out` up by 1.6 to 4.0 % (about 52.8 %
 nominal at tt, ss and ff), so duty_high misses at every corner (55.05, 55.50 and 56.71 %).
+With the cells' NMOS made 16 % stronger and the ratio widened to about 2.6
+(doc/notes/99), the duty holds at ss and ff, but f_min at ff 125 C reads 3.221 GHz by the
+rule and the 4 GHz code at ff reaches 62, the last code.
 A cell's own starving devices and switches give 1.1 to 1.6 % of current at ff, against 1.9
 to 2.3 % from that converter, so gains beyond it need larger cells, which make the line
 slower (doc/notes/87).
