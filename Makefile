@@ -22,13 +22,14 @@ line: setup
 	mkdir -p doc/plots && cp build/line_$(CORNER)$(TEMP)/line_*.png doc/plots/
 
 # the line bench over mismatch seeds 1 to 20 at one corner and temperature, on three
-# processes (e.g. make line-mc CORNER=ff TEMP=-40 CODES=all); it takes the nominal
-# table of make line at the same corner when there is one, else runs it first
+# processes: the share rule's codes or every code (e.g. make line-mc CORNER=ff TEMP=-40
+# CODES=all); it takes the nominal table of make line at the same corner when there
+# is one, else runs it first; sign-off runs the end codes and carries (CODES=ends)
 CODES   ?= selected
 JOBS    ?= 3
 nominal  = build/line_$(CORNER)$(TEMP)/line_table.csv
 line-mc: setup
-	$(PY) benches/line.py --mismatch --codes $(CODES) --corner $(CORNER) $(temp_arg) --jobs $(JOBS) \
+	$(PY) benches/line.py --part mismatch --codes $(CODES) --corner $(CORNER) $(temp_arg) --jobs $(JOBS) \
 		$(if $(wildcard $(nominal)),--nominal $(nominal)) --out build/line_mc_$(CORNER)$(TEMP)_$(CODES)
 
 # duty at ck_out over 20 mismatch seeds at one corner (e.g. make duty CORNER=ss)

@@ -21,22 +21,36 @@ CARRY_CODES = range(29, 34)
 # least this share of the largest, or overlap at most this multiple of the least
 STEP_SHARE = 0.75
 OVERLAP_SHARE = 1.25
-# converter nodes whose start state the mismatch runs take from the nominal devices
-START_NODES = ("vbp", "vbn", "ib", "xv.o1", "xv.s", "xv.da", "xv.tail", "xv.nt")
-# mismatch slots (s): start, wait after a change of one code or a jump; each
-# slot then holds three of its code's nominal periods at vl, with 20 % to spare
-START = 4e-9
-SETTLE_COLD = 45e-9
-# A seed whose converter sits 10 % off the nominal current slews there from the
-# nominal state for about 20 ns (ff, -40 C, seed 13), so the first code waits
-# that long; the run reads its first code again at the end to show the drift.
+# codes of the sign-off form at each tap (0: vl, 1: vh): the end code that sets
+# the range there, and the carries with their neighbours
+END_CODES = {0: [*CARRY_CODES, CODES - 1], 1: [0, *CARRY_CODES]}
+# converter and ladder nodes that a mismatch run starts from
+START_NODES = ("vbp", "vbn", "ib", "xv.o1", "xv.s", "xv.da", "xv.tail", "xv.nt",
+               "vl", "vm", "vh", "vlc", "vhc")
+# instances of the converter start deck
+START_INSTANCES = ("xlad", "xv")
+# Mismatch slots (s). The ring's ripple on vbp moves the converter's running state
+# off its operating point (o1 about 6 mV lower with nominal devices at ff, -40 C,
+# vl), and o1 must sit within a few microvolts of its running value for a code's
+# frequency to hold within 0.01 %. A seed starts from its own operating point plus
+# the nominal devices' running shift, and the restart's kick on o1 then settles
+# with a time constant of about 1 ns at vh and up to 3.4 ns at vl (ff, -40 C).
+# Each run reads its first code twice after the tap's START_WAIT; a run whose two
+# reads differ by more than DRIFT_LIMIT is run again with SETTLE.
+NOMINAL_WAIT = 20e-9
+START_WAIT = {0: 8e-9, 1: 4e-9}
 SETTLE = 20e-9
+DRIFT_LIMIT = 0.01
+START_TIME = 200e-9
 WAIT = 0.3e-9
 WAIT_JUMP = 1.0e-9
 SPARE = 1.2
 # A 4 ps step moves a code's frequency by up to 0.1 % after a code change, a fifth
-# of a step, so the mismatch runs take 2 ps.
+# of a step, so the mismatch runs take 2 ps. A run that stops on "timestep too
+# small" (seen once at ff, -40 C inside a slot) is run again at 1.9 ps, which
+# moves a frequency by about 0.003 %.
 TSTEP = "2p"
+TSTEP_RETRY = "1.9p"
 # instances that get mismatch, with their parameter overrides
 MISMATCH = {"xlad": ("mdll_vref", {}), "xv": ("mdll_v2i", {}), "xm": ("mdll_injmux", {}),
             "x1": ("mdll_csinv", {}), "x2": ("mdll_csinv", {}),
@@ -68,15 +82,19 @@ def step_pct(f_a, f_b):
 
 
 def overlap_steps(lo_a, hi_a, lo_b, hi_b):
-    """Overlap of two adjacent codes' ranges (b the slower), in steps.
+    """Overlap of two adjacent codes' ranges (b the next code), in steps.
 
-    The overlap is b's top against a's bottom, divided by the larger of the
-    two steps, at vl and at vh.
-    """
+    The overlap is the common part of the two ranges, divided by the larger of
+    the two steps at vl and at vh. Where b is slower at neither edge (a
+    non-monotonic pair) the steps count by their size, so the pair still gets
+    a figure; its steps show it."""
     step = max(lo_a - lo_b, hi_a - hi_b)
-    if not step > 0:
-        raise ValueError(f"codes do not step down in frequency at either edge ({lo_a}, {hi_a} -> {lo_b}, {hi_b})")
-    return (hi_b - lo_a) / step
+    if step > 0:
+        return (hi_b - lo_a) / step
+    size = max(abs(lo_a - lo_b), abs(hi_a - hi_b))
+    if not size > 0:
+        raise ValueError(f"codes read the same frequency at both edges ({lo_a}, {hi_a})")
+    return (hi_a - lo_b) / size
 
 
 def figures(f_lo, f_hi):
@@ -120,95 +138,122 @@ def run_ring(c, out, level):
     return fig
 
 
-def run_start(c, out, level, plan):
-    """The converter's settled state at one tap and the first code, nominal devices.
+def run_starts(c, out, seeds, devs):
+    """Where each seed's ladder and converter settle at both taps without the ring,
+    in one run of the converter start deck."""
+    run_dir = spice.prepare(out / "start", c)
+    (run_dir / "line_start_control.spice").write_text(start_control(devs, seeds))
+    started = time.time()
+    text = spice.run((HERE / "line_start.sp").read_text(), run_dir, "line_start", niceness=0)
+    states = start_states(spice.figures(text), seeds)
+    print(f"  converter start states of {len(seeds)} runs at both taps done in "
+          f"{(time.time() - started) / 60:.1f} min", flush=True)
+    return states
 
-    Where the operating point fails (the ring's DC point at -40 C), the run
-    starts from zero and waits as long as the nominal bench does."""
+
+def run_mc(c, out, seed, level, codes, f_tap, devs, start, wait, name="first"):
+    """Measured codes at one tap (level 0: vl, 1: vh) with one seed's mismatch:
+    ({code: f}, first code's drift in %, converter state, minutes)."""
     edge = ("lo", "hi")[level]
-    for cold in (False, True):
-        run_dir = spice.prepare(out / (f"start_{edge}" + ("_cold" if cold else "")), c, {"level": level})
-        (run_dir / "line_mc_codes.spice").write_text(code_sources(plan[:1]))
-        (run_dir / "line_mc_control.spice").write_text(start_control(SETTLE_COLD if cold else START, cold))
+    plan = slots(codes, f_tap, wait)
+    run_dir = spice.prepare(out / f"seed{seed}_{edge}" / name, c, {"level": level})
+    (run_dir / "line_mc_codes.spice").write_text(code_sources(plan, start))
+    started = time.time()
+    for tstep in (TSTEP, TSTEP_RETRY):
+        (run_dir / "line_mc_control.spice").write_text(mc_control(devs, seed, plan, tstep))
         try:
             text = spice.run((HERE / "line_mc.sp").read_text(), run_dir, "line_mc", niceness=0)
-        except spice.SpiceError as exc:
-            if cold:
+            break
+        except spice.SpiceError:
+            log = (run_dir / "line_mc.log").read_text(errors="replace").lower()
+            if tstep == TSTEP_RETRY or "timestep too small" not in log:
                 raise
-            print(f"  start at v{'lh'[level]}: no operating point, starting from zero ({exc})", flush=True)
-            continue
-        state = start_state(spice.figures(text))
-        print(f"  start at v{'lh'[level]}: vbp {state['vbp']:.4f} V", flush=True)
-        return state
+            print(f"  seed {seed} at v{'lh'[level]}, {name} run: timestep too small, again at {TSTEP_RETRY}",
+                  flush=True)
+    minutes = (time.time() - started) / 60
+    fig = spice.figures(text)
+    f, drift = slot_figures(fig, plan)
+    print(f"  seed {seed} at v{'lh'[level]}, {name} run: drift {drift:+.4f} %, {minutes:.2f} min", flush=True)
+    return f, drift, start_state(fig, "state"), minutes
 
 
-def run_mc(c, out, seed, level, plan, devs, start):
-    """Measured codes at one tap (level 0: vl, 1: vh) with one seed's mismatch."""
-    edge = ("lo", "hi")[level]
-    run_dir = spice.prepare(out / f"seed{seed}_{edge}", c, {"level": level})
-    (run_dir / "line_mc_codes.spice").write_text(code_sources(plan, start))
-    (run_dir / "line_mc_control.spice").write_text(mc_control(devs, seed, plan))
+def run_seed(c, out, seed, level, codes, f_tap, devs, start):
+    """One seed at one tap, again with the long wait where its first code drifted.
+    Returns ({code: f}, drift, minutes, runs)."""
+    f, drift, _, minutes = run_mc(c, out, seed, level, codes, f_tap, devs, start, START_WAIT[level])
+    if abs(drift) <= DRIFT_LIMIT:
+        return f, drift, minutes, 1
+    f, drift, _, more = run_mc(c, out, seed, level, codes, f_tap, devs, start, SETTLE, "settle")
+    return f, drift, minutes + more, 2
+
+
+def mc_codes(form, f_lo, f_hi):
+    """{level: codes} measured under mismatch at each tap."""
+    if form == "ends":
+        return {level: list(codes) for level, codes in END_CODES.items()}
+    codes = list(range(CODES)) if form == "all" else select_codes(f_lo, f_hi)
+    return {0: codes, 1: codes}
+
+
+def main_mc(a, c, out, f_lo, f_hi):
+    """Mismatch part: the measured codes at both taps over every seed."""
     started = time.time()
-    text = spice.run((HERE / "line_mc.sp").read_text(), run_dir, "line_mc", niceness=0)
-    print(f"  seed {seed} at v{'lh'[level]} done in {(time.time() - started) / 60:.1f} min", flush=True)
-    return slot_figures(spice.figures(text), [k for k, *_ in plan[:-1]])
-
-
-def main_mc(a, c, out):
-    """Mismatch part: the nominal tables, then the measured codes over every seed."""
-    started = time.time()
-    if a.nominal:
-        f_lo, f_hi = read_table(a.nominal)
-        print(f"nominal tables from {a.nominal}", flush=True)
-    else:
-        print("nominal tables: every code at vl and vh", flush=True)
-        with ThreadPoolExecutor(max_workers=min(a.jobs, 2)) as pool:
-            fig = {}
-            for job in [pool.submit(run_ring, c, out, level) for level in (0, 1)]:
-                for name, values in job.result().items():
-                    fig.setdefault(name, []).extend(values)
-        f_lo, f_hi = tables(fig)
-        _, overlaps, steps = figures(f_lo, f_hi)
-        write_table(out / "line_table.csv", f_lo, f_hi, steps, overlaps)
-    codes = list(range(CODES)) if a.codes == "all" else select_codes(f_lo, f_hi)
-    plan = slots(codes, f_lo)
+    codes = mc_codes(a.codes, f_lo, f_hi)
+    plans = {level: slots(codes[level], (f_lo, f_hi)[level], START_WAIT[level]) for level in (0, 1)}
     devs = mismatch.devices(MISMATCH)
     seeds = list(range(1, a.seeds + 1))
-    print(f"codes measured: {' '.join(map(str, codes))}", flush=True)
+    for level in (0, 1):
+        print(f"codes measured at v{'lh'[level]}: {' '.join(map(str, codes[level]))}, "
+              f"{plans[level][-1][3] * 1e9:.1f} ns a run", flush=True)
     print(f"{len(devs)} devices with mismatch, seeds 1 to {seeds[-1]} and nominal, "
-          f"{plan[-1][3] * 1e9:.1f} ns a run, {a.jobs} processes", flush=True)
-    mc_started = time.time()
+          f"{a.jobs} processes", flush=True)
+    starts = run_starts(c, out, [0] + seeds, devs)
+
+    # run the nominal devices first, for the converter's running shift at each tap
+    taps = {level: (codes[level], (f_lo, f_hi)[level]) for level in (0, 1)}
     with ThreadPoolExecutor(max_workers=a.jobs) as pool:
-        starts = [pool.submit(run_start, c, out, level, plan) for level in (0, 1)]
-        starts = [job.result() for job in starts]
-        jobs = {(seed, level): pool.submit(run_mc, c, out, seed, level, plan, devs, starts[level])
-                for seed in [0] + seeds for level in (0, 1)}
-        runs = {key: job.result() for key, job in jobs.items()}
-    drift = max(abs(d) for _, d in runs.values())
-    runs = {key: f for key, (f, _) in runs.items()}
+        jobs = {level: pool.submit(run_mc, c, out, 0, level, *taps[level], devs, starts[(0, level)], NOMINAL_WAIT)
+                for level in (0, 1)}
+        runs, shift = {}, {}
+        for level, job in jobs.items():
+            f, drift, state, minutes = job.result()
+            runs[(0, level)] = (f, drift, minutes, 1)
+            shift[level] = {node: state[node] - starts[(0, level)][node] for node in START_NODES}
+        print("running shift of o1 from the operating point: " + ", ".join(
+            f"{shift[level]['xv.o1'] * 1e3:+.2f} mV at v{'lh'[level]}" for level in (0, 1)), flush=True)
+        jobs = {(seed, level): pool.submit(run_seed, c, out, seed, level, *taps[level], devs,
+                                           {node: v + shift[level][node] for node, v in starts[(seed, level)].items()})
+                for seed in seeds for level in (0, 1)}
+        runs.update({key: job.result() for key, job in jobs.items()})
+    drift = max(abs(d) for _, d, _, _ in runs.values())
+    run_minutes = [m for _, _, m, _ in runs.values()]
+    again = sum(n > 1 for *_, n in runs.values())
+    runs = {key: f for key, (f, *_) in runs.items()}
     samples = [(runs[(seed, 0)], runs[(seed, 1)]) for seed in seeds]
     figs, pair_overlap, pair_step = mc_figures(f_lo, f_hi, (runs[(0, 0)], runs[(0, 1)]), samples)
 
-    # compare the short slots of the nominal devices with the nominal tables
+    # compare the nominal devices' slots with the nominal tables
     figs["slot_vs_table_pct"] = max(100 * abs(runs[(0, level)][k] / (f_lo, f_hi)[level][k] - 1)
-                                 for k in codes for level in (0, 1))
+                                    for level in (0, 1) for k in codes[level])
     figs["first_code_drift_pct"] = drift
-    figs["codes_measured"] = len(codes)
+    figs["seed_runs_long_wait"] = again
+    figs["codes_measured_vl"] = len(codes[0])
+    figs["codes_measured_vh"] = len(codes[1])
     figs["seeds"] = len(seeds)
-    figs["line_mc_sim_minutes"] = (time.time() - mc_started) / 60
+    figs["line_mc_run_minutes_max"] = max(run_minutes)
     figs["line_mc_minutes"] = (time.time() - started) / 60
     for name, value in figs.items():
         print(f"{name} = {value:.5g}")
     with open(out / "line_mc_pairs.csv", "w") as fh:
-        fh.write("k,overlap_steps,step_pct\n")
+        fh.write("k,overlap_steps,step_pct,step_least_pct\n")
         for k in pair_step:
-            fh.write(f"{k},{pair_overlap[k]:.3f},{pair_step[k]:.4f}\n")
+            fh.write(f"{k},{pair_overlap[k]:.3f},{pair_step[k][0]:.4f},{pair_step[k][1]:.4f}\n")
     with open(out / "line_mc_samples.csv", "w") as fh:
-        fh.write("seed,edge," + ",".join(f"k{k}" for k in codes) + "\n")
+        fh.write("seed,edge,k,f_ghz\n")
         for seed in [0] + seeds:
             for level in (0, 1):
-                row = runs[(seed, level)]
-                fh.write(f"{seed},{'lh'[level]}," + ",".join(f"{row[k]:.5f}" for k in codes) + "\n")
+                for k in codes[level]:
+                    fh.write(f"{seed},{'lh'[level]},{k},{runs[(seed, level)][k]:.6f}\n")
     return 0
 
 
@@ -263,19 +308,19 @@ def select_codes(f_lo, f_hi):
     return sorted(codes)
 
 
-def slots(codes, f_lo):
-    """(code, change, read, end) of each slot in s; the first code holds from 0
-    and comes again at the end.
+def slots(codes, f_tap, start_wait):
+    """(code, change, read, end) of each slot in s. The first code holds from 0
+    and is read twice, after start_wait and straight after that.
 
-    f_lo gives each code's nominal frequency at vl (GHz), the slower tap."""
+    f_tap gives each code's nominal frequency at the run's tap (GHz)."""
     out, t = [], 0.0
-    codes = list(codes) + [codes[0]]
+    codes = [codes[0]] + list(codes)
     for n, k in enumerate(codes):
-        if not f_lo[k] > 0:
-            raise ValueError(f"nominal frequency of k={k} is {f_lo[k]}")
-        wait = SETTLE if n == 0 else WAIT if abs(k - codes[n - 1]) == 1 else WAIT_JUMP
-        window = SPARE * 3 / (f_lo[k] * 1e9)
-        out.append((k, t, t + wait, t + wait + window))
+        if not f_tap[k] > 0:
+            raise ValueError(f"nominal frequency of k={k} is {f_tap[k]}")
+        wait = start_wait if n == 0 else 0.0 if n == 1 else WAIT if abs(k - codes[n - 1]) == 1 else WAIT_JUMP
+        window = SPARE * 3 / (f_tap[k] * 1e9)
+        out.append((k, 0.0 if n == 1 else t, t + wait, t + wait + window))
         t += wait + window
     return out
 
@@ -308,38 +353,74 @@ def code_sources(plan, start=None):
     return "\n".join(lines) + "\n"
 
 
-def start_control(settle, cold):
-    """Nominal devices from the operating point (or from zero, cold) to the converter's
-    settled state at the first code, printed node by node."""
-    lines = [".control", "option method=trap rshunt=1e10", "set noaskquit",
-             f"tran {TSTEP} {(settle + 20e-12) * 1e9:.4f}n" + (" uic" if cold else "")]
-    for n, node in enumerate(START_NODES):
-        lines += [f"meas tran v{n} find v({node}) at={settle * 1e9:.4f}n",
-                  f'echo "start_{n} = $&v{n}"']
+def start_control(devs, seeds):
+    """Every seed's draw on the converter and ladder, and where they settle at each
+    tap from zero, printed node by node with o1's change over the last 10 ns.
+
+    A transient stands in for the operating point, which fails with some seeds
+    (seed 4 at ff, -40 C); the converter alone settles within START_TIME."""
+    end = START_TIME * 1e9
+    lines = [".control", "option method=trap", "set noaskquit"]
+    for seed in seeds:
+        lines += mismatch.draw(devs, seed, only=START_INSTANCES)
+        for level in (0, 1):
+            lines += [f"alter @vlev[dc] = {level}", f"tran 0.2n {end:g}n uic"]
+            for n, node in enumerate(START_NODES):
+                lines += [f"meas tran m avg v({node}) from={end - 1:g}n to={end:g}n",
+                          f'echo "start_{seed}_{level}_{n} = $&m"']
+            lines += [f"meas tran early find v(xv.o1) at={end - 10:g}n",
+                      f"meas tran late find v(xv.o1) at={end:g}n",
+                      "let move = abs(late - early)*1e3",
+                      f'echo "start_move_{seed}_{level} = $&move"']
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
 
-def start_state(fig):
-    """{node: voltage} from a start run's figures."""
+def start_state(fig, prefix):
+    """{node: voltage} from a run's figures prefix_0, prefix_1, ..."""
     out = {}
     for n, node in enumerate(START_NODES):
-        v = fig.get(f"start_{n}")
+        v = fig.get(f"{prefix}_{n}")
         if not v or len(v) != 1 or not math.isfinite(v[0]):
-            raise spice.SpiceError(f"start run gave no voltage of {node}")
+            raise spice.SpiceError(f"run gave no single voltage of {node} ({prefix}_{n})")
         out[node] = v[0]
     return out
 
 
-def mc_control(devs, seed, plan):
+def start_states(fig, seeds):
+    """{(seed, level): {node: voltage}} from the start run's figures."""
+    out = {}
+    for seed in seeds:
+        for level in (0, 1):
+            state = {}
+            for n, node in enumerate(START_NODES):
+                v = fig.get(f"start_{seed}_{level}_{n}")
+                if not v or len(v) != 1 or not math.isfinite(v[0]):
+                    raise spice.SpiceError(f"start run gave no single voltage of {node} "
+                                           f"for seed {seed} at v{'lh'[level]}")
+                state[node] = v[0]
+            move = fig.get(f"start_move_{seed}_{level}")
+            if not move or len(move) != 1 or not move[0] < 0.1:
+                raise spice.SpiceError(f"converter of seed {seed} at v{'lh'[level]} had not settled "
+                                       f"in the start run (o1 moved {move} mV over its last 10 ns)")
+            out[(seed, level)] = state
+    return out
+
+
+def mc_control(devs, seed, plan, tstep=TSTEP):
     """One seed's draw, its transient from the set start state and a frequency
     and overrun for each slot."""
     tstop = plan[-1][3] + 20e-12
     lines = [".control", "option method=trap rshunt=1e10", "set noaskquit"]
     lines += mismatch.draw(devs, seed)
-    lines += ["let thr = @vdd[dc]/2", f"tran {TSTEP} {tstop * 1e9:.4f}n uic"]
+    # keep only what the measurements read
+    lines += ["save v(fb) " + " ".join(f"v({node})" for node in START_NODES)]
+    lines += ["let thr = @vdd[dc]/2", f"tran {tstep} {tstop * 1e9:.4f}n uic"]
+    for n, node in enumerate(START_NODES):
+        lines += [f"meas tran m{n} avg v({node}) from={plan[1][2] * 1e9:.4f}n to={plan[1][3] * 1e9:.4f}n",
+                  f'echo "state_{n} = $&m{n}"']
     for n, (k, _, read, end) in enumerate(plan):
-        name = "again" if n == len(plan) - 1 else k
+        name = "again" if n == 1 else k
         lines += [f"meas tran ta when v(fb)=$&thr rise=1 td={read * 1e9:.4f}n",
                   f"meas tran tb when v(fb)=$&thr rise=3 td={read * 1e9:.4f}n",
                   "let f = 2/(tb - ta)/1e9",
@@ -350,18 +431,19 @@ def mc_control(devs, seed, plan):
     return "\n".join(lines) + "\n"
 
 
-def slot_figures(fig, codes):
+def slot_figures(fig, plan):
     """{code: f in GHz} of one run's log figures, every slot read inside its time,
-    and the first code's drift over the run in %."""
+    and the first code's drift between its two reads in %."""
     out = {}
-    for k in list(codes) + ["again"]:
+    names = [plan[0][0], "again"] + [k for k, *_ in plan[2:]]
+    for k in names:
         f, over = fig.get(f"f_{k}"), fig.get(f"overrun_{k}")
         if not f or len(f) != 1 or not (math.isfinite(f[0]) and f[0] > 0):
             raise spice.SpiceError(f"mismatch run gave no single frequency for k={k}")
         if not over or len(over) != 1 or over[0] != 0:
             raise spice.SpiceError(f"k={k}: the measurement ran past its slot")
         out[k] = f[0]
-    drift = 100 * (out.pop("again") / out[codes[0]] - 1)
+    drift = 100 * (out.pop("again") / out[plan[0][0]] - 1)
     return out, drift
 
 
@@ -369,20 +451,21 @@ def mc_figures(f_lo, f_hi, nominal, samples):
     """Mismatch figures, each the worse of nominal devices and its mismatch figure.
 
     f_lo, f_hi are the nominal tables of every code; nominal and each of samples
-    are ({k: f at vl}, {k: f at vh}) over the measured codes, nominal from the
-    same slots as the seeds."""
+    are ({k: f at vl}, {k: f at vh}) over the codes measured at each tap, nominal
+    from the same slots as the seeds. A pair counts as measured where both its
+    codes were measured at both taps."""
     if len(samples) < 2:
         raise ValueError("mismatch figures need two or more seeds")
     _, overlaps, steps = figures(f_lo, f_hi)
-    codes = sorted(nominal[0])
+    codes = (sorted(nominal[0]), sorted(nominal[1]))
     for lo, hi in [nominal] + list(samples):
-        if sorted(lo) != codes or sorted(hi) != codes:
+        if (sorted(lo), sorted(hi)) != codes:
             raise ValueError("the runs measured different codes")
-    if CODES - 1 not in codes or 0 not in codes:
+    if CODES - 1 not in codes[0] or 0 not in codes[1]:
         raise ValueError("the mismatch runs measured neither end of the line")
-    pairs = [k for k in codes if k + 1 in codes]
+    pairs = [k for k in codes[0] if {k, k + 1} <= set(codes[0]) & set(codes[1])]
     if any(a not in pairs for a, _ in CARRIES):
-        raise ValueError("the mismatch runs did not measure both carries")
+        raise ValueError("the mismatch runs did not measure both carries at both taps")
 
     def overlap(run, k):
         lo, hi = run
@@ -397,21 +480,27 @@ def mc_figures(f_lo, f_hi, nominal, samples):
         "f_max_ghz": min(nominal[1][0], mismatch.worst([hi[0] for _, hi in samples], "low")),
     }
     pair_overlap, pair_step, spread = {}, {}, {"overlap": 0.0, "step": 0.0}
+    below = 0
     for k in pairs:
         o = [overlap(run, k) for run in samples]
         pair_overlap[k] = min(overlap(nominal, k), mismatch.worst(o, "low"))
         spread["overlap"] = max(spread["overlap"], mismatch.sigma(o))
-        pair_step[k] = 0.0
+        largest, least = 0.0, math.inf
         for edge in (0, 1):
             s = [step(run, k, edge) for run in samples]
-            pair_step[k] = max(pair_step[k], abs(step(nominal, k, edge)),
-                               mismatch.worst(s, "high"), -mismatch.worst(s, "low"))
+            largest = max(largest, abs(step(nominal, k, edge)),
+                          mismatch.worst(s, "high"), -mismatch.worst(s, "low"))
+            least = min(least, step(nominal, k, edge), mismatch.worst(s, "low"))
+            below += sum(x <= 0 for x in s)
             spread["step"] = max(spread["step"], mismatch.sigma(s))
+        pair_step[k] = (largest, least)
     rest = [k for k in range(CODES - 1) if k not in pair_step]
     out["overlap_min"] = min([pair_overlap[k] for k in pairs] + [overlaps[k] for k in rest])
     out["overlap_carry"] = min(pair_overlap[a] for a, _ in CARRIES)
-    out["step_max_mismatch_pct"] = max(pair_step.values())
-    out["step_carry_mismatch_pct"] = max(pair_step[a] for a, _ in CARRIES)
+    out["step_max_mismatch_pct"] = max(largest for largest, _ in pair_step.values())
+    out["step_carry_mismatch_pct"] = max(pair_step[a][0] for a, _ in CARRIES)
+    out["step_least_mismatch_pct"] = min(least for _, least in pair_step.values())
+    out["nonmonotonic_samples"] = float(below)
 
     # the pairs left out must not reach the figures within three of the largest sigmas
     reach_step = max((max(abs(x) for x in steps[k]) for k in rest), default=0.0) + 3 * spread["step"]
@@ -443,47 +532,19 @@ def plot(f_lo, f_hi, vl, vh, path, title):
     plt.close(fig)
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--temp", type=float)
-    ap.add_argument("--jobs", type=int, default=1, help="ngspice processes at once (sign-off runs several side by side)")
-    ap.add_argument("--out", help="run folder (default: $SIGNOFF_DIR or build/line_<corner>_<temp>)")
-    ap.add_argument("--mismatch", action="store_true", help="the mismatch part over seeds 1 to --seeds")
-    ap.add_argument("--codes", choices=("selected", "all"), default="selected",
-                    help="codes measured under mismatch")
-    ap.add_argument("--seeds", type=int, default=20)
-    ap.add_argument("--nominal", help="line_table.csv of the nominal bench at this corner (else it is run)")
-    a = ap.parse_args()
-    c = spice.env_corner() or spice.corner(a.corner, a.temp)
-    tag = f"{c['name']}_{c['temp']:g}"
-    out = Path(a.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / f"line_{tag}")
-    out.mkdir(parents=True, exist_ok=True)
-    if a.mismatch:
-        print(f"line bench at {c['name']}, {c['temp']:g} C, vdd {c['vdd']} V, mismatch over "
-              f"{a.seeds} seeds, {a.codes} codes", flush=True)
-        try:
-            return main_mc(a, c, out)
-        except (spice.SpiceError, ValueError) as exc:
-            print(f"FAILED: {exc}", file=sys.stderr)
-            return 1
-    print(f"line bench at {c['name']}, {c['temp']:g} C, vdd {c['vdd']} V, nominal devices;"
-          " the range and overlap rows also need mismatch seeds, not run here", flush=True)
+def main_nominal(a, c, out, tag):
+    """Nominal part: every code at both taps and the comparators' trip points."""
     started = time.time()
-    try:
-        with ThreadPoolExecutor(max_workers=a.jobs) as pool:
-            rings = [pool.submit(run_ring, c, out, level) for level in (0, 1)]
-            window = pool.submit(run_window, c, out)
-            fig = {}
-            for job in rings:
-                for name, values in job.result().items():
-                    fig.setdefault(name, []).extend(values)
-            win = window.result()
-        f_lo, f_hi = tables(fig)
-        figs, overlaps, steps = figures(f_lo, f_hi)
-    except (spice.SpiceError, ValueError) as exc:
-        print(f"FAILED: {exc}", file=sys.stderr)
-        return 1
+    with ThreadPoolExecutor(max_workers=a.jobs) as pool:
+        rings = [pool.submit(run_ring, c, out, level) for level in (0, 1)]
+        window = pool.submit(run_window, c, out)
+        fig = {}
+        for job in rings:
+            for name, values in job.result().items():
+                fig.setdefault(name, []).extend(values)
+        win = window.result()
+    f_lo, f_hi = tables(fig)
+    figs, overlaps, steps = figures(f_lo, f_hi)
     vl, vh = fig["vc_tap"]
     figs["window_lo_v"], figs["window_hi_v"] = vl, vh
     figs["cmp_trip_lo_v"] = win["trip_lo_v"][0]
@@ -492,10 +553,54 @@ def main():
     figs["hyst_hi_mv"] = win["hyst_hi_mv"][0]
     figs["line_minutes"] = (time.time() - started) / 60
     for name, value in figs.items():
-        print(f"{name} = {value:.5g}")
+        print(f"{name} = {value:.5g}", flush=True)
     write_table(out / "line_table.csv", f_lo, f_hi, steps, overlaps)
     plot(f_lo, f_hi, vl, vh, out / f"line_{tag}.png",
          f"Lamtic ring tuning curves, {c['name']} {c['temp']:g} C (line bench)")
+    return f_lo, f_hi
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", type=float)
+    ap.add_argument("--jobs", type=int, default=1, help="ngspice processes at once (sign-off runs several side by side)")
+    ap.add_argument("--out", help="run folder (default: $SIGNOFF_DIR or build/line_<corner>_<temp>)")
+    ap.add_argument("--part", choices=("nominal", "mismatch", "both"), default="nominal",
+                    help="nominal devices, the mismatch part, or the one and then the other")
+    ap.add_argument("--codes", choices=("ends", "selected", "all"), default="ends",
+                    help="codes measured under mismatch: end codes and carries, the share rule's, every code")
+    ap.add_argument("--seeds", type=int, default=20)
+    ap.add_argument("--nominal", help="line_table.csv of the nominal bench at this corner, for the mismatch part")
+    a = ap.parse_args()
+    c = spice.env_corner() or spice.corner(a.corner, a.temp)
+    tag = f"{c['name']}_{c['temp']:g}"
+    out = Path(a.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / f"line_{tag}")
+    out.mkdir(parents=True, exist_ok=True)
+    parts = {"nominal": "nominal devices", "mismatch": f"mismatch over {a.seeds} seeds, {a.codes} codes",
+             "both": f"nominal devices, then mismatch over {a.seeds} seeds, {a.codes} codes"}
+    print(f"line bench at {c['name']}, {c['temp']:g} C, vdd {c['vdd']} V, {parts[a.part]}", flush=True)
+    try:
+        if a.part == "mismatch" and a.nominal:
+            f_lo, f_hi = read_table(a.nominal)
+            print(f"nominal tables from {a.nominal}", flush=True)
+        elif a.part == "mismatch":
+            print("nominal tables: every code at vl and vh", flush=True)
+            with ThreadPoolExecutor(max_workers=min(a.jobs, 2)) as pool:
+                fig = {}
+                for job in [pool.submit(run_ring, c, out, level) for level in (0, 1)]:
+                    for name, values in job.result().items():
+                        fig.setdefault(name, []).extend(values)
+            f_lo, f_hi = tables(fig)
+            _, overlaps, steps = figures(f_lo, f_hi)
+            write_table(out / "line_table.csv", f_lo, f_hi, steps, overlaps)
+        else:
+            f_lo, f_hi = main_nominal(a, c, out, tag)
+        if a.part != "nominal":
+            main_mc(a, c, out, f_lo, f_hi)
+    except (spice.SpiceError, ValueError) as exc:
+        print(f"FAILED: {exc}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -52,18 +52,25 @@ def devices(instances, text=None):
     return out
 
 
-def draw(devs, seed, sigma="@vsigma[dc]", indent=""):
+def draw(devs, seed, sigma="@vsigma[dc]", indent="", only=None):
     """Control lines that give every device its delvtrand for one seed.
 
     Seed 0 sets every device back to nominal. The deck states the sigma of one
-    fin in the source Vsigma."""
+    fin in the source Vsigma. With only (instance names), the draw is the same
+    but only those instances' devices are altered, for a deck that holds a part
+    of the circuit."""
+    if only is not None:
+        unknown = set(only) - {d.split(".")[1] for d, _ in devs}
+        if unknown:
+            raise ValueError(f"no devices of {', '.join(sorted(unknown))} in the draw")
     lines = [f"let sig = {sigma}"]
     if seed:
         lines += [f"setseed {seed}", f"let g = sgauss(vector({len(devs)}))"]
     else:
         lines.append(f"let g = vector({len(devs)})*0")
     for n, (d, nfin) in enumerate(devs):
-        lines.append(f"alter @{d}[delvtrand] = g[{n}]*sig/sqrt({nfin:g})")
+        if only is None or d.split(".")[1] in only:
+            lines.append(f"alter @{d}[delvtrand] = g[{n}]*sig/sqrt({nfin:g})")
     return [indent + line for line in lines]
 
 

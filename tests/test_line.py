@@ -39,6 +39,15 @@ class KnownAnswer(unittest.TestCase):
             "f_min_ghz_nominal": 2.72, "f_max_ghz_nominal": 5.0})
 
 
+    def test_non_monotonic_pair_is_a_figure(self):
+        # k = 20 -> 21 runs faster at both taps
+        self.check("line_reversed.log", {
+            "step_min_pct": 100 * (3.58 / 3.60 - 1), "f_min_ghz_nominal": 2.74})
+        _, overlaps, steps = line.figures(*line.tables(spice.figures((CASES / "line_reversed.log").read_text())))
+        self.assertAlmostEqual(overlaps[20], (4.58 - 3.60) / 0.02, places=6)
+        self.assertAlmostEqual(steps[20][1], 100 * (4.58 / 4.60 - 1), places=6)
+
+
 class Pairs(unittest.TestCase):
     def test_larger_step_at_either_edge(self):
         print("overlap of one pair, the larger step at vh, then at vl")
@@ -58,7 +67,7 @@ class Pairs(unittest.TestCase):
 class BadInput(unittest.TestCase):
     def test_bad_tables_fail(self):
         for case in ("line_missing.log", "line_garbled.log", "line_twice.log",
-                     "line_overrun.log", "line_reversed.log"):
+                     "line_overrun.log"):
             with self.subTest(case=case):
                 print(f"{case} must fail")
                 with self.assertRaises((spice.SpiceError, ValueError)):

@@ -161,6 +161,7 @@ run one after another, or side by side with `--jobs 2`. At ss, -40 C a tap took 
 | `overlap_carry_nominal` | the same over the two major carries (k 30->31 and 31->32) |
 | `step_max_pct` | largest period step of one code, % of the period |
 | `step_carry_pct` | largest step at the two major carries |
+| `step_min_pct` | least signed step, zero or less where a pair is non-monotonic |
 | `cmp_trip_lo_v`, `cmp_trip_hi_v` | comparator trip points, which must lie outside `vl` and `vh` |
 
 The overlap of codes k and k+1 is the top of the slower code's range less the
@@ -173,61 +174,89 @@ frequencies 0.1 to 0.5 % low (doc/notes/93-line-step-at-4ps).
 
 ### Mismatch
 
-The rows of the specification take the worse of nominal devices and 20 mismatch seeds.
-You run the mismatch part at one corner and temperature with
+The rows of the specification take the worse of nominal devices and 20 mismatch seeds. In
+sign-off the line bench runs its nominal part and then its mismatch part on one process:
 
 ```
-make line-mc CORNER=ff TEMP=-40
+python3 benches/line.py --part both --corner ff --temp -40
 ```
 
-which runs `benches/line.py --mismatch` on three processes. It takes the nominal table of
-`make line` at the same corner (`build/line_ff-40/line_table.csv`) when there is one, and
-otherwise runs the nominal part's two taps first. Every transistor of the ladder, the
-converter, the mux, the two cells and the two banks (105 devices) gets `delvtrand` from a
-normal law of 20 mV/sqrt(nfin), one draw per device, from seeds 1 to 20. The deck
-(`benches/line_mc.sp`) states the sigma of one fin in its source `Vsigma`, and
-`scripts/mismatch.py` reads the device list from the netlist and writes the draw, as for
-the duty bench. The divider, detector and output buffer on `fb` are loads with nominal
-devices.
+Every transistor of the ladder, the converter, the mux, the two cells and the two banks
+(105 devices) gets `delvtrand` from a normal law of 20 mV/sqrt(nfin), one draw per device,
+from seeds 1 to 20. The deck (`benches/line_mc.sp`) states the sigma of one fin in its
+source `Vsigma`, and `scripts/mismatch.py` reads the device list from the netlist and writes
+the draw, as for the duty bench. The divider, detector and output buffer on `fb` are loads
+with nominal devices.
 
-Mismatch moves only some figures, so the bench measures these codes and prints the list:
+The mismatch part measures, for each seed and tap, only the codes that the range, overlap
+and step figures need. Each seed and tap is one ngspice run.
 
-- k = 62 at `vl` (f_min) and k = 0 at `vh` (f_max), each measured at both taps;
-- k = 29 to 33, which hold both major carries and their neighbours;
-- both codes of every pair whose nominal step, at either tap, is at least 0.75 of the
-  largest, or whose nominal overlap is at most 1.25 times the least.
+| Tap | Codes | For |
+|---|---|---|
+| `vl` | 29 to 33, 62 | f_min (k = 62), both major carries with their neighbours |
+| `vh` | 0, 29 to 33 | f_max (k = 0), both major carries with their neighbours |
 
-With `CODES=all` it measures every code. Each seed and tap is one ngspice run (42 runs
-with the nominal devices' own run). A short run with nominal devices first finds the
-converter's settled state at each tap from the operating point. Each seed then starts from
-zero with the ring set and the converter at that state, because the operating point fails
-with some seeds at -40 C. The first code gets 20 ns, because a seed that moves the
-converter's current by 10 % slews there slowly (doc/notes/93-line-mc-start). Each later code is read over
-two periods from 0.3 ns after a change of one code, or 1 ns after a jump, and its slot holds
-three of its nominal periods with 20 % to spare. The run reads its first code again at the
-end, and the bench prints the largest drift. The runs take a 2 ps step (doc/notes/93-line-step-at-4ps).
+The converter must start each run in its running state, because a code's frequency moves by
+about 3 % for each millivolt of the amplifier's output `o1`, and the ring's ripple moves that
+state off the operating point by several millivolts (doc/notes/94-line-mc-running-state).
+The start deck (`benches/line_start.sp`) holds the ladder and converter alone and gives every
+seed's draw to their devices. The same draw vector is used as in the ring deck, so each
+device gets the same value in both. A 200 ns transient from zero finds each seed's point at
+both taps, in one ngspice run. The nominal devices then run with 20 ns to their first code,
+and the shift of each converter node from its operating point is added to every seed's own
+point. A seed waits 8 ns at `vl` and 4 ns at `vh` and reads its first code twice in a row.
+Where the two reads differ by more than 0.01 %, the run is repeated with 20 ns to the first
+code. Each later code is read over two periods from 0.3 ns after a change of one code, or
+1 ns after the jump to k = 62 or from k = 0. Its slot holds three of its nominal periods at
+that tap with 20 % to spare. The runs take a 2 ps step (doc/notes/93-line-step-at-4ps), and a
+run that stops on "timestep too small" is repeated at 1.9 ps.
 
-For each measured pair the bench forms the overlap and both steps for each seed, and takes
-the mismatch figure: the worse of the worst sample and the mean minus (for the overlap) or
-plus (for the step) three sample sigmas. Each figure is then the worse of that and the
-nominal devices' own run; pairs not measured keep their nominal overlap. A step counts by
-its size, so a code that runs faster than the one before it counts too.
+For each measured pair (k = 29 to 32 and the next code) the bench forms the overlap and both
+steps for each seed, and takes the mismatch figure: the worse of the worst sample and the
+mean minus (for the overlap) or plus (for the step) three sample sigmas. Each figure is then
+the worse of that and the nominal devices' own run. `overlap_min` is the least of the
+measured pairs' figures and the nominal table's overlap of every other pair, so away from
+the carries it is a nominal figure. A step counts by its size for `step_max_mismatch_pct`.
+A pair whose next code is faster at both taps is non-monotonic. Its steps are zero or
+negative, and its overlap is the common part of the two ranges divided by the larger step's
+size, so the bench prints it with the rest. `step_least_mismatch_pct` (the least signed step,
+worst of nominal and mismatch figure) and `nonmonotonic_samples` show such pairs.
 
 | Figure | Meaning |
 |---|---|
 | `f_min_ghz` | k = 62 at `vl`, the higher of nominal and mismatch figure |
 | `f_max_ghz` | k = 0 at `vh`, the lower of nominal and mismatch figure |
-| `overlap_min` | least overlap over every pair, in steps |
+| `overlap_min` | least overlap over every pair, in steps (measured pairs under mismatch, the rest nominal) |
 | `overlap_carry` | the same over the two major carries |
 | `step_max_mismatch_pct` | largest step of the measured pairs, % of the faster code's period |
 | `step_carry_mismatch_pct` | the same over the two major carries |
-| `selection_covers` | 1 if no pair left out reaches the figures: its nominal step plus three of the largest step sigmas stays below `step_max_mismatch_pct`, and its overlap less three overlap sigmas above the least measured |
-| `slot_vs_table_pct` | largest difference between the nominal devices' run and the nominal table |
-| `first_code_drift_pct` | largest change of the first code's frequency over one run |
+| `step_least_mismatch_pct` | least signed step of the measured pairs, zero or less where a pair is non-monotonic |
+| `nonmonotonic_samples` | seed, pair and tap samples with a step of zero or less |
+| `selection_covers` | 1 if no pair left out reaches the figures within three of the largest sigmas |
+| `slot_vs_table_pct` | largest difference between the nominal devices' run and the nominal table (4 ps) |
+| `first_code_drift_pct` | largest change between the two reads of a run's first code |
+| `seed_runs_long_wait` | runs repeated with 20 ns to the first code |
+| `line_mc_minutes` | minutes of the mismatch part |
 
-The bench writes every run's frequencies to `line_mc_samples.csv` and each measured
-pair's figures to `line_mc_pairs.csv`.
+The bench writes every run's frequencies to `line_mc_samples.csv` and each measured pair's
+figures to `line_mc_pairs.csv`. The full sweeps run on three processes with
 
+```
+make line-mc CORNER=ff TEMP=-40             # the share rule's codes
+make line-mc CORNER=ff TEMP=-40 CODES=all   # every code
+```
+
+The share rule adds both codes of every pair whose nominal step, at either tap, is at least
+0.75 of the largest, or whose nominal overlap is at most 1.25 times the least. These targets
+take the nominal table of `make line` at the same corner when there is one, and otherwise
+run the nominal part's two taps first.
+
+RESULTS_PLACEHOLDER
+
+#### Earlier runs
+
+These runs are of the earlier form, which measured the share rule's codes at both taps and
+started every seed from the nominal devices' running state with 20 ns to its first code.
 Measured with the selected codes (design runs of commit 74a2593, schematic, mismatch seeds
 1 to 20, three processes and no other job of this bench on the cores). The nominal tables
 come from the nominal part at the same corner, design runs of commits 0ea7bc8 (ff, -40 C)
@@ -276,8 +305,8 @@ against 4.8, and the worst seed reads 4.777 GHz (nominal 4.940). f_min holds (2.
 carries' overlap is again negative by the rule (-110.2 steps), the largest step 1.02 % and
 the carries' 0.82 %. The run at ss, -40 C (same commit) stopped after 50 minutes with "codes
 do not step down in frequency at either edge": in one run two neighbouring measured codes
-read the same frequency at `vl` (2.98432 GHz), which the bench refuses. Its cause is not
-found, so that corner has no mismatch figure.
+read the same frequency at `vl` (2.98432 GHz), which that form refused. It was seed 18's
+carry from k = 30 to 31, which is non-monotonic (doc/notes/95-line-mc-equal-codes).
 
 In the run at ff, -40 C the first code was read again 1 ns after the jump from k = 62
 back to 0, and at `vl` the converter had not caught up there (0.39 % with nominal devices, up to 3.1 % in
