@@ -29,14 +29,11 @@ START_NODES = ("vbp", "vbn", "ib", "xv.o1", "xv.s", "xv.da", "xv.tail", "xv.nt",
                "vl", "vm", "vh", "vlc", "vhc")
 # instances of the converter start deck
 START_INSTANCES = ("xlad", "xv")
-# Mismatch slots (s). The ring's ripple on vbp moves the converter's running state
-# off its operating point (o1 about 6 mV lower with nominal devices at ff, -40 C,
-# vl), and o1 must sit within a few microvolts of its running value for a code's
-# frequency to hold within 0.01 %. A seed starts from its own operating point plus
-# the nominal devices' running shift, and the restart's kick on o1 then settles
-# with a time constant of about 1 ns at vh and up to 3.4 ns at vl (ff, -40 C).
-# Each run reads its first code twice after the tap's START_WAIT; a run whose two
-# reads differ by more than DRIFT_LIMIT is run again with SETTLE.
+# Mismatch runs (s). The ring's ripple moves the converter off its operating point
+# by millivolts of o1, and a millivolt moves a code by about 3 %, so a seed starts
+# from its own point plus the nominal devices' running shift (doc/notes/94). A run
+# whose first code drifts past DRIFT_LIMIT (%) between its two reads runs again
+# with SETTLE.
 NOMINAL_WAIT = 20e-9
 START_WAIT = {0: 8e-9, 1: 4e-9}
 SETTLE = 20e-9
@@ -47,8 +44,7 @@ WAIT_JUMP = 1.0e-9
 SPARE = 1.2
 # A 4 ps step moves a code's frequency by up to 0.1 % after a code change, a fifth
 # of a step, so the mismatch runs take 2 ps. A run that stops on "timestep too
-# small" (seen once at ff, -40 C inside a slot) is run again at 1.9 ps, which
-# moves a frequency by about 0.003 %.
+# small" inside a slot is run again at 1.9 ps.
 TSTEP = "2p"
 TSTEP_RETRY = "1.9p"
 # instances that get mismatch, with their parameter overrides

@@ -51,8 +51,8 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 | power | <= 12 mW | 0.823 mW (tt), 0.644 (ss), 1.106 (ff) | schematic, same run | met |
 | spur | <= -32 dBc | -31.2 (tt), -29.0 (ss), -34.2 dBc (ff); f_ref/2 sideband -65.1, -72.1, -52.8 dBc; the free cycles are even within 0.06 ps, and the injected edge's displacement (7.0, 8.9, 4.7 ps) gives the spur | schematic, same run | missed at tt and ss |
 | model_match | <= 20 % | 58.1 % (tt), 27.1 % (ss), 13.3 % (ff), each part c; part a 30.2, 13.4, 9.7 % | schematic against model, loop bench, same run | missed at tt and ss |
-| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.132 GHz (ff 125 C), f_max 4.928 GHz (ss 125 C) and 4.954 (ss -40 C) | schematic, line bench, same run (6 corner-temperatures); under mismatch (seeds 1 to 20, `make line-mc`, design runs of commit 74a2593) f_min 3.648 GHz (ff -40 C) and 3.607 GHz (ff 125 C), f_max 6.07 and 6.83 GHz; at ss 125 C f_max 4.613 GHz (design run of commit fb7eff6) | nominal met; f_min missed under mismatch at ff, f_max at ss 125 C; ss -40 C stopped |
-| code_overlap, carry_overlap | >= 0.25 steps | nominal 30.4 and 48.0 steps or more (ff -40 C lowest) | schematic, line bench, same run; under mismatch at ff -40 and 125 C mean - 3 sigma is -122.9 and -10.1 steps at the major carries (least samples 47.7 and 59.4), because the step falls to 0.05 % in some seeds (design runs of commit 74a2593) | nominal met; missed under mismatch at ff |
+| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.132 GHz (ff 125 C), f_max 4.928 GHz (ss 125 C) and 4.954 (ss -40 C); under mismatch f_min 3.642 (ff -40 C) and 3.602 GHz (ff 125 C), f_max 4.614 (ss 125 C) and 4.349 GHz (ss -40 C) | schematic, line bench in its sign-off form (nominal part, then seeds 1 to 20 at the end codes and carries), `signoff sim` design runs of commit 7e91a56 at ss and ff | f_min missed at ff, f_max at ss, under mismatch |
+| code_overlap, carry_overlap | >= 0.25 steps | nominal 30.4 and 48.0 steps or more (ff -40 C lowest); under mismatch mean - 3 sigma at the major carries -9.6 (ff 125 C) to -1298.9 steps (ss -40 C), where seed 18's k = 31 runs faster than k = 30 | schematic, same runs | nominal met; missed under mismatch at ff and ss |
 | bandwidth_low | >= 3 MHz | tt 3.74 to 4.07, ss 2.51 to 2.82, ff 6.10 to 6.33 MHz | model, model bench at 9 corner-supply points, same run | missed at ss |
 | bandwidth_high | <= 12 MHz | tt 5.17 to 6.50, ss 3.68 to 4.30, ff 8.41 to 12.66 MHz | model, same run | missed at ff 0.735 V |
 | relock | <= 2 us | 0.805 to 0.84 us | model, same run | met |

@@ -48,7 +48,7 @@ present one.
 | `loop` | lock run 22, preset 3, fit 9 | 24.7 (tt), 21.9 (ss), 26.6 (ff): lock run 21.3, 18.6 and 23.2, code search and preset about 3, fit from the deck cache | 3 | 73 (budget 100) |
 | `model` | 6 a point | 4.6 to 5.3 a point; under `model_filter_cap`, whose fit decks come from the cache, the faults' runs took 1.8 minutes in all | 9, and 9 more under the fault | 45 (budget 110) |
 | `line` | 10 a corner-temperature | 8.7 to 10.7 (two taps and the window deck in turn) | 6 | 59 (budget 60) |
-| `line`, mismatch part (`make line-mc`) | 15 a corner-temperature | not in sign-off; 27.1 (ff -40 C) and 35.7 minutes (ff 125 C) on three processes for the selected codes of 20 seeds, design runs of commit 74a2593 on this machine | 6 when it joins | about 190 |
+| `line`, mismatch part | 15 a corner-temperature | in sign-off after the nominal part on the same process (`--part both`): 30.6 (ff 125 C) to 45.9 minutes (ss -40 C) for the end codes and carries of 20 seeds under `signoff sim`, design runs of commit 7e91a56 on a shared machine; the share rule's codes (`make line-mc`) took 27.1 and 35.7 minutes at ff on three processes (commit 74a2593) | 6 | about 230 |
 | `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
 | review decks | 6 each | DR-1 3.2, DR-2 2.2, 2.0, 1.2 and 1.2, DR-3 2.2, DR-6 0.3, one at a time beside sign-off | 7 runs in `tests/run.py` | 12 (budget 45) |
 | `duty` | 5 | not yet in sign-off; on one process (`--jobs 1`): 4.2 (ss) to 4.6 minutes (ff) a corner alone under `signoff sim` (commit 02c609f), code search about 1; 2.45 to 2.86 on two processes (`make duty`); 4.2 to 4.4 under `outbuf_nmos_flavour` (tt, ff) | 3, and 3 more under the fault, when it joins | about 26 |
@@ -56,9 +56,10 @@ present one.
 
 The benches in sign-off use about 190 core-minutes. The loop corners are the longest runs, so
 the spec check ends with the ff corner, and the review decks' process stands idle after its
-12 minutes. The duty bench and its fault (about 26 core-minutes) fit in what is left; the
-line's mismatch part, at about 190 core-minutes for six corner-temperatures, does not fit
-until it is shorter. The lock run's cost is the BSIM-CMG evaluation at the 5 ps step, about
+12 minutes. The duty bench and its fault (about 26 core-minutes) fit in what is left. The
+line's mismatch part now runs in sign-off, at about 230 core-minutes for six
+corner-temperatures, and each line run then takes 43 to 53 minutes, so it does not fit the
+budget until its runs are shorter (doc/guide/ring.md, Mismatch). The lock run's cost is the BSIM-CMG evaluation at the 5 ps step, about
 3,500 Newton iterations a running reference cycle; `doc/guide/loopbench.md` gives the
 attempts at a shorter run.
 

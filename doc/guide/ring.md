@@ -251,7 +251,49 @@ The share rule adds both codes of every pair whose nominal step, at either tap, 
 take the nominal table of `make line` at the same corner when there is one, and otherwise
 run the nominal part's two taps first.
 
-RESULTS_PLACEHOLDER
+#### Sign-off runs
+
+Measured with `signoff sim signoff/mdll.toml line --corner CORNER -j 2` (design runs of commit
+7e91a56, schematic, seeds 1 to 20, one process for each temperature on a machine shared with
+other jobs). The least step is signed, and the repeated runs are those run again with 20 ns to
+their first code, out of 40.
+
+| Corner | f_min (GHz) | f_max (GHz) | Least overlap (steps) | Carry overlap (steps) | Largest step (%) | Least step (%) | Non-monotonic samples | Repeated runs | Nominal part (min) | Mismatch part (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 125 C | 2.705 | 4.614 | -89.7 | -89.7 | 0.817 | -0.043 | 0 | 16 | 6.6 | 43.5 |
+| ss, -40 C | 2.841 | 4.349 | -1298.9 | -1298.9 | 1.139 | -0.342 | 7 | 10 | 6.9 | 45.9 |
+| ff, -40 C | 3.642 | 6.062 | -104.5 | -104.5 | 1.084 | -0.062 | 0 | 2 | 9.3 | 34.0 |
+| ff, 125 C | 3.602 | 6.816 | -9.6 | -9.6 | 0.871 | 0.069 | 0 | 1 | 9.0 | 30.6 |
+
+f_min misses at ff (3.642 and 3.602 GHz against 3.2) and f_max at ss (4.614 and 4.349 GHz
+against 4.8). The overlap at the carries is negative by the rule at every corner-temperature,
+and the largest step under mismatch is 0.82 to 1.14 %, at the carries, against DR-4's 0.8 %.
+The mismatch part takes 31 to 46 minutes a corner-temperature on one process against the aim
+of 12. At ff a seed's first run takes 0.64 to 1.22 minutes at `vl` and 0.41 to 0.67 at `vh`,
+and only 3 of 80 runs were repeated, so the runs' own length sets the time there. The end codes shorten a run from 40 to 62 ns (2.3 to 2.7 minutes in the earlier form)
+to 19.5 ns at `vl` and 12 ns at `vh` at ss, which take 0.64 to 0.99 and 0.41 to 0.64 minutes.
+The start from the seed's own converter state shortens the first code's wait from 20 ns to 8
+and 4 ns, but 26 of the 80 runs at ss drifted by more than 0.01 % and ran again, at 1.0 to
+2.8 minutes each, which is about 40 % of the part's time. The start deck takes 0.3 minutes.
+
+At ss, 125 C the range figures agree with the earlier form's run (design run of commit
+fb7eff6, same seeds and netlists): f_min 2.7054 against 2.7058 GHz and f_max 4.6136 against
+4.6133 GHz. The single frequencies do not agree within 0.05 %, because 46 of the 252 that both
+forms measured differ by more. k = 62 at `vl` reads 0.02 to 0.28 % lower in the sign-off form
+(0.12 % with nominal devices), k = 29 at `vl` 0.01 to 0.29 % higher (0.05 %), and k = 0 at
+`vh` agrees within 0.02 %. The steps at the carries agree within 0.074 % of period. The
+converter's running state depends on the code, through the ring's ripple, and both forms read a
+code 0.3 ns after a change of one code or 1 ns after a jump, well before the converter settles
+again. Each reading therefore carries the codes before it: the earlier form came to k = 29 by
+steps of one code from k = 0 and to k = 62 from k = 45, and the sign-off form starts from a
+settled k = 29 and jumps to k = 62 from k = 33. Neither form reads a settled k = 62.
+
+At ss, -40 C, against the logs of the earlier form's stopped run, seed 13 differs by up to
+1.28 %. Its first code at `vl` still drifted by 0.073 % between the two reads after 20 ns, and
+the earlier form read it after 20 ns from the nominal devices' state, so neither run of that
+seed is settled. Seed 18 runs faster at k = 31 than at k = 30 by 0.15 % at `vl` and 0.11 % at
+`vh`, the carry that stopped the earlier form (doc/notes/95-line-mc-equal-codes). f_max misses
+there under mismatch (4.349 GHz against 4.8, nominal 4.954 GHz).
 
 #### Earlier runs
 

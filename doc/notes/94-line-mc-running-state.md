@@ -27,3 +27,10 @@
   at `vl` and 4 ns at `vh`, reads its first code twice, and is run again with 20 ns where the
   two reads differ by more than 0.01 %. A 20 ns run once stopped with "timestep too small"
   inside a slot (seed 1, ff, -40 C, `vl`, at 24.48 ns); such a run is repeated at 1.9 ps.
+- **Open:** the running state also depends on the code, so every reading after a code change
+  carries the codes before it. At ss, 125 C the sign-off form and the earlier form differ by up
+  to 0.29 % on single codes (k = 62 and k = 29 at `vl`), while f_min, f_max and the carry
+  steps agree within 0.02 % and 0.074 % of period. Seed 13 at ss, -40 C, `vl` still drifts by
+  0.073 % after 20 ns. The part takes 43 to 46 minutes a corner-temperature on one process
+  against 12, and a third of its runs at ss are repeated with the long wait (design runs of
+  commit 7e91a56, doc/guide/ring.md).
