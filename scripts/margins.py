@@ -42,22 +42,27 @@ def place(folder):
 
 
 def worst(log, name, side):
-    """The worst value printed under name in a run's log, or None if it printed none."""
-    found = []
+    """(worst value, from nominal devices only) of a run's log, or None if it printed neither.
+
+    A bench that runs nominal devices only prints NAME_nominal in place of a mismatch
+    figure; that value is taken and marked."""
+    found = {name: [], name + "_nominal": []}
     if log.is_file():
         for line in log.read_text(errors="replace").splitlines():
             m = FIGURE.match(line)
-            if m and m.group(1) == name:
-                found.append(float(m.group(2)))
-    if any(not math.isfinite(v) for v in found):
-        raise ValueError(f"{log}: {name} is not finite")
-    if not found:
-        return None
-    return min(found) if side == "min" else max(found)
+            if m and m.group(1) in found:
+                found[m.group(1)].append(float(m.group(2)))
+    for key, nominal in ((name, False), (name + "_nominal", True)):
+        if any(not math.isfinite(v) for v in found[key]):
+            raise ValueError(f"{log}: {key} is not finite")
+        if found[key]:
+            return (min(found[key]) if side == "min" else max(found[key])), nominal
+    return None
 
 
 def values(spec_dir, rows):
-    """{(row, place): worst value or None} over every run folder under a signoff spec folder.
+    """{(row, place): (worst value, nominal only) or None} over every run folder under a
+    signoff spec folder.
 
     None marks a run that printed no value of the row's figure (it failed or stopped)."""
     spec_dir = Path(spec_dir)
@@ -102,8 +107,8 @@ def table(rows, first, second, labels):
             elif run[(row, where)] is None:
                 cells += ["no value", ""]
             else:
-                v = run[(row, where)]
-                cells += [number(v), f"{margin(v, r['bound'], r['side']):+.4g}"]
+                v, nominal = run[(row, where)]
+                cells += [number(v) + (" (nominal)" if nominal else ""), f"{margin(v, r['bound'], r['side']):+.4g}"]
         lines.append(f"| {row} | {where} | {limit} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 

@@ -50,15 +50,24 @@ class Margins(unittest.TestCase):
             spec = self.run_log(f"s{first}", "duty", "tt", f"duty_min_pct = {first}\nduty_min_pct = {second}\n"
                                 f"duty_max_pct = {first}\nduty_max_pct = {second}\n")
             v = margins.values(spec, self.rows)
-            self.assertAlmostEqual(v[("duty_low", "tt")], 45.2)
-            self.assertAlmostEqual(v[("duty_high", "tt")], 47.0)
+            self.assertAlmostEqual(v[("duty_low", "tt")][0], 45.2)
+            self.assertAlmostEqual(v[("duty_high", "tt")][0], 47.0)
 
     def test_failed_run_has_no_value(self):
         spec = self.run_log("a", "loop", "ss", "FAILED: model side\nlocked = 0\n")
         v = margins.values(spec, self.rows)
-        self.assertEqual(v[("lock", "ss")], 0.0)
+        self.assertEqual(v[("lock", "ss")], (0.0, False))
         self.assertNotIn(("power", "ss"), v)   # the power row is judged at tt only
         self.assertIsNone(v[("spur", "ss")])
+
+    def test_nominal_figure_is_marked(self):
+        spec = self.run_log("m", "line", "ff_temp_125", "f_min_ghz_nominal = 3.132\nf_max_ghz_nominal = 6.8\n")
+        v = margins.values(spec, self.rows)
+        self.assertEqual(v[("range_low", "ff temp=125")], (3.132, True))
+        text = margins.table(self.rows, v, v, ["a", "b"])
+        self.assertIn("| range_low | ff temp=125 | <= 3.2 GHz | 3.132 (nominal) | +0.068 |", text)
+        both = self.run_log("n", "line", "ff_temp_125", "f_min_ghz = 3.6\nf_min_ghz_nominal = 3.132\n")
+        self.assertEqual(margins.values(both, self.rows)[("range_low", "ff temp=125")], (3.6, False))
 
     def test_table_known_answer(self):
         first = self.run_log("a", "loop", "tt", "power_mw = 0.8\nspur_dbc = -29.0\nlocked = 1\n")

@@ -296,7 +296,7 @@ At ss, -40 C, against the logs of the earlier form's stopped run, seed 13 differ
 1.28 %. Its first code at `vl` still drifted by 0.073 % between the two reads after 20 ns, and
 the earlier form read it after 20 ns from the nominal devices' state, so neither run of that
 seed is settled. Seed 18 runs faster at k = 31 than at k = 30 by 0.15 % at `vl` and 0.11 % at
-`vh`, the carry that stopped the earlier form (doc/notes/95-line-mc-equal-codes). f_max misses
+`vh`, the carry that stopped the earlier form (doc/notes/102-line-mc-equal-codes). f_max misses
 there under mismatch (4.349 GHz against 4.8, nominal 4.954 GHz).
 
 #### Earlier runs
@@ -352,7 +352,7 @@ carries' overlap is again negative by the rule (-110.2 steps), the largest step 
 the carries' 0.82 %. The run at ss, -40 C (same commit) stopped after 50 minutes with "codes
 do not step down in frequency at either edge": in one run two neighbouring measured codes
 read the same frequency at `vl` (2.98432 GHz), which that form refused. It was seed 18's
-carry from k = 30 to 31, which is non-monotonic (doc/notes/95-line-mc-equal-codes).
+carry from k = 30 to 31, which is non-monotonic (doc/notes/102-line-mc-equal-codes).
 
 In the run at ff, -40 C the first code was read again 1 ns after the jump from k = 62
 back to 0, and at `vl` the converter had not caught up there (0.39 % with nominal devices, up to 3.1 % in
