@@ -24,7 +24,8 @@ line: setup
 # the line bench over mismatch seeds 1 to 20 at one corner and temperature, on three
 # processes: the share rule's codes or every code (e.g. make line-mc CORNER=ff TEMP=-40
 # CODES=all); it takes the nominal table of make line at the same corner when there
-# is one, else runs it first; sign-off runs the end codes and carries (CODES=ends)
+# is one, else runs it first; CODES=ends is the end codes and carries only, the form
+# meant for sign-off once it fits the CI time
 CODES   ?= selected
 JOBS    ?= 3
 nominal  = build/line_$(CORNER)$(TEMP)/line_table.csv
