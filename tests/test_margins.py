@@ -65,7 +65,7 @@ class Margins(unittest.TestCase):
         v = margins.values(spec, self.rows)
         self.assertEqual(v[("range_low", "ff temp=125")], (3.132, True))
         text = margins.table(self.rows, v, v, ["a", "b"])
-        self.assertIn("| range_low | ff temp=125 | <= 3.2 GHz | 3.132 (nominal) | +0.068 |", text)
+        self.assertIn("| range_low | ff temp=125 | <= 3.2 GHz | schematic | 3.132 (nominal) | +0.068 |", text)
         both = self.run_log("n", "line", "ff_temp_125", "f_min_ghz = 3.6\nf_min_ghz_nominal = 3.132\n")
         self.assertEqual(margins.values(both, self.rows)[("range_low", "ff temp=125")], (3.6, False))
 
@@ -74,9 +74,9 @@ class Margins(unittest.TestCase):
         second = self.run_log("b", "loop", "tt_cwire_3e-16", "power_mw = 0.9\nlocked = 1\n")
         text = margins.table(self.rows, margins.values(first, self.rows), margins.values(second, self.rows),
                              ["0.15 fF", "0.30 fF"])
-        self.assertIn("| spur | tt | <= -32 dBc | -29 | -3 | no value |  |", text)
-        self.assertIn("| power | tt | <= 12 mW | 0.8 | +11.2 | 0.9 | +11.1 |", text)
-        self.assertIn("| lock | tt | >= 1 | 1 | +0 | 1 | +0 |", text)
+        self.assertIn("| spur | tt | <= -32 dBc | schematic | -29 | -3 | no value |  |", text)
+        self.assertIn("| power | tt | <= 12 mW | schematic | 0.8 | +11.2 | 0.9 | +11.1 |", text)
+        self.assertIn("| lock | tt | >= 1 | schematic | 1 | +0 | 1 | +0 |", text)
 
     def test_missing_or_garbled_input_fails(self):
         with self.assertRaises(FileNotFoundError):
