@@ -95,10 +95,13 @@ OPEN means that everything that failed stands on `signoff/pending`, with its rea
 calls `make test` and prints `signoff/pending`.
 
 Other targets: `make logic` (the logic's testbench), `make model CORNER=ss` (the model bench at
-one corner), `make line CORNER=ss TEMP=125` (tuning curves), `make line-mc CORNER=ff TEMP=-40`
-(the line under mismatch), `make review` (the review decks),
-`make unit DECK=tfix` (one unit deck), `make duty CORNER=tt` (duty under mismatch), `make wire2
-CORNER=tt` (every transistor bench with the wire load doubled, not run yet), `make signoff`.
+one corner), `make line CORNER=ss TEMP=125` (tuning curves), `make line-mc CORNER=ff TEMP=-40
+CODES=ends` (the line under mismatch at the end codes and carries; `CODES=selected` or `all`
+for the full sweeps), `make review` (the review decks), `make unit DECK=tfix` (one unit deck),
+`make duty CORNER=tt` (duty under mismatch), `make wire2 CORNER=all JOBS=8` (every transistor
+bench with the wire load doubled, for the datasheet's margins), `make signoff`. The margins
+table in `doc/datasheet.md` is written by `python3 scripts/margins.py SPEC_015 SPEC_030 --doc
+doc/datasheet.md` from the two runs' `spec` folders.
 
 ## Where things are
 
