@@ -24,6 +24,8 @@ OVERLAP_SHARE = 1.25
 # codes of the sign-off form at each tap (0: vl, 1: vh): the end code that sets
 # the range there, and the carries with their neighbours
 END_CODES = {0: [*CARRY_CODES, CODES - 1], 1: [0, *CARRY_CODES]}
+# ring deck slots: the deck's own, then a longer one for a tap whose slowest codes overrun
+RING_SLOTS = ("1.8n", "2.6n")
 # converter and ladder nodes that a mismatch run starts from
 START_NODES = ("vbp", "vbn", "ib", "xv.o1", "xv.s", "xv.da", "xv.tail", "xv.nt",
                "vl", "vm", "vh", "vlc", "vhc")
@@ -118,19 +120,28 @@ def figures(f_lo, f_hi):
 
 
 def run_ring(c, out, level):
-    """Every code at one preset tap (level 0: vl, 1: vh), in one ngspice run."""
+    """Every code at one preset tap (level 0: vl, 1: vh), in one ngspice run.
+
+    A tap whose slowest codes run past the 1.8 ns slots (below about 2.1 GHz, as at
+    ss with doubled wire loads) runs again with longer slots."""
     edge = ("lo", "hi")[level]
-    run_dir = spice.prepare(out / f"ring_{edge}", c, {"level": level})
-    started = time.time()
-    text = spice.run((HERE / "line_ring.sp").read_text(), run_dir, "line_ring")
-    print(f"  codes 0..62 at v{'lh'[level]} done in {(time.time() - started) / 60:.1f} min", flush=True)
-    fig = {}
-    for name, values in spice.figures(text).items():
-        if name.startswith("f_"):
-            name = f"f_{edge}_{name[2:]}"
-        elif name.startswith("overrun_"):
-            name = f"overrun_{edge}_{name[8:]}"
-        fig[name] = values
+    for slot in RING_SLOTS:
+        run_dir = spice.prepare(out / f"ring_{edge}", c, {"level": level, "tslot": slot})
+        started = time.time()
+        text = spice.run((HERE / "line_ring.sp").read_text(), run_dir, "line_ring")
+        print(f"  codes 0..62 at v{'lh'[level]} with {slot} slots done in {(time.time() - started) / 60:.1f} min",
+              flush=True)
+        fig = {}
+        for name, values in spice.figures(text).items():
+            if name.startswith("f_"):
+                name = f"f_{edge}_{name[2:]}"
+            elif name.startswith("overrun_"):
+                name = f"overrun_{edge}_{name[8:]}"
+            fig[name] = values
+        late = [k for k in range(CODES) if fig.get(f"overrun_{edge}_{k}", [0])[0] != 0]
+        if not late:
+            break
+        print(f"  codes {late[0]} to {late[-1]} at v{'lh'[level]} ran past their {slot} slots", flush=True)
     return fig
 
 
