@@ -67,7 +67,7 @@ figure at each corner, temperature or supply where it is judged, at the corners'
 0.15 fF and with every wire load doubled to 0.30 fF, and the margin to the limit (positive
 when met). The 0.15 fF column is the clean-clone CI run of commit CICOMMIT (`signoff run`); the
 0.30 fF column is `make wire2 CORNER=all` on commit 49aa5b7 (schematic and model, design run),
-with the line bench at ss, -40 C from a rerun on commit W2LINE whose ring deck
+with the line bench at ss, -40 C from a rerun on commit 54eadca whose ring deck
 lengthens its slots for the slowest codes. A figure marked *(nominal)* comes from nominal
 devices, because the line bench in sign-off runs its nominal part only (below). *no value*
 means that the run printed no figure for that row.
