@@ -108,6 +108,29 @@ The review's DR-3 test: lock_err must trip at |e| = T_out/4 within 15 %, on both
 DR-6 dead control voltage: ring and pump at vc = 0.
 DR-6 (design review of the plan): a dead control voltage. With vc forced to 0 V the converter's floor must keep the ring running and the pump's up current alive, so that the loop can pull vc back. Code k = 31 (A = 16, B = 15). Prints the ring's frequency and the swing of fb after 20 ns, and the pump's up current into vc.
 
+## `benches/unit/carry_mc.py`
+
+The banks' major carries under mismatch: the ring of the line bench's mismatch deck
+(`benches/line_mc.sp`) at k = 30, 31 and 32 (`--codes`), at `vl`, `vh` or both (`--taps`),
+over seeds 1 to 20. Each device of the group you choose (`--group switches`, `caps`, `banks`,
+`cells`, which is the two cells and the mux, or `ring`, which is those and both banks) gets the same `delvtrand` as in the
+line bench for the same seed, and every other device stays nominal. The converter and
+ladder are nominal, so one run with 20 ns to the first code finds the nominal running state,
+and all the seeds then run in one ngspice process from that state with 1.5 ns to the first
+code. `--sw`, `--cap-a` and `--cap-b` set the bank instances' sizes, and `--flavour` puts the
+switches in another vt flavour in the run folder's copy of the netlist, so the netlist
+itself is not changed. The slots come from the nominal table that you give (`--nominal`), with 50 % to
+spare. It prints, for each tap, the carry steps' nominal value, mean, sample sigma and
+extremes in % of the period and, with both taps, the carry overlap and largest carry step by
+the mismatch rule. With `--seeds 0` it runs the nominal devices only, for an end code's
+frequency. About 6.5 minutes of one core a tap at ff -40 C:
+
+```
+python3 benches/unit/carry_mc.py --corner ff --temp -40 --nominal build/line_ff-40/line_table.csv --group switches --taps 0 --out build/carry_ff-40_switches
+```
+
+The measurement's tests are in `tests/test_carry_mc.py` (doc/notes/103).
+
 ## `benches/unit/cmp.sp`
 
 mdll_cmp unit bench: trip points, hysteresis, offset, delay, current, gate leakage.
