@@ -16,20 +16,24 @@
 `benches/unit/carry_mc.py` runs the ring at k = 30, 31 and 32 and gives the line bench's draw
 to one group of devices at a time. Each device gets the same value as in the line bench for
 the same seed, and the rest keep nominal devices. The converter and ladder are nominal, so
-every seed starts from the nominal devices' running state. Runs at ff -40 C, `vl`, seeds 1 to
-20, sw = 1 (design runs on the netlist of this note, schematic, one process each):
+every seed starts from the nominal devices' running state. The nominal carry steps in these
+runs are 0.387 % (k = 30 to 31) and 0.728 % (k = 31 to 32). Sample sigmas of the carry steps
+at ff -40 C, `vl`, seeds 1 to 20, sw = 1 (design runs of commit f8e0454, schematic, one
+process each):
 
-| Group | Carry 30 to 31, sigma | Carry 31 to 32, sigma | Least step | Run | Minutes |
+| Group drawn | Carry 30 to 31 | Carry 31 to 32 | Least step of a seed | Run | Minutes |
 |---|---|---|---|---|---|
-| nominal devices | 0.387 % (step) | 0.728 % (step) | | | |
 | switches of both banks (20 devices) | 0.126 % | 0.170 % | 0.126 % | `build/carry_ff-40_switches` | 6.6 |
 | MOS capacitors of both banks (20 devices) | 0.021 % | 0.026 % | 0.336 % | `build/carry_ff-40_caps` | 6.5 |
-| every device (line bench, for comparison) | 0.161 % | 0.171 % | 0.205 % | design run of commit 7e91a56 | |
+| cells, mux and both banks (60 devices) | 0.175 % | 0.175 % | 0.098 % | `build/carry_ff-40_sw1_vl` | 7.0 |
+| every device, line bench | 0.161 % | 0.171 % | 0.205 % | design run of commit 7e91a56 | |
 
 The switches carry the spread. Their sigma is five to six times that of the capacitors, and
-at bank B's carry it is the whole of the line bench's figure. The rest at bank A's carry
-(about 0.1 % in quadrature) comes from the cells and the converter, which move both codes
-of a pair but not by exactly the same share.
+at bank B's carry it is the whole of the line bench's figure. The ring's devices alone give
+the line bench's sigma, so the converter and ladder add nothing to it. At bank A's carry
+they add about 0.12 % in quadrature to the switches alone. With slvt switches the same draw
+gives 0.047 % (doc/notes/106), so that part is not the cells' draw by itself but most likely
+the rvt switches' errors acting together with the cells' drive.
 
 A switch's vt error changes its on-resistance, and the share of its unit capacitance that
 the node sees within an edge follows that resistance. A bit of n units has n fins of switch,
@@ -41,8 +45,11 @@ be made stronger. This split follows from the sizes and was not run bit by bit.
 
 With sw fins a unit the vt sigma falls as 1/sqrt(sw) and the resistance's share of the
 delay as 1/sw, so the carry step's sigma should fall about as sw^-1.5. The attempts are in
-doc/notes/104-carry-switches-2-fins and doc/notes/105-carry-switches-3-fins.
+doc/notes/104-carry-switches-2-fins, doc/notes/105-carry-switches-3-fins and
+doc/notes/106-carry-switches-slvt.
 
-The deck's nominal carry steps differ from the nominal table's (0.602 and 0.697 % at 4 ps)
-because the converter's ripple state at the slot moves the code's frequency. The line bench's
-own nominal devices' run reads 0.375 and 0.682 % at the same slots, within 0.05 % of this deck.
+Note that a carry step read in a slot depends on the converter's ripple at that slot. The
+nominal table (4 ps) reads 0.602 and 0.697 %, the line bench's nominal devices' run 0.375
+and 0.682 %, this deck 0.387 and 0.728 %, and this deck with 20 ns to the first code 0.515
+and 0.547 %. A difference of 0.13 % between two reads of the same nominal step is most of a
+mismatch sigma, so part of each seed's spread in either bench is the read and not the bank.

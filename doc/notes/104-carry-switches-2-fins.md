@@ -34,9 +34,11 @@
   design run of commit 7e91a56), because its seeds leave the converter nominal and its slots
   start 1.5 ns after the running state.
 - **Cause:** the sigma of the carry step fell by about 40 %, not by the factor of 2.8 that
-  sw^-1.5 gives for the switches alone. About 0.1 % of sigma does not scale with the
-  switches. It comes from the cells' draw and from where each seed's slot falls in the
-  converter's ripple, which moves a nominal carry step by up to 0.13 % in this deck
-  (doc/notes/103). The larger switches add drain and overlap capacitance at the cell's
-  output that no code removes, so every code is slower by 7 to 13 %.
+  sw^-1.5 gives for the switches alone. About 0.1 % of sigma does not fall with the
+  switches' size. With more fins each unit is seen more fully within an edge (k = 30 is 12 %
+  slower but code 0 only 7 %), so the switch still sets how much of a unit the node sees.
+  Where each seed's slot falls in the converter's ripple also moves a nominal carry step by
+  up to 0.13 % in this deck (doc/notes/103). The larger switches add drain and overlap
+  capacitance at the cell's output that no code removes, so every code is slower by 7 to
+  13 %, and range_high misses at ss 125 C.
 - **Fix:** a switch with more drive and no more capacitance (doc/notes/106).

@@ -28,9 +28,8 @@
   with the new switches.
 - **Cause:** at `vh` the sigma falls again (0.065 and 0.082 %), but at `vl` bank B's carry
   is back at 0.170 %, and its nominal step is 0.78 %, so mean + 3 sigma reaches 1.14 %. That
-  part of the spread does not scale with the switches (doc/notes/104), and the deck does not
-  separate the cells' draw from the converter's ripple at the slots. A third fin a unit
-  costs 13.5 % of f_max at ss 125 C, about twice the second fin's cost, for no gain in the
-  largest step.
+  part of the spread does not fall with the switches' size (doc/notes/104), and the deck does
+  not separate it further. A third fin a unit costs 13.5 % of f_max at ss 125 C, about twice
+  the second fin's cost, for no gain in the largest step.
 - **Fix:** as for doc/notes/104, a switch with more drive and no more capacitance
   (doc/notes/106).
