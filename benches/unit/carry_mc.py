@@ -133,6 +133,7 @@ def main():
     ap.add_argument("--flavour", choices=("rvt", "lvt", "slvt"), default="rvt", help="vt flavour of the switches")
     ap.add_argument("--cap-a", type=float, default=2)
     ap.add_argument("--cap-b", type=float, default=3)
+    ap.add_argument("--tstep", default=line.TSTEP, help="time step (the line bench's retry is 1.9p)")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     c = spice.corner(a.corner, a.temp)
@@ -145,6 +146,8 @@ def main():
     over = {"xba": ("mdll_capbank", {"sw": a.sw, "cap": a.cap_a}),
             "xbb": ("mdll_capbank", {"sw": a.sw, "cap": a.cap_b})}
     devs = mismatch.devices({**line.MISMATCH, **over})
+    line.TSTEP = a.tstep
+
     # slots with room for a slower bank
     line.SPARE = 1.5
     print(f"carry steps at {a.corner}, {a.temp:g} C: sw={a.sw:g} {a.flavour}, cap {a.cap_a:g} and {a.cap_b:g}, "

@@ -123,7 +123,8 @@ itself is not changed. The slots come from the nominal table that you give (`--n
 spare. It prints, for each tap, the carry steps' nominal value, mean, sample sigma and
 extremes in % of the period and, with both taps, the carry overlap and largest carry step by
 the mismatch rule. With `--seeds 0` it runs the nominal devices only, for an end code's
-frequency. About 6.5 minutes of one core a tap at ff -40 C:
+frequency. A run that stops on "timestep too small" is run again by hand with `--tstep 1.9p`.
+About 6.5 minutes of one core a tap at ff -40 C:
 
 ```
 python3 benches/unit/carry_mc.py --corner ff --temp -40 --nominal build/line_ff-40/line_table.csv --group switches --taps 0 --out build/carry_ff-40_switches
