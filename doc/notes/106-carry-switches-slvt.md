@@ -1,7 +1,7 @@
-# Carry overlap, attempt 3: switches in the slvt flavour (ff -40 C only)
+# Carry overlap, attempt 3: switches in the slvt flavour (ff and ss -40 C only)
 
 - **Result:** at ff -40 C the carry overlap is 37.4 steps and the largest carry step 0.777 %
-  of the period, both within their rows, and nominal f_max at ss 125 C is unchanged. The other five corner-temperatures, the line bench's own mismatch part and
+  of the period, both within their rows, and nominal f_max at ss 125 C is unchanged. At ss -40 C the same rows are met (below). The other four corner-temperatures, the line bench's own mismatch part and
   the loop were not run, so the netlist keeps the rvt switches.
 - **Change:** every switch of both banks (`Ns0n` to `Ns4p`) in `nmos_slvt` and `pmos_slvt` in
   place of the rvt flavour, one fin a unit as before, capacitors unchanged. The lower vt gives
@@ -29,11 +29,17 @@
 
   overlap_min by the rule is at most the carry's 37.4 steps, and the other pairs were not run
   with these switches (30.4 steps on the rvt switches, nominal).
+- **ss -40 C** (same deck, `build/carry_ss-40_slvt_vh` 5.9 minutes, and
+  `build/carry_ss-40_slvt_vl19` 8.0 minutes at a 1.9 ps step, since `vl` stopped on
+  "timestep too small" at 2 ps): carry steps at `vl` 0.173 and 0.512 % nominal, sigma 0.084
+  and 0.063 %, at `vh` 0.301 and 0.474 %, sigma 0.057 and 0.079 %. The least step of a seed
+  is 0.070 %, carry_overlap by the rule 33.5 steps (least sample 61.7) and the largest carry
+  step 0.698 %. The line bench on the rvt switches, every device drawn, reads sigmas of 0.20
+  to 0.25 % there and a least step of -0.149 % (design run of commit 7e91a56).
 - **Cause:** the sigma falls by 2.5 to 3.7 times with the same cells drawn, so the spread that
   the switches alone did not explain in doc/notes/103 is not the cells' draw by itself. It
   most likely comes from the rvt switches' errors acting together with the cells' drive. f_max at code 0 is unchanged because every
   switch is off there. Codes with switches on are 3 % slower, since more of each unit is seen
   within an edge, which also lowers f_min at ff 125 C (range_low gains).
 - **Open:** slvt switches leak more when off, which this deck does not measure. The loop with these switches, the line bench at every corner-temperature
-  and the carry steps at ss -40 C, the worst corner on the rvt switches, must be run before
-  the netlist changes.
+  must be run before the netlist changes.
