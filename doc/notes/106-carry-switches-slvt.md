@@ -1,7 +1,9 @@
 # Carry overlap, attempt 3: switches in the slvt flavour (ff and ss -40 C only)
 
 - **Result:** at ff -40 C the carry overlap is 37.4 steps and the largest carry step 0.777 %
-  of the period, both within their rows, and nominal f_max at ss 125 C is unchanged. At ss -40 C the same rows are met (below). The other four corner-temperatures, the line bench's own mismatch part and
+  of the period, both within their rows, and nominal f_max at ss 125 C is unchanged. At ss
+  -40 C the same rows are met (below). The other four corner-temperatures, the line bench's
+  own mismatch part and
   the loop were not run, so the netlist keeps the rvt switches.
 - **Change:** every switch of both banks (`Ns0n` to `Ns4p`) in `nmos_slvt` and `pmos_slvt` in
   place of the rvt flavour, one fin a unit as before, capacitors unchanged. The lower vt gives
