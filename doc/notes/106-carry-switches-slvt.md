@@ -3,8 +3,7 @@
 - **Result:** at ff -40 C the carry overlap is 37.4 steps and the largest carry step 0.777 %
   of the period, both within their rows, and nominal f_max at ss 125 C is unchanged. At ss
   -40 C the same rows are met (below). The other four corner-temperatures, the line bench's
-  own mismatch part and
-  the loop were not run, so the netlist keeps the rvt switches.
+  own mismatch part and the loop were not run, so the netlist keeps the rvt switches.
 - **Change:** every switch of both banks (`Ns0n` to `Ns4p`) in `nmos_slvt` and `pmos_slvt` in
   place of the rvt flavour, one fin a unit as before, capacitors unchanged. The lower vt gives
   the switch more overdrive over the whole swing, so the same 20 mV/sqrt(nfin) moves its
