@@ -46,20 +46,22 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 0 failures | logic, `tb/run.py`, clean-clone CI run of commit 1a638af | met |
-| lock_typical, lock | locked | 1 at tt (code 34), ss (9) and ff (55) from cycle 46 to the end (111 cycles), through the steps: `locked` rises 68 cycles after the launch, no `lol` after acquisition (cycle 26); the settling rule is not met by cycle 46 (`loop-settling` on `signoff/pending`) | schematic, loop bench, clean-clone CI run of commit 1a638af | met |
-| power | <= 12 mW | 0.823 mW (tt), 0.644 (ss), 1.106 (ff) | schematic, same run | met |
-| spur | <= -32 dBc | -31.2 (tt), -29.0 (ss), -34.2 dBc (ff); f_ref/2 sideband -65.1, -72.1, -52.8 dBc; the free cycles are even within 0.06 ps, and the injected edge's displacement (7.0, 8.9, 4.7 ps) gives the spur | schematic, same run | missed at tt and ss |
-| model_match | <= 20 % | 58.1 % (tt), 27.1 % (ss), 13.3 % (ff), each part c; part a 30.2, 13.4, 9.7 % | schematic against model, loop bench, same run | missed at tt and ss |
-| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.132 GHz (ff 125 C), f_max 4.928 GHz (ss 125 C) and 4.954 (ss -40 C); under mismatch f_min 3.642 (ff -40 C) and 3.602 GHz (ff 125 C), f_max 4.614 (ss 125 C) and 4.349 GHz (ss -40 C) | schematic, line bench in its sign-off form (nominal part, then seeds 1 to 20 at the end codes and carries), `signoff sim` design runs of commit 7e91a56 at ss and ff | f_min missed at ff, f_max at ss, under mismatch |
-| code_overlap, carry_overlap | >= 0.25 steps | nominal 30.4 and 48.0 steps or more (ff -40 C lowest); under mismatch mean - 3 sigma at the major carries -9.6 (ff 125 C) to -1298.9 steps (ss -40 C), where seed 18's k = 31 runs faster than k = 30 | schematic, same runs | nominal met; missed under mismatch at ff and ss |
-| bandwidth_low | >= 3 MHz | tt 3.74 to 4.07, ss 2.51 to 2.82, ff 6.10 to 6.33 MHz | model, model bench at 9 corner-supply points, same run | missed at ss |
-| bandwidth_high | <= 12 MHz | tt 5.17 to 6.50, ss 3.68 to 4.30, ff 8.41 to 12.66 MHz | model, same run | missed at ff 0.735 V |
+| logic_bench | 0 failures | 0 failures | logic, `tb/run.py`, clean-clone CI run of commit 07dda7a | met |
+| lock_typical, lock | locked | 1 at tt (code 34), ss (9) and ff (55) from cycle 46 to the end (111 cycles), through the period, phase and one-LSB code steps (largest error after the code step 27.8, 32.4, 19.4 ps); the settling rule is not met by cycle 46 (`loop-settling` on `signoff/pending`) | schematic, loop bench, clean-clone CI run of commit 07dda7a | met |
+| power | <= 12 mW | 0.824 mW (tt), 0.644 (ss), 1.107 (ff) | schematic, same run | met |
+| spur | <= -32 dBc | -32.15 (tt), -29.61 (ss), -33.11 dBc (ff); f_ref/2 sideband -56.9, -74.7, -48.1 dBc; the injected edge's displacement (6.3, 8.3, 5.2 ps) gives most of it | schematic, same run | missed at ss |
+| model_match | <= 20 % | 33.5 % (tt), 28.1 % (ss), 47.6 % (ff) | schematic against model, loop bench, same run | missed |
+| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.132 GHz (ff 125 C), f_max 4.929 GHz (ss 125 C) and 4.954 (ss -40 C); under mismatch f_min 3.642 (ff -40 C) and 3.602 GHz (ff 125 C), f_max 4.614 (ss 125 C) and 4.349 GHz (ss -40 C) | schematic; nominal: line bench, same run; mismatch (seeds 1 to 20 at the end codes and carries, `make line-mc CODES=ends`, not in sign-off: 31 to 46 minutes a corner-temperature): `signoff sim` design runs of commit 7e91a56 | nominal met; missed under mismatch (four attempts, doc/notes/95 to 99) |
+| code_overlap, carry_overlap | >= 0.25 steps | nominal 30.5 and 52.2 steps or more (ff -40 C lowest); under mismatch mean - 3 sigma at the major carries -9.6 (ff 125 C) to -1298.9 steps (ss -40 C) | schematic, same runs as range | nominal met; missed under mismatch (three attempts, doc/notes/103 to 106) |
+| bandwidth_low | >= 3 MHz | tt 3.74 to 4.07, ss 2.51 to 2.82, ff 6.10 to 6.32 MHz | model, model bench at 9 corner-supply points, clean-clone CI run of commit 07dda7a | missed at ss |
+| bandwidth_high | <= 12 MHz | tt 5.17 to 6.50, ss 3.68 to 4.30, ff 8.41 to 12.67 MHz | model, same run | missed at ff 0.735 V |
 | relock | <= 2 us | 0.805 to 0.84 us | model, same run | met |
 | ramp_tracking | 0 cycles | 0 at every point (no code step) | model, same run | met |
 | no_fit | flagged | 1 at every point | model, same run | met |
-| duty_low, duty_high | 45 to 55 % | 46.69 to 52.73 % (tt), 48.76 to 53.70 % (ss), 45.37 to 52.51 % (ff) over 20 mismatch seeds; nominal 49.72, 51.23, 48.87 % | schematic, duty bench (`make duty`), design runs of commit 4ba36de; the same figures from `signoff sim ... duty` on one process a corner (4.2 to 4.6 minutes) | met in design runs; not yet in sign-off (CI time) |
+| duty_low, duty_high | 45 to 55 % | 46.70 to 52.73 % (tt), 48.76 to 53.70 % (ss), 45.36 to 52.51 % (ff) over 20 mismatch seeds; nominal 49.72, 51.23, 48.86 % | schematic, duty bench, clean-clone CI run of commit 07dda7a | met |
 | jitter, flow | see the specification | benches not built yet | | pending |
+
+With every wire load doubled (0.30 fF, `make wire2`) the loop locks at every corner and duty holds, but f_max at ss falls to 4.675 GHz with nominal devices, so range_high and the model's relock at 300 MHz miss there; `doc/datasheet.md` gives each row's figure and margin at both wire loads.
 
 Each leaf block's shortest unit deck has been run once, outside CI, at the four crossings of
 process, supply, temperature and passives (`doc/guide/crossings.md`, design runs of commits
