@@ -151,7 +151,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        no mid-window points, model carry steps at the row's bound, the code step folded
        into the loop run.
      - Each bench's minutes in the CI run; ``.ci/run`` within 45 minutes.
-     - met for the time: ``.ci/run`` took 29 minutes in the clean-clone CI run of commit 1a638af (loop corners 21.9 to 26.6 minutes, line runs 8.7 to 10.7, model points 4.6 to 5.3), on a machine about twice as fast as that of the runs of 58 to 68 minutes before; one capacitor device a bank bit, the code step folded into the loop run; the line's mismatch seeds (about 190 core-minutes) and the duty bench are not yet in the run (``signoff/pending``)
+     - met for the time: ``.ci/run`` took 39 minutes in the clean-clone CI run of commit 07dda7a (loop corners 23.3 to 29.3 minutes, lock runs 18.2 to 24.8; line runs 8.1 to 9.0; model points 5.6 to 6.2; duty 4.4 to 5.4; faults 8.7 in all), with the duty bench and its fault in the run; the line's mismatch part in its sign-off form (seeds at the end codes and carries) takes 31 to 46 minutes a corner-temperature on one process, about 230 core-minutes, so it stays a make target (``signoff/pending``)
    * - R3-5
      - 20 log10(f_out Delta) gives -25.8 dBc for -12.9 ps, yet the first cut printed
        -20.3 dBc.
