@@ -423,19 +423,27 @@ def mc_control(devs, seed, plan, tstep=TSTEP):
     # keep only what the measurements read
     lines += ["save v(fb) " + " ".join(f"v({node})" for node in START_NODES)]
     lines += ["let thr = @vdd[dc]/2", f"tran {tstep} {tstop * 1e9:.4f}n uic"]
+    lines += slot_measures(plan)
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def slot_measures(plan, tag=""):
+    """Control lines that print the converter's running state over the second slot and a
+    frequency and overrun for each slot; tag goes before each figure's code."""
+    lines = []
     for n, node in enumerate(START_NODES):
         lines += [f"meas tran m{n} avg v({node}) from={plan[1][2] * 1e9:.4f}n to={plan[1][3] * 1e9:.4f}n",
-                  f'echo "state_{n} = $&m{n}"']
+                  f'echo "state_{tag}{n} = $&m{n}"']
     for n, (k, _, read, end) in enumerate(plan):
         name = "again" if n == 1 else k
         lines += [f"meas tran ta when v(fb)=$&thr rise=1 td={read * 1e9:.4f}n",
                   f"meas tran tb when v(fb)=$&thr rise=3 td={read * 1e9:.4f}n",
                   "let f = 2/(tb - ta)/1e9",
                   f"let ov = tb gt {end * 1e9:.4f}e-9",
-                  f'echo "f_{name} = $&f"',
-                  f'echo "overrun_{name} = $&ov"']
-    lines.append(".endc")
-    return "\n".join(lines) + "\n"
+                  f'echo "f_{tag}{name} = $&f"',
+                  f'echo "overrun_{tag}{name} = $&ov"']
+    return lines
 
 
 def slot_figures(fig, plan):

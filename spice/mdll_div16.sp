@@ -90,7 +90,7 @@ NKp pb sel vdd vdd pmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u
 NKn pb sel vss vss nmos_rvt l=40n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 
 * drive sel and selb
-NDsp sel pb vdd vdd pmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u $ sel = !pb, 12 fins: the mux (24 fins), ten latches (20), the detector (6), selb and a wire load from each of the 13 blocks
+NDsp sel pb vdd vdd pmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u $ sel = !pb, 12 fins: about 60 fins of gates and 13 blocks' wire loads (note 100)
 NDsn sel pb vss vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=0.702u pdej=0.702u
 NDbp selb sel vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ selb = !sel, 4 fins: the mux (24 fins) and ten latches (20)
 NDbn selb sel vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u

@@ -67,17 +67,7 @@ def control(devs, seeds, plan, group):
                     continue
             lines.append(cmd)
         lines.append(f"tran {line.TSTEP} {tstop * 1e9:.4f}n uic")
-        for n, node in enumerate(line.START_NODES):
-            lines += [f"meas tran m{n} avg v({node}) from={plan[1][2] * 1e9:.4f}n to={plan[1][3] * 1e9:.4f}n",
-                      f'echo "state_{seed}_{n} = $&m{n}"']
-        for n, (k, _, read, end) in enumerate(plan):
-            name = "again" if n == 1 else k
-            lines += [f"meas tran ta when v(fb)=$&thr rise=1 td={read * 1e9:.4f}n",
-                      f"meas tran tb when v(fb)=$&thr rise=3 td={read * 1e9:.4f}n",
-                      "let f = 2/(tb - ta)/1e9",
-                      f"let ov = tb gt {end * 1e9:.4f}e-9",
-                      f'echo "f_{seed}_{name} = $&f"',
-                      f'echo "overrun_{seed}_{name} = $&ov"']
+        lines += line.slot_measures(plan, f"{seed}_")
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
