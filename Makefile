@@ -64,6 +64,13 @@ unit:
 	@echo "unit: benches/unit/$(DECK).sp at $(CORNER)"
 	$(PY) scripts/spice.py benches/unit/$(DECK).sp --corner $(CORNER) $(temp_arg) --dir $(UNITDIR)
 
+# the logic from RTL to routed GDS on asap7 (OpenROAD-flow-scripts), timed at the slow and
+# fast corners; layout picture in doc/plots/
+.PHONY: flow
+flow:
+	$(PY) flow/run.py --out build/flow
+	mkdir -p doc/plots && cp build/flow/flow_layout.png doc/plots/
+
 lock:
 	$(SIGNOFF) lock
 
