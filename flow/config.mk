@@ -16,7 +16,6 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
 
 # Repair hold to 20 ps past zero, so that the timing step's 5 % derate leaves it met.
 export HOLD_SLACK_MARGIN = 20
