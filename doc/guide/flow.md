@@ -101,5 +101,5 @@ against the 2 ns clock. The flow runs to its end and the row flow_setup fails by
 setup_slack_ns = -78.25 ns. The worst path runs from the register address `reg_addr` to the
 read data `reg_rdata`, a combinational path that would have to fit both 40 ns budgets into one
 2 ns cycle. Hold and the design rules stay met (`signoff sim signoff/mdll.toml flow` on a patched copy of
-commit 00ad278, 3.7 minutes on 3 cores). The clock period written in ns stops the script at
+commit 2198bd5, 3.7 minutes on 3 cores). The clock period written in ns stops the script at
 its clock check, so it can't serve as the fault (doc/notes/111).
