@@ -17,5 +17,5 @@ from giving figures, so it stops this slip too.
 The planted slip is the I/O budget written as a percentage (`set io_fraction 20` for 0.2).
 The clock stays at 2.0 ns and every input and output delay becomes 40 ns, so the flow runs to
 the end and prints setup_slack_ns = -78.25 ns, and the flow_setup row fails by its figure
-(`signoff sim signoff/mdll.toml flow` on patched copies of commits 00ad278 and 2198bd5, 3.7
-minutes on 3 cores each).
+(`signoff sim signoff/mdll.toml flow` on patched copies of commits 00ad278 and 2198bd5, 3.8
+and 3.7 minutes on 3 cores).
