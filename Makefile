@@ -75,3 +75,12 @@ test: setup
 
 clean:
 	rm -rf build spec
+
+# power by block of the locked core at 4 GHz, for the datasheet (not a sign-off bench)
+.PHONY: power area
+power: setup
+	$(PY) benches/power.py --corner $(CORNER) --out build/power_$(CORNER)
+
+# the analog core's area estimate, with the loop filter's MOS capacitor density at tt
+area: setup
+	$(PY) scripts/area.py --out build/power_area
