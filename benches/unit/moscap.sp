@@ -25,6 +25,10 @@ let il = -i(vl)*1e12
 let ih = -i(vh)*1e12
 echo "moscap_gate_leak_vl_pa = $&il"
 echo "moscap_gate_leak_vh_pa = $&ih"
+let pil = -i(vpl)*1e12
+let pih = -i(vph)*1e12
+echo "moscap_pmos_gate_leak_vl_pa = $&pil"
+echo "moscap_pmos_gate_leak_vh_pa = $&pih"
 
 * read C from each source's reactive current at 1 MHz
 ac lin 1 1meg 1meg
