@@ -226,6 +226,11 @@ no false trip at k = 0, 31 and 62 (schematic, tt, design run of commit 1567276).
 mdll_lockdet unit bench: the early sampler (tc sampled on the rising edge of ref).
 ref 250 MHz (20 ps edges). tc rises 100 ps before the 2nd ref edge, falls 30 ps before the 3rd, rises 30 ps after the 4th; early is read 1 ns after the 2nd, 3rd and 4th edges and just before the 5th, and must equal tc as it stood at the last edge (held between edges: 1, 0, 0, 0). Prints ld_early_ok = 1 when all four reads are right, and the clock-to-output delay.
 
+## `benches/unit/moscap.sp`
+
+moscap: gate capacitance of the loop filter's MOS capacitor unit over the window.
+One NMOS slvt unit (16 fins, 20 nm, gate on its own source, source, drain and body on `vss`) at each of `vl`, `vm` and `vh` (0.35, 0.475 and 0.60 vdd), with a PMOS slvt unit to `vdd` beside each for the complementary form. An .op gives each unit's gate current, and an .ac point at 1 MHz gives its capacitance from the source's reactive current. `scripts/area.py` runs it at tt and counts C_f at the least NMOS capacitance over the window (doc/notes/130). It takes under a second.
+
 ## `benches/unit/openloop_pden.sp`
 
 Open-loop core with pd_en: the 16 output cycles of a reference cycle.
