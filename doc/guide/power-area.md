@@ -3,12 +3,12 @@
 The analog core draws 0.826 mW at tt and 4 GHz, half of it in the voltage-to-current
 converter, and its devices and capacitors take an estimated 176 um², two thirds of it the
 loop filter capacitor. Both figures are for the analog core alone. The logic's power and
-area come from its flow.
+area will come from its flow, which is not built yet.
 
 ## Power by block
 
-The power bench runs `mdll_core` locked at 4 GHz with every leaf instance on its own 0.7 V
-source. It takes the line code and lock point of the loop bench's preset (the ring on its
+The power bench runs `mdll_core` locked at 4 GHz with every leaf instance on its own source
+at the corner's supply (0.7 V at tt). It takes the line code and lock point of the loop bench's preset (the ring on its
 converter at codes 16 and 48, then the whole core open loop at the chosen code), and reuses
 the loop bench's functions for both. The core then runs closed by its own detector and pump,
 with the code static and `pd_en` high, and the bench averages each source's current over a
