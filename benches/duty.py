@@ -104,6 +104,25 @@ def drift(duty):
     return float(duty[-half:].mean() - duty[:half].mean())
 
 
+def four_ghz_point(c, out, say):
+    """Line code and vc for 4.0 GHz on the ring's own converter, with the core's loads.
+
+    Returns the code, vc and the refining levels with their free periods."""
+    vdd = c["vdd"]
+    levels = [0.40 * vdd, 0.475 * vdd, 0.55 * vdd]
+    per = loop.code_search(c, out, (16, 48), levels)
+    mid = [float(per[k][1]) for k in (16, 48)]
+    code = int(round(16 + (loop.T_OUT - mid[0]) * 32 / (mid[1] - mid[0])))
+    code = min(max(code, 0), 62)
+    est = per[16] + (code - 16) / 32 * (per[48] - per[16])
+    v_est = float(np.interp(-loop.T_OUT, -est, levels))
+    fine = [v_est - 0.02, v_est, v_est + 0.02]
+    say(f"k = {code}, vc near {v_est:.4f} V, refining")
+    p = loop.code_search(c, out, (code,), fine)[code]
+    vc = float(np.interp(-loop.T_OUT, -p, fine))
+    return code, vc, (np.array(fine), p)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corner", default="tt")
@@ -118,20 +137,10 @@ def main():
     t0 = time.time()
 
     # find the code and vc for 4 GHz on the ring's own converter
-    vdd = c["vdd"]
-    levels = [0.40 * vdd, 0.475 * vdd, 0.55 * vdd]
     say(f"duty {c['name']}: code search")
-    per = loop.code_search(c, out, (16, 48), levels)
-    mid = [float(per[k][1]) for k in (16, 48)]
-    code = int(round(16 + (loop.T_OUT - mid[0]) * 32 / (mid[1] - mid[0])))
-    code = min(max(code, 0), 62)
-    est = per[16] + (code - 16) / 32 * (per[48] - per[16])
-    v_est = float(np.interp(-loop.T_OUT, -est, levels))
-    fine = [v_est - 0.02, v_est, v_est + 0.02]
-    say(f"duty {c['name']}: k = {code}, vc near {v_est:.4f} V, refining")
-    p = loop.code_search(c, out, (code,), fine)[code]
-    vc = float(np.interp(-loop.T_OUT, -p, fine))
+    code, vc, _ = four_ghz_point(c, out, lambda text: say(f"duty {c['name']}: {text}"))
     say(f"duty {c['name']}: k = {code}, vc = {vc:.4f} V ({(time.time() - t0) / 60:.1f} min)")
+    vdd = c["vdd"]
 
     # split the nominal run and the seeds over two processes
     devs = devices()

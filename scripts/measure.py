@@ -1,4 +1,4 @@
-"""Loop measurements: edges, timing error, spur, settling, lock decision, decay fit, model error."""
+"""Loop measurements: edges, timing error, spur, settling, lock decision, decay fit, model error, kicks."""
 import math
 
 import numpy as np
@@ -298,3 +298,43 @@ def duty_figure(lows, highs):
     low = min(lows.min(), lows.mean() - 3 * lows.std(ddof=1))
     high = max(highs.max(), highs.mean() + 3 * highs.std(ddof=1))
     return float(low), float(high)
+
+
+def kick_shifts(ref_edges, kicked_edges, kicks, period, guard):
+    """Settled edge shift (s, positive: later) of each kick, and its residual.
+
+    Edges of the kicked run are matched to the reference run's one by one. A kick's shift is
+    the change of that difference from the last edge before the kick to the last edge before
+    the next kick (or the last edge), each edge at least `guard` before the kick it precedes;
+    the residual is the change between the last two of those edges, which is zero once the
+    shift has settled."""
+    ref_edges = _series(ref_edges)
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or kicks.size == 0 or np.any(np.diff(kicks) <= 0):
+        raise MeasureError("kick times must be given in order")
+    diff = edge_errors(ref_edges, np.asarray(kicked_edges, dtype=float), period)
+    ends = np.append(kicks[1:] - guard, ref_edges[-1] + period / 4)
+    shifts, residuals = [], []
+    for tk, end in zip(kicks, ends):
+        before = np.where(ref_edges < tk - guard)[0]
+        after = np.where((ref_edges > tk + guard) & (ref_edges < end))[0]
+        if before.size == 0 or after.size < 2:
+            raise MeasureError(f"kick at {tk:.4e} s: no edge before it or under two edges after it")
+        d0, d1, d2 = diff[before[-1]], diff[after[-2]], diff[after[-1]]
+        if not np.all(np.isfinite([d0, d1, d2])):
+            raise MeasureError(f"kick at {tk:.4e} s: an edge of the kicked run has no partner")
+        shifts.append(d2 - d0)
+        residuals.append(d2 - d1)
+    return np.array(shifts), np.array(residuals)
+
+
+def kick_phases(ref_rises, kicks, period):
+    """Phase in [0, 1) of each kick after the reference run's last rising edge before it."""
+    ref_rises = _series(ref_rises)
+    out = []
+    for tk in np.asarray(kicks, dtype=float):
+        before = ref_rises[ref_rises <= tk]
+        if before.size == 0:
+            raise MeasureError(f"kick at {tk:.4e} s comes before the first rising edge")
+        out.append(((tk - before[-1]) / period) % 1.0)
+    return np.array(out)
