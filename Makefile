@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CFG      = signoff/mdll.toml
 temp_arg = $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: setup loop line line-mc duty logic model review unit wire2 test signoff lock clean
+.PHONY: setup loop line line-mc duty jitter logic model review unit wire2 test signoff lock clean
 
 setup:
 	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib
@@ -36,6 +36,11 @@ line-mc: setup
 # duty at ck_out over 20 mismatch seeds at one corner (e.g. make duty CORNER=ss)
 duty: setup
 	$(PY) benches/duty.py --corner $(CORNER) --out build/duty
+
+# random-jitter estimate at one corner (e.g. make jitter CORNER=ss); the tt plot goes to doc/plots/
+jitter: setup
+	$(PY) benches/jitter.py --corner $(CORNER) --out build/jitter
+	$(if $(filter tt,$(CORNER)),mkdir -p doc/plots && cp build/jitter_tt/jitter_tt.png doc/plots/)
 
 # the model bench at one corner (all three supplies)
 model: setup

@@ -38,6 +38,15 @@ NOISE_SWEEP = "dec 5 1k 4g"
 FLICKER_AT = 1e6                 # frequency where each device's flicker coefficient is read
 
 
+def set_phases(count):
+    """Kicks a node and bias points a cycle; the count must be coprime with the three nodes."""
+    global PHASES, KICK_SPACING
+    if count < 8 or count % len(NODES) == 0:
+        raise SystemExit(f"--phases {count}: need 8 or more, not a multiple of {len(NODES)}")
+    PHASES = count
+    KICK_SPACING = (2 + 1 / count) * loop.T_OUT
+
+
 def say(text):
     print(text, flush=True)
 
@@ -47,10 +56,9 @@ def kick_times():
     return KICK_START + np.arange(n) * KICK_SPACING, [NODES[j % len(NODES)] for j in range(n)]
 
 
-def kick_sources(scale, count):
-    """One PWL current source a node, each of the first count kicks a triangle of KICK_Q into its node."""
-    times, nodes = kick_times()
-    times, nodes = times[:count], nodes[:count]
+def kick_sources(scale, times):
+    """One PWL current source a node, each kick a triangle of KICK_Q into its node."""
+    nodes = kick_times()[1][:len(times)]
     text = ""
     for node in NODES:
         peak = 2 * KICK_Q[node] * scale / KICK_BASE
@@ -68,6 +76,18 @@ def isf_control(tstop):
             "save v(x) v(y) v(fb) v(vbp) v(vbn) v(vc)\n"
             f"tran {STEP * 1e12:.4f}p {tstop * 1e9:.6f}n 0 {STEP * 1e12:.4f}p\n"
             "write isf.raw\nrusage trantime traniter tranpoints\n.endc\n")
+
+
+def write_kicks(run_dir, scale, times):
+    (run_dir / "jitter_kicks.spice").write_text(kick_sources(scale, times))
+    (run_dir / "jitter_isf_run.spice").write_text(isf_control(times[-1] + KICK_SPACING))
+
+
+def isf_wave(run_dir, last_kick):
+    w = spice.read_raw(run_dir / "isf.raw")
+    if w["time"][-1] < last_kick + 0.99 * KICK_SPACING:
+        raise spice.SpiceError(f"{run_dir.name} ended early at {w['time'][-1] * 1e9:.3f} ns")
+    return w
 
 
 def fb_edges(w, vdd):
@@ -120,12 +140,12 @@ def flicker_parts(path):
     return {k[len("onoise_"):-len("_1overf")]: w[k] ** 2 for k in w if k.endswith("_1overf")}
 
 
-def white_level(f, total, flicker_at_1hz, f_out):
-    """Mean white density from f_out/40 to f_out, the flicker (k/f) taken off."""
+def white_level(f, total, flicker_k, f_out):
+    """Mean white density from f_out/40 to f_out, the flicker (flicker_k/f) taken off."""
     keep = (f >= f_out / 40) & (f <= f_out * 1.01)
     if np.count_nonzero(keep) < 3:
         raise spice.SpiceError("noise sweep does not reach the output frequency")
-    return float(np.mean(total[keep] - flicker_at_1hz / f[keep]))
+    return float(np.mean(total[keep] - flicker_k / f[keep]))
 
 
 def ring_tables(run_dir, f_out):
@@ -166,7 +186,9 @@ def main():
     ap.add_argument("--out", default="build/jitter")
     ap.add_argument("--jobs", type=int, default=3, help="ngspice processes (sign-off runs one)")
     ap.add_argument("--plot", help="PNG of phase noise by source (default: in the run folder)")
+    ap.add_argument("--phases", type=int, default=PHASES, help="kicks a node and bias points a cycle")
     a = ap.parse_args()
+    set_phases(a.phases)
     c = spice.env_corner() or spice.corner(a.corner)
     out = Path(os.environ.get("SIGNOFF_DIR") or Path(f"{a.out}_{c['name']}"))
     out.mkdir(parents=True, exist_ok=True)
@@ -181,23 +203,19 @@ def main():
     say(f"jitter {name}: k = {code}, vc = {vc:.4f} V, K_T = {k_t * 1e9:.3f} ps/mV, "
         f"C_f = {cf * 1e12:.3f} pF ({(time.time() - t0) / 60:.1f} min)")
 
-    # kicked, reference and doubled transients beside the converter and pump decks
+    # kicked and reference transients beside the converter and pump decks
     times, nodes = kick_times()
     params = {"code": code, "vc": f"{vc:.6f}", "cf": f"{cf:.6e}"}
-    jobs = []
-    for scale in SCALES:
-        run_dir = spice.prepare(out / f"isf_{scale}", c, params)
-        count = LINEAR_KICKS if scale == 2 else len(times)
-        (run_dir / "jitter_kicks.spice").write_text(kick_sources(scale, count))
-        (run_dir / "jitter_isf_run.spice").write_text(isf_control(times[count - 1] + KICK_SPACING))
-        jobs.append((HERE / "jitter_isf.sp", run_dir))
+    isf_dirs = {scale: spice.prepare(out / f"isf_{scale}", c, params) for scale in SCALES}
+    for scale in (1, 0):
+        write_kicks(isf_dirs[scale], scale, times)
+    jobs = [(HERE / "jitter_isf.sp", isf_dirs[1]), (HERE / "jitter_isf.sp", isf_dirs[0])]
     for deck in ("jitter_v2i_noise.sp", "jitter_cp_noise.sp"):
         jobs.append((HERE / deck, spice.prepare(out / deck.split("_")[1], c, params)))
     cells = modelfit.subckts(modelfit.netlist_text())
     pump_dir = spice.prepare(out / "pump_on", c)
     say(f"jitter {name}: {len(times)} kicks of " + ", ".join(f"{KICK_Q[n] * 1e18:.0f} aC into {n}" for n in NODES)
-        + "; "
-        f"{len(jobs) + 1} decks on {a.jobs} processes")
+        + f"; {len(jobs) + 3} decks on {a.jobs} processes")
     t1 = time.time()
 
     def run(job):
@@ -212,45 +230,57 @@ def main():
         logs = list(pool.map(run, jobs))
         pump_log = pump_log.result()
 
-    # ISF from the edge shifts
-    waves = {}
-    for scale, (_, run_dir) in zip(SCALES, jobs):
-        w = spice.read_raw(run_dir / "isf.raw")
-        count = LINEAR_KICKS if scale == 2 else len(times)
-        if w["time"][-1] < times[count - 1] + 0.99 * KICK_SPACING:
-            raise spice.SpiceError(f"ISF run {scale} ended early at {w['time'][-1] * 1e9:.3f} ns")
-        waves[scale] = w
-    ref = waves[0]
+    # ISF from the edge shifts, each kick's phase read on its own run's edges
+    ref = isf_wave(isf_dirs[0], times[-1])
+    kicked = isf_wave(isf_dirs[1], times[-1])
     rise = measure.crossings(ref["time"], ref["v(fb)"], vdd / 2)
     period = float(np.median(np.diff(rise[rise > KICK_START])))
     ref_edges = fb_edges(ref, vdd)
-    shift, residual = measure.kick_shifts(ref_edges, fb_edges(waves[1], vdd), times, period, GUARD)
-    double, _ = measure.kick_shifts(ref_edges[ref_edges < times[LINEAR_KICKS - 1] + KICK_SPACING],
-                                    fb_edges(waves[2], vdd), times[:LINEAR_KICKS], period, GUARD)
-    phase = measure.kick_phases(rise, times, period)
+    shift, residual = measure.kick_shifts(ref_edges, fb_edges(kicked, vdd), times, period, GUARD)
+    phase = measure.kick_phases(measure.crossings(kicked["time"], kicked["v(fb)"], vdd / 2), times, period)
     h = shift / np.array([KICK_Q[n] for n in nodes])
-    big = np.abs(shift[:LINEAR_KICKS]) > 0.25 * np.max(np.abs(shift))
-    linearity = 100 * np.max(np.abs(double[big] / (2 * shift[:LINEAR_KICKS][big]) - 1))
     for n in NODES:
         sel = [j for j, m in enumerate(nodes) if m == n]
         j = max(sel, key=lambda i: abs(h[i]))
         say(f"jitter {name}: node {n}: largest |h| {abs(h[j]):.3e} s/C at phase {phase[j]:.3f}")
     write_csv(out / "isf.csv", ("node", "phase", "h_s_per_c"), [(n, p, v) for n, p, v in zip(nodes, phase, h)])
 
-    # ring noise at the cycle's bias points
+    # Double the first kicks, each later by the kicked run's shift so far: the ring, late by
+    # twice that shift, then meets each kick at the kicked run's phase.
+    late = np.concatenate([[0.0], np.cumsum(shift)])[:LINEAR_KICKS]
+    doubled_times = times[:LINEAR_KICKS] + late
+    write_kicks(isf_dirs[2], 2, doubled_times)
+
+    # ring noise at the cycle's bias points, beside the doubled run
     points = bias_points(ref, vdd, period)
     run_dir = spice.prepare(out / "ring_noise", c, {"code": code})
     (run_dir / "jitter_ring_points.spice").write_text(ring_points_control(points))
-    log = spice.run((HERE / "jitter_ring_noise.sp").read_text(), run_dir, "jitter_ring_noise", niceness=0)
+    with ThreadPoolExecutor(max(1, a.jobs)) as pool:
+        noise_job = pool.submit(run, (HERE / "jitter_ring_noise.sp", run_dir))
+        doubled_job = pool.submit(run, (HERE / "jitter_isf.sp", isf_dirs[2]))
+        log = noise_job.result()
+        doubled_job.result()
     if log.count(" done") < PHASES:
         raise spice.SpiceError(f"ring noise deck stopped early (see {run_dir / 'jitter_ring_noise.log'})")
+    doubled = isf_wave(isf_dirs[2], doubled_times[-1])
+    double, _ = measure.kick_shifts(ref_edges[ref_edges < doubled_times[-1] + KICK_SPACING],
+                                    fb_edges(doubled, vdd), doubled_times, period, GUARD)
+    phase2 = measure.kick_phases(measure.crossings(doubled["time"], doubled["v(fb)"], vdd / 2),
+                                 doubled_times, period)
+    slip = np.max(np.abs((phase2 - phase[:LINEAR_KICKS] + 0.5) % 1 - 0.5)) * period
+    single = shift[:LINEAR_KICKS]
+    # linearity: the doubled kicks' change of sum h^2, and the worst of the larger kicks
+    linearity = 100 * (np.sum((double / 2) ** 2) / np.sum(single ** 2) - 1)
+    big = np.abs(single) > 0.25 * np.max(np.abs(shift))
+    worst = 100 * np.max(np.abs(double[big] / (2 * single[big]) - 1))
     white, flicker = ring_tables(run_dir, 1 / period)
     write_csv(out / "ring_white.csv", ("node", "phase", "s_a2_hz"), white)
     write_csv(out / "ring_flicker.csv", ("node", "phase", "device", "k_a2"), flicker)
-    say(f"jitter {name}: ring noise at {PHASES} bias points ({(time.time() - t1) / 60:.1f} min)")
+    say(f"jitter {name}: ring noise at {PHASES} bias points, doubled kicks within {slip * 1e12:.2f} ps "
+        f"of the kicked run's phases ({(time.time() - t1) / 60:.1f} min)")
 
     # converter referred to vc, pump split into white and flicker
-    fig = spice.figures(logs[len(SCALES)] + logs[len(SCALES) + 1])
+    fig = spice.figures(logs[2] + logs[3])
     f, conv = noise_total(out / "v2i" / "v2i.raw", "n.xv.")
     # Refer the cells' current noise to vc by the converter's gain at the lowest frequency:
     # the ring follows its current, and dividing by the falling gain above the regulation
@@ -291,7 +321,9 @@ def main():
     print(f"t_on_ps = {t_on * 1e12:.2f}")
     print(f"isf_kicks = {len(times)}")
     print(f"isf_linearity_pct = {linearity:.2f}")
+    print(f"isf_linearity_worst_pct = {worst:.2f}")
     print(f"isf_settle_ps = {np.max(np.abs(residual)) * 1e12:.4f}")
+    print(f"isf_doubled_slip_ps = {slip * 1e12:.3f}")
     print(f"jitter_minutes = {(time.time() - t0) / 60:.2f}")
 
 

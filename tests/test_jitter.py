@@ -1,5 +1,6 @@
 """Tests of the jitter estimate and the ISF extraction."""
 import contextlib
+import importlib.util
 import io
 import json
 import math
@@ -15,6 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import jitter  # noqa: E402
 import measure  # noqa: E402
+
+# the bench shares its module name with scripts/jitter.py
+_SPEC = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
+bench = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(bench)
 
 CASES = ROOT / "tests" / "cases"
 WHITE_FM = CASES / "jitter_white_fm"
@@ -197,6 +203,63 @@ class KickShifts(unittest.TestCase):
             measure.kick_shifts(self.edges, self.kicked[:10], self.kicks, T_OUT, 7e-12)
         with self.assertRaises(measure.MeasureError):
             measure.kick_phases(self.edges, [0.5e-9], T_OUT)
+
+
+def write_raw(path, vectors):
+    """A binary rawfile of real vectors, as ngspice writes a noise plot."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    head = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    head += [f"\t{j}\t{n}\tvoltage" for j, n in enumerate(names)]
+    data = np.column_stack([np.asarray(vectors[n], dtype="<f8") for n in names])
+    Path(path).write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data.tobytes())
+
+
+class NoiseFiles(unittest.TestCase):
+    def setUp(self):
+        self.tmp = Path(tempfile.mkdtemp())
+        self.f = np.logspace(3, np.log10(4e9), 34)
+        white, k = 2e-23, 4e-18
+        self.white, self.k = white, k
+        # two devices: a's white and flicker, b's white; the components carry suffixes
+        a = np.sqrt(white / 2 + k / self.f)
+        b = np.sqrt(white / 2 * np.ones_like(self.f))
+        write_raw(self.tmp / "n.raw", {
+            "frequency": self.f, "inoise_spectrum": 10 * a, "onoise_n.xv.na": a,
+            "onoise_n.xv.na_1overf": np.sqrt(k / self.f), "onoise_n.xv.na_id": np.sqrt(white / 2 * np.ones_like(self.f)),
+            "onoise_n.x1.nb": b, "onoise_spectrum": np.sqrt(a ** 2 + b ** 2)})
+
+    def tearDown(self):
+        shutil.rmtree(self.tmp)
+
+    def test_device_totals_without_components(self):
+        f, s = bench.noise_total(self.tmp / "n.raw", "n.xv.")
+        self.assertTrue(np.allclose(s, self.white / 2 + self.k / f, rtol=1e-12))
+        _, s = bench.noise_total(self.tmp / "n.raw")
+        self.assertTrue(np.allclose(s, self.white + self.k / f, rtol=1e-12))
+        with self.assertRaises(bench.spice.SpiceError):
+            bench.noise_total(self.tmp / "n.raw", "n.xq.")
+
+    def test_flicker_and_white_level(self):
+        parts = bench.flicker_parts(self.tmp / "n.raw")
+        self.assertEqual(list(parts), ["n.xv.na"])
+        k = float(np.interp(1e6, self.f, parts["n.xv.na"])) * 1e6
+        self.assertAlmostEqual(k / self.k, 1.0, delta=0.05)
+        f, total = bench.noise_total(self.tmp / "n.raw")
+        self.assertAlmostEqual(bench.white_level(f, total, self.k, 4e9) / self.white, 1.0, places=9)
+        # leaving the flicker in reads high
+        self.assertGreater(bench.white_level(f, total, 0.0, 4e9), self.white)
+        with self.assertRaises(bench.spice.SpiceError):
+            bench.white_level(f[:10], total[:10], self.k, 4e9)
+
+    def test_missing_or_cut_raw_fails(self):
+        with self.assertRaises((OSError, bench.spice.SpiceError)):
+            bench.noise_total(self.tmp / "none.raw")
+        data = (self.tmp / "n.raw").read_bytes()
+        (self.tmp / "cut.raw").write_bytes(data[:-96])
+        with self.assertRaises(bench.spice.SpiceError):
+            bench.noise_total(self.tmp / "cut.raw")
 
 
 class Inputs(unittest.TestCase):
