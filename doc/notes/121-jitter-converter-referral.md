@@ -1,8 +1,9 @@
 # Jitter bench: converter noise referred through its falling gain
 
 - **Failed:** the first estimate at tt put 0.99 ps of the 1.13 ps on the converter, with its
-  `vc`-referred noise rising from 17 nV/sqrt(Hz) at 10 MHz to 39 nV at 1 GHz and 165 nV at
-  4 GHz, although the cells' current noise itself falls over the same range.
+  `vc`-referred noise rising from 15 nV/sqrt(Hz) at 10 MHz to 37 nV at 1 GHz and 146 nV at
+  4 GHz, although the cells' current noise from the converter stays within 14 to 24 pA/sqrt(Hz)
+  over the same range.
 - **Cause:** the bench divided the cells' current noise by the converter's gain at each
   frequency (`.noise`'s input-referred density). Above the regulation loop's bandwidth the
   gain from `vc` falls, so the division inflated the high-frequency part, which the
