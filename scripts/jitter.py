@@ -155,6 +155,7 @@ def noise_sequence(density, count, rate, rng):
     amp = np.zeros(f.size)
     amp[1:] = np.sqrt(density(f[1:]) * rate * count / 2)
     z = amp * (rng.standard_normal(f.size) + 1j * rng.standard_normal(f.size)) / math.sqrt(2)
+    # keep the Nyquist bin of an even count real, with the same power
     z[-1] = z[-1].real * math.sqrt(2) if count % 2 == 0 else z[-1]
     return np.fft.irfft(z, count)
 
@@ -280,7 +281,7 @@ def plot(result, path, title):
                     color="k" if name == "total" else None,
                     label=f"{labels[name]} ({result['rj_s'][name] * 1e12:.2f} ps)")
     f = np.logspace(5, 9, 200)
-    ax.semilogx(f, 10 * np.log10(result["free"](f)), "k:", lw=1.0, label="ring free-running")
+    ax.semilogx(f, 10 * np.log10(result["free"](f)), "k:", lw=1.0, label="free-running ring on its converter")
     for edge in BAND:
         ax.axvline(edge, color="0.6", lw=0.8, ls="--")
     ax.set_xlabel("offset (Hz)")
