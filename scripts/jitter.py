@@ -115,18 +115,22 @@ def ring_white(isf, white, grid=GRID):
 
 
 def ring_flicker(isf, flicker, grid=GRID):
-    """Coefficient A of S_y = A/f: each device's sources add in amplitude over the cycle and its nodes."""
+    """Coefficient A of S_y = A/f: each device's sources add in amplitude over the cycle and its nodes.
+
+    A device that is not listed at one of its node's bias points has no flicker there."""
     phase = np.arange(grid) / grid
-    amp = {}
+    points, amp = {}, {}
     for r in flicker:
-        amp.setdefault(r["device"], {}).setdefault(r["node"], []).append((r["phase"], math.sqrt(r["k_a2"])))
+        points.setdefault(r["node"], set()).add(r["phase"])
+        amp.setdefault(r["device"], {}).setdefault(r["node"], {})[r["phase"]] = math.sqrt(r["k_a2"])
     total = 0.0
     for device, nodes in amp.items():
         c = 0.0
-        for node, pts in nodes.items():
+        for node, values in nodes.items():
             if node not in isf:
                 raise JitterError(f"flicker of {device} at node {node}, which has no ISF")
-            p, a = (np.array(v) for v in zip(*sorted(pts)))
+            p = np.array(sorted(points[node]))
+            a = np.array([values.get(x, 0.0) for x in p])
             c += np.mean(periodic(*isf[node], phase) * periodic(p, a, phase))
         total += c ** 2
     return total

@@ -162,6 +162,15 @@ class Sensitivities(unittest.TestCase):
         self.assertAlmostEqual(same / (2e3 * 1e-9) ** 2, 1.0, places=9)
         self.assertAlmostEqual(apart / (2 * (1e3 * 1e-9) ** 2), 1.0, places=9)
 
+    def test_device_at_one_bias_point_has_none_at_the_others(self):
+        p = np.arange(4) / 4
+        isf = {"x": (p, np.full(4, 1e3))}
+        rows = [{"node": "x", "phase": q, "device": "a", "k_a2": 1e-18} for q in p]
+        rows.append({"node": "x", "phase": 0.5, "device": "b", "k_a2": 16e-18})
+        # b: 4e-9 at one of four points, a triangle of mean 1e-9 after interpolation
+        got = jitter.ring_flicker(isf, rows) - (1e3 * 1e-9) ** 2
+        self.assertAlmostEqual(got / (1e3 * 1e-9) ** 2, 1.0, places=6)
+
 
 class KickShifts(unittest.TestCase):
     def setUp(self):
