@@ -185,7 +185,8 @@ own flicker coefficients.
 
 Estimates on the schematic at 4.0 GHz from `signoff sim signoff/mdll.toml jitter -j 3` on commit
 5ae3ba9 (design runs, the three corners at once on one process each). Design runs of `make
-jitter` on the same code read the same figures.
+jitter` on the same code read the same figures, and the script of commit ca86b03 reads the
+same from the runs' files.
 
 | Corner | rj_ps | ring (white, flicker) | converter | pump | g | bw (MHz) | L at 1 / 10 MHz (dBc/Hz) | Minutes |
 |---|---|---|---|---|---|---|---|---|
@@ -208,6 +209,16 @@ white FM. The pump adds 0.12 ps because it conducts into C_f for only 46 to 85 p
 4 ns. The loop gain follows K_T and icp as the model bench's does, so the bandwidth at ss
 (2.9 MHz) is below the bandwidth row's 3 MHz there too (the bandwidth rows are judged by the
 model bench, not here).
+
+With every wire load doubled (`--at cwire=0.30e-15`, for the datasheet's margins) the
+estimate moves little. These are design runs of `signoff sim` on commit 5ae3ba9 (ss, ff) and
+ca86b03 (tt, after doc/notes/123).
+
+| Corner | Code | rj_ps | ring | converter | pump | g | bw (MHz) | Minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 22 | 0.998 | 0.552 | 0.819 | 0.129 | 0.109 | 4.59 | 4.39 |
+| ss | 2 | 1.251 | 0.785 | 0.962 | 0.129 | 0.069 | 2.83 | 5.12 |
+| ff | 41 | 0.810 | 0.493 | 0.628 | 0.131 | 0.176 | 7.71 | 5.78 |
 
 The sensitivities peak at 6.6 × 10³ s/C on `x`, 5.5 × 10³ on `y` and 5.3 × 10³ on `fb` at tt,
 close to 1/I of the cells' 213 uA starving current on the slow nodes. The kick checks read
