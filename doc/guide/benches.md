@@ -57,7 +57,7 @@ present one.
 | `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
 | review decks | 6 each | DR-1 3.2, DR-2 2.2, 2.0, 1.2 and 1.2, DR-3 2.2, DR-6 0.3, one at a time beside sign-off | 7 runs in `tests/run.py` | 12 (budget 45) |
 | `duty` | 5 | not yet in sign-off; on one process (`--jobs 1`): 4.2 (ss) to 4.6 minutes (ff) a corner alone under `signoff sim` (commit 02c609f), code search about 1; 2.45 to 2.86 on two processes (`make duty`); 4.2 to 4.4 under `outbuf_nmos_flavour` (tt, ff) | 3, and 3 more under the fault, when it joins | about 26 |
-| `jitter` | 5 | not yet in a CI run; on one process under `signoff sim ... jitter -j 3` (commit 5ae3ba9, the three corners at once): 4.3 (tt), 5.2 (ss) and 5.8 minutes (ff), code search about 1.2, the three ISF transients about 2.8 (`doc/guide/jitter.md`) | 3 | about 16 |
+| `jitter` | 5 | not yet in a CI run; on one process under `signoff sim ... jitter -j 3` (commit 5ae3ba9, the three corners at once): 4.3 (tt), 5.2 (ss) and 5.8 minutes (ff), and 4.2, 4.1 and 4.5 on commit 4ebdc26; code search about 1.2, the three ISF transients about 2.8 (`doc/guide/jitter.md`) | 3 | about 16 |
 | `flow` | 15 | not built | 1, and 1 more under the flow's fault | budget 30 (45 with `jitter`) |
 
 The benches in sign-off use about 190 core-minutes. The loop corners are the longest runs, so

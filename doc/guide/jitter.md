@@ -185,8 +185,8 @@ own flicker coefficients.
 
 Estimates on the schematic at 4.0 GHz from `signoff sim signoff/mdll.toml jitter -j 3` on commit
 5ae3ba9 (design runs, the three corners at once on one process each). Design runs of `make
-jitter` on the same code read the same figures, and the script of commit ca86b03 reads the
-same from the runs' files.
+jitter` on the same code read the same figures, and the same `signoff sim` on commit 4ebdc26
+read them again in 4.23 (tt), 4.09 (ss) and 4.52 minutes (ff).
 
 | Corner | rj_ps | ring (white, flicker) | converter | pump | g | bw (MHz) | L at 1 / 10 MHz (dBc/Hz) | Minutes |
 |---|---|---|---|---|---|---|---|---|
