@@ -50,7 +50,7 @@ model: setup
 # corner or at all (make wire2 CORNER=all JOBS=7); signoff leaves its table of figures
 # under build/wire2_<corner>/
 wire2: setup
-	$(SIGNOFF) sim $(CFG) loop line model duty -j $(JOBS) $(if $(filter all,$(CORNER)),,--corner $(CORNER)) \
+	$(SIGNOFF) sim $(CFG) loop line model duty jitter -j $(JOBS) $(if $(filter all,$(CORNER)),,--corner $(CORNER)) \
 		--at cwire=0.30e-15 --out build/wire2_$(CORNER)
 
 # the logic's testbench around the model (Icarus)
