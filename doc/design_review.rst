@@ -301,4 +301,25 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Settled on the mean of each two neighbouring cycles; an even number of judged
        cycles; the f_ref/2 sideband printed beside the spur.
      - ``tests/test_measure.py`` (settling point, f_ref/2 sideband); loop bench at ff.
-     - partly met: the measurement is tested (``tests/test_measure.py``) and the f_ref/2 sideband is printed (-67.3 dBc at tt, -73.0 at ss, -54.8 at ff, clean-clone CI run of commit ac89b1c); the 0.25 ps rule on neighbouring means is not met by the judged window (0.65, 0.42 and 2.13 ps at tt, ss and ff), so the bench judges from the window and says so (``loop-settling`` on ``signoff/pending``)
+     - partly met: the measurement is tested (``tests/test_measure.py``) and the f_ref/2 sideband is printed (-67.3 dBc at tt, -73.0 at ss, -54.8 at ff, clean-clone CI run of commit ac89b1c); the 0.25 ps rule on neighbouring means is not met by the judged window (0.65, 0.42 and 2.13 ps at tt, ss and ff), so the bench judges from the window and says so (``loop-settling`` on ``signoff/pending``)   * - Watch 1
+     - The ASAP7 cards carry no flicker coefficients, so BSIM-CMG's defaults set the
+       devices' flicker noise, and a jitter estimate could rest on numbers that the kit
+       never meant.
+     - low
+     - None in the circuits; the jitter estimate reads flicker from ``.noise`` with the
+       defaults and says so, and the datasheet states it.
+     - Jitter bench (``jitter``, in sign-off): ring white and flicker, converter and pump
+       from ``.noise``; ``doc/guide/jitter.md`` lists each device's flicker corner.
+     - met as a caveat (schematic, estimate): the ring's flicker gives 0.024 to 0.030 ps of
+       the 0.80 to 1.20 ps estimate (``signoff sim`` design runs of commit 4ebdc26); a kit
+       with flicker coefficients would change the converter's and the ring's share
+   * - Watch 2
+     - With ``igcmod = 1`` gate current on ``vc`` above about 1 nA net moves the static
+       offset by about 0.5 ps at ``icp`` near 10 uA.
+     - low
+     - Count gate current in the 1 nA leakage budget of ``vc``; lvt steering switches
+       in the pump (doc/notes/53).
+     - ``benches/unit/vc_leak.sp`` at every tap, tt, ss and ff.
+     - met (schematic, design runs): every block on ``vc`` together leaks under 0.1 nA at
+       every tap (``doc/guide/loop.md``, Pump); a loop filter built as a MOS capacitor would
+       leak up to 5 nA at tt (doc/notes/130), so C_f stays the ideal capacitor of the netlist
