@@ -321,5 +321,5 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        in the pump (doc/notes/53).
      - ``benches/unit/vc_leak.sp`` at every tap, tt, ss and ff.
      - met (schematic, design runs): every block on ``vc`` together leaks under 0.1 nA at
-       every tap (``doc/guide/loop.md``, Pump); a loop filter built as a MOS capacitor would
-       leak up to 5 nA at tt (doc/notes/130), so C_f stays the ideal capacitor of the netlist
+       every tap (``doc/guide/loop.md``, Pump); C_f built as a MOS capacitor would leak up to
+       5 nA at tt (doc/notes/130), which that design must count against this budget
