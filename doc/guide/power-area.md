@@ -3,7 +3,7 @@
 The analog core draws 0.826 mW at tt and 4 GHz, half of it in the voltage-to-current
 converter, and its devices and capacitors take an estimated 176 um², two thirds of it the
 loop filter capacitor. Both figures are for the analog core alone. The logic's power and
-area will come from its flow, which is not built yet.
+area come from its flow (`doc/guide/flow.md`).
 
 ## Power by block
 
