@@ -25,7 +25,8 @@ fails. Each stage's log is in `stage_logs/` of the run folder, and the flow's ow
 reports are under `logs/`, `reports/` and `results/` there.
 
 The stages are the flow's make targets `synth`, `floorplan`, `place`, `cts`, `route` and
-`finish`, run with `DESIGN_CONFIG=flow/config.mk` on 3 cores (`--cores`). Yosys reads the
+`finish`, run with `DESIGN_CONFIG=flow/config.mk` on the cores that `--cores` gives (3 by default;
+the sign-off bench uses one and takes 4.5 minutes, with the same figures). Yosys reads the
 SystemVerilog with its own reader, which takes the escaped clock port `\ref ` as the port
 `ref`. The finish stage extracts the routed wires with OpenRCX and the platform's rules into
 `6_final.spef`.
