@@ -66,7 +66,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        line's own reach.
      - Model bench (``model``): cold start at 200 and 300 MHz at both temperature ends,
        and the two no-fit references (row no_fit); logic bench cases.
-     - partly met (model): the no-fit references raise ``cal_fail`` at every corner and supply; the cold starts lock except 300 MHz at ss 0.665 V and 200 MHz at ff 0.735 V, both at 125 C, where the line does not reach; on ``signoff/pending``
+     - met (model): the no-fit references raise ``cal_fail`` and the four cold starts lock at every corner and supply (``coldstart_locked`` = 4 at all nine points, ``signoff run --release`` of commit 18a34c9); with every wire load doubled, 2 of 4 lock at ss 0.665 V, where no code reaches 300 MHz x 16 (``wire2-range-high`` on ``signoff/pending``)
    * - DR-6
      - ``vc`` forced to 0 V stopped ring, divider and pump with ``locked`` high; with
        tracking off a drift at k = 12 left ``vc`` outside its window unseen.

@@ -40,9 +40,11 @@ One leaf block a file in `spice/` (`mdll_injmux`, `mdll_csinv`, `mdll_capbank`, 
 
 Every figure says where it comes from: *schematic* (transistors with estimated wire loads,
 ngspice), *model* (the real-number model fitted at that corner and supply, with the logic in
-Icarus) or *logic* (the logic's testbench around the tt model), and names its run. Every row
-that is not met, or not built yet, stands on `signoff/pending` with its reason, so `signoff
-run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
+Icarus), *logic* (the logic's testbench around the tt model) or *layout* (the logic routed by
+the kit's OpenROAD flow), and names its run. Every row that is not met stands on
+`signoff/pending` with its reason, so `signoff run` ends SIGNOFF OPEN, not PASS, and
+`signoff run --release` ends SIGNOFF FAIL (release run of commit 18a34c9: 13 of 21 rows and 3
+of 4 faults pass). The core holds 534 devices.
 
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
@@ -59,9 +61,10 @@ run` ends SIGNOFF OPEN, not PASS. The core holds 534 devices.
 | ramp_tracking | 0 cycles | 0 at every point (no code step) | model, same run | met |
 | no_fit | flagged | 1 at every point | model, same run | met |
 | duty_low, duty_high | 45 to 55 % | 46.70 to 52.73 % (tt), 48.76 to 53.70 % (ss), 45.36 to 52.51 % (ff) over 20 mismatch seeds; nominal 49.72, 51.23, 48.86 % | schematic, duty bench, clean-clone CI run of commit 07dda7a | met |
-| jitter, flow | see the specification | benches not built yet | | pending |
+| jitter, jitter_stretch | <= 3.5 ps (stretch 2.5) | estimate 0.993 (tt), 1.197 (ss), 0.799 ps (ff), integrated 1 to 125 MHz; converter 0.63 to 1.02, ring 0.48 to 0.61, pump 0.12 ps | schematic, estimate (ISF and `.noise`), jitter bench, `signoff run --release` of commit 18a34c9 | met |
+| flow_setup, flow_hold, flow_drc | >= 0 ns, >= 0 ns, 0 | setup 0.181 ns (slow), hold 0.024 ns (fast), 0 violations; 1155 cells, 139.79 um², 0.384 mW at the fast corner | layout, flow bench (`flow/run.py`), same run | met |
 
-With every wire load doubled (0.30 fF, `make wire2`) the loop locks at every corner and duty holds, but f_max at ss falls to 4.675 GHz with nominal devices, so range_high and the model's relock at 300 MHz miss there; `doc/datasheet.md` gives each row's figure and margin at both wire loads.
+With every wire load doubled (0.30 fF, `make wire2`) the loop locks at every corner and duty holds, but f_max at ss falls to 4.675 GHz with nominal devices, so range_high and the model's relock at 300 MHz miss there; `doc/datasheet.md` gives each row's figure and margin at both wire loads, the power by block, the area (the logic's from its flow, the analog core's an estimate of 176 um² from its devices) and the phase noise by source.
 
 Each leaf block's shortest unit deck has been run once, outside CI, at the four crossings of
 process, supply, temperature and passives (`doc/guide/crossings.md`, design runs of commits
@@ -78,7 +81,8 @@ form was built and measured, and saves too little to replace it (`doc/notes/89`)
 
 The loop bench's bandwidth computation, the model's fit and every design run are described in
 the user guides: `doc/logic.md`, `doc/model.md`, `doc/guide/ring.md`, `doc/guide/loop.md`,
-`doc/guide/loopbench.md` and `doc/guide/benches.md`. The review's findings and where each
+`doc/guide/loopbench.md`, `doc/guide/jitter.md`, `doc/guide/flow.md`, `doc/guide/power-area.md`
+and `doc/guide/benches.md`. The review's findings and where each
 stands are in `doc/design_review.rst`; each design failure met on the way is a note in
 `doc/notes/`.
 
@@ -100,8 +104,11 @@ Other targets: `make logic` (the logic's testbench), `make model CORNER=ss` (the
 one corner), `make line CORNER=ss TEMP=125` (tuning curves), `make line-mc CORNER=ff TEMP=-40
 CODES=ends` (the line under mismatch at the end codes and carries; `CODES=selected` or `all`
 for the full sweeps), `make review` (the review decks), `make unit DECK=tfix` (one unit deck),
-`make duty CORNER=tt` (duty under mismatch), `make wire2 CORNER=all JOBS=8` (every transistor
-bench with the wire load doubled, for the datasheet's margins), `make signoff`. The margins
+`make duty CORNER=tt` (duty under mismatch), `make jitter CORNER=tt` (the jitter estimate and
+its phase-noise plot), `make flow` (the logic from RTL to routed GDS on asap7, timed at slow
+and fast, layout picture in doc/plots/), `make power` (power by block at tt), `make area` (the
+analog area estimate), `make wire2 CORNER=all JOBS=8` (every transistor bench with the wire
+load doubled, for the datasheet's margins), `make signoff`. The margins
 table in `doc/datasheet.md` is written by `python3 scripts/margins.py SPEC_015 SPEC_030 --doc
 doc/datasheet.md` from the two runs' `spec` folders.
 
@@ -111,10 +118,11 @@ doc/datasheet.md` from the two runs' `spec` folders.
 |---|---|
 | `spice/` | the blocks, one subcircuit a file, sizes with their reasons beside the devices |
 | `rtl/` | the control logic |
+| `flow/` | the logic's OpenROAD flow: script, `config.mk`, constraints, timing script |
 | `model/` | the real-number model and its tt parameter file (generated by the fit) |
 | `tb/` | the logic's testbench (`tb/run.py`) and the model bench's harnesses (`tb/modelbench/`) |
-| `benches/` | the bench scripts (`line.py`, `model.py`, `loop.py`), their decks, the review decks (`review/`), unit decks (`unit/`), the bench drivers (`drivers.sp`) |
-| `scripts/` | the deck runner and its deck cache, the model fit, the loop measurements |
+| `benches/` | the bench scripts (`line.py`, `model.py`, `loop.py`, `duty.py`, `jitter.py`, `power.py`), their decks, the review decks (`review/`), unit decks (`unit/`), the bench drivers (`drivers.sp`) |
+| `scripts/` | the deck runner and its deck cache, the model fit, the loop measurements, the jitter estimate, the flow's report readers, the area estimate, the margins table |
 | `signoff/` | the sign-off configuration, the locked limits, `pending` |
 | `doc/` | user guides (`logic.md`, `model.md`, `guide/`), the review table (`design_review.rst`), design notes (`notes/`), plots |
 | `tests/` | the test runner, measurement tests, test inputs (`cases/`), planted faults (`faults/`) |

@@ -7,12 +7,18 @@ edge, a charge pump trims its delay, and a 6-bit capacitor code over two 5-bit b
 range. The logic calibrates the code by binary search at start-up, steps it by one LSB while
 locked to keep the control voltage inside its window, and recalibrates after a loss of lock.
 
-This is a pre-layout datasheet. Every figure names its source: *schematic* (transistors with
-estimated wire loads in ngspice), *model* (the real-number model fitted at that corner and
-supply, with the logic in Icarus) or *logic* (the logic's testbench), and the run that made
-it. No analog block is drawn, so the layout's effect is estimated by running every bench again
-with each wire load doubled (0.30 fF in place of 0.15 fF). Figures not yet met stand on
-`signoff/pending`.
+This is a pre-layout datasheet. Every figure names its source and the run that made it. The
+sources are *schematic* (transistors with estimated wire loads in ngspice), *model* (the
+real-number model fitted at that corner and supply, with the logic in Icarus), *logic* (the
+logic's testbench), *layout* (the logic routed by the kit's OpenROAD flow, timed with its
+extracted wires) and *estimate* (jitter and area, built from simulated sensitivities or
+device counts by a stated rule). No analog block is drawn, so the layout's effect on the
+analog core is estimated by running every bench again with each wire load doubled (0.30 fF in
+place of 0.15 fF). Figures not yet met stand on `signoff/pending`.
+
+Unless a figure says otherwise, it comes from one of two runs of commit 18a34c9, each on a
+clean clone: `signoff run signoff/mdll.toml --release` (the release run, 0.15 fF) and `make
+wire2 CORNER=all` (0.30 fF), both design runs with four processes each, side by side.
 
 ## Operating conditions
 
@@ -24,10 +30,11 @@ with each wire load doubled (0.30 fF in place of 0.15 fF). Figures not yet met s
 | Reference | 200 to 300 MHz square wave, 50 % duty, through a clock-buffer inverter pair |
 | Output | 3.2 to 4.8 GHz at 16 times the reference, into 20 fF |
 | Wire load | 0.15 fF on every local net (0.30 fF for the margins) |
+| Logic clock | the reference; the logic is timed at 500 MHz |
 
 ## Analog ports
 
-The analog core is `mdll_core` (`spice/mdll_core.sp`); the logic `mdll_ctrl` drives its code and
+The analog core is `mdll_core` (`spice/mdll_core.sp`). The logic `mdll_ctrl` drives its code and
 control inputs and reads its status outputs.
 
 | Port | Direction | Meaning |
@@ -45,53 +52,75 @@ control inputs and reads its status outputs.
 | `tc` | out | divider's terminal count, toggles once a reference cycle |
 | `vdd`, `vss` | supply | 0.70 V and ground |
 
-## Logic ports and registers
+## Logic ports
 
-The logic runs on `ref`. Its ports and the register map are given in the logic's guide
-(`doc/logic.md`, sections Ports and Registers). You reach the registers through `reg_addr[2:0]`,
-`reg_wdata[7:0]`, `reg_we` and `reg_rdata[7:0]`.
+The logic `mdll_ctrl` (`rtl/mdll_ctrl.sv`) runs on `ref`. Its behaviour, timing and parameters
+are described in the logic's guide (`doc/logic.md`).
 
-| Address | Name | Use |
-|---|---|---|
-| 0 | mode | tracking on or fallback only, code override |
-| 1 | code | the line code k, written in override |
-| 2 | status | `locked`, `lol`, `cal_fail`, `pd_en`, `vc_lo`, `vc_hi` |
-| 3 | steps | tracker code steps |
-| 4 | relocks | restarts after a loss of lock |
-| 5 | acquisition | cycles after closing before loss of lock and tracking are armed |
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| `ref` | in | 1 | reference clock, the logic's clock |
+| `rst_n` | in | 1 | reset, active low, asserted asynchronously and released on `ref` |
+| `vc_lo`, `vc_hi` | in | 1 | comparators of the core |
+| `early`, `lock_err` | in | 1 | lock detector of the core |
+| `tc` | in | 1 | divider's terminal count |
+| `reg_addr` | in | 3 | register address |
+| `reg_wdata` | in | 8 | register write data |
+| `reg_we` | in | 1 | write strobe, sampled on the rising edge of `ref` |
+| `reg_rdata` | out | 8 | read data of the addressed register |
+| `a`, `b` | out | 5 each | bank codes |
+| `pd_en`, `preset`, `hold` | out | 1, 2, 1 | detector enable, `vc` preset (00 none, 01 `vm`, 10 `vl`, 11 `vh`), divider park |
+| `locked`, `lol`, `cal_fail` | out | 1 each | status |
+
+`ref` is a keyword of SystemVerilog, so the port is declared as the escaped name `\ref `.
+
+## Registers
+
+You reach the registers through `reg_addr`, `reg_wdata`, `reg_we` and `reg_rdata`. A write in
+the first two rising edges of `ref` after `rst_n` rises is lost, so wait for the third.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | mode | read, write | 0: tracking on (0 is fallback only); 1: code override | 01 |
+| 1 | code | read always, write in override | 5:0 the line code k on the banks; writes above 62 give 62 | 0 |
+| 2 | status | read | 0 `locked`, 1 `lol`, 2 `cal_fail`, 3 `pd_en`, 4 `vc_lo`, 5 `vc_hi` | 0 |
+| 3 | steps | read, a write clears | tracker code steps, saturating at 255 | 0 |
+| 4 | relocks | read, a write clears | restarts by loss of lock, saturating at 255 | 0 |
+| 5 | acquisition | read, write | cycles after closing before loss of lock and tracking are armed; a write of 0 gives 1 | 128 |
+| 6, 7 | | read as 0 | | |
 
 ## Results
 
 The table below gives every row of the specification with its limit, its source and its
 figure at each corner, temperature or supply where it is judged, at the corners' wire load of
 0.15 fF and with every wire load doubled to 0.30 fF, and the margin to the limit (positive
-when met). The 0.15 fF column is the clean-clone CI run of commit 07dda7a (`signoff run`); the
-0.30 fF column is `make wire2 CORNER=all` on commit 49aa5b7 (schematic and model, design run),
-with the line bench at ss, -40 C from a rerun on commit 54eadca whose ring deck
-lengthens its slots for the slowest codes. A figure marked *(nominal)* comes from nominal
-devices, because the line bench in sign-off runs its nominal part only (below). *no value*
-means that the run printed no figure for that row.
+when met). A figure marked *(nominal)* comes from nominal devices, because the line bench in
+sign-off runs its nominal part only (see Line under mismatch). The flow rows do not depend on
+the analog wire load and are not run at 0.30 fF.
 
 Every figure not met stands on `signoff/pending` with its reason. In short:
 
 - **Lock** holds at every corner at both wire loads, through the period, phase and one-LSB
-  code steps. At ss with doubled wire loads it held only after the divider's select reset was
-  strengthened (doc/notes/100).
-- **Range and overlap** are met with nominal devices at both loads (f_min 3.13 GHz at ff 125 C
-  and 0.15 fF; 2.81 GHz at 0.30 fF). Under mismatch (seeds 1 to 20, `make line-mc
-  CODES=ends`, design runs of commit 7e91a56, 0.15 fF) f_min is 3.642 GHz (ff -40 C) and
-  3.602 GHz (ff 125 C) and f_max 4.614 GHz (ss 125 C) and 4.349 GHz (ss -40 C), so both range
-  rows miss, and the carries' overlap misses by the mean - 3 sigma rule at every corner
-  (-9.6 to -1298.9 steps). With doubled wire loads f_max at ss falls to 4.67 GHz with nominal
-  devices, so range_high misses there too, and the model's relock at ss 0.665 V then fails
-  (no code reaches 300 MHz x 16).
-- **Spur** misses at ss (-29.6 dBc) and is met at tt and ff at 0.15 fF; it misses at tt and ss with doubled wire loads (the injected edge's displacement, review DR-2).
-- **Duty** is met at every corner under mismatch at both loads and at the four crossings of
-  corners (doc/guide/crossings.md).
+  code steps.
+- **Range and overlap** are met with nominal devices at 0.15 fF (f_min 3.13 GHz at ff 125 C,
+  f_max 4.93 GHz at ss 125 C). Under mismatch both range rows miss and the carries' overlap
+  misses at every corner (see Line under mismatch). With doubled wire loads f_max at ss falls
+  to 4.67 GHz with nominal devices, so range_high misses there too, and at ss 0.665 V the
+  model then relocks in 5.83 us and locks in 2 of its 4 cold starts.
+- **Spur** misses at ss (-29.6 dBc) and is met at tt (-32.15) and ff (-33.11) at 0.15 fF; it
+  misses at tt and ss with doubled wire loads. The injected edge lands 5.2 to 8.3 ps off the
+  ring's own, which gives most of it.
+- **Duty** is met at every corner under mismatch at both loads.
 - **Bandwidth** misses at ss (low) at both loads, and at ff 0.735 V (high) at 0.15 fF.
 - **Model match** misses at every corner (28 to 48 %).
 - **Power** is under a tenth of the limit.
-- **Jitter** and the logic's **flow** are not built yet.
+- **Jitter** (estimate) is met at every corner with more than 2.2 ps of margin.
+- **Flow**: the routed logic meets setup and hold at the kit's slow and fast corners with a
+  5 % derate and has no design-rule violation.
+
+`signoff run --release` ends SIGNOFF FAIL on this commit: 13 of 21 rows pass, and 3 of the 4
+planted faults are caught (the fourth, a smaller loop filter capacitor, can't be judged while
+bandwidth_high already fails without it).
 
 ## Figures and margins at both wire loads
 
@@ -185,7 +214,112 @@ Every figure not met stands on `signoff/pending` with its reason. In short:
 | no_fit | tt vdd=0.7 | >= 1 | model | 1 | +0 | 1 | +0 |
 | no_fit | tt vdd=0.735 | >= 1 | model | 1 | +0 | 1 | +0 |
 | logic_bench | tt | <= 0 | logic | 0 | +0 | not run |  |
+| jitter | ff | <= 3.5 ps | schematic, estimate | 0.799 | +2.701 | 0.81 | +2.69 |
+| jitter | ss | <= 3.5 ps | schematic, estimate | 1.197 | +2.303 | 1.251 | +2.249 |
+| jitter | tt | <= 3.5 ps | schematic, estimate | 0.993 | +2.507 | 0.998 | +2.502 |
+| flow_setup | tt | >= 0 ns | layout, extracted RC | 0.1807 | +0.1807 | not run |  |
+| flow_hold | tt | >= 0 ns | layout, extracted RC | 0.0243 | +0.0243 | not run |  |
+| flow_drc | tt | <= 0 | layout, extracted RC | 0 | +0 | not run |  |
 <!-- end of margins table -->
+
+## Jitter
+
+Random jitter at `fb` with the ring at 4.0 GHz, locked to a noiseless 250 MHz reference,
+integrated from 1 to 125 MHz. It is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The jitter bench measures each stage's
+timing sensitivity with 48 charge kicks in one transient, takes the devices' noise from
+`.noise` at 16 bias points of the cycle, the converter's and the pump's from their own `.noise`
+runs, and carries them edge by edge through the MDLL, whose reference edge realigns the ring
+every sixteenth edge and whose loop trims the period by g each reference cycle
+(`doc/guide/jitter.md`). The ASAP7 cards carry no flicker coefficients, so BSIM-CMG's default
+flicker parameters set the devices' flicker noise. The reference's own noise, supply noise and
+the output buffer are not included.
+
+| Corner | Code | Jitter (ps rms) | Ring (ps) | of it flicker (ps) | Converter (ps) | Pump (ps) | K_T (ps/mV) | g | Bandwidth (MHz) | L at 1 MHz (dBc/Hz) | L at 10 MHz (dBc/Hz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 34 | 0.993 | 0.530 | 0.026 | 0.829 | 0.121 | 0.561 | 0.111 | 4.67 | -117.6 | -115.6 |
+| ss | 9 | 1.197 | 0.612 | 0.030 | 1.019 | 0.121 | 0.531 | 0.071 | 2.93 | -115.9 | -113.8 |
+| ff | 55 | 0.799 | 0.481 | 0.024 | 0.626 | 0.120 | 0.552 | 0.175 | 7.64 | -119.9 | -118.0 |
+| limit | | <= 3.5 (stretch 2.5) | | | | | | | | | |
+
+Schematic, estimate, release run. With doubled wire loads the estimate is 0.998 (tt), 1.251
+(ss) and 0.810 ps (ff). The converter's amplifier carries most of it. The bandwidth here is
+the jitter bench's own g = 16 K_T icp / C_f at its operating point, not the model bench's
+figure.
+
+![Phase noise by source at tt](plots/jitter_tt.png)
+
+## Logic flow
+
+The logic goes from `rtl/mdll_ctrl.sv` to a routed block through the kit's stock
+OpenROAD-flow-scripts on the asap7 cells with a 2.0 ns clock (`flow/run.py`,
+`doc/guide/flow.md`). The routed block is timed with its extracted wires at the cells' slow
+corner (SS, 0.63 V, 100 C) and fast corner (FF, 0.77 V, 0 C), one at a time, with every cell
+and net delay derated by 5 % early and late. The kit's cell views bracket the supply of
+0.665 to 0.735 V but stop at 0 and 100 C, so the logic's timing is not judged at -40 or 125 C.
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Setup slack | 0.181 ns | 0.400 ns | >= 0 |
+| Hold slack | 0.052 ns | 0.024 ns | >= 0 |
+| Design-rule violations (detailed route) | 0 | | 0 |
+| Cells (143 registers) | 1155 | | |
+| Standard-cell area | 139.79 um² (312.74 um² with tap and fill cells, a 21.9 um square block) | | |
+| Power (inputs toggling once in ten cycles, 500 MHz) | 0.230 mW | 0.384 mW | |
+
+Layout, release run (the flow took 4.4 minutes on one core).
+
+![Routed logic, M1 to M6](plots/flow_layout.png)
+
+## Power
+
+The analog core draws 0.824 mW at tt, locked at 4.0 GHz with 20 fF on `ck_out` (schematic,
+loop bench, release run), 0.644 mW at ss and 1.107 mW at ff. The logic is excluded from that
+figure. The power bench runs the core locked with each leaf block on its own supply and gives
+the split below (schematic, `make power`, design run of commit e4e7c6c, tt; its total reads
+0.3 % above the loop bench's, because its `vc` sits 1.3 mV higher).
+
+| Block | Power (uW) | Share |
+|---|---|---|
+| Converter (`mdll_v2i`) | 426.4 | 51.6 % |
+| Ring cells (two `mdll_csinv`) | 115.8 | 14.0 % |
+| Output buffer, with its 20 fF load | 92.7 | 11.2 % |
+| Charge pump | 65.4 | 7.9 % |
+| Reference ladder (`mdll_vref`) | 61.3 | 7.4 % |
+| Injection mux | 18.8 | 2.3 % |
+| Detector | 17.2 | 2.1 % |
+| Comparators (two) | 12.1 | 1.5 % |
+| Divider | 11.2 | 1.4 % |
+| Lock detector | 5.3 | 0.6 % |
+| Latches and banks | under 0.02 | 0.0 % |
+| Analog core | 826.1 | |
+| Logic (flow, fast corner) | 384 | |
+
+The banks' switched charge is drawn through the cells, and the latches' through the divider
+that drives `sel`, so their own supplies read nearly nothing.
+
+## Area
+
+The logic's area comes from its flow (above). The analog core is not drawn, so its area is an
+estimate from its devices (`make area`, `scripts/area.py`, `doc/guide/power-area.md`). A device
+of nfin fins and gate length L is counted as (nfin + 2) fin pitches (27 nm) by (L/20 nm,
+rounded up, + 1) contacted gate pitches (54 nm), its own diffusion island with a fin pitch of
+spacing on each side and a gate pitch for its contacts. Every designed capacitor, the loop
+filter's C_f of 1.65 pF among them, is counted as slvt NMOS gate capacitance at 14.1 fF/um²,
+the lowest density of one unit over the window at tt (`benches/unit/moscap.sp`). Resistors
+(13, 850 kohm in all) and wires are not counted.
+
+| Part | Area (um²) |
+|---|---|
+| Lock detector | 24.0 |
+| Converter | 12.3 |
+| Charge pump | 9.8 |
+| Comparators (two) | 4.0 |
+| Ring cells, banks, latches, mux | 5.4 |
+| Detector, divider, ladder, output buffer | 3.6 |
+| Loop filter C_f (MOS capacitor) | 116.8 |
+| Analog core, estimate (534 transistors) | 175.9 |
+| Logic, standard cells with taps and fill (flow) | 312.7 |
 
 ## Line under mismatch
 
@@ -214,3 +348,5 @@ load are not run under mismatch.
 |---|---|
 | Tuning curves at tt, -40 C | `doc/plots/line_tt_-40.png` |
 | Lock transient at tt, ss and ff | `doc/plots/loop_tt_25.png`, `loop_ss_125.png`, `loop_ff_-40.png` |
+| Phase noise by source at tt (estimate) | `doc/plots/jitter_tt.png` |
+| Routed logic | `doc/plots/flow_layout.png` |
