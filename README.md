@@ -76,7 +76,7 @@ crossings. With fb from a free ring at 4 GHz it is -1.01 ps in the cold fast cas
 
 The model's line now comes from the ring on its own converter and agrees with the line bench
 within 0.3 % at the points compared (`doc/notes/82`). The loop bench runs whole on transistors
-(111 reference cycles; the lock run took 18.2 to 24.8 minutes of one core a corner in the clean-clone CI run of commit 07dda7a, which took 39 minutes in all). The specification's two-run
+(111 reference cycles; the lock run took 21.8 to 29.0 minutes of one core a corner in the clean-clone CI run of commit f93b655, which took 53 minutes in all). The specification's two-run
 form was built and measured, and saves too little to replace it (`doc/notes/89`).
 
 The loop bench's bandwidth computation, the model's fit and every design run are described in

@@ -40,32 +40,33 @@ changes only the filter capacitor, a value that the fit reads from the netlist) 
 runs that find their decks there. A change to any included netlist, model card or the deck
 gives a new key and a fresh run.
 
-The budget is 380 core-minutes, with `.ci/run` within 60 minutes on eight cores (aim 45, then
-30). The table gives each bench's minutes on the committed netlists (534 devices in the core) in
-the clean-clone CI run of commit 1a638af, with nothing else on the machine: it took 29 minutes
-(sign-off 28.5, its spec check 26.7 and its faults 1.8). The clean-clone runs of commits
-379b7ec and 7fc730f took 58 and 57 minutes on an earlier machine, on which every bench took
-about twice as long (lock runs 37 to 47 minutes); the figures of this table are of the
-present one.
+The budget is about 570 core-minutes, with `.ci/run` within 70 minutes on eight cores (aim
+60, then 30). The table gives each bench's minutes on the committed netlists (534 devices in
+the core) in the clean-clone CI run of commit f93b655, with nothing else on the machine: it
+took 53 minutes (sign-off's spec check 37.3 and its faults 16.1). Every bench run holds one
+process, and `signoff run -j 7` with the review decks beside it keeps eight at once, so each
+bench runs slower than alone. Each
+bench's time-out (`minutes` in `signoff/mdll.toml`) is about three times its figure here.
 
 | Bench | Budget, one core | Measured in the CI run, one process each | Runs in `signoff run` | Core-minutes |
 |---|---|---|---|---|
-| `loop` | lock run 22, preset 3, fit 9 | 24.7 (tt), 21.9 (ss), 26.6 (ff): lock run 21.3, 18.6 and 23.2, code search and preset about 3, fit from the deck cache | 3 | 73 (budget 100) |
-| `model` | 6 a point | 4.6 to 5.3 a point; under `model_filter_cap`, whose fit decks come from the cache, the faults' runs took 1.8 minutes in all | 9, and 9 more under the fault | 45 (budget 110) |
-| `line` | 10 a corner-temperature | 8.7 to 10.7 (two taps and the window deck in turn) | 6 | 59 (budget 60) |
-| `line`, mismatch part | 15 a corner-temperature | in sign-off after the nominal part on the same process (`--part both`): 30.6 (ff 125 C) to 45.9 minutes (ss -40 C) for the end codes and carries of 20 seeds under `signoff sim`, design runs of commit 7e91a56 on a shared machine; the share rule's codes (`make line-mc`) took 27.1 and 35.7 minutes at ff on three processes (commit 74a2593) | 6 | about 230 |
+| `loop` | lock run 30, preset 3, fit 9 | 28.5 (tt), 26.5 (ss), 32.3 (ff): lock run 25.9, 21.8 and 29.0, code search and preset about 3, fit from the deck cache | 3 | 87 (budget 130) |
+| `model` | 6 a point | 5.6 to 6.2 a point; `model_filter_cap` runs nothing while its row fails without it | 9, and 9 more under the fault | 53 (budget 110) |
+| `line` | 20 a corner-temperature | 8.2 to 11.6 (two taps and the window deck in turn, nominal devices) | 6 | 58 |
+| `line`, mismatch part | 22 a corner-temperature | not in sign-off: 30.6 (ff 125 C) to 45.9 minutes (ss -40 C) for the end codes and carries of 20 seeds under `signoff sim`, design runs of commit 7e91a56 on a shared machine; the share rule's codes (`make line-mc`) took 27.1 and 35.7 minutes at ff on three processes (commit 74a2593) | 0 | about 230 if it joined |
+| `duty` | 5 | 6.4 (tt), 6.2 (ss), 5.6 (ff), code search about 1 | 3, and 3 more under `outbuf_nmos_flavour` | 18, and about 18 under the fault |
+| `jitter` | 5 | 5.8 (tt), 5.5 (ss), 6.0 (ff); 4.2 to 4.7 with four processes (release run of commit 18a34c9) | 3 | 17 |
 | `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
-| review decks | 6 each | DR-1 3.2, DR-2 2.2, 2.0, 1.2 and 1.2, DR-3 2.2, DR-6 0.3, one at a time beside sign-off | 7 runs in `tests/run.py` | 12 (budget 45) |
-| `duty` | 5 | not yet in sign-off; on one process (`--jobs 1`): 4.2 (ss) to 4.6 minutes (ff) a corner alone under `signoff sim` (commit 02c609f), code search about 1; 2.45 to 2.86 on two processes (`make duty`); 4.2 to 4.4 under `outbuf_nmos_flavour` (tt, ff) | 3, and 3 more under the fault, when it joins | about 26 |
-| `jitter` | 5 | not yet in a CI run; on one process under `signoff sim ... jitter -j 3` (commit 5ae3ba9, the three corners at once): 4.3 (tt), 5.2 (ss) and 5.8 minutes (ff), and 4.2, 4.1 and 4.5 on commit 4ebdc26; code search about 1.2, the three ISF transients about 2.8 (`doc/guide/jitter.md`) | 3 | about 16 |
-| `flow` | 15 | not built | 1, and 1 more under the flow's fault | budget 30 (45 with `jitter`) |
+| `flow` | 15 | 5.7 on one core (4.4 in the release run of commit 18a34c9, 3.0 alone on three cores) | 1, and 1 more under `flow_io_percent` | about 12 |
+| review decks | 6 each | DR-1 2.3, DR-2 1.5, 1.4, 1.2 and 1.2, DR-3 3.0, DR-6 0.4, one at a time beside sign-off | 7 runs in `tests/run.py` | 11 (budget 45) |
 
-The benches in sign-off use about 190 core-minutes. The loop corners are the longest runs, so
+The benches in sign-off use about 240 core-minutes. The loop corners are the longest runs, so
 the spec check ends with the ff corner, and the review decks' process stands idle after its
-12 minutes. The duty bench and its fault (about 26 core-minutes) fit in what is left. The
-line's mismatch part now runs in sign-off, at about 230 core-minutes for six
-corner-temperatures, and each line run then takes 43 to 53 minutes, so it does not fit the
-budget until its runs are shorter (doc/guide/ring.md, Mismatch). The lock run's cost is the BSIM-CMG evaluation at the 5 ps step, about
+11 minutes. The faults then take 16 minutes, most of it the duty bench at three corners under
+`outbuf_nmos_flavour` and the flow under `flow_io_percent`. The line's mismatch part does not
+run in sign-off: at about 230 core-minutes for six corner-temperatures it would take each line
+run to 43 to 53 minutes, so it stays a make target until its runs are shorter
+(doc/guide/ring.md, Mismatch). The lock run's cost is the BSIM-CMG evaluation at the 5 ps step, about
 3,500 Newton iterations a running reference cycle; `doc/guide/loopbench.md` gives the
 attempts at a shorter run.
 
