@@ -301,7 +301,8 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Settled on the mean of each two neighbouring cycles; an even number of judged
        cycles; the f_ref/2 sideband printed beside the spur.
      - ``tests/test_measure.py`` (settling point, f_ref/2 sideband); loop bench at ff.
-     - partly met: the measurement is tested (``tests/test_measure.py``) and the f_ref/2 sideband is printed (-67.3 dBc at tt, -73.0 at ss, -54.8 at ff, clean-clone CI run of commit ac89b1c); the 0.25 ps rule on neighbouring means is not met by the judged window (0.65, 0.42 and 2.13 ps at tt, ss and ff), so the bench judges from the window and says so (``loop-settling`` on ``signoff/pending``)   * - Watch 1
+     - partly met: the measurement is tested (``tests/test_measure.py``) and the f_ref/2 sideband is printed (-67.3 dBc at tt, -73.0 at ss, -54.8 at ff, clean-clone CI run of commit ac89b1c); the 0.25 ps rule on neighbouring means is not met by the judged window (0.65, 0.42 and 2.13 ps at tt, ss and ff), so the bench judges from the window and says so (``loop-settling`` on ``signoff/pending``)
+   * - Watch 1
      - The ASAP7 cards carry no flicker coefficients, so BSIM-CMG's defaults set the
        devices' flicker noise, and a jitter estimate could rest on numbers that the kit
        never meant.
