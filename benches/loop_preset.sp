@@ -16,7 +16,7 @@ Xrb2 ref_mid ref vdrv 0 drvinv nf=16
 .param a=ceil(code/2) b=floor(code/2)
 .param a0=a-2*floor(a/2) a1=floor(a/2)-2*floor(a/4) a2=floor(a/4)-2*floor(a/8) a3=floor(a/8)-2*floor(a/16) a4=floor(a/16)
 .param b0=b-2*floor(b/2) b1=floor(b/2)-2*floor(b/4) b2=floor(b/4)-2*floor(b/8) b3=floor(b/8)-2*floor(b/16) b4=floor(b/16)
-.param pd_en=0 pre0=0 pre1=0
+.param pre0=0 pre1=0
 
 * logic levels, inverted, through the same output stages as the lock run
 Vs1 s_a0 0 {(1-a0)*vdd}
@@ -39,7 +39,7 @@ Vs9 s_b3 0 {(1-b3)*vdd}
 Xo9 s_b3 b3 vdrv 0 drvinv nf=4
 Vs10 s_b4 0 {(1-b4)*vdd}
 Xo10 s_b4 b4 vdrv 0 drvinv nf=4
-Vs11 s_pd_en 0 {(1-pd_en)*vdd}
+Vs11 s_pd_en 0 pwl(0 {vdd} {t_pden} {vdd} {t_pden+20p} {(1-pd_en)*vdd})
 Xo11 s_pd_en pd_en vdrv 0 drvinv nf=4
 Vs12 s_pre0 0 {(1-pre0)*vdd}
 Xo12 s_pre0 pre0 vdrv 0 drvinv nf=4
@@ -48,7 +48,8 @@ Xo13 s_pre1 pre1 vdrv 0 drvinv nf=4
 Vs14 s_hold 0 pwl(0 0 {t_rel} 0 {t_rel+20p} {vdd})
 Xo14 s_hold hold vdrv 0 drvinv nf=4
 
-* vc held by the bench at its levels, the pump disabled
+* vc held by the bench at its levels; with pd_en the pump's charge flows
+* into the source
 .include loop_vc.spice
 
 Xcore ref a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 pd_en pre0 pre1 hold

@@ -1,4 +1,4 @@
-"""Loop measurements: edges, timing error, spur, settling, lock decision, decay fit, model error, kicks."""
+"""Loop measurements: edges, timing error, spur, settling, balance, lock decision, decay fit, model error, kicks."""
 import math
 
 import numpy as np
@@ -160,6 +160,76 @@ def settling_point(err, final_cycles, tol):
                            f"{abs(pairs[-1] - final.mean()) * 1e12:.2f} ps from the final value")
     outside = np.where(~inside)[0]
     return int(outside[-1] + 1) if outside.size else 0
+
+
+def steady_read(values, tol, count=2):
+    """Index of the first value that closes `count` successive values within tol of each other.
+
+    Returns None when no such run occurs. Preset levels are read only from that
+    index on, so that a level still settling from its step is never read."""
+    v = np.asarray(values, dtype=float)
+    if count < 2 or v.ndim != 1 or v.size < count:
+        raise MeasureError(f"steady read needs at least {max(count, 2)} values (got {v.size})")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("steady read: a value is not a number")
+    if not tol > 0:
+        raise MeasureError("steady read: the tolerance must be positive")
+    for i in range(count - 1, v.size):
+        run = v[i - count + 1:i + 1]
+        if run.max() - run.min() <= tol:
+            return i
+    return None
+
+
+def cycle_charge(t, i, edges, period):
+    """Charge of a current over each cycle, from half a period before each edge to half after.
+
+    Positive current flows into the held node's source, so a positive charge is
+    what the pump would have put onto the filter capacitor."""
+    t, i = _series(t, i)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasureError("cycle charge needs finite edge times")
+    lo, hi = edges - period / 2, edges + period / 2
+    if lo.min() < t[0] or hi.max() > t[-1]:
+        raise MeasureError("a cycle of the charge lies outside the waveform")
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    return np.interp(hi, t, q) - np.interp(lo, t, q)
+
+
+def balance_error(err, charge):
+    """Timing error at zero net charge a cycle, between the two neighbouring points that bracket it.
+
+    Points are sorted by error; the charge must rise with the error (a late
+    ring makes the pump raise vc). Outside the points the end pair is extended
+    by at most one spacing, and further fails."""
+    e = np.asarray(err, dtype=float)
+    q = np.asarray(charge, dtype=float)
+    if e.ndim != 1 or e.size < 2 or e.shape != q.shape:
+        raise MeasureError("balance needs two or more (error, charge) pairs of equal length")
+    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(q))):
+        raise MeasureError("balance: an error or a charge is not a number")
+    order = np.argsort(e)
+    e, q = e[order], q[order]
+    if np.any(np.diff(e) <= 0):
+        raise MeasureError("balance: two points share one error")
+    if np.any(np.diff(q) <= 0):
+        raise MeasureError("balance: the charge does not rise with the error (pump sign)")
+    k = int(np.clip(np.searchsorted(q, 0.0) - 1, 0, e.size - 2))
+    zero = e[k] - q[k] * (e[k + 1] - e[k]) / (q[k + 1] - q[k])
+    reach = e[1] - e[0], e[-1] - e[-2]
+    if zero < e[0] - reach[0] or zero > e[-1] + reach[1]:
+        raise MeasureError(f"balance: zero charge at {zero * 1e12:.2f} ps lies too far outside the "
+                           f"points ({e[0] * 1e12:.2f} to {e[-1] * 1e12:.2f} ps)")
+    return float(zero)
+
+
+def loop_gain(tau_cycles):
+    """Loop gain g of a first-order sampled loop whose error decays with tau cycles."""
+    tau = float(tau_cycles)
+    if not (math.isfinite(tau) and tau > 0):
+        raise MeasureError(f"loop gain: time constant {tau_cycles} is not a positive number")
+    return 1.0 - math.exp(-1.0 / tau)
 
 
 def lock_decision(err, lock_err, locked, t_out):

@@ -205,6 +205,97 @@ class Settling(unittest.TestCase):
             measure.settling_point(np.full(10, -4e-12), 16, 0.25e-12)
 
 
+class Preset(unittest.TestCase):
+    def test_steady_read_known_answer(self):
+        print("a free period settling by halves from 0.64 ps is read once two cycles agree within 0.012 ps")
+        per = 250e-12 + 0.64e-12 * 0.5 ** np.arange(10)
+        self.assertEqual(measure.steady_read(per, 0.012e-12, 2), 6)
+        self.assertEqual(measure.steady_read(500e-12 - per, 0.012e-12, 2), 6)
+        self.assertEqual(measure.steady_read(per, 0.024e-12, 2), 5)
+        self.assertEqual(measure.steady_read(per, 0.012e-12, 3), 8)
+
+    def test_steady_read_never(self):
+        print("an alternating period never agrees, and says so by returning no index")
+        per = 250e-12 + 0.05e-12 * (-1.0) ** np.arange(6)
+        self.assertIsNone(measure.steady_read(per, 0.02e-12, 2))
+
+    def test_steady_read_garbled_fails(self):
+        print("a NaN period, too few cycles or a count of one fails")
+        with self.assertRaises(measure.MeasureError):
+            measure.steady_read([250e-12, np.nan, 250e-12], 0.02e-12, 2)
+        with self.assertRaises(measure.MeasureError):
+            measure.steady_read([250e-12], 0.02e-12, 2)
+        with self.assertRaises(measure.MeasureError):
+            measure.steady_read([250e-12, 250e-12], 0.02e-12, 1)
+
+    def test_cycle_charge_known_answer(self):
+        print("pulses of 30 uA for 5 ps and -20 uA for 3 ps each cycle give +150 aC and -60 aC")
+        t = np.arange(0, 16e-9, 0.1e-12)
+        edges = 2e-9 + 4e-9 * np.arange(3)
+        i = np.zeros_like(t)
+        for r in edges:
+            i[(t >= r) & (t < r + 5e-12)] = 30e-6
+        q = measure.cycle_charge(t, i, edges, 4e-9)
+        np.testing.assert_allclose(q, 150e-18, rtol=0.03)
+        sink = np.zeros_like(t)
+        for r in edges:
+            sink[(t >= r - 2e-12) & (t < r + 1e-12)] = -20e-6
+        np.testing.assert_allclose(measure.cycle_charge(t, sink, edges, 4e-9), -60e-18, rtol=0.05)
+        np.testing.assert_allclose(measure.cycle_charge(t, i + sink, edges, 4e-9), 90e-18, rtol=0.05)
+
+    def test_cycle_charge_garbled_fails(self):
+        print("a cycle outside the waveform, or a NaN current, fails")
+        t = np.arange(0, 8e-9, 1e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_charge(t, np.zeros_like(t), [1e-9], 4e-9)
+        bad = np.zeros_like(t)
+        bad[10] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_charge(t, bad, [4e-9], 4e-9)
+
+    def test_balance_known_answer(self):
+        print("a pump of 15 aC/ps with zero net charge at +4.5 ps: the balance reads +4.5 ps in any order")
+        err = np.array([-3.5e-12, 4.5e-12 - 2e-12, 12.5e-12])
+        q = 15e-6 * (err - 4.5e-12)
+        self.assertAlmostEqual(measure.balance_error(err, q) * 1e12, 4.5, delta=1e-6)
+        self.assertAlmostEqual(measure.balance_error(err[::-1], q[::-1]) * 1e12, 4.5, delta=1e-6)
+        self.assertAlmostEqual(measure.balance_error(err[[1, 0, 2]], q[[1, 0, 2]]) * 1e12, 4.5, delta=1e-6)
+
+    def test_balance_bracketing_pair(self):
+        print("a kink in the pump's slope outside the bracketing pair leaves the balance unmoved")
+        err = np.array([-8e-12, 0.0, 8e-12])
+        q = 12e-6 * (err - 2e-12)
+        q[0] = 24e-6 * (err[0] - 2e-12)
+        self.assertAlmostEqual(measure.balance_error(err, q) * 1e12, 2.0, delta=1e-6)
+        q = 12e-6 * (err + 2e-12)
+        q[2] = 24e-6 * (err[2] + 2e-12)
+        self.assertAlmostEqual(measure.balance_error(err, q) * 1e12, -2.0, delta=1e-6)
+
+    def test_balance_swapped_sign_fails(self):
+        print("a charge that falls with the error (the pump's sign swapped) fails")
+        err = np.array([-4e-12, 4e-12])
+        with self.assertRaises(measure.MeasureError):
+            measure.balance_error(err, -15e-6 * err)
+
+    def test_balance_garbled_fails(self):
+        print("one point, a NaN, or a zero far outside the points fails")
+        with self.assertRaises(measure.MeasureError):
+            measure.balance_error([1e-12], [1e-17])
+        with self.assertRaises(measure.MeasureError):
+            measure.balance_error([1e-12, np.nan], [1e-17, 2e-17])
+        with self.assertRaises(measure.MeasureError):
+            measure.balance_error([-4e-12, 4e-12], [100e-18, 101e-18])
+
+    def test_loop_gain(self):
+        print("g from the decay: tau 10.5 cycles gives 0.0909, tau 5.25 gives 0.1737")
+        self.assertAlmostEqual(measure.loop_gain(10.5), 0.09086, delta=1e-4)
+        self.assertAlmostEqual(measure.loop_gain(5.25), 0.17342, delta=1e-4)
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_gain(-10.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_gain(float("nan"))
+
+
 class Lock(unittest.TestCase):
     def test_just_inside_and_outside(self):
         print("lock decision: 62.4 ps locks, 62.6 ps does not (T_out/4 = 62.5 ps)")
