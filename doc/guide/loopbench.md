@@ -2,10 +2,11 @@
 
 The loop bench runs the whole MDLL as transistors at one corner, with the logic
 (`rtl/mdll_ctrl.sv`) beside it in ngspice's `d_cosim` under Icarus. It starts the loop from a
-preset line code and control voltage with a phase error, lets the error settle, reads the spur
-on 16 settled reference cycles, and then, in the same run, applies a reference period step, a
-reference phase step and a one-LSB code step written through the register port. Lock is judged
-from the settling point to the end of the run, through the three steps. You run it with
+preset line code, at the control voltage of its own balance point, lets the error settle,
+reads the spur on 16 settled reference cycles, and then, in the same run, applies a reference
+phase step, a reference period step and a one-LSB code step written through the register port.
+Lock is judged from the settling point to the end of the run, through the three steps. You run
+it with
 
 ```
 python3 benches/loop.py --corner tt            # or: signoff sim signoff/mdll.toml loop --corner tt
@@ -13,8 +14,7 @@ python3 benches/loop.py --corner tt            # or: signoff sim signoff/mdll.to
 
 and it prints the rows `locked`, `spur_dbc`, `power_mw` and `model_err_pct` with the figures
 behind them, and draws the lock transient to `loop_<corner>_<temp>.png` in its run folder. It
-starts at most two ngspice processes at once: the first two preset runs side by side
-(`--jobs`), then the lock run beside the model fit.
+holds one ngspice process at a time: the preset runs, the lock run, then the model fit.
 
 ## Deck
 
@@ -44,21 +44,38 @@ which would pull `vc` off the bench's preset before the first write.
 ## Preset
 
 Calibration is not run on transistors. The bench finds the code and control voltage for
-4.0 GHz in two steps at the corner's own temperature.
+4.0 GHz at the corner's own temperature, and the control voltage at which the loop starts.
+The two whole-core runs use the lock run's largest time step, because trapezoidal
+integration lengthens the ring's period by about 0.021 ps/ps² times the square of the step:
+at 5 ps that is 0.53 ps an output period, 8.4 ps a reference cycle at the detector, against
+2.1 ps at 2.5 ps, so a preset found at 5 ps would start a 2.5 ps run several picoseconds off
+its balance point.
 
 1. Code. The ring on its own converter, with the core's loads on `fb` (the model fit's
    loaded-ring deck), runs codes 16 and 48 at `vc` = 0.40, 0.475 and 0.55 vdd, one short deck a
    level. The code whose period at 0.475 vdd (the ladder's `vm`) is 250 ps follows from a line
-   through the two codes. This takes about 1.5 minutes of one core at tt, against about 9 for
-   the two whole-core runs that it replaced.
+   through the two codes.
 2. Lock point. The whole core runs open loop at that code (`benches/loop_preset.sp`: `pd_en`
-   low, `vc` held by a source, the ring injected every sixteenth edge) at four levels, 10 and
-   30 mV either side of the estimated lock point, and reads the ladder's `vl`, `vm` and `vh`.
-   The free ring period is the median of the `fb` intervals that hold no reference edge. A
-   quadratic through the four periods gives the lock point and the tuning slope there.
-3. The lock point must lie between the ladder's `vl` and `vh`, read from the run, or the bench
-   fails. The loop then starts at the lock point plus 10 ps / (16 K_T), so that the ring is about
-   10 ps early at the detector, on the fast side, from which the loop always converges.
+   low, `vc` held by a source, the ring injected every sixteenth edge) at four levels, 15, 9
+   and 3 mV above and 3 mV below the estimate, fastest first, for 5, 3, 3 and 3 reference
+   cycles, and reads the ladder's `vl`, `vm` and `vh`. The free period of a cycle is the median
+   of its `fb` intervals that hold no reference edge. A level is read from the first cycle at
+   which two successive free periods agree within 0.02 ps, to its end. The bench says when a
+   level never agrees and then reads its last cycle. A level at which the ring stalls (a cycle
+   with fewer than four free intervals, because a ring late by more than about T_out/4 waits
+   for the next reference edge) is left out (doc/notes/150). A quadratic through the levels
+   gives the lock point v_lock and the tuning slope K_T there.
+3. Balance point. The whole core runs open loop again at v_lock with `pd_en` high, so that the
+   pump's charge flows into the `vc` source, for 6, 4 and 4 cycles at reference periods 12 ps
+   longer, equal and 12 ps shorter. Since every reference edge re-aligns the ring, each offset
+   moves the error at the detector by minus itself. Each offset's error and charge a cycle are
+   read from its first two successive cycles whose errors agree within 0.1 ps, to its end,
+   after its last missed ring edge (doc/notes/151). The error of zero net charge, between the
+   two offsets that bracket it, is the loop's static error e_bal. The loop starts at
+   vc0 = v_lock + (e_lock − e_bal) / (16 K_T), where e_lock is the error at the equal period,
+   so that the ring's start error is the static error.
+4. The lock point must lie between the ladder's `vl` and `vh`, read from the run, or the bench
+   fails.
 
 ## Run
 
@@ -71,45 +88,46 @@ and is the same at every corner.
 | 2, 3, 4 | writes of the mode register (override, tracking on), the code register and the acquisition length (16 cycles) |
 | 10 | the logic's close sequence launches the ring, and `pd_en` rises half a cycle later |
 | 26 | acquisition ends: loss of lock and tracking are armed |
-| 46 to 61 | the 16 judged cycles of the spur and power figures |
-| 62 on | every reference period 10 ps longer |
-| 90 | the reference shifted by T_out/8 (31.25 ps) from this edge on |
-| 100 | the code register written with the preset code plus one (minus one at k = 62), while locked |
-| 110 | end |
+| 40 to 55 | the 16 judged cycles of the spur and power figures |
+| 56 | the reference shifted by T_out/8 (31.25 ps) from this edge on |
+| 67 on | every reference period 10 ps longer |
+| 94 | the code register written with the preset code plus one (minus one at k = 62), while locked |
+| 104 | end |
 
 The logic's default acquisition of 128 cycles would keep the loss-of-lock rules off until edge
 138, past every step, so the wrapper shortens it through register 5. The judged window then
-begins 20 cycles after the rules are armed. The bench reads the end of acquisition from the
+begins 14 cycles after the rules are armed. The bench reads the end of acquisition from the
 `armed` flag and fails if it comes later than 8 cycles before the judged window.
 
-The 36 cycles from the launch to the judged window allow about 2.2 time constants of the
-error's decay at ss, where the time constant after the period step is 15.9 cycles (design run
-at ss, code 10), so the error there still moves toward its final value as the window opens
-(from +3.0 to +4.6 ps over cycles 40 to 62, about 0.07 ps a cycle). At tt and ff the time
-constants were 10.7 and 10.9 cycles (clean-clone CI run of commit 4bb7972). The period step's
-decay has the loop's own time constant, like the remaining settling, so the fit of the step
-still reads one time constant.
+The 30 cycles from the launch to the judged window are 1.9 time constants at ss, the slowest
+corner. Over a 16-cycle window an exponential residue moves the first neighbours' mean about
+0.37 times its size at the window's start away from the window's mean, so a start up to
+about 4 ps off the balance point still settles by the window at ss, and further off at tt and
+ff.
 
-The settling rule asks the mean error of each two neighbouring cycles to stay within 0.25 ps
-of its final value. It was not met by cycle 70 in the 147-cycle runs of the CI run of commit
-f35be9f (tt wander 0.51 ps, ss 0.35 ps, ff alternation 1.58 ps), nor by cycle 46 in the
-111-cycle runs of the CI run of commit ac89b1c (0.65, 0.42 and 2.13 ps). The bench then prints `settled = 0`
-and `settle_spread_ps`, says so in its log, and judges lock from the judged window to the end.
-The shortfall stands on `signoff/pending` as `loop-settling`. The period step then has 28
-cycles, so that the run (111 cycles) leaves exactly the 64 cycles of the lock decision from the
-judged window to the end. Since the rule is not met at any length the lock run can afford, the
-window comes as early as the armed rules allow, with a smaller start error (10 ps in place of
-25 ps), which saves 24 cycles (about 11 minutes of one core) a corner.
+Before the lock run the bench runs the same deck, with the same logic and step, to two
+cycles after the launch (the launch run), and reads how far `vc` has moved from its initial
+value by then. The `uic` start lifts `vc` by 0.6 to 1.4 mV, and the first comparison after the
+launch finds no ring edge within half an output period, so one down pulse of about an output
+period pulls it by 1.8 to 4.3 mV (doc/notes/152). The lock run's initial `vc` is set that far
+the other way, so that `vc` sits at the balance point once the launch has passed.
 
-The transient runs with `method=trap`, a 5 ps maximum step, KLU, `rshunt=1e10` and `trtol=10`,
-from `uic`, and stops at its last cycle. Trapezoidal integration lengthens the ring's period by
-about 0.021 ps/ps² times the square of the step, so a longer step moves the lock point and the
-5 ps step is kept. Only the vectors that the measurement reads are saved (`save` before `tran`).
-The settled change of `vc` after the period step is about a millivolt and its excursion after
-the phase step a fraction of one, so the review (R3-2) asks for a tighter `reltol` on this deck.
-`--tight reltol=2e-4` gives it, at 16 % more time on a 14-cycle run; the sign-off run leaves it
-off. Every source corner is kept off the step grid by 1.3 ps, and the deck runner moves the
-stop time off it.
+The phase step comes first, from the settled window, so that its `vc` kick is read against
+the flat `vc` of the judged window just before it. The period step follows 10 cycles later.
+The phase step's tail and the period step's response decay with the loop's one time constant,
+so the period step's fits still read it, and its settled `vc` change is taken against the same
+judged window. The period step has 28 cycles and the code step 10, so that lock spans 65
+cycles from the judged window to the end.
+
+The transient runs with `method=trap`, a 2.5 ps maximum step, KLU, `rshunt=1e10` and
+`trtol=10`, from `uic`, and stops at its last cycle. At 5 ps the error at the detector (R6-4)
+scattered by 1.31 ps rms from cycle to cycle in the judged window at tt, against 0.03 ps at
+2.5 ps, and the spur read -31.53 against -30.32 dBc, so a 5 ps run can never meet the
+settling rule. Only the vectors that the measurement reads are saved (`save` before `tran`).
+`--tight reltol=2e-4` tightens the lock run further for design work, and `--step` sets another
+largest step for both the preset and the lock run. `--window-only` ends the lock run after the
+judged window, for a comparison of the spur and the settling alone. Every source corner is
+kept off the step grid by 1.3 ps, and the deck runner moves the stop time off it.
 
 ## Settling and lock
 
@@ -117,9 +135,11 @@ The error is settled from the first cycle after which the mean error of every tw
 cycles lies within 0.25 ps of the final value, the mean over the 16 judged cycles. Means of
 neighbours are used because at ff the error alternates by about ±1 ps from one cycle to the
 next. Because the schedule is fixed, the bench checks after the run that the settling point lies
-at or before the first judged cycle, and fails with both cycles named if it does not.
+at or before the first judged cycle and prints `settled = 1`. If it does not, the bench prints
+`settled = 0` with the largest distance of a neighbours' mean from the window's mean
+(`settle_spread_ps`), says so in its log, and judges lock from the judged window.
 
-`locked` is 1 if, from the settling point to the end of the run (at least 64 cycles, here 76 or
+`locked` is 1 if, from the settling point to the end of the run (at least 64 cycles, here 65 or
 more), the timing error at the detector stays within T_out/4, `lock_err` stays low, and the
 logic's `locked` flag rises and, once high, stays high.
 
@@ -130,7 +150,10 @@ logic's `locked` flag rises and, once high, stays high.
 | `locked` | the lock decision above |
 | `acq_end_cycle` | the edge at which acquisition ended (`armed` high) |
 | `lol_after_acq_cycles` | cycles with `lol` high from the end of acquisition to the end of the run |
-| `settle_cycle` | the settling point, an edge index |
+| `settled`, `settle_cycle` | 1 if the error settled by the judged window, and the settling point, an edge index |
+| `settle_spread_ps` | largest distance of a neighbours' mean from the mean of the judged window |
+| `preset_err_lock_ps`, `preset_err_balance_ps` | the balance run's error at the lock point and at zero net charge |
+| `err_start_ps` | the error at the first edge after the launch |
 | `lock_judged_cycles` | cycles from the settling point to the end |
 | `locked_rise_cycle` | cycles from the launch to the logic's `locked` rising |
 | `spur_dbc` | sideband at the reference offset from the `ck_out` rising edges of the 16 judged cycles, no trim |
@@ -143,13 +166,17 @@ logic's `locked` flag rises and, once high, stays high.
 | `spur_free_cycles_dbc` | the spur of the same edges with each injected interval set to the mean of its free ones: what the free cycles carry by themselves |
 | `free_ref_high_ps`, `free_ref_low_ps` | mean free `fb` period with `ref` high and with `ref` low (FC-1) |
 | `tc_lag_ps` | `tc`'s toggle after `ref`'s rise in lock (R2-2) |
+| `judged_vc_drift_mv` | change of `vc` over the judged window, from a straight line |
+| `phase_vc_excursion_mv` | largest deviation of `vc` after the phase step from its mean over the judged window, part (c) |
 | `period_tau_ns`, `period_tau_cycles` | time constant of the error's decay after the period step, part (a) |
-| `period_vc_change_mv` | settled change of `vc` after the period step, from an exponential fit, part (b) |
-| `phase_vc_excursion_mv` | largest deviation of `vc` after the phase step from the period step's fitted settling, part (c) |
+| `g_loop` | the transistors' loop gain from the period step, 1 − exp(−1/`period_tau_cycles`) |
+| `g_model`, `g_model_over_loop` | the model's g at the preset code, and its ratio to `g_loop` (see below) |
+| `period_vc_change_mv` | settled change of `vc` after the period step against the judged window, from an exponential fit, part (b) |
 | `code_step_err_max_ps` | largest timing error after the code step (DR-4) |
 | `code_step_lock_kept` | 1 if `locked` stayed high and `lock_err` low through the code step |
+| `preset_minutes`, `lock_run_minutes`, `bench_minutes` | wall-clock minutes of the preset, the lock run and the whole bench |
 
-A loss of lock after the period step ends the step figures at that cycle, and the bench prints the edge where it happened.
+A loss of lock after the phase step ends the step figures at that cycle, and the bench prints the edge where it happened.
 
 The measurements are in `scripts/measure.py`, with their tests in `tests/test_measure.py`.
 The spur is the bin at one reference frequency of the output edges' phase against their own
@@ -169,68 +196,64 @@ preset code. It prints `model_a`, `model_b`, `model_c`, each part's difference a
 the fit or the model run fails, the bench prints every transistor figure, says why the row is
 not measured, and exits non-zero.
 
+Beside `g_loop` the bench prints the model's g as `g_model`. Where
+`modelfit.model_response` takes a `vc` argument, the bench passes the transistor lock point
+and reads `g_preset`, the model's loop gain at the preset code and that `vc`. Otherwise it
+reads `g`, the gain of the model's own decay at its own lock point for the same code, and
+says so in its log. `g_model_over_loop` is their ratio.
+
 ## Time
 
-The architecture allows the lock run 22 minutes of one core a corner, the preset search 3 and
-the model fit 9. Measured on the committed netlists (534 devices in the core) at ss, 125 C,
-code 10, in design runs with four to six other ngspice processes on the eight cores:
+The architecture allows the lock run 30 minutes of one core a corner at the 2.5 ps step, the
+preset 3 and the model fit 9. Measured in design runs of the bench at its 2.5 ps step, three
+bench runs at once on the eight cores beside other ngspice jobs, so these are not minutes
+alone:
 
-| Part | Minutes | Processes |
-|---|---|---|
-| code search (three short decks of the ring on its converter) | 1.5 (at tt, alone) | one |
-| code search and preset at the chosen code (the whole core, 14 cycles) | 3.5 | one |
-| lock run (111 cycles, 5 ps step) | 34.9 | one |
-| model fit | 0 (found in the deck cache), about 10 otherwise | one |
-| whole bench | 38.4 | one |
+| Part | tt | ss | ff |
+|---|---|---|---|
+| code search, lock point and balance runs | 8.6 | 7.9 | 8.5 |
+| launch run (to two cycles after the launch) | 2.6 | 2.4 | not run |
+| lock run (105 cycles) | 33.3 | 31.0 | 36.9 |
+| model fit | from the deck cache | from the deck cache | from the deck cache |
+| whole bench, without the launch run | 41.9 | 38.9 | 45.4 |
 
-The lock run costs about 22 s of one core a running reference cycle (6.5 ms an iteration, about
-3,500 iterations a cycle). Nearly all of it is spent evaluating the BSIM-CMG devices, so the
-cost follows the device count times the iteration count. The lock run needs over 30 minutes
-alone, so the specification's two-run form could serve in its place, but a settling run with
-the oscillator and divider behavioural keeps about three quarters of the devices and saves too
-little (doc/notes/89). The bench therefore runs whole on transistors.
-
-A longer step was tried as a pair of full runs at ss, 125 C, code 10, which differ only in
-the step (design runs):
-
-| Figure | 5 ps | 7 ps |
-|---|---|---|
-| lock run, minutes | 34.9 | 31.5 |
-| locked | 1 | 1 |
-| spur, dBc | -28.93 | -29.17 |
-| f_ref/2 sideband, dBc | -73.0 | -63.6 |
-| power, mW | 0.649 | 0.651 |
-| static error, ps | 4.19 | 4.48 |
-| decay after the period step, cycles | 15.9 | 89.1 |
-
-At 7 ps the error jitters by about 1 ps from cycle to cycle, which breaks the decay fit and
-lifts the f_ref/2 sideband, so the 5 ps step stays.
+The model fit took 5.3 minutes a corner on one process where the deck cache was empty. The
+lock run costs about 18 s a reference cycle (ss) here. The two runs of R6-4 at tt (111 cycles)
+took 19.5 minutes alone at the 5 ps step and 26.1 minutes at 2.5 ps, 1.34 times as much,
+which puts the 105-cycle run at about 25 minutes alone at tt. Nearly all of the time is spent
+evaluating the BSIM-CMG devices, so the cost follows the device count times the iteration
+count. A settling run with the oscillator and divider behavioural keeps about three quarters
+of the devices and saves too little (doc/notes/89), so the bench runs whole on transistors.
+If a corner's lock run needs over 30 minutes alone, the schedule can still give up 6 cycles
+(the judged window at edge 34, the earliest that the armed rules allow) once the start lands
+on the balance point.
 
 ## Results
 
-Schematic (transistors with estimated wire loads), logic in Icarus, from the clean-clone CI
-run of commit ac89b1c (111 cycles, 5 ps step, one process a corner).
+Schematic (transistors with estimated wire loads), logic in Icarus, ideal C_f, 105 cycles at
+the 2.5 ps step. The runs below started at the balance point without the launch run
+(`python3 benches/loop.py --corner X --step 2.5`, design runs of the bench as committed in
+633509f less its launch run, figures read again with `--reread` on 633509f), so their `vc`
+moved at the launch as doc/notes/152 describes and none of them settled by the judged window.
 
 | Figure | tt, 25 C | ss, 125 C | ff, -40 C |
 |---|---|---|---|
-| preset code | 34 | 10 | 56 |
-| locked, cycles 46 to 110 | 1 | 1 | 1 |
-| end of acquisition, `lol` after it | cycle 26, 0 | cycle 26, 0 | cycle 26, 0 |
-| `locked` rises after the launch | 68 cycles | 68 cycles | 68 cycles |
-| spur, cycles 46 to 61 | -31.3 dBc | -28.9 dBc | -35.5 dBc |
-| f_ref/2 sideband | -67.3 dBc | -73.0 dBc | -54.8 dBc |
-| free cycles alone | -56.8 dBc | -56.1 dBc | -53.3 dBc |
-| static error | +2.75 ps | +4.19 ps | +1.35 ps |
-| injected edge's displacement (`out_step_ps`) | 6.46 ps | 8.84 ps | 3.82 ps |
-| power | 0.822 mW | 0.649 mW | 1.109 mW |
-| `tc` after the reference's rise | 137 ps | 184 ps | 103 ps |
-| decay after the period step (fitted toward the level ahead of it, CI run of commit 4bd00bc) | 12.0 cycles | 15.1 cycles | 5.4 cycles |
-| largest error after the code step, lock kept | +26.1 ps, 1 | +27.4 ps, 1 | +24.6 ps, 1 |
-| model_match (largest part, CI run of commit 4bd00bc) | 47.0 % (c) | 28.1 % (c) | 50.9 % (c) |
-| lock run, whole bench | 48.9, 55.0 minutes | 42.1, 48.0 minutes | 56.2, 62.6 minutes |
+| preset code, lock point, start | 34, 0.33599 V, 0.33507 V | 9, 0.32021 V, 0.31894 V | 55, 0.35208 V, 0.35146 V |
+| balance run: error at the lock point, at zero charge | -4.57 ps, +3.36 ps | -4.83 ps, +5.34 ps | -3.24 ps, +2.09 ps |
+| locked, cycles 40 to 104 | 1 | 1 | 1 |
+| settled, largest neighbours' mean off the window's mean | 0, 0.73 ps | 0, 0.53 ps | 0, 0.64 ps |
+| spur, cycles 40 to 55 | -28.35 dBc | -26.98 dBc | -31.70 dBc |
+| f_ref/2 sideband | -71.6 dBc | -73.7 dBc | -75.5 dBc |
+| static error, error at `x`, `out_step` | +4.93, 6.95, 9.46 ps | +6.83, 8.99, 11.31 ps | +2.84, 4.17, 6.40 ps |
+| `vc` drift over the judged window | +0.17 mV | +0.14 mV | +0.12 mV |
+| phase step: `vc` excursion | -0.183 mV | -0.133 mV | -0.357 mV |
+| period step: decay, g_loop | 18.9 cycles, 0.0515 | 25.8 cycles, 0.0380 | 10.4 cycles, 0.0916 |
+| period step: settled `vc` change | -0.954 mV | -0.996 mV | -1.096 mV |
+| g_model (model's own lock point), ratio to g_loop | 0.1104, 2.14 | 0.0693, 1.83 | 0.1595, 1.74 |
+| model_match: (a), (b), (c), row | 54.9, 11.2, 88.4, 88.4 % | 46.2, 16.6, 88.6, 88.6 % | 44.9, 2.8, 59.6, 59.6 % |
+| largest error after the code step, lock kept | +25.7 ps, 1 | +31.7 ps, 1 | +25.4 ps, 1 |
+| power | 0.821 mW | 0.641 mW | 1.102 mW |
 
-At tt the error wanders by about 0.4 ps from cycle to cycle and at ff by about 1.5 ps. With a
-free settled value the decay fitted over the 28 cycles after the period step was loose there
-(17.5 cycles at tt in the CI run of commit ac89b1c), so the fit now takes the error's mean over
-the judged window as the level it returns to, as the model's decay does. The spur comes mostly from the injected edge's displacement (DR-2), not
-from the free cycles.
+Because `vc` still rose through the judged window, the phase step's excursion is read against a
+mean that lies about half the window's drift below the `vc` at the step, so part (c) reads
+small here, and the static errors and spurs are those of a loop still settling.
