@@ -685,7 +685,7 @@ def main():
                                   end=s["phase"] if a.window_only else None)
             say(f"lock run: {minutes:.1f} minutes")
         if a.window_only:
-            s = dict(s, end=s["phase"] - 1)
+            s = dict(s, end=s["phase"])
             say(f"lock run ended after the judged window, at cycle {s['end']}: no lock decision or steps")
         cycles = per_cycle(c, w, s, out / "lock" / "loop_flags.txt")
         tr, err, vc = cycles[0], cycles[1], cycles[-1]
