@@ -231,6 +231,33 @@ on the balance point.
 ## Results
 
 Schematic (transistors with estimated wire loads), logic in Icarus, ideal C_f, 105 cycles at
+the 2.5 ps step, with the launch run, on the presets of the runs in the second table
+(`python3 benches/loop.py --corner X --preset-from build/loop_X_2p5`, design runs of commit
+633509f). ff has not been run this way yet.
+
+| Figure | tt, 25 C | ss, 125 C |
+|---|---|---|
+| `vc` moved by the launch, lock run's initial `vc` | -1.838 mV, 0.33690 V | -1.241 mV, 0.32018 V |
+| locked, from the settling point to cycle 104 | 1 | 1 |
+| settled, settling point, largest neighbours' mean off the window's mean | 1, cycle 34, 0.10 ps | 1, cycle 28, 0.05 ps |
+| spur, cycles 40 to 55, and f_ref/2 sideband | -29.66, -77.1 dBc | -28.46, -75.1 dBc |
+| static error, error at `x`, `out_step` | +3.63, 5.70, 8.16 ps | +5.17, 7.36, 9.55 ps |
+| `vc` drift over the judged window | +0.027 mV | -0.016 mV |
+| phase step: `vc` excursion | -0.251 mV | -0.204 mV |
+| period step: decay, g_loop | 13.9 cycles, 0.0692 | 18.6 cycles, 0.0524 |
+| period step: settled `vc` change | -1.107 mV | -1.198 mV |
+| g_model (model's own lock point), ratio to g_loop | 0.1104, 1.59 | 0.0693, 1.32 |
+| model_match: (a), (b), (c), row | 38.8, 4.2, 37.6, 38.8 % | 25.2, 3.1, 22.4, 25.2 % |
+| largest error after the code step, lock kept | +25.7 ps, 1 | +31.5 ps, 1 |
+| power | 0.822 mW | 0.641 mW |
+| lock run, whole bench (three runs at once, not alone) | 30.7, 33.3 minutes | 28.8, 31.3 minutes |
+
+The static errors agree with the balance runs' errors at zero net charge (+3.36 and +5.34 ps)
+within 0.3 ps. A run of the tt preset at a 1.25 ps step to the end of the judged window
+(`--step 1.25 --code 34 --vc 0.33507 --window-only`, started without the launch run, like the
+tt run of the second table) read -28.48 dBc against that run's -28.35 dBc, 0.13 dB apart.
+
+Schematic (transistors with estimated wire loads), logic in Icarus, ideal C_f, 105 cycles at
 the 2.5 ps step. The runs below started at the balance point without the launch run
 (`python3 benches/loop.py --corner X --step 2.5`, design runs of the bench as committed in
 633509f less its launch run, figures read again with `--reread` on 633509f), so their `vc`
