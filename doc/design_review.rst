@@ -324,3 +324,58 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - met (schematic, design runs): every block on ``vc`` together leaks under 0.1 nA at
        every tap (``doc/guide/loop.md``, Pump); C_f built as a MOS capacitor would leak up to
        5 nA at tt (doc/notes/130), which that design must count against this budget
+   * - R6-1
+     - After the +10 ps period step the transistor error decays with tau = 10.5, 15.7 and
+       10.9 cycles at tt, ss and ff, the model's with 8.5, 13.8 and 5.7, because the model's
+       detector and pump, fitted alone on ideal pulses, give 1.3 to 1.5 times the charge a
+       picosecond that the core delivers.
+     - high
+     - Fit the detector and pump as a charge table in the core's own open-loop deck at the
+       lock point and both trips at both temperature ends, and the line's K_T at the lock
+       point where that is the error; print both g figures.
+     - Loop bench: ``g_loop``, ``g_model``, ``g_model_over_loop``; model_match at every
+       corner; the charge-table fit of doc/notes/140 to 144.
+     - missed: g_model over g_loop 1.59, 1.32 and 1.74 at tt, ss and ff (schematic against model, design runs of the loop bench at 2.5 ps, commits 6a196e4 to caee9e2); the charge table (design runs of commits cc450b3 and 8dfbabf) gives 0.0751 against 0.0692 at tt but 1.63 times at ff, fails at ss (doc/notes/143) and costs about 28 minutes a corner-supply point, so the model bench keeps the pump fit (``loop-g-match`` on ``signoff/pending``)
+   * - R6-2
+     - The ss lock run's tau of 15.7 cycles is 2.5 MHz, so bandwidth_low misses on
+       transistors too; R C_f (2.25 times) and 1 - T_fix/T carry the spread, which moving
+       C_f or the fit cannot change.
+     - high
+     - After R6-1, re-centre the pump's copy alpha; T_fix/T at most 0.35 at ss's highest
+       lock point; a MOS C_f that follows the process instead of cspread.
+     - bandwidth_low and bandwidth_high on the corrected model; ``benches/unit/cf.sp``;
+       ``benches/unit/tfix.sp`` and ``tfix_fast.sp``.
+     - missed: the corrected model is not in the bench (R6-1); the complementary MOS C_f is flat within 1.020 to 1.054 but pushes 8 to 27 nA onto ``vc`` against 1 nA (doc/notes/160), so the netlist keeps the ideal C_f; T_fix/T at ss is 0.572 (125 C) and 0.460 (-40 C), 0.49 to 0.52 and 0.39 with a faster mux and input stage that costs range_low at ff (doc/notes/162); alpha not re-centred (``cf-mos-capacitor``, ``tfix-ss-highest-lock`` and the bandwidth rows on ``signoff/pending``)
+   * - R6-4
+     - The ss lock run starts near 0 ps and still moves from 3.75 to 4.49 ps through the
+       judged window; at tt and ff the 5 ps step scatters the error by 1.31 ps rms, against
+       0.03 ps at 2.5 ps.
+     - medium
+     - Lock run at 2.5 ps at most, started at its balance point from the preset's open-loop
+       charge, the preset read once its period is steady; two-run form past 30 minutes.
+     - Loop bench ``settled`` at every corner; two design runs at 2.5 and 1.25 ps at tt.
+     - partly met: 2.5 ps step, balance run and a launch run that cancels vc's move at the launch (doc/notes/150 to 152); settled = 1 at tt and ss (cycles 34 and 28), ff not yet run that way; 1.25 ps reads 0.13 dB from 2.5 ps over the judged window at tt (-28.48 against -28.35 dBc, same start); the lock run takes 28.8 to 36.9 minutes three at once, and the two-run form is not built (``loop-settling``, ``loop-two-run-form`` on ``signoff/pending``)
+   * - R6-5
+     - The phase step's vc kick was read against the period step's fitted settling 28
+       cycles after it, so ff read 13.3 % and 47.6 % in two runs of nearly the same circuits.
+     - medium
+     - Phase step first, from the settled window, its kick read against the window's flat
+       vc; then the period step, then the code step.
+     - Loop bench's schedule (``doc/guide/loopbench.md``); part (c) of model_match.
+     - met in the bench (design runs of commits 6a196e4 to caee9e2): phase step at cycle 56 after the judged window at 40 to 55, kick -0.251 (tt), -0.204 (ss), -0.357 mV (ff); the two-run agreement at ff is not yet measured
+   * - R6-6
+     - The model bench's ramp starts 64 mV above the low trip at tt, not a tenth of the
+       window (26 mV), and the whole ramp moves vc 13.6 mV, so no ramp makes a code step.
+     - medium
+     - Start a tenth of the window from the trip the drift moves vc toward; if no step
+       occurs, give the drift against the window.
+     - Model bench ramp figures (design runs of commit 8dfbabf).
+     - missed: the fastest code, k = 0, locks no nearer than 40.0 mV (0.156 of the window) above the low trip at tt at -40 C, so no code can start at a tenth; vc drifts 9.2 mV over the ramp against a 256 mV window (doc/notes/142; ``ramp-code-steps`` on ``signoff/pending``)
+   * - R7-3
+     - R C_f 2.25 times (1 - T_fix/T) times di/dvc times the row's -ln(1 - g) is 3.87
+       against the 4.0 that 3 to 12 MHz allows, even with T_fix/T at 0.35.
+     - medium
+     - C_f as a complementary slvt MOS capacitor, flat over the window, its gate current
+       inside the 1 nA on ``vc``.
+     - ``benches/unit/cf.sp`` (C against vc, gate current) and ``benches/unit/vc_leak.sp``.
+     - missed: flat (1.020 to 1.054 over vl..vh at five corner-temperatures) but 8.2 to 26.9 nA onto ``vc`` (design runs of commit f4ec9be, doc/notes/160); gate tunnelling scales with gate area, so no gate length or NMOS to PMOS ratio brings 1.65 pF inside 1 nA (``cf-mos-capacitor`` on ``signoff/pending``)

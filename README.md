@@ -76,8 +76,7 @@ crossings. With fb from a free ring at 4 GHz it is -1.01 ps in the cold fast cas
 
 The model's line now comes from the ring on its own converter and agrees with the line bench
 within 0.3 % at the points compared (`doc/notes/82`). The loop bench runs whole on transistors
-(111 reference cycles; the lock run took 21.8 to 29.0 minutes of one core a corner in the clean-clone CI run of commit f93b655, which took 53 minutes in all). The specification's two-run
-form was built and measured, and saves too little to replace it (`doc/notes/89`).
+(105 reference cycles at a 2.5 ps step, started at its balance point; the lock run took 28.8 to 36.9 minutes of one core a corner in design runs, three at once, which is at or over the 30 minutes past which the specification's two-run form serves, `loop-two-run-form` on `signoff/pending`). An earlier two-run form was built and measured at the 5 ps step, and saved too little to replace the whole run (`doc/notes/89`).
 
 The loop bench's bandwidth computation, the model's fit and every design run are described in
 the user guides: `doc/logic.md`, `doc/model.md`, `doc/guide/ring.md`, `doc/guide/loop.md`,

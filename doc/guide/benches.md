@@ -50,7 +50,7 @@ bench's time-out (`minutes` in `signoff/mdll.toml`) is about three times its fig
 
 | Bench | Budget, one core | Measured in the CI run, one process each | Runs in `signoff run` | Core-minutes |
 |---|---|---|---|---|
-| `loop` | lock run 30, preset 3, fit 9 | 28.5 (tt), 26.5 (ss), 32.3 (ff): lock run 25.9, 21.8 and 29.0, code search and preset about 3, fit from the deck cache | 3 | 87 (budget 130) |
+| `loop` | lock run 30, preset 3, fit 9 | at the 2.5 ps step, design runs three at once: preset 7.9 to 8.6, launch run 2.4 to 2.6, lock run 28.8 (ss), 30.7 (tt) and 36.9 (ff), fit from the deck cache; at the earlier 5 ps step 28.5 (tt), 26.5 (ss), 32.3 (ff) in the clean-clone CI run of commit f93b655 | 3 | 87 (budget 130) |
 | `model` | 6 a point | 5.6 to 6.2 a point; `model_filter_cap` runs nothing while its row fails without it | 9, and 9 more under the fault | 53 (budget 110) |
 | `line` | 20 a corner-temperature | 8.2 to 11.6 (two taps and the window deck in turn, nominal devices) | 6 | 58 |
 | `line`, mismatch part | 22 a corner-temperature | not in sign-off: 30.6 (ff 125 C) to 45.9 minutes (ss -40 C) for the end codes and carries of 20 seeds under `signoff sim`, design runs of commit 7e91a56 on a shared machine; the share rule's codes (`make line-mc`) took 27.1 and 35.7 minutes at ff on three processes (commit 74a2593) | 0 | about 230 if it joined |
@@ -66,8 +66,8 @@ the spec check ends with the ff corner, and the review decks' process stands idl
 `outbuf_nmos_flavour` and the flow under `flow_io_percent`. The line's mismatch part does not
 run in sign-off: at about 230 core-minutes for six corner-temperatures it would take each line
 run to 43 to 53 minutes, so it stays a make target until its runs are shorter
-(doc/guide/ring.md, Mismatch). The lock run's cost is the BSIM-CMG evaluation at the 5 ps step, about
-3,500 Newton iterations a running reference cycle; `doc/guide/loopbench.md` gives the
+(doc/guide/ring.md, Mismatch). The lock run's cost is the BSIM-CMG evaluation, about 3,500 Newton iterations a running
+reference cycle at the earlier 5 ps step and about 1.34 times that at the 2.5 ps step it now takes; `doc/guide/loopbench.md` gives the
 attempts at a shorter run.
 
 The `minutes` of each bench in `signoff/mdll.toml` is a time-out at about three times its
@@ -216,6 +216,14 @@ sel to q 25.2 and 28.8 ps (rise, fall; design run of commit d1b1e70, schematic).
 T_fix deck: ring period against converter current at codes 0 and 62, with the divider
 parked and the detector disabled as loads.
 
+## `benches/unit/tfix_fast.sp`
+
+The T_fix deck with a second ring beside the product's, on copies of the mux (stacks at
+16 fins) and of the cells (input inverter slvt at 12 + 12 fins), each ring on its own
+converter and loads. It prints the same fit for both (the copy's figures start with
+`fast_`) and the duty at `fb` at `vl` and `vh` (`duty_fb_pct_K0` and `_K4`, K the code).
+It is a design deck for doc/notes/162 and takes about 5 minutes.
+
 ## `benches/unit/lockdet.sp`
 
 mdll_lockdet unit bench: lock_err trip and false trips with ideal up/dn pulses, k = 0, 31, 62.
@@ -227,6 +235,15 @@ no false trip at k = 0, 31 and 62 (schematic, tt, design run of commit 1567276).
 
 mdll_lockdet unit bench: the early sampler (tc sampled on the rising edge of ref).
 ref 250 MHz (20 ps edges). tc rises 100 ps before the 2nd ref edge, falls 30 ps before the 3rd, rises 30 ps after the 4th; early is read 1 ns after the 2nd, 3rd and 4th edges and just before the 5th, and must equal tc as it stood at the last edge (held between edges: 1, 0, 0, 0). Prints ld_early_ok = 1 when all four reads are right, and the clock-to-output delay.
+
+## `benches/unit/cf.sp`
+
+A candidate loop filter, the complementary MOS capacitor `mdll_cf` (defined in the deck, not
+in the netlist), alone with `vc` from its own source. An .op at `vl`, `vm` and `vh` (0.35,
+0.475 and 0.60 vdd, the ladder's ratios) gives the gate current (`cf_gate_na_vl`, positive
+out of `vc`), and an .ac point at 1 MHz at each level and at every 25 mV from 0 V to vdd
+gives C (`cf_c_pf_vl`, and pairs of `cf_sweep_vc_v` and `cf_sweep_c_pf`). `cf_flatness` is
+the largest C over the least from `vl` to `vh`. It takes about a second.
 
 ## `benches/unit/moscap.sp`
 

@@ -30,3 +30,7 @@
   1.43 pF at `vl`. The netlist keeps the ideal C_f, and no loop, model or bandwidth run
   has been made with the MOS capacitor. With the pump's 22 uA at `vh` (tt), 5.0 nA would
   shift the detector's static error by 0.9 ps.
+
+A complementary candidate (NMOS and PMOS slvt at 1.5 PMOS fins a NMOS fin) is flat within
+1.020 to 1.054 over the window but pushes 8 to 27 nA onto `vc` (doc/notes/160), so the
+netlist keeps the ideal C_f.
