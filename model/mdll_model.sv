@@ -31,15 +31,15 @@ module mdll_model (
   bit     forced = 0;
 
   // fitted parameters, [0] cold end, [1] hot end
-  real vdd, cf, carry_step, temp_cold, temp_hot;
+  real vdd, carry_step, temp_cold, temp_hot;
   real vl_t[0:1], vm_t[0:1], vh_t[0:1];
   real lo_trip[0:1], lo_hyst[0:1], hi_trip[0:1], hi_hyst[0:1];
   real conv_vc[0:1][0:63], conv_i[0:1][0:63];
-  real pump_vc[0:1][0:15], icp_up[0:1][0:15], icp_dn[0:1][0:15];
-  real t_rst_up[0:1][0:15], t_rst_dn[0:1][0:15];
+  real charge_vc[0:1][0:7], charge_e[0:1][0:63], charge_q[0:1][0:63];
+  real cf_vc[0:1][0:15], cf_t[0:1][0:15];
   real t_fix[0:1][0:62], k_line[0:1][0:62];
   real tau_ratio[0:1], t_tc[0:1];
-  integer conv_n = 0, pump_n = 0, loaded = 0;
+  integer conv_n = 0, charge_m = 0, charge_n = 0, cf_n = 0, loaded = 0;
 
   // read the parameter file
   task automatic load(input string path);
@@ -86,26 +86,28 @@ module mdll_model (
           end else begin
             if (base == {"conv_vc_", tag}) conv_vc[s][j] = value;
             if (base == {"conv_i_", tag}) conv_i[s][j] = value;
-            if (base == {"pump_vc_", tag}) pump_vc[s][j] = value;
-            if (base == {"icp_up_", tag}) icp_up[s][j] = value;
-            if (base == {"icp_dn_", tag}) icp_dn[s][j] = value;
-            if (base == {"t_rst_up_", tag}) t_rst_up[s][j] = value;
-            if (base == {"t_rst_dn_", tag}) t_rst_dn[s][j] = value;
+            if (base == {"charge_vc_", tag}) charge_vc[s][j] = value;
+            if (base == {"charge_e_", tag}) charge_e[s][j] = value;
+            if (base == {"charge_q_", tag}) charge_q[s][j] = value;
+            if (base == {"cf_vc_", tag}) cf_vc[s][j] = value;
+            if (base == {"cf_", tag}) cf_t[s][j] = value;
             if (base == {"t_fix_", tag}) t_fix[s][j] = value;
             if (base == {"k_line_", tag}) k_line[s][j] = value;
           end
         end
         if (name == "vdd") vdd = value;
-        if (name == "cf") cf = value;
         if (name == "carry_step") carry_step = value;
         if (name == "temp_cold") temp_cold = value;
         if (name == "temp_hot") temp_hot = value;
         if (name == "conv_n") conv_n = $rtoi(value);
-        if (name == "pump_n") pump_n = $rtoi(value);
+        if (name == "charge_m") charge_m = $rtoi(value);
+        if (name == "charge_n") charge_n = $rtoi(value);
+        if (name == "cf_n") cf_n = $rtoi(value);
       end
     end
     $fclose(fd);
-    if (conv_n < 2 || pump_n < 2 || vdd <= 0.0 || cf <= 0.0 || temp_hot <= temp_cold) begin
+    if (conv_n < 2 || charge_m < 1 || charge_m > 8 || charge_n < 2 || charge_m * charge_n > 64 || cf_n < 1
+        || cf_n > 16 || vdd <= 0.0 || temp_hot <= temp_cold) begin
       $display("mdll_model: FATAL parameter file %s is incomplete", path);
       $finish(2);
     end
@@ -122,18 +124,14 @@ module mdll_model (
   function automatic real lookup(input integer which, input integer s, input real x);
     integer j, n;
     real x0, x1, y0, y1;
-    n = (which == 0) ? conv_n : pump_n;
+    n = (which == 0) ? conv_n : cf_n;
+    if (which == 1 && n == 1) return cf_t[s][0];
     for (j = 0; j < n - 1; j++) begin
-      x0 = (which == 0) ? conv_vc[s][j] : pump_vc[s][j];
-      x1 = (which == 0) ? conv_vc[s][j + 1] : pump_vc[s][j + 1];
+      x0 = (which == 0) ? conv_vc[s][j] : cf_vc[s][j];
+      x1 = (which == 0) ? conv_vc[s][j + 1] : cf_vc[s][j + 1];
       if (x <= x1 || j == n - 2) begin
-        case (which)
-          0: begin y0 = conv_i[s][j];   y1 = conv_i[s][j + 1];   end
-          1: begin y0 = icp_up[s][j];   y1 = icp_up[s][j + 1];   end
-          2: begin y0 = icp_dn[s][j];   y1 = icp_dn[s][j + 1];   end
-          3: begin y0 = t_rst_up[s][j]; y1 = t_rst_up[s][j + 1]; end
-          default: begin y0 = t_rst_dn[s][j]; y1 = t_rst_dn[s][j + 1]; end
-        endcase
+        y0 = (which == 0) ? conv_i[s][j] : cf_t[s][j];
+        y1 = (which == 0) ? conv_i[s][j + 1] : cf_t[s][j + 1];
         if (x <= x0) return y0;
         if (x >= x1) return y1;
         return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
@@ -149,6 +147,31 @@ module mdll_model (
   // converter current i(vc)
   function automatic real current(input real v);
     return at_vc(0, v);
+  endfunction
+
+  // charge of one level's row at error e (s), its end slopes carried on beyond the row
+  function automatic real charge_row(input integer s, input integer m, input real e);
+    integer j, base;
+    real e0, e1;
+    base = m * charge_n;
+    for (j = 0; j < charge_n - 1; j++) begin
+      e0 = charge_e[s][base + j];
+      e1 = charge_e[s][base + j + 1];
+      if (e <= e1 || j == charge_n - 2)
+        return charge_q[s][base + j] + (charge_q[s][base + j + 1] - charge_q[s][base + j]) * (e - e0) / (e1 - e0);
+    end
+    return 0.0;
+  endfunction
+
+  // charge into vc a reference cycle Q(e, vc) at one end, held flat in vc beyond its levels
+  function automatic real charge_at(input integer s, input real e, input real v);
+    integer m;
+    if (charge_m == 1 || v <= charge_vc[s][0]) return charge_row(s, 0, e);
+    for (m = 0; m < charge_m - 1; m++)
+      if (v <= charge_vc[s][m + 1])
+        return charge_row(s, m, e) + (charge_row(s, m + 1, e) - charge_row(s, m, e))
+               * (v - charge_vc[s][m]) / (charge_vc[s][m + 1] - charge_vc[s][m]);
+    return charge_row(s, charge_m - 1, e);
   endfunction
 
   // ring period T = T_fix(k) + C(k) V / i(vc), in ps
@@ -201,7 +224,7 @@ module mdll_model (
   end
 
   // one reference cycle a rising edge
-  real    t_edge = 0.0, t_launch = 0.0, t_ref = 0.0, t_run = 0.0, e, up_w, dn_w, capture;
+  real    t_edge = 0.0, t_launch = 0.0, t_ref = 0.0, t_run = 0.0, e, e_pd, capture;
   bit     running = 0;
   integer k_run = 0;
 
@@ -218,9 +241,8 @@ module mdll_model (
       early <= #20 (e < 0.0);
       lock_err <= #100 pd_en && (e > tau_ps || -e > tau_ps);
       if (pd_en && !forced) begin
-        up_w = (e > capture ? capture : (e > 0.0 ? e : 0.0)) * 1.0e-12 + at_vc(3, vc);
-        dn_w = (e < -t_ref ? t_ref : (e < 0.0 ? -e : 0.0)) * 1.0e-12 + at_vc(4, vc);
-        dvc = (at_vc(1, vc) * up_w - at_vc(2, vc) * dn_w) / cf;
+        e_pd = (e > capture ? capture : (e < -t_ref ? -t_ref : e)) * 1.0e-12;
+        dvc = blend(charge_at(0, e_pd, vc), charge_at(1, e_pd, vc)) / at_vc(1, vc);
         vc = vc + dvc;
       end
     end else begin

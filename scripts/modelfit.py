@@ -19,7 +19,6 @@ FIT_CODES = (0, 31, 62)
 CARRY_STEP = 0.008          # code-step row's bound, fraction of T_out
 CONV_POINTS = 36            # converter table, vc = 0 .. vdd
 PUMP_ERR_PS = 30.0          # detector error either side of zero for the pump slopes
-PUMP_BEYOND = 0.05          # pump levels this far past each comparator tap, fraction of vdd
 RING_PERIODS = 3
 # A window of 2.9 ns holds the four edges of three periods down to 1.4 GHz (k = 62 at the low
 # taps, ss 125 C, wire loads doubled); each window starts 2.6 ns after its code change.
@@ -83,14 +82,72 @@ def eval_value(expr, params):
     return float(eval(expr, {"__builtins__": {}}, dict(params)))
 
 
-def filter_cap(params):
-    """C_f from the core's Cf line, at the corner's cspread."""
-    text = (ROOT / "spice" / "mdll_core.sp").read_text()
-    for line in text.splitlines():
+def filter_line():
+    """The element on vc that is the loop filter in the core: the Cf line or the mdll_cf instance."""
+    found = []
+    for line in (ROOT / "spice" / "mdll_core.sp").read_text().splitlines():
         tok = line.split("$")[0].split()
-        if tok and tok[0].lower() == "cf":
-            return eval_value(tok[3], params)
-    raise FitError("spice/mdll_core.sp has no Cf line")
+        if not tok or line.lstrip().startswith("*"):
+            continue
+        name = tok[0].lower()
+        if name == "cf" or name[0] == "x" and "mdll_cf" in (t.lower() for t in tok):
+            found.append(tok)
+    if len(found) != 1:
+        raise FitError(f"spice/mdll_core.sp: {len(found)} loop filter lines (Cf or an mdll_cf instance), one expected")
+    tok = found[0]
+    if "vc" not in tok[1:3]:
+        raise FitError(f"spice/mdll_core.sp: the loop filter {tok[0]} is not on vc")
+    return " ".join("0" if t.lower() == "vss" else t for t in tok)
+
+
+def deck_cap(temp, line, levels, with_vm=False, cells=None):
+    """C_f from a small-signal run at each vc level (1 MHz); with_vm adds the ladder's vm first."""
+    ladder = ""
+    if with_vm:
+        ladder = instance(cells, "Xref", "mdll_vref", pre0=0, pre1=0, vc="vcx", vss=0) + "\nRvcx vcx 0 1e9\n"
+    runs = ""
+    if with_vm:
+        runs += 'op\nlet vmv = v(vm)\nset vmval = "$&vmv"\nalter @vvc[dc] = vmv\nac lin 1 1meg 1meg\n'
+        runs += 'let cc = -imag(i(vvc))/(2*pi*1e6)\necho "cap_vm = $vmval $&cc"\ndestroy all\n'
+    for j, v in enumerate(levels):
+        runs += (f"alter @vvc[dc] = {v:.6f}\nac lin 1 1meg 1meg\nlet cc = -imag(i(vvc))/(2*pi*1e6)\n"
+                 f'echo "cap_{j} = {v:.6f} $&cc"\ndestroy all\n')
+    return (head(temp) + "Vvc vc 0 dc 0 ac 1\n" + ladder + line + "\n"
+            + ".control\noption rshunt=1e10\n" + runs + ".endc\n.end\n")
+
+
+def parse_cap(text, levels, with_vm=False):
+    """(vc levels, C_f at each) from the small-signal log; with_vm also (vm, C_f there)."""
+    rec = records(text, "cap")
+    caps = []
+    for j, v in enumerate(levels):
+        r = rec.get(str(j))
+        if r is None or len(r) != 2 or abs(r[0] - v) > 1e-5:
+            raise FitError(f"C_f deck gave no capacitance at vc = {v:.4f} V")
+        caps.append(r[1])
+    vm = rec.get("vm") if with_vm else None
+    if with_vm and (vm is None or len(vm) != 2):
+        raise FitError("C_f deck gave no capacitance at vm")
+    for cap in caps + ([vm[1]] if vm else []):
+        if not 1e-15 < cap < 1e-9:
+            raise FitError(f"C_f of {cap:g} F is out of range")
+    return np.array(levels, float), np.array(caps), (tuple(vm) if vm else None)
+
+
+def filter_cap(c, levels=(), temp=None, run_dir=None):
+    """C_f of the core at corner c: at vm at the corner's temperature, or (vc, C_f) arrays at levels."""
+    import tempfile
+    cells = subckts(netlist_text())
+    line = filter_line()
+    temp = c["temp"] if temp is None else temp
+    with tempfile.TemporaryDirectory() as scratch:
+        d = spice.prepare(run_dir or scratch, c)
+        if levels:
+            text = run_deck(deck_cap(temp, line, levels), d, f"model_cf_{TAGS.get(temp, 'at')}", temp)
+            vc, caps, _ = parse_cap(text, levels)
+            return vc, caps
+        text = run_deck(deck_cap(temp, line, [], with_vm=True, cells=cells), d, "model_cf_vm", temp)
+        return parse_cap(text, [], with_vm=True)[2][1]
 
 
 def converter_resistor(cells, params):
@@ -306,6 +363,179 @@ def deck_pump(cells, temp, level):
             + f'echo "pump_{level:.5f} = $&qm $&qz $&qp $&wm $&wz $&wp"\n.endc\n.end\n')
 
 
+# ---- the detector and pump in the core's own open-loop deck
+
+CHARGE_PERIOD = 250e-12     # each charge level runs at the code nearest 4 GHz there
+# Late errors stop at 0.1 T_out: past about +40 ps the core's late edge is compressed, and past
+# about +60 ps the detector misses it and up stays high for a whole cycle (tt, both ends).
+CHARGE_ERRORS = (-0.3, -0.1, -0.03, 0.03, 0.1)   # fractions of T_out
+CHARGE_SETTLE_ERR = -0.3    # each level's first cycle, early so that the ring cannot come late
+CHARGE_CORE_SLOW = 0.006    # the whole core's ring runs this much slower than the loaded-ring deck (tt)
+CHARGE_RAMP = 0.55          # the level changes this far into its first cycle
+CHARGE_PARK = 9             # reference edges with the ring held while the core settles from 0 V (k = 0 at the low trip needs 9)
+CHARGE_STEP = 2.5e-12       # largest time step: 5 ps scatters the error by about 1.3 ps rms
+CHARGE_EDGE = 20e-12
+CHARGE_T0 = 1.0e-9 + 1.3e-12     # first reference rise, off the step grid
+CHARGE_SMALL = 0.05         # errors within this fraction of T_out give the small-error slope
+
+
+def charge_code(ring, current):
+    """The code whose fitted period at this current lies nearest CHARGE_PERIOD."""
+    per = [sum(code_line(ring, k) * np.array([1.0, 1.0 / current])) for k in range(63)]
+    return int(np.argmin(np.abs(np.array(per) - CHARGE_PERIOD)))
+
+
+def charge_plan(levels, periods):
+    """Cycles of the charge deck: [(level index, planned error s, interval s, in table)]."""
+    plan = []
+    core = [t * (1 + CHARGE_CORE_SLOW) for t in periods]
+    for j, t in enumerate(core):
+        # the ring runs at the old level until the change, then at the new one
+        ratio = t / core[j - 1] if j else 1.0
+        interval = (16.0 - CHARGE_SETTLE_ERR) * t / (1 - CHARGE_RAMP + CHARGE_RAMP * ratio)
+        plan.append((j, CHARGE_SETTLE_ERR * t, interval, False))
+        plan += [(j, f * t, 16.0 * t - f * t, True) for f in CHARGE_ERRORS]
+    return plan
+
+
+def charge_times(plan):
+    """Reference rises at the source: the park edges, then one rise a planned cycle."""
+    first = plan[0][2]
+    times = [CHARGE_T0 + n * first for n in range(CHARGE_PARK + 1)]
+    for _, _, interval, _ in plan:
+        times.append(times[-1] + interval)
+    return np.array(times)
+
+
+def deck_charge(temp, levels, periods, vdd, code=31):
+    """The whole core open loop, pd_en high, vc held at each level: charge into vc a cycle.
+
+    The deck is the loop bench's preset deck with the detector enabled. Each cycle's
+    reference interval is 16 ring periods at its level less the error wanted, so the
+    ring's edge lands that much late or early; the error itself is read from the edges.
+    """
+    text = (ROOT / "benches" / "loop_preset.sp").read_text()
+    for old in (".include loop_ref.spice", ".include loop_vc.spice", ".param pd_en=0"):
+        if old not in text:
+            raise FitError(f"benches/loop_preset.sp has no line {old!r}")
+    plan = charge_plan(levels, periods)
+    times = charge_times(plan)
+    launch = CHARGE_PARK
+    intervals = np.diff(times)
+
+    # reference: 50 % duty, 20 ps edges
+    pts = [(0.0, 0.0)]
+    for n, r in enumerate(times):
+        half = 0.5 * (intervals[n] if n < intervals.size else intervals[-1])
+        pts += [(r - CHARGE_EDGE / 2, 0), (r + CHARGE_EDGE / 2, vdd), (r + half - CHARGE_EDGE / 2, vdd),
+                (r + half + CHARGE_EDGE / 2, 0)]
+    ref = "Vref ref_src 0 pwl(" + " ".join(f"{t * 1e9:.6f}n {v:g}" for t, v in pts) + ")\n"
+
+    # vc: each new level ramps in over 0.2 ns, inside its first cycle's charge window
+    vpts = [(0.0, levels[plan[0][0]])]
+    for n, (j, _, interval, _) in enumerate(plan):
+        if n and j != plan[n - 1][0]:
+            t = times[launch + n] + CHARGE_RAMP * interval
+            vpts += [(t, levels[plan[n - 1][0]]), (t + 0.2e-9, levels[j])]
+    vcs = "Vvc vc 0 pwl(" + " ".join(f"{t * 1e9:.6f}n {v:.5f}" for t, v in vpts) + ")\n"
+
+    t_rel = times[launch] - 0.375 * intervals[0]
+    text = text.replace(".include loop_ref.spice", ref).replace(".include loop_vc.spice", vcs)
+    text = text.replace(".param pd_en=0", ".param pd_en=1")
+    text = text.replace(".include drivers.spice\n",
+                        f".include drivers.spice\n.temp {temp:g}\n.param code={code} t_rel={t_rel:.6e}\n", 1)
+
+    # each cycle: the core's ref rise, the two fb rises about it, the charge from mid-cycle to mid-cycle
+    t_out = np.array([periods[j] for j, *_ in plan])
+    meas = ""
+    for n in range(len(plan)):
+        r = times[launch + n + 1]
+        lo = times[launch + n] + 0.5 * intervals[launch + n]
+        hi = r + 0.5 * (intervals[launch + n + 1] if launch + n + 1 < intervals.size else intervals[-1])
+        meas += (f"meas tran r{n} when v(ref)=$&thr rise=1 td={(r - 0.25 * t_out[n]) * 1e9:.6f}n\n"
+                 f"meas tran fa{n} when v(xcore.fb)=$&thr rise=1 td={(r - 0.55 * t_out[n]) * 1e9:.6f}n\n"
+                 f"meas tran fb{n} when v(xcore.fb)=$&thr rise=2 td={(r - 0.55 * t_out[n]) * 1e9:.6f}n\n"
+                 f"meas tran q{n} integ i(vvc) from={lo * 1e9:.6f}n to={hi * 1e9:.6f}n\n"
+                 f'echo "charge_{n} = $&r{n} $&fa{n} $&fb{n} $&q{n}"\n')
+    stop = times[-1] + 0.6 * intervals[-1]
+    control = (".control\noption method=trap klu rshunt=1e10 trtol=10\nsave v(ref) v(xcore.fb) vvc#branch\n"
+               f"tran {CHARGE_STEP * 1e12:g}p {stop * 1e9:.4f}n uic\nlet thr = @vdd[dc]/2\n" + meas
+               + ".endc\n.end\n")
+    return text + control, plan
+
+
+def parse_charge(text, plan, levels, periods):
+    """{level index: (errors s, charges C)} from the charge deck's log, sorted by error."""
+    import measure
+    rec = records(text, "charge")
+    out = {}
+    for n, (j, planned, _, keep) in enumerate(plan):
+        r = rec.get(str(n))
+        if r is None or len(r) != 4:
+            raise FitError(f"charge deck gave no record for cycle {n} (vc = {levels[j]:.4f} V)")
+        if not keep:
+            continue
+        ref, fa, fb, q = r
+        if not (fa < fb and abs(q) < 1e-12):
+            raise FitError(f"charge deck cycle {n}: edges or charge out of range ({r})")
+        e = float(measure.edge_errors(np.array([ref]), np.array([fa, fb]), periods[j])[0])
+        if not math.isfinite(e):
+            raise FitError(f"charge deck cycle {n}: no fb edge within half a period of ref (vc = {levels[j]:.4f} V)")
+        if abs(e - planned) > 0.15 * periods[j]:
+            raise FitError(f"charge deck cycle {n}: error {e * 1e12:.2f} ps against {planned * 1e12:.2f} ps planned")
+        if keep:
+            out.setdefault(j, []).append((e, q))
+    table = {}
+    for j in range(len(levels)):
+        pts = sorted(out.get(j, []))
+        if len(pts) != len(CHARGE_ERRORS):
+            raise FitError(f"charge deck: {len(pts)} of {len(CHARGE_ERRORS)} errors at vc = {levels[j]:.4f} V")
+        e = np.array([p[0] for p in pts])
+        q = np.array([p[1] for p in pts])
+        if np.any(np.diff(e) <= 0):
+            raise FitError(f"charge deck: errors not distinct at vc = {levels[j]:.4f} V")
+        # a cycle whose edge the detector missed leaves up high: its charge breaks the order
+        if np.any(np.diff(q) < 0):
+            raise FitError(f"charge deck: charge does not rise with the error at vc = {levels[j]:.4f} V "
+                           f"({' '.join(f'{x * 1e12:.1f} ps {y * 1e15:.2f} fC' for x, y in zip(e, q))})")
+        table[j] = (e, q)
+    return table
+
+
+
+def charge_row(errors, charges, e):
+    """One level's charge at e: linear between its points, its end slopes carried on beyond."""
+    x, y = np.asarray(errors, float), np.asarray(charges, float)
+    j = int(np.clip(np.searchsorted(x, e) - 1, 0, x.size - 2))
+    return float(y[j] + (y[j + 1] - y[j]) * (e - x[j]) / (x[j + 1] - x[j]))
+
+
+def charge_zero(errors, charges):
+    """Static error (s) where a row's charge crosses zero nearest e = 0, and dQ/de (A) there."""
+    x, y = np.asarray(errors, float), np.asarray(charges, float)
+    if x.size < 2 or x.size != y.size or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise FitError("charge row needs two or more finite points")
+    cross = [j for j in range(x.size - 1) if y[j] == 0 or y[j] * y[j + 1] < 0]
+    if not cross:
+        raise FitError(f"charge does not cross zero over {x[0] * 1e12:.1f} to {x[-1] * 1e12:.1f} ps")
+    zeros = []
+    for j in cross:
+        slope = (y[j + 1] - y[j]) / (x[j + 1] - x[j])
+        zeros.append((x[j] - y[j] / slope, slope))
+    e0, slope = min(zeros, key=lambda z: abs(z[0]))
+    if slope <= 0:
+        raise FitError(f"charge falls with the error at its zero ({e0 * 1e12:.2f} ps): a swapped sign")
+    return e0, slope
+
+
+def charge_slope(errors, charges, t_out):
+    """dQ/de (A) of a row over the small errors, |e| within CHARGE_SMALL T_out, by least squares."""
+    x, y = np.asarray(errors, float), np.asarray(charges, float)
+    sel = np.abs(x) <= CHARGE_SMALL * t_out
+    if np.sum(sel) < 2:
+        raise FitError("charge row has under two small errors")
+    return float(np.polyfit(x[sel], y[sel], 1)[0])
+
 def deck_trips(cells, temp):
     """Comparators on the ladder's taps, vc ramped slowly through each trip and back."""
     ports = cells["mdll_vref"][0]
@@ -481,23 +711,6 @@ def parse_pump(text, levels):
     return np.array(up), np.array(dn), np.array(wup), np.array(wdn)
 
 
-def pump_grid(taps, vdd):
-    """Pump levels: 0 V, past and at both comparator taps, and the presets."""
-    vl, vm, vh = taps["vl"], taps["vm"], taps["vh"]
-    vlc, vhc = taps.get("vlc", vl), taps.get("vhc", vh)
-    beyond = PUMP_BEYOND * vdd
-    return sorted({0.0, round(max(vlc - beyond, 0.5 * vlc), 5), round(vlc, 5), round(vl, 5), round(vm, 5),
-                   round(vh, 5), round(vhc, 5), round(min(vhc + beyond, vdd), 5)})
-
-
-def static_error(pump, index):
-    """The loop's static error (s) at pump level index: where the net charge a cycle is zero."""
-    up, dn, wup, wdn = pump
-    # net charge a cycle at e = 0, then along the slope on the side that cancels it
-    q0 = up[index] * wup[index] - dn[index] * wdn[index]
-    return -q0 / dn[index] if q0 > 0 else -q0 / up[index]
-
-
 def parse_trips(text):
     rec = records(text, "trip")
     if "lo" not in rec or "hi" not in rec or len(rec["lo"]) != 2 or len(rec["hi"]) != 2:
@@ -528,25 +741,9 @@ def fit_temp(c, temp, out, cells, r_name, say):
     at = lambda v: [float(np.interp(v, cvc, cbias[:, 0])), float(np.interp(v, cvc, cbias[:, 1]))]
     vl, vm, vh = taps["vl"], taps["vm"], taps["vh"]
     ring_levels = [vl, vh]
-    pump_levels = pump_grid(taps, c["vdd"])
     say(f"  {tag}: taps and converter done ({time.time()-t0:.0f} s)")
     trips = parse_trips(run_deck(deck_trips(cells, temp), d, "model_trips", temp))
     say(f"  {tag}: comparator trips done ({time.time()-t0:.0f} s)")
-    pump_log = ""
-    for n, v in enumerate(pump_levels):
-        # step a level 5 mV into the window where the deck finds no operating point
-        for attempt in range(3):
-            try:
-                pump_log += run_deck(deck_pump(cells, temp, v), d, f"model_pump_{n}", temp)
-                break
-            except spice.SpiceError as exc:
-                if attempt == 2 or "operating point" not in open(d / f"model_pump_{n}.log").read():
-                    raise
-                say(f"  {tag}: no operating point at vc = {v:.4f} V ({exc}); 5 mV further in")
-                v += 0.005 if v < vm else -0.005
-        pump_levels[n] = v
-    pump = parse_pump(pump_log, pump_levels)
-    say(f"  {tag}: detector and pump done ({time.time()-t0:.0f} s)")
     # the ring on its own converter, one run a level: the fitted line
     loaded = {}
     for n, v in enumerate(ring_levels):
@@ -566,6 +763,38 @@ def fit_temp(c, temp, out, cells, r_name, say):
         ring[k] = fit_line(per, [float(np.interp(v, cvc, ci)) for v in ring_levels]) + (per,)
     say(f"  {tag}: loaded ring done ({time.time()-t0:.0f} s)")
 
+    # the detector and pump in the whole core, at the lock point and both trips
+    levels = sorted([trips[0], vm, trips[2]])
+    codes, periods, line = [], [], []
+    for n, v in enumerate(levels):
+        k = charge_code(ring, float(np.interp(v, cvc, ci)))
+        name = f"model_ring_charge_{n}"
+        try:
+            log = run_deck(deck_ring_loaded(cells, temp, v, codes=(k,)), d, name, temp)
+        except spice.SpiceError:
+            if "operating point" not in (d / f"{name}.log").read_text():
+                raise
+            log = run_deck(deck_ring_loaded(cells, temp, v, codes=(k,), uic=True), d, name, temp)
+        r = records(log, "ringl").get(str(k))
+        if r is None or len(r) != 2 or not 0 < r[0] < 2e-9 or r[1] > 0:
+            raise FitError(f"loaded ring gave no period for k={k} at vc = {v:.4f} V ({r})")
+        codes.append(k)
+        periods.append(r[0])
+        tfix, kk = code_line(ring, k)
+        line.append(tfix + kk / float(np.interp(v, cvc, ci)))
+    say(f"  {tag}: loaded ring at the charge levels " + ", ".join(
+        f"{v:.4f} V k={k} {p * 1e12:.2f} ps (line {q * 1e12:.2f})" for v, k, p, q in zip(levels, codes, periods, line)))
+    # one transient a level: a level changed under the running ring leaves the detector a
+    # cycle late and up high for two more (tt and ff, both ends)
+    charge = {}
+    for n, (v, t) in enumerate(zip(levels, periods)):
+        deck, plan = deck_charge(temp, [v], [t], c["vdd"], code=codes[n])
+        charge[n] = parse_charge(run_deck(deck, d, f"model_charge_{n}", temp), plan, [v], [t])[0]
+    say(f"  {tag}: detector and pump in the core done ({time.time()-t0:.0f} s)")
+    cap_levels = sorted({0.0, round(trips[0], 5), round(vl, 5), round(vm, 5), round(vh, 5), round(trips[2], 5),
+                         round(c["vdd"], 5)})
+    cf_vc, cf = parse_cap(run_deck(deck_cap(temp, filter_line(), cap_levels), d, "model_cf", temp), cap_levels)[:2]
+
     # the same points on the converter's unloaded DC bias, for the loading ratio
     slowest = max(max(p.values()) for p in loaded.values())
     seg = max(2.2, 0.6 + (RING_PERIODS + 1) * 1e9 * 1.15 * slowest)
@@ -583,7 +812,7 @@ def fit_temp(c, temp, out, cells, r_name, say):
     tau = parse_tau(run_deck(deck_tau(cells, temp, at(vm), t_vm), d, "model_tau", temp), c["vdd"])
     say(f"  {tag}: lock detector done ({time.time()-t0:.0f} s)")
     return {"tau_ratio": tau, "taps": taps, "conv_vc": cvc, "conv_i": ci, "conv_ir": cir, "trips": trips,
-            "pump_vc": np.array(pump_levels), "pump": pump, "ring": ring, "ring_levels": ring_levels,
+            "charge_vc": np.array(levels), "charge": charge, "charge_t": np.array(periods), "charge_k": codes, "cf_vc": cf_vc, "cf": cf, "ring": ring, "ring_levels": ring_levels,
             "ring_ratio": ratio}
 
 
@@ -593,19 +822,18 @@ def fit(c, out, say=print, jobs=2):
     out.mkdir(parents=True, exist_ok=True)
     cells = subckts(netlist_text())
     params = {"rspread": c["rspread"], "cspread": c["cspread"], "cwire": c["cwire"]}
-    cf = filter_cap(params)
     r, r_name = converter_resistor(cells, params)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = {t: pool.submit(fit_temp, c, t, out, cells, r_name, say) for t in TEMPS}
         res = {t: f.result() for t, f in futs.items()}
-    return {"corner": c, "cf": cf, "r": r, "temps": res}
+    return {"corner": c, "r": r, "temps": res}
 
 
 def slope_figures(result):
-    """FC-3 (di/dvc times R over the window) and FC-4 (pump up/down mismatch over it)."""
+    """FC-3: di/dvc times R over the window, least and largest."""
     out = {}
     r = result["r"]
-    g_all, mis_all = [], []
+    g_all = []
     for t, f in result["temps"].items():
         vl, vh = f["taps"]["vl"], f["taps"]["vh"]
         vc, i = f["conv_vc"], f["conv_ir"]
@@ -613,12 +841,8 @@ def slope_figures(result):
         h = 0.5 * (vc[1] - vc[0])
         g = (np.interp(grid + h, vc, i) - np.interp(grid - h, vc, i)) / (2 * h)
         g_all += list(g * r)
-        up, dn = f["pump"][0], f["pump"][1]
-        sel = (f["pump_vc"] >= vl - 1e-9) & (f["pump_vc"] <= vh + 1e-9)
-        mis_all += list(np.abs(up[sel] - dn[sel]) / (0.5 * (up[sel] + dn[sel])) * 100)
     out["conv_gr_min"] = min(g_all)
     out["conv_gr_max"] = max(g_all)
-    out["pump_mismatch_pct"] = max(mis_all)
     return out
 
 
@@ -645,9 +869,16 @@ def write_params(result, path, generator):
     lines = [f"# {generator}",
              f"# corner {c['name']} process {c['process']} vdd {c['vdd']} rspread {c['rspread']} "
              f"cspread {c['cspread']}: fitted at {TEMPS[0]:g} and {TEMPS[1]:g} C",
-             f"vdd {c['vdd']:.6g}", f"cf {result['cf']:.6g}", f"r_conv {result['r']:.6g}",
+             f"vdd {c['vdd']:.6g}", f"r_conv {result['r']:.6g}",
              f"temp_cold {TEMPS[0]:g}", f"temp_hot {TEMPS[1]:g}", f"carry_step {CARRY_STEP:g}",
-             f"conv_n {CONV_POINTS}", f"pump_n {len(result['temps'][TEMPS[0]]['pump_vc'])}"]
+             f"conv_n {CONV_POINTS}"]
+    first = result["temps"][TEMPS[0]]
+    shape = {(len(f["charge_vc"]), len(f["charge"][0][0]), len(f["cf_vc"])) for f in result["temps"].values()}
+    if len(shape) != 1 or any(len(f["charge"][j][0]) != len(first["charge"][0][0])
+                              for f in result["temps"].values() for j in f["charge"]):
+        raise FitError("the two temperature ends have charge or C_f tables of different shapes")
+    m, npts, ncf = shape.pop()
+    lines += [f"charge_m {m}", f"charge_n {npts}", f"cf_n {ncf}"]
     for t in TEMPS:
         f = result["temps"][t]
         tag = TAGS[t]
@@ -659,11 +890,12 @@ def write_params(result, path, generator):
         for j, (v, i) in enumerate(zip(f["conv_vc"], f["conv_i"])):
             lines.append(f"conv_vc_{tag}.{j} {v:.6g}")
             lines.append(f"conv_i_{tag}.{j} {i:.6g}")
-        up, dn, wup, wdn = f["pump"]
-        for j, v in enumerate(f["pump_vc"]):
-            lines += [f"pump_vc_{tag}.{j} {v:.6g}", f"icp_up_{tag}.{j} {up[j]:.6g}",
-                      f"icp_dn_{tag}.{j} {dn[j]:.6g}", f"t_rst_up_{tag}.{j} {wup[j]:.6g}",
-                      f"t_rst_dn_{tag}.{j} {wdn[j]:.6g}"]
+        for j, v in enumerate(f["charge_vc"]):
+            lines.append(f"charge_vc_{tag}.{j} {v:.6g}")
+            for i, (e, q) in enumerate(zip(*f["charge"][j])):
+                lines += [f"charge_e_{tag}.{j * npts + i} {e:.6g}", f"charge_q_{tag}.{j * npts + i} {q:.6g}"]
+        for j, (v, cap) in enumerate(zip(f["cf_vc"], f["cf"])):
+            lines += [f"cf_vc_{tag}.{j} {v:.6g}", f"cf_{tag}.{j} {cap:.6g}"]
         for k in range(63):
             tfix, kk = code_line(f["ring"], k)
             lines.append(f"t_fix_{tag}.{k} {tfix:.6g}")
@@ -691,10 +923,10 @@ class Params:
                 self.values[tok[0]] = float(tok[1])
             except ValueError as exc:
                 raise FitError(f"{path}:{n + 1}: garbled parameter value") from exc
-        for need in ("vdd", "cf", "temp_cold", "temp_hot", "conv_n", "pump_n"):
+        for need in ("vdd", "temp_cold", "temp_hot", "conv_n", "charge_m", "charge_n", "cf_n"):
             if need not in self.values:
                 raise FitError(f"{path}: no {need}")
-        self.vdd, self.cf = self.values["vdd"], self.values["cf"]
+        self.vdd = self.values["vdd"]
         self.t0, self.t1 = self.values["temp_cold"], self.values["temp_hot"]
 
     def table(self, name, tag, n):
@@ -715,10 +947,31 @@ class Params:
     def current(self, vc, temp):
         return self._vc_table("conv_vc", "conv_i", int(self.values["conv_n"]), vc, temp)
 
-    def pump(self, vc, temp):
-        n = int(self.values["pump_n"])
-        return (self._vc_table("pump_vc", "icp_up", n, vc, temp),
-                self._vc_table("pump_vc", "icp_dn", n, vc, temp))
+    def cap(self, vc, temp):
+        """C_f at vc."""
+        return self._vc_table("cf_vc", "cf", int(self.values["cf_n"]), vc, temp)
+
+    def charge_rows(self, tag):
+        """[(vc, errors, charges)] of one temperature end."""
+        m, n = int(self.values["charge_m"]), int(self.values["charge_n"])
+        e, q = self.table("charge_e", tag, m * n), self.table("charge_q", tag, m * n)
+        return [(v, e[j * n:(j + 1) * n], q[j * n:(j + 1) * n])
+                for j, v in enumerate(self.table("charge_vc", tag, m))]
+
+    def charge(self, e, vc, temp):
+        """Charge into vc a reference cycle at error e, as the model interpolates it."""
+        ends = []
+        for tag in ("cold", "hot"):
+            rows = self.charge_rows(tag)
+            qs = [charge_row(re, rq, e) for _, re, rq in rows]
+            ends.append(float(np.interp(vc, [r[0] for r in rows], qs)))
+        return ends[0] + (temp - self.t0) / (self.t1 - self.t0) * (ends[1] - ends[0])
+
+    def static_error(self, vc, temp):
+        """The error where the charge a cycle is zero, and dQ/de there."""
+        grid = np.unique(np.concatenate([r[1] for tag in ("cold", "hot") for r in self.charge_rows(tag)]))
+        q = np.array([self.charge(e, vc, temp) for e in grid])
+        return charge_zero(grid, q)
 
     def period(self, k, vc, temp):
         return self.end("t_fix", temp, index=k) + self.end("k_line", temp, index=k) / self.current(vc, temp)
@@ -740,11 +993,12 @@ class Params:
         return 0.5 * (lo + hi)
 
     def loop_gain(self, k, vc, temp):
-        """g = 16 |dT/dvc| icp / C_f at a lock point, and T_fix/T."""
+        """g = 16 |dT/dvc| dQ/de / C_f at a lock point, dQ/de at the static error, and T_fix/T."""
         h = 1e-3
         slope = abs(self.period(k, vc + h, temp) - self.period(k, vc - h, temp)) / (2 * h)
-        up, dn = self.pump(vc, temp)
-        return 16.0 * slope * 0.5 * (up + dn) / self.cf, self.end("t_fix", temp, index=k) / self.period(k, vc, temp)
+        _, gain = self.static_error(vc, temp)
+        return (16.0 * slope * gain / self.cap(vc, temp),
+                self.end("t_fix", temp, index=k) / self.period(k, vc, temp))
 
 
 # ---- figures from the model's runs
@@ -849,20 +1103,23 @@ def run_steps(exe, params, cases, run_dir, name="steps"):
     return {k: sorted(v) for k, v in rec.items()}
 
 
-def model_response(params, code, f_ref, temp, run_dir, settle=300, record=300):
+def model_response(params, code, f_ref, temp, run_dir, settle=300, record=300, vc=None):
     """The model from lock at (code, f_ref, temp): +10 ps period step and +T_out/8 phase step.
 
     Returns tau_s (decay time constant of the error after the period step),
     dvc_v (settled change of vc after it), vc_excursion_v (largest change of vc
-    after the phase step) and g.
+    after the phase step) and g, the decay's own; g_preset and tfix_t_preset are
+    loop_gain's at code and vc (the model's own lock point without vc).
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     par = Params(params)
     t_ref = 1.0 / f_ref
+    v_given = vc
     vc = par.lock_vc(code, t_ref, temp, 0.0, par.vdd)
     if vc is None:
         raise FitError(f"code {code} reaches no lock at {f_ref / 1e6:g} MHz at {temp:g} C")
+    g_preset, tfix_t = par.loop_gain(code, vc if v_given is None else v_given, temp)
     phase = 1e12 * t_ref / 16.0 / 8.0
     cases = [f"0 {temp:g} {code} {vc:.6f} {t_ref * 1e12:.3f} {settle} 10 0 {record}",
              f"1 {temp:g} {code} {vc:.6f} {t_ref * 1e12:.3f} {settle} 0 {phase:.3f} {record}"]
@@ -877,4 +1134,5 @@ def model_response(params, code, f_ref, temp, run_dir, settle=300, record=300):
     ph = rec[1]
     before = np.mean([r[2] for r in ph if r[0] < 0])
     excursion = max((r[2] - before for r in ph if r[0] >= 0), key=abs)
-    return {"tau_s": tau, "dvc_v": dvc, "vc_excursion_v": float(excursion), "g": g}
+    return {"tau_s": tau, "dvc_v": dvc, "vc_excursion_v": float(excursion), "g": g, "g_preset": g_preset,
+            "tfix_t_preset": tfix_t}

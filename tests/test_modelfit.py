@@ -147,21 +147,166 @@ class Logs(unittest.TestCase):
             modelfit.parse_pump(dead, [0.0])
 
 
-class StaticError(unittest.TestCase):
-    def pump(self, wup, wdn, up=12e-6, dn=10e-6):
-        return (np.array([up]), np.array([dn]), np.array([wup]), np.array([wdn]))
+class ChargeTable(unittest.TestCase):
+    LEVELS = [0.21, 0.3325, 0.455]
+    PERIODS = [380e-12, 245e-12, 190e-12]
 
-    def test_known_static_error(self):
-        print("static error: 60 fC net up at e = 0 over 10 uA down reads -6 ps; net down over 12 uA up +5 ps")
-        self.assertAlmostEqual(modelfit.static_error(self.pump(40e-12, 42e-12), 0) / -6e-12, 1.0, places=6)
-        self.assertAlmostEqual(modelfit.static_error(self.pump(40e-12, 54e-12), 0) / 5e-12, 1.0, places=6)
-        self.assertAlmostEqual(modelfit.static_error(self.pump(40e-12, 48e-12), 0), 0.0, places=18)
+    def read(self, text):
+        plan = modelfit.charge_plan(self.LEVELS, self.PERIODS)
+        return modelfit.parse_charge(text, plan, self.LEVELS, self.PERIODS)
 
-    def test_grid_reaches_past_the_taps(self):
-        print("pump levels: 0 V, 35 mV past each comparator tap, the taps and the presets")
-        taps = {"vlc": 0.21, "vl": 0.245, "vm": 0.3325, "vh": 0.42, "vhc": 0.455}
-        grid = modelfit.pump_grid(taps, 0.7)
-        self.assertEqual(grid, [0.0, 0.175, 0.21, 0.245, 0.3325, 0.42, 0.455, 0.49])
+    def test_known_slope_and_zero(self):
+        print("charge log: slopes 8, 12 and 15 uA and zeros -4, +2 and +6 ps read back")
+        table = self.read((CASES / "modelfit_charge.log").read_text())
+        plan = modelfit.charge_plan(self.LEVELS, self.PERIODS)
+        for j, (slope, zero) in enumerate(((8e-6, -4e-12), (12e-6, 2e-12), (15e-6, 6e-12))):
+            first = min(p[1] for p in plan if p[0] == j and p[3])
+            e, q = table[j]
+            self.assertEqual(len(e), len(modelfit.CHARGE_ERRORS))
+            self.assertAlmostEqual(modelfit.charge_slope(e, q, self.PERIODS[j]) / slope, 1.0, delta=0.02)
+            e0, gain = modelfit.charge_zero(e, q)
+            self.assertAlmostEqual(e0 / zero, 1.0, delta=0.02)
+            self.assertAlmostEqual(gain / slope, 1.0, delta=0.02)
+            # the errors are the edges' own, 3 ps past the plan
+            self.assertAlmostEqual((e[0] - first) / 3e-12, 1.0, delta=0.02)
+
+    def test_garbled_or_missing_record_fails(self):
+        text = (CASES / "modelfit_charge.log").read_text()
+        lines = text.splitlines()
+        with self.assertRaises(FitError):
+            self.read("\n".join(l for l in lines if not l.startswith("charge_8 ")))
+        with self.assertRaises(FitError):
+            self.read(text.replace("charge_8 = ", "charge_8 = x"))
+        with self.assertRaises(FitError):
+            self.read("\n".join(l.rsplit(" ", 1)[0] if l.startswith("charge_3 ") else l for l in lines))
+        with self.assertRaises(FitError):
+            self.read("")
+
+    def test_ring_edge_far_from_plan_fails(self):
+        print("charge log: a cycle whose ring edge lies 60 ps from its plan fails")
+        lines = (CASES / "modelfit_charge.log").read_text().splitlines()
+        tok = lines[3].split()
+        tok[3] = f"{float(tok[3]) + 60e-12:.6e}"
+        lines[3] = " ".join(tok)
+        with self.assertRaises(FitError):
+            self.read("\n".join(lines))
+
+    def test_zero_in_both_signs(self):
+        print("charge zero: +5 ps and -7 ps from rows with known crossings")
+        e = np.array([-60, -20, -5, 5, 20]) * 1e-12
+        for zero in (5e-12, -7e-12):
+            e0, gain = modelfit.charge_zero(e, 10e-6 * (e - zero))
+            self.assertAlmostEqual(e0 / zero, 1.0, places=9)
+            self.assertAlmostEqual(gain / 10e-6, 1.0, places=9)
+
+    def test_zero_missing_or_swapped_fails(self):
+        e = np.array([-60, -20, -5, 5, 20]) * 1e-12
+        with self.assertRaises(FitError):
+            modelfit.charge_zero(e, 10e-6 * (e + 80e-12))
+        with self.assertRaises(FitError):
+            modelfit.charge_zero(e, -10e-6 * e)
+        with self.assertRaises(FitError):
+            modelfit.charge_zero(e[:1], e[:1])
+
+    def test_code_nearest_4_ghz(self):
+        print("charge code: the code nearest 250 ps at each current, higher at more current")
+        ring = {0: (50e-12, 5e-15, 0), 31: (60e-12, 8e-15, 0), 62: (70e-12, 11e-15, 0)}
+        for current in (30e-6, 40e-6, 60e-6):
+            per = [sum(modelfit.code_line(ring, k) * np.array([1.0, 1 / current])) for k in range(63)]
+            k = modelfit.charge_code(ring, current)
+            self.assertEqual(k, int(np.argmin(np.abs(np.array(per) - 250e-12))))
+        self.assertGreater(modelfit.charge_code(ring, 60e-6), modelfit.charge_code(ring, 40e-6))
+
+    def test_row_extends_with_end_slopes(self):
+        print("charge row: beyond its ends the end segments' slopes carry on")
+        e = np.array([-60, -20, 20]) * 1e-12
+        q = np.array([-1.2e-15, -0.2e-15, 0.4e-15])
+        self.assertAlmostEqual(modelfit.charge_row(e, q, -100e-12) / -2.2e-15, 1.0, places=9)
+        self.assertAlmostEqual(modelfit.charge_row(e, q, 60e-12) / 1.0e-15, 1.0, places=9)
+        self.assertAlmostEqual(modelfit.charge_row(e, q, 0.0) / 0.1e-15, 1.0, places=9)
+
+
+def synthetic_result(slope=12e-6, zero=2e-12, cf=1.65e-12):
+    """A fit result with a straight converter, a 250 ps ring at vm (k = 31) and a linear charge table."""
+    temps = {}
+    vc = np.linspace(0, 0.7, 36)
+    e = np.array([-75, -25, -7.5, 7.5, 25]) * 1e-12
+    for t in modelfit.TEMPS:
+        temps[t] = {"taps": {"vl": 0.245, "vm": 0.3325, "vh": 0.42}, "trips": (0.21, 0.01, 0.455, 0.01),
+                    "conv_vc": vc, "conv_i": 20e-6 + 400e-6 * vc,
+                    "charge_vc": np.array([0.21, 0.3325, 0.455]),
+                    "charge": {j: (e, slope * (e - zero)) for j in range(3)},
+                    "cf_vc": np.array([0.0, 0.7]), "cf": np.array([cf, cf]),
+                    "ring": {k: (100e-12, 2.295e-14 * (1 + 0.002 * (k - 31)), 0.0) for k in modelfit.FIT_CODES},
+                    "tau_ratio": 1.0}
+    corner = {"name": "tt", "process": "tt", "vdd": 0.7, "rspread": 1.0, "cspread": 1.0}
+    return {"corner": corner, "r": 1000.0, "temps": temps}
+
+
+class ModelGain(unittest.TestCase):
+    def test_params_gain_from_table(self):
+        print("params: g = 16 K_T dQ/de / C_f from the charge table, and C_f from its own table")
+        with tempfile.TemporaryDirectory() as d:
+            path = modelfit.write_params(synthetic_result(), Path(d) / "p.txt", "test")
+            par = modelfit.Params(path)
+            e0, gain = par.static_error(0.3325, 25.0)
+            self.assertAlmostEqual(e0 / 2e-12, 1.0, places=6)
+            self.assertAlmostEqual(gain / 12e-6, 1.0, places=6)
+            kt = 2.295e-14 * 400e-6 / (20e-6 + 400e-6 * 0.3325) ** 2
+            g, _ = par.loop_gain(31, 0.3325, 25.0)
+            self.assertAlmostEqual(g / (16 * kt * 12e-6 / 1.65e-12), 1.0, places=3)
+            self.assertAlmostEqual(par.cap(0.5, 25.0) / 1.65e-12, 1.0, places=9)
+            self.assertAlmostEqual(par.charge(-150e-12, 0.3325, 25.0) / (12e-6 * -152e-12), 1.0, places=6)
+
+    def test_model_decay_matches_params(self):
+        print("model: the decay's g from the SystemVerilog model within 5 % of Params, and twice it at twice dQ/de")
+        with tempfile.TemporaryDirectory() as d:
+            got = []
+            for slope in (12e-6, 24e-6):
+                path = modelfit.write_params(synthetic_result(slope=slope), Path(d) / "p.txt", "test")
+                r = modelfit.model_response(path, 31, 250e6, 25.0, Path(d) / "run")
+                self.assertAlmostEqual(r["g"] / r["g_preset"], 1.0, delta=0.05)
+                got.append(r["g"])
+            self.assertAlmostEqual(got[1] / got[0], 2.0, delta=0.1)
+            par = modelfit.Params(path)
+            r = modelfit.model_response(path, 31, 250e6, 25.0, Path(d) / "run", vc=0.30)
+            self.assertAlmostEqual(r["g_preset"] / par.loop_gain(31, 0.30, 25.0)[0], 1.0, places=9)
+
+    def test_params_without_tables_fail(self):
+        with tempfile.TemporaryDirectory() as d:
+            path = modelfit.write_params(synthetic_result(), Path(d) / "p.txt", "test")
+            text = path.read_text()
+            for drop in ("charge_n ", "cf_n "):
+                path.write_text("\n".join(l for l in text.splitlines() if not l.startswith(drop)) + "\n")
+                with self.assertRaises(FitError):
+                    modelfit.Params(path)
+
+
+class FilterCap(unittest.TestCase):
+    def test_known_caps(self):
+        print("C_f log: 1.65 pF at three levels and 1.7 pF at vm read back")
+        text = "cap_0 = 0.0 1.65e-12\ncap_1 = 0.3325 1.65e-12\ncap_2 = 0.7 1.65e-12\ncap_vm = 0.3325 1.7e-12\n"
+        vc, caps, vm = modelfit.parse_cap(text, [0.0, 0.3325, 0.7], with_vm=True)
+        self.assertTrue(np.allclose(caps, 1.65e-12))
+        self.assertAlmostEqual(vm[1] / 1.7e-12, 1.0, places=9)
+
+    def test_missing_garbled_or_wrong_level_fails(self):
+        text = "cap_0 = 0.0 1.65e-12\ncap_1 = 0.3325 1.65e-12\n"
+        for bad in ("", text.replace("cap_1 = 0.3325", "cap_1 = 0.3"), text.replace("1.65e-12\ncap_1", "x\ncap_1"),
+                    text.replace("0.3325 1.65e-12", "0.3325 1.65e-6")):
+            with self.assertRaises(FitError):
+                modelfit.parse_cap(bad, [0.0, 0.3325])
+        with self.assertRaises(FitError):
+            modelfit.parse_cap(text, [0.0, 0.3325], with_vm=True)
+
+    def test_filter_line_on_vc(self):
+        print("C_f deck: the core's loop filter line with vss on ground")
+        line = modelfit.filter_line()
+        self.assertIn(" vc ", f" {line} ")
+        self.assertNotIn("vss", line.split())
+        deck = modelfit.deck_cap(-40.0, line, [0.0, 0.35])
+        self.assertIn(line, deck)
+        self.assertEqual(deck.count("ac lin 1 1meg 1meg"), 2)
 
 
 class LockDetector(unittest.TestCase):
@@ -181,23 +326,20 @@ class LockDetector(unittest.TestCase):
 
 
 class Worst(unittest.TestCase):
-    def result(self, up_cold, up_hot):
+    def result(self, hot_gain):
         temps = {}
-        for t, up in ((-40.0, up_cold), (125.0, up_hot)):
+        for t, gain in ((-40.0, 1.0), (125.0, hot_gain)):
             vc = np.linspace(0, 0.7, 36)
             temps[t] = {"taps": {"vl": 0.3, "vm": 0.4, "vh": 0.5}, "conv_vc": vc,
-                        "conv_ir": 1e-5 + np.maximum(vc - 0.2, 0) / 1000.0 * (0.5 if t > 0 else 1.0),
-                        "pump_vc": np.array([0.0, 0.3, 0.4, 0.5]),
-                        "pump": (np.array([up] * 4), np.array([10e-6] * 4), None, None)}
+                        "conv_ir": 1e-5 + np.maximum(vc - 0.2, 0) / 1000.0 * gain}
         return {"r": 1000.0, "temps": temps}
 
     def test_worst_in_both_orders(self):
-        print("worst picks: mismatch and slope take the worse temperature end in either order")
-        for a, b in ((11e-6, 10.5e-6), (10.5e-6, 11e-6)):
-            figs = modelfit.slope_figures(self.result(a, b))
-            self.assertAlmostEqual(figs["pump_mismatch_pct"], 100 * 1e-6 / 10.5e-6, places=6)
-            self.assertAlmostEqual(figs["conv_gr_min"], 0.5, places=6)
-            self.assertAlmostEqual(figs["conv_gr_max"], 1.0, places=6)
+        print("worst picks: the converter's slope takes the worse temperature end in either order")
+        for hot in (0.5, 2.0):
+            figs = modelfit.slope_figures(self.result(hot))
+            self.assertAlmostEqual(figs["conv_gr_min"], min(hot, 1.0), places=6)
+            self.assertAlmostEqual(figs["conv_gr_max"], max(hot, 1.0), places=6)
 
 
 class Line(unittest.TestCase):

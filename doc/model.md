@@ -25,16 +25,24 @@ Each cycle starts at a reference edge (the injected edge) and the ring's 16th ed
     e = 16 T - T_ref
 
 positive when the ring is late. A late ring beyond half an output period is not replaced:
-its next cycle starts from its own 16th edge, and the detector's up pulse is cut at half an
-output period. The detector and pump move vc by
+its next cycle starts from its own 16th edge. The detector and pump move vc by
 
-    dvc = (icp_up t_up - icp_dn t_dn) / C_f,  t_up = max(e, 0) + t_rst_up,  t_dn = max(-e, 0) + t_rst_dn
+    dvc = Q(e, vc, temp) / C_f(vc, temp)
 
-with icp_up, icp_dn, t_rst_up and t_rst_dn tables over vc. Because the pump is mirrored from
-the converter, these currents carry the converter's shape (icp = alpha i(vc)). The dn reset
-time absorbs the charge that the pump delivers at e = 0, so the static offset of the
-detector and pump is kept. Where the pump leaks upward over a whole cycle (at vc = 0, where
-its down current is under 1 uA) this makes t_rst_dn negative, which is expected.
+where Q is the charge that the transistor core delivers into vc in one reference cycle at
+timing error e, read from a table. The table holds one row a vc level (the low comparator
+trip, `vm` and the high trip) at each temperature end. Within a row Q is linear between the
+measured errors, and beyond the row's first or last error it carries on with that end
+segment's slope. Between levels Q is linear in vc and held at the end rows beyond them, and
+the two temperature ends are blended like every other parameter. In the model the error
+that enters Q is held within -T_ref and half an output period. The error where Q is zero is
+the loop's static error, and the slope dQ/de there is the detector and pump's gain, so the
+loop gain of a lock point is
+
+    g = 16 K_T dQ/de / C_f,  K_T = |dT/dvc|
+
+C_f is a table over vc as well. With the ideal `Cf` line in `spice/mdll_core.sp` all its
+entries are equal. With a MOS capacitor they follow its voltage dependence.
 
 The other blocks:
 
@@ -81,12 +89,13 @@ the simulation.
 
 | Name | Fitted from |
 |---|---|
-| `vdd`, `cf` | the corner's supply; C_f from the core netlist's `Cf` line at the corner's `cspread` |
+| `vdd` | the corner's supply |
+| `cf_vc`, `cf` (`cf_n` entries) | C_f at 0 V, both comparator trips, `vl`, `vm`, `vh` and the supply: a small-signal run at 1 MHz of whatever the core netlist places on vc as its loop filter (the `Cf` line or an `mdll_cf` instance), vc held by a source |
 | `r_conv` | the converter's resistor from its inner node to `vss`, at `rspread` |
 | `vl`, `vm`, `vh` | operating point of `mdll_vref` |
 | `cmp_lo_trip`, `cmp_lo_hyst`, `cmp_hi_trip`, `cmp_hi_hyst` | `mdll_vref` and two `mdll_cmp`, vc ramped slowly through each trip and back |
 | `conv_vc`, `conv_i` | DC sweep of `mdll_v2i` (pump attached) from 0 to the supply, current of a copy of the diode whose drain follows `vbp`; the sweep also gives `vbp` and `vbn` for the unloaded ring deck and the lock detector's deck |
-| `pump_vc`, `icp_up`, `icp_dn`, `t_rst_up`, `t_rst_dn` | `mdll_pfd`, `mdll_cp` and `mdll_v2i` with vc held at each of eight levels (one deck a level): 0 V, 0.05 vdd below `vlc`, `vlc`, `vl`, `vm`, `vh`, `vhc` and 0.05 vdd above `vhc`, so the table reaches past both comparator taps and the model's static error at the trips is the transistors' own. A level without an operating point is moved 5 mV toward `vm` and kept so in the table. Each deck gives the charge into vc over one reference cycle at e = -30, 0 and +30 ps: the slopes give the currents, the up pulse at e = 0 the reset time |
+| `charge_vc`, `charge_e`, `charge_q` (`charge_m` levels of `charge_n` points, entry j n + i for point i of level j) | the whole core open loop (see Charge table below): errors in s and charges in C |
 | `t_fix`, `k_line` | the ring on its own converter (mux, two cells, two banks, divider, detector and output buffer as loads, as in the line bench), vc held at `vl` and then at `vh` (one run a level): the converter starts from its operating point (from 0 V with 30 ns for k = 0 where that does not converge), k = 0 runs 7.5 ns and k = 31 and 62 4.5 ns each, and three periods are measured at the end of each slot. T = T_fix + K/i(vc) through the two levels, with i the converter's unloaded current from the sweep. The same points run once more with `vbp` and `vbn` held at the unloaded DC outputs, for the loading ratio |
 | `tau_ratio` | `mdll_lockdet` with its replica on code 31 and `vbp`, `vbn` at the converter's DC outputs at `vm`: after two clearing pairs, up first and dn \|e\| later, \|e\| stepped from 0.13 to 0.64 of the ring's period there in steps of 0.03, each trial after a clearing pair; tau is taken halfway between the last pair that left `lock_err` low and the first that raised it, over T/4 |
 | `t_tc` | 0: the divider's lag after the 16th edge is left to the `tc_lag_ps` knob |
@@ -104,6 +113,35 @@ regulator. The fitted line therefore matches the line bench: at every corner the
 bench's f_max and f_min (for example ss 125 C, k = 0, `vh`: 4.599 against 4.59 to 4.60 GHz;
 ff 125 C, k = 62, `vl`: 3.14 against 3.14 to 3.15 GHz), and at k = 31 (tt -40 C) 3.065
 against 3.071 GHz at `vl` and 4.623 against 4.616 GHz at `vh`.
+
+## Charge table
+
+The charge table is measured in the core's own open-loop deck, so that the detector sees the
+ring's `fb` edge, the divider's `sel` timing and its replica loads exactly as in the loop. The
+deck is the loop bench's preset deck (`benches/loop_preset.sp`): the whole `mdll_core` at the
+code whose fitted period at that level lies nearest 250 ps, so that the ring runs near 4 GHz as
+in the loop (k = 0 at the low trip where no code reaches 4 GHz), its reference through the bench's clock buffer pair, its logic levels through
+kit inverters and its output buffer under 20 fF, with `pd_en` high and vc held by a voltage
+source. The charge of a cycle is the integral of that source's current from the middle of
+one reference cycle to the middle of the next, positive into vc.
+
+Each level runs as its own transient at a 2.5 ps step. The core starts from 0 V with the ring
+held for nine reference cycles, and the first cycle after the launch is run early and left
+out of the table. Each later reference interval is 16 ring periods less the error wanted, so
+the ring's 16th edge comes that much late or early. The ring period is that of the loaded-ring
+deck at the same vc and code, made 0.6 % longer because the whole core runs that much
+slower. The planned errors are -0.3, -0.1, -0.03, +0.03 and +0.1 of the output period. The
+table holds the errors read from the waveforms, not the plan: the core's `ref` crossing
+against the `fb` rise nearest it (`scripts/measure.py` `edge_errors`), as the loop bench reads
+them. The fit fails when a cycle has no `fb` rise within half a period of `ref`, when its error
+lies more than 0.15 T_out from the plan, or when the charge of a row does not rise with the
+error, which is what a missed detector edge does.
+
+The late side stops at +0.1 T_out. Past about +40 ps the core's late edge is compressed, because
+`sel` falls after `fb` and the injected cycle stretches (design note 100, on `sel` with a late ring), and
+past about +60 ps the detector misses the edge and `up` stays high for a whole cycle
+(design note 141). The early side reaches -0.3 T_out, past the lock detector's
+threshold, because acquisition pulses are not bounded (review R7-1).
 
 ## Model bench
 
@@ -131,7 +169,10 @@ measured by then.
 | `nofit_flagged` | 1 if references 10 % outside the line's reach raise `cal_fail` with `locked` low, at both ends |
 | `coldstart_locked` | of the four cold starts (200 and 300 MHz, both ends), those that calibrate, acquire and lock without a restart (review DR-5, R2-1) |
 | `conv_di_dvc_r_min`, `conv_di_dvc_r_max` | the slope of the current in the converter's resistor R over vc, times R, least and largest over the window (review FC-3) |
-| `pump_mismatch_pct` | worst up/down mismatch of the pump over the window (review FC-4) |
+| `g_model_preset`, `tfix_over_t_preset`, `kt16_model_preset_ps_mv` | the model's g, T_fix/T and 16 K_T at the loop bench's preset: the code whose 4 GHz lock point lies nearest 0.475 vdd at the corner's own temperature, and that lock point |
+| `ramp_start_from_trip_mv` | vc's distance at the ramp's start from the trip that the drift moves it toward |
+| `ramp_vc_drift_mv`, `ramp_window_mv` | vc's change over the whole ramp, and the tracking window between the trips |
+| `charge_slope_ua_lo_trip_cold` ... | dQ/de of each charge row by least squares over its errors within 0.05 T_out, in uA (fC/ps) |
 
 The fit's own figures follow the table above at each temperature end (`_cold`, `_hot`):
 T_fix at the fit codes (`tfix_ps_k0` and so on), the converter's floor current at vc = 0
@@ -142,10 +183,11 @@ k = 0, 31 and 62 (`line_f_ghz_k0_vl` and so on), to compare with the line bench.
 period with `vbp` and `vbn` held at the converter's unloaded DC outputs, at each fitted point.
 
 The static error of the transistor detector and pump, where the charge a cycle is zero, is
-printed at both comparator taps (`static_err_ps_vlc`, `static_err_ps_vhc`, negative when the
-ring settles early), beside half the lock detector's threshold at 4.8 GHz
-(`static_limit_ps`, tau_ratio T/8). `static_err_over_limit` is the worst of the four over its
-limit, and must stay below 1 so that the tracker steps before `lock_err` counts.
+printed at each level of the charge table (`static_err_ps_lo_trip_cold`, `static_err_ps_vm_cold`
+and so on, negative when the ring settles early), beside half the lock detector's threshold
+at 4.8 GHz (`static_limit_ps`, tau_ratio T/8). `static_err_over_limit` is the worst of the four
+at the trips over its limit, and must stay below 1 so that the tracker steps before `lock_err`
+counts.
 
 The whole table of lock points (k, edge, temperature, reference, vc, g, T_fix/T, bandwidth)
 is written to `bandwidth_table.csv`, and each logic run leaves its trace (`*.trace`) in the
@@ -156,7 +198,8 @@ The ramp starts in the logic's code-override mode, at the code whose lock point 
 and 250 MHz lies nearest to a tenth of the tracking window (the comparators' trip points)
 from the edge that this code's own drift moves vc toward, and it begins once the logic
 reports lock. When no code locks that close to the edge, the start is the nearest one, and
-the log names it. A relock time runs from the event to the first cycle after which
+the log names it with its distance from the trip. At tt the drift moves vc toward the low trip
+and k = 0 locks 64 mV above it at -40 C, so the start cannot come nearer (design note 142). A relock time runs from the event to the first cycle after which
 `locked` is high and \|e\| is below a quarter of the output period to the end of the run (at
 least 64 cycles), so an event through which lock holds reads 0. A run that never gets there
 prints the time to its end and says so in the log.
@@ -175,4 +218,11 @@ code, `f_ref` the reference in Hz, `temp` in C. The model starts in lock at that
 reference, then takes a +10 ps reference period step and, in a second run, a +T_out/8 phase
 step of one reference edge. It returns a dict with `tau_s` (the error's decay time constant
 after the period step), `dvc_v` (the settled change of vc after it), `vc_excursion_v` (the
-largest change of vc after the phase step) and `g`.
+largest change of vc after the phase step) and `g`, the decay's own. It also returns
+`g_preset` and `tfix_t_preset`, the loop gain 16 K_T dQ/de / C_f and T_fix/T of
+`Params.loop_gain` at `code` and at the vc you give with `vc=` (the model's own lock point
+without it), so that you can set the model's g at the loop bench's preset code and lock point
+beside the transistors' g:
+
+    r = modelfit.model_response(params, code, 250e6, temp, run_dir, vc=v_lock)
+    print(f"g_model_preset = {r['g_preset']:.4g}")
