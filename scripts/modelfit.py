@@ -385,7 +385,7 @@ def charge_code(ring, current):
     return int(np.argmin(np.abs(np.array(per) - CHARGE_PERIOD)))
 
 
-def charge_plan(levels, periods):
+def charge_plan(levels, periods, early=1):
     """Cycles of the charge deck: [(level index, planned error s, interval s, in table)]."""
     plan = []
     core = [t * (1 + CHARGE_CORE_SLOW) for t in periods]
@@ -394,6 +394,7 @@ def charge_plan(levels, periods):
         ratio = t / core[j - 1] if j else 1.0
         interval = (16.0 - CHARGE_SETTLE_ERR) * t / (1 - CHARGE_RAMP + CHARGE_RAMP * ratio)
         plan.append((j, CHARGE_SETTLE_ERR * t, interval, False))
+        plan += [(j, CHARGE_SETTLE_ERR * t, (16.0 - CHARGE_SETTLE_ERR) * t, False)] * (early - 1)
         plan += [(j, f * t, 16.0 * t - f * t, True) for f in CHARGE_ERRORS]
     return plan
 
@@ -407,7 +408,7 @@ def charge_times(plan):
     return np.array(times)
 
 
-def deck_charge(temp, levels, periods, vdd, code=31):
+def deck_charge(temp, levels, periods, vdd, code=31, early=1):
     """The whole core open loop, pd_en high, vc held at each level: charge into vc a cycle.
 
     The deck is the loop bench's preset deck with the detector enabled. Each cycle's
@@ -418,7 +419,7 @@ def deck_charge(temp, levels, periods, vdd, code=31):
     for old in (".include loop_ref.spice", ".include loop_vc.spice", ".param pd_en=0"):
         if old not in text:
             raise FitError(f"benches/loop_preset.sp has no line {old!r}")
-    plan = charge_plan(levels, periods)
+    plan = charge_plan(levels, periods, early)
     times = charge_times(plan)
     launch = CHARGE_PARK
     intervals = np.diff(times)
@@ -789,7 +790,16 @@ def fit_temp(c, temp, out, cells, r_name, say):
     charge = {}
     for n, (v, t) in enumerate(zip(levels, periods)):
         deck, plan = deck_charge(temp, [v], [t], c["vdd"], code=codes[n])
-        charge[n] = parse_charge(run_deck(deck, d, f"model_charge_{n}", temp), plan, [v], [t])[0]
+        try:
+            charge[n] = parse_charge(run_deck(deck, d, f"model_charge_{n}", temp), plan, [v], [t])[0]
+        except FitError as exc:
+            # a detector edge lost at the launch leaves up high for two cycles: run once more
+            # with a second early cycle ahead of the table
+            if "does not rise" not in str(exc):
+                raise
+            say(f"  {tag}: {exc}; once more with two early cycles")
+            deck, plan = deck_charge(temp, [v], [t], c["vdd"], code=codes[n], early=2)
+            charge[n] = parse_charge(run_deck(deck, d, f"model_charge_{n}b", temp), plan, [v], [t])[0]
     say(f"  {tag}: detector and pump in the core done ({time.time()-t0:.0f} s)")
     cap_levels = sorted({0.0, round(trips[0], 5), round(vl, 5), round(vm, 5), round(vh, 5), round(trips[2], 5),
                          round(c["vdd"], 5)})

@@ -135,7 +135,9 @@ table holds the errors read from the waveforms, not the plan: the core's `ref` c
 against the `fb` rise nearest it (`scripts/measure.py` `edge_errors`), as the loop bench reads
 them. The fit fails when a cycle has no `fb` rise within half a period of `ref`, when its error
 lies more than 0.15 T_out from the plan, or when the charge of a row does not rise with the
-error, which is what a missed detector edge does.
+error, which is what a missed detector edge does. A row that fails the last check runs once
+more with a second early cycle after the launch, because an edge lost at the launch leaves
+`up` high for two cycles (design note 144).
 
 The late side stops at +0.1 T_out. Past about +40 ps the core's late edge is compressed, because
 `sel` falls after `fb` and the injected cycle stretches (design note 100, on `sel` with a late ring), and
@@ -150,12 +152,12 @@ You run the model bench at one corner with
     signoff sim signoff/mdll.toml model --corner tt
 
 or, outside sign-off, `python3 benches/model.py --corner tt [--vdd 0.665] [--out DIR]`. It
-fits the blocks (two ngspice processes, one a temperature end), writes `params.txt` to its
+fits the blocks (one ngspice process, one temperature end after the other), writes `params.txt` to its
 run folder, compiles the model with the harnesses in `tb/modelbench/` and the logic, and
-prints the figures below. One corner-supply point takes about 5.5 minutes on two cores
-(design runs at the nominal supply of each corner: tt 5.3, ss 5.5 and ff 5.6 minutes), of
-which the pump takes about 2.3 and the loaded ring 1.5 minutes a temperature end. With every
-core of the machine busy it took 7.9 minutes (tt 0.665 V).
+prints the figures below. The charge decks take most of the time: at tt (design run of commit
+cc450b3, one process) the three levels of the -40 C end took 5.0, 4.2 and 3.5 minutes, and the
+rest of that end about 1.5 minutes, so a corner-supply point takes about 28 minutes on one
+process, against about 6 minutes with the pump fit of the isolated detector and pump.
 The bench exits non-zero when a simulation, a compile or a fit fails (a deck that stops, a
 measurement out of its range, a log without its figures), after printing only what it has
 measured by then.
