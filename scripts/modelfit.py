@@ -530,11 +530,16 @@ def charge_zero(errors, charges):
 
 
 def charge_slope(errors, charges, t_out):
-    """dQ/de (A) of a row over the small errors, |e| within CHARGE_SMALL T_out, by least squares."""
+    """dQ/de (A) of a row over its small errors by least squares.
+
+    The small errors are those within CHARGE_SMALL T_out, or the two nearest zero where
+    fewer lie that close."""
     x, y = np.asarray(errors, float), np.asarray(charges, float)
+    if x.size < 2:
+        raise FitError("charge row has under two points")
     sel = np.abs(x) <= CHARGE_SMALL * t_out
     if np.sum(sel) < 2:
-        raise FitError("charge row has under two small errors")
+        sel = np.isin(np.arange(x.size), np.argsort(np.abs(x))[:2])
     return float(np.polyfit(x[sel], y[sel], 1)[0])
 
 def deck_trips(cells, temp):

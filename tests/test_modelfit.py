@@ -191,6 +191,14 @@ class ChargeTable(unittest.TestCase):
         with self.assertRaises(FitError):
             self.read("\n".join(lines))
 
+    def test_slope_from_the_two_nearest_zero(self):
+        print("charge slope: the two points nearest zero when only one lies within 0.05 T_out")
+        e = np.array([-99, -7, 25, 38, 50]) * 1e-12
+        q = np.where(e < 0, 6e-6, 4e-6) * (e - 3e-12)
+        self.assertAlmostEqual(modelfit.charge_slope(e, q, 290e-12) / ((q[2] - q[1]) / (e[2] - e[1])), 1.0, places=9)
+        with self.assertRaises(FitError):
+            modelfit.charge_slope(e[:1], q[:1], 290e-12)
+
     def test_zero_in_both_signs(self):
         print("charge zero: +5 ps and -7 ps from rows with known crossings")
         e = np.array([-60, -20, -5, 5, 20]) * 1e-12

@@ -174,7 +174,7 @@ measured by then.
 | `g_model_preset`, `tfix_over_t_preset`, `kt16_model_preset_ps_mv` | the model's g, T_fix/T and 16 K_T at the loop bench's preset: the code whose 4 GHz lock point lies nearest 0.475 vdd at the corner's own temperature, and that lock point |
 | `ramp_start_from_trip_mv` | vc's distance at the ramp's start from the trip that the drift moves it toward |
 | `ramp_vc_drift_mv`, `ramp_window_mv` | vc's change over the whole ramp, and the tracking window between the trips |
-| `charge_slope_ua_lo_trip_cold` ... | dQ/de of each charge row by least squares over its errors within 0.05 T_out, in uA (fC/ps) |
+| `charge_slope_ua_lo_trip_cold` ... | dQ/de of each charge row by least squares over its errors within 0.05 T_out (the two nearest zero where fewer lie that close), in uA (fC/ps) |
 
 The fit's own figures follow the table above at each temperature end (`_cold`, `_hot`):
 T_fix at the fit codes (`tfix_ps_k0` and so on), the converter's floor current at vc = 0
