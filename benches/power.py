@@ -24,7 +24,7 @@ CYCLES = 8                # measured reference cycles
 BLOCKS = {"mdll_injmux": "injmux", "mdll_csinv": "cells", "mdll_capbank": "banks",
           "mdll_latch": "latches", "mdll_div16": "div16", "mdll_pfd": "pfd", "mdll_cp": "cp",
           "mdll_v2i": "v2i", "mdll_vref": "vref", "mdll_cmp": "comparators",
-          "mdll_lockdet": "lockdet", "mdll_outbuf": "outbuf"}
+          "mdll_lockdet": "lockdet", "mdll_outbuf": "outbuf", "mdll_cf": "loop_filter"}
 TOP = "mdll_core"
 CORE_LINE = ("Xcore ref a0 a1 a2 a3 a4 b0 b1 b2 b3 b4 pd_en pre0 pre1 hold "
              "ck_out vc vc_lo vc_hi early lock_err tc vdd 0")

@@ -18,12 +18,12 @@ GATE_PITCH = 54e-9
 GATE_UNIT = 20e-9
 MODELS = {f"{kind}mos_{flavour}" for kind in "np" for flavour in ("lvt", "rvt", "slvt")}
 TOP = "mdll_core"
-# block of each leaf subcircuit, in the order printed; the levels' own devices are C_f
+# block of each leaf subcircuit, in the order printed; the levels hold no device of their own
 BLOCKS = {"mdll_injmux": "injmux", "mdll_csinv": "cells", "mdll_capbank": "banks",
           "mdll_latch": "latches", "mdll_div16": "div16", "mdll_pfd": "pfd", "mdll_cp": "cp",
           "mdll_v2i": "v2i", "mdll_vref": "vref", "mdll_cmp": "comparators",
-          "mdll_lockdet": "lockdet", "mdll_outbuf": "outbuf"}
-LEVEL_BLOCK = "loop_filter"
+          "mdll_lockdet": "lockdet", "mdll_outbuf": "outbuf", "mdll_cf": "loop_filter"}
+LEVEL_BLOCK = "levels"
 # nominal values of the global parameters
 GLOBALS = {"rspread": 1.0, "cspread": 1.0, "cwire": 0.15e-15, "vdd": 0.7}
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -270,15 +270,15 @@ def main():
         say("area: MOS capacitor density from benches/unit/moscap.sp at tt")
         density, caps, unit = measure_density(Path(a.out) / "moscap", say)
         blocks = count(subs, TOP, density)
-        own = blocks.get(LEVEL_BLOCK, {})
-        if own.get("devices") or own.get("resistors"):
-            raise AreaError("mdll_ring or mdll_core holds a transistor or resistor of its own, outside every block")
+        own = blocks.pop(LEVEL_BLOCK, {})
+        if own.get("devices") or own.get("resistors") or own.get("caps"):
+            raise AreaError("mdll_ring or mdll_core holds a device of its own, outside every block")
     except (AreaError, spice.SpiceError) as exc:
         print(f"FAILED: {exc}", file=sys.stderr)
         return 1
 
     # print the table and the figures
-    order = list(dict.fromkeys(list(BLOCKS.values()) + [LEVEL_BLOCK]))
+    order = list(dict.fromkeys(BLOCKS.values()))
     say(f"{'block':<12s} {'devices':>7s} {'fins':>6s} {'MOS um^2':>9s} {'caps fF':>8s} {'cap um^2':>9s} "
         f"{'resistors':>9s} {'kohm':>8s}")
     for b in order:

@@ -12,7 +12,7 @@ Xclo vlc vc vc_lo vdd vss mdll_cmp $ vc_lo: vc below its own tap, under the pres
 Xchi vc vhc vc_hi vdd vss mdll_cmp $ vc_hi: vc above its own tap, over the preset vh
 Xld ref up dn tc vbp vbn qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b early lock_err vdd vss mdll_lockdet
 Xob fb ck_out vdd vss mdll_outbuf
-Cf vc vss {1.65p*cspread} $ loop filter C_f: with icp = i/11.7 it sets the loop bandwidth, judged over corners, supplies, references and lock points by the model bench
+Xcf vc vdd vss mdll_cf $ loop filter C_f: with icp = i/11.7 it sets the loop bandwidth, judged over corners, supplies, references and lock points by the model bench
 Cw1 sel 0 {cwire}
 Cw2 selb 0 {cwire}
 Cw3 vbp 0 {cwire}

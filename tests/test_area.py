@@ -118,12 +118,19 @@ class BadNetlist(unittest.TestCase):
 
 class ProjectNetlist(unittest.TestCase):
     def test_every_block_is_counted(self):
-        print("project netlist: every leaf block under mdll_core, C_f on the level")
+        print("project netlist: every leaf block under mdll_core, C_f as its own block")
         got = area.count(area.project_library(), area.TOP, DENSITY)
         for block in area.BLOCKS.values():
             self.assertGreater(got[block]["devices"], 0, msg=block)
-        self.assertEqual(got[area.LEVEL_BLOCK]["devices"], 0)
-        self.assertAlmostEqual(got[area.LEVEL_BLOCK]["farads"], 1.65e-12, places=20)
+        self.assertNotIn(area.LEVEL_BLOCK, got)
+
+    def test_loop_filter_counts_its_devices(self):
+        print("project netlist: C_f as six NMOS devices of 1888 fins and six PMOS of 2832")
+        cf = area.count(area.project_library(), area.TOP, DENSITY)["loop_filter"]
+        self.assertEqual(cf["devices"], 12)
+        self.assertEqual(cf["fins"], 6 * 1888 + 6 * 2832)
+        self.assertAlmostEqual(cf["area"] / UM2, (6 * 1890 + 6 * 2834) * 0.027 * 2 * 0.054, places=9)
+        self.assertEqual(cf["caps"], 0)
 
 
 if __name__ == "__main__":

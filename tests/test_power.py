@@ -109,11 +109,12 @@ class SplitSupplies(unittest.TestCase):
     def test_project_core_gets_one_supply_an_instance(self):
         print("supply split of the committed mdll_ring and mdll_core")
         text, ports, nets = power.split_supplies(spice.levels_text(), self.cells)
-        self.assertEqual(len(ports), 24)
+        self.assertEqual(len(ports), 25)
         self.assertEqual(sorted(ports), sorted(nets))
         self.assertEqual({power.BLOCKS[c] for _, c in nets.values()}, set(power.BLOCKS.values()))
         self.assertEqual(sum(c == "mdll_latch" for _, c in nets.values()), 10)
         self.assertEqual(nets["vdd_xla0"], ("xcore.xring.xla0", "mdll_latch"))
+        self.assertEqual(nets["vdd_xcf"], ("xcore.xcf", "mdll_cf"))
         for line in text.splitlines():
             words = line.split()
             if words[0].lower().startswith("x") and words[-1] != "mdll_ring":

@@ -1,0 +1,103 @@
+cf: loop filter C_f against vc, and its gate current on vc
+.include header.spice
+.include cells.spice
+Vdd vdd 0 {vdd}
+
+* ladder taps of this corner
+Vp0 pre0 0 0
+Vp1 pre1 0 0
+Xr pre0 pre1 vcr vlc vl vm vh vhc vdd 0 mdll_vref
+Rvcr vcr 0 1e9
+
+* capacitor under test, its vc driven alone
+Vvc vc 0 dc 0 ac 1
+Xcf vc vdd 0 mdll_cf
+
+.control
+set noaskquit
+let f = 1e6
+let j = 1
+let k = 0
+let vv = 0
+let vmax = 0
+let cx = 0
+let ig = 0
+let flat = 0
+
+* read the taps
+op
+let tl = v(vl)
+let tm = v(vm)
+let th = v(vh)
+set svl = "$&tl"
+set svm = "$&tm"
+set svh = "$&th"
+echo "cf_vl_v = $svl"
+echo "cf_vm_v = $svm"
+echo "cf_vh_v = $svh"
+
+* gate current at the taps: positive out of vc
+set names = ( vl vm vh )
+set levels = ( $svl $svm $svh )
+let j = 1
+while j <= 3
+  set name = $names[$&j]
+  set lev = $levels[$&j]
+  alter vvc dc = $lev
+  op
+  let ig = -i(vvc)*1e9
+  echo "cf_gate_na_$name = $&ig"
+  let j = j + 1
+end
+
+* C at the taps from the reactive current at 1 MHz
+let j = 1
+while j <= 3
+  set name = $names[$&j]
+  set lev = $levels[$&j]
+  alter vvc dc = $lev
+  ac lin 1 $&f $&f
+  let cx = abs(imag(i(vvc)))/(2*pi*f)*1e12
+  echo "cf_c_pf_$name = $&cx"
+  if j = 1
+    set cmin = "$&cx"
+    set cmax = "$&cx"
+  end
+  if cx < $cmin
+    set cmin = "$&cx"
+  end
+  if cx > $cmax
+    set cmax = "$&cx"
+  end
+  let j = j + 1
+end
+
+* sweep vc from 0 to vdd in 25 mV steps, the extremes over vl..vh
+let k = 0
+let vmax = @vdd[dc] + 1e-6
+let vv = 0
+while vv <= vmax
+  alter vvc dc = $&vv
+  ac lin 1 $&f $&f
+  let cx = abs(imag(i(vvc)))/(2*pi*f)*1e12
+  echo "cf_sweep_vc_v = $&vv"
+  echo "cf_sweep_c_pf = $&cx"
+  if vv >= $svl
+    if vv <= $svh
+      if cx < $cmin
+        set cmin = "$&cx"
+      end
+      if cx > $cmax
+        set cmax = "$&cx"
+      end
+    end
+  end
+  let k = k + 1
+  let vv = k*0.025
+end
+echo "cf_c_min_pf = $cmin"
+echo "cf_c_max_pf = $cmax"
+let flat = $cmax/$cmin
+echo "cf_flatness = $&flat"
+.endc
+.end
