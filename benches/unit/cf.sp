@@ -3,14 +3,8 @@ cf: loop filter C_f against vc, and its gate current on vc
 .include cells.spice
 Vdd vdd 0 {vdd}
 
-* ladder taps of this corner
-Vp0 pre0 0 0
-Vp1 pre1 0 0
-Xr pre0 pre1 vcr vlc vl vm vh vhc vdd 0 mdll_vref
-Rvcr vcr 0 1e9
-
 * capacitor under test, its vc driven alone
-Vvc vc 0 dc 0 ac 1
+Vvc vc 0 dc {0.475*vdd} ac 1
 Xcf vc vdd 0 mdll_cf
 
 .control
@@ -24,11 +18,11 @@ let cx = 0
 let ig = 0
 let flat = 0
 
-* read the taps
-op
-let tl = v(vl)
-let tm = v(vm)
-let th = v(vh)
+* Take the taps from the ladder's ratios, not from an operating point of mdll_vref,
+* whose logic ends in NaN at -40 C (vref unit deck).
+let tl = 0.35*@vdd[dc]
+let tm = 0.475*@vdd[dc]
+let th = 0.60*@vdd[dc]
 set svl = "$&tl"
 set svm = "$&tm"
 set svh = "$&th"
