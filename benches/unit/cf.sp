@@ -17,6 +17,7 @@ let vmax = 0
 let cx = 0
 let ig = 0
 let flat = 0
+let vlast = 0
 
 * Take the taps from the ladder's ratios, not from an operating point of mdll_vref,
 * whose logic ends in NaN at -40 C (vref unit deck).
@@ -88,6 +89,17 @@ while vv <= vmax
   end
   let k = k + 1
   let vv = k*0.025
+end
+
+* end the sweep at vdd itself
+let vlast = (k - 1)*0.025
+if vlast < @vdd[dc] - 1e-6
+  let vv = @vdd[dc]
+  alter vvc dc = $&vv
+  ac lin 1 $&f $&f
+  let cx = abs(imag(i(vvc)))/(2*pi*f)*1e12
+  echo "cf_sweep_vc_v = $&vv"
+  echo "cf_sweep_c_pf = $&cx"
 end
 echo "cf_c_min_pf = $cmin"
 echo "cf_c_max_pf = $cmax"
