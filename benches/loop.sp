@@ -53,3 +53,9 @@ Cw2 ref 0 {cwire}
 * The transient skips the operating point (uic), so every other node starts at
 * zero and settles during the park.
 .ic v(vc)={vc0}
+* Hold vc for the first nanosecond. Under uic the MOS capacitor's PMOS half starts
+* as if vdd were at 0 V, and the supply's step would lift vc by about 0.25 V.
+Vvcs0 vc_start0 0 {vc0}
+Svcs0 vc vc_start0 vcs_on 0 vc_start_sw
+Vvcson vcs_on 0 pwl(0 1 1n 1 1.02n 0)
+.model vc_start_sw sw vt=0.5 vh=0.1 ron=1 roff=1e15

@@ -34,6 +34,14 @@ Xs ref hi hi hi hi hi hi hi hi hi hi pd_en pre0 pre1 hold
 Clf ckf 0 20f
 Cls cks 0 20f
 .ic v(vcf)={0.475*vdd} v(vcs)={0.475*vdd}
+* Hold vc for the first nanosecond. Under uic the MOS capacitor's PMOS half starts
+* as if vdd were at 0 V, and the supply's step would lift vc by about 0.25 V.
+Vvcs1 vc_start1 0 {0.475*vdd}
+Svcs1 vcs vc_start1 vcs_on 0 vc_start_sw
+Vvcs0 vc_start0 0 {0.475*vdd}
+Svcs0 vcf vc_start0 vcs_on 0 vc_start_sw
+Vvcson vcs_on 0 pwl(0 1 1n 1 1.02n 0)
+.model vc_start_sw sw vt=0.5 vh=0.1 ron=1 roff=1e15
 .control
 option method=trap rshunt=1e10
 * a 4 ps step reads the launch 0.18 ps later than a 2 ps one, in a 0 to 20 ps band
