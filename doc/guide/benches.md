@@ -216,6 +216,14 @@ sel to q 25.2 and 28.8 ps (rise, fall; design run of commit d1b1e70, schematic).
 T_fix deck: ring period against converter current at codes 0 and 62, with the divider
 parked and the detector disabled as loads.
 
+## `benches/unit/tfix_fast.sp`
+
+The T_fix deck with a second ring beside the product's, on copies of the mux (stacks at
+16 fins) and of the cells (input inverter slvt at 12 + 12 fins), each ring on its own
+converter and loads. It prints the same fit for both (the copy's figures start with
+`fast_`) and the duty at `fb` at `vl` and `vh` (`duty_fb_pct_K0` and `_K4`, K the code).
+It is a design deck for doc/notes/162 and takes about 5 minutes.
+
 ## `benches/unit/lockdet.sp`
 
 mdll_lockdet unit bench: lock_err trip and false trips with ideal up/dn pulses, k = 0, 31, 62.
@@ -227,6 +235,14 @@ no false trip at k = 0, 31 and 62 (schematic, tt, design run of commit 1567276).
 
 mdll_lockdet unit bench: the early sampler (tc sampled on the rising edge of ref).
 ref 250 MHz (20 ps edges). tc rises 100 ps before the 2nd ref edge, falls 30 ps before the 3rd, rises 30 ps after the 4th; early is read 1 ns after the 2nd, 3rd and 4th edges and just before the 5th, and must equal tc as it stood at the last edge (held between edges: 1, 0, 0, 0). Prints ld_early_ok = 1 when all four reads are right, and the clock-to-output delay.
+
+## `benches/unit/cf.sp`
+
+The loop filter `mdll_cf` alone, `vc` from its own source. An .op at `vl`, `vm` and `vh`
+(0.35, 0.475 and 0.60 vdd, the ladder's ratios) gives the gate current (`cf_gate_na_vl`,
+positive out of `vc`), and an .ac point at 1 MHz at each level and at every 25 mV from 0 V
+to vdd gives C (`cf_c_pf_vl`, and pairs of `cf_sweep_vc_v` and `cf_sweep_c_pf`).
+`cf_flatness` is the largest C over the least from `vl` to `vh`. It takes about a second.
 
 ## `benches/unit/moscap.sp`
 
@@ -290,7 +306,7 @@ An .ac analysis of mdll_core with the ring parked by hold (ref low), the pump of
 ## `benches/unit/vc_leak.sp`
 
 vc_leak: net leakage on vc with the loop idle, every block on vc.
-vc held by a source at each window tap in turn (each operating point starts from the last); the pump idle (up and dn low, as with pd_en low), the presets off (pre1 = pre0 = 0). Each block's vc pin is fed through its own 0 V source, so the bench prints each one's share (positive: current into the block, out of C_f) and the net.
+vc held by a source at each window tap in turn (each operating point starts from the last); the pump idle (up and dn low, as with pd_en low), the presets off (pre1 = pre0 = 0). Each block's vc pin is fed through its own 0 V source, C_f (`mdll_cf`) among them, so the bench prints each one's share (positive: current into the block) and the net.
 
 ## `benches/unit/vref.sp`
 

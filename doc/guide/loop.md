@@ -115,7 +115,9 @@ thresholds, which move with `vc` (note 56).
 Everything on `vc` together (converter input, pump, follower, presets and both
 comparators) leaks less than 0.1 nA into or out of C_f at every tap, at tt, ss
 and ff (`benches/unit/vc_leak.sp`; at ff the operating point at `vh` does not
-converge, and the taps on either side read 0.02 and 0.07 nA).
+converge, and the taps on either side read 0.02 and 0.07 nA). C_f itself, the MOS
+capacitor `mdll_cf`, pushes 8.1 to 13.9 nA into `vc` at tt and up to 26.9 nA at ff 125 C
+(doc/notes/160), so the net misses the pump's 1 nA.
 
 ## Detector
 

@@ -113,8 +113,8 @@ more settling cycles would lower it by under 1 uW, and the bench keeps 8.
 `scripts/area.py` counts every device of `mdll_core` through its hierarchy, from the X lines
 of `mdll_core` and `mdll_ring` and of the leaf blocks (the lock detector holds a cell and a
 bank of its own). Nothing in this project uses `m=`, and the script fails on one. Each
-device is counted under the leaf block that holds it, and what the levels hold themselves
-(C_f) is counted as the loop filter.
+device is counted under the leaf block that holds it, C_f (`mdll_cf`) as the loop filter,
+and the script fails if the levels hold a device of their own.
 
 Every transistor of nfin fins and gate length L takes (nfin + 2) fin pitches by
 (L / 20 nm + 1) contacted gate pitches, L / 20 nm rounded up, with ASAP7's fin pitch of
@@ -123,9 +123,10 @@ island, with a fin pitch of spacing on either side of its fins and a gate pitch 
 contacts beside its gates, since nothing analog is drawn to share them. A 1-fin device at
 20 nm takes 0.0087 um² and an 88-fin starving device at 40 nm 0.394 um².
 
-ASAP7 has no capacitor device, so every designed capacitor (C_f of 1.65 pF, the converter's
-150 fF, the pump's 110 fF, the lock detector's filters, the comparators' 2 fF) is counted
-as NMOS slvt gate capacitance. `benches/unit/moscap.sp` measures one unit (16 fins, 20 nm,
+C_f is a MOS capacitor of its own devices (`mdll_cf`, six NMOS and six PMOS slvt devices) and
+is counted by the same footprint rule. ASAP7 has no capacitor device, so every other designed
+capacitor (the converter's 150 fF, the pump's 110 fF, the lock detector's filters, the
+comparators' 2 fF) is counted as NMOS slvt gate capacitance. `benches/unit/moscap.sp` measures one unit (16 fins, 20 nm,
 gate on `vc`, source, drain and body on `vss`) at `vl`, `vm` and `vh`. At tt it reads 0.741,
 0.894 and 0.975 fF, so 14.12, 17.04 and 18.57 fF/um² of the rule's footprint (0.0525 um²).
 The estimate takes the least, 14.12 fF/um², so that every capacitor holds at least its value
@@ -143,7 +144,7 @@ totals. It takes under a second.
 
 ### Figures
 
-Estimate from device footprints before layout, netlists of commit f98a21f, density from
+Estimate from device footprints before layout, netlists of commit 347bff3, density from
 `benches/unit/moscap.sp` at tt on the same commit (`make area`).
 
 | Block | Devices | Fins | Transistors (um²) | Capacitors (fF) | Capacitors (um²) | Area (um²) | Resistors |
@@ -160,9 +161,9 @@ Estimate from device footprints before layout, netlists of commit f98a21f, densi
 | comparators | 34 | 582 | 2.896 | 16.0 | 1.133 | 4.028 | 2, 600 kohm |
 | lockdet | 78 | 597 | 2.594 | 302.5 | 21.418 | 24.012 | 2, 200 kohm |
 | outbuf | 8 | 258 | 0.799 | | | 0.799 | |
-| loop filter (C_f) | | | | 1650.0 | 116.825 | 116.825 | |
-| total | 534 | 4120 | 18.130 | 2228.5 | 157.784 | 175.914 | 13, 849.6 kohm |
+| loop filter (C_f) | 12 | 28320 | 82.651 | | | 82.651 | |
+| total | 546 | 32440 | 100.781 | 578.5 | 40.959 | 141.741 | 13, 849.6 kohm |
 
-C_f is two thirds of the area. As a MOS capacitor it also changes with `vc` and with the
-process, and it leaks onto `vc` (doc/notes/130). The netlist and every loop figure keep
-the ideal C_f.
+C_f is 58 % of the area. Its capacitance follows the process and its gate current flows
+onto `vc` (doc/notes/130 and 160). The power figures above were measured with the ideal
+C_f of commit e4e7c6c, and the power bench has not been run with `mdll_cf`.

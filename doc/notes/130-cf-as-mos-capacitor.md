@@ -30,3 +30,6 @@
   1.43 pF at `vl`. The netlist keeps the ideal C_f, and no loop, model or bandwidth run
   has been made with the MOS capacitor. With the pump's 22 uA at `vh` (tt), 5.0 nA would
   shift the detector's static error by 0.9 ps.
+
+Follow-up: the netlist's C_f is now `mdll_cf`, a complementary slvt MOS capacitor flat
+within 1.020 to 1.054 over the window, and its gate current is doc/notes/160.
