@@ -15,3 +15,11 @@
   (1 ohm, off at 1 ns, 1e15 ohm off) from an ideal source, so the capacitor's charge
   is set with the supply up. The same small deck then reads 0.3383 V at 3 ns. The ring
   is parked by `hold` until long after the switch opens.
+- **Checked:** the loop bench at tt on commit 347bff3 (same command, 29.0 minutes, lock run
+  26.8) locks: `locked` = 1, `lol` high in none of the 85 cycles after acquisition,
+  `spur_dbc` -36.95, `err_static_ps` 0.18, `err_x_ps` 2.12, `out_step_ps` 3.78,
+  `period_tau_cycles` 15.67, `code_step_lock_kept` 1. `settled` is 0 (0.52 ps against
+  0.25 in the judged window). `model_err_pct` is not measured, because the model's fit
+  still reads C_f from a `Cf` line of `mdll_core`, which the netlist no longer has, so the
+  bench exits with its model side failed. DR-1 at tt (`benches/review/dr1.sp`, 3.0
+  minutes) launches both cores 8.62 and 8.61 ps after `ref` with `early` right.
