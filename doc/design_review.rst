@@ -335,7 +335,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        point where that is the error; print both g figures.
      - Loop bench: ``g_loop``, ``g_model``, ``g_model_over_loop``; model_match at every
        corner; the charge-table fit of doc/notes/140 to 144.
-     - missed: g_model over g_loop 1.59, 1.32 and 1.74 at tt, ss and ff (schematic against model, design runs of the loop bench at 2.5 ps, commits 6a196e4 to caee9e2); the charge table (design runs of commits cc450b3 and 8dfbabf) gives 0.0751 against 0.0692 at tt but 1.63 times at ff, fails at ss (doc/notes/143) and costs about 28 minutes a corner-supply point, so the model bench keeps the pump fit (``loop-g-match`` on ``signoff/pending``)
+     - missed: g_model over g_loop 1.59, 1.32 and 1.46 at tt, ss and ff (schematic against model, loop bench, clean-clone CI run of commit 4d1f1af); the charge table (design runs of commits cc450b3 and 8dfbabf) gives 0.0751 against 0.0692 at tt but 1.63 times at ff, fails at ss (doc/notes/143) and costs about 28 minutes a corner-supply point, so the model bench keeps the pump fit (``loop-g-match`` on ``signoff/pending``)
    * - R6-2
      - The ss lock run's tau of 15.7 cycles is 2.5 MHz, so bandwidth_low misses on
        transistors too; R C_f (2.25 times) and 1 - T_fix/T carry the spread, which moving
@@ -354,7 +354,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Lock run at 2.5 ps at most, started at its balance point from the preset's open-loop
        charge, the preset read once its period is steady; two-run form past 30 minutes.
      - Loop bench ``settled`` at every corner; two design runs at 2.5 and 1.25 ps at tt.
-     - partly met: 2.5 ps step, balance run and a launch run that cancels vc's move at the launch (doc/notes/150 to 152); settled = 1 at tt and ss (cycles 34 and 28), ff not yet run that way; 1.25 ps reads 0.13 dB from 2.5 ps over the judged window at tt (-28.48 against -28.35 dBc, same start); the lock run takes 28.8 to 36.9 minutes three at once, and the two-run form is not built (``loop-settling``, ``loop-two-run-form`` on ``signoff/pending``)
+     - met in the bench, the two-run form open: 2.5 ps step, balance run and a launch run that cancels vc's move at the launch (doc/notes/150 to 152); settled = 1 at tt, ss and ff (cycles 34, 28 and 40, spread 0.10, 0.05 and 0.23 ps; schematic, loop bench, clean-clone CI run of commit 4d1f1af); 1.25 ps reads 0.13 dB from 2.5 ps over the judged window at tt (-28.48 against -28.35 dBc, same start, design runs); the lock run takes 26.2 to 30.6 minutes a corner in CI, ff over 30, and the two-run form is not built (``loop-two-run-form`` on ``signoff/pending``)
    * - R6-5
      - The phase step's vc kick was read against the period step's fitted settling 28
        cycles after it, so ff read 13.3 % and 47.6 % in two runs of nearly the same circuits.
@@ -362,7 +362,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Phase step first, from the settled window, its kick read against the window's flat
        vc; then the period step, then the code step.
      - Loop bench's schedule (``doc/guide/loopbench.md``); part (c) of model_match.
-     - met in the bench (design runs of commits 6a196e4 to caee9e2): phase step at cycle 56 after the judged window at 40 to 55, kick -0.251 (tt), -0.204 (ss), -0.357 mV (ff); the two-run agreement at ff is not yet measured
+     - met in the bench: phase step at cycle 56 after the judged window at 40 to 55, kick -0.251 (tt), -0.204 (ss), -0.395 mV (ff) (schematic, loop bench, clean-clone CI run of commit 4d1f1af); two runs at ff of the new form are not yet compared
    * - R6-6
      - The model bench's ramp starts 64 mV above the low trip at tt, not a tenth of the
        window (26 mV), and the whole ramp moves vc 13.6 mV, so no ramp makes a code step.

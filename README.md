@@ -49,10 +49,10 @@ of 4 faults pass). The core holds 534 devices.
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
 | logic_bench | 0 failures | 0 failures | logic, `tb/run.py`, clean-clone CI run of commit 07dda7a | met |
-| lock_typical, lock | locked | 1 at tt (code 34), ss (9) and ff (55) from cycle 46 to the end (111 cycles), through the period, phase and one-LSB code steps (largest error after the code step 27.8, 32.4, 19.4 ps); the settling rule is not met by cycle 46 (`loop-settling` on `signoff/pending`) | schematic, loop bench, clean-clone CI run of commit 07dda7a | met |
-| power | <= 12 mW | 0.824 mW (tt), 0.644 (ss), 1.107 (ff) | schematic, same run | met |
-| spur | <= -32 dBc | -32.15 (tt), -29.61 (ss), -33.11 dBc (ff); f_ref/2 sideband -56.9, -74.7, -48.1 dBc; the injected edge's displacement (6.3, 8.3, 5.2 ps) gives most of it | schematic, same run | missed at ss |
-| model_match | <= 20 % | 33.5 % (tt), 28.1 % (ss), 47.6 % (ff) | schematic against model, loop bench, same run | missed |
+| lock_typical, lock | locked | 1 at tt (code 34), ss (9) and ff (55), each settled by the judged window (cycles 34, 28 and 40) and judged from there to the end (105 cycles at a 2.5 ps step), through the phase, period and one-LSB code steps (largest error after the code step 25.7, 31.5, 25.4 ps) | schematic, loop bench, clean-clone CI run of commit 4d1f1af | met |
+| power | <= 12 mW | 0.822 mW (tt), 0.641 (ss), 1.103 (ff) | schematic, same run | met |
+| spur | <= -32 dBc | -29.66 (tt), -28.46 (ss), -32.55 dBc (ff); f_ref/2 sideband -77.1, -75.1, -77.7 dBc; the injected edge's displacement (8.2, 9.5, 5.8 ps) gives most of it | schematic, same run | missed at tt and ss |
+| model_match | <= 20 % | 38.8 % (tt), 25.2 % (ss), 44.2 % (ff); the model's g is 1.59, 1.32 and 1.46 times the transistors' | schematic against model, loop bench, same run | missed |
 | range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.132 GHz (ff 125 C), f_max 4.929 GHz (ss 125 C) and 4.954 (ss -40 C); under mismatch f_min 3.642 (ff -40 C) and 3.602 GHz (ff 125 C), f_max 4.614 (ss 125 C) and 4.349 GHz (ss -40 C) | schematic; nominal: line bench, same run; mismatch (seeds 1 to 20 at the end codes and carries, `make line-mc CODES=ends`, not in sign-off: 31 to 46 minutes a corner-temperature): `signoff sim` design runs of commit 7e91a56 | nominal met; missed under mismatch (four attempts, doc/notes/95 to 99) |
 | code_overlap, carry_overlap | >= 0.25 steps | nominal 30.5 and 52.2 steps or more (ff -40 C lowest); under mismatch mean - 3 sigma at the major carries -9.6 (ff 125 C) to -1298.9 steps (ss -40 C) | schematic, same runs as range | nominal met; missed under mismatch (three attempts, doc/notes/103 to 106) |
 | bandwidth_low | >= 3 MHz | tt 3.74 to 4.07, ss 2.51 to 2.82, ff 6.10 to 6.32 MHz | model, model bench at 9 corner-supply points, clean-clone CI run of commit 07dda7a | missed at ss |
