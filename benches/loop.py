@@ -612,6 +612,14 @@ def model_side(c, out, code, v_lock, say):
     return {"a": r["tau_s"] * 1e9, "b": r["dvc_v"] * 1e3, "c": r["vc_excursion_v"] * 1e3}, g
 
 
+def print_figure(name, value):
+    """One figure as `name = value`, or said to be unmeasured where no run made it."""
+    if isinstance(value, float) and math.isnan(value):
+        print(f"{name}: not measured in this run")
+    else:
+        print(f"{name} = {value:.5g}")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt")
@@ -704,7 +712,7 @@ def main():
         return 1
     if a.window_only:
         for name, value in list(figs.items()) + list(info.items()):
-            print(f"{name} = {value:.5g}")
+            print_figure(name, value)
         print(f"bench_minutes = {(time.time() - start) / 60:.1f}")
         return 0
 
@@ -719,11 +727,8 @@ def main():
     print(f"preset_vc_lock_v = {v_lock:.5f}")
     print(f"preset_vc_start_v = {vc0:.5f}")
     for name, value in list(figs.items()) + list(info.items()):
-        if isinstance(value, float) and math.isnan(value):
-            print(f"{name}: not measured in this run")
-        else:
-            print(f"{name} = {value:.5g}")
-    print(f"g_model = {g_model:.5g}")
+        print_figure(name, value)
+    print_figure("g_model", g_model)
     if math.isfinite(g_model) and math.isfinite(info["g_loop"]):
         print(f"g_model_over_loop = {g_model / info['g_loop']:.4g}")
     else:
