@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import modelfit  # noqa: E402
 import spice  # noqa: E402
-from modelfit import CODE, LOL, CAL_FAIL, LOCKED, ERR, T_OUT, T_PS, FitError  # noqa: E402
+from modelfit import CODE, LOL, CAL_FAIL, LOCKED, ERR, T_OUT, T_PS, VC, FitError  # noqa: E402
 
 ROOT = spice.ROOT
 MODEL = ROOT / "model" / "mdll_model.sv"
@@ -246,6 +246,19 @@ def main():
                     f"{f['pump'][1][j] * 1e6:.3f} uA, static error {modelfit.static_error(f['pump'], j) * 1e12:.2f} ps")
         print(f"static_err_over_limit = {worst:.3g}")
 
+        # g where the loop bench presets: the code nearest 0.475 vdd at 4 GHz
+        temp0 = c["temp"]
+        pre = lock_code(par, temp0, 250e6, 0.475 * par.vdd)
+        if pre is None:
+            raise BenchError(f"no code locks at 4 GHz inside the window at {temp0:g} C")
+        g_pre, tfix_pre = par.loop_gain(pre[0], pre[1], temp0)
+        h = 1e-3
+        kt = 16 * abs(par.period(pre[0], pre[1] + h, temp0) - par.period(pre[0], pre[1] - h, temp0)) / (2 * h)
+        say(f"loop preset in the model: k={pre[0]}, vc {pre[1]:.4f} V at {temp0:g} C, 16 K_T {kt * 1e9:.3f} ps/mV")
+        print(f"g_model_preset = {g_pre:.4g}")
+        print(f"tfix_over_t_preset = {tfix_pre:.4g}")
+        print(f"kt16_model_preset_ps_mv = {kt * 1e9:.4g}")
+
         # compile
         steps = compile_sv(out, "model_steps.vvp", [MODEL, HARNESS / "model_steps.sv"])
         if not LOGIC.exists():
@@ -293,6 +306,16 @@ def main():
         print(f"ramp_unlocks = {int(np.sum(bad))}")
         print(f"ramp_code_steps = {int(np.sum(np.diff(seg[:, CODE]) != 0))}")
         print(f"ramp_err_max_ps = {np.max(np.abs(seg[:, ERR])):.4g}")
+        cold = modelfit.TEMPS[0]
+        lo_trip, hi_trip = par.end("cmp_lo_trip", cold), par.end("cmp_hi_trip", cold)
+        v0 = float(seg[0, VC])
+        start = v0 - lo_trip if side == "low" else hi_trip - v0
+        say(f"  ramp: code {int(seg[0, CODE])} and vc {v0:.4f} V at its start (planned k={k_ramp}, "
+            f"{v_ramp:.4f} V); vc moves {1e3 * (seg[-1, VC] - v0):+.1f} mV over the ramp against a window of "
+            f"{1e3 * (hi_trip - lo_trip):.1f} mV")
+        print(f"ramp_start_from_trip_mv = {start * 1e3:.4g}")
+        print(f"ramp_vc_drift_mv = {1e3 * (seg[-1, VC] - v0):.4g}")
+        print(f"ramp_window_mv = {1e3 * (hi_trip - lo_trip):.4g}")
 
         worst = 0.0
         for case in "abcde":

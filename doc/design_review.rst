@@ -330,12 +330,16 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        detector and pump, fitted alone on ideal pulses, give 1.3 to 1.5 times the charge a
        picosecond that the core delivers.
      - high
-     - Fit the detector and pump as a charge table in the core's own open-loop deck at the
-       lock point and both trips at both temperature ends, and the line's K_T at the lock
-       point where that is the error; print both g figures.
-     - Loop bench: ``g_loop``, ``g_model``, ``g_model_over_loop``; model_match at every
-       corner; the charge-table fit of doc/notes/140 to 144.
-     - missed: g_model over g_loop 1.59, 1.32 and 1.46 at tt, ss and ff (schematic against model, loop bench, clean-clone CI run of commit 4d1f1af); the charge table (design runs of commits cc450b3 and 8dfbabf) gives 0.0751 against 0.0692 at tt but 1.63 times at ff, fails at ss (doc/notes/143) and costs about 28 minutes a corner-supply point, so the model bench keeps the pump fit (``loop-g-match`` on ``signoff/pending``)
+     - The core's charge a picosecond was low because the ring's ripple on ``vbp`` reached
+       the pump's bias and the pulses sampled it near its low point: 300 fF on ``ib`` holds
+       it (doc/notes/163). The fit runs the pump decks at ``vl`` and ``vh`` once more with
+       ``ib`` held at the loaded ring's mean and scales the pump's currents by the ratio.
+       Both g figures are printed. A charge table from the core's open-loop deck was tried
+       first (doc/notes/140 to 144) and is not used.
+     - Loop bench: ``g_loop``, ``g_model`` (the model's blocks at the preset code and the
+       transistors' lock point), ``g_model_over_loop``; model_match at every corner; the
+       balance run's charge a picosecond.
+     - met in design runs: the cause was the ring's ripple on the pump's bias, which a 300 fF capacitor on ``ib`` removes (doc/notes/163), and the fit scales the pump's currents by the ring's load on that bias (doc/model.md); g_loop 0.0940, 0.0673 and 0.1407 at tt, ss and ff against g_model 0.0967, 0.0636 and 0.1462 (ratios 1.029, 0.944 and 1.040), model_match 10.5, 3.9 and 6.0 % (schematic against model, loop bench design runs, preset and lock run on the netlist with the capacitor, model side read again with ``--reread`` on the corrected fit); the charge table of doc/notes/140 to 144 is not used
    * - R6-2
      - The ss lock run's tau of 15.7 cycles is 2.5 MHz, so bandwidth_low misses on
        transistors too; R C_f (2.25 times) and 1 - T_fix/T carry the spread, which moving
@@ -345,7 +349,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        lock point; a MOS C_f that follows the process instead of cspread.
      - bandwidth_low and bandwidth_high on the corrected model; ``benches/unit/cf.sp``;
        ``benches/unit/tfix.sp`` and ``tfix_fast.sp``.
-     - missed: the corrected model is not in the bench (R6-1); the complementary MOS C_f is flat within 1.020 to 1.054 but pushes 8 to 27 nA onto ``vc`` against 1 nA (doc/notes/160), so the netlist keeps the ideal C_f; T_fix/T at ss is 0.572 (125 C) and 0.460 (-40 C), 0.49 to 0.52 and 0.39 with a faster mux and input stage that costs range_low at ff (doc/notes/162); alpha not re-centred (``cf-mos-capacitor``, ``tfix-ss-highest-lock`` and the bandwidth rows on ``signoff/pending``)
+     - missed: on the corrected model bandwidth_low reads 2.342 MHz (ss 0.70 V) and bandwidth_high 12.98 MHz (ff 0.735 V) (model bench design runs with the pump's bias capacitor); on transistors the ss loop's g is 0.0673 at 4 GHz, about 2.8 MHz; the complementary MOS C_f is flat within 1.020 to 1.054 but pushes 8 to 27 nA onto ``vc`` against 1 nA (doc/notes/160), so the netlist keeps the ideal C_f; T_fix/T at ss is 0.572 (125 C) and 0.460 (-40 C), 0.49 to 0.52 and 0.39 with a faster mux and input stage that costs range_low at ff (doc/notes/162); alpha not re-centred, because a larger copy raises both ends together (``cf-mos-capacitor``, ``tfix-ss-highest-lock`` and the bandwidth rows on ``signoff/pending``)
    * - R6-4
      - The ss lock run starts near 0 ps and still moves from 3.75 to 4.49 ps through the
        judged window; at tt and ff the 5 ps step scatters the error by 1.31 ps rms, against
@@ -354,7 +358,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Lock run at 2.5 ps at most, started at its balance point from the preset's open-loop
        charge, the preset read once its period is steady; two-run form past 30 minutes.
      - Loop bench ``settled`` at every corner; two design runs at 2.5 and 1.25 ps at tt.
-     - met in the bench, the two-run form open: 2.5 ps step, balance run and a launch run that cancels vc's move at the launch (doc/notes/150 to 152); settled = 1 at tt, ss and ff (cycles 34, 28 and 40, spread 0.10, 0.05 and 0.23 ps; schematic, loop bench, clean-clone CI run of commit 4d1f1af); 1.25 ps reads 0.13 dB from 2.5 ps over the judged window at tt (-28.48 against -28.35 dBc, same start, design runs); the lock run takes 26.2 to 30.6 minutes a corner in CI, ff over 30, and the two-run form is not built (``loop-two-run-form`` on ``signoff/pending``)
+     - met in the bench: 2.5 ps step, balance run and a launch run that cancels vc's move at the launch (doc/notes/150 to 152); settled = 1 at tt, ss and ff (cycles 32, 20 and 31, spread 0.05, 0.04 and 0.00 ps; schematic, loop bench design runs with the pump's bias capacitor); 1.25 ps read 0.13 dB from 2.5 ps over the judged window at tt (-28.48 against -28.35 dBc, same start, design runs before the capacitor); the lock run took 25.1, 23.3 and 27.6 minutes a corner, three at once beside other jobs, so no corner needs the two-run form, which is not built (``loop-two-run-form`` on ``signoff/pending``)
    * - R6-5
      - The phase step's vc kick was read against the period step's fitted settling 28
        cycles after it, so ff read 13.3 % and 47.6 % in two runs of nearly the same circuits.
@@ -362,7 +366,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Phase step first, from the settled window, its kick read against the window's flat
        vc; then the period step, then the code step.
      - Loop bench's schedule (``doc/guide/loopbench.md``); part (c) of model_match.
-     - met in the bench: phase step at cycle 56 after the judged window at 40 to 55, kick -0.251 (tt), -0.204 (ss), -0.395 mV (ff) (schematic, loop bench, clean-clone CI run of commit 4d1f1af); two runs at ff of the new form are not yet compared
+     - met in the bench: phase step at cycle 56 after the judged window at 40 to 55, kick -0.336 (tt), -0.247 (ss), -0.523 mV (ff) (schematic, loop bench design runs with the pump's bias capacitor); part (c) at ff read 1.5 % on the corrected model, and the clean-clone CI run gives the second ff run
    * - R6-6
      - The model bench's ramp starts 64 mV above the low trip at tt, not a tenth of the
        window (26 mV), and the whole ramp moves vc 13.6 mV, so no ramp makes a code step.
@@ -370,7 +374,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Start a tenth of the window from the trip the drift moves vc toward; if no step
        occurs, give the drift against the window.
      - Model bench ramp figures (design runs of commit 8dfbabf).
-     - missed: the fastest code, k = 0, locks no nearer than 40.0 mV (0.156 of the window) above the low trip at tt at -40 C, so no code can start at a tenth; vc drifts 9.2 mV over the ramp against a 256 mV window (doc/notes/142; ``ramp-code-steps`` on ``signoff/pending``)
+     - missed: the model bench prints ``ramp_start_from_trip_mv``, ``ramp_vc_drift_mv`` and ``ramp_window_mv``; at tt 0.70 V the fastest code, k = 0, locks no nearer than 39.95 mV (0.156 of the window) above the low trip at -40 C, at ff 0.735 V the start is 26.4 mV (a tenth), and vc drifts 9.4 and 11.8 mV over the ramp against windows of 256 and 267 mV, so no ramp steps the code (model bench design runs; doc/notes/142; ``ramp-code-steps`` on ``signoff/pending``)
    * - R7-3
      - R C_f 2.25 times (1 - T_fix/T) times di/dvc times the row's -ln(1 - g) is 3.87
        against the 4.0 that 3 to 12 MHz allows, even with T_fix/T at 0.35.

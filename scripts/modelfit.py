@@ -250,7 +250,8 @@ def deck_ring_loaded(cells, temp, level, codes=FIT_CODES, uic=False):
         meas += (f"meas tran ta{k} when v(fb)=$&thr rise=1 td={start:.4f}n\n"
                  f"meas tran tb{k} when v(fb)=$&thr rise={RING_PERIODS + 1} td={start:.4f}n\n"
                  f"let tp = (tb{k}-ta{k})/{RING_PERIODS}\nlet over = tb{k} - {end:.4f}n\n"
-                 f'echo "ringl_{k} = $&tp $&over"\n')
+                 f"meas tran ib{k} avg v(ib) from={start:.4f}n to={end:.4f}n\n"
+                 f'echo "ringl_{k} = $&tp $&over"\necho "ringib_{k} = $&ib{k}"\n')
     return (head(temp) + f"Vvc vc 0 {level:.5f}\n"
             + instance(cells, "Xv", "mdll_v2i", vss=0) + "\n"
             + instance(cells, "Xcp", "mdll_cp", up=0, dn=0, upb="vdd", dnb="vdd", vss=0) + "\n"
@@ -274,11 +275,13 @@ def parse_ring_loaded(text, level):
     return out
 
 
-def deck_pump(cells, temp, level):
+def deck_pump(cells, temp, level, vib=None):
     """Detector and pump on the converter, vc held at one level; charge per reference cycle.
 
     The ring edge that sel selects comes 30 ps later each reference cycle, so the
-    three cycles of the transient see e = -30, 0 and +30 ps.
+    three cycles of the transient see e = -30, 0 and +30 ps. With vib the pump's bias
+    is held at that voltage in place of the converter's copy, and the records are
+    named pumpl.
     """
     e = PUMP_ERR_PS
     fb_period = 250.0 + e / 16.0
@@ -300,10 +303,11 @@ def deck_pump(cells, temp, level):
             + "Xb1 refd ref vdd 0 fitbuf\nXb2 fbd fb vdd 0 fitbuf\nXb3 seld sel vdd 0 fitbuf\nXb4 end en vdd 0 fitbuf\n"
             + instance(cells, "Xpfd", "mdll_pfd", vss=0) + "\n"
             + instance(cells, "Xcp", "mdll_cp", vss=0) + "\n"
-            + instance(cells, "Xv", "mdll_v2i", vss=0) + "\n"
+            + (instance(cells, "Xv", "mdll_v2i", vss=0) if vib is None else f"Vib ib 0 {vib:.6f}") + "\n"
             + f"Vvc vc 0 {level:.5f}\n.control\noption method=trap rshunt=1e10\nlet thr = @vdd[dc]/2\n"
-            + "tran 1p 13.6n 0 3p\n" + meas
-            + f'echo "pump_{level:.5f} = $&qm $&qz $&qp $&wm $&wz $&wp"\n.endc\n.end\n')
+            + "tran 1p 13.6n 0 3p\n" + meas + "meas tran ibq avg v(ib) from=1.2n to=1.9n\n"
+            + f'echo "{"pump" if vib is None else "pumpl"}_{level:.5f} = $&qm $&qz $&qp $&wm $&wz $&wp"\n'
+            + f'echo "pumpib_{level:.5f} = $&ibq"\n.endc\n.end\n')
 
 
 def deck_trips(cells, temp):
@@ -451,9 +455,33 @@ def fit_line(period, current):
     return float(tfix), float(k), float(resid)
 
 
-def parse_pump(text, levels):
+def parse_bias(text, prefix, keys):
+    """The pump bias's mean (V) in each record prefix_key, all of them present and positive."""
+    rec = records(text, prefix)
+    out = []
+    for key in keys:
+        r = rec.get(key)
+        if r is None or len(r) != 1 or not 0 < r[0] < 2:
+            raise FitError(f"no pump bias {prefix}_{key} in the log ({r})")
+        out.append(r[0])
+    return out
+
+
+def load_ratio(up, dn, up_l, dn_l, at, levels):
+    """The pump's currents under the ring's load: each level scaled by the ratio at the
+    loaded points `at` (interpolated in vc, held past the ends)."""
+    ru, rd = np.asarray(up_l) / np.asarray(up)[at], np.asarray(dn_l) / np.asarray(dn)[at]
+    if not (np.all(ru > 0) and np.all(rd > 0)):
+        raise FitError(f"loaded pump currents not positive (ratios {ru}, {rd})")
+    x = np.asarray(levels, float)[at]
+    order = np.argsort(x)
+    return (np.asarray(up) * np.interp(levels, x[order], ru[order]),
+            np.asarray(dn) * np.interp(levels, x[order], rd[order]), ru, rd)
+
+
+def parse_pump(text, levels, prefix="pump"):
     """Up and down currents from the charge's slope either side of e = 0."""
-    rec = records(text, "pump")
+    rec = records(text, prefix)
     up, dn, wup, wdn = [], [], [], []
     e = PUMP_ERR_PS * 1e-12
     for v in levels:
@@ -548,7 +576,7 @@ def fit_temp(c, temp, out, cells, r_name, say):
     pump = parse_pump(pump_log, pump_levels)
     say(f"  {tag}: detector and pump done ({time.time()-t0:.0f} s)")
     # the ring on its own converter, one run a level: the fitted line
-    loaded = {}
+    loaded, loaded_bias = {}, {}
     for n, v in enumerate(ring_levels):
         name = f"model_ring_loaded_{n}"
         try:
@@ -560,11 +588,26 @@ def fit_temp(c, temp, out, cells, r_name, say):
             say(f"  {tag}: no operating point for the loaded ring at vc = {v:.4f} V ({exc}); from 0 V")
             log = run_deck(deck_ring_loaded(cells, temp, v, uic=True), d, name, temp)
         loaded[v] = parse_ring_loaded(log, v)
+        loaded_bias[v] = float(np.mean(parse_bias(log, "ringib", [str(k) for k in FIT_CODES])))
     ring = {}
     for k in FIT_CODES:
         per = [loaded[v][k] for v in ring_levels]
         ring[k] = fit_line(per, [float(np.interp(v, cvc, ci)) for v in ring_levels]) + (per,)
     say(f"  {tag}: loaded ring done ({time.time()-t0:.0f} s)")
+
+    # the pump on the bias that the running ring leaves it, at the ring's levels
+    free_bias = parse_bias(pump_log, "pumpib", [f"{v:.5f}" for v in pump_levels])
+    near = [int(np.argmin(np.abs(np.array(pump_levels) - v))) for v in ring_levels]
+    held = ""
+    for n, j in enumerate(near):
+        held += run_deck(deck_pump(cells, temp, pump_levels[j], vib=loaded_bias[ring_levels[n]]), d,
+                         f"model_pump_loaded_{n}", temp)
+    up_l, dn_l, _, _ = parse_pump(held, [pump_levels[j] for j in near], prefix="pumpl")
+    up, dn, ru, rd = load_ratio(pump[0], pump[1], up_l, dn_l, near, pump_levels)
+    pump = (up, dn, pump[2], pump[3])
+    say(f"  {tag}: pump under the ring's load: bias " + ", ".join(
+        f"{loaded_bias[v]:.4f} against {free_bias[j]:.4f} V at {v:.4f} V" for v, j in zip(ring_levels, near))
+        + "; up x " + " ".join(f"{x:.3f}" for x in ru) + ", down x " + " ".join(f"{x:.3f}" for x in rd))
 
     # the same points on the converter's unloaded DC bias, for the loading ratio
     slowest = max(max(p.values()) for p in loaded.values())
@@ -583,7 +626,8 @@ def fit_temp(c, temp, out, cells, r_name, say):
     tau = parse_tau(run_deck(deck_tau(cells, temp, at(vm), t_vm), d, "model_tau", temp), c["vdd"])
     say(f"  {tag}: lock detector done ({time.time()-t0:.0f} s)")
     return {"tau_ratio": tau, "taps": taps, "conv_vc": cvc, "conv_i": ci, "conv_ir": cir, "trips": trips,
-            "pump_vc": np.array(pump_levels), "pump": pump, "ring": ring, "ring_levels": ring_levels,
+            "pump_vc": np.array(pump_levels), "pump": pump, "pump_load": (ru, rd), "ring": ring,
+            "ring_levels": ring_levels,
             "ring_ratio": ratio}
 
 

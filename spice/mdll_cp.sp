@@ -3,6 +3,7 @@
 * bias: ib into a source and its slvt cascode, both gates on ib, so the source keeps about 0.09 V of drain voltage
 Nbc ib ib nbx vss nmos_slvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06 $ cascode: slvt, its lower gate voltage is the source's drain room
 Nbd nbx ib vss vss nmos_lvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06 $ bias source, 2x Lmin
+Cib ib vss {300f*cspread} $ holds ib against the ring's ripple on vbp, so the sources carry the copy's mean (doc/notes/163)
 * down source
 Ndcs ndx ib vss vss nmos_lvt l=40n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06 $ 1:1 with the bias source: icp = ib
 Ndcc nd ib ndx vss nmos_slvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06

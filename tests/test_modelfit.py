@@ -147,6 +147,58 @@ class Logs(unittest.TestCase):
             modelfit.parse_pump(dead, [0.0])
 
 
+class PumpLoad(unittest.TestCase):
+    def test_bias_records(self):
+        print("pump bias log: 0.2760 and 0.2781 V read back; missing, garbled or out of range fails")
+        text = "ringib_0 = 0.2760\nringib_31 = 0.2781\n"
+        self.assertEqual(modelfit.parse_bias(text, "ringib", ["0", "31"]), [0.2760, 0.2781])
+        for bad in (text.replace("ringib_31 = 0.2781\n", ""), text.replace("0.2781", "x"),
+                    text.replace("0.2781", "-0.1"), ""):
+            with self.assertRaises(FitError):
+                modelfit.parse_bias(bad, "ringib", ["0", "31"])
+
+    def test_pump_records_apart(self):
+        print("held-bias pump records do not mix with the free ones")
+        e = modelfit.PUMP_ERR_PS * 1e-12
+        q0 = 12e-6 * 35e-12 - 10e-6 * 36e-12
+        free = f"pump_0.42000 = {q0 - 10e-6 * e:.6e} {q0:.6e} {q0 + 12e-6 * e:.6e} 35e-12 35e-12 40e-12"
+        held = f"pumpl_0.42000 = {q0 - 8e-6 * e:.6e} {q0:.6e} {q0 + 9e-6 * e:.6e} 35e-12 35e-12 40e-12"
+        up, dn, _, _ = modelfit.parse_pump(free + "\n" + held + "\npumpib_0.42000 = 0.28\n", [0.42])
+        self.assertAlmostEqual(up[0] / 12e-6, 1.0, places=6)
+        up, dn, _, _ = modelfit.parse_pump(free + "\n" + held, [0.42], prefix="pumpl")
+        self.assertAlmostEqual(up[0] / 9e-6, 1.0, places=6)
+        self.assertAlmostEqual(dn[0] / 8e-6, 1.0, places=6)
+
+    def test_load_ratio(self):
+        print("load ratio: 0.9 at vl and 0.8 at vh, interpolated between and held outside")
+        levels = [0.0, 0.2, 0.3, 0.4, 0.5]
+        up = np.array([5e-6, 10e-6, 15e-6, 20e-6, 25e-6])
+        dn = 2 * up
+        # the loaded points listed high first, so the order must not matter
+        at = [3, 1]
+        up2, dn2, ru, rd = modelfit.load_ratio(up, dn, [16e-6, 9e-6], [32e-6, 18e-6], at, levels)
+        self.assertAlmostEqual(ru[0], 0.8)
+        self.assertAlmostEqual(ru[1], 0.9)
+        self.assertAlmostEqual(up2[2] / (15e-6 * 0.85), 1.0, places=9)
+        self.assertAlmostEqual(up2[0] / (5e-6 * 0.9), 1.0, places=9)
+        self.assertAlmostEqual(dn2[4] / (50e-6 * 0.8), 1.0, places=9)
+        with self.assertRaises(FitError):
+            modelfit.load_ratio(up, dn, [0.0, 9e-6], [32e-6, 18e-6], at, levels)
+
+    def test_decks_carry_the_bias(self):
+        print("pump deck holds ib only when asked; loaded ring deck records the bias a code")
+        cells = modelfit.subckts(modelfit.netlist_text())
+        free = modelfit.deck_pump(cells, 25.0, 0.3)
+        held = modelfit.deck_pump(cells, 25.0, 0.3, vib=0.276)
+        self.assertIn("mdll_v2i", free)
+        self.assertNotIn("mdll_v2i", held)
+        self.assertIn("Vib ib 0 0.276000", held)
+        self.assertIn('echo "pumpl_0.30000', held)
+        ring = modelfit.deck_ring_loaded(cells, 25.0, 0.3)
+        for k in modelfit.FIT_CODES:
+            self.assertIn(f'echo "ringib_{k} = ', ring)
+
+
 class StaticError(unittest.TestCase):
     def pump(self, wup, wdn, up=12e-6, dn=10e-6):
         return (np.array([up]), np.array([dn]), np.array([wup]), np.array([wdn]))

@@ -64,7 +64,7 @@ of 4 faults pass). The core holds 534 devices.
 | jitter, jitter_stretch | <= 3.5 ps (stretch 2.5) | estimate 0.993 (tt), 1.197 (ss), 0.799 ps (ff), integrated 1 to 125 MHz; converter 0.63 to 1.02, ring 0.48 to 0.61, pump 0.12 ps | schematic, estimate (ISF and `.noise`), jitter bench, `signoff run --release` of commit 18a34c9 | met |
 | flow_setup, flow_hold, flow_drc | >= 0 ns, >= 0 ns, 0 | setup 0.181 ns (slow), hold 0.024 ns (fast), 0 violations; 1155 cells, 139.79 um², 0.384 mW at the fast corner | layout, flow bench (`flow/run.py`), same run | met |
 
-With every wire load doubled (0.30 fF, `make wire2`) the loop locks at every corner and duty holds, but f_max at ss falls to 4.675 GHz with nominal devices, so range_high and the model's relock at 300 MHz miss there; `doc/datasheet.md` gives each row's figure and margin at both wire loads, the power by block, the area (the logic's from its flow, the analog core's an estimate of 176 um² from its devices) and the phase noise by source.
+With every wire load doubled (0.30 fF, `make wire2`) the loop locks at every corner and duty holds, but f_max at ss falls to 4.675 GHz with nominal devices, so range_high and the model's relock at 300 MHz miss there; `doc/datasheet.md` gives each row's figure and margin at both wire loads, the power by block, the area (the logic's from its flow, the analog core's an estimate of 197 um² from its devices) and the phase noise by source.
 
 Each leaf block's shortest unit deck has been run once, outside CI, at the four crossings of
 process, supply, temperature and passives (`doc/guide/crossings.md`, design runs of commits

@@ -86,7 +86,7 @@ the simulation.
 | `vl`, `vm`, `vh` | operating point of `mdll_vref` |
 | `cmp_lo_trip`, `cmp_lo_hyst`, `cmp_hi_trip`, `cmp_hi_hyst` | `mdll_vref` and two `mdll_cmp`, vc ramped slowly through each trip and back |
 | `conv_vc`, `conv_i` | DC sweep of `mdll_v2i` (pump attached) from 0 to the supply, current of a copy of the diode whose drain follows `vbp`; the sweep also gives `vbp` and `vbn` for the unloaded ring deck and the lock detector's deck |
-| `pump_vc`, `icp_up`, `icp_dn`, `t_rst_up`, `t_rst_dn` | `mdll_pfd`, `mdll_cp` and `mdll_v2i` with vc held at each of eight levels (one deck a level): 0 V, 0.05 vdd below `vlc`, `vlc`, `vl`, `vm`, `vh`, `vhc` and 0.05 vdd above `vhc`, so the table reaches past both comparator taps and the model's static error at the trips is the transistors' own. A level without an operating point is moved 5 mV toward `vm` and kept so in the table. Each deck gives the charge into vc over one reference cycle at e = -30, 0 and +30 ps: the slopes give the currents, the up pulse at e = 0 the reset time |
+| `pump_vc`, `icp_up`, `icp_dn`, `t_rst_up`, `t_rst_dn` | `mdll_pfd`, `mdll_cp` and `mdll_v2i` with vc held at each of eight levels (one deck a level): 0 V, 0.05 vdd below `vlc`, `vlc`, `vl`, `vm`, `vh`, `vhc` and 0.05 vdd above `vhc`, so the table reaches past both comparator taps and the model's static error at the trips is the transistors' own. A level without an operating point is moved 5 mV toward `vm` and kept so in the table. Each deck gives the charge into vc over one reference cycle at e = -30, 0 and +30 ps: the slopes give the currents, the up pulse at e = 0 the reset time. The running ring lowers the pump's bias `ib` by 2 to 3 mV, so the decks at `vl` and `vh` run once more with `ib` held at its mean in the loaded ring's deck, and every level's currents are scaled by the ratio found there (interpolated in vc, held past the two levels; the bench prints both biases and the ratios) |
 | `t_fix`, `k_line` | the ring on its own converter (mux, two cells, two banks, divider, detector and output buffer as loads, as in the line bench), vc held at `vl` and then at `vh` (one run a level): the converter starts from its operating point (from 0 V with 30 ns for k = 0 where that does not converge), k = 0 runs 7.5 ns and k = 31 and 62 4.5 ns each, and three periods are measured at the end of each slot. T = T_fix + K/i(vc) through the two levels, with i the converter's unloaded current from the sweep. The same points run once more with `vbp` and `vbn` held at the unloaded DC outputs, for the loading ratio |
 | `tau_ratio` | `mdll_lockdet` with its replica on code 31 and `vbp`, `vbn` at the converter's DC outputs at `vm`: after two clearing pairs, up first and dn \|e\| later, \|e\| stepped from 0.13 to 0.64 of the ring's period there in steps of 0.03, each trial after a clearing pair; tau is taken halfway between the last pair that left `lock_err` low and the first that raised it, over T/4 |
 | `t_tc` | 0: the divider's lag after the 16th edge is left to the `tc_lag_ps` knob |

@@ -170,7 +170,7 @@ logic's `locked` flag rises and, once high, stays high.
 | `phase_vc_excursion_mv` | largest deviation of `vc` after the phase step from its mean over the judged window, part (c) |
 | `period_tau_ns`, `period_tau_cycles` | time constant of the error's decay after the period step, part (a) |
 | `g_loop` | the transistors' loop gain from the period step, 1 − exp(−1/`period_tau_cycles`) |
-| `g_model`, `g_model_over_loop` | the model's g at the preset code, and its ratio to `g_loop` (see below) |
+| `g_model`, `g_model_over_loop` | the model's g at the preset code and the transistors' lock point, and its ratio to `g_loop` (see below) |
 | `period_vc_change_mv` | settled change of `vc` after the period step against the judged window, from an exponential fit, part (b) |
 | `code_step_err_max_ps` | largest timing error after the code step (DR-4) |
 | `code_step_lock_kept` | 1 if `locked` stayed high and `lock_err` low through the code step |
@@ -196,91 +196,62 @@ preset code. It prints `model_a`, `model_b`, `model_c`, each part's difference a
 the fit or the model run fails, the bench prints every transistor figure, says why the row is
 not measured, and exits non-zero.
 
-Beside `g_loop` the bench prints the model's g as `g_model`. Where
-`modelfit.model_response` takes a `vc` argument, the bench passes the transistor lock point
-and reads `g_preset`, the model's loop gain at the preset code and that `vc`. Otherwise it
-reads `g`, the gain of the model's own decay at its own lock point for the same code, and
-says so in its log. `g_model_over_loop` is their ratio.
+Beside `g_loop` the bench prints the model's g as `g_model`: 16 K_T icp / C_f from the fitted
+blocks at the preset code and the transistors' own lock point `vc`, with icp the mean of the
+up and down currents there. Its log also gives the g of the model's own decay at the model's
+lock point for the same code. `g_model_over_loop` is the ratio of `g_model` to `g_loop`.
 
 ## Time
 
 The architecture allows the lock run 30 minutes of one core a corner at the 2.5 ps step, the
-preset 3 and the model fit 9. Measured in design runs of the bench at its 2.5 ps step, three
-bench runs at once on the eight cores beside other ngspice jobs, so these are not minutes
-alone:
+preset 3 and the model fit 9. Measured in design runs of the bench on the netlist with the
+pump's bias capacitor, three bench runs at once on the eight cores beside a few model benches,
+so these are not minutes alone:
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| code search, lock point and balance runs | 8.6 | 7.9 | 8.5 |
-| launch run (to two cycles after the launch) | 2.6 | 2.4 | not run |
-| lock run (105 cycles) | 33.3 | 31.0 | 36.9 |
-| model fit | from the deck cache | from the deck cache | from the deck cache |
-| whole bench, without the launch run | 41.9 | 38.9 | 45.4 |
+| code search, lock point and balance runs | 9.7 | 9.6 | 10.2 |
+| launch run (to two cycles after the launch) | 2.1 | 2.1 | 2.4 |
+| lock run (105 cycles) | 25.1 | 23.3 | 27.6 |
+| model fit and model runs | 4.7 | 4.3 | 5.2 |
+| whole bench | 41.6 | 39.3 | 45.4 |
 
-The model fit took 5.3 minutes a corner on one process where the deck cache was empty. The
-lock run costs about 18 s a reference cycle (ss) here. The two runs of R6-4 at tt (111 cycles)
-took 19.5 minutes alone at the 5 ps step and 26.1 minutes at 2.5 ps, 1.34 times as much,
-which puts the 105-cycle run at about 25 minutes alone at tt. Nearly all of the time is spent
+The lock run costs about 14 to 16 s a reference cycle here. Nearly all of the time is spent
 evaluating the BSIM-CMG devices, so the cost follows the device count times the iteration
 count. A settling run with the oscillator and divider behavioural keeps about three quarters
-of the devices and saves too little (doc/notes/89), so the bench runs whole on transistors.
-If a corner's lock run needs over 30 minutes alone, the schedule can still give up 6 cycles
-(the judged window at edge 34, the earliest that the armed rules allow) once the start lands
-on the balance point.
+of the devices and saves too little (doc/notes/89), so the bench runs whole on transistors,
+and no corner needs the specification's two-run form. If a corner's lock run needs over 30
+minutes, the schedule can still give up 6 cycles (the judged window at edge 34, the earliest
+that the armed rules allow), because every corner now settles by cycle 32.
 
 ## Results
 
 Schematic (transistors with estimated wire loads), logic in Icarus, ideal C_f, 105 cycles at
-the 2.5 ps step, with the launch run, on the presets of the runs in the second table
-(`python3 benches/loop.py --corner X --preset-from build/loop_X_2p5`, design runs of commit
-633509f). ff has not been run this way yet.
-
-| Figure | tt, 25 C | ss, 125 C |
-|---|---|---|
-| `vc` moved by the launch, lock run's initial `vc` | -1.838 mV, 0.33690 V | -1.241 mV, 0.32018 V |
-| locked, from the settling point to cycle 104 | 1 | 1 |
-| settled, settling point, largest neighbours' mean off the window's mean | 1, cycle 34, 0.10 ps | 1, cycle 28, 0.05 ps |
-| spur, cycles 40 to 55, and f_ref/2 sideband | -29.66, -77.1 dBc | -28.46, -75.1 dBc |
-| static error, error at `x`, `out_step` | +3.63, 5.70, 8.16 ps | +5.17, 7.36, 9.55 ps |
-| `vc` drift over the judged window | +0.027 mV | -0.016 mV |
-| phase step: `vc` excursion | -0.251 mV | -0.204 mV |
-| period step: decay, g_loop | 13.9 cycles, 0.0692 | 18.6 cycles, 0.0524 |
-| period step: settled `vc` change | -1.107 mV | -1.198 mV |
-| g_model (model's own lock point), ratio to g_loop | 0.1104, 1.59 | 0.0693, 1.32 |
-| model_match: (a), (b), (c), row | 38.8, 4.2, 37.6, 38.8 % | 25.2, 3.1, 22.4, 25.2 % |
-| largest error after the code step, lock kept | +25.7 ps, 1 | +31.5 ps, 1 |
-| power | 0.822 mW | 0.641 mW |
-| lock run, whole bench (three runs at once, not alone) | 30.7, 33.3 minutes | 28.8, 31.3 minutes |
-
-The static errors agree with the balance runs' errors at zero net charge (+3.36 and +5.34 ps)
-within 0.3 ps. A run of the tt preset at a 1.25 ps step to the end of the judged window
-(`--step 1.25 --code 34 --vc 0.33507 --window-only`, started without the launch run, like the
-tt run of the second table) read -28.48 dBc against that run's -28.35 dBc, 0.13 dB apart.
-
-Schematic (transistors with estimated wire loads), logic in Icarus, ideal C_f, 105 cycles at
-the 2.5 ps step. The runs below started at the balance point without the launch run
-(`python3 benches/loop.py --corner X --step 2.5`, design runs of the bench as committed in
-633509f less its launch run, figures read again with `--reread` on 633509f), so their `vc`
-moved at the launch as doc/notes/152 describes and none of them settled by the judged window.
+the 2.5 ps step, on the netlist with the pump's bias capacitor (doc/notes/163): design runs
+`python3 benches/loop.py --corner X`, with the model side read again by `--reread` once the
+fit scaled the pump's currents by the ring's load.
 
 | Figure | tt, 25 C | ss, 125 C | ff, -40 C |
 |---|---|---|---|
-| preset code, lock point, start | 34, 0.33599 V, 0.33507 V | 9, 0.32021 V, 0.31894 V | 55, 0.35208 V, 0.35146 V |
-| balance run: error at the lock point, at zero charge | -4.57 ps, +3.36 ps | -4.83 ps, +5.34 ps | -3.24 ps, +2.09 ps |
-| locked, cycles 40 to 104 | 1 | 1 | 1 |
-| settled, largest neighbours' mean off the window's mean | 0, 0.73 ps | 0, 0.53 ps | 0, 0.64 ps |
-| spur, cycles 40 to 55 | -28.35 dBc | -26.98 dBc | -31.70 dBc |
-| f_ref/2 sideband | -71.6 dBc | -73.7 dBc | -75.5 dBc |
-| static error, error at `x`, `out_step` | +4.93, 6.95, 9.46 ps | +6.83, 8.99, 11.31 ps | +2.84, 4.17, 6.40 ps |
-| `vc` drift over the judged window | +0.17 mV | +0.14 mV | +0.12 mV |
-| phase step: `vc` excursion | -0.183 mV | -0.133 mV | -0.357 mV |
-| period step: decay, g_loop | 18.9 cycles, 0.0515 | 25.8 cycles, 0.0380 | 10.4 cycles, 0.0916 |
-| period step: settled `vc` change | -0.954 mV | -0.996 mV | -1.096 mV |
-| g_model (model's own lock point), ratio to g_loop | 0.1104, 2.14 | 0.0693, 1.83 | 0.1595, 1.74 |
-| model_match: (a), (b), (c), row | 54.9, 11.2, 88.4, 88.4 % | 46.2, 16.6, 88.6, 88.6 % | 44.9, 2.8, 59.6, 59.6 % |
-| largest error after the code step, lock kept | +25.7 ps, 1 | +31.7 ps, 1 | +25.4 ps, 1 |
-| power | 0.821 mW | 0.641 mW | 1.102 mW |
+| preset code, lock point, balance point | 34, 0.33601 V, 0.33560 V | 9, 0.32023 V, 0.31989 V | 55, 0.35209 V, 0.35168 V |
+| balance run: error at the lock point, at zero charge, charge a ps | -4.55, -1.05 ps, 18.7 aC | -4.83, -2.11 ps, 15.6 aC | -3.22, +0.30 ps, 23.7 aC |
+| `vc` moved by the launch, lock run's initial `vc` | -2.067 mV, 0.33767 V | -1.434 mV, 0.32133 V | -2.966 mV, 0.35465 V |
+| locked, from the settling point to cycle 104 | 1 | 1 | 1 |
+| settled, settling point, largest neighbours' mean off the window's mean | 1, cycle 32, 0.05 ps | 1, cycle 20, 0.04 ps | 1, cycle 31, 0.00 ps |
+| spur, cycles 40 to 55, and f_ref/2 sideband | -37.02, -80.4 dBc | -42.49, -89.7 dBc | -36.13, -83.5 dBc |
+| static error, error at `x`, `out_step` | -0.81, 1.29, 3.54 ps | -2.06, 0.10, 2.02 ps | +0.40, 1.81, 3.93 ps |
+| `vc` drift over the judged window | +0.013 mV | -0.010 mV | 0.000 mV |
+| phase step: `vc` excursion | -0.336 mV | -0.247 mV | -0.523 mV |
+| period step: decay, g_loop | 10.1 cycles, 0.0940 | 14.4 cycles, 0.0673 | 6.6 cycles, 0.1407 |
+| period step: settled `vc` change | -1.131 mV | -1.208 mV | -1.170 mV |
+| g_model at the transistors' lock point, ratio to g_loop | 0.0967, 1.029 | 0.0636, 0.944 | 0.1462, 1.040 |
+| model_match: (a), (b), (c), row | 10.5, 6.2, 3.1, 10.5 % | 0.6, 3.9, 2.2, 3.9 % | 6.0, 3.6, 1.5, 6.0 % |
+| largest error after the code step, lock kept | +22.2 ps, 1 | +25.3 ps, 1 | +24.0 ps, 1 |
+| power | 0.823 mW | 0.643 mW | 1.103 mW |
 
-Because `vc` still rose through the judged window, the phase step's excursion is read against a
-mean that lies about half the window's drift below the `vc` at the step, so part (c) reads
-small here, and the static errors and spurs are those of a loop still settling.
+The static errors agree with the balance runs' errors at zero net charge within 0.3 ps. Before
+the capacitor (clean-clone CI run of commit 4d1f1af) the same corners read static errors of
++3.63, +5.17 and +2.25 ps, spurs of -29.66, -28.46 and -32.55 dBc, and g_loop 0.0692, 0.0524 and
+0.1093, 1.59, 1.32 and 1.46 times the model's. A run of the tt preset of that commit at a 1.25 ps
+step to the end of the judged window read -28.48 dBc against -28.35 dBc at 2.5 ps from the same
+start, 0.13 dB apart.
