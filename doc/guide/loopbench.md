@@ -252,6 +252,7 @@ fit scaled the pump's currents by the ring's load.
 The static errors agree with the balance runs' errors at zero net charge within 0.3 ps. Before
 the capacitor (clean-clone CI run of commit 4d1f1af) the same corners read static errors of
 +3.63, +5.17 and +2.25 ps, spurs of -29.66, -28.46 and -32.55 dBc, and g_loop 0.0692, 0.0524 and
-0.1093, 1.59, 1.32 and 1.46 times the model's. A run of the tt preset of that commit at a 1.25 ps
-step to the end of the judged window read -28.48 dBc against -28.35 dBc at 2.5 ps from the same
-start, 0.13 dB apart.
+0.1093, 1.59, 1.32 and 1.46 times the model's. A run from the tt preset above at a 1.25 ps step
+to the end of the judged window (`--preset-from` the tt run folder, `--step 1.25 --window-only`,
+30.3 minutes of lock run) read -36.94 dBc against -37.02 dBc at 2.5 ps, 0.08 dB apart, with a
+static error of -0.82 against -0.81 ps.
