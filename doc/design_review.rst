@@ -339,7 +339,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Loop bench: ``g_loop``, ``g_model`` (the model's blocks at the preset code and the
        transistors' lock point), ``g_model_over_loop``; model_match at every corner; the
        balance run's charge a picosecond.
-     - met in design runs: the cause was the ring's ripple on the pump's bias, which a 300 fF capacitor on ``ib`` removes (doc/notes/163), and the fit scales the pump's currents by the ring's load on that bias (doc/model.md); g_loop 0.0940, 0.0673 and 0.1407 at tt, ss and ff against g_model 0.0967, 0.0636 and 0.1462 (ratios 1.029, 0.944 and 1.040), model_match 10.5, 3.9 and 6.0 % (schematic against model, loop bench design runs, preset and lock run on the netlist with the capacitor, model side read again with ``--reread`` on the corrected fit); at the range's corners (``--fref``, design runs) 200 MHz at ff 125 C (code 62) reads g 0.2042 against 0.2299 (1.126), model_match 17.1 % and spur -32.98 dBc, and 300 MHz at ss -40 C (code 0, preset by hand at 0.384 V because the preset's two fastest levels stalled) 0.0479 against 0.0508 (1.060), model_match 20.7 % with the run not settled by the judged window, spur -41.76 dBc; the charge table of doc/notes/140 to 144 is not used
+     - met in design runs: the cause was the ring's ripple on the pump's bias, which a 300 fF capacitor on ``ib`` removes (doc/notes/163), and the fit scales the pump's currents by the ring's load on that bias (doc/model.md); g_loop 0.0940, 0.0673 and 0.1407 at tt, ss and ff against g_model 0.0967, 0.0636 and 0.1462 (ratios 1.029, 0.944 and 1.040), model_match 10.5, 3.9 and 6.0 % (schematic against model, loop bench design runs, preset and lock run on the netlist with the capacitor, model side read again with ``--reread`` on the corrected fit; the same figures in the clean-clone CI run of commit f6af8e8); at the range's corners (``--fref``, design runs) 200 MHz at ff 125 C (code 62) reads g 0.2042 against 0.2299 (1.126), model_match 17.1 % and spur -32.98 dBc, and 300 MHz at ss -40 C (code 0, preset by hand at 0.384 V because the preset's two fastest levels stalled) 0.0479 against 0.0508 (1.060), model_match 20.7 % with the run not settled by the judged window, spur -41.76 dBc; the charge table of doc/notes/140 to 144 is not used
    * - R6-2
      - The ss lock run's tau of 15.7 cycles is 2.5 MHz, so bandwidth_low misses on
        transistors too; R C_f (2.25 times) and 1 - T_fix/T carry the spread, which moving
@@ -349,7 +349,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        lock point; a MOS C_f that follows the process instead of cspread.
      - bandwidth_low and bandwidth_high on the corrected model; ``benches/unit/cf.sp``;
        ``benches/unit/tfix.sp`` and ``tfix_fast.sp``.
-     - missed: on the corrected model bandwidth_low reads 2.342 MHz (ss 0.70 V) and bandwidth_high 12.98 MHz (ff 0.735 V) (model bench design runs with the pump's bias capacitor); on transistors the ss loop's g is 0.0673 at 4 GHz, about 2.8 MHz; the complementary MOS C_f is flat within 1.020 to 1.054 but pushes 8 to 27 nA onto ``vc`` against 1 nA (doc/notes/160), so the netlist keeps the ideal C_f; T_fix/T at ss is 0.572 (125 C) and 0.460 (-40 C), 0.49 to 0.52 and 0.39 with a faster mux and input stage that costs range_low at ff (doc/notes/162); alpha not re-centred, because a larger copy raises both ends together (``cf-mos-capacitor``, ``tfix-ss-highest-lock`` and the bandwidth rows on ``signoff/pending``)
+     - missed: on the corrected model bandwidth_low reads 2.342 MHz (ss 0.70 V) and bandwidth_high 12.98 MHz (ff 0.735 V) (model bench, clean-clone CI run of commit f6af8e8); on transistors the ss loop's g is 0.0673 at 4 GHz, about 2.8 MHz; the complementary MOS C_f is flat within 1.020 to 1.054 but pushes 8 to 27 nA onto ``vc`` against 1 nA (doc/notes/160), so the netlist keeps the ideal C_f; T_fix/T at ss is 0.572 (125 C) and 0.460 (-40 C), 0.49 to 0.52 and 0.39 with a faster mux and input stage that costs range_low at ff (doc/notes/162); alpha not re-centred, because a larger copy raises both ends together (``cf-mos-capacitor``, ``tfix-ss-highest-lock`` and the bandwidth rows on ``signoff/pending``)
    * - R6-4
      - The ss lock run starts near 0 ps and still moves from 3.75 to 4.49 ps through the
        judged window; at tt and ff the 5 ps step scatters the error by 1.31 ps rms, against
@@ -358,7 +358,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Lock run at 2.5 ps at most, started at its balance point from the preset's open-loop
        charge, the preset read once its period is steady; two-run form past 30 minutes.
      - Loop bench ``settled`` at every corner; two design runs at 2.5 and 1.25 ps at tt.
-     - met in the bench: 2.5 ps step, balance run and a launch run that cancels vc's move at the launch (doc/notes/150 to 152); settled = 1 at tt, ss and ff (cycles 32, 20 and 31, spread 0.05, 0.04 and 0.00 ps; schematic, loop bench design runs with the pump's bias capacitor); 1.25 ps reads 0.08 dB from 2.5 ps over the judged window at tt (-36.94 against -37.02 dBc from the same preset, design runs with the capacitor; 0.13 dB before it); the lock run took 25.1, 23.3 and 27.6 minutes a corner, three at once beside other jobs, so no corner needs the two-run form, which is not built (``loop-two-run-form`` on ``signoff/pending``)
+     - met in the bench: 2.5 ps step, balance run and a launch run that cancels vc's move at the launch (doc/notes/150 to 152); settled = 1 at tt, ss and ff (cycles 32, 20 and 31, spread 0.05, 0.04 and 0.00 ps; schematic, loop bench design runs with the pump's bias capacitor); 1.25 ps reads 0.08 dB from 2.5 ps over the judged window at tt (-36.94 against -37.02 dBc from the same preset, design runs with the capacitor; 0.13 dB before it); the lock run took 32.2, 30.0 and 35.3 minutes in the clean-clone CI run of commit f6af8e8 (eight processes at once) and 25.1, 23.3 and 27.6 minutes in design runs three at once; no run alone was timed, and the two-run form is not built (``loop-two-run-form`` on ``signoff/pending``)
    * - R6-5
      - The phase step's vc kick was read against the period step's fitted settling 28
        cycles after it, so ff read 13.3 % and 47.6 % in two runs of nearly the same circuits.
@@ -366,7 +366,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Phase step first, from the settled window, its kick read against the window's flat
        vc; then the period step, then the code step.
      - Loop bench's schedule (``doc/guide/loopbench.md``); part (c) of model_match.
-     - met in the bench: phase step at cycle 56 after the judged window at 40 to 55, kick -0.336 (tt), -0.247 (ss), -0.523 mV (ff) (schematic, loop bench design runs with the pump's bias capacitor); part (c) at ff read 1.5 % on the corrected model, and the clean-clone CI run gives the second ff run
+     - met in the bench: phase step at cycle 56 after the judged window at 40 to 55, kick -0.336 (tt), -0.247 (ss), -0.523 mV (ff) (schematic, loop bench design runs with the pump's bias capacitor); part (c) at ff read 1.485 % in the design run on the corrected model and 1.485 % in the clean-clone CI run of commit f6af8e8, the same circuits and start
    * - R6-6
      - The model bench's ramp starts 64 mV above the low trip at tt, not a tenth of the
        window (26 mV), and the whole ramp moves vc 13.6 mV, so no ramp makes a code step.

@@ -44,24 +44,25 @@ Icarus), *logic* (the logic's testbench around the tt model) or *layout* (the lo
 the kit's OpenROAD flow), and names its run. Every row that is not met stands on
 `signoff/pending` with its reason, so `signoff run` ends SIGNOFF OPEN, not PASS, and
 `signoff run --release` ends SIGNOFF FAIL (release run of commit 18a34c9: 13 of 21 rows and 3
-of 4 faults pass). The core holds 534 devices.
+of 4 faults pass; the clean-clone CI run of commit f6af8e8 passes 15 of 21 rows, spur and
+model_match among them). The core holds 534 devices.
 
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 0 failures | logic, `tb/run.py`, clean-clone CI run of commit 07dda7a | met |
-| lock_typical, lock | locked | 1 at tt (code 34), ss (9) and ff (55), each settled by the judged window (cycles 34, 28 and 40) and judged from there to the end (105 cycles at a 2.5 ps step), through the phase, period and one-LSB code steps (largest error after the code step 25.7, 31.5, 25.4 ps) | schematic, loop bench, clean-clone CI run of commit 4d1f1af | met |
-| power | <= 12 mW | 0.822 mW (tt), 0.641 (ss), 1.103 (ff) | schematic, same run | met |
-| spur | <= -32 dBc | -29.66 (tt), -28.46 (ss), -32.55 dBc (ff); f_ref/2 sideband -77.1, -75.1, -77.7 dBc; the injected edge's displacement (8.2, 9.5, 5.8 ps) gives most of it | schematic, same run | missed at tt and ss |
-| model_match | <= 20 % | 38.8 % (tt), 25.2 % (ss), 44.2 % (ff); the model's g is 1.59, 1.32 and 1.46 times the transistors' | schematic against model, loop bench, same run | missed |
+| logic_bench | 0 failures | 0 failures | logic, `tb/run.py`, clean-clone CI run of commit f6af8e8 | met |
+| lock_typical, lock | locked | 1 at tt (code 34), ss (9) and ff (55), each settled by the judged window (cycles 32, 20 and 31) and judged from there to the end (105 cycles at a 2.5 ps step), through the phase, period and one-LSB code steps (largest error after the code step 22.2, 25.3, 24.0 ps) | schematic, loop bench, clean-clone CI run of commit f6af8e8 | met |
+| power | <= 12 mW | 0.823 mW (tt), 0.643 (ss), 1.103 (ff) | schematic, same run | met |
+| spur | <= -32 dBc | -37.02 (tt), -42.49 (ss), -36.13 dBc (ff); f_ref/2 sideband -80.4, -89.7, -83.5 dBc; the injected edge lands 3.5, 2.0 and 3.9 ps off the ring's own since the pump's bias capacitor (doc/notes/163) | schematic, same run | met (stretch -38 met at ss) |
+| model_match | <= 20 % | 10.5 % (tt), 3.9 % (ss), 6.0 % (ff); the model's g is 1.029, 0.944 and 1.040 times the transistors' (g_loop 0.0940, 0.0673, 0.1407) | schematic against model, loop bench, same run | met |
 | range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.132 GHz (ff 125 C), f_max 4.929 GHz (ss 125 C) and 4.954 (ss -40 C); under mismatch f_min 3.642 (ff -40 C) and 3.602 GHz (ff 125 C), f_max 4.614 (ss 125 C) and 4.349 GHz (ss -40 C) | schematic; nominal: line bench, same run; mismatch (seeds 1 to 20 at the end codes and carries, `make line-mc CODES=ends`, not in sign-off: 31 to 46 minutes a corner-temperature): `signoff sim` design runs of commit 7e91a56 | nominal met; missed under mismatch (four attempts, doc/notes/95 to 99) |
 | code_overlap, carry_overlap | >= 0.25 steps | nominal 30.5 and 52.2 steps or more (ff -40 C lowest); under mismatch mean - 3 sigma at the major carries -9.6 (ff 125 C) to -1298.9 steps (ss -40 C) | schematic, same runs as range | nominal met; missed under mismatch (three attempts, doc/notes/103 to 106) |
-| bandwidth_low | >= 3 MHz | tt 3.74 to 4.07, ss 2.51 to 2.82, ff 6.10 to 6.32 MHz | model, model bench at 9 corner-supply points, clean-clone CI run of commit 07dda7a | missed at ss |
-| bandwidth_high | <= 12 MHz | tt 5.17 to 6.50, ss 3.68 to 4.30, ff 8.41 to 12.67 MHz | model, same run | missed at ff 0.735 V |
-| relock | <= 2 us | 0.805 to 0.84 us | model, same run | met |
-| ramp_tracking | 0 cycles | 0 at every point (no code step) | model, same run | met |
+| bandwidth_low | >= 3 MHz | tt 3.60 to 3.77, ss 2.34 to 2.61, ff 5.62 to 5.89 MHz | model, model bench at 9 corner-supply points, clean-clone CI run of commit f6af8e8 | missed at ss |
+| bandwidth_high | <= 12 MHz | tt 5.05 to 6.63, ss 3.68 to 4.35, ff 8.40 to 12.98 MHz | model, same run | missed at ff 0.735 V |
+| relock | <= 2 us | 0.805 to 0.845 us | model, same run | met |
+| ramp_tracking | 0 cycles | 0 at every point (no code step: the start lies 24 to 77 mV from its trip, and vc drifts 0.2 to 11.8 mV over the ramp) | model, same run | met |
 | no_fit | flagged | 1 at every point | model, same run | met |
-| duty_low, duty_high | 45 to 55 % | 46.70 to 52.73 % (tt), 48.76 to 53.70 % (ss), 45.36 to 52.51 % (ff) over 20 mismatch seeds; nominal 49.72, 51.23, 48.86 % | schematic, duty bench, clean-clone CI run of commit 07dda7a | met |
-| jitter, jitter_stretch | <= 3.5 ps (stretch 2.5) | estimate 0.993 (tt), 1.197 (ss), 0.799 ps (ff), integrated 1 to 125 MHz; converter 0.63 to 1.02, ring 0.48 to 0.61, pump 0.12 ps | schematic, estimate (ISF and `.noise`), jitter bench, `signoff run --release` of commit 18a34c9 | met |
+| duty_low, duty_high | 45 to 55 % | 46.69 to 52.73 % (tt), 48.76 to 53.70 % (ss), 45.36 to 52.51 % (ff) over 20 mismatch seeds | schematic, duty bench, clean-clone CI run of commit f6af8e8 | met |
+| jitter, jitter_stretch | <= 3.5 ps (stretch 2.5) | estimate 0.994 (tt), 1.198 (ss), 0.803 ps (ff), integrated 1 to 125 MHz; converter 0.63 to 1.02, ring 0.48 to 0.61, pump 0.12 ps | schematic, estimate (ISF and `.noise`), jitter bench, same run | met |
 | flow_setup, flow_hold, flow_drc | >= 0 ns, >= 0 ns, 0 | setup 0.181 ns (slow), hold 0.024 ns (fast), 0 violations; 1155 cells, 139.79 um², 0.384 mW at the fast corner | layout, flow bench (`flow/run.py`), same run | met |
 
 With every wire load doubled (0.30 fF, `make wire2`) the loop locks at every corner and duty holds, but f_max at ss falls to 4.675 GHz with nominal devices, so range_high and the model's relock at 300 MHz miss there; `doc/datasheet.md` gives each row's figure and margin at both wire loads, the power by block, the area (the logic's from its flow, the analog core's an estimate of 197 um² from its devices) and the phase noise by source.

@@ -109,15 +109,16 @@ Every figure not met stands on `signoff/pending` with its reason. In short:
   model then relocks in 5.83 us and locks in 2 of its 4 cold starts.
 - **Spur** is met at every corner at 0.15 fF since the pump's bias capacitor of doc/notes/163:
   -37.0 (tt), -42.5 (ss) and -36.1 dBc (ff), with the injected edge 2.0 to 3.9 ps off the
-  ring's own (schematic, loop bench design runs). Before it, the margins table below read
-  misses at ss, and at tt and ss with doubled wire loads.
+  ring's own (schematic, loop bench, clean-clone CI run of commit f6af8e8). Before it, the
+  margins table below read misses at ss, and at tt and ss with doubled wire loads.
 - **Duty** is met at every corner under mismatch at both loads.
 - **Bandwidth** misses at ss (low) at both loads, and at ff 0.735 V (high) at 0.15 fF. On the
   model with the pump's currents under the ring's load it reads 2.34 MHz at ss 0.70 V and
-  12.98 MHz at ff 0.735 V (model bench design runs).
+  12.98 MHz at ff 0.735 V (model bench, clean-clone CI run of commit f6af8e8).
 - **Model match** is met at every corner since the pump's bias capacitor and the loaded pump
   fit: 10.5 (tt), 3.9 (ss) and 6.0 % (ff), the model's g within 6 % of the transistors'
-  (loop bench design runs). The margins table below predates both and reads 28 to 55 %.
+  (loop bench, clean-clone CI run of commit f6af8e8). The margins table below predates both
+  and reads 28 to 55 %.
 - **Power** is under a tenth of the limit.
 - **Jitter** (estimate) is met at every corner with more than 2.2 ps of margin.
 - **Flow**: the routed logic meets setup and hold at the kit's slow and fast corners with a

@@ -219,9 +219,10 @@ so these are not minutes alone:
 The lock run costs about 14 to 16 s a reference cycle here. Nearly all of the time is spent
 evaluating the BSIM-CMG devices, so the cost follows the device count times the iteration
 count. A settling run with the oscillator and divider behavioural keeps about three quarters
-of the devices and saves too little (doc/notes/89), so the bench runs whole on transistors,
-and no corner needs the specification's two-run form. If a corner's lock run needs over 30
-minutes, the schedule can still give up 6 cycles (the judged window at edge 34, the earliest
+of the devices and saves too little (doc/notes/89), so the bench runs whole on transistors.
+In the clean-clone CI run of commit f6af8e8, eight processes at once, the lock run took 32.2 (tt), 30.0 (ss) and
+35.3 minutes (ff) and the whole bench 46.1, 43.5 and 50.5. The specification's two-run form is
+not built. The schedule can still give up 6 cycles (the judged window at edge 34, the earliest
 that the armed rules allow), because every corner now settles by cycle 32.
 
 ## Results
@@ -229,7 +230,8 @@ that the armed rules allow), because every corner now settles by cycle 32.
 Schematic (transistors with estimated wire loads), logic in Icarus, ideal C_f, 105 cycles at
 the 2.5 ps step, on the netlist with the pump's bias capacitor (doc/notes/163): design runs
 `python3 benches/loop.py --corner X`, with the model side read again by `--reread` once the
-fit scaled the pump's currents by the ring's load.
+fit scaled the pump's currents by the ring's load. The clean-clone CI run of commit f6af8e8 read the same
+figures.
 
 | Figure | tt, 25 C | ss, 125 C | ff, -40 C |
 |---|---|---|---|
