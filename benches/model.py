@@ -246,14 +246,14 @@ def main():
                     f"{f['pump'][1][j] * 1e6:.3f} uA, static error {modelfit.static_error(f['pump'], j) * 1e12:.2f} ps")
         print(f"static_err_over_limit = {worst:.3g}")
 
-        # g where the loop bench presets: the code nearest 0.475 vdd at 4 GHz
+        # g near where the loop bench presets: the code nearest 0.475 vdd at 4 GHz (the loop
+        # bench prints the model's g at its own preset code and vc)
         temp0 = c["temp"]
         pre = lock_code(par, temp0, 250e6, 0.475 * par.vdd)
         if pre is None:
             raise BenchError(f"no code locks at 4 GHz inside the window at {temp0:g} C")
         g_pre, tfix_pre = par.loop_gain(pre[0], pre[1], temp0)
-        h = 1e-3
-        kt = 16 * abs(par.period(pre[0], pre[1] + h, temp0) - par.period(pre[0], pre[1] - h, temp0)) / (2 * h)
+        kt = par.kt16(pre[0], pre[1], temp0)
         say(f"loop preset in the model: k={pre[0]}, vc {pre[1]:.4f} V at {temp0:g} C, 16 K_T {kt * 1e9:.3f} ps/mV")
         print(f"g_model_preset = {g_pre:.4g}")
         print(f"tfix_over_t_preset = {tfix_pre:.4g}")

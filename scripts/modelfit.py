@@ -626,8 +626,7 @@ def fit_temp(c, temp, out, cells, r_name, say):
     tau = parse_tau(run_deck(deck_tau(cells, temp, at(vm), t_vm), d, "model_tau", temp), c["vdd"])
     say(f"  {tag}: lock detector done ({time.time()-t0:.0f} s)")
     return {"tau_ratio": tau, "taps": taps, "conv_vc": cvc, "conv_i": ci, "conv_ir": cir, "trips": trips,
-            "pump_vc": np.array(pump_levels), "pump": pump, "pump_load": (ru, rd), "ring": ring,
-            "ring_levels": ring_levels,
+            "pump_vc": np.array(pump_levels), "pump": pump, "ring": ring, "ring_levels": ring_levels,
             "ring_ratio": ratio}
 
 
@@ -783,12 +782,15 @@ class Params:
                 lo = mid
         return 0.5 * (lo + hi)
 
+    def kt16(self, k, vc, temp):
+        """16 |dT/dvc| (s/V): the error's change at the detector a volt of vc."""
+        h = 1e-3
+        return 16.0 * abs(self.period(k, vc + h, temp) - self.period(k, vc - h, temp)) / (2 * h)
+
     def loop_gain(self, k, vc, temp):
         """g = 16 |dT/dvc| icp / C_f at a lock point, and T_fix/T."""
-        h = 1e-3
-        slope = abs(self.period(k, vc + h, temp) - self.period(k, vc - h, temp)) / (2 * h)
         up, dn = self.pump(vc, temp)
-        return 16.0 * slope * 0.5 * (up + dn) / self.cf, self.end("t_fix", temp, index=k) / self.period(k, vc, temp)
+        return self.kt16(k, vc, temp) * 0.5 * (up + dn) / self.cf, self.end("t_fix", temp, index=k) / self.period(k, vc, temp)
 
 
 # ---- figures from the model's runs
