@@ -215,7 +215,8 @@ module mdll_model (
       e = t_launch + 16.0 * t_run - t_edge;
       capture = 0.5 * t_run;
       err_ps = e;
-      early <= #20 (e < 0.0);
+      // early is tc sampled at this edge, so tc's lag counts against the ring
+      early <= #20 (e + 1.0e12 * blend(t_tc[0], t_tc[1]) < 0.0);
       lock_err <= #100 pd_en && (e > tau_ps || -e > tau_ps);
       if (pd_en && !forced) begin
         up_w = (e > capture ? capture : (e > 0.0 ? e : 0.0)) * 1.0e-12 + at_vc(3, vc);

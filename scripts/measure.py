@@ -408,3 +408,41 @@ def kick_phases(ref_rises, kicks, period):
             raise MeasureError(f"kick at {tk:.4e} s comes before the first rising edge")
         out.append(((tk - before[-1]) / period) % 1.0)
     return np.array(out)
+
+
+def trial_read(t, ref, fb, tc, early, vdd, launch_src, read_src, n_div=16):
+    """A calibration trial read as the logic reads it.
+
+    launch_src and read_src are the source times of the launching reference rise and of the
+    rise at which the logic's first synchroniser flop takes `early`; the first rise of `ref`
+    after each is used. Returns the lead of the ring's 16th rise after the launch on the
+    sampling rise (positive: ring fast), tc's first toggle after the launch counted from the
+    sampling rise (positive: after it), the ring's frequency over its free cycles and `early`
+    as the synchroniser sees it (1 fast, 0 slow)."""
+    t, ref = _series(t, ref)
+    _, fb = _series(t, fb)
+    _, tc = _series(t, tc)
+    _, early = _series(t, early)
+    thr = vdd / 2
+    rises = crossings(t, ref, thr, rising=True)
+    launch = rises[rises > launch_src]
+    read = rises[rises > read_src]
+    if launch.size < 2 or read.size == 0 or not read[0] > launch[1]:
+        raise MeasureError("no launching, sampling or reading edge of ref")
+    launch, sample, read = launch[0], launch[1], read[0]
+    ring = crossings(t, fb, thr, rising=True)
+    ring = ring[ring > launch]
+    if ring.size < n_div:
+        raise MeasureError(f"{ring.size} rises of fb after the launch, under {n_div}")
+    toggles = np.sort(np.concatenate([crossings(t, tc, thr, True), crossings(t, tc, thr, False)]))
+    toggles = toggles[toggles > launch]
+    if toggles.size == 0:
+        raise MeasureError("tc never toggles after the launch")
+    before = t <= read - 1e-12
+    if not np.any(before):
+        raise MeasureError("no early sample before the reading edge")
+    seen = float(early[before][-1])
+    if thr - 0.1 * vdd < seen < thr + 0.1 * vdd:
+        raise MeasureError(f"early at {seen:.3f} V at the reading edge, neither high nor low")
+    return {"lead": sample - ring[n_div - 1], "tc_after": toggles[0] - sample,
+            "f_ring": (n_div - 1) / (ring[n_div - 1] - ring[0]), "fast": int(seen > thr)}

@@ -27,6 +27,7 @@ RING_SETTLE_NS = 8.5        # first code on the loaded converter, from its opera
 RING_SETTLE_UIC_NS = 30.0   # the same from 0 V
 RING_SLOT_NS = 5.5          # each later code
 RING_WINDOW_NS = 2.9        # periods measured at the end of each slot
+TC_LEAD_NS = 5.4            # tc's lag is read from this long before the first slot ends: 16 periods of the slowest k = 0 ring and the lag
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I)
 
@@ -213,8 +214,10 @@ def code_sources(schedule):
     return out
 
 
-def ring_core(cells):
-    """Mux, cells, banks and the core's loads on fb, as the ring sees them in the core."""
+def ring_core(cells, hold=True):
+    """Mux, cells, banks and the core's loads on fb, as the ring sees them in the core.
+
+    With hold False the divider counts the free-running ring; the mux stays on fb."""
     return (instance(cells, "Xm", "mdll_injmux", vss=0) + "\n"
             + instance(cells, "X1", "mdll_csinv", **{"in": "x", "out": "y", "vss": 0}) + "\n"
             + instance(cells, "X2", "mdll_csinv", **{"in": "y", "out": "fb", "vss": 0}) + "\n"
@@ -225,7 +228,8 @@ def ring_core(cells):
             + instance(cells, "Xdiv", "mdll_div16", ck="fb", sel="dsel", selb="dselb", vss=0) + "\n"
             + instance(cells, "Xpfd", "mdll_pfd", en="pd_en", up="pu", upb="pub", dn="pd", dnb="pdb", vss=0) + "\n"
             + instance(cells, "Xob", "mdll_outbuf", **{"in": "fb", "out": "ck_out", "vss": 0}) + "\n"
-            + "Cload ck_out 0 20f\nVref ref 0 0\nVsel sel 0 0\nVselb selb 0 {vdd}\nVhold hold 0 {vdd}\n"
+            + "Cload ck_out 0 20f\nVref ref 0 0\nVsel sel 0 0\nVselb selb 0 {vdd}\n"
+            + f"Vhold hold 0 {'{vdd}' if hold else 0}\n"
             + "Vpden pd_en 0 0\n")
 
 
@@ -242,10 +246,17 @@ def deck_ring_loaded(cells, temp, level, codes=FIT_CODES, uic=False):
 
     The converter starts from its operating point, so it settles on the ring's load
     within a few ns; a code step settles within about 2 ns. With uic (for a point
-    without an operating point) it starts from 0 V and gets RING_SETTLE_UIC_NS.
+    without an operating point) it starts from 0 V and gets RING_SETTLE_UIC_NS. The divider
+    counts, so the deck also reads tc's lag after a 16th rise in the first slot.
     """
-    schedule, stop, windows = ring_schedule(codes, RING_SETTLE_UIC_NS if uic else RING_SETTLE_NS)
-    meas = ""
+    settle = RING_SETTLE_UIC_NS if uic else RING_SETTLE_NS
+    schedule, stop, windows = ring_schedule(codes, settle)
+    # tc's lag in the first slot: the 16th rise is the first fb rise after sel rises
+    td = settle - TC_LEAD_NS
+    meas = (f"meas tran tcs when v(dsel)=$&thr rise=1 td={td:.4f}n\n"
+            "meas tran tcf when v(fb)=$&thr rise=1 td=$&tcs\n"
+            "meas tran tct when v(tc)=$&thr cross=1 td=$&tcf\n"
+            'let tclag = tct - tcf\necho "ringtc_lag = $&tclag"\n')
     for k, start, end in windows:
         meas += (f"meas tran ta{k} when v(fb)=$&thr rise=1 td={start:.4f}n\n"
                  f"meas tran tb{k} when v(fb)=$&thr rise={RING_PERIODS + 1} td={start:.4f}n\n"
@@ -255,10 +266,20 @@ def deck_ring_loaded(cells, temp, level, codes=FIT_CODES, uic=False):
     return (head(temp) + f"Vvc vc 0 {level:.5f}\n"
             + instance(cells, "Xv", "mdll_v2i", vss=0) + "\n"
             + instance(cells, "Xcp", "mdll_cp", up=0, dn=0, upb="vdd", dnb="vdd", vss=0) + "\n"
-            + ring_core(cells) + code_sources(schedule)
+            + ring_core(cells, hold=False) + code_sources(schedule)
             + ".ic v(x)={vdd} v(y)=0 v(fb)={vdd}\n.control\noption method=trap rshunt=1e10\n"
             + "let thr = @vdd[dc]/2\n"
             + f"tran 4p {stop:.4f}n{' uic' if uic else ''}\n" + meas + ".endc\n.end\n")
+
+
+def parse_tc(text, level):
+    """tc's lag (s) after the 16th rise in one loaded-ring run."""
+    rec = records(text, "ringtc").get("lag")
+    if rec is None or len(rec) != 1:
+        raise FitError(f"loaded ring deck gave no tc lag at vc={level:.4f}")
+    if not 0 < rec[0] < 1e-9:
+        raise FitError(f"tc lag at vc={level:.4f} out of range ({rec[0]:g} s)")
+    return rec[0]
 
 
 def parse_ring_loaded(text, level):
@@ -576,7 +597,7 @@ def fit_temp(c, temp, out, cells, r_name, say):
     pump = parse_pump(pump_log, pump_levels)
     say(f"  {tag}: detector and pump done ({time.time()-t0:.0f} s)")
     # the ring on its own converter, one run a level: the fitted line
-    loaded, loaded_bias = {}, {}
+    loaded, loaded_bias, tc_lags = {}, {}, []
     for n, v in enumerate(ring_levels):
         name = f"model_ring_loaded_{n}"
         try:
@@ -589,11 +610,13 @@ def fit_temp(c, temp, out, cells, r_name, say):
             log = run_deck(deck_ring_loaded(cells, temp, v, uic=True), d, name, temp)
         loaded[v] = parse_ring_loaded(log, v)
         loaded_bias[v] = float(np.mean(parse_bias(log, "ringib", [str(k) for k in FIT_CODES])))
+        tc_lags.append(parse_tc(log, v))
     ring = {}
     for k in FIT_CODES:
         per = [loaded[v][k] for v in ring_levels]
         ring[k] = fit_line(per, [float(np.interp(v, cvc, ci)) for v in ring_levels]) + (per,)
-    say(f"  {tag}: loaded ring done ({time.time()-t0:.0f} s)")
+    say(f"  {tag}: loaded ring done, tc {' and '.join(f'{x * 1e12:.1f}' for x in tc_lags)} ps after the "
+        f"16th rise at k = 0 ({time.time()-t0:.0f} s)")
 
     # the pump on the bias that the running ring leaves it, at the ring's levels
     free_bias = parse_bias(pump_log, "pumpib", [f"{v:.5f}" for v in pump_levels])
@@ -627,7 +650,7 @@ def fit_temp(c, temp, out, cells, r_name, say):
     say(f"  {tag}: lock detector done ({time.time()-t0:.0f} s)")
     return {"tau_ratio": tau, "taps": taps, "conv_vc": cvc, "conv_i": ci, "conv_ir": cir, "trips": trips,
             "pump_vc": np.array(pump_levels), "pump": pump, "ring": ring, "ring_levels": ring_levels,
-            "ring_ratio": ratio}
+            "ring_ratio": ratio, "t_tc": float(np.mean(tc_lags))}
 
 
 def fit(c, out, say=print, jobs=2):
@@ -712,7 +735,7 @@ def write_params(result, path, generator):
             lines.append(f"t_fix_{tag}.{k} {tfix:.6g}")
             lines.append(f"k_line_{tag}.{k} {kk:.6g}")
         lines.append(f"tau_ratio_{tag} {f['tau_ratio']:.4g}")
-        lines.append(f"t_tc_{tag} 0")
+        lines.append(f"t_tc_{tag} {f['t_tc']:.4g}")
     Path(path).write_text("\n".join(lines) + "\n")
     return path
 

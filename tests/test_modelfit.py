@@ -297,5 +297,26 @@ class Netlist(unittest.TestCase):
         self.assertAlmostEqual(modelfit.eval_value("{1.5p*cspread}", {"cspread": 0.8}), 1.2e-12)
 
 
+class TcLag(unittest.TestCase):
+    def test_known_lag(self):
+        print("tc lag: 172.4 ps read from a loaded-ring log")
+        self.assertAlmostEqual(modelfit.parse_tc("ringl_0 = 2e-10 -1e-9\nringtc_lag = 1.724e-10\n", 0.4),
+                               172.4e-12, places=15)
+
+    def test_missing_or_out_of_range_fails(self):
+        for text in ("ringl_0 = 2e-10 -1e-9\n", "ringtc_lag = -3e-11\n", "ringtc_lag = 2e-9\n",
+                     "ringtc_lag = 1e-10 2e-10\n", "ringtc_lag = abc\n"):
+            with self.assertRaises(FitError, msg=text):
+                modelfit.parse_tc(text, 0.4)
+
+    def test_decks_count_with_the_divider(self):
+        print("tc lag: the loaded-ring deck runs the divider and reads tc after a sel rise")
+        cells = modelfit.subckts(modelfit.netlist_text())
+        deck = modelfit.deck_ring_loaded(cells, 25.0, 0.3)
+        self.assertIn("Vhold hold 0 0", deck)
+        self.assertIn("v(dsel)", deck)
+        self.assertIn("Vhold hold 0 {vdd}", modelfit.deck_ring(cells, 25.0, [0.3], [(0.3, 0.3)]))
+
+
 if __name__ == "__main__":
     unittest.main()
