@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CFG      = signoff/mdll.toml
 temp_arg = $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: setup loop line line-mc duty jitter logic model review unit wire2 test signoff lock clean
+.PHONY: setup loop line line-mc duty jitter logic model caltrial review unit wire2 test signoff lock clean
 
 setup:
 	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib
@@ -52,6 +52,11 @@ model: setup
 wire2: setup
 	$(SIGNOFF) sim $(CFG) loop line model duty jitter -j $(JOBS) $(if $(filter all,$(CORNER)),,--corner $(CORNER)) \
 		--at cwire=0.30e-15 --out build/wire2_$(CORNER)
+
+# the window trial at vh and k = 0 with a 300 MHz reference on the transistor core, at one
+# corner and temperature (e.g. make caltrial CORNER=ss TEMP=-40)
+caltrial: setup
+	$(PY) benches/caltrial.py --corner $(CORNER) $(temp_arg) --out build/caltrial_$(CORNER)$(TEMP)
 
 # the logic's testbench around the model (Icarus)
 logic:

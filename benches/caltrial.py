@@ -35,9 +35,9 @@ def say(text):
 def trial_timing(path=LOGIC):
     """Cycles from a window trial's start to hold's release (on that cycle's fall), the launch
     and the rise at which the logic's first synchroniser flop takes early, from the logic."""
-    m = re.search(r"parameter\s+int\s+PARK_CYCLES\s*=\s*(\d+)", Path(path).read_text())
+    m = re.search(r"parameter\s+int\s+WINDOW_PARK\s*=\s*(\d+)", Path(path).read_text())
     if not m:
-        raise ValueError(f"{path}: no PARK_CYCLES parameter")
+        raise ValueError(f"{path}: no WINDOW_PARK parameter")
     release = int(m.group(1))
     return release, release + 1, release + 3
 

@@ -223,6 +223,7 @@ def main():
                 print(f"tfix_ps_k{k}_{tag} = {f['ring'][k][0] * 1e12:.4g}")
             print(f"line_fit_resid_pct_{tag} = {100 * max(v[2] for v in f['ring'].values()):.3g}")
             print(f"tc_lag_ps_{tag} = {f['t_tc'] * 1e12:.4g}")
+            print(f"early_offset_ps_{tag} = {f['t_early'] * 1e12:.4g}")
             for (k, n), r in sorted(f["ring_ratio"].items()):
                 level = ("vl", "vh")[n]
                 print(f"ring_loaded_ratio_k{k}_{level}_{tag} = {r:.4f}")

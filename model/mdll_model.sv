@@ -38,8 +38,8 @@ module mdll_model (
   real pump_vc[0:1][0:15], icp_up[0:1][0:15], icp_dn[0:1][0:15];
   real t_rst_up[0:1][0:15], t_rst_dn[0:1][0:15];
   real t_fix[0:1][0:62], k_line[0:1][0:62];
-  real tau_ratio[0:1], t_tc[0:1];
-  integer conv_n = 0, pump_n = 0, loaded = 0;
+  real tau_ratio[0:1], t_tc[0:1], t_early[0:1];
+  integer conv_n = 0, pump_n = 0, loaded = 0, timing_seen = 0;
 
   // read the parameter file
   task automatic load(input string path);
@@ -82,7 +82,8 @@ module mdll_model (
             if (name == {"cmp_hi_trip_", tag}) hi_trip[s] = value;
             if (name == {"cmp_hi_hyst_", tag}) hi_hyst[s] = value;
             if (name == {"tau_ratio_", tag}) tau_ratio[s] = value;
-            if (name == {"t_tc_", tag}) t_tc[s] = value;
+            if (name == {"t_tc_", tag}) begin t_tc[s] = value; timing_seen++; end
+            if (name == {"t_early_", tag}) begin t_early[s] = value; timing_seen++; end
           end else begin
             if (base == {"conv_vc_", tag}) conv_vc[s][j] = value;
             if (base == {"conv_i_", tag}) conv_i[s][j] = value;
@@ -105,7 +106,7 @@ module mdll_model (
       end
     end
     $fclose(fd);
-    if (conv_n < 2 || pump_n < 2 || vdd <= 0.0 || cf <= 0.0 || temp_hot <= temp_cold) begin
+    if (conv_n < 2 || pump_n < 2 || vdd <= 0.0 || cf <= 0.0 || temp_hot <= temp_cold || timing_seen != 4) begin
       $display("mdll_model: FATAL parameter file %s is incomplete", path);
       $finish(2);
     end
@@ -215,8 +216,8 @@ module mdll_model (
       e = t_launch + 16.0 * t_run - t_edge;
       capture = 0.5 * t_run;
       err_ps = e;
-      // early is tc sampled at this edge, so tc's lag counts against the ring
-      early <= #20 (e + 1.0e12 * blend(t_tc[0], t_tc[1]) < 0.0);
+      // early is sel.fb sampled at this edge: the 16th edge must lead by the sampler's offset
+      early <= #20 (e + 1.0e12 * blend(t_early[0], t_early[1]) < 0.0);
       lock_err <= #100 pd_en && (e > tau_ps || -e > tau_ps);
       if (pd_en && !forced) begin
         up_w = (e > capture ? capture : (e > 0.0 ? e : 0.0)) * 1.0e-12 + at_vc(3, vc);

@@ -4,6 +4,7 @@
 module mdll_ctrl #(
   parameter int         K_MAX       = 62,    // highest line code
   parameter int         PARK_CYCLES = 4,     // hold cycles with code and preset applied before a launch
+  parameter int         WINDOW_PARK = 20,    // the same for a window trial, whose preset steps vc by up to 0.25 vdd
   parameter int         N_ACQ       = 128,   // acquisition register after reset
   parameter int         N_LOCK      = 64,    // consecutive clean cycles that raise locked
   parameter int         LOL_SPAN    = 8,     // cycles looked at for lock_err
@@ -53,6 +54,9 @@ module mdll_ctrl #(
   localparam int T_RELEASE = PARK_CYCLES;    // hold falls on this cycle's falling edge
   localparam int T_CAPTURE = PARK_CYCLES + 4; // early's third flop loads at the end of this cycle
   localparam int T_DECIDE  = PARK_CYCLES + 5;
+  localparam int W_RELEASE = WINDOW_PARK;     // the same for a window trial
+  localparam int W_CAPTURE = WINDOW_PARK + 4;
+  localparam int W_DECIDE  = WINDOW_PARK + 5;
 
   typedef enum logic [2:0] {
     ST_PARK, ST_SEARCH, ST_WINDOW, ST_FAIL, ST_CLOSE, ST_ACQ, ST_RUN
@@ -191,7 +195,7 @@ module mdll_ctrl #(
       cal_fail     <= 1'b0;
     end else begin
       // load early once a trial
-      if ((state == ST_SEARCH || state == ST_WINDOW) && t == 8'(T_CAPTURE))
+      if ((state == ST_SEARCH && t == 8'(T_CAPTURE)) || (state == ST_WINDOW && t == 8'(W_CAPTURE)))
         early_trial <= early_s;
 
       case (state)
@@ -234,7 +238,7 @@ module mdll_ctrl #(
 
         // window check: slow at vl, fast at vh
         ST_WINDOW: begin
-          if (t == 8'(T_DECIDE)) begin
+          if (t == 8'(W_DECIDE)) begin
             t <= '0;
             if (early_trial != window_high) begin
               state    <= ST_FAIL;
@@ -346,7 +350,7 @@ module mdll_ctrl #(
     case (state)
       ST_SEARCH: hold_next = (t < 8'(T_RELEASE));
       ST_WINDOW: begin
-        hold_next   = (t < 8'(T_RELEASE));
+        hold_next   = (t < 8'(W_RELEASE));
         preset_next = window_high ? PRE_VH : PRE_VL;
       end
       ST_CLOSE: begin

@@ -400,6 +400,60 @@ def deck_tau(cells, temp, bias, t_out, k=31):
             + ".endc\n.end\n")
 
 
+EARLY_ERRORS = [5e-12 - 3e-12 * j for j in range(16)]    # fb's rise against ref's, +5 to -40 ps
+EARLY_PERIOD = 1e-9
+
+
+def deck_early(cells, temp, bias):
+    """The early sampler fed by the divider: one fb rise a reference period, each at its own
+    error against ref; the divider is held, so sel stays high as after a count of 15."""
+    edge = 10e-12
+    ref, fb, meas = ["0 0"], ["0 0"], ""
+    for j, e in enumerate(EARLY_ERRORS):
+        t0 = 1e-9 + EARLY_PERIOD * (j + 1)
+        ref += [f"{t0:.6e} 0", f"{t0 + edge:.6e} {{vdd}}", f"{t0 + EARLY_PERIOD / 2:.6e} {{vdd}}",
+                f"{t0 + EARLY_PERIOD / 2 + edge:.6e} 0"]
+        fb += [f"{t0 + e:.6e} 0", f"{t0 + e + edge:.6e} {{vdd}}", f"{t0 + e + 0.3e-9:.6e} {{vdd}}",
+               f"{t0 + e + 0.3e-9 + edge:.6e} 0"]
+        meas += (f"meas tran tr{j} when v(ref)=$&thr rise={j + 1}\n"
+                 f"meas tran tf{j} when v(fb)=$&thr rise={j + 1}\n"
+                 f"meas tran ev{j} find v(early) at={t0 + EARLY_PERIOD / 2:.6e}\n"
+                 f"let d{j} = tf{j} - tr{j}\n"
+                 f'echo "early_{j} = $&d{j} $&ev{j}"\n')
+    stop = 1e-9 + EARLY_PERIOD * (len(EARLY_ERRORS) + 1)
+    return (head(temp) + f"Vbp vbp 0 {bias[0]:.5f}\nVbn vbn 0 {bias[1]:.5f}\n"
+            + "Vrefd refd 0 pwl(" + " ".join(ref) + ")\nVfbd fbd 0 pwl(" + " ".join(fb) + ")\n"
+            + "Xbr refd ref vdd 0 fitbuf\nXbf fbd fb vdd 0 fitbuf\nVhold hold 0 {vdd}\nVx x 0 {vdd}\n"
+            + "Vup up 0 0\nVdn dn 0 0\n"
+            + instance(cells, "Xdiv", "mdll_div16", ck="fb", vss=0) + "\n"
+            + instance(cells, "Xld", "mdll_lockdet", vss=0,
+                       **{f"a{j}": 0 for j in range(5)}, **{f"a{j}b": "vdd" for j in range(5)}) + "\n"
+            + ".ic v(xld.sb)={vdd} v(xld.q)=0 v(xld.qr)={vdd} v(xld.rb)={vdd} v(xld.r)={vdd} v(xld.c)=0\n"
+            + f".ic v(vdd)={{vdd}} v(xld.vbpr)={bias[0]:.5f} v(xld.vbnr)={bias[1]:.5f}\n"
+            + ".control\noption method=trap rshunt=1e10\nlet thr = @vdd[dc]/2\n"
+            + f"tran 2p {stop:.6e} uic\n" + meas + ".endc\n.end\n")
+
+
+def parse_early(text, vdd):
+    """The sampler's offset t_early (s): early is high when fb's rise comes before ref's by
+    more than t_early, i.e. when e + t_early < 0 with e = fb - ref."""
+    rec = records(text, "early")
+    pts = []
+    for j in range(len(EARLY_ERRORS)):
+        r = rec.get(str(j))
+        if r is None or len(r) != 2:
+            raise FitError(f"early deck printed no reading {j}")
+        pts.append((r[0], r[1] > 0.5 * vdd))
+    pts.sort()
+    high = [e for e, h in pts if h]
+    low = [e for e, h in pts if not h]
+    if not high or not low:
+        raise FitError("early does not change over the deck's errors")
+    if max(high) > min(low):
+        raise FitError(f"early not monotonic in the error: high up to {max(high):g} s, low from {min(low):g} s")
+    return -0.5 * (max(high) + min(low))
+
+
 def parse_tau(text, vdd):
     """tau over T/4 from the first trial that raised lock_err."""
     rec = records(text, "tau")
@@ -647,10 +701,11 @@ def fit_temp(c, temp, out, cells, r_name, say):
     say(f"  {tag}: unloaded ring done ({time.time()-t0:.0f} s)")
     t_vm = ring[31][0] + ring[31][1] / float(np.interp(vm, cvc, ci))
     tau = parse_tau(run_deck(deck_tau(cells, temp, at(vm), t_vm), d, "model_tau", temp), c["vdd"])
-    say(f"  {tag}: lock detector done ({time.time()-t0:.0f} s)")
+    t_early = parse_early(run_deck(deck_early(cells, temp, at(vm)), d, "model_early", temp), c["vdd"])
+    say(f"  {tag}: lock detector done, early needs fb {t_early * 1e12:.1f} ps ahead of ref ({time.time()-t0:.0f} s)")
     return {"tau_ratio": tau, "taps": taps, "conv_vc": cvc, "conv_i": ci, "conv_ir": cir, "trips": trips,
             "pump_vc": np.array(pump_levels), "pump": pump, "ring": ring, "ring_levels": ring_levels,
-            "ring_ratio": ratio, "t_tc": float(np.mean(tc_lags))}
+            "ring_ratio": ratio, "t_tc": float(np.mean(tc_lags)), "t_early": t_early}
 
 
 def fit(c, out, say=print, jobs=2):
@@ -736,6 +791,7 @@ def write_params(result, path, generator):
             lines.append(f"k_line_{tag}.{k} {kk:.6g}")
         lines.append(f"tau_ratio_{tag} {f['tau_ratio']:.4g}")
         lines.append(f"t_tc_{tag} {f['t_tc']:.4g}")
+        lines.append(f"t_early_{tag} {f['t_early']:.4g}")
     Path(path).write_text("\n".join(lines) + "\n")
     return path
 

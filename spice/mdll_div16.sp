@@ -1,24 +1,27 @@
 * mdll_div16: ripple divide-by-16 and injection select
-.subckt mdll_div16 ck x ref hold sel selb tc vdd vss
+.subckt mdll_div16 ck x ref hold sel selb tc fbi vdd vss
 * buffer fb and hold
 NIfb1p fbb ck vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ 4 fins on fb beside the ring's bank B: fbb clocks stage 0's buffer and both select stacks
 NIfb1n fbb ck vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
-NIfb2p fbi fbb vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ stage 0 clock, 4 fins: the TSPC race wants a sharp edge
+NIfb2p fbi fbb vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u $ stage 0 clock and the early sampler's fb, 4 fins: the TSPC race wants a sharp edge
 NIfb2n fbi fbb vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
 NIhp holdb hold vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ the logic sees one minimum gate
 NIhn holdb hold vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 NIh2p holdi holdb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u $ drives the five stage resets and the select stacks
 NIh2n holdi holdb vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
+NIh3p hold0 holdb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ stage 0's hold, high while held
+NIh3n hold0 holdb h0 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ released only once fb is high: the fb rise that follows ref's fall at the release is the park's, not a count
+NIh4n h0 fbi vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 
 * toggle stage 0 on every rise of fb
 NF0a a0 qb0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ stage 1, minimum: it has the whole low phase of the clock
 NF0b n1_0 fbi a0 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 NF0c n1_0 qb0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
-NF0r r0 holdi vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ hold cuts the precharge, since fb keeps running with ref while held
+NF0r r0 hold0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ hold cuts the precharge, since fb keeps running with ref while held
 NF0d n2_0 fbi r0 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 NF0e n2_0 n1_0 b0 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
 NF0f b0 fbi vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
-NF0g n2_0 holdi vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ hold: n2 low, so qb high (count 0)
+NF0g n2_0 hold0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ hold: n2 low, so qb high (count 0)
 NF0h qb0 n2_0 vdd vdd pmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=0.216u pdej=0.216u $ qb0 clocks stage 1 (6 fins) and drives q0
 NF0i qb0 fbi c0 vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u $ qb0 falls one gate after fbi at the 15th rise, the set's last count bit
 NF0j c0 n2_0 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
@@ -146,4 +149,6 @@ Cw47 selb 0 {cwire}
 Cw48 tc 0 {cwire}
 Cw49 x 0 {cwire}
 Cw50 ref 0 {cwire}
+Cw51 hold0 0 {cwire}
+Cw52 h0 0 {cwire}
 .ends mdll_div16

@@ -1,5 +1,5 @@
 * mdll_lockdet: lock detector and early sampler
-.subckt mdll_lockdet ref up dn tc vbp vbn a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b early lock_err vdd vss
+.subckt mdll_lockdet ref up dn sel fbi vbp vbn a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b early lock_err vdd vss
 
 * start: sb = NOR(up, dn) falls at the first rise
 Nsp1 sm up vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ NOR pull-up, series pair: 4 fins each, so sb rises soon after the detector's reset
@@ -61,19 +61,21 @@ Nlon lock_err z vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej
 Nlkp z lock_err vdd vdd pmos_rvt l=160n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ keeper, 1 fin at 8x Lmin: z floats while c is low, and the last stage must overpower it
 Nlkn z lock_err vss vss nmos_rvt l=160n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 
-* early flop: TSPC on the fall of rfb = !ref, g = !tc held by a weak keeper
+* early flop: TSPC on the fall of rfb = !ref, data sel.fb, g = !(sel.fb) held by a weak keeper
 Nk1p rfb ref vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ ref buffer: the only load on ref
 Nk1n rfb ref vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Ne1n e1 tc vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Ne2n el rfb e1 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Ne3p el tc vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne3p el sel vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ el = !(sel.fbi) while ref is low: with sel high, fb high means the 16th rise has come
+Ne3q el fbi vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ne2n el rfb e1 vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ stack of three at 2 fins, so el falls within a few ps of fbi's rise
+Ne1n e1 fbi e0 vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ne0n e0 sel vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Ne4n f rfb vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Ne5p f el e2 vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Ne6p e2 rfb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Ne7n g f vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Ne8p g rfb e3 vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Ne9p e3 f vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
-Neop early g vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ output: early = tc at the ref edge
+Neop early g vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ output: early = sel.fb at the ref edge
 Neon early g vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nekp g early vdd vdd pmos_rvt l=160n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ keeper, as for z: g floats while ref is low
 Nekn g early vss vss nmos_rvt l=160n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
@@ -82,7 +84,9 @@ Nekn g early vss vss nmos_rvt l=160n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.0
 Cw1 ref 0 {cwire}
 Cw2 up 0 {cwire}
 Cw3 dn 0 {cwire}
-Cw4 tc 0 {cwire}
+Cw4 sel 0 {cwire}
+Cw47 fbi 0 {cwire}
+Cw48 e0 0 {cwire}
 Cw5 vbp 0 {cwire}
 Cw6 vbn 0 {cwire}
 Cw7 a0 0 {cwire}

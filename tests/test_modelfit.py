@@ -318,5 +318,42 @@ class TcLag(unittest.TestCase):
         self.assertIn("Vhold hold 0 {vdd}", modelfit.deck_ring(cells, 25.0, [0.3], [(0.3, 0.3)]))
 
 
+class EarlyOffset(unittest.TestCase):
+    def log(self, threshold, swap=None):
+        lines = []
+        for j, e in enumerate(modelfit.EARLY_ERRORS):
+            high = e < -threshold
+            if swap is not None and j == swap:
+                high = not high
+            lines.append(f"early_{j} = {e:.4e} {0.69 if high else 0.0001}")
+        return "\n".join(lines) + "\n"
+
+    def test_known_offsets(self):
+        print("early offset: 22.5 ps and 8.5 ps recovered within half a step")
+        for th in (22.5e-12, 8.5e-12):
+            self.assertAlmostEqual(modelfit.parse_early(self.log(th), 0.7) * 1e12, th * 1e12, delta=1.6)
+
+    def test_order_of_the_log_lines_does_not_matter(self):
+        text = "\n".join(reversed(self.log(20e-12).splitlines()))
+        self.assertAlmostEqual(modelfit.parse_early(text, 0.7) * 1e12, 20.0, delta=1.6)
+
+    def test_sign(self):
+        print("early offset: a sampler that needs fb after ref gives a negative offset")
+        self.assertLess(modelfit.parse_early(self.log(-1.5e-12), 0.7), 0)
+
+    def test_not_monotonic_fails(self):
+        with self.assertRaises(FitError):
+            modelfit.parse_early(self.log(20e-12, swap=2), 0.7)
+
+    def test_no_change_or_missing_fails(self):
+        with self.assertRaises(FitError):
+            modelfit.parse_early(self.log(-1.0), 0.7)
+        lines = self.log(20e-12).splitlines()
+        with self.assertRaises(FitError):
+            modelfit.parse_early("\n".join(lines[:-1]), 0.7)
+        with self.assertRaises(FitError):
+            modelfit.parse_early(self.log(20e-12).replace("early_3 =", "early_3 = x"), 0.7)
+
+
 if __name__ == "__main__":
     unittest.main()

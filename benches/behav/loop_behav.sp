@@ -69,7 +69,7 @@ Atcc [dfb dsel] dtcc and2
 Atc one dtcc zero dhold dtc dtcb tf
 Adiv [dsel dselb dtc] [sel selb tc] da
 *<B div16
-*T div16 Xdiv fb x ref hold sel selb tc vdd 0 mdll_div16
+*T div16 Xdiv fb x ref hold sel selb tc fbi vdd 0 mdll_div16
 *T div16 Adiv [sel tc] [dsel dtc] ad
 *>B pfd  detector: flops on the gated edges, reset 20 ps after both
 Agr [dref dsel] dgr and2
@@ -87,11 +87,12 @@ Vib ib 0 0.3
 Bcp 0 vc I = 0.5*i(Vib)*(v(up) - v(dn))/{vdd}
 *<B cp
 *T cp Xcp up upb dn dnb vc ib vdd 0 mdll_cp
-*>B lockdet  early sampler: tc at ref's rise
-Aearly dtc dref zero zero dearly dearlyb ff
+*>B lockdet  early sampler: sel.fb at ref's rise
+Aed [dsel dfb] ded and2
+Aearly ded dref zero zero dearly dearlyb ff
 Ald [dearly] [early] da
 *<B lockdet
-*T lockdet Xld ref up dn tc vbp vbn qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b early lock_err vdd 0 mdll_lockdet
+*T lockdet Xld ref up dn sel fb vbp vbn qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b early lock_err vdd 0 mdll_lockdet
 .control
 option method=trap rshunt=1e10
 tran 2p 400.0013n uic

@@ -24,7 +24,7 @@ Vib ib 0 0.3
 * the ring (levels.spice): mux, two cells, two banks, ten code latches open while sel
 XR ref sel selb kk kk kk kk kk kk kk kk kk kk vbp vbn x fb
 + qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b vdd vss mdll_ring
-XD fb x ref hold sel selb tc vdd vss mdll_div16
+XD fb x ref hold sel selb tc fbi vdd vss mdll_div16
 * code: both banks take the same five bits here (k = 62: all ones; k = 0: all zeros)
 Vcode kk_src 0 0
 Xbcode kk_src kk vdd vss linedrv n1=4 n2=16

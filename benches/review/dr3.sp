@@ -69,8 +69,8 @@ Vpf pfb 0 pwl(
 + {7.4n+1.20*tq+20p} {vdd} {7.4n+1.20*tq+170p} {vdd} {7.4n+1.20*tq+190p} 0)
 Xpfd pref pfb psel en up upb dn dnb vdd vss mdll_pfd
 * detector under test, its early sampler clocked by the same ref
-Vtc tc 0 0
-Xld pref up dn tc vbp vbn a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b early lock_err vdd vss mdll_lockdet
+Vfbi fbi 0 0
+Xld pref up dn sel fbi vbp vbn a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b early lock_err vdd vss mdll_lockdet
 * the operating point of the ring and latches is found with these nodes held
 * (the converter settles in its own operating point, which uic would skip);
 * the replica's filter starts at the ring's loaded average bias

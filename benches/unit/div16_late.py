@@ -58,7 +58,7 @@ XV vc vbp vbn ib vdd vss mdll_v2i
 Vib ib 0 0.3
 XR ref sel selb kone kzero kzero kzero kzero kone kzero kzero kzero kzero vbp vbn x fb
 + qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b vdd vss mdll_ring
-XD fb x ref hold sel selb tc vdd vss mdll_div16
+XD fb x ref hold sel selb tc fbi vdd vss mdll_div16
 Vpden pden_src 0 {vdd}
 Xbpden pden_src pd_en vdd vss linedrv n1=4 n2=16
 Xpfd ref fb sel pd_en up upb dn dnb vdd vss mdll_pfd

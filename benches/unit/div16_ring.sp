@@ -21,7 +21,7 @@ XV vc vbp vbn ib vdd vss mdll_v2i
 Vib ib 0 0.3
 XR ref sel selb kk kk kk kk kk kk kk kk kk kk vbp vbn x fb
 + qa0 qa1 qa2 qa3 qa4 qa0b qa1b qa2b qa3b qa4b vdd vss mdll_ring
-XD fb x ref hold sel selb tc vdd vss mdll_div16
+XD fb x ref hold sel selb tc fbi vdd vss mdll_div16
 * loads on fb and sel: the detector (disabled) and the output buffer into 20 fF
 Vpden pden_src 0 0
 Xbpden pden_src pd_en vdd vss linedrv n1=4 n2=16

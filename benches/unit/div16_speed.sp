@@ -32,7 +32,7 @@ Vhold hold_src 0 PWL(0 {vdd} {tst+3.25*tck} {vdd} {tst+3.25*tck+20p} 0)
 Xbhold hold_src hold vdd 0 linedrv n1=4 n2=16
 Vptr ptr 0 {tck}
 Vpst pst 0 {tst}
-Xdiv ck x ref hold sel selb tc vdd 0 mdll_div16
+Xdiv ck x ref hold sel selb tc fbi vdd 0 mdll_div16
 
 * loads of sel and selb: the mux and the detector; the ten code latches as 2 fF
 Xmux ck ref sel selb xm vdd 0 mdll_injmux

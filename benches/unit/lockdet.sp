@@ -25,7 +25,7 @@ Xbb fb b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd vss mdll_capbank cap=3
 * up and dn as the detector makes them, 52 comparisons one every 0.4 ns from
 * 0.6 ns: dn first (ring early) by 0.05 .. 1.30 of T/4 in steps of 0.05, then up
 * first by the same; both fall 50 ps after the second rose, as at the detector's reset
-Vtc tc 0 0
+Vfbi fbi 0 0
 Vup up 0 pwl(
 + 0 0 {0.6n+0.05*tq} 0 {0.6n+0.05*tq+10p} {vdd} {0.6n+0.05*tq+50p} {vdd}
 + {0.6n+0.05*tq+50p+10p} 0 {1.0n+0.10*tq} 0 {1.0n+0.10*tq+10p} {vdd}
@@ -150,7 +150,7 @@ Vdn dn 0 pwl(
 + {20.6n+1.25*tq+10p} {vdd} {20.6n+1.25*tq+50p} {vdd} {20.6n+1.25*tq+50p+10p} 0
 + {21.0n+1.30*tq} 0 {21.0n+1.30*tq+10p} {vdd} {21.0n+1.30*tq+50p} {vdd}
 + {21.0n+1.30*tq+50p+10p} 0)
-Xld ref up dn tc vbp vbn a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b early lock_err vdd vss mdll_lockdet
+Xld ref up dn sel fbi vbp vbn a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b early lock_err vdd vss mdll_lockdet
 * the operating point of the ring and latches is found with these nodes held;
 * the replica's filter starts at the ring's loaded average bias
 .ic v(x)={vdd} v(n1)=0 v(fb)={vdd}

@@ -38,7 +38,7 @@ Vhold hold_in 0 {vdd}
 Xhold hold_in hold vdd 0 linedrv
 Vpden pden_in 0 0
 Xpden pden_in pd_en vdd 0 linedrv
-Xdiv fb x ref hold dsel dselb tc vdd 0 mdll_div16
+Xdiv fb x ref hold dsel dselb tc fbi vdd 0 mdll_div16
 Xpfd ref fb sel pd_en up upb dn dnb vdd 0 mdll_pfd
 Xob fb ck_out vdd 0 mdll_outbuf
 Cload ck_out 0 20f

@@ -38,7 +38,7 @@ Vhold hold_in 0 {vdd}
 Xhold hold_in hold vdd 0 linedrv
 Vpden pden_in 0 0
 Xpden pden_in pd_en vdd 0 linedrv
-Xdiv fb x ref hold dsel dselb tc vdd 0 mdll_div16
+Xdiv fb x ref hold dsel dselb tc fbi vdd 0 mdll_div16
 Xpfd ref fb sel pd_en up upb dn dnb vdd 0 mdll_pfd
 Xob fb ck_out vdd 0 mdll_outbuf
 Cload ck_out 0 20f
@@ -77,7 +77,7 @@ X1f x_f y_f vbp_f vbn_f vdd 0 fast_csinv
 X2f y_f fb_f vbp_f vbn_f vdd 0 fast_csinv
 Xbaf y_f a0 a1 a2 a3 a4 a0b a1b a2b a3b a4b vdd 0 mdll_capbank
 Xbbf fb_f b0 b1 b2 b3 b4 b0b b1b b2b b3b b4b vdd 0 mdll_capbank cap=3
-Xdivf fb_f x_f ref hold dsel_f dselb_f tc_f vdd 0 mdll_div16
+Xdivf fb_f x_f ref hold dsel_f dselb_f tc_f fbi_f vdd 0 mdll_div16
 Xpfdf ref fb_f sel pd_en up_f upb_f dn_f dnb_f vdd 0 mdll_pfd
 Xobf fb_f ck_out_f vdd 0 mdll_outbuf
 Cloadf ck_out_f 0 20f
