@@ -1,4 +1,7 @@
 # Lamtic MDLL targets
+VENV     = build/venv
+# put the project's Python first, for the recipes and for the benches that signoff starts
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PY      ?= python3
 CORNER  ?= tt
 TEMP    ?=
@@ -8,8 +11,10 @@ temp_arg = $(if $(TEMP),--temp $(TEMP))
 
 .PHONY: setup loop line line-mc duty jitter logic model caltrial review unit wire2 test signoff lock clean
 
+# numpy, scipy and matplotlib in a virtual environment under build/
 setup:
-	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib
+	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy scipy matplotlib
 
 # main job: the whole transistor loop at tt from reset, with its lock-transient plot
 loop: setup

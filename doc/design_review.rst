@@ -383,3 +383,9 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        inside the 1 nA on ``vc``.
      - ``benches/unit/cf.sp`` (C against vc, gate current) and ``benches/unit/vc_leak.sp``.
      - missed: flat (1.020 to 1.054 over vl..vh at five corner-temperatures) but 8.2 to 26.9 nA onto ``vc`` (design runs of commit f4ec9be, doc/notes/160); gate tunnelling scales with gate area, so no gate length or NMOS to PMOS ratio brings 1.65 pF inside 1 nA (``cf-mos-capacitor`` on ``signoff/pending``)
+   * - CAL-1
+     - Window trial at ``vh``, k = 0, 300 MHz, ss 0.665 V: ``early`` read slow.
+     - high
+     - Sample ``sel``·``fb``, not ``tc``; hold stage 0 until ``fb`` rises; 20-cycle window park.
+     - ``benches/caltrial.py``, row ``cal_vh_trial``.
+     - met (design runs; doc/notes/164)

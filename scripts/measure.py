@@ -415,8 +415,8 @@ def trial_read(t, ref, fb, tc, early, vdd, launch_src, read_src, n_div=16):
 
     launch_src and read_src are the source times of the launching reference rise and of the
     rise at which the logic's first synchroniser flop takes `early`; the first rise of `ref`
-    after each is used. Returns the lead of the ring's 16th rise after the launch on the
-    sampling rise (positive: ring fast), tc's first toggle after the launch counted from the
+    after each is used. Returns how far the ring's 16th rise after the launch comes ahead of
+    the sampling rise (positive: ring fast), tc's first toggle after the launch counted from the
     sampling rise (positive: after it), the ring's frequency over its free cycles and `early`
     as the synchroniser sees it (1 fast, 0 slow)."""
     t, ref = _series(t, ref)

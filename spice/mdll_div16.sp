@@ -7,7 +7,7 @@ NIfb2p fbi fbb vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=
 NIfb2n fbi fbb vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=0.27u pdej=0.27u
 NIhp holdb hold vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ the logic sees one minimum gate
 NIhn holdb hold vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u
-NIh2p holdi holdb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u $ drives the five stage resets and the select stacks
+NIh2p holdi holdb vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u $ drives the resets of stages 1 to 4 (4 is tc) and the select stacks
 NIh2n holdi holdb vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=0.162u pdej=0.162u
 NIh3p hold0 holdb vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ stage 0's hold, high while held
 NIh3n hold0 holdb h0 vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=0.108u pdej=0.108u $ released only once fb is high: the fb rise that follows ref's fall at the release is the park's, not a count

@@ -59,7 +59,7 @@ class TrialRead(unittest.TestCase):
         self.assertEqual(r["fast"], 0)
 
     def test_half_period_ring_is_not_taken_for_the_full(self):
-        print("trial: a ring twice as fast gives twice the lead, not the same")
+        print("trial: a ring twice as fast comes 1.6 ns further ahead, not as far")
         a, b = self.read(200e-12), self.read(100e-12)
         self.assertAlmostEqual((b["lead"] - a["lead"]) * 1e12, 1600.0, delta=1.0)
 

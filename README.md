@@ -45,25 +45,32 @@ the kit's OpenROAD flow), and names its run. Every row that is not met stands on
 `signoff/pending` with its reason, so `signoff run` ends SIGNOFF OPEN, not PASS, and
 `signoff run --release` ends SIGNOFF FAIL (release run of commit 18a34c9: 13 of 21 rows and 3
 of 4 faults pass; the clean-clone CI run of commit f6af8e8 passes 15 of 21 rows, spur and
-model_match among them). The core holds 534 devices.
+model_match among them). The rows below come from the design runs of commit 53e4197, the first
+netlist with the early sampler, divider hold and window park of doc/notes/164, except the line,
+duty and jitter rows. Those come from the clean-clone CI run of commit f6af8e8, because their
+decks hold the divider parked and carry no lock detector, so that commit adds only the
+divider's three parked devices to them.
+The core holds 539 devices.
 
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 0 failures | logic, `tb/run.py`, clean-clone CI run of commit f6af8e8 | met |
-| lock_typical, lock | locked | 1 at tt (code 34), ss (9) and ff (55), each settled by the judged window (cycles 32, 20 and 31) and judged from there to the end (105 cycles at a 2.5 ps step), through the phase, period and one-LSB code steps (largest error after the code step 22.2, 25.3, 24.0 ps) | schematic, loop bench, clean-clone CI run of commit f6af8e8 | met |
-| power | <= 12 mW | 0.823 mW (tt), 0.643 (ss), 1.103 (ff) | schematic, same run | met |
-| spur | <= -32 dBc | -37.02 (tt), -42.49 (ss), -36.13 dBc (ff); f_ref/2 sideband -80.4, -89.7, -83.5 dBc; the injected edge lands 3.5, 2.0 and 3.9 ps off the ring's own since the pump's bias capacitor (doc/notes/163) | schematic, same run | met (stretch -38 met at ss) |
-| model_match | <= 20 % | 10.5 % (tt), 3.9 % (ss), 6.0 % (ff); the model's g is 1.029, 0.944 and 1.040 times the transistors' (g_loop 0.0940, 0.0673, 0.1407) | schematic against model, loop bench, same run | met |
-| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.132 GHz (ff 125 C), f_max 4.929 GHz (ss 125 C) and 4.954 (ss -40 C); under mismatch f_min 3.642 (ff -40 C) and 3.602 GHz (ff 125 C), f_max 4.614 (ss 125 C) and 4.349 GHz (ss -40 C) | schematic; nominal: line bench, same run; mismatch (seeds 1 to 20 at the end codes and carries, `make line-mc CODES=ends`, not in sign-off: 31 to 46 minutes a corner-temperature): `signoff sim` design runs of commit 7e91a56 | nominal met; missed under mismatch (four attempts, doc/notes/95 to 99) |
+| logic_bench | 0 failures | 0 failures | logic, `tb/run.py`, design run of commit 53e4197 | met |
+| lock_typical, lock | locked | 1 at tt (code 33), ss (9) and ff (55), each settled by the judged window (cycles 29, 37 and 28) and judged from there to the end (105 cycles at a 2.5 ps step), through the phase, period and one-LSB code steps (largest error after the code step 26.1, 25.3, 24.0 ps) | schematic, loop bench, design runs of commit 53e4197, one process a corner | met |
+| power | <= 12 mW | 0.816 mW (tt), 0.644 (ss), 1.104 (ff) | schematic, same runs | met |
+| spur | <= -32 dBc | -37.09 (tt), -43.57 (ss), -36.15 dBc (ff); f_ref/2 sideband -82.3, -83.8, -77.6 dBc; the injected edge lands 3.5, 1.8 and 3.9 ps off the ring's own since the pump's bias capacitor (doc/notes/163) | schematic, same runs | met (stretch -38 met at ss) |
+| model_match | <= 20 % | 7.5 % (tt), 6.9 % (ss), 6.2 % (ff); the model's g is 1.002, 0.899 and 1.047 times the transistors' (g_loop 0.0969, 0.0712, 0.1395) | schematic against model, loop bench, same runs | met |
+| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.132 GHz (ff 125 C), f_max 4.929 GHz (ss 125 C) and 4.954 (ss -40 C); under mismatch f_min 3.642 (ff -40 C) and 3.602 GHz (ff 125 C), f_max 4.614 (ss 125 C) and 4.349 GHz (ss -40 C) | schematic; nominal: line bench, clean-clone CI run of commit f6af8e8; mismatch (seeds 1 to 20 at the end codes and carries, `make line-mc CODES=ends`, not in sign-off: 31 to 46 minutes a corner-temperature): `signoff sim` design runs of commit 7e91a56 | nominal met; missed under mismatch (four attempts, doc/notes/95 to 99) |
 | code_overlap, carry_overlap | >= 0.25 steps | nominal 30.5 and 52.2 steps or more (ff -40 C lowest); under mismatch mean - 3 sigma at the major carries -9.6 (ff 125 C) to -1298.9 steps (ss -40 C) | schematic, same runs as range | nominal met; missed under mismatch (three attempts, doc/notes/103 to 106) |
-| bandwidth_low | >= 3 MHz | tt 3.60 to 3.77, ss 2.34 to 2.61, ff 5.62 to 5.89 MHz | model, model bench at 9 corner-supply points, clean-clone CI run of commit f6af8e8 | missed at ss |
-| bandwidth_high | <= 12 MHz | tt 5.05 to 6.63, ss 3.68 to 4.35, ff 8.40 to 12.98 MHz | model, same run | missed at ff 0.735 V |
-| relock | <= 2 us | 0.805 to 0.845 us | model, same run | met |
-| ramp_tracking | 0 cycles | 0 at every point (no code step: the start lies 24 to 77 mV from its trip, and vc drifts 0.2 to 11.8 mV over the ramp) | model, same run | met |
-| no_fit | flagged | 1 at every point | model, same run | met |
+| cal_vh_trial | fast (1) | 1 at ss 0.665 V, -40 and 125 C: the ring's 16th rise 86.5 and 58.9 ps ahead of the 300 MHz edge, `vc` within 0.9 mV of `vh`; tt and ff 592 to 1082 ps ahead | schematic, caltrial bench, design runs of commit 53e4197 | met |
+| bandwidth_low | >= 3 MHz | tt 3.59 to 3.76, ss 2.34 to 2.60, ff 5.61 to 5.87 MHz | model, model bench at 9 corner-supply points, design runs of commit 53e4197 | missed at ss |
+| bandwidth_high | <= 12 MHz | tt 5.04 to 6.62, ss 3.68 to 4.34, ff 8.41 to 12.87 MHz | model, same runs | missed at ff 0.735 V |
+| relock | <= 2 us | 0.965 to 1.005 us (case c, 250 to 200 MHz, the longest; case d 0.64 to 0.78 us) | model, same runs | met |
+| coldstart | 4 of 4 | 4 at every point (200 and 300 MHz, both temperature ends) | model, same runs | met |
+| ramp_tracking | 0 cycles | 0 at every point (no code step: the start lies 25 to 78 mV from its trip, and vc moves -11.9 to +1.5 mV over the ramp) | model, same runs | met |
+| no_fit | flagged | 1 at every point | model, same runs | met |
 | duty_low, duty_high | 45 to 55 % | 46.69 to 52.73 % (tt), 48.76 to 53.70 % (ss), 45.36 to 52.51 % (ff) over 20 mismatch seeds | schematic, duty bench, clean-clone CI run of commit f6af8e8 | met |
 | jitter, jitter_stretch | <= 3.5 ps (stretch 2.5) | estimate 0.994 (tt), 1.198 (ss), 0.803 ps (ff), integrated 1 to 125 MHz; converter 0.63 to 1.02, ring 0.48 to 0.61, pump 0.12 ps | schematic, estimate (ISF and `.noise`), jitter bench, same run | met |
-| flow_setup, flow_hold, flow_drc | >= 0 ns, >= 0 ns, 0 | setup 0.181 ns (slow), hold 0.024 ns (fast), 0 violations; 1155 cells, 139.79 um², 0.384 mW at the fast corner | layout, flow bench (`flow/run.py`), same run | met |
+| flow_setup, flow_hold, flow_drc | >= 0 ns, >= 0 ns, 0 | setup 0.252 ns (slow), hold 0.025 ns (fast), 0 violations; 1175 cells, 142.93 um², 0.519 mW at the fast corner | layout, flow bench (`flow/run.py`), design runs of commit 53e4197 | met |
 
 With every wire load doubled (0.30 fF, `make wire2`) the loop locks at every corner and duty holds, but f_max at ss falls to 4.675 GHz with nominal devices, so range_high and the model's relock at 300 MHz miss there; `doc/datasheet.md` gives each row's figure and margin at both wire loads, the power by block, the area (the logic's from its flow, the analog core's an estimate of 197 um² from its devices) and the phase noise by source.
 
@@ -93,14 +100,16 @@ make loop     # main job: the whole transistor loop at tt with its logic, lock p
 make test     # the tests: `signoff run signoff/mdll.toml`, the measurement tests and the review decks
 ```
 
-Both install numpy, scipy and matplotlib with pip. They need tools that the project does not
+Both install numpy, scipy and matplotlib with pip into a virtual environment, `build/venv`,
+which every target puts first on `PATH` (so the benches that `signoff` starts use it too). They need tools that the project does not
 ship and that this machine has: ngspice 45 with the BSIM-CMG OSDI model and d_cosim, Icarus
 Verilog 13, the ASAP7 kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off command
 (`signoff help`). Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF
 OPEN means that everything that failed stands on `signoff/pending`, with its reason. `.ci/run`
 calls `make test` and prints `signoff/pending`.
 
-Other targets: `make logic` (the logic's testbench), `make model CORNER=ss` (the model bench at
+Other targets: `make logic` (the logic's testbench), `make caltrial CORNER=ss TEMP=-40` (the
+window trial at `vh` and 300 MHz on transistors), `make model CORNER=ss` (the model bench at
 one corner), `make line CORNER=ss TEMP=125` (tuning curves), `make line-mc CORNER=ff TEMP=-40
 CODES=ends` (the line under mismatch at the end codes and carries; `CODES=selected` or `all`
 for the full sweeps), `make review` (the review decks), `make unit DECK=tfix` (one unit deck),

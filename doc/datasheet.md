@@ -47,7 +47,7 @@ control inputs and reads its status outputs.
 | `ck_out` | out | output clock, 20 fF load |
 | `vc` | out | control voltage (on the loop filter, for test) |
 | `vc_lo`, `vc_hi` | out | comparators: `vc` below the low trip, above the high trip |
-| `early` | out | the ring's 16th edge came before `ref` |
+| `early` | out | the ring's 16th rising edge after a launch came before `ref` (`sel`·`fb` sampled at `ref`) |
 | `lock_err` | out | timing error beyond T_out/4 in this cycle |
 | `tc` | out | divider's terminal count, toggles once a reference cycle |
 | `vdd`, `vss` | supply | 0.70 V and ground |
@@ -102,22 +102,28 @@ Every figure not met stands on `signoff/pending` with its reason. In short:
 
 - **Lock** holds at every corner at both wire loads, through the period, phase and one-LSB
   code steps.
+- **Calibration at the range's top**: the window trial at `vh` and k = 0 with a 300 MHz
+  reference reads fast at ss 0.665 V, the 16th rise 86.5 ps (-40 C) and 58.9 ps (125 C)
+  ahead of the sampling edge (schematic, caltrial bench, design runs of commit 53e4197,
+  doc/notes/164). The model's cold starts at 200 and 300 MHz lock at every corner and supply,
+  and the longest relock takes 0.97 to 1.01 us (model bench, same commit). The margins table
+  below predates both.
 - **Range and overlap** are met with nominal devices at 0.15 fF (f_min 3.13 GHz at ff 125 C,
   f_max 4.93 GHz at ss 125 C). Under mismatch both range rows miss and the carries' overlap
   misses at every corner (see Line under mismatch). With doubled wire loads f_max at ss falls
   to 4.67 GHz with nominal devices, so range_high misses there too, and at ss 0.665 V the
   model then relocks in 5.83 us and locks in 2 of its 4 cold starts.
 - **Spur** is met at every corner at 0.15 fF since the pump's bias capacitor of doc/notes/163:
-  -37.0 (tt), -42.5 (ss) and -36.1 dBc (ff), with the injected edge 2.0 to 3.9 ps off the
-  ring's own (schematic, loop bench, clean-clone CI run of commit f6af8e8). Before it, the
+  -37.1 (tt), -43.6 (ss) and -36.2 dBc (ff), with the injected edge 1.8 to 3.9 ps off the
+  ring's own (schematic, loop bench, design runs of commit 53e4197). Before it, the
   margins table below read misses at ss, and at tt and ss with doubled wire loads.
 - **Duty** is met at every corner under mismatch at both loads.
 - **Bandwidth** misses at ss (low) at both loads, and at ff 0.735 V (high) at 0.15 fF. On the
   model with the pump's currents under the ring's load it reads 2.34 MHz at ss 0.70 V and
-  12.98 MHz at ff 0.735 V (model bench, clean-clone CI run of commit f6af8e8).
+  12.87 MHz at ff 0.735 V (model bench, design runs of commit 53e4197).
 - **Model match** is met at every corner since the pump's bias capacitor and the loaded pump
-  fit: 10.5 (tt), 3.9 (ss) and 6.0 % (ff), the model's g within 6 % of the transistors'
-  (loop bench, clean-clone CI run of commit f6af8e8). The margins table below predates both
+  fit: 7.5 (tt), 6.9 (ss) and 6.2 % (ff), the model's g within 11 % of the transistors'
+  (loop bench, design runs of commit 53e4197). The margins table below predates both
   and reads 28 to 55 %.
 - **Power** is under a tenth of the limit.
 - **Jitter** (estimate) is met at every corner with more than 2.2 ps of margin.
@@ -328,7 +334,7 @@ the lowest density of one unit over the window at tt (`benches/unit/moscap.sp`).
 | Ring cells, banks, latches, mux | 5.4 |
 | Detector, divider, ladder, output buffer | 3.6 |
 | Loop filter C_f (MOS capacitor) | 116.8 |
-| Analog core, estimate (534 transistors) | 197.2 |
+| Analog core, estimate (539 transistors) | 197.2 |
 | Logic, standard cells with taps and fill (flow) | 312.7 |
 
 ## Line under mismatch

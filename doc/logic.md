@@ -20,7 +20,9 @@ dropped). The banks get A = ceil(k/2) on `a` and B = floor(k/2) on `b`.
 
 The window check follows with the code that the search found: one trial with `vc` preset to
 `vl`, which must come out slow (`early` low), and one with `vc` preset to `vh`, which must come
-out fast (`early` high). When both agree the loop is closed from the fast side. `vc` is preset
+out fast (`early` high). A window trial parks for 20 cycles before its launch, not 4, because its
+preset moves `vc` by up to a quarter of the supply through the ladder, with a time constant of
+about 14 ns at ss and -40 C. When both agree the loop is closed from the fast side. `vc` is preset
 to `vm` when the search kept at least one bit, and to `vh` when it kept none (k = 0), because a
 ring that starts early waits for the injected edge and converges, while a late one can stall
 (R2-1). The ring is launched, and on the next falling edge the preset is released and `pd_en`
@@ -77,7 +79,7 @@ cycle resolve to the written code.
 nothing in the logic moves: `locked` stays high and `lol` low for as long as the reference is
 missing, and the output is not flagged. When `ref` returns, the stopped `tc` and the large
 error raise `lol` within a few cycles (4 in the testbench, after 1 µs without `ref`), and the
-fallback relocks as after any other loss of lock (0.63 µs there). No watchdog is built,
+fallback relocks as after any other loss of lock (0.75 µs there). No watchdog is built,
 because it would need a second clock. If your system must know that the reference has
 stopped, you must watch `ref` with a clock of your own.
 
@@ -92,13 +94,21 @@ that follows that rising edge.
 | 1 | | trial code on `a`, `b` (latches open, ring parked) |
 | 4 | | `hold` released (ring ready with `x = !ref`) |
 | 5 | ring launched as an injected edge | |
-| 6 | lock detector samples `tc` into `early` | |
+| 6 | lock detector samples `sel`·`fb` into `early` | |
 | 7, 8 | `early` through the two-flop synchroniser | |
 | 9 | `early` loaded into the trial flop | |
 | 10 | bit kept or dropped, next trial starts | `hold` high again |
 
-A trial takes 10 cycles, so a full calibration (park, six trials, two window trials) takes
-about 85 cycles, 0.42 µs at 200 MHz. The ring runs open loop (`pd_en` low) from its launch
+The divider's first stage stays parked until `fb` is high after `hold` falls, so the `fb` rise
+that follows the fall of `ref` at cycle 4 is not counted, and the divider counts the ring's own
+sixteen rises after the launch. After the count of 15 `sel` is high and the mux waits for
+`ref`, so `fb` is high at cycle 6 only if the 16th rise has come. The lock detector samples
+`sel`·`fb` there; `fb` must lead `ref` by 14 to 27 ps (ff to ss, model fit) to read as fast.
+
+A window trial runs the same steps with its launch 16 cycles later (`hold` released on the
+falling edge of cycle 20, `early` loaded at cycle 25, decided at 26). A search trial takes 10
+cycles and a window trial 26, so a full calibration (park, six trials, two window trials)
+takes about 116 cycles, 0.58 µs at 200 MHz. The ring runs open loop (`pd_en` low) from its launch
 until the decision, so `early` is the same at every sample of the trial.
 
 ## Timing of closing
@@ -119,7 +129,7 @@ until the decision, so `early` is the same at every sample of the trial.
 | `ref` | in | 1 | reference clock, the logic's clock |
 | `rst_n` | in | 1 | reset, active low, asserted asynchronously and released on `ref` |
 | `vc_lo`, `vc_hi` | in | 1 | comparators: `vc` below the low trip, above the high trip |
-| `early` | in | 1 | lock detector: the ring's 16th edge came before `ref` (ring fast) |
+| `early` | in | 1 | lock detector: the ring's 16th rising edge after the launch came before `ref` (ring fast) |
 | `lock_err` | in | 1 | lock detector: error beyond T_out/4 in this cycle |
 | `tc` | in | 1 | divider's terminal count, toggles once a reference cycle |
 | `reg_addr` | in | 3 | register address |
@@ -158,6 +168,7 @@ released through a two-flop synchroniser, so a write in the first two rising edg
 |---|---|---|
 | `K_MAX` | 62 | highest line code |
 | `PARK_CYCLES` | 4 | cycles with `hold` high and the code and preset applied before a launch |
+| `WINDOW_PARK` | 20 | the same before a window trial's launch |
 | `N_ACQ` | 128 | acquisition cycles after closing |
 | `N_LOCK` | 64 | consecutive cycles with `lock_err` low that raise `locked` |
 | `LOL_SPAN`, `LOL_ERRS` | 8, 4 | `lock_err` in `LOL_ERRS` of the last `LOL_SPAN` cycles raises `lol` |
@@ -215,19 +226,19 @@ The last case needs its own compile, which `tb/run.py` makes beside the first.
 From `python3 tb/run.py` on the parameter files that the model bench's design runs fitted on
 the ring's own converter (`model/params_tt.txt` at tt 0.70 V, and for the `trips` case also
 `params_ss.txt` at ss 0.665 V and `params_ff.txt` at ff 0.735 V). The bench printed
-`failures = 0` in 54 s of one core. Temperature 25 °C unless said.
+`failures = 0` in 50 s of one core. Temperature 25 °C unless said.
 
 | Case | Figures |
 |---|---|
-| cold starts | locked 0.806 µs after reset at 200 MHz (k = 62), 0.621 µs at 250 MHz (k = 30), 0.630 µs at 300 MHz (k = 0) |
-| range | calibration closes from 164.79 to 343.93 MHz; `cal_fail` at 164.78 and 343.95 MHz |
-| end codes | k = 0 at 337.05 MHz closed from `vh`, locked 0.223 µs after reset; k = 62 at 168.09 MHz closed from `vm`, locked 0.500 µs |
+| cold starts | locked 0.971 µs after reset at 200 MHz (k = 62), 0.749 µs at 250 MHz (k = 35), 0.624 µs at 300 MHz (k = 7) |
+| range | calibration closes from 164.87 to 367.43 MHz; `cal_fail` at 164.87 and 367.45 MHz |
+| end codes | k = 0 at 360.08 MHz closed from `vh`, locked 0.217 µs after reset; k = 62 at 168.17 MHz closed from `vm`, locked 0.505 µs |
 | offsets | all four locked at their end code, no `lol` in 2000 cycles |
-| tracker | 3 steps each way (k 30 to 27 ramping up to 317.9 MHz, 30 to 33 ramping down to 160.9 MHz), no `lol` |
-| trips | tt: from `vm` at k = 30, 3 steps to k = 33 with `vc` down to 0.2025 V (160.9 MHz) and to k = 27 with `vc` up to 0.4610 V (317.9 MHz), largest settled error 7.8 and 3.8 ps (0.22 and 0.21 of half the threshold); ss: k = 0 to 3 (0.1888 V) and, started at 240 MHz, k = 6 to 3 (0.4388 V), 9.6 and 6.4 ps (0.24, 0.29); ff: k = 57 to 60 (0.2143 V) and to 54 (0.4833 V), 6.1 and 3.0 ps (0.17, 0.16); no `lol` |
-| relock | (a) 0.645, (b) 0.645, (c) 0.831, (d) 0.647, (e) 0.645 µs, one `lol` and one closing each |
-| reference stopped | `locked` high and `lol` low through 1 µs without `ref`; `lol` 4 cycles after it returned; back in lock 0.626 µs after that |
+| tracker | 3 steps each way (k 35 to 32 ramping up to 322.5 MHz, 35 to 38 ramping down to 159.6 MHz), no `lol` |
+| trips | tt: from `vm` at k = 35, 3 steps to k = 38 with `vc` down to 0.2025 V (159.6 MHz) and to k = 32 with `vc` up to 0.4610 V (322.5 MHz), largest settled error 9.3 and 9.9 ps (0.22 and 0.47 of half the threshold); ss: k = 9 to 12 (0.1888 V) and to 6 (0.4388 V), 9.4 and 12.8 ps (0.20, 0.52); ff: started at 260 MHz, k = 52 to 55 (0.2143 V), and k = 58 to 55 (0.4832 V), 7.9 and 8.2 ps (0.20, 0.40); no `lol` |
+| relock | (a) 0.773, (b) 0.773, (c) 0.996, (d) 0.641 µs, one `lol` and one closing each; (e) lock held through the step, back inside T_out/4 after 0.013 µs |
+| reference stopped | `locked` high and `lol` low through 1 µs without `ref`; `lol` 4 cycles after it returned; back in lock 0.754 µs after that |
 | acquisition register | 128 after reset; with 24 written, `lock_err` from the closing raised `lol` 28 cycles after it |
-| override | locked 0.292 µs after entering override; one-LSB code writes held lock (largest error 32.7 ps against 62.5 ps) |
+| override | locked 0.292 µs after entering override; one-LSB code writes held lock (largest error 28.7 ps against 62.5 ps) |
 | lock rules | `lol` 8 cycles into 4 of 8; `locked` 67 cycles after `lock_err` cleared |
-| override from reset | locked 0.301 µs after reset at k = 31 |
+| override from reset | locked 0.349 µs after reset at k = 31 |

@@ -40,10 +40,10 @@ The other blocks:
 
 | Block | Model |
 |---|---|
-| presets | vc is set to `vm`, `vl` or `vh` at each reference edge while `preset` is not 00 |
+| presets | vc is set to `vm`, `vl` or `vh` at each reference edge while `preset` is not 00 (on transistors a preset settles with a time constant of up to about 14 ns, at ss and -40 C; a window trial parks 20 cycles, so its launch sees `vc` within 1 mV of the tap) |
 | comparators | `vc_lo` rises below the low trip and falls above it plus the hysteresis; `vc_hi` the same at the high trip; each trip moves by its offset knob |
 | lock detector | `lock_err` is high when pd_en is high and \|e\| > tau, tau = tau_ratio T / 4 (the replica follows code and bias, so tau follows T) |
-| early | the sign of e at the reference edge (1: the 16th edge came first) |
+| early | 1 when e + `t_early` < 0 at the reference edge: the 16th edge came first by at least the sampler's offset |
 | tc | toggles at the 16th edge (or at the reference edge injected in its place) plus `t_tc` and the `tc_lag_ps` knob |
 | hold | the ring stands still; the next reference edge with `hold` low launches it |
 
@@ -87,9 +87,10 @@ the simulation.
 | `cmp_lo_trip`, `cmp_lo_hyst`, `cmp_hi_trip`, `cmp_hi_hyst` | `mdll_vref` and two `mdll_cmp`, vc ramped slowly through each trip and back |
 | `conv_vc`, `conv_i` | DC sweep of `mdll_v2i` (pump attached) from 0 to the supply, current of a copy of the diode whose drain follows `vbp`; the sweep also gives `vbp` and `vbn` for the unloaded ring deck and the lock detector's deck |
 | `pump_vc`, `icp_up`, `icp_dn`, `t_rst_up`, `t_rst_dn` | `mdll_pfd`, `mdll_cp` and `mdll_v2i` with vc held at each of eight levels (one deck a level): 0 V, 0.05 vdd below `vlc`, `vlc`, `vl`, `vm`, `vh`, `vhc` and 0.05 vdd above `vhc`, so the table reaches past both comparator taps and the model's static error at the trips is the transistors' own. A level without an operating point is moved 5 mV toward `vm` and kept so in the table. Each deck gives the charge into vc over one reference cycle at e = -30, 0 and +30 ps: the slopes give the currents, the up pulse at e = 0 the reset time. The running ring lowers the pump's bias `ib` by 2 to 3 mV, so the decks at `vl` and `vh` run once more with `ib` held at its mean in the loaded ring's deck, and every level's currents are scaled by the ratio found there (interpolated in vc, held past the two levels; the bench prints both biases and the ratios) |
-| `t_fix`, `k_line` | the ring on its own converter (mux, two cells, two banks, divider, detector and output buffer as loads, as in the line bench), vc held at `vl` and then at `vh` (one run a level): the converter starts from its operating point (from 0 V with 30 ns for k = 0 where that does not converge), k = 0 runs 7.5 ns and k = 31 and 62 4.5 ns each, and three periods are measured at the end of each slot. T = T_fix + K/i(vc) through the two levels, with i the converter's unloaded current from the sweep. The same points run once more with `vbp` and `vbn` held at the unloaded DC outputs, for the loading ratio |
+| `t_fix`, `k_line` | the ring on its own converter (mux, two cells, two banks, divider, detector and output buffer as loads, as in the line bench, with the divider counting), vc held at `vl` and then at `vh` (one run a level): the converter starts from its operating point (from 0 V with 30 ns for k = 0 where that does not converge), k = 0 runs 7.5 ns and k = 31 and 62 4.5 ns each, and three periods are measured at the end of each slot. T = T_fix + K/i(vc) through the two levels, with i the converter's unloaded current from the sweep. The same points run once more with `vbp` and `vbn` held at the unloaded DC outputs, for the loading ratio |
 | `tau_ratio` | `mdll_lockdet` with its replica on code 31 and `vbp`, `vbn` at the converter's DC outputs at `vm`: after two clearing pairs, up first and dn \|e\| later, \|e\| stepped from 0.13 to 0.64 of the ring's period there in steps of 0.03, each trial after a clearing pair; tau is taken halfway between the last pair that left `lock_err` low and the first that raised it, over T/4 |
-| `t_tc` | 0: the divider's lag after the 16th edge is left to the `tc_lag_ps` knob |
+| `t_tc` | the loaded-ring decks with the divider counting: `tc`'s lag after a 16th rise (the first `fb` rise after `sel` rises) at k = 0 in each run's first slot, the mean of the two levels |
+| `t_early` | `mdll_div16` (held, so `sel` is high) and `mdll_lockdet` with `fb` and `ref` from the fit's buffers, one `fb` rise a 1 ns reference period at 5 ps after to 40 ps before `ref` in steps of 3 ps: the offset is halfway between the latest rise read as early and the earliest read as late |
 
 `model/params_tt.txt` is the file of tt at 0.70 V, which the logic's testbench uses by
 default; `params_ss.txt` (0.665 V) and `params_ff.txt` (0.735 V) are the other corners' files,

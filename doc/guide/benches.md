@@ -42,7 +42,7 @@ gives a new key and a fresh run.
 
 The budget is about 570 core-minutes, with `.ci/run` within 70 minutes on eight cores (aim
 60, then 30). The table gives each bench's minutes on the committed netlists (534 devices in
-the core) in the clean-clone CI run of commit f93b655, with nothing else on the machine: it
+the core then; 539 now) in the clean-clone CI run of commit f93b655, with nothing else on the machine: it
 took 53 minutes (sign-off's spec check 37.3 and its faults 16.1). Every bench run holds one
 process, and `signoff run -j 7` with the review decks beside it keeps eight at once, so each
 bench runs slower than alone. Each
@@ -58,6 +58,7 @@ bench's time-out (`minutes` in `signoff/mdll.toml`) is about three times its fig
 | `jitter` | 5 | 5.8 (tt), 5.5 (ss), 6.0 (ff); 4.2 to 4.7 with four processes (release run of commit 18a34c9) | 3 | 17 |
 | `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
 | `flow` | 15 | 5.7 on one core (4.4 in the release run of commit 18a34c9, 3.0 alone on three cores) | 1, and 1 more under `flow_io_percent` | about 12 |
+| `caltrial` | 5 a corner-temperature | 5.2 with four processes at once, 7.9 to 8.1 with eight (design runs) | 2 (ss at both temperature ends) | about 16 |
 | review decks | 6 each | DR-1 2.3, DR-2 1.5, 1.4, 1.2 and 1.2, DR-3 3.0, DR-6 0.4, one at a time beside sign-off | 7 runs in `tests/run.py` | 11 (budget 45) |
 
 The benches in sign-off use about 240 core-minutes. The loop corners are the longest runs, so
@@ -73,6 +74,22 @@ attempts at a shorter run.
 The `minutes` of each bench in `signoff/mdll.toml` is a time-out at about three times its
 minutes alone, so that a loaded machine does not fail a run that would finish.
 
+
+## `benches/caltrial.py`
+
+The calibration's window trial at `vh` and k = 0, on the whole transistor core with a 300 MHz
+reference (the top of the range). Sign-off runs it at ss at both temperature ends (row
+`cal_vh_trial`), where the ring at `vh` is within about 2 % of 4.8 GHz; `signoff sim
+signoff/mdll.toml caltrial --corner tt,ff --at temp=-40,125` runs the other corners. The reference reaches `ref` through 50 ohm and a clock-buffer pair, and the
+logic's outputs through one kit inverter each. The deck parks the ring with `vc` preset to
+`vl`, where the trial at `vl` leaves it, then replays the logic's window trial: `vh` from the
+trial's first falling edge, `hold` released on the falling edge of cycle `WINDOW_PARK` (read
+from `rtl/mdll_ctrl.sv`), the launch one cycle later. The converter starts from 0 V under
+`uic`, so the launch comes at least 45 ns after the start. It reads `early` just before the
+rise at which the logic's first synchroniser flop takes it (cycle `WINDOW_PARK` + 3) and prints
+`vh_trial_fast` (1: k = 0 accepted), how far the ring's 16th rise after the launch comes ahead
+of the sampling edge, the ring's frequency over those rises, `tc`'s toggle against the sampling
+edge and how far `vc` was short of the 0.60 vdd tap at the launch.
 
 ## `benches/review/dr1.sp`
 
@@ -233,8 +250,12 @@ no false trip at k = 0, 31 and 62 (schematic, tt, design run of commit 1567276).
 
 ## `benches/unit/lockdet_early.sp`
 
-mdll_lockdet unit bench: the early sampler (tc sampled on the rising edge of ref).
-ref 250 MHz (20 ps edges). tc rises 100 ps before the 2nd ref edge, falls 30 ps before the 3rd, rises 30 ps after the 4th; early is read 1 ns after the 2nd, 3rd and 4th edges and just before the 5th, and must equal tc as it stood at the last edge (held between edges: 1, 0, 0, 0). Prints ld_early_ok = 1 when all four reads are right, and the clock-to-output delay.
+mdll_lockdet unit bench: the early sampler (`sel`·`fbi` sampled on the rising edge of ref).
+ref 250 MHz (20 ps edges). `fbi` rises 100 ps before the 2nd ref edge, falls 30 ps before the
+3rd, rises 30 ps after the 4th; `sel` is high until 15 ns, so the 5th edge (17 ns) sees `fbi`
+high with `sel` low. early is read 1 ns after the 2nd, 3rd and 4th edges, just before the 5th
+and 1.5 ns after it, and must read 1, 0, 0, 0, 0. Prints ld_early_ok = 1 when all five reads
+are right, and the clock-to-output delay.
 
 ## `benches/unit/cf.sp`
 

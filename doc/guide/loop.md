@@ -176,8 +176,14 @@ must lie within 0.85 to 1.15:
 At ff, -40 C the deck finds no operating point (the ring, detector and converter
 together), so the trip there is not measured yet.
 
-`early` is `tc` sampled on the rising edge of `ref` (`benches/unit/lockdet_early.sp`:
-right at tt, ss and ff, clock to output 39, 51 and 30 ps).
+`early` is `sel`·`fb` sampled on the rising edge of `ref`, with `fb` taken from the divider's
+buffered `fbi` so that the ring's node carries no new load. With `sel` high after the count of
+15, `fb` is high at the sample only once the ring's 16th rise has come, so a trial compares
+16 periods with the reference period, and `fb` must lead `ref` by 14 ps at ff and 24 to 27 ps
+at ss (the model fit's early deck, design runs). `tc` lags the 16th rise by 97 to 177 ps
+after the divider's ripple, which is why it is not sampled (doc/notes/164).
+`benches/unit/lockdet_early.sp` checks the sampler, `sel` low included (right at tt, clock to
+output 56 ps, design run).
 
 ## Loop gain
 

@@ -107,10 +107,12 @@ ff.
 
 Before the lock run the bench runs the same deck, with the same logic and step, to two
 cycles after the launch (the launch run), and reads how far `vc` has moved from its initial
-value by then. The `uic` start lifts `vc` by 0.6 to 1.4 mV, and the first comparison after the
-launch finds no ring edge within half an output period, so one down pulse of about an output
-period pulls it by 1.8 to 4.3 mV (doc/notes/152). The lock run's initial `vc` is set that far
-the other way, so that `vc` sits at the balance point once the launch has passed.
+value by then. The `uic` start lifts `vc` by 0.6 to 1.4 mV (+0.57 mV at tt). The first
+comparison after the launch sees the ring's own 16th edge, because the divider's first stage
+stays parked through the `fb` rise that follows `hold`'s release (doc/notes/164); before, it
+found no ring edge there and one down pulse pulled `vc` by 1.8 to 4.3 mV (doc/notes/152). The
+lock run's initial `vc` is set that far the other way, so that `vc` sits at the balance point
+once the launch has passed.
 
 The phase step comes first, from the settled window, so that its `vc` kick is read against
 the flat `vc` of the judged window just before it. The period step follows 10 cycles later.

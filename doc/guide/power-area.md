@@ -143,9 +143,9 @@ totals. It takes under a second.
 
 ### Figures
 
-Estimate from device footprints before layout, netlists of commit f98a21f with the pump's
-300 fF bias capacitor of doc/notes/163 (design run), density from `benches/unit/moscap.sp` at tt
-(`make area`).
+Estimate from device footprints before layout, netlists with the divider's stage-0 hold and
+the early sampler of doc/notes/164 (design run of `make area`), density from
+`benches/unit/moscap.sp` at tt.
 
 | Block | Devices | Fins | Transistors (um²) | Capacitors (fF) | Capacitors (um²) | Area (um²) | Resistors |
 |---|---|---|---|---|---|---|---|
@@ -153,16 +153,16 @@ Estimate from device footprints before layout, netlists of commit f98a21f with t
 | cells | 12 | 480 | 1.995 | | | 1.995 | |
 | banks | 40 | 434 | 1.499 | | | 1.499 | |
 | latches | 140 | 260 | 1.575 | | | 1.575 | |
-| div16 | 78 | 175 | 0.974 | | | 0.974 | |
+| div16 | 81 | 178 | 1.000 | | | 1.000 | |
 | pfd | 64 | 361 | 1.426 | | | 1.426 | |
 | cp | 27 | 517 | 1.995 | 410.0 | 29.029 | 31.024 | |
 | v2i | 13 | 286 | 1.650 | 150.0 | 10.620 | 12.271 | 3, 41.6 kohm |
 | vref | 32 | 74 | 0.402 | | | 0.402 | 6, 8.0 kohm |
 | comparators | 34 | 582 | 2.896 | 16.0 | 1.133 | 4.028 | 2, 600 kohm |
-| lockdet | 78 | 597 | 2.594 | 302.5 | 21.418 | 24.012 | 2, 200 kohm |
+| lockdet | 80 | 602 | 2.620 | 302.5 | 21.418 | 24.038 | 2, 200 kohm |
 | outbuf | 8 | 258 | 0.799 | | | 0.799 | |
 | loop filter (C_f) | | | | 1650.0 | 116.825 | 116.825 | |
-| total | 534 | 4120 | 18.130 | 2528.5 | 179.025 | 197.155 | 13, 849.6 kohm |
+| total | 539 | 4128 | 18.183 | 2528.5 | 179.025 | 197.208 | 13, 849.6 kohm |
 
 C_f is three fifths of the area. As a MOS capacitor it also changes with `vc` and with the
 process, and it leaks onto `vc` (doc/notes/130). The netlist and every loop figure keep

@@ -106,15 +106,17 @@ on bit 4, twice that with the lock detector's replica bank).
 
 ## Divider
 
-`mdll_div16` is a ripple counter of 78 devices. A buffered copy of `fb` clocks
-the first of four TSPC toggle stages, and each later stage is clocked by the one
-before it. A fifth stage, clocked by the last count stage, toggles `tc` on each
-16th rising edge of `fb`, and a static inverter drives `tc` to the lock
-detector's early sampler. The ripple puts `tc` 95 to 173 ps after the 16th rise
-(doc/notes/76), later than the 35 to 70 ps of the synchronous divider it replaces.
-The `hold` input goes through an inverter, and a second inverter drives the reset
-of the five stages and of the select latch. While `hold` is high the count is
-parked at 0 and `sel` is high.
+`mdll_div16` is a ripple counter of 81 devices. A buffered copy of `fb` (`fbi`, also
+the lock detector's early sampler's input) clocks the first of four TSPC toggle stages,
+and each later stage is clocked by the one before it. A fifth stage, clocked by the last
+count stage, toggles `tc` on each 16th rising edge of `fb`, and a static inverter drives
+`tc` to the logic. The ripple puts `tc` 97 to 177 ps after the 16th rise (doc/notes/76,
+164). The `hold` input goes through an inverter, and a second inverter drives the reset of
+stages 1 to 4 and of the select latch. While `hold` is high the count is parked at 0 and
+`sel` is high. Stage 0 has a hold of its own, which falls only once `fb` is high after
+`hold` falls: `hold` is released on the fall of `ref`, and `fb` = !`ref` rises about 100 ps
+later, so that rise belongs to the park and the sixteen rises counted are the ring's own
+after the launch (doc/notes/164).
 
 The select is a latch node `pb` with a weak keeper and two stacks. The set stack
 (five NMOS) pulls `pb` low when the count is 15 and `fb` is low, after the falling
