@@ -11,10 +11,10 @@ temp_arg = $(if $(TEMP),--temp $(TEMP))
 
 .PHONY: setup loop line line-mc duty jitter logic model caltrial review unit wire2 test signoff lock clean
 
-# numpy, scipy and matplotlib in a virtual environment under build/
+# numpy, scipy, matplotlib and klayout (the flow's layout picture) in a virtual environment under build/
 setup:
 	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy scipy matplotlib
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy scipy matplotlib klayout
 
 # main job: the whole transistor loop at tt from reset, with its lock-transient plot
 loop: setup

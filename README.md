@@ -100,7 +100,7 @@ make loop     # main job: the whole transistor loop at tt with its logic, lock p
 make test     # the tests: `signoff run signoff/mdll.toml`, the measurement tests and the review decks
 ```
 
-Both install numpy, scipy and matplotlib with pip into a virtual environment, `build/venv`,
+Both install numpy, scipy, matplotlib and klayout with pip into a virtual environment, `build/venv`,
 which every target puts first on `PATH` (so the benches that `signoff` starts use it too). They need tools that the project does not
 ship and that this machine has: ngspice 45 with the BSIM-CMG OSDI model and d_cosim, Icarus
 Verilog 13, the ASAP7 kit under `$PDK_ROOT`, and **`signoff`**, the project's sign-off command
