@@ -58,7 +58,7 @@ bench's time-out (`minutes` in `signoff/mdll.toml`) is about three times its fig
 | `jitter` | 5 | 5.8 (tt), 5.5 (ss), 6.0 (ff); 4.2 to 4.7 with four processes (release run of commit 18a34c9) | 3 | 17 |
 | `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
 | `flow` | 15 | 5.7 on one core (4.4 in the release run of commit 18a34c9, 3.0 alone on three cores) | 1, and 1 more under `flow_io_percent` | about 12 |
-| `caltrial` | 5 a corner-temperature | 5.2 with four processes at once, 7.9 to 8.1 with eight (design runs) | 2 (ss at both temperature ends) | about 16 |
+| `caltrial` | 5 a corner-temperature | 6.4 and 6.6 in the clean-clone CI run of commit 678db80; 5.2 with four processes at once and 7.9 to 8.1 with eight in design runs | 2 (ss at both temperature ends) | about 16 |
 | review decks | 6 each | DR-1 2.3, DR-2 1.5, 1.4, 1.2 and 1.2, DR-3 3.0, DR-6 0.4, one at a time beside sign-off | 7 runs in `tests/run.py` | 11 (budget 45) |
 
 The benches in sign-off use about 240 core-minutes. The loop corners are the longest runs, so
