@@ -24,7 +24,7 @@ EDGE = 20e-12
 LOGIC_DELAY = 30e-12      # the logic's outputs change this long after ref's fall
 START_NS = 45.0           # least time from the start to the launch: the converter starts from 0 V
 TIMEOUT = 1800            # seconds; about three times the slowest design run
-SAVE = "v(ref) v(xcore.fb) v(tc) v(early) v(vc)"
+SAVE = "v(ref) v(xcore.fb) v(tc) v(early) v(vc) v(xcore.vh)"
 T0_WALL = time.time()
 
 
@@ -97,7 +97,7 @@ def main():
         w = spice.read_raw(run_dir / "caltrial.raw")
         r = measure.trial_read(w["time"], w["v(ref)"], w["v(xcore.fb)"], w["v(tc)"], w["v(early)"],
                                c["vdd"], launch, read)
-        vc_launch = float(np.interp(launch, w["time"], w["v(vc)"]))
+        vc_short = float(np.interp(launch, w["time"], w["v(xcore.vh)"] - w["v(vc)"]))
     except (spice.SpiceError, measure.MeasureError, KeyError, ValueError) as exc:
         print(f"FAILED: {exc}", file=sys.stderr)
         return 1
@@ -107,8 +107,7 @@ def main():
     print(f"vh_ring_lead_ps = {r['lead'] * 1e12:.4g}")
     print(f"vh_ring_ghz = {r['f_ring'] * 1e-9:.5g}")
     print(f"tc_after_ref_ps = {r['tc_after'] * 1e12:.4g}")
-    # vh is the ladder's 0.60 vdd tap
-    print(f"vh_trial_vc_short_mv = {(0.60 * c['vdd'] - vc_launch) * 1e3:.4g}")
+    print(f"vh_trial_vc_short_mv = {vc_short * 1e3:.4g}")
     say(f"calibration trial bench done in {(time.time() - T0_WALL) / 60:.1f} min")
     return 0
 

@@ -58,7 +58,7 @@ The core holds 539 devices.
 | model_match | <= 20 % | 7.5 % (tt), 6.9 % (ss), 6.2 % (ff); the model's g is 1.002, 0.899 and 1.047 times the transistors' (g_loop 0.0969, 0.0712, 0.1395) | schematic against model, loop bench, same runs | met |
 | range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.132 GHz (ff 125 C), f_max 4.928 GHz (ss 125 C) and 4.954 (ss -40 C); under mismatch f_min 3.642 (ff -40 C) and 3.602 GHz (ff 125 C), f_max 4.614 (ss 125 C) and 4.349 GHz (ss -40 C) | schematic; nominal: line bench, clean-clone CI run of commit 678db80; mismatch (seeds 1 to 20 at the end codes and carries, `make line-mc CODES=ends`, not in sign-off: 31 to 46 minutes a corner-temperature): `signoff sim` design runs of commit 7e91a56 | nominal met; missed under mismatch (four attempts, doc/notes/95 to 99) |
 | code_overlap, carry_overlap | >= 0.25 steps | nominal 31.3 and 46.1 steps or more (ff -40 C lowest); under mismatch mean - 3 sigma at the major carries -9.6 (ff 125 C) to -1298.9 steps (ss -40 C) | schematic, same runs as range | nominal met; missed under mismatch (three attempts, doc/notes/103 to 106) |
-| cal_vh_trial | fast (1) | 1 at ss 0.665 V, -40 and 125 C: the ring's 16th rise 86.5 and 58.9 ps ahead of the 300 MHz edge, `vc` within 0.9 mV of `vh` | schematic, caltrial bench, clean-clone CI run of commit 678db80; at tt and ff, where sign-off does not run it, 592 to 1082 ps ahead (design runs of commit 53e4197) | met |
+| cal_vh_trial | fast (1) | 1 at ss 0.665 V, -40 and 125 C: the ring's 16th rise 86.5 and 58.9 ps ahead of the 300 MHz edge, `vc` 0.59 and 0.12 mV short of the simulated `vh` tap | schematic, caltrial bench, clean-clone CI run of commit 678db80; at tt and ff, where sign-off does not run it, 592 to 1082 ps ahead (design runs of commit 53e4197) | met |
 | bandwidth_low | >= 3 MHz | tt 3.59 to 3.76, ss 2.34 to 2.60, ff 5.61 to 5.87 MHz | model, model bench at 9 corner-supply points, clean-clone CI run of commit 678db80 | missed at ss |
 | bandwidth_high | <= 12 MHz | tt 5.04 to 6.62, ss 3.68 to 4.34, ff 8.41 to 12.87 MHz | model, same runs | missed at ff 0.735 V |
 | relock | <= 2 us | 0.965 to 1.005 us (case c, 250 to 200 MHz, the longest; case d 0.64 to 0.78 us) | model, same runs | met |

@@ -89,7 +89,7 @@ from `rtl/mdll_ctrl.sv`), the launch one cycle later. The converter starts from 
 rise at which the logic's first synchroniser flop takes it (cycle `WINDOW_PARK` + 3) and prints
 `vh_trial_fast` (1: k = 0 accepted), how far the ring's 16th rise after the launch comes ahead
 of the sampling edge, the ring's frequency over those rises, `tc`'s toggle against the sampling
-edge and how far `vc` was short of the 0.60 vdd tap at the launch.
+edge and how far `vc` was short of the simulated `vh` tap at the launch.
 
 ## `benches/review/dr1.sp`
 

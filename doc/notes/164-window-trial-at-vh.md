@@ -34,8 +34,8 @@
     so `vc` is within 1 mV of `vh` at ss -40 C and 300 MHz.
 - **After:** on the netlists and logic of commit 53e4197 (design runs) the trial reads fast
   at every corner and both temperature ends. At ss 0.665 V the 16th rise comes 86.5 ps
-  (-40 C) and 58.9 ps (125 C) ahead of the sampling edge, with `vc` 0.9 and 0.2 mV short of
-  `vh`. The model's cold starts lock at all 9 corner-supply points, and relock case d takes
+  (-40 C) and 58.9 ps (125 C) ahead of the sampling edge, with `vc` 0.59 and 0.12 mV short of
+  the simulated `vh` tap. The model's cold starts lock at all 9 corner-supply points, and relock case d takes
   0.64 to 0.78 us. The longer window trials add 32 cycles to a calibration, so the longest
   relock (case c) rises from 0.81 to 0.85 us to 0.97 to 1.01 us. The loop bench locks at tt,
   ss and ff, its launch now moves `vc` by +0.51 to +0.84 mV (the `uic` start alone), and
