@@ -25,6 +25,7 @@ BAND_OUT = (3.2e9, 4.8e9)
 BW_STEP_PS = 5.0
 RAMP_US = 200.0
 RELOCK_HORIZON_US = 5.0
+CAUSE_NS = 200.0          # ring stopped or vc held at a rail this long: the cause lasts into the search
 JOBS = 1                  # simulator processes at once: sign-off runs several points side by side
 T0 = time.time()
 
@@ -139,6 +140,12 @@ def scenarios(par):
                                        event_value=par.vdd)
         runs[f"relock_c_{tag}"] = dict(fref_mhz=250, temp=temp, mode=0, cycles=horizon, event="fref", event_value=200)
         runs[f"relock_d_{tag}"] = dict(fref_mhz=250, temp=temp, mode=0, cycles=horizon, event="fref", event_value=300)
+        runs[f"relock_f_{tag}"] = dict(fref_mhz=250, temp=temp, mode=0, cycles=horizon, event="stop",
+                                       event_ns=CAUSE_NS)
+        runs[f"relock_g_{tag}"] = dict(fref_mhz=250, temp=temp, mode=0, cycles=horizon, event="vc", event_value=0.0,
+                                       event_ns=CAUSE_NS)
+        runs[f"relock_h_{tag}"] = dict(fref_mhz=250, temp=temp, mode=0, cycles=horizon, event="vc",
+                                       event_value=par.vdd, event_ns=CAUSE_NS)
     runs["relock_e_up"] = dict(fref_mhz=250, temp=cold, mode=0, cycles=int(RELOCK_HORIZON_US * 300) + 700,
                                event="temp", event_value=hot)
     runs["relock_e_down"] = dict(fref_mhz=250, temp=hot, mode=0, cycles=int(RELOCK_HORIZON_US * 300) + 700,
@@ -320,7 +327,7 @@ def main():
         print(f"ramp_window_mv = {1e3 * (hi_trip - lo_trip):.4g}")
 
         worst = 0.0
-        for case in "abcde":
+        for case in "abcdefgh":
             times = []
             for name in sorted(n for n in tr if n.startswith(f"relock_{case}_")):
                 rows, marks = tr[name]

@@ -29,6 +29,7 @@ module mdll_model (
   integer cycles = 0;
   integer slips = 0;
   bit     forced = 0;
+  bit     stopped = 0;
 
   // fitted parameters, [0] cold end, [1] hot end
   real vdd, cf, carry_step, temp_cold, temp_hot;
@@ -187,6 +188,13 @@ module mdll_model (
     forced = 0;
   endtask
 
+  // stop the ring: no edges, so no comparison and no tc
+  task automatic stop_ring(input real ns);
+    stopped = 1;
+    #(ns * 1000.0);
+    stopped = 0;
+  endtask
+
   task automatic set_vc(input real volts);
     vc = volts;
     compare();
@@ -212,7 +220,7 @@ module mdll_model (
     cycles = cycles + 1;
 
     // compare the 16th ring edge with this reference edge
-    if (running) begin
+    if (running && !stopped) begin
       e = t_launch + 16.0 * t_run - t_edge;
       capture = 0.5 * t_run;
       err_ps = e;
@@ -244,7 +252,7 @@ module mdll_model (
       slips = slips + 1;
     end else
       t_launch = t_edge;
-    running = !hold;
+    running = !hold && !stopped;
     if (running) begin
       k_run = code;
       t_run = period_ps(k_run, vc);
@@ -262,7 +270,7 @@ module mdll_model (
     fork
       begin
         #(lag);
-        if (running) tc = ~tc;
+        if (running && !stopped) tc = ~tc;
       end
     join_none
   endtask

@@ -32,6 +32,7 @@ module mdll_tb #(
   localparam real MID_BAND_V    = 0.005;  // the trips case starts this close to vm
   localparam int  SETTLE_CYCLES = 64;     // cycles after a code step before the error is judged
   localparam real STOP_US       = 1.0;    // reference held low in the stopped-reference case
+  localparam real CAUSE_NS      = 200.0;  // ring stopped or vc held at a rail into the search (relock f, g, h)
   localparam int  LOL_AFTER_REF = 8;      // cycles after ref returns within which lol must rise
   localparam int  N_ACQ         = 128;    // acquisition register after reset
   localparam int  ACQ_SHORT     = 24;     // written in the acquisition-register case
@@ -661,6 +662,9 @@ module mdll_tb #(
     else if (event_name == "c") period_ps = 1.0e6 / 200.0;
     else if (event_name == "d") period_ps = 1.0e6 / 300.0;
     else if (event_name == "e") model.temp_c = 125.0;
+    else if (event_name == "f") fork model.stop_ring(CAUSE_NS); join_none
+    else if (event_name == "g") fork model.force_vc(0.0, CAUSE_NS); join_none
+    else if (event_name == "h") fork model.force_vc(model.vdd, CAUSE_NS); join_none
     else fail("unknown relock event");
     relock_after($sformatf("relock %s", event_name), t_event, relocks0);
     reg_read(ADDR_RELOCK, data);
@@ -1087,6 +1091,9 @@ module mdll_tb #(
     else if (case_name == "relock_c")  case_relock("c");
     else if (case_name == "relock_d")  case_relock("d");
     else if (case_name == "relock_e")  case_relock("e");
+    else if (case_name == "relock_f")  case_relock("f");
+    else if (case_name == "relock_g")  case_relock("g");
+    else if (case_name == "relock_h")  case_relock("h");
     else if (case_name == "tc")        case_tc();
     else if (case_name == "override")  case_override();
     else if (case_name == "lock_rules") case_lock_rules();

@@ -10,10 +10,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ["reset", "cold_200", "cold_250", "cold_300", "nofit", "end_codes", "offsets",
-         "track", "windows", "relock_a", "relock_b", "relock_c", "relock_d", "relock_e", "tc", "override",
+         "track", "windows", "relock_a", "relock_b", "relock_c", "relock_d", "relock_e", "relock_f", "relock_g", "relock_h", "tc", "override",
          "override_relock", "lock_rules", "override_reset", "trips", "ref_stop", "acq_length"]
 # cases run again on every other corner's fitted parameters in model/
-CORNER_CASES = ["trips"]
+CORNER_CASES = ["trips", "relock_f", "relock_g", "relock_h"]
 CORNERS = ("tt", "ss", "ff")
 # cases that need the logic compiled in override from reset
 OVERRIDE_CASES = {"override_reset"}

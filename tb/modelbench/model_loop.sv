@@ -24,7 +24,7 @@ module model_loop;
 
   // scenario settings
   string  trace_path, event_kind;
-  real    fref_mhz, temp, vc0, event_value, ramp_us, period_ps;
+  real    fref_mhz, temp, vc0, event_value, event_ns, ramp_us, period_ps;
   integer mode, code, cycles, event_after, fd, n, lock_cycle, event_cycle, ramp_cycles;
 
   // one reference period, whole ps
@@ -57,6 +57,7 @@ module model_loop;
     if (!$value$plusargs("event=%s", event_kind)) event_kind = "none";
     if (!$value$plusargs("event_value=%f", event_value)) event_value = 0.0;
     if (!$value$plusargs("event_after=%d", event_after)) event_after = 300;
+    if (!$value$plusargs("event_ns=%f", event_ns)) event_ns = 50.0;
     if (!$value$plusargs("ramp_us=%f", ramp_us)) ramp_us = 0.0;
     fd = $fopen(trace_path, "w");
     if (fd == 0) begin
@@ -88,9 +89,14 @@ module model_loop;
       if (lock_cycle >= 0 && event_cycle < 0 && n == lock_cycle + event_after && event_kind != "none") begin
         event_cycle = n;
         $fwrite(fd, "# event %0t\n", $time);
-        if (event_kind == "vc") fork model.force_vc(event_value, 50.0); join_none
+        if (event_kind == "vc") fork model.force_vc(event_value, event_ns); join_none
+        else if (event_kind == "stop") fork model.stop_ring(event_ns); join_none
         else if (event_kind == "fref") period_ps = 1.0e6 / event_value;
         else if (event_kind == "temp") model.temp_c = event_value;
+        else if (event_kind != "ramp") begin
+          $display("model_loop: FATAL unknown event %s", event_kind);
+          $finish(2);
+        end
       end
       if (event_kind == "ramp" && event_cycle >= 0 && n - event_cycle <= ramp_cycles)
         model.temp_c = temp + (event_value - temp) * (n - event_cycle) / ramp_cycles;
