@@ -389,3 +389,9 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
      - Sample ``sel``·``fb``, not ``tc``; hold stage 0 until ``fb`` rises; 20-cycle window park.
      - ``benches/caltrial.py``, row ``cal_vh_trial``.
      - met (design runs; doc/notes/164)
+   * - CAL-2
+     - Ring stopped or ``vc`` railed 200 ns: fallback trials misread, ``cal_fail``.
+     - high
+     - Count a trial only after ``tc`` toggled, ``vc_lo``, ``vc_hi`` low throughout.
+     - Relock cases f to h; logic bench.
+     - met (model, design runs; doc/notes/165)

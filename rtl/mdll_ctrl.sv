@@ -57,6 +57,10 @@ module mdll_ctrl #(
   localparam int W_RELEASE = WINDOW_PARK;     // the same for a window trial
   localparam int W_CAPTURE = WINDOW_PARK + 4;
   localparam int W_DECIDE  = WINDOW_PARK + 5;
+  // tc's first toggle after a launch shows on tc_toggled 3 cycles after the release, or 4
+  // when the ring's 16th rise comes over half a reference period after the reference edge
+  localparam int T_RAN_FIRST = T_RELEASE + 3;
+  localparam int W_RAN_FIRST = W_RELEASE + 3;
 
   typedef enum logic [2:0] {
     ST_PARK, ST_SEARCH, ST_WINDOW, ST_FAIL, ST_CLOSE, ST_ACQ, ST_RUN
@@ -69,6 +73,9 @@ module mdll_ctrl #(
   logic [5:0] code;
   logic       window_high;
   logic       early_trial;
+  logic       trial_ran;     // tc toggled after this trial's launch
+  logic       trial_calm;    // vc_lo and vc_hi low in every cycle of this trial
+  logic       trial_again;   // the last trial was void: the next sound one runs again before it counts
   logic [7:0] acq_count;
   logic [7:0] acq_length;
   logic       acq_done;
@@ -134,6 +141,16 @@ module mdll_ctrl #(
   assign trial_code = kept | (6'd1 << bit_index);
   assign trial_skip = (trial_code > 6'(K_MAX));
 
+  // trial soundness: the ring ran from its launch and vc stayed inside the comparators'
+  // window (vl, vm and vh all lie inside it), else the trial runs again undecided
+  logic in_trial, ran_window, trial_sound, trial_counts;
+
+  assign in_trial     = (state == ST_SEARCH && !(t == '0 && trial_skip)) || state == ST_WINDOW;
+  assign ran_window   = (state == ST_SEARCH) ? (t >= 8'(T_RAN_FIRST) && t <= 8'(T_CAPTURE))
+                                             : (t >= 8'(W_RAN_FIRST) && t <= 8'(W_CAPTURE));
+  assign trial_sound  = trial_ran && trial_calm && !vc_lo_s && !vc_hi_s;
+  assign trial_counts = trial_sound && !trial_again;
+
   // loss-of-lock conditions
   logic [LOL_SPAN-1:0] err_span;
   logic [3:0]          err_total;
@@ -178,6 +195,9 @@ module mdll_ctrl #(
       code         <= CODE_RESET;
       window_high  <= 1'b0;
       early_trial  <= 1'b0;
+      trial_ran    <= 1'b0;
+      trial_calm   <= 1'b1;
+      trial_again  <= 1'b0;
       acq_count    <= '0;
       acq_length   <= 8'(N_ACQ);
       lock_count   <= '0;
@@ -198,8 +218,18 @@ module mdll_ctrl #(
       if ((state == ST_SEARCH && t == 8'(T_CAPTURE)) || (state == ST_WINDOW && t == 8'(W_CAPTURE)))
         early_trial <= early_s;
 
+      // watch the trial: cleared at its start, so a trial run again is watched afresh
+      if (in_trial && t == '0) begin
+        trial_ran  <= 1'b0;
+        trial_calm <= 1'b1;
+      end else if (in_trial) begin
+        if (ran_window && tc_toggled) trial_ran <= 1'b1;
+        if (vc_lo_s || vc_hi_s)       trial_calm <= 1'b0;
+      end
+
       case (state)
         ST_PARK: begin
+          trial_again <= 1'b0;
           if (t == 8'(PARK_CYCLES - 1)) begin
             t <= '0;
             if (override) state <= ST_CLOSE;
@@ -222,6 +252,10 @@ module mdll_ctrl #(
           end else if (t == '0) begin
             code <= trial_code;
             t    <= 8'd1;
+          end else if (t == 8'(T_DECIDE) && !trial_counts) begin
+            // run the same trial again, once more after a void one
+            t           <= '0;
+            trial_again <= !trial_sound;
           end else if (t == 8'(T_DECIDE)) begin
             t <= '0;
             if (bit_index == 3'd0) begin
@@ -238,7 +272,10 @@ module mdll_ctrl #(
 
         // window check: slow at vl, fast at vh
         ST_WINDOW: begin
-          if (t == 8'(W_DECIDE)) begin
+          if (t == 8'(W_DECIDE) && !trial_counts) begin
+            t           <= '0;
+            trial_again <= !trial_sound;
+          end else if (t == 8'(W_DECIDE)) begin
             t <= '0;
             if (early_trial != window_high) begin
               state    <= ST_FAIL;

@@ -61,7 +61,7 @@ The core holds 539 devices.
 | cal_vh_trial | fast (1) | 1 at ss 0.665 V, -40 and 125 C: the ring's 16th rise 86.5 and 58.9 ps ahead of the 300 MHz edge, `vc` 0.59 and 0.12 mV short of the simulated `vh` tap | schematic, caltrial bench, clean-clone CI run of commit 678db80; at tt and ff, where sign-off does not run it, 592 to 1082 ps ahead (design runs of commit 53e4197) | met |
 | bandwidth_low | >= 3 MHz | tt 3.59 to 3.76, ss 2.34 to 2.60, ff 5.61 to 5.87 MHz | model, model bench at 9 corner-supply points, clean-clone CI run of commit 678db80 | missed at ss |
 | bandwidth_high | <= 12 MHz | tt 5.04 to 6.62, ss 3.68 to 4.34, ff 8.41 to 12.87 MHz | model, same runs | missed at ff 0.735 V |
-| relock | <= 2 us | 0.965 to 1.005 us (case c, 250 to 200 MHz, the longest; case d 0.64 to 0.78 us) | model, same runs | met |
+| relock | <= 2 us | 0.965 to 1.005 us (case c, 250 to 200 MHz, the longest; case d 0.64 to 0.78 us) in that run; the ring stopped or `vc` at a rail for 200 ns (cases f to h, doc/notes/165) relock in 0.93 to 0.97 us, case c up to 1.0 us | model, same runs; cases f to h: model bench at ff, design runs | met |
 | coldstart | 4 of 4 | 4 at every point (200 and 300 MHz, both temperature ends) | model, same runs | met |
 | ramp_tracking | 0 cycles | 0 at every point (no code step: the start lies 25 to 78 mV from its trip, and vc moves -11.9 to +1.5 mV over the ramp) | model, same runs | met |
 | no_fit | flagged | 1 at every point | model, same runs | met |

@@ -53,15 +53,28 @@ the park (the fallback):
 `lol` stays high until `locked` rises again. Every restart by loss of lock adds one to the
 relock count.
 
+The fallback's search waits out the cause of the loss. A search or window trial counts only
+when it is sound: `tc` toggled after the trial's launch (the ring ran), and `vc_lo` and `vc_hi`
+stayed low in every cycle of the trial (`vl`, `vm` and `vh` all lie inside the comparators'
+window, so a flag means that `vc` is not at its preset). A trial that is not sound decides
+nothing and runs again with the same code, and the first sound trial after it runs once more
+before it counts, so that a cause that ends inside a trial decides no bit. While the ring
+stands still or `vc` is held away from its preset, the logic repeats that trial with `lol`
+high and `cal_fail` low. Once the cause has gone, the search and the window check run as from
+reset. In the model (relock cases f to h of the model bench, design runs on the tt, ss and ff
+parameter files) the loop is back in lock 0.93 to 0.97 µs after a ring stop or a rail on `vc`
+that lasts 200 ns into the search. The same rule holds for the calibration after reset.
+
 In lock `tc` toggles a few tens of ps after the rising edge of `ref`. A sample on that edge
 would race with the toggle, so `tc` is sampled on the falling edge, half a reference period
 away, synchronised there, and successive samples are compared (R2-2).
 
 ## Special cases
 
-**No code fits.** When the window check fails (possible only at k = 0 or 62), `cal_fail`
+**No code fits.** When a sound window trial fails (possible only at k = 0 or 62), `cal_fail`
 rises and the logic stays parked with `hold` high, `pd_en` low and `vc` preset to `vm`. It
-does not retry. A reset, or a write that changes the override bit, starts a new attempt.
+does not retry. A trial made while the ring stood still or `vc` was held away from its preset
+is not sound, so it never raises `cal_fail`. A reset, or a write that changes the override bit, starts a new attempt.
 
 **Code override.** With the override bit set, the logic skips the search and the window check.
 It closes at the code held in the code register with no preset (`vc` stays where it was), and
@@ -96,7 +109,8 @@ that follows that rising edge.
 | 5 | ring launched as an injected edge | |
 | 6 | lock detector samples `sel`·`fb` into `early` | |
 | 7, 8 | `early` through the two-flop synchroniser | |
-| 9 | `early` loaded into the trial flop | |
+| 8 | `tc`'s first toggle seen (9 when the 16th rise comes over half a reference period after `ref`) | |
+| 9 | `early` loaded into the trial flop; the last cycle in which the toggle counts | |
 | 10 | bit kept or dropped, next trial starts | `hold` high again |
 
 The divider's first stage stays parked until `fb` is high after `hold` falls, so the `fb` rise
@@ -109,7 +123,8 @@ A window trial runs the same steps with its launch 16 cycles later (`hold` relea
 falling edge of cycle 20, `early` loaded at cycle 25, decided at 26). A search trial takes 10
 cycles and a window trial 26, so a full calibration (park, six trials, two window trials)
 takes about 116 cycles, 0.58 µs at 200 MHz. The ring runs open loop (`pd_en` low) from its launch
-until the decision, so `early` is the same at every sample of the trial.
+until the decision, so `early` is the same at every sample of the trial. At the decision the trial counts only if
+it was sound (see Loss of lock and fallback); else cycle 10 starts the same trial again.
 
 ## Timing of closing
 
@@ -210,6 +225,7 @@ closing is a rising edge of `pd_en`; "no restart" means exactly one.
 | `track` | ramps the reference up, then (after a new start) down, until the tracker has stepped 3 times | steps of one LSB in the right direction, at least 256 cycles apart, counted in the steps register, no `lol` |
 | `windows` | tracking off, ramps the reference until `vc` leaves the window; then at each end code with tracking on, ramps it out of the range | `lol` after 8 or more cycles outside the window with the code unchanged; relock in fallback; `cal_fail` after one `lol` at the end codes |
 | `relock_a` to `relock_e` | `vc` forced to 0 V and to the supply for 50 ns, 250 to 200 MHz and 250 to 300 MHz, a 165 °C step (-40 to 125 °C) with tracking off | back in lock (locked, error inside T_out/4) within 2 µs with at most one closing, then held; the relocks register equal to the `lol` count |
+| `relock_f` to `relock_h` | the ring stopped, `vc` forced to 0 V, `vc` forced to the supply, each for 200 ns, so that the cause lasts into the search; run on the tt, ss and ff parameters | as `relock_a` |
 | `tc` | sweeps the model's `tc` lag over ±50 ps, then drives `tc` within ±50 ps of the rising edge at random, then stops it (R2-2) | no `lol` while `tc` toggles, `lol` within a few cycles once it stops |
 | `override` | ignores a code write outside override, enters override, writes the code up and down by one LSB while locked | one closing with no preset, each code on the banks at the next falling edge, lock held |
 | `override_relock` | in override, `vc` forced to the supply for 50 ns, at k = 0 with tracking on and at the 250 MHz code in fallback only | back in lock within 2 µs with one closing from where `vc` was left, the code unchanged |
@@ -225,8 +241,9 @@ The last case needs its own compile, which `tb/run.py` makes beside the first.
 
 From `python3 tb/run.py` on the parameter files that the model bench's design runs fitted on
 the ring's own converter (`model/params_tt.txt` at tt 0.70 V, and for the `trips` case also
-`params_ss.txt` at ss 0.665 V and `params_ff.txt` at ff 0.735 V). The bench printed
-`failures = 0` in 50 s of one core. Temperature 25 °C unless said.
+`params_ss.txt` at ss 0.665 V and `params_ff.txt` at ff 0.735 V for the `trips` and
+`relock_f` to `relock_h` cases). The bench printed `failures = 0` in 55 s of one core (design
+run of the logic with the sound-trial rule, doc/notes/165). Temperature 25 °C unless said.
 
 | Case | Figures |
 |---|---|
@@ -236,7 +253,7 @@ the ring's own converter (`model/params_tt.txt` at tt 0.70 V, and for the `trips
 | offsets | all four locked at their end code, no `lol` in 2000 cycles |
 | tracker | 3 steps each way (k 35 to 32 ramping up to 322.5 MHz, 35 to 38 ramping down to 159.6 MHz), no `lol` |
 | trips | tt: from `vm` at k = 35, 3 steps to k = 38 with `vc` down to 0.2025 V (159.6 MHz) and to k = 32 with `vc` up to 0.4610 V (322.5 MHz), largest settled error 9.3 and 9.9 ps (0.22 and 0.47 of half the threshold); ss: k = 9 to 12 (0.1888 V) and to 6 (0.4388 V), 9.4 and 12.8 ps (0.20, 0.52); ff: started at 260 MHz, k = 52 to 55 (0.2143 V), and k = 58 to 55 (0.4832 V), 7.9 and 8.2 ps (0.20, 0.40); no `lol` |
-| relock | (a) 0.773, (b) 0.773, (c) 0.996, (d) 0.641 µs, one `lol` and one closing each; (e) lock held through the step, back inside T_out/4 after 0.013 µs |
+| relock | (a) 0.853, (b) 0.853, (c) 0.996, (d) 0.641 µs, one `lol` and one closing each; (e) lock held through the step, back inside T_out/4 after 0.013 µs; (f) 0.953, (g) 0.973, (h) 0.973 µs on each corner's parameters, at the lock code (k = 35, 9, 58 at tt, ss, ff), one `lol` and one closing each |
 | reference stopped | `locked` high and `lol` low through 1 µs without `ref`; `lol` 4 cycles after it returned; back in lock 0.754 µs after that |
 | acquisition register | 128 after reset; with 24 written, `lock_err` from the closing raised `lol` 28 cycles after it |
 | override | locked 0.292 µs after entering override; one-LSB code writes held lock (largest error 28.7 ps against 62.5 ps) |

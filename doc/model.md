@@ -64,6 +64,7 @@ everything real is a variable or a task of the instance that you reach hierarchi
 | `tc_lag_ps` | knob | extra lag of `tc` after its nominal toggle |
 | `cmp_offset_lo_v`, `cmp_offset_hi_v` | knob | comparator offsets, V |
 | `force_vc(volts, ns)` | task | holds vc at a value for a time, then releases it |
+| `stop_ring(ns)` | task | stops the ring for a time: no edges, so no comparison, no pump charge and no `tc` toggle |
 | `set_vc(volts)` | task | sets vc once |
 | `vc` | probe | control voltage, V |
 | `err_ps` | probe | timing error of this cycle, ps, positive when the ring is late |
@@ -128,7 +129,7 @@ measured by then.
 | `bw_min_mhz`, `bw_max_mhz` | loop bandwidth, 1/(2 pi tau) of the error's decay after a +5 ps reference period step, at every code with the lock point at `vl`, `vm` and `vh`, both temperature ends, lock points clipped to references of 200 to 300 MHz |
 | `g_min`, `g_max`, `tfix_over_t_min`, `tfix_over_t_max` | the loop gain per cycle and T_fix/T over the same lock points |
 | `ramp_unlocks`, `ramp_code_steps`, `ramp_err_max_ps` | tracking on, 250 MHz, -40 to 125 C in 200 us |
-| `relock_a_us` ... `relock_e_us`, `relock_us` | fallback mode: vc forced to ground and to the supply for 50 ns, 250 to 200 and to 300 MHz, a 165 C step (both directions), worst of both temperature ends |
+| `relock_a_us` ... `relock_h_us`, `relock_us` | fallback mode: vc forced to ground and to the supply for 50 ns, 250 to 200 and to 300 MHz, a 165 C step (both directions), then the ring stopped, vc forced to ground and vc forced to the supply for 200 ns each (the cause lasts into the search); worst of both temperature ends |
 | `nofit_flagged` | 1 if references 10 % outside the line's reach raise `cal_fail` with `locked` low, at both ends |
 | `coldstart_locked` | of the four cold starts (200 and 300 MHz, both ends), those that calibrate, acquire and lock without a restart (review DR-5, R2-1) |
 | `conv_di_dvc_r_min`, `conv_di_dvc_r_max` | the slope of the current in the converter's resistor R over vc, times R, least and largest over the window (review FC-3) |
