@@ -26,6 +26,11 @@
   both ends: ring stopped 0.93 to 0.95 us, `vc` held 0.95 to 0.97 us, cases (a) and (b)
   0.83 to 0.85 us (0.75 to 0.77 before: the first trial after the loss now sees `vc`
   coming back and runs again). Cold starts, no-fit and the other relock cases are unchanged.
+  A design sweep outside the benches, the stop or the rail lasting 52 to 395 ns in steps of
+  7 ns on the model's harness (900 runs over tt, ss, ff and both ends), relocked every run
+  within 0.81 us of the cause's end at the code held before it; without the second run of
+  the first sound trial, 20 of the 900 (ring stopped, ff) relocked at k = 31 in place of 55
+  or 62.
   The logic bench passes with the new cases on the tt, ss and ff parameters, and a planted
   copy that lets every trial count (`tests/faults/logic_trial_unwatched.patch`) fails it
   with 12 checks.
