@@ -253,7 +253,7 @@ where it costs a row's margin, and *low* where it costs time or clarity only.
        the loop bench saves only the vectors it reads and judges 16 settled cycles;
        ``signoff run -j 3`` and two review decks at once; review decks cut to minutes.
      - Each bench's minutes alone and in the CI run (``doc/guide/benches.md``).
-     - missed in the clean-clone CI run of commit 678db80, which took 106 minutes with lock runs of 43.6 to 51.9 minutes on a machine about 1.45 times slower (``loop-two-run-form`` on ``signoff/pending``); earlier met: the core held 534 devices (675 before), the lock run is 111 cycles with only the read vectors saved, the preset's code search runs on the ring alone, the fit's decks are cached by content, every bench run holds one process under ``signoff run -j 7`` and the review decks run one at a time beside it (DR-1 3.2 minutes, the others 0.3 to 2.2); ``.ci/run`` took 29 minutes in the clean-clone CI run of commit 1a638af, with lock runs of 18.6 to 23.2 minutes a corner (ff 1.2 over the 22 of the budget, in a run with eight processes); the earlier machine took 58 minutes for commit 379b7ec
+     - missed in the clean-clone CI run of commit 0792a6e, which took 122 minutes (sign-off's spec check 85.9, its faults 35.8) with lock runs of 55.3 to 64.6 minutes (``loop-two-run-form`` on ``signoff/pending``); earlier met: the core held 534 devices (675 before), the lock run is 111 cycles with only the read vectors saved, the preset's code search runs on the ring alone, the fit's decks are cached by content, every bench run holds one process under ``signoff run -j 7`` and the review decks run one at a time beside it (DR-1 3.2 minutes, the others 0.3 to 2.2); ``.ci/run`` took 29 minutes in the clean-clone CI run of commit 1a638af, with lock runs of 18.6 to 23.2 minutes a corner (ff 1.2 over the 22 of the budget, in a run with eight processes); the earlier machine took 58 minutes for commit 379b7ec
    * - R4-6
      - With ``ref`` stopped for 1 us, ``locked`` stays high and ``lol`` low until ``ref``
        returns.

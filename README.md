@@ -44,30 +44,31 @@ Icarus), *logic* (the logic's testbench around the tt model) or *layout* (the lo
 the kit's OpenROAD flow), and names its run. Every row that is not met stands on
 `signoff/pending` with its reason, so `signoff run` ends SIGNOFF OPEN, not PASS, and
 `signoff run --release` ends SIGNOFF FAIL (release run of commit 18a34c9: 13 of 21 rows and 3
-of 4 faults pass; the clean-clone CI run of commit 678db80 passes 17 of 23 rows, the calibration
-trial and the model's cold starts among them). The rows below come from that run, on the
-netlists with the early sampler, divider hold and window park of doc/notes/164.
+of 4 faults pass; the clean-clone CI run of commit 0792a6e passes 17 of 23 rows, the calibration
+trial, the model's cold starts and its relock cases among them). The rows below come from that
+run, on the netlists with the early sampler, divider hold and window park of doc/notes/164 and
+the logic's sound-trial rule of doc/notes/165.
 The core holds 539 devices.
 
 | Row | Limit | Measured | Source, run | Status |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 0 failures | logic, `tb/run.py`, clean-clone CI run of commit 678db80 | met |
-| lock_typical, lock | locked | 1 at tt (code 33), ss (9) and ff (55), each settled by the judged window (cycles 29, 37 and 28) and judged from there to the end (105 cycles at a 2.5 ps step), through the phase, period and one-LSB code steps (largest error after the code step 26.1, 25.3, 24.0 ps) | schematic, loop bench, clean-clone CI run of commit 678db80, one process a corner | met |
+| logic_bench | 0 failures | 0 failures | logic, `tb/run.py`, clean-clone CI run of commit 0792a6e | met |
+| lock_typical, lock | locked | 1 at tt (code 33), ss (9) and ff (55), each settled by the judged window (cycles 29, 37 and 28) and judged from there to the end (105 cycles at a 2.5 ps step), through the phase, period and one-LSB code steps (largest error after the code step 26.1, 25.3, 24.0 ps) | schematic, loop bench, clean-clone CI run of commit 0792a6e, one process a corner | met |
 | power | <= 12 mW | 0.816 mW (tt), 0.644 (ss), 1.104 (ff) | schematic, same runs | met |
 | spur | <= -32 dBc | -37.09 (tt), -43.57 (ss), -36.15 dBc (ff); f_ref/2 sideband -82.3, -83.8, -77.6 dBc; the injected edge lands 3.5, 1.8 and 3.9 ps off the ring's own since the pump's bias capacitor (doc/notes/163) | schematic, same runs | met (stretch -38 met at ss) |
 | model_match | <= 20 % | 7.5 % (tt), 6.9 % (ss), 6.2 % (ff); the model's g is 1.002, 0.899 and 1.047 times the transistors' (g_loop 0.0969, 0.0712, 0.1395) | schematic against model, loop bench, same runs | met |
-| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.132 GHz (ff 125 C), f_max 4.928 GHz (ss 125 C) and 4.954 (ss -40 C); under mismatch f_min 3.642 (ff -40 C) and 3.602 GHz (ff 125 C), f_max 4.614 (ss 125 C) and 4.349 GHz (ss -40 C) | schematic; nominal: line bench, clean-clone CI run of commit 678db80; mismatch (seeds 1 to 20 at the end codes and carries, `make line-mc CODES=ends`, not in sign-off: 31 to 46 minutes a corner-temperature): `signoff sim` design runs of commit 7e91a56 | nominal met; missed under mismatch (four attempts, doc/notes/95 to 99) |
+| range_low, range_high | 3.2, 4.8 GHz | nominal f_min 3.132 GHz (ff 125 C), f_max 4.928 GHz (ss 125 C) and 4.954 (ss -40 C); under mismatch f_min 3.642 (ff -40 C) and 3.602 GHz (ff 125 C), f_max 4.614 (ss 125 C) and 4.349 GHz (ss -40 C) | schematic; nominal: line bench, clean-clone CI run of commit 0792a6e; mismatch (seeds 1 to 20 at the end codes and carries, `make line-mc CODES=ends`, not in sign-off: 31 to 46 minutes a corner-temperature): `signoff sim` design runs of commit 7e91a56 | nominal met; missed under mismatch (four attempts, doc/notes/95 to 99) |
 | code_overlap, carry_overlap | >= 0.25 steps | nominal 31.3 and 46.1 steps or more (ff -40 C lowest); under mismatch mean - 3 sigma at the major carries -9.6 (ff 125 C) to -1298.9 steps (ss -40 C) | schematic, same runs as range | nominal met; missed under mismatch (three attempts, doc/notes/103 to 106) |
-| cal_vh_trial | fast (1) | 1 at ss 0.665 V, -40 and 125 C: the ring's 16th rise 86.5 and 58.9 ps ahead of the 300 MHz edge, `vc` 0.59 and 0.12 mV short of the simulated `vh` tap | schematic, caltrial bench, clean-clone CI run of commit 678db80; at tt and ff, where sign-off does not run it, 592 to 1082 ps ahead (design runs of commit 53e4197) | met |
-| bandwidth_low | >= 3 MHz | tt 3.59 to 3.76, ss 2.34 to 2.60, ff 5.61 to 5.87 MHz | model, model bench at 9 corner-supply points, clean-clone CI run of commit 678db80 | missed at ss |
+| cal_vh_trial | fast (1) | 1 at ss 0.665 V, -40 and 125 C: the ring's 16th rise 86.5 and 58.9 ps ahead of the 300 MHz edge, `vc` 0.59 and 0.12 mV short of the simulated `vh` tap | schematic, caltrial bench, clean-clone CI run of commit 0792a6e; at tt and ff, where sign-off does not run it, 592 to 1082 ps ahead (design runs of commit 53e4197) | met |
+| bandwidth_low | >= 3 MHz | tt 3.59 to 3.76, ss 2.34 to 2.60, ff 5.61 to 5.87 MHz | model, model bench at 9 corner-supply points, clean-clone CI run of commit 0792a6e | missed at ss |
 | bandwidth_high | <= 12 MHz | tt 5.04 to 6.62, ss 3.68 to 4.34, ff 8.41 to 12.87 MHz | model, same runs | missed at ff 0.735 V |
-| relock | <= 2 us | 0.965 to 1.005 us (case c, 250 to 200 MHz, the longest; case d 0.64 to 0.78 us) in that run; the ring stopped or `vc` at a rail for 200 ns (cases f to h, doc/notes/165) relock in 0.93 to 0.97 us, case c up to 1.0 us | model, same runs; cases f to h: model bench at ff, design runs | met |
+| relock | <= 2 us | 0.965 to 1.005 us (case c, 250 to 200 MHz, the longest); case d 0.64 to 0.78 us; the ring stopped 0.952 us, `vc` held at ground or at the supply 0.972 us (cases f, g, h: the cause lasts 200 ns, into the search, doc/notes/165) at every point | model, same runs | met |
 | coldstart | 4 of 4 | 4 at every point (200 and 300 MHz, both temperature ends) | model, same runs | met |
 | ramp_tracking | 0 cycles | 0 at every point (no code step: the start lies 25 to 78 mV from its trip, and vc moves -11.9 to +1.5 mV over the ramp) | model, same runs | met |
 | no_fit | flagged | 1 at every point | model, same runs | met |
-| duty_low, duty_high | 45 to 55 % | 46.78 to 52.79 % (tt), 48.78 to 53.72 % (ss), 45.40 to 52.38 % (ff) over 20 mismatch seeds | schematic, duty bench, clean-clone CI run of commit 678db80 | met |
+| duty_low, duty_high | 45 to 55 % | 46.78 to 52.79 % (tt), 48.78 to 53.72 % (ss), 45.40 to 52.38 % (ff) over 20 mismatch seeds | schematic, duty bench, clean-clone CI run of commit 0792a6e | met |
 | jitter, jitter_stretch | <= 3.5 ps (stretch 2.5) | estimate 1.015 (tt), 1.202 (ss), 0.818 ps (ff), integrated 1 to 125 MHz; converter 0.63 to 1.02, ring 0.51 to 0.63, pump 0.12 ps | schematic, estimate (ISF and `.noise`), jitter bench, same run | met |
-| flow_setup, flow_hold, flow_drc | >= 0 ns, >= 0 ns, 0 | setup 0.252 ns (slow), hold 0.025 ns (fast), 0 violations; 1175 cells, 142.93 um², 0.519 mW at the fast corner | layout, flow bench (`flow/run.py`), clean-clone CI run of commit 678db80 | met |
+| flow_setup, flow_hold, flow_drc | >= 0 ns, >= 0 ns, 0 | setup 0.251 ns (slow), hold 0.025 ns (fast), 0 violations; 1212 cells, 146.13 um², 0.350 mW at the fast corner | layout, flow bench (`flow/run.py`), clean-clone CI run of commit 0792a6e | met |
 
 With every wire load doubled (0.30 fF, `make wire2`) the loop locks at every corner and duty holds, but f_max at ss falls to 4.675 GHz with nominal devices, so range_high and the model's relock at 300 MHz miss there; `doc/datasheet.md` gives each row's figure and margin at both wire loads, the power by block, the area (the logic's from its flow, the analog core's an estimate of 197 um² from its devices) and the phase noise by source.
 
@@ -81,7 +82,7 @@ crossings. With fb from a free ring at 4 GHz it is -1.01 ps in the cold fast cas
 
 The model's line now comes from the ring on its own converter and agrees with the line bench
 within 0.3 % at the points compared (`doc/notes/82`). The loop bench runs whole on transistors
-(105 reference cycles at a 2.5 ps step, started at its balance point; the lock run took 43.6 to 51.9 minutes a corner in the clean-clone CI run of commit 678db80, eight processes at once, over the 30 minutes past which the specification's two-run form serves, `loop-two-run-form` on `signoff/pending`). An earlier two-run form was built and measured at the 5 ps step, and saved too little to replace the whole run (`doc/notes/89`).
+(105 reference cycles at a 2.5 ps step, started at its balance point; the lock run took 55.3 to 64.6 minutes a corner in the clean-clone CI run of commit 0792a6e, eight processes at once, over the 30 minutes past which the specification's two-run form serves, `loop-two-run-form` on `signoff/pending`). An earlier two-run form was built and measured at the 5 ps step, and saved too little to replace the whole run (`doc/notes/89`).
 
 The loop bench's bandwidth computation, the model's fit and every design run are described in
 the user guides: `doc/logic.md`, `doc/model.md`, `doc/guide/ring.md`, `doc/guide/loop.md`,

@@ -109,9 +109,10 @@ Every figure not met stands on `signoff/pending` with its reason. In short:
   and the longest relock takes 0.97 to 1.01 us (model bench, same commit).
 - **Fallback** waits out the cause of a loss of lock: a calibration trial counts only when the
   ring ran after its launch and `vc` stayed inside the comparators' window, so with the ring
-  stopped or `vc` held at a rail for 200 ns the loop is back in lock at its own code 0.93 to
-  0.97 us after the event, and never raises `cal_fail` for it (model, relock cases f to h,
-  design runs on the tt, ss and ff parameter files and the model bench at ff, doc/notes/165).
+  stopped or `vc` held at a rail for 200 ns the loop is back in lock at its own code within
+  0.952 us (ring stopped) and 0.972 us (`vc` held) of the event at all nine corner-supply
+  points, and never raises `cal_fail` for it (model, relock cases f to h of the model bench,
+  clean-clone CI run of commit 0792a6e, doc/notes/165).
   The margins table below predates this and the two items above.
 - **Range and overlap** are met with nominal devices at 0.15 fF (f_min 3.13 GHz at ff 125 C,
   f_max 4.93 GHz at ss 125 C). Under mismatch both range rows miss and the carries' overlap

@@ -43,7 +43,13 @@ gives a new key and a fresh run.
 The budget is about 570 core-minutes, with `.ci/run` within 70 minutes on eight cores (aim
 60, then 30). The table gives each bench's minutes on the committed netlists (534 devices in
 the core then; 539 now) in the clean-clone CI run of commit f93b655, with nothing else on the machine: it
-took 53 minutes (sign-off's spec check 37.3 and its faults 16.1). Every bench run holds one
+took 53 minutes (sign-off's spec check 37.3 and its faults 16.1). The clean-clone CI run of
+commit 0792a6e, on the same netlists with three divider devices and two sampler devices more,
+took 122 minutes (spec check 85.9, faults 35.8): loop 79.2 (tt), 77.3 (ss) and 85.9 minutes
+(ff) with lock runs of 58.5, 55.3 and 64.6, model 13.2 to 17.6 a point, duty 8.4 to 12.2,
+jitter 12.8 to 13.7, flow 10.3, caltrial 6.5 and 6.7, line 1.1 to 1.2 (decks from the deck
+cache), review decks 17.7 in all; under the faults the duty bench's three corners ran one after
+another for about 35 minutes. Every bench run holds one
 process, and `signoff run -j 7` with the review decks beside it keeps eight at once, so each
 bench runs slower than alone. Each
 bench's time-out (`minutes` in `signoff/mdll.toml`) is about three times its figure here.
@@ -56,9 +62,9 @@ bench's time-out (`minutes` in `signoff/mdll.toml`) is about three times its fig
 | `line`, mismatch part | 22 a corner-temperature | not in sign-off: 30.6 (ff 125 C) to 45.9 minutes (ss -40 C) for the end codes and carries of 20 seeds under `signoff sim`, design runs of commit 7e91a56 on a shared machine; the share rule's codes (`make line-mc`) took 27.1 and 35.7 minutes at ff on three processes (commit 74a2593) | 0 | about 230 if it joined |
 | `duty` | 5 | 6.4 (tt), 6.2 (ss), 5.6 (ff), code search about 1 | 3, and 3 more under `outbuf_nmos_flavour` | 18, and about 18 under the fault |
 | `jitter` | 5 | 5.8 (tt), 5.5 (ss), 6.0 (ff); 4.2 to 4.7 with four processes (release run of commit 18a34c9) | 3 | 17 |
-| `logic` | 2 | under 1 | 1, and 1 more under `logic_tc_rising_edge` | about 1 |
+| `logic` | 2 | under 1 | 1, and 1 more under each of `logic_tc_rising_edge` and `logic_trial_unwatched` | about 1 |
 | `flow` | 15 | 5.7 on one core (4.4 in the release run of commit 18a34c9, 3.0 alone on three cores) | 1, and 1 more under `flow_io_percent` | about 12 |
-| `caltrial` | 5 a corner-temperature | 6.4 and 6.6 in the clean-clone CI run of commit 678db80; 5.2 with four processes at once and 7.9 to 8.1 with eight in design runs | 2 (ss at both temperature ends) | about 16 |
+| `caltrial` | 5 a corner-temperature | 6.7 and 6.5 in the clean-clone CI run of commit 0792a6e; 5.2 with four processes at once and 7.9 to 8.1 with eight in design runs | 2 (ss at both temperature ends) | about 16 |
 | review decks | 6 each | DR-1 2.3, DR-2 1.5, 1.4, 1.2 and 1.2, DR-3 3.0, DR-6 0.4, one at a time beside sign-off | 7 runs in `tests/run.py` | 11 (budget 45) |
 
 The benches in sign-off use about 240 core-minutes. The loop corners are the longest runs, so
