@@ -3,8 +3,8 @@
 - **Failed:** in fallback only (mode 00) at 250 MHz, with the ring stopped for 200 ns or `vc`
   held at ground or at the supply for 200 ns from 300 cycles after lock, the model ended in
   `cal_fail` and never relocked: ring stopped at tt 125 C and ff at both ends, `vc` at ground
-  at tt 125 C and ff at both ends, `vc` at the supply at ss at both ends. The other cases
-  relocked at a wrong code (k = 3 or 60 against 33, 9 and 55) with `vc` near a window edge
+  at tt 125 C and ff at both ends, `vc` at the supply at ss at both ends. Nine of the other
+  ten relocked at a wrong code (k = 3 or 60 against 33, 9 and 55) with `vc` near a window edge
   (model bench's relock cases f, g and h on the committed parameter files of tt 0.70 V,
   ss 0.665 V and ff 0.735 V, logic of commit f44fc27). The logic bench failed 12 checks in
   the same three cases on the ss and ff parameters.
